@@ -3,7 +3,7 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check lock test cosim signoff pending plots clean
+.PHONY: check lock test cosim signoff pending plots tables clean
 
 # Run every test and every sign-off configuration
 check: test cosim pending signoff
@@ -12,9 +12,10 @@ check: test cosim pending signoff
 lock: cosim
 	signoff sim signoff/virga.toml loop --corner typ
 
-# Test the project's own measurement code
+# Test the project's own measurement code and the model
 test:
 	tclsh tests/run.tcl
+	python3 -m unittest discover -s tests/model -t . -v
 
 # Build the Icarus model of the fb-domain logic for d_cosim
 cosim:
@@ -31,6 +32,10 @@ signoff: cosim
 # Make the lock-transient plot from a hand run of the loop at typ (tclsh benches/run.tcl typ loop)
 plots:
 	tclsh doc/plots/lock_plot.tcl build/hand/loop-typ doc/plots/lock_transient.png
+
+# Write the README and datasheet results tables from the last sign-off run in build/
+tables:
+	tclsh doc/tables.tcl build/signoff/virga $$(git rev-parse --short HEAD)
 
 clean:
 	rm -rf build

@@ -1,38 +1,390 @@
 Logic
 =====
 
-The logic runs on the kit's standard cells at 125 MHz. Its fast domain is
-clocked by fb, the DTC output, so the DTC code and the counters' P and S change
-only after the edge they shape has left the DTC. Its slow domain runs on ref.
+The logic runs on the kit's standard cells at 125 MHz and has one top,
+``pll_logic`` (``rtl/pll_logic.sv``). Its slow domain runs on ref and holds the
+register block, the sequencer, band search, the trim of the bang-bang detector
+and lock detection. Its fast domain is clocked by fb, the DTC output, so the
+DTC code and the counters' P and S change only after the edge they shape has
+left the DTC. It holds the modulator, the LMS calibration of the DTC gain and
+the counts that lock detection needs. The timing constraints are 8.0 ns on ref
+and 6.5 ns on fb.
+
+``model/logic.py`` is a bit-true Python mirror of the same registers, one
+reference period a call (``Logic(...).cycle(obs)``). The model's channel-change
+figure runs it against the plant, and the logic bench checks that the RTL and
+the mirror choose the same band, flag lock on the same cycle and hold the same g
+there.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 70
+
+   * - Port
+     - Width
+     - Function
+   * - ``clk_ref``, ``clk_fb``
+     - 1
+     - reference clock, and fb from the DTC
+   * - ``rst_n``
+     - 1
+     - asynchronous reset, released through one synchroniser per domain
+   * - ``addr``, ``wdata``, ``wr``, ``rdata``
+     - 4, 16, 1, 16
+     - register bus in the ref domain; ``rdata`` is registered, one cycle after ``addr``
+   * - ``bbpd_q``
+     - 1
+     - sampling flop of the bang-bang detector, 1 when fb is late
+   * - ``fcount_count``, ``fcount_gate``, ``fcount_clear``
+     - 12, 1, 1
+     - the ripple counter on the prescaler output, and its window
+   * - ``bias_en``, ``vco_en``
+     - 1, 1
+     - bias and oscillator enables of the start-up sequence
+   * - ``band``
+     - 5
+     - oscillator band
+   * - ``preset``, ``cp_en``
+     - 1, 1
+     - vctrl preset to 0.60 V while the loop is open, and the pump enable
+   * - ``cp_code``
+     - 5
+     - pump current code, from the ``PUMP`` register (16, 240 uA)
+   * - ``trim``
+     - 5
+     - delay trim of the detector's ref input, about 1.5 ps a step
+   * - ``p``, ``s``, ``code``, ``dtc_en``
+     - 5, 2, 11, 1
+     - counter loads and DTC code from the modulator, and the DTC enable
+   * - ``locked``, ``lms_fail``
+     - 1, 1
+     - lock flag, and the calibration-failure flag
+
+A per-band pump code is not built. The pump code is one register for all bands.
+
+Registers
+---------
+
+The integer and the fraction of a channel are written to shadow registers and
+take effect together on a write to ``COMMIT``. The pair is accepted when N.f
+lies in 30.0 to 31.5 (integer 30 with any fraction, or 31 with a fraction of at
+most 0x8000). A refused pair keeps the old channel and its lock, and sets
+``refused`` until the next accepted commit, so no intermediate channel is
+ever programmed, whichever order the two words are written in.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 18 10 64
+
+   * - Address
+     - Name
+     - Access
+     - Contents (reset value)
+   * - 0
+     - ``CONTROL``
+     - read, write
+     - bit 0: LMS enable (1)
+   * - 1
+     - ``INTEGER``
+     - read, write
+     - shadow integer part, bits 5:0 (30)
+   * - 2
+     - ``FRACTION``
+     - read, write
+     - shadow fraction word, 16 bits (0)
+   * - 3
+     - ``COMMIT``
+     - write
+     - any write applies the shadow pair after the range check
+   * - 4
+     - ``STATUS``
+     - read
+     - bit 0 locked (by the sequence), 1 ``lms_fail``, 2 refused, 3 count error
+       and 4 cycle slip of the last lock window, 5 calibrated, 6 lock lost
+       (cleared by a commit), bits 11:8 sequencer state
+   * - 5
+     - ``CHANNEL_INTEGER``
+     - read
+     - integer part in use
+   * - 6
+     - ``CHANNEL_FRACTION``
+     - read
+     - fraction in use
+   * - 7
+     - ``TUNING``
+     - read
+     - band in bits 4:0, trim in bits 12:8
+   * - 8
+     - ``GAIN``
+     - read
+     - DTC gain g, 15 bits in sixteenths of a code, as of the last lock window
+   * - 9
+     - ``PUMP``
+     - read, write
+     - pump code, bits 4:0 (16)
+
+Sequence
+--------
+
+After reset the sequencer enables the bias, then the oscillator, and waits for
+the first commit. Each later commit restarts it from the preset. The first
+lock after reset is made on a calibration channel, 30 + 0x6A09/65536 (30.414),
+where g is calibrated; the sequence then repeats on the channel you committed.
+Write 0 to ``CONTROL`` before the first commit to skip the calibration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 16 70
+
+   * - State
+     - Duration
+     - What happens
+   * - bias
+     - 128 cycles
+     - ``bias_en`` set
+   * - start
+     - 128 cycles
+     - ``vco_en`` set
+   * - idle
+     - until a commit
+     -
+   * - preset
+     - 16 cycles
+     - loop open, vctrl preset, S held at 0
+   * - search
+     - 742 cycles (5.9 us)
+     - band search
+   * - settle
+     - 256 cycles
+     - pump enabled; the DTC is enabled after 128 cycles on a fractional channel
+   * - trim
+     - 321 cycles
+     - binary search of the trim
+   * - calibrate
+     - 384 cycles, or until g settles
+     - LMS on a mid-range fractional channel with lock windows running
+   * - qualify
+     - 3 good lock windows
+     - eight bad windows restart from the preset
+   * - locked
+     -
+     - ``locked`` set; any loss of lock sets lock lost and restarts from the preset
+
+A channel change therefore locks in 12.5 us on an integer or near-integer
+channel and 15.4 us on a mid-range fractional channel (logic bench, without
+noise). ``locked`` is also held low on a fractional channel while ``lms_fail``
+is set, and within a few fb edges of the reference stopping, because the ref
+domain that judges lock stops with it. When the reference returns, the
+sequencer learns from the fb domain that it was missing and restarts from the
+preset. The bus is ignored for the first two ref cycles after reset, while the
+reset synchroniser releases.
+
+Band search
+-----------
+
+While the loop is open, S is held at 0, so the prescaler divides by 2
+throughout a count, and vctrl is preset to 0.60 V. Band search is a binary
+search on ``band`` from the MSB down (frequency rises with the code). Each
+trial settles for 8 cycles with ``fcount`` cleared, counts for W = 32 cycles,
+and compares the count with W N.f / 2 exactly, as count times 2^17 against W
+times (integer times 2^16 plus fraction). The difference is registered for a
+cycle before it is judged, to keep the 33-bit compare out of one ref period.
+The channel is taken when the search starts, and a new start restarts it. A
+count above the target clears the bit on trial. The result b and the band above
+it (within 0 to 31) are then counted over W = 256 cycles, and the one whose
+count is nearer the target is kept, the lower on a tie.
+
+Trim
+----
+
+The trim sets the delay of the detector's ref input so that the detector
+decides at the PFD's lock point. It runs on every channel. Its binary search
+starts at 16 and judges one bit per window of 64 cycles, MSB first: the bit on
+trial is kept when fb was late in more than 30 of the last 60 samples. The
+first 4 samples of each window are skipped, because they still show the
+previous trim. From then on, while lock is calibrated, qualified and held, the
+trim tracks one step a window: up when fb was late in more than 30 samples,
+down when in fewer. Drift of the static phase of a few picoseconds is followed
+this way and never looks like a loss of lock. Without noise the tracking
+toggles between two codes, which keeps the sign changing on a noiseless integer
+channel.
+
+LMS calibration
+---------------
+
+g has 15 bits with 4 fractional bits, so it spans 0 to 2047.9 codes, and it
+starts mid-range at 1024 codes. The modulator's residue r gives the DTC code
+round(g r). bbpd_q is captured by the fb edge after the one it judges, and is
+paired with that edge's residue through a residue pipeline one edge longer than
+the sign's. With a the 16-bit residue (r = a / 2^16) and e = +1 when fb was
+early (``bbpd_q`` = 0) and -1 when late, every fb edge updates g, in sixteenths
+of a code, by
+
+    g += e round(c / 2^k),   c = a - (2^15 - h / 2)
+
+which is mu e (r - 1/2) with mu = 1/2 code (k = 13) while g is calibrated and
+1/8 code (k = 15) once lock is qualified. h is the fraction's smallest residue
+step (its lowest set bit), so c is centred on the residue's own mean rather than
+on 1/2. At 30.5 the residue is only 0 or 1/2: centred on 1/2 it would turn the
+mean of the sign, which the trim's toggling sets window by window, into a drift
+of g. The size of c / 2^k is rounded half down, so equal and opposite residues
+give equal and opposite steps. The update is registered and added to g at the
+next fb edge, so that the add and the rail checks stay out of the sign's path.
+
+Where the fraction word is at most 1024 or at least 64512 (within 1/64 of an
+integer), the residue pattern falls inside the loop bandwidth and this update
+would walk g away. There g is updated only across a jump of the residue (an
+accumulator wrap): the late signs among the 8 edges before and the 8 after are
+counted, and g += 2 (after - before) for a falling residue, the opposite for a
+rising one. Such a jump comes once per 524 us at a fraction of 1/65536, so lock
+is flagged without waiting for one.
+
+g is one oscillator period in DTC codes, so it scales as 1 / N.f. At the start
+of each preset, g (as of the last lock window) is scaled from the channel it
+was last set up for to the new one, as g - g dN / 30.8 by a shift-and-add over
+about 20 ref cycles, and loaded into the fb domain before the loop closes. Over
+30.0 to 31.5 the constant 30.8 leaves at most 0.12 % of g, so a near-integer
+channel after a calibration elsewhere starts within that of its own g.
+
+The start-up calibration ends when g moves by less than 2 codes over 16 lock
+windows, when ``lms_fail`` is set, or after 32 such blocks. ``lms_fail`` is set,
+and stays set until reset, when g has sat at a rail for 256 consecutive
+updates. LMS pauses while the reference is missing.
+
+Lock detection
+--------------
+
+Lock detection judges windows of 64 reference cycles. Each window gates
+``fcount`` and, at its opening and its close, takes a snapshot of two fb-domain
+totals: the number of fb edges and the sum of the P values programmed at those
+edges. The window's count is compared with the difference of the P sums, never
+with W N.f / 2, because the prescaler divides by 3 for S of the P cycles of
+each count. The P sum is taken three fb edges late, the lag of the snapshot, so
+that it covers the same counts as the gate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Loss of lock on
+     - Rule
+   * - count error
+     - count and P sum differ by 2 or more in a window
+   * - cycle slip
+     - a window holds other than 64 fb edges, or a snapshot does not return
+       within 16 cycles (no fb clock)
+   * - phase
+     - more than 972 of 1024 detector samples on one side (a sign mean above
+       0.9) while the trim sits at 0 or 31
+
+The cycle slip catches a loop held 4 to 8 MHz off, which the count threshold of
+about 8 MHz and the sign mean both miss.
+
+Clock-domain crossings
+----------------------
+
+The channel (with S held at 0 during the search), the DTC enable, the LMS enable
+and the near-integer flag enter the fb domain through one two-flop
+synchroniser. The channel changes only while the loop is open. Out of reset this
+synchroniser holds N = 30, so that the counters never load P = 0.
+
+The snapshots cross back by handshake. The ref domain toggles a request,
+launched on the falling edge of ref: in lock fb coincides with the rising edge,
+and a request launched there could be taken one fb edge early or late, so the
+two snapshots of a window would lag by different amounts. The fb domain
+synchronises the request, captures its totals, g and ``lms_fail`` into holding
+registers, and toggles an acknowledge, which the ref domain synchronises
+before it reads the holding registers. The scaled g crosses the other way in
+the same manner: the ref domain sets it, then toggles a load that the fb domain
+synchronises before it takes the value. ``bbpd_q`` enters the ref domain through
+a two-flop synchroniser for the trim and the sign mean. A toggle of the ref
+domain, synchronised into the fb domain, tells the fb domain that the
+reference is running.
 
 Modulator
 ---------
 
-``rtl/modulator.sv`` is built and acts in the loop runs through ``d_cosim``.
-A 16-bit accumulator adds the fraction at every fb edge. Its carry selects
-N = integer + carry, so P = N / 2 and S = N mod 2, and its residue r gives the
-DTC code round(g r), with g a register input in sixteenths of a code. The code
-is zero on an integer channel or while the DTC is disabled.
+``rtl/modulator.sv`` is the same in the logic and in the loop runs, where it
+acts through ``d_cosim`` (``rtl/cosim/modulator_cosim.sv``). A 16-bit
+accumulator adds the fraction at every fb edge. Its carry selects N = integer +
+carry, so P = N / 2 and S = N mod 2, and its residue gives the DTC code. The
+code is zero on an integer channel or while the DTC is disabled. The residue is
+also an output, for the LMS. A fraction of zero clears the accumulator, so the
+residues of the next fraction start from zero and keep the mean that the LMS
+assumes.
 
-Rules for the parts not built yet
----------------------------------
+The product g r does not fit one 6.5 ns fb period. A second register runs one
+add ahead of the accumulator, and three partial products of it are registered
+an edge before the code, with the g of that edge. With g held the codes are
+those of a one-edge multiply, except the code of the second fb edge after
+reset, which is zero because the second register starts at zero, not at the
+fraction.
 
-The sequencer, band search, trim, LMS, lock detection and the register block
-are not built yet. Their design must keep the following rules, which come from
-the design review.
+Verification
+------------
 
-* Band search holds S at 0, so the prescaler divides by 2 throughout a
-  counting window, and compares ``fcount`` with W P. A lock window compares
-  ``fcount`` with the sum of the P values programmed over that window, never
-  with W N.f / 2, because the prescaler divides by 3 whenever S is 1.
-* The trim of the bang-bang detector keeps tracking slowly while the loop is
-  locked. Loss of phase lock is reported only when the trim sits at a rail.
-* LMS calibrates g at start-up on a mid-range fraction. Where the residue
-  pattern falls inside the loop bandwidth (a fraction near an integer), g is
-  updated only from the sign's change across an accumulator wrap.
-* The integer and the fraction of a channel are written to shadow registers.
-  The pair is range-checked and applied once, when a commit write arrives, so
-  no intermediate channel is ever programmed. A refused pair leaves the old
-  channel and sets a status bit.
-* bbpd_q is captured by the fb edge after the one it judges, and LMS pairs it
-  with the residue of the judged edge through a one-cycle delay.
+Run the logic bench with ``tclsh benches/logic.tcl``. It runs the reset test
+and the cocotb bench on Icarus, prints ``failures = N`` and ``reset_unknown =
+N``, and exits non-zero when a tool is missing or a result cannot be read. The
+bench closes the RTL around the plant of ``model/plant.py`` with its built-in
+typical parameters, one plant period per reference period. It places the fb
+edge 1 ns after the ref edge and sets ``bbpd_q`` 0.5 ns after it, and counts
+``fcount`` per period while the gate is high. Cases that follow on from one
+another share a cold start, and the bench makes five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Case
+     - Passes when
+   * - cold_start_integer
+     - 30.0 is flagged locked from reset, and the mean frequency over the next
+       256 cycles is within 1 ppm
+   * - channel_changes
+     - 30.0 to 31.5 and back, twice, with the integer written first and the
+       fraction first: the channel in use and the lock do not move between the
+       writes, and each change locks within 20 us with under 1 ppm
+   * - refused_pair
+     - 31.75 is refused: status shows it, the channel and the lock hold
+   * - s1_counting
+     - 31.0 (S = 1 on every count) locks, and every lock window expects 960
+       counts (the sum of P; W N.f / 2 would be 992) with no loss for 100 us
+   * - cold_start_fractional
+     - as cold_start_integer, on 30.73
+   * - trim_drift
+     - the static phase drifts by 5 ps over 100 us: the trim rises by at least
+       two steps and lock holds
+   * - noise_half, noise_budget
+     - no loss of lock in 1 ms with the plant's noise at half and at its budget
+   * - offset_5mhz
+     - the oscillator held 5 MHz off after lock: loss is flagged within 200 us
+   * - offset_3mhz
+     - the same 3 MHz off, under the count threshold: the cycle-slip rule flags
+       the loss within 200 us
+   * - reference_stop
+     - the reference stops for 20 us: ``locked`` drops within 16 cycles, and
+       the loop relocks within 100 us of its return with under 1 ppm
+   * - phase_rail
+     - a static phase of 40 ps, past the trim's reach: the trim rails and the
+       sign-mean rule flags the loss within 50 us
+   * - near_integer_lms
+     - 30 + 1/65536 holds lock for 600 us and g stays within 1.8 % of its
+       calibrated value
+   * - calibration_failure
+     - the DTC gain at a fifth of its value: ``lms_fail`` is set and 30.73
+       never reports lock in 150 us
+   * - detector_delay
+     - ``bbpd_q`` settles at random 0.05 to 4 ns after fb while g calibrates and
+       30.5 locks: g ends within 3 % of one oscillator period
+   * - model_agreement
+     - ``model.logic`` on its own plant chooses the same band, flags lock on the
+       same cycle and holds the same g there as the RTL's cold start on 30.73
+
+The reset test (``tb/reset_test.sv``) asserts reset before any clock edge, then
+runs ref, then fb, releases reset and reads every address. It counts the
+outputs of ``pll_logic`` that are x or z at each step and prints the largest
+count as ``reset_unknown``.

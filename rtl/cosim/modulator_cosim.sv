@@ -27,7 +27,8 @@ module modulator_cosim #(
         .g            (words[14:0]),
         .p            (p),
         .s            (s),
-        .code         (code)
+        .code         (code),
+        .residue      ()
     );
 
     assign levels = invert ? ~{p, s, code} : {p, s, code};

@@ -1,0 +1,117 @@
+# Parameter file reading and checks
+
+import json
+import math
+
+SCALARS = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
+           "icp_step_a", "kpush_hz_per_v", "outbuf_pushing_s_per_v",
+           "refbuf_delay_s", "feedback_delay_s"]
+PLANT_SCALARS = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
+                 "refbuf_delay_s", "feedback_delay_s"]
+POSITIVE = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
+            "icp_step_a"]
+CHANNEL_KEYS = ["nf", "f_hz", "band", "vctrl_v", "kvco_hz_per_v"]
+DTC_KEYS = ["step_s", "jitter_s", "pushing_s_per_v"]
+
+
+class ParamsError(ValueError):
+    pass
+
+
+def finite(value, name):
+    """A finite number, or ParamsError naming the field."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ParamsError(f"{name}: not a number ({value!r})")
+    if not math.isfinite(value):
+        raise ParamsError(f"{name}: not finite ({value!r})")
+    return float(value)
+
+
+def series(table, key, name, length=None):
+    values = table.get(key) if isinstance(table, dict) else None
+    if not isinstance(values, list) or not values:
+        raise ParamsError(f"{name}.{key}: missing or empty")
+    if length is not None and len(values) != length:
+        raise ParamsError(f"{name}.{key}: {len(values)} values, {length} expected")
+    return [finite(v, f"{name}.{key}[{i}]") for i, v in enumerate(values)]
+
+
+def check(params, plant_only=False):
+    """Raise ParamsError on any missing, non-finite or unphysical field."""
+    if not isinstance(params, dict):
+        raise ParamsError("params: not an object")
+    for key in PLANT_SCALARS if plant_only else SCALARS:
+        if key not in params:
+            raise ParamsError(f"{key}: missing")
+        finite(params[key], key)
+    for key in POSITIVE:
+        if key in params and params[key] <= 0:
+            raise ParamsError(f"{key}: must be positive")
+
+    # Channels
+    rows = params.get("channels")
+    if not isinstance(rows, list) or not rows:
+        raise ParamsError("channels: missing or empty")
+    for i, row in enumerate(rows):
+        for key in CHANNEL_KEYS:
+            if not isinstance(row, dict) or key not in row:
+                raise ParamsError(f"channels[{i}].{key}: missing")
+            finite(row[key], f"channels[{i}].{key}")
+        if row["kvco_hz_per_v"] <= 0:
+            raise ParamsError(f"channels[{i}].kvco_hz_per_v: must be positive")
+        if "icp_a" in row and finite(row["icp_a"], f"channels[{i}].icp_a") <= 0:
+            raise ParamsError(f"channels[{i}].icp_a: must be positive")
+
+    # Bands used by the channels
+    bands = params.get("bands")
+    if not isinstance(bands, dict) or not isinstance(bands.get("band"), list):
+        raise ParamsError("bands: missing")
+    count = len(bands["band"])
+    for key in ("f_low_hz", "f_mid_hz", "f_high_hz"):
+        values = bands.get(key)
+        if not isinstance(values, list) or len(values) != count:
+            raise ParamsError(f"bands.{key}: missing or of the wrong length")
+    for key in ("f_low_hz", "f_mid_hz", "f_high_hz"):
+        for index, value in enumerate(bands[key]):
+            if value is not None:
+                finite(value, f"bands.{key}[{index}]")
+    for row in rows:
+        if row["band"] not in bands["band"]:
+            raise ParamsError(f"bands: band {row['band']} of a channel missing")
+        index = bands["band"].index(row["band"])
+        for key in ("f_low_hz", "f_mid_hz", "f_high_hz"):
+            finite(bands[key][index], f"bands.{key}[{index}]")
+
+    # DTC
+    dtc = params.get("dtc")
+    if not isinstance(dtc, dict):
+        raise ParamsError("dtc: missing")
+    codes = series(dtc, "codes", "dtc")
+    series(dtc, "delays_s", "dtc", len(codes))
+    for key in DTC_KEYS:
+        if key not in dtc:
+            raise ParamsError(f"dtc.{key}: missing")
+        finite(dtc[key], f"dtc.{key}")
+
+    # Noise tables
+    for name, key in (("pump_noise", "a2_per_hz"), ("vco_noise", "dbc_per_hz")):
+        table = params.get(name)
+        if not isinstance(table, dict):
+            raise ParamsError(f"{name}: missing")
+        f = series(table, "f_hz", name)
+        series(table, key, name, len(f))
+        if min(f) <= 0:
+            raise ParamsError(f"{name}.f_hz: must be positive")
+    return params
+
+
+def load(path):
+    """Read and check a params.json."""
+    try:
+        with open(path) as handle:
+            params = json.load(handle)
+    except OSError as error:
+        raise ParamsError(f"{path}: {error.strerror}") from error
+    except json.JSONDecodeError as error:
+        raise ParamsError(f"{path}: not JSON ({error.msg})") from error
+    return check(params)

@@ -1,0 +1,110 @@
+# Noise and jitter tests
+
+import math
+import os
+import tempfile
+import unittest
+
+import numpy as np
+
+from model import defaults, noise
+
+
+class Integration(unittest.TestCase):
+
+    def test_white_phase_noise(self):
+        # 1e-14 rad^2/Hz from 10 kHz to 50 MHz at 4 GHz:
+        # sqrt(1e-14 x 49.99e6) / (2 pi 4e9) = 28.13 fs
+        print("noise: white S_phi integrates to 28.13 fs")
+        f = noise.grid()
+        sigma = noise.integrate(f, np.full_like(f, 1e-14), 4e9)
+        self.assertAlmostEqual(sigma * 1e15, 28.13, delta=0.02)
+
+    def test_band_edges(self):
+        print("noise: only 10 kHz to 50 MHz is integrated")
+        f = np.logspace(2, 9, 3000)
+        inside = (f >= 1e4) & (f <= 5e7)
+        s_phi = np.where(inside, 1e-14, 1e-6)
+        self.assertLess(noise.integrate(f, s_phi, 4e9) * 1e15, 28.5)
+
+    def test_white_edge_sequence(self):
+        # A white sequence of 1 ps rms at 125 MHz has S_t = 1.6e-32 s^2/Hz,
+        # which over 0 to fref/2 gives back 1 ps
+        print("noise: white edge jitter of 1 ps gives 1.6e-32 s^2/Hz")
+        density = noise.white_time(1e-12, 125e6)
+        self.assertAlmostEqual(density / 1.6e-32, 1.0, places=9)
+        self.assertAlmostEqual(math.sqrt(density * 62.5e6) * 1e12, 1.0, places=9)
+
+    def test_oscillator_table_extends_along_its_slope(self):
+        print("noise: an oscillator table ending at 10 MHz keeps falling 20 dB a decade")
+        level = noise.interpolate_log([1e5, 1e6, 1e7], [-90.0, -110.0, -130.0],
+                                      [1e4, 3e6, 1e8], slope_ends=True)
+        self.assertAlmostEqual(level[0], -70.0, places=9)
+        self.assertAlmostEqual(level[2], -150.0, places=9)
+        flat = noise.interpolate_log([1e5, 1e6, 1e7], [-90.0, -110.0, -130.0], [1e8])
+        self.assertAlmostEqual(flat[0], -130.0, places=9)
+
+    def test_no_band_fails(self):
+        print("noise: no frequency inside the band fails")
+        with self.assertRaises(ValueError):
+            noise.integrate([1e3, 2e3], [1.0, 1.0], 4e9)
+
+
+class Sources(unittest.TestCase):
+
+    def setUp(self):
+        self.params = defaults.typical()
+
+    def test_oscillator_is_high_passed(self):
+        print("noise: oscillator noise is suppressed inside the loop")
+        channel = self.params["channels"][0]
+        f = np.array([1e4, 1e8])
+        parts = noise.spectra(self.params, channel, f)
+        level = 2 * 10 ** (np.interp(np.log10(f), np.log10(self.params["vco_noise"]["f_hz"]),
+                                     self.params["vco_noise"]["dbc_per_hz"]) / 10)
+        self.assertLess(parts["oscillator"][0], level[0] / 100)
+        self.assertAlmostEqual(parts["oscillator"][1] / level[1], 1.0, delta=0.05)
+
+    def test_pump_floor_in_band(self):
+        # The default pump density is sized to -108 dBc/Hz in band at N = 30.75
+        print("noise: pump floor near -108 dBc/Hz in band")
+        channel = dict(self.params["channels"][3])
+        parts = noise.spectra(self.params, channel, np.array([3e6 / 10]))
+        level = 10 * math.log10(parts["pump"][0] / 2)
+        self.assertAlmostEqual(level, -108 + 10 * math.log10(1 + 2e5 / 3e5), delta=1.5)
+
+    def test_integer_has_no_residue(self):
+        print("noise: integer channels carry no DTC residue")
+        total_frac, parts_frac, _ = noise.jitter(self.params, True)
+        total_int, parts_int, _ = noise.jitter(self.params, False)
+        self.assertGreater(parts_frac["dtc_residue"], 0)
+        self.assertEqual(parts_int["dtc_residue"], 0)
+
+    def test_supply_scales_with_pushing(self):
+        print("noise: doubling every pushing doubles the supply jitter")
+        channel = self.params["channels"][0]
+        f = noise.grid()
+        doubled = dict(self.params, kpush_hz_per_v=2 * self.params["kpush_hz_per_v"],
+                       outbuf_pushing_s_per_v=2 * self.params["outbuf_pushing_s_per_v"])
+        doubled["dtc"] = dict(self.params["dtc"],
+                              pushing_s_per_v=2 * self.params["dtc"]["pushing_s_per_v"])
+        single = noise.integrate(f, noise.spectra(self.params, channel, f)["supply"],
+                                 channel["f_hz"])
+        double = noise.integrate(f, noise.spectra(doubled, channel, f)["supply"],
+                                 channel["f_hz"])
+        self.assertAlmostEqual(double / single, 2.0, places=9)
+
+    def test_table(self):
+        print("noise: phase_noise_by_source.txt has every source and the total")
+        with tempfile.TemporaryDirectory() as folder:
+            path = noise.write_table(self.params, os.path.join(folder, "pn.txt"))
+            with open(path) as handle:
+                lines = handle.read().splitlines()
+        self.assertEqual(lines[1].split(), ["f_hz"] + noise.SOURCES + ["total"])
+        self.assertEqual(len(lines), 2 + len(noise.grid()))
+        values = [float(v) for v in lines[2].split()]
+        self.assertTrue(all(math.isfinite(v) for v in values))
+
+
+if __name__ == "__main__":
+    unittest.main()

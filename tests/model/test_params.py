@@ -1,0 +1,108 @@
+# Parameter file and command tests
+
+import copy
+import io
+import json
+import math
+import os
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+
+from model import params as paramfile
+from model import run
+
+CASE = os.path.join(os.path.dirname(__file__), "..", "cases", "model_params_typ.json")
+
+
+class ParamsFile(unittest.TestCase):
+
+    def setUp(self):
+        with open(CASE) as handle:
+            self.good = json.load(handle)
+        self.folder = tempfile.TemporaryDirectory()
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, text, name="params.json"):
+        path = os.path.join(self.folder.name, name)
+        with open(path, "w") as handle:
+            handle.write(text)
+        return path
+
+    def test_case_loads(self):
+        print("params: the typical case loads")
+        params = paramfile.load(CASE)
+        self.assertEqual(params["corner"], "typ")
+
+    def test_missing_file(self):
+        print("params: a missing file fails")
+        with self.assertRaises(paramfile.ParamsError):
+            paramfile.load(os.path.join(self.folder.name, "none.json"))
+
+    def test_garbled_file(self):
+        print("params: a garbled file fails")
+        with self.assertRaises(paramfile.ParamsError):
+            paramfile.load(self.write('{"fref_hz": 125e6, "r1_ohm": '))
+
+    def test_missing_and_non_finite_fields(self):
+        print("params: a missing, NaN, infinite, text or negative field fails")
+        cases = []
+        for key in ("icp_a", "c1_f", "kpush_hz_per_v", "feedback_delay_s"):
+            broken = copy.deepcopy(self.good)
+            del broken[key]
+            cases.append(broken)
+        for value in (math.nan, math.inf, "12k", None, -1.0):
+            broken = copy.deepcopy(self.good)
+            broken["r1_ohm"] = value
+            cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["channels"][2]["kvco_hz_per_v"] = math.nan
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["dtc"]["delays_s"] = broken["dtc"]["delays_s"][:-1]
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["vco_noise"]["dbc_per_hz"][3] = math.inf
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["channels"] = []
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["bands"]["f_mid_hz"][2] = "3.4e9"
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        used = broken["channels"][0]["band"]
+        broken["bands"]["f_high_hz"][used] = None
+        cases.append(broken)
+        for broken in cases:
+            with self.assertRaises(paramfile.ParamsError):
+                paramfile.load(self.write(json.dumps(broken)))
+
+    def test_run_fails_on_bad_input(self):
+        print("params: model.run exits non-zero on a missing or garbled file")
+        for path in (os.path.join(self.folder.name, "none.json"), self.write("not json")):
+            err = io.StringIO()
+            with redirect_stdout(io.StringIO()), redirect_stderr(err):
+                status = run.main([path])
+            self.assertNotEqual(status, 0)
+            self.assertIn("error", err.getvalue())
+
+    def test_run_fails_on_non_finite_figure(self):
+        print("params: model.run exits non-zero on a non-finite figure")
+        sections = run.SECTIONS
+        run.SECTIONS = [("loop", lambda params, folder: {"bw_min_mhz": math.nan})]
+        try:
+            out, err = io.StringIO(), io.StringIO()
+            with redirect_stdout(out), redirect_stderr(err):
+                status = run.main([CASE])
+        finally:
+            run.SECTIONS = sections
+        self.assertNotEqual(status, 0)
+        self.assertNotIn("bw_min_mhz", out.getvalue())
+        self.assertIn("bw_min_mhz is nan", err.getvalue())
+
+
+if __name__ == "__main__":
+    unittest.main()

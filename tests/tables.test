@@ -1,0 +1,101 @@
+# Results tables on known answers
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. doc tables.tcl]
+
+set limits {
+[[spec]]
+name = "spur"
+figure = "vcobuf.supply_spur_dbc"
+max = -40
+unit = "dBc"
+
+[[spec]]
+name = "range"
+figure = "vco.f_high_ghz"
+min = 3.9375
+unit = "GHz"
+
+[[spec]]
+name = "area"
+figure = "model.area_mm2"
+stretch = true
+unit = "mm2"
+}
+
+test rows-read "rows, limits and flags are read" -body {
+    set rows [tables::rows $limits]
+    list [llength $rows] [dict get [lindex $rows 0] max] [dict get [lindex $rows 1] min] [dict get [lindex $rows 2] stretch]
+} -result {3 -40 3.9375 1}
+
+test rows-garbled "a limit that is no number fails" -body {
+    tables::rows "\[\[spec\]\]\nname = \"x\"\nfigure = \"a.b\"\nmax = lots\n"
+} -returnCodes error -match glob -result {*is not a number}
+
+test rows-none "a file without rows fails" -body {
+    tables::rows "kind = \"models\"\n"
+} -returnCodes error -result {no [[spec]] rows found}
+
+test worst-max-both-orders "a max row takes the largest, negative values in both orders" -body {
+    set row [lindex [tables::rows $limits] 0]
+    list [lindex [tables::worst $row {{typ -50.2} {fast -38.1} {slow -51.0}}] 0] \
+         [lindex [tables::worst $row {{slow -51.0} {fast -38.1} {typ -50.2}}] 0]
+} -result {fast fast}
+
+test worst-min-both-orders "a min row takes the smallest, in both orders" -body {
+    set row [lindex [tables::rows $limits] 1]
+    list [lindex [tables::worst $row {{typ 4.1} {slow 3.9} {fast 4.3}}] 0] \
+         [lindex [tables::worst $row {{fast 4.3} {slow 3.9} {typ 4.1}}] 0]
+} -result {slow slow}
+
+test worst-reported-magnitude "a reported row takes the largest magnitude, negative in both orders" -body {
+    set row [lindex [tables::rows $limits] 2]
+    list [lindex [tables::worst $row {{typ -8.6} {slow 3.0}}] 0] [lindex [tables::worst $row {{slow 3.0} {typ -8.6}}] 0]
+} -result {typ typ}
+
+test values-read "values.csv is read by row" -body {
+    set values [tables::values "row,where,value,unit,netlist\nspur,typ,-50.1,dBc,configured\nspur,fast,-38.2,dBc,configured\n"]
+    dict get $values spur
+} -result {{typ -50.1 configured} {fast -38.2 configured}}
+
+test values-garbled "a garbled line of values.csv fails" -body {
+    tables::values "row,where,value,unit,netlist\nspur,typ,abc,dBc,configured\n"
+} -returnCodes error -match glob -result {*is not a number}
+
+test values-header "an unknown header fails" -body {
+    tables::values "a,b\n1,2\n"
+} -returnCodes error -match glob -result {values.csv has an unknown header*}
+
+test table-status "met, unmet with its open reason, and a row with no figure" -body {
+    set rows [tables::rows $limits]
+    set values [tables::values "row,where,value,unit,netlist\nspur,typ,-50.1,dBc,configured\nspur,fast,-38.2,dBc,configured\nrange,slow,4.06,GHz,configured\n"]
+    set open [tables::pending "virga:spec:spur   K is high at fast\n# comment\n"]
+    lmap line [tables::table $rows $values $open] { lindex $line 3 }
+} -result {{unmet, open: K is high at fast} met {no figure}}
+
+test cpu-read "the children's times are summed" -setup {
+    set folder [makeDirectory tables_run]
+    file mkdir [file join $folder spec vco typ]
+    set channel [open [file join $folder spec vco typ cpu_time.txt] w]
+    puts $channel "0m0.010s 0m0.002s\n2m3.500s 0m1.500s"
+    close $channel
+} -body {
+    tables::cpu $folder
+} -cleanup {
+    removeDirectory tables_run
+} -result {{vco typ 125.0}}
+
+test cpu-garbled "an unreadable times file fails" -setup {
+    set folder [makeDirectory tables_bad]
+    file mkdir [file join $folder spec vco typ]
+    set channel [open [file join $folder spec vco typ cpu_time.txt] w]
+    puts $channel "garbage"
+    close $channel
+} -body {
+    tables::cpu $folder
+} -cleanup {
+    removeDirectory tables_bad
+} -returnCodes error -match glob -result {*cannot read the children's times}
+
+cleanupTests
