@@ -174,6 +174,84 @@ if {abs($residue) > 2 * $tolerance_ps * 1e-12} {
 
 # Take the static phase at zero charge from the last run's skew less its residue
 set static_phase [expr {([dict get $run skew] - $residue) * 1e12}]
+set locked_delay [expr {[lindex $delays end] - $residue}]
+
+# Hold vctrl at a window end and pulse the pump: one aligned cycle, then fb late by 1.5 and 3 ns and early by the same
+# The late and early cycles leave one switch pair on vctrl alone, while the
+# dummy follower takes the other source's whole current. The source holds vctrl
+# through 5 ohm, so a lone pulse moves it by about 1.3 mV. Through 50 ohm the
+# 13 mV step made the replica loop lift the up current by up to 10 % within
+# 3 ns, which in lock, with 0.1 mV of ripple, never happens.
+proc held_body {name level delay} {
+    global vdd dir held_offsets period
+    set edges {}
+    foreach offset [concat 0 $held_offsets [lmap offset $held_offsets {expr {-$offset}}]] {
+        lappend edges [expr {$delay + [llength $edges] * $period + $offset}]
+    }
+    set start [expr {1e-9 + $period - 3.5e-9}]
+    set stop [expr {$start + 4 * $period}]
+    set body "Vdd vdd 0 {vdd}\n[bias_lines]\n"
+    append body {
+* reference, 125 MHz from 50 ohm with 100 ps edges
+Vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
+Rref ref_src ref_in 50
+Xrefbuf ref_in ref vdd 0 refbuf
+
+* feedback clock through a kit buffer, one edge a cycle
+}
+    append body "Vfb fb_src 0 [pfdcp::pulse_train $edges 2e-9 100e-12 $vdd]\n"
+    append body {Xfbbuf fb fb_src vdd 0 sg13g2_buf_2
+Xwire_ref ref 0 cparasitic c=10f
+Xwire_fb fb 0 cparasitic c=10f
+
+* detector, pump and filter, with vctrl held
+Xpfd ref fb up upb dn dnb vdd 0 pfd
+Xcp up upb dn dnb ibias_cp cp_en preset vpre vcp vdd 0 cp
+Vprobe vcp vctrl 0
+Xlpf vctrl 0 lpf
+Xwire_var vctrl 0 cparasitic c=100f
+}
+    append body "Vhold hold 0 $level\nRhold hold vctrl 5\n"
+    append body ".ic v(vctrl)=$level v(xlpf.mid)=$level v(xpfd.upn)=$vdd v(xpfd.dnn)=$vdd\n"
+    append body ".option method=trap\n.tran 10p [expr {$stop + 0.5e-9}] 0 40p\n\n.control\nrun\n"
+    foreach cycle {0 1 2 3} label {late1 late2 early1 early2} {
+        set from [expr {$start + $cycle * $period}]
+        append body "meas tran $label integ i(vprobe) from=$from to=[expr {$from + $period}]\n"
+    }
+    append body "wrdata $dir/${name}_waves.txt v(vctrl) v(xcp.dummy) v(up) v(dn)\n.endc\n"
+    return [list $body $start $stop]
+}
+
+# Run each end, then solve it for the up and down currents of its lone pulses
+# The runs go one after the other, because every start rewrites kit_cells.spice,
+# which a run started just before may still be reading.
+set held_offsets {1.5e-9 3e-9}
+set excursion 0.0
+foreach level {0.35 0.85} {
+    set held_name pfdcp_held[string map {. {}} $level]
+    lassign [held_body $held_name $level $locked_delay] body start stop
+    set log [spice::run $held_name $body]
+    set charges {}
+    foreach label {late1 late2 early1 early2} { lappend charges [spice::value $log $label] }
+    lassign [spice::read_table $dir/${held_name}_waves.txt] times vctrl_held dummy_held up_held dn_held
+    set starts [lmap cycle {0 1 2 3} {expr {$start + $cycle * $period}}]
+    set up_widths [pfdcp::widths_in [pfdcp::pulses [measure::crossings $times $up_held $half rise] \
+        [measure::crossings $times $up_held $half fall]] $starts $period]
+    set dn_widths [pfdcp::widths_in [pfdcp::pulses [measure::crossings $times $dn_held $half rise] \
+        [measure::crossings $times $dn_held $half fall]] $starts $period]
+    lassign [pfdcp::pump_currents $charges $up_widths $dn_widths] up_current down_current
+    foreach current [list $up_current $down_current] {
+        set ratio [expr {$current / ($icp_up * 1e-6)}]
+        if {$ratio < 0.7 || $ratio > 1.3} {
+            error [format "%s: a lone pulse carried %.1f uA, far from Icp" $held_name [expr {$current * 1e6}]]
+        }
+    }
+    set held_mismatch($level) [pfdcp::mismatch_pct [list $up_current] [list $down_current]]
+    set distance [pfdcp::largest_excursion $times $vctrl_held $dummy_held $start $stop]
+    set excursion [expr {max($excursion, $distance)}]
+    puts stderr [format "bench: vctrl held at %s V: up %.1f uA, down %.1f uA, mismatch %.2f %%, dummy within %.1f mV" \
+        $level [expr {$up_current * 1e6}] [expr {$down_current * 1e6}] $held_mismatch($level) [expr {$distance * 1e3}]]
+}
 
 # Fit the ripple of vctrl over the last whole period and turn it into the spur
 lassign [spice::read_table $dir/${name}_vctrl.txt] times vctrl_wave
@@ -189,3 +267,6 @@ spice::figure reset_pulse_ps [expr {[dict get $run overlap] * 1e12}]
 spice::figure icp_up_ua $icp_up
 spice::figure icp_dn_ua $icp_dn
 spice::figure icp_mismatch_pct $mismatch
+spice::figure mismatch_035_pct $held_mismatch(0.35)
+spice::figure mismatch_085_pct $held_mismatch(0.85)
+spice::figure dummy_excursion_mv [expr {$excursion * 1e3}]

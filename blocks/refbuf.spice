@@ -8,7 +8,7 @@ XMn1 nx ref_in vss vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u
 XMn2 sch ref_in nx vss sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMp1 px ref_in vdd vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMp2 sch ref_in px vdd sg13_lv_pmos w=3u l=0.13u ng=2 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-* Feedback pair sets the hysteresis, about 0.1 V each side of mid-rail
+* Feedback pair sets the hysteresis, thresholds at 0.54 and 0.68 V at typ
 XMnf nx sch vdd vss sg13_lv_nmos w=0.3u l=0.13u as=0.1p ad=0.1p ps=1.28u pd=1.28u
 XMpf px sch vss vdd sg13_lv_pmos w=0.4u l=0.13u as=0.14p ad=0.14p ps=1.48u pd=1.48u
 

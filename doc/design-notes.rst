@@ -208,3 +208,105 @@ Correction check misled by the pump's start
 -------------------------------------------
 The ten-cycle run first judged the correction by the last phase error against the first and by vctrl's change. The pump's enable and the preset vctrl leave the oscillator about 350 ppm slow for the first cycles, so fb drifted later for seven cycles before the loop turned it, and vctrl carries R1's pulses. The check now takes the least-squares trend of fb's period over the ten cycles against the sign of the mean phase error. Seen in the loop bench, typ (fb late by 20 to 130 ps, period trend -2.6 ps a cycle).
 
+
+Charge pump
+-----------
+These entries come from the rebuild of the pump's replica amplifier and dummy follower and from the held-vctrl runs added to the pfdcp bench.
+
+Pump amplifiers starved at the low end of the control window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The replica amplifier and the dummy follower had NMOS inputs at vctrl. At ss, 1.14 V, -40 C their tails sat at 19 mV with vctrl at 0.35 V, and the follower's 15 uA could not hold the dummy node when a lone switch pair left it the other source's 240 uA. With dn alone on vctrl the dummy node sat 0.79 V above vctrl, and with up alone 0.36 V below it (cp step deck at ss, 1.14 V, -40 C, the case of review finding L5). In the held-vctrl runs of the pfdcp bench the lone pulses carried 173.6 uA up against 165.2 uA down at 0.35 V and 156.8 against 201.3 uA at 0.85 V (5.0 % and 24.9 %), with the dummy node 949 mV from vctrl. Both amplifiers now use cp_ota, a rail-to-rail input stage in which an NMOS pair and a PMOS pair (its n-well on its tail) are summed by mirrors. The NMOS tail keeps its current down to vctrl 0.45 V and the PMOS tail up to 0.55 V at ss, 1.14 V, -40 C. The follower drives a class-A output stage, a 1.25 Icp sink and a wide PMOS that sources up to 2.25 Icp. The same held runs now give 0.38 % and 0.19 %, with the dummy node within 156 mV. Seen in the pfdcp bench, ss, 1.14 V, -40 C, with the old and the new cp on the same decks.
+
+First complementary follower could not turn its output stage off
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first attempt at a rail-to-rail follower tied together the outputs of an NMOS-input and a PMOS-input five-transistor amplifier. Their output could only swing between the two tails, so at the fast corner with vctrl at 0.35 V the follower could not turn its PMOS output off, and the dummy node sat 55 mV above vctrl with dn alone on vctrl. At the slow corner with vctrl at 0.85 V it could not turn that PMOS fully on, and the dummy node sat 118 mV below vctrl with up alone. Seen in a cp DC sweep, fast and slow. The input pairs now reach the output only through mirrors (cp_ota), so the output swings to within 0.15 V of either rail, and the dummy node stays within 17 mV of vctrl in every DC case at every corner.
+
+Follower slewed through a lone pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first stage's 15 uA driving the output gate and the Miller capacitor (about 0.45 pF), the follower needed several nanoseconds to move its output gate, and the dummy node stayed 80 to 100 mV above vctrl for a whole 1.5 ns lone dn pulse. Seen in a held run of the pfdcp bench, ss, 1.14 V, -40 C, vctrl 0.85 V. The follower's output mirrors are now 1:4, so it slews at 60 uA, and the output PMOS is 160 um by 0.13 um, which swings the output from 0.25 to 2.25 Icp on about 0.1 V of gate.
+
+Follower rang with a light Miller capacitor
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With two input stages in parallel and 0.15 pF and 260 ohm of compensation, the follower rang at the fast corner with a sustained 80 mV on the dummy node while dn was alone on vctrl, because the doubled input transconductance over the lighter capacitor left the loop too little phase margin. Seen in a cp step deck, fast. The compensation is now 0.3 pF with 2 kohm of rppd, which settles a 240 uA step within about 5 ns at every corner. A capacitor of 1 or 2 pF on the dummy node was tried to hold it through the first nanosecond, but it lowered the output pole and the follower oscillated at the fast corner, so none is fitted.
+
+Detector reset timing read as pump mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first held-vctrl measure took the charge of a late-fb and an early-fb cycle less that of an aligned cycle. At ss, 1.14 V, -40 C and vctrl 0.85 V it read 3.6 % where the DC mismatch was 0.6 %. The detector resets 34 ps sooner after up when up arrives last (up pulse 211 ps against 245 ps in the aligned cycle), which adds a fixed 7 to 10 fC whatever the pulse length (runs of 1.5 and 3 ns gave the same excess). A second measure solved the three cycles for the two currents and one edge charge from the measured pulse widths, but at typ it moved from 0.14 % to 1.73 % when the locked phase moved by 0.8 ps, because the edges of the aligned cycle, 18 ps apart, interact. Seen in held runs of the pfdcp bench, ss, 1.14 V, -40 C, and typ. The bench now runs two late cycles (fb late by 1.5 and 3 ns) and two early ones, and takes each current from the difference of two cycles of the same kind, which share their edges.
+
+Held vctrl step disturbed the replica loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With vctrl held through 50 ohm, a lone pulse stepped vctrl by 13 mV. The replica loop then slewed its own midpoint after it through the 0.6 pF compensation capacitor, and the up current rose from 229 to 246 uA over a 3 ns lone pulse at typ (290 uA against 263 uA DC at fast), so the lone-pulse mismatch read 3.5 % at typ and 11.8 % at fast. Seen in held runs of the pfdcp bench, typ and fast, vctrl 0.35 V. The hold is now 5 ohm (1.3 mV a pulse), which reads 1.7 % at fast. In lock vctrl moves by about 0.1 mV a cycle, so the effect does not reach the locked loop, but during acquisition, when C2 alone takes a lone pulse, the up current runs high for some nanoseconds.
+
+Held runs raced on the kit cells file
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The two held-vctrl decks were first started side by side. One mismatch sample at typ failed with "unknown subckt sg13g2_buf_2", because spice::start rewrites kit_cells.spice in the run folder for every deck, and the second start truncated the file while the first ngspice was still reading it. Seen in sample 5 of ``signoff sim signoff/virga.toml pfdcp --corner typ --samples 6``. The held decks now run one after the other.
+
+
+Logic
+-----
+These entries come from the RTL and its Python mirror (model/logic.py) run against the plant of model/plant.py on its built-in typical parameters, in scripts and in the logic bench.
+
+Lock window overlapping the band-search count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+After the start-up calibration the lock detector's window stayed open for up to 64 cycles into the next band search, so the first trial (band 16) counted one period too many (482 against 467), and the search for 30.0 ended in band 16, 2.6 % low, where the loop could not lock. This happened because lock_detect looked at its run input only at the end of a window. lock_detect now closes its gate at once when the sequencer leaves lock detection. Seen first with model/logic.py against model/plant.py in a script (cold start to 30 + 1/65536), then in the logic bench.
+
+Counter loaded with P = 0 out of reset
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settings synchroniser into the fb domain reset to zero, so the modulator drove P = 0 for the first fb edges and the plant stopped with "event limit reached". The synchroniser now leaves reset holding N = 30. Seen in the first run of model/logic.py against the plant.
+
+Start-up calibration stuck at g 36 % high
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Calibrating on 30.5, g stopped at 12436 (one period is about 9120) with the trim at 0. At 30.5 the residue is only 0 or 1/2, so (r - 1/2) has a mean of -1/4 and the update follows the mean of the sign. The start at 1024 codes put the phase 50 ps away, past the range of the trim, so the trim railed and g settled where the biased sign balanced. The calibration now runs on 30 + 0x6A09/65536 (30.414), whose residues spread over the period. Seen with model/logic.py against the plant (cold start to 30.73, no noise), then in the logic bench, where case cold_start_fractional read -4.5 ppm at the lock flag before the fix.
+
+Lock flagged while g still followed a channel change
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+g scales with the oscillator period, so it must move by up to 3 % between 30.0 and 31.5. On the change to 31.5 lock was flagged while g was still moving, with -1.24 ppm over the first 256 cycles. On a mid-range fractional channel the sequencer now runs LMS for 384 cycles before it qualifies lock, which makes the lock time 15.4 us instead of 12.4 us. Seen in the logic bench, case channel_changes.
+
+Lock flag held while the reference was stopped
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The ref domain that judges lock stops with the reference, so the locked output stayed high during the stop and for a window after the return, with the loop far off. The locked output is now gated by the reference watch of the fb domain, and a missing reference seen by the fb domain restarts the sequence from the preset. Seen in the logic bench, case reference_stop.
+
+Logic paths longer than a period before layout
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A synthesis of pll_logic (Yosys, ABC on sg13g2 slow_1p08V_125C, 6.0 ns target) timed with OpenSTA at 8.0 and 6.5 ns and a 5 % derate, with no wires and no buffering, gave -2.6 ns on ref and -1.3 ns on fb. On ref the band search formed a 33-bit difference, a size compare and the band update in one period. On fb the 15 by 16 multiply and rounding of the DTC code, and the LMS add, rail compare and rail count behind the sign, were too long. The band-search difference is now registered a cycle before it is judged (7 more cycles a search). The modulator forms three partial products an edge early from a register one add ahead of the accumulator, and LMS applies its update an edge later and counts rail hits an edge after that. The same estimate then gives +0.91 ns on fb and +0.99 ns on ref. Seen in a pre-layout estimate in build/hand/logic/sta, slow_1p08V_125C, which is not a project script. The STA of the flow is the figure that counts.
+
+Lock error of a noiseless channel change from g and the trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Runs of model/channel.py without noise read 2.2 ppm on 31.5 and 17 to 21 ppm on 31.0078 over the 32 periods before the lock flag. There were three causes. First, g swung 60 LSB with the 64-cycle toggle of the trim, because (r - 1/2) has a mean on short residue patterns (-1/4 at f = 1/2) and the floor of the shifted step added its own bias. Second, the residues did not start from zero after the search, so their mean was not the one assumed. Third, g was carried across the range unscaled, up to 3.6 % off, and a near-integer channel never corrects it before lock. The residue is now centred on its own mean (1/2 less half the lowest set bit of the fraction), the size of the step is rounded half down, the step is 1/4 as large once lock is qualified, a zero fraction clears the accumulator, and g is scaled by N.f(before)/N.f(new) at each new channel (gain_scale). Words 1024 and 64512 now count as near-integer. After the fix, model.logic with the plant (a script in build/hand/logic, noiseless, 32-cycle means right after the flag) gives 31.5 within 0.01 ppm, 30.25 to 31.25 at 0.00 ppm, 31.0 to 30.75 within 0.52 ppm, 31.5 to 30.9844 within 0.39 ppm, and 30.0 to 31.0078 at 0.5 to 1.5 ppm. The last is the INL of the DTC (the built-in 0.6 ps bow and 0.15 ps segments) traced by the loop at the 1 MHz wrap rate. With a linear DTC the same change reads within 0.62 ppm.
+
+Testbench took the detector output at the end of its delay
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the detector-delay case g calibrated to +33 %. The testbench assigned the value of bbpd_q when the delay ended, so delays over 3 ns took the sign of the next period (the same misalignment as review finding R7). tb/logic_tb.sv now takes the value at the fb edge with an intra-assignment delay. Only the testbench was changed, because the RTL was right. Seen in the logic bench, case detector_delay.
+
+Testbench writes lost in the reset release
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first two bus writes after reset went to the ref domain while its reset synchroniser was still releasing, so the fractional cold start ran on 30.0. The testbench now waits four cycles after reset, and doc/logic.rst states that the bus is ignored for two ref cycles after reset. Seen in the logic bench, case cold_start_fractional.
+
+
+Phase-domain model
+------------------
+These entries come from the phase-domain model in model/ and its tests, on the built-in typical parameter set unless a run names another.
+
+Negative pushing read as no spur
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench measures the pushing of the DTC as -0.516 ps/mV, and the sideband of the feedback path came out at -606 dBc, because the size of the tone was taken from a signed beta and clipped at 1e-30. Each path now takes the magnitude, and a test flips the sign of every pushing. Seen in a hand run of the model bench, typ (build/hand/modelbench-model-typ).
+
+Kit standard-cell library counted in the area
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The netlist of the model bench includes the whole standard-cell netlist of the kit, so every unused cell became a top-level circuit, and the antenna diode of a cell had no footprint. Kit cells now always take their LEF footprint and are never a top. Seen in the same hand run of the model bench, typ.
+
+Prescaler edges counted twice under phase noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With budget noise the lock detector of the logic saw count errors of 2 on N.f 30.875 and left lock. The plant added the random-walk kick of the oscillator at the start of each period without counting the prescaler edges it crossed, and at that fraction the period boundary fell exactly on an edge, so a kick back and forth counted it twice. The edges that a kick crosses are now counted with its sign, and the 64-cycle sums then stay within 959 to 961 of 960. Seen in model.spur with model.logic, typ, built-in set.
+
+First fb edge unpaired in the step run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+model.step placed the first fb edge one period after the first reference edge, so the pump ran up for 8.8 ns with no fb edge to stop it, and the first error read 741 ps for 800 ps asked. The first fb edge now lands on the first reference edge, DTC delay included. Seen in tests/model/test_step.py.
+
+Start phase outside the first count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first count of the plant started at a negative phase, so the first period reported 10 prescaler edges for 15. The start phase now puts the first fb edge on the first reference edge. Seen in tests/model/test_plant.py.
+
+g carried over to near-integer channels
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the sign-data LMS of spur.py frozen within 1/64 of an integer, as in the planned update once every 524 us, and g kept from a calibration at 30.375, N.f 31.0078 gave -32.1 dBc and 30.9922 gave -32.3 dBc. Seen in python3 -m model.spur before model.logic existed, typ, built-in set. The wrap update of the logic removes this except on the smallest fractions. There, g carried over unscaled still gave -35.1 dBc on word 8, against -46.7 dBc with g scaled by N.f(calibration)/N.f at the change (spur.fractional_sweep with scale_g=True), and the logic now scales g at each new channel.

@@ -97,3 +97,83 @@ proc pfdcp::at {xs ys x} {
     }
     error "$x lies outside the sweep"
 }
+
+# PWL text of a clock with one rising edge at each of the given times
+# Each pulse rises and falls in rise seconds and stays high for high seconds.
+proc pfdcp::pulse_train {edges high rise level} {
+    measure::numbers "the edge times" $edges 1
+    measure::numbers "the pulse timing" [list $high $rise $level] 3
+    if {$high <= 0 || $rise <= 0} { error "the pulse width and rise time must be positive" }
+    set points [list 0 0]
+    set last 0.0
+    foreach edge $edges {
+        if {$edge <= $last} { error "the edge at [format %.4g $edge] s does not follow the pulse before it" }
+        lappend points $edge 0 [expr {$edge + $rise}] $level [expr {$edge + $rise + $high}] $level [expr {$edge + 2 * $rise + $high}] 0
+        set last [expr {$edge + 2 * $rise + $high}]
+    }
+    set text {}
+    foreach {time value} $points { append text [format " %.6g %.6g" $time $value] }
+    return "PWL([string trim $text])"
+}
+
+# Width of the one pulse that starts in each window, from lists of {start stop}
+proc pfdcp::widths_in {pulses starts period} {
+    measure::numbers "the window starts" $starts 1
+    set found {}
+    foreach start $starts {
+        set inside {}
+        foreach pulse $pulses {
+            lassign $pulse rise fall
+            if {$rise >= $start && $rise < $start + $period} { lappend inside [expr {$fall - $rise}] }
+        }
+        if {[llength $inside] != 1} {
+            error "[llength $inside] pulses start in the window at [format %.4g $start] s, not one"
+        }
+        lappend found [lindex $inside 0]
+    }
+    return $found
+}
+
+# Up and down currents from four cycles: two with fb late by different amounts, then two with fb early
+# Each cycle's charge is Iup times its up width, less Idown times its down width,
+# plus the charge of its edges. Two cycles of the same kind have the same edges,
+# so their difference leaves only the currents, and the two differences fix both.
+proc pfdcp::pump_currents {charges up_widths down_widths} {
+    foreach {what list} [list "the cycle charges" $charges "the up widths" $up_widths "the down widths" $down_widths] {
+        measure::numbers $what $list 4
+        if {[llength $list] != 4} { error "$what hold [llength $list] values, not 4" }
+    }
+    lassign $charges q1 q2 q3 q4
+    lassign $up_widths u1 u2 u3 u4
+    lassign $down_widths d1 d2 d3 d4
+    set late_up [expr {$u2 - $u1}]
+    set late_down [expr {$d2 - $d1}]
+    set early_up [expr {$u4 - $u3}]
+    set early_down [expr {$d4 - $d3}]
+    set det [expr {$early_up * $late_down - $late_up * $early_down}]
+    if {abs($det) <= 1e-6 * max(abs($late_up), abs($early_down)) ** 2} {
+        error "the late and early pairs do not differ in width, so the currents cannot be told apart"
+    }
+    set up [expr {(($q4 - $q3) * $late_down - ($q2 - $q1) * $early_down) / $det}]
+    set down [expr {($late_up * ($q4 - $q3) - $early_up * ($q2 - $q1)) / $det}]
+    return [list $up $down]
+}
+
+# Largest distance of b from a within the window from start to stop, over matched samples
+proc pfdcp::largest_excursion {times a b start stop} {
+    measure::numbers "the time column" $times 2
+    measure::numbers "the first column" $a 2
+    measure::numbers "the second column" $b 2
+    if {[llength $times] != [llength $a] || [llength $times] != [llength $b]} { error "the columns differ in length" }
+    if {$start < [lindex $times 0] || $stop > [lindex $times end] || $stop <= $start} {
+        error "the record does not cover [format %.4g $start] to [format %.4g $stop] s"
+    }
+    set largest ""
+    foreach time $times x $a y $b {
+        if {$time < $start || $time > $stop} continue
+        set distance [expr {abs($y - $x)}]
+        if {$largest eq "" || $distance > $largest} { set largest $distance }
+    }
+    if {$largest eq ""} { error "no sample lies in the window" }
+    return $largest
+}
