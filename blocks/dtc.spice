@@ -16,11 +16,14 @@ XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u
 XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 40 mV below vdd at 280 uA
 
 * comparator and output buffer
-* The PMOS trips a fixed voltage below vdd, as the ramp starts from vdd, so the ramp
-* length does not change with the supply. Its load is a constant current from the mirror,
-* whose gate is filtered so that the swing of sense does not reach the ramp current.
+* The PMOS trips a fixed voltage below vdd, where the ramp starts, but the delay still moves
+* with the supply. Each plate takes vdd times its capacitance off the ramp, so the step and
+* the range scale with vdd, and the tail under XMT follows vdd, which raises the ramp current
+* by about 0.04 % a mV. Together they give up to 1 ps/mV at code 0 at the slow corner.
+* The PMOS's load is a constant current from the mirror, whose gate is filtered so that the
+* swing of sense does not reach the ramp current.
 XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, trips near 0.6 V at typical
+XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
 XRS ibias sbias vss rppd w=0.5u l=100u  $ 52 kohm
 XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 30 ns with XRS
 xinv1 senseb sense vdd vss sg13g2_inv_1
@@ -102,8 +105,9 @@ XK1 mid1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 XK0 mid0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * fixed load
-* Keeps the plate step at code 0 to about 0.25 V, so the ramp reaches the comparator only
-* after every plate has settled.
-XCF ramp vss cap_cmim w=15.22u l=15.22u  $ 350 fF
+* Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled
+* the ramp is still at least 0.15 V above the comparator's trip at every corner. The ramp
+* keeps falling while the plates do, by up to 0.1 V at slow.
+XCF ramp vss cap_cmim w=18.3u l=18.3u  $ 505 fF
 Xw1 ramp vss cparasitic c=5f
 .ends dtc

@@ -33,6 +33,7 @@ proc modulated_edges {f0 df fm count} {
 }
 
 # Supply spur formula
+puts "measure: supply spur"
 
 test spur-20 {10 mV at 10 MHz with K = 20 MHz/V gives -40.0 dBc} {
     format %.1f [measure::supply_spur_dbc 20e6 10e-3 10e6]
@@ -59,6 +60,7 @@ test spur-zero {a zero ripple fails} -body {
 } -returnCodes error -match glob -result {*positive*}
 
 # Crossings and frequency
+puts "measure: crossings and frequency"
 
 test crossings-rise {a 1 GHz sine from 0.3 rad crosses zero rising just before whole nanoseconds} {
     lassign [sine 1e9 3 64 0.3] times values
@@ -100,6 +102,7 @@ test frequency-flat {a flat waveform has no frequency} -body {
 } -returnCodes error -match glob -result {*fewer than two*}
 
 # Pushing from a demodulated ripple
+puts "measure: pushing"
 
 test pushing-known {a 3.85 GHz clock swinging 200 kHz at 10 MHz under 10 mV gives K = 20 MHz/V} {
     set edges [modulated_edges 3.85e9 200e3 10e6 [expr {int(3.85e9 * 200e-9)}]]
@@ -142,6 +145,7 @@ test pushing-backwards {edges out of order fail} -body {
 } -returnCodes error -match glob -result {*time order*}
 
 # Phase error and frequency error
+puts "measure: phase and frequency error"
 
 proc clock_edges {start period count} {
     set edges {}
@@ -186,6 +190,20 @@ test lock-worst-both-orders {the largest phase error is found wherever it lies} 
          [near [dict get [measure::lock_figures $ref $fb2 32] phase_error] 30e-12 1e-18]
 } {1 1}
 
+test lock-worst-negative-both-orders {a negative largest phase error keeps its sign, early or late in the window} {
+    set ref [clock_edges 0 8e-9 40]
+    set fb1 [clock_edges 0 8e-9 40]
+    set fb2 $fb1
+    lset fb1 20 [expr {[lindex $fb1 20] - 30e-12}]
+    lset fb1 30 [expr {[lindex $fb1 30] + 12e-12}]
+    lset fb2 20 [expr {[lindex $fb2 20] + 12e-12}]
+    lset fb2 30 [expr {[lindex $fb2 30] - 30e-12}]
+    set a [measure::lock_figures $ref $fb1 32]
+    set b [measure::lock_figures $ref $fb2 32]
+    list [near [dict get $a phase_error] 30e-12 1e-18] [near [dict get $a signed_phase_error] -30e-12 1e-18] \
+         [near [dict get $b phase_error] 30e-12 1e-18] [near [dict get $b signed_phase_error] -30e-12 1e-18]
+} {1 1 1 1}
+
 test lock-missing-edges {a window with missing feedback edges fails} -body {
     measure::lock_figures [clock_edges 0 8e-9 40] [clock_edges 0 8e-9 20] 32
 } -returnCodes error -match glob -result {*have a feedback edge*}
@@ -199,6 +217,7 @@ test ppm-sign {3.78125 GHz against 3.78 GHz} {
 } 330.69
 
 # Power and averages
+puts "measure: power and averages"
 
 test power-known {10 mA from 1.2 V is 12 mW, whichever sign ngspice gives the current} {
     list [measure::power_mw 1.2 -10e-3] [measure::power_mw 1.2 10e-3]
@@ -217,6 +236,7 @@ test average-outside {a window outside the samples fails} -body {
 } -returnCodes error -match glob -result {*outside*}
 
 # Band overlap
+puts "measure: band overlap"
 
 test overlap-known {bands 3.50-3.56 and 3.53-3.59 GHz overlap by 30 MHz} {
     format %.1f [measure::band_overlap_mhz [dict create 0 {3.50e9 3.56e9} 1 {3.53e9 3.59e9}]]
@@ -227,6 +247,12 @@ test overlap-worst-both-orders {the least overlap is found in either pair} {
     set b [measure::band_overlap_mhz [dict create 0 {3.50e9 3.56e9} 1 {3.55e9 3.61e9} 2 {3.58e9 3.64e9}]]
     list [format %.1f $a] [format %.1f $b]
 } {10.0 10.0}
+
+test overlap-gap-both-orders {the widest gap is the least overlap, in either pair} {
+    set a [measure::band_overlap_mhz [dict create 0 {3.50e9 3.56e9} 1 {3.59e9 3.65e9} 2 {3.64e9 3.70e9}]]
+    set b [measure::band_overlap_mhz [dict create 0 {3.50e9 3.56e9} 1 {3.55e9 3.61e9} 2 {3.64e9 3.70e9}]]
+    list [format %.1f $a] [format %.1f $b]
+} {-30.0 -30.0}
 
 test overlap-gap {a gap between bands is a negative overlap} {
     format %.1f [measure::band_overlap_mhz [dict create 0 {3.50e9 3.56e9} 1 {3.58e9 3.64e9}]]
@@ -241,6 +267,7 @@ test overlap-garbled {a garbled frequency fails} -body {
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # DTC range, step and INL
+puts "measure: DTC range, step and INL"
 
 proc ramp {count step {offset 100.0}} {
     set delays {}
@@ -264,6 +291,41 @@ test dtc-step-worst-both-orders {the largest step is found rising or falling, ea
     list [format %.2f [measure::dtc_step_max_ps $a]] [format %.2f [measure::dtc_step_max_ps $b]]
 } {1.20 1.20}
 
+test dtc-step-negative-both-orders {a falling step is the largest when its magnitude is, early or late} {
+    # A permanent drop of 1.5 ps gives one step of -1.3 ps among steps of +0.2 ps
+    set a [ramp 2048 0.2]
+    for {set code 128} {$code < 2048} {incr code} { lset a $code [expr {[lindex $a $code] - 1.5}] }
+    set b [ramp 2048 0.2]
+    for {set code 1920} {$code < 2048} {incr code} { lset b $code [expr {[lindex $b $code] - 1.5}] }
+    list [format %.2f [measure::dtc_step_max_ps $a]] [format %.2f [measure::dtc_step_max_ps $b]]
+} {1.30 1.30}
+
+test dtc-step-mixed-both-orders {a +0.9 ps step and a -1.1 ps step give 1.1 ps in either order} {
+    set a [ramp 2048 0.2]
+    for {set code 100} {$code < 2048} {incr code} { lset a $code [expr {[lindex $a $code] + 0.7}] }
+    for {set code 1000} {$code < 2048} {incr code} { lset a $code [expr {[lindex $a $code] - 1.3}] }
+    set b [ramp 2048 0.2]
+    for {set code 100} {$code < 2048} {incr code} { lset b $code [expr {[lindex $b $code] - 1.3}] }
+    for {set code 1000} {$code < 2048} {incr code} { lset b $code [expr {[lindex $b $code] + 0.7}] }
+    list [format %.2f [measure::dtc_step_max_ps $a]] [format %.2f [measure::dtc_step_max_ps $b]]
+} {1.10 1.10}
+
+test dtc-range-falling {a DTC whose delay falls with the code has a negative range} {
+    format %.1f [measure::dtc_range_ps [ramp 2048 -0.2 500.0]]
+} -409.4
+
+test dtc-inl-negative-both-orders {a 1 ps dip shows about 1 ps INL, early or late} {
+    set a [ramp 2048 0.2]
+    lset a 300 [expr {[lindex $a 300] - 1.0}]
+    set b [ramp 2048 0.2]
+    lset b 1700 [expr {[lindex $b 1700] - 1.0}]
+    list [near [measure::dtc_inl_ps $a] 1.0 0.01] [near [measure::dtc_inl_ps $b] 1.0 0.01]
+} {1 1}
+
+test dtc-inl-gain {a line of any gain and offset has no INL} {
+    near [measure::dtc_inl_ps [ramp 2048 0.37 812.0]] 0.0 1e-9
+} 1
+
 test dtc-inl-known {a 1 ps bump in the middle of a line shows about 1 ps INL} {
     set a [ramp 2048 0.2]
     lset a 1024 [expr {[lindex $a 1024] + 1.0}]
@@ -279,6 +341,7 @@ test dtc-garbled {a garbled delay fails} -body {
 } -returnCodes error -match glob -result {*not a finite number*}
 
 # Edge pairing, delays and duty cycle
+puts "measure: edge pairing and duty cycle"
 
 test window-known {edges inside a window} {
     measure::window {0 1 2 3 4} 1 2
@@ -311,7 +374,84 @@ test duty-missing {a missing falling edge fails} -body {
     measure::duty_pct {0 1e-9 2e-9} {0.4e-9}
 } -returnCodes error -match glob -result {*no falling edge*}
 
+# Sample at a time
+puts "measure: sample at a time"
+
+test value-at-known {a ramp read between samples and on a sample} {
+    list [measure::value_at {0 1 2} {0.0 1.0 4.0} 1.5] [measure::value_at {0 1 2} {0.0 1.0 4.0} 1] [measure::value_at {0 1 2} {0.0 1.0 4.0} 2]
+} {2.5 1.0 4.0}
+
+test value-at-falling {a falling waveform reads lower later} {
+    format %.3f [measure::value_at {0 1e-9} {1.2 0.2} 0.25e-9]
+} 0.950
+
+test value-at-outside {a time outside the samples fails} -body {
+    measure::value_at {0 1 2} {0 1 4} 2.5
+} -returnCodes error -match glob -result {*outside the samples}
+
+test value-at-garbled {a garbled time fails} -body {
+    measure::value_at {0 1 2} {0 1 4} x
+} -returnCodes error -match glob -result {*not a finite number}
+
+test value-at-lengths {columns of different lengths fail} -body {
+    measure::value_at {0 1 2} {0 1} 1
+} -returnCodes error -match glob -result {*differ in length}
+
+# Counts of oscillator periods between div edges
+# The loop bench counts inline; these procs do the same count and modulus for it.
+puts "measure: period counts"
+
+proc osc_edges {period count} {
+    set edges {}
+    for {set i 1} {$i <= $count} {incr i} { lappend edges [expr {$i * $period}] }
+    return $edges
+}
+
+test counts-known {div edges 31 and 30 periods apart hold 31 and 30 edges} {
+    set period [expr {1.0 / 3.875e9}]
+    set div [list [expr {0.5 * $period}] [expr {31.5 * $period}] [expr {61.5 * $period}]]
+    measure::period_counts $div [osc_edges $period 70]
+} {31 30}
+
+test counts-on-edge {an oscillator edge on a div edge counts in the cycle that it ends} {
+    measure::period_counts {0 4 8} {1 2 3 4 5 6 7 8}
+} {4 4}
+
+test counts-backwards {div edges out of order fail} -body {
+    measure::period_counts {0 8 4} {1 2 3}
+} -returnCodes error -match glob -result {*not in time order*}
+
+test counts-short {a single div edge fails} -body {
+    measure::period_counts {0} {1 2 3}
+} -returnCodes error -match glob -result {*at least 2*}
+
+test counts-garbled {a garbled oscillator edge fails} -body {
+    measure::period_counts {0 4 8} {1 x 3}
+} -returnCodes error -match glob -result {*not a finite number}
+
+test modulus-known {P = 15 with S = 0, 1 and 2 gives 30, 31 and 32} {
+    list [measure::modulus {0 1.2 1.2 1.2 1.2 0 0} 0.6] [measure::modulus {0 1.2 1.2 1.2 1.2 0 1.2} 0.6] \
+         [measure::modulus {0 1.2 1.2 1.2 1.2 1.2 0} 0.6]
+} {30 31 32}
+
+test modulus-order {p4 is the first input: P = 16, S = 3 gives 35} {
+    measure::modulus {1.2 0 0 0 0 1.2 1.2} 0.6
+} 35
+
+test modulus-short {six inputs fail} -body {
+    measure::modulus {0 1.2 1.2 1.2 1.2 0} 0.6
+} -returnCodes error -match glob -result {*7 inputs*}
+
+test modulus-garbled {a garbled level fails} -body {
+    measure::modulus {0 1.2 1.2 abc 1.2 0 0} 0.6
+} -returnCodes error -match glob -result {*not a finite number}
+
+test modulus-low {P below 10 fails} -body {
+    measure::modulus {0 0 1.2 1.2 1.2 0 0} 0.6
+} -returnCodes error -match glob -result {P = 7 is below 10*}
+
 # Mean and trend
+puts "measure: mean and trend"
 
 test mean-known {the mean of 1, 2 and 6 is 3} {
     measure::mean {1 2 6}

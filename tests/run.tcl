@@ -30,6 +30,10 @@ foreach file [lsort [glob -directory $here *.test]] {
         continue
     }
     lassign $summary - total pass skip fail
+    if {$total == 0} {
+        puts "tests: [file tail $file] ran no cases, which counts as failed"
+        lappend unexpected "[file tail $file] (empty)"
+    }
     if {$skip > 0} {
         puts "tests: [file tail $file] skipped $skip cases, which counts as failed"
         lappend unexpected "[file tail $file] (skipped)"

@@ -12,6 +12,13 @@ namespace eval dtc {
     variable warmup {2047 0 1024}
     # Code at which the binary weights are measured, in the middle of the range
     variable weight_base 1024
+    # The ref edge leads div's by this much, so it reaches the pfd and bbpd before fb at every
+    # code and corner, and both detectors reset every period as in the loop
+    variable ref_lead 0.3e-9
+    # bbpd trim bits, trim4 first: the middle code
+    variable trim {1 0 0 0 0}
+    # Bottom plates of the units and bits, all of which fall at code 0
+    variable plates {bp_g1 bp_g2 bp_g3 bp_g4 bp_g5 bp_g6 bp_g7 bp_u7 bp_b6 bp_b5 bp_b4 bp_b3 bp_b2 bp_b1 bp_b0}
 }
 
 # Supply expression for a deck: the corner's vdd, shifted by offset volts
@@ -21,12 +28,15 @@ proc dtc::supply {offset} {
 }
 
 # Deck lines of the bias block, the div clock, the code drivers, the DTC and its loads
-proc dtc::body {codes supply} {
+# With detectors 0 the pfd and bbpd blocks and their ref clock are left out of the deck.
+proc dtc::body {codes supply {detectors 1}} {
     variable period
     variable high
     variable start
     variable code_at
     variable code_edge
+    variable ref_lead
+    variable trim
 
     set body "Vdd vdd 0 $supply\n"
     append body "* bias at its default codes, enabled\n"
@@ -52,50 +62,126 @@ proc dtc::body {codes supply} {
     }
 
     append body "Xdtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dtc fb vdd 0 dtc\n"
-    append body "* loads: a PFD NAND input, the BBPD input stage and the logic's clock buffer\n"
-    append body "Xpfd pfd_out fb vdd vdd 0 sg13g2_nand2_1\n"
-    append body "Xbbpd bbpd_out fb vdd 0 sg13g2_inv_1\n"
+    append body "* loads: the logic's clock buffer and the wire\n"
     append body "Xlogic logic_out fb vdd 0 sg13g2_buf_2\n"
     append body "Xw1 fb 0 cparasitic c=5f\n"
+    if {!$detectors} { return $body }
+
+    # Load fb as in the loop, with a ref edge every period so neither detector holds a state
+    append body "* loads: the pfd and bbpd blocks, with a ref clock\n"
+    append body "Vref ref_in 0 pulse(0 $supply [format %.4e [expr {$start - $ref_lead}]] 50p 50p [format %.4e [expr {$high - 50e-12}]] $period)\n"
+    append body "Xref ref ref_in vdd 0 sg13g2_buf_2\n"
+    append body "Xpfd ref fb up upb dn dnb vdd 0 pfd\n"
+    set pins [lmap bit $trim { expr {$bit ? "vdd" : "0"} }]
+    append body "Xbbpd ref fb [join $pins " "] bbpd_q vdd 0 bbpd\n"
     return $body
 }
 
-# Delay in ps from each rising edge of div to the rising edge of fb, for each code in turn
-# The run fails when fb rises more or less often than div, which a glitch would cause.
-proc dtc::delays {codes {name dtc} {offset 0}} {
+# Run a code sequence, one code a div period, and return the columns of time, div, fb and
+# the nodes asked for
+proc dtc::run {codes name {offset 0} {detectors 1} {nodes {}}} {
     variable period
     variable start
-    variable warmup
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
     }
-    set all [concat $warmup $codes]
-    set count [llength $all]
-    set stop [expr {$start + $count * $period}]
+    set stop [expr {$start + [llength $codes] * $period}]
     set table [file join [spice::dir] $name.dat]
     file delete -force $table
 
     # Keep the truncation error tight: the delay steps are a few tenths of a ps, and at
     # trtol=0.1 a code still read 0.2 ps apart from one period to the next at slow
-    set body [body $all [supply $offset]]
+    set body [body $codes [supply $offset] $detectors]
     append body ".option method=trap trtol=0.05\n"
     append body ".tran 1n [format %.6e $stop] 0 1n\n"
-    append body ".control\nrun\nwrdata $table v(div) v(fb)\n.endc\n"
-    spice::run $name $body
+    set saved [concat {v(div) v(fb)} $nodes]
+    append body ".control\nrun\nrusage all\nwrdata $table [join $saved " "]\n.endc\n"
+    set log [spice::run $name $body]
+    puts stderr [format "bench: %s took %.1f s of CPU" $name [dict get [spice::run_cost $log] cpu_s]]
 
-    lassign [spice::read_table $table] times div fb
-    set level [expr {([spice::vdd] + $offset) / 2.0}]
+    set columns [spice::read_table $table]
+    if {[llength $columns] != [llength $saved] + 1} {
+        error "$name: [llength $columns] columns, not [expr {[llength $saved] + 1}]"
+    }
+    return $columns
+}
+
+# Delay in ps from each rising edge of div to the rising edge of fb, skipping the first edges
+# The run fails when fb rises more or less often than div, which a glitch would cause.
+proc dtc::edge_delays {times div fb level count skip name} {
+    variable period
     set ins [measure::crossings $times $div $level rise]
     set outs [measure::crossings $times $fb $level rise]
     if {[llength $ins] != $count} { error "$name: div rose [llength $ins] times, not $count" }
     if {[llength $outs] != $count} { error "$name: fb rose [llength $outs] times for $count div edges" }
     set result {}
-    foreach in [lrange $ins [llength $warmup] end] out [lrange $outs [llength $warmup] end] {
+    foreach in [lrange $ins $skip end] out [lrange $outs $skip end] {
         set delay [expr {($out - $in) * 1e12}]
         if {$delay <= 0 || $delay >= $period * 0.5e12} { error "$name: fb at $out does not follow div at $in" }
         lappend result $delay
     }
     return $result
+}
+
+# Delay in ps of each code in turn, after the warmup codes
+proc dtc::delays {codes {name dtc} {offset 0} {detectors 1}} {
+    variable warmup
+    set all [concat $warmup $codes]
+    lassign [run $all $name $offset $detectors] times div fb
+    set level [expr {([spice::vdd] + $offset) / 2.0}]
+    return [edge_delays $times $div $fb $level [llength $all] [llength $warmup] $name]
+}
+
+# Delay pushing in ps/mV at each code, from runs at vdd minus and plus 10 mV
+# Both runs take the same codes after one period at full scale, so what is left of the
+# start's settling cancels in the difference.
+proc dtc::pushing {codes {name dtc_vdd} {detectors 0}} {
+    set all [concat {2047} $codes]
+    set result [dict create]
+    foreach side {low high} offset {-0.01 0.01} {
+        lassign [run $all ${name}_$side $offset $detectors] times div fb
+        set level [expr {([spice::vdd] + $offset) / 2.0}]
+        set $side [edge_delays $times $div $fb $level [llength $all] 1 ${name}_$side]
+    }
+    foreach code $codes down $low up $high {
+        puts stderr [format "bench: code %4d delay %.3f ps at vdd - 10 mV, %.3f ps at vdd + 10 mV" $code $down $up]
+        dict set result $code [expr {($up - $down) / 20.0}]
+    }
+    return $result
+}
+
+# Ramp voltage where every bottom plate has fallen below vdd/10 after the div edge at edge
+proc dtc::ramp_start {times ramp plates vdd edge} {
+    measure::numbers "the supply and the edge" [list $vdd $edge] 2
+    if {![llength $plates]} { error "the ramp start needs at least one bottom plate" }
+    set settled $edge
+    foreach plate $plates {
+        set falls [lmap t [measure::crossings $times $plate [expr {$vdd / 10.0}] fall] { expr {$t > $edge ? $t : [continue]} }]
+        if {![llength $falls]} { error "a bottom plate does not fall after the div edge at $edge" }
+        set settled [expr {max($settled, [lindex $falls 0])}]
+    }
+    return [measure::value_at $times $ramp $settled]
+}
+
+# Ramp voltage at which sense crosses vdd/2, from a DC sweep of the ramp node
+proc dtc::trip_level {ramps senses vdd} {
+    set trips [measure::crossings $ramps $senses [expr {$vdd / 2.0}] fall]
+    if {[llength $trips] != 1} { error "sense crosses vdd/2 [llength $trips] times over the ramp sweep, not once" }
+    return [lindex $trips 0]
+}
+
+# Comparator trip of the DTC, with the ramp node held by a source and swept
+proc dtc::trip {{name dtc_trip}} {
+    set table [file join [spice::dir] $name.dat]
+    file delete -force $table
+    set body [body {0} [supply 0] 0]
+    append body "* hold the ramp node and sweep it\n"
+    append body "Vramp xdtc.ramp 0 dc 0\n"
+    append body ".dc Vramp 0 [spice::vdd] 1m\n"
+    append body ".control\nrun\nwrdata $table v(xdtc.sense)\n.endc\n"
+    spice::run $name $body
+    lassign [spice::read_table $table] ramps senses
+    return [trip_level $ramps $senses [spice::vdd]]
 }
 
 # Delays of all 2048 codes from the measured elements
@@ -104,6 +190,18 @@ proc dtc::delays {codes {name dtc} {offset 0}} {
 # measured delays at its ends and spreads the span in proportion to the binary weights,
 # which a least-squares fit takes from the codes measured above weight_base.
 proc dtc::compose {at} {
+    variable weight_base
+    if {[catch {dict size $at}]} { error "the measured delays are not a dictionary of codes" }
+    dict for {code delays} $at {
+        if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
+        measure::numbers "code $code" $delays
+    }
+    set needed {}
+    for {set m 0} {$m < 16} {incr m} { lappend needed [expr {128 * $m}] [expr {128 * $m + 127}] }
+    for {set bit 0} {$bit < 7} {incr bit} { lappend needed [expr {$weight_base + (1 << $bit)}] }
+    foreach code $needed {
+        if {![dict exists $at $code]} { error "the measured delays lack code $code" }
+    }
     set weights [binary_weights $at]
     set total [tcl::mathop::+ {*}$weights]
     if {$total <= 0} { error "the binary weights do not add up to a positive delay" }
@@ -153,14 +251,13 @@ proc dtc::binary_weights {at} {
 
 
 # Codes that compose needs, with checking codes, in a fixed shuffled order
-# Above weight_base go each bit alone and each run of low bits (3, 7 ... 63), and the base
-# itself three times, so that the fit has twice as many delays as weights.
+# Above weight_base each bit goes alone. The base is measured twice, as it also starts a
+# segment, so the fit has nine delays for its eight unknowns.
 proc dtc::element_codes {checks} {
     variable weight_base
-    set codes [list $weight_base $weight_base]
+    set codes [list $weight_base]
     for {set m 0} {$m < 16} {incr m} { lappend codes [expr {128 * $m}] [expr {128 * $m + 127}] }
     for {set bit 0} {$bit < 7} {incr bit} { lappend codes [expr {$weight_base + (1 << $bit)}] }
-    for {set bit 2} {$bit < 7} {incr bit} { lappend codes [expr {$weight_base + (1 << $bit) - 1}] }
     set codes [concat $codes $checks]
     return [shuffle $codes 7]
 }

@@ -258,6 +258,49 @@ proc measure::dtc_inl_ps {delays} {
     return $largest
 }
 
+# Value of a waveform at time t, by linear interpolation between its samples
+proc measure::value_at {times values t} {
+    numbers "the time column" $times 2
+    numbers "the value column" $values 2
+    numbers "the time" [list $t]
+    if {[llength $times] != [llength $values]} { error "the time and value columns differ in length" }
+    if {$t < [lindex $times 0] || $t > [lindex $times end]} { error "the time $t lies outside the samples" }
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index == [llength $times] - 1} { return [lindex $values end] }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    if {$t1 <= $t0} { return $v0 }
+    return [expr {$v0 + ([lindex $values $index+1] - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# Count of oscillator edges in each div cycle, an edge on a div edge counting in the cycle it ends
+proc measure::period_counts {div_edges osc_edges} {
+    numbers "the div edges" $div_edges 2
+    numbers "the oscillator edges" $osc_edges 1
+    set counts {}
+    foreach start [lrange $div_edges 0 end-1] stop [lrange $div_edges 1 end] {
+        if {$stop <= $start} { error "the div edges are not in time order at $stop" }
+        set counted 0
+        foreach edge $osc_edges {
+            if {$edge > $start && $edge <= $stop} { incr counted }
+        }
+        lappend counts $counted
+    }
+    return $counts
+}
+
+# Division ratio 2P + S from the levels of the counter inputs p4 to p0, s1 and s0
+proc measure::modulus {levels threshold} {
+    if {[llength $levels] != 7} { error "the counter has 7 inputs (p4 to p0, s1, s0), not [llength $levels]" }
+    numbers "the counter inputs and threshold" [concat $levels [list $threshold]] 8
+    set word 0
+    foreach level $levels { set word [expr {2 * $word + ($level > $threshold)}] }
+    set p [expr {$word >> 2}]
+    if {$p < 10} { error "P = $p is below 10, the least the counter supports" }
+    return [expr {2 * $p + ($word & 3)}]
+}
+
 # Edges from start to start + span
 proc measure::window {edges start span} {
     set kept {}

@@ -44,26 +44,51 @@ proc spice::kit_cells {netlist} {
         regexp -nocase {\.subckt\s+(\S+)} $block -> name
         if {[string tolower $name] ni $defined} { append kept [string trimleft $block \n] \n }
     }
+    # Write through a new file and a rename, so a deck that is already reading
+    # the file beside a second deck's start never sees it half written
     set path [file join [dir] kit_cells.spice]
-    write_file $path $kept
+    if {![file exists $path] || [read_file $path] ne $kept} {
+        set fresh $path.[pid].[clock clicks]
+        write_file $fresh $kept
+        file rename -force $fresh $path
+    }
     return $path
 }
 
 # Check that each named cell is in the netlist as transistors, not a stand-in
+# A cell of passive elements only, such as the coil's pi model, needs no kit device.
 proc spice::require_transistors {cells} {
     variable kit_devices
     set text [read_file [env NETLIST]]
     set pattern [join $kit_devices |]
     foreach cell $cells {
-        set found [regexp -nocase -- "\n\\.subckt\[ \t\]+$cell\[ \t\](.*?)\n\\.ends" "\n$text" -> body]
-        if {!$found} { error "the netlist holds no .subckt $cell" }
-        if {[regexp -nocase -line {^\s*[bEFGH]\S*\s} $body]} {
-            error "$cell holds a controlled source, so it is not the transistor circuit"
+        set body [subckt_body $text $cell]
+        if {[regexp -nocase -line {^\s*[abEFGH]\S*\s} $body]} {
+            error "$cell holds a controlled source or an XSPICE model, so it is not the transistor circuit"
         }
-        if {![regexp -nocase -- "($pattern|sg13g2_\\w+)" $body]} {
+        if {[regexp -nocase -- "($pattern|sg13g2_\\w+)" $body]} continue
+        if {[regexp -nocase -line {^\s*[^*+.\s rlck]} $body]} {
             error "$cell holds no device of the kit"
         }
     }
+}
+
+# Lines of a subcircuit between its .subckt line, with that line's continuations, and its .ends
+# A non-greedy pattern over the whole netlist took seconds a cell, and ran on past the cell's
+# own .ends, so only the start is matched.
+proc spice::subckt_body {text cell} {
+    set text "\n$text"
+    if {![regexp -nocase -indices -- "\n\\.subckt\[ \t\]+[string map {. \\.} $cell]\[ \t\]" $text where]} {
+        error "the netlist holds no .subckt $cell"
+    }
+    set from [expr {[lindex $where 1] + 1}]
+    set to [string first "\n.ends" [string tolower $text] $from]
+    if {$to < 0} { error "the netlist holds no .ends for .subckt $cell" }
+    set lines [lrange [split [string range $text $from [expr {$to - 1}]] \n] 1 end]
+    while {[llength $lines] && [string match {+*} [string trimleft [lindex $lines 0]]]} {
+        set lines [lrange $lines 1 end]
+    }
+    return [join $lines \n]
 }
 
 proc spice::read_file {path} {
@@ -87,7 +112,14 @@ proc spice::start {name body} {
     set log [file join $dir $name.log]
     write_file $deck "* $name at [corner]\n[preamble]$body\n.end\n"
     puts stderr "bench: running $name at [corner]"
-    set channel [open |[list ngspice -b $deck >& $log] w]
+
+    # Append the shell's process times to the log, because ngspice's own analysis time is
+    # elapsed time and grows with the machine's load. The shell passes a kill on to ngspice.
+    set script {ngspice -b "$1" > "$2" 2>&1 & child=$!
+trap 'kill $child 2>/dev/null; exit 143' TERM INT HUP
+wait $child; status=$?
+echo "cpu times of the shell and of ngspice:" >> "$2"; times >> "$2"; exit $status}
+    set channel [open |[list sh -c $script sh $deck $log] w]
     return [list $name $channel $log [clock milliseconds]]
 }
 
@@ -101,17 +133,58 @@ proc spice::finish {handle} {
     if {$status && ![regexp {Total analysis time} $text]} {
         error "ngspice failed on $name: $message (see $log)"
     }
+    if {[catch {check_log $text $name [temp]} message]} { error "$message (see $log)" }
+    return $text
+}
+
+# Fail on an ngspice error, an aborted run, a run at another temperature or a log with no analysis
+proc spice::check_log {text name temperature} {
     foreach line [split $text \n] {
         if {[regexp {^\s*(Error|ERROR|Fatal|FATAL)\y|^error:|Timestep too small|simulation\(s\) aborted|Unable to open input file|no such command|is not a valid .* line} $line]} {
-            error "ngspice reported '[string trim $line]' on $name (see $log)"
+            error "ngspice reported '[string trim $line]' on $name"
         }
     }
     set temperatures [regexp -all -inline {Doing analysis at TEMP = ([-0-9.e+]+)} $text]
-    if {[llength $temperatures] == 0} { error "$name ran no analysis (see $log)" }
+    if {[llength $temperatures] == 0} { error "$name ran no analysis" }
     foreach {- used} $temperatures {
-        if {abs($used - [temp]) > 0.01} { error "$name ran at $used C, not at the corner's [temp] C" }
+        if {abs($used - $temperature) > 0.01} { error "$name ran at $used C, not at the corner's $temperature C" }
     }
     return $text
+}
+
+# Time points of a run and its times in seconds, from a log of spice::start
+# The points come from the statistics that '.option acct' or 'rusage all' print. analysis_s
+# is ngspice's 'Total analysis time', which is elapsed time on this build; cpu_s is the
+# user and system time of ngspice that the shell appends.
+proc spice::run_cost {text} {
+    set cost [dict create]
+    foreach {key label} {points {Transient timepoints} accepted {Accepted timepoints} rejected {Rejected timepoints}} {
+        if {![regexp -line "^\\s*$label\\s*=\\s*(\\d+)\\s*$" $text -> number]} {
+            error "the log prints no '$label': run the deck with .option acct or rusage all"
+        }
+        dict set cost $key $number
+    }
+    if {![regexp -line {^\s*Total analysis time \(seconds\)\s*=\s*(\S+)\s*$} $text -> seconds] || ![finite $seconds]} {
+        error "the log prints no analysis time"
+    }
+    dict set cost analysis_s $seconds
+    dict set cost cpu_s [cpu_seconds $text]
+    return $cost
+}
+
+# User plus system seconds of ngspice, from the process times that spice::start appends
+proc spice::cpu_seconds {text} {
+    set pattern {cpu times of the shell and of ngspice:\n\s*\d+m[0-9.]+s\s+\d+m[0-9.]+s\s*\n\s*(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s}
+    if {![regexp $pattern $text -> user_minutes user_seconds system_minutes system_seconds]} {
+        error "the log holds no process times of ngspice"
+    }
+    return [expr {60 * $user_minutes + $user_seconds + 60 * $system_minutes + $system_seconds}]
+}
+
+# True for a finite number, false for text, NaN and infinities
+proc spice::finite {value} {
+    if {![string is double -strict $value] || [catch {expr {double($value)}} number]} { return 0 }
+    return [expr {$number == $number && abs($number) != Inf}]
 }
 
 # Run one deck in the run folder and wait for it
@@ -159,9 +232,9 @@ proc spice::read_table {path} {
             error "$path: a row has [llength $words] words, not [expr {2 * ([llength $columns] - 1)}]"
         }
         foreach word $words {
-            if {![string is double -strict $word]} {
+            if {![finite $word]} {
                 close $channel
-                error "$path: '$word' is not a number"
+                error "$path: '$word' is not a finite number"
             }
         }
         lset columns 0 end+1 [lindex $words 0]
@@ -176,7 +249,7 @@ proc spice::read_table {path} {
 
 # Print a figure for signoff
 proc spice::figure {name value {source ""}} {
-    if {![string is double -strict $value] || $value ne $value} { error "$name has no finite value: $value" }
+    if {![finite $value]} { error "$name has no finite value: $value" }
     puts [format "%s = %.6g" $name $value]
     if {$source ne ""} { puts stderr "bench: $name from $source" }
 }
