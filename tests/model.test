@@ -1,0 +1,163 @@
+# Model bench measurements on known answers
+
+package require tcltest
+namespace import ::tcltest::*
+set lib [file join [file dirname [info script]] .. benches lib]
+foreach library {spice measure vco model} { source [file join $lib $library.tcl] }
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# Make the response of R1 in series with C1, and C2, per volt at omega
+proc filter_response {r1 c1 c2 omega} {
+    # Z1 = R1 + 1/(j w C1); vm = (1/(j w C1)) / Z1; I = 1/Z1 + j w C2
+    set zr $r1
+    set zi [expr {-1.0 / ($omega * $c1)}]
+    set magnitude [expr {$zr * $zr + $zi * $zi}]
+    set yr [expr {$zr / $magnitude}]
+    set yi [expr {-$zi / $magnitude}]
+    # vm = Y1 / (j w C1) = Y1 * (-j / (w C1))
+    set vm_r [expr {$yi / ($omega * $c1)}]
+    set vm_i [expr {-$yr / ($omega * $c1)}]
+    return [list $yr [expr {$yi + $omega * $c2}] $vm_r $vm_i]
+}
+
+# Make a sine's samples and place a step of phase after one time
+proc kicked_sine {f shift_at shift count step} {
+    set pi [expr {acos(-1)}]
+    set times {}
+    set values {}
+    for {set t 0.0} {$t < $count / $f} {set t [expr {$t + $step}]} {
+        set delay [expr {$t > $shift_at ? $shift : 0.0}]
+        lappend times $t
+        lappend values [expr {sin(2 * $pi * $f * ($t - $delay))}]
+    }
+    return [list $times $values]
+}
+
+test filter-typical {R1, C1 and C2 come back from the response of the drawn filter} -body {
+    set omega [expr {2 * acos(-1) * 2e6}]
+    lassign [model::filter_values $omega {*}[filter_response 12e3 36e-12 1.8e-12 $omega]] r1 c1 c2
+    list [near $r1 12e3 1] [near $c1 36e-12 1e-15] [near $c2 1.8e-12 1e-16]
+} -result {1 1 1}
+
+test filter-swapped {a large C2 and a small C1 are told apart} -body {
+    set omega [expr {2 * acos(-1) * 1e6}]
+    lassign [model::filter_values $omega {*}[filter_response 5e3 2e-12 20e-12 $omega]] r1 c1 c2
+    list [near $r1 5e3 1] [near $c1 2e-12 1e-16] [near $c2 20e-12 1e-15]
+} -result {1 1 1}
+
+test filter-garbled {a response without C1 fails} -body {
+    model::filter_values 1e7 1e-3 2e-4 0.5 0.0
+} -returnCodes error -match glob -result {*does not resolve C1*}
+
+test line-fit {gain, offset and residues of a bowed line} -body {
+    set codes {0 512 1024 1536 2047}
+    set delays [lmap c $codes { expr {200e-12 + 0.46e-12 * $c + 1e-12 * sin(acos(-1) * $c / 2047.0)} }]
+    lassign [model::line_fit $codes $delays] gain offset residues
+    list [near $gain 0.46e-12 0.01e-12] [expr {[lindex $residues 2] > 0.4e-12}] [expr {[lindex $residues 0] < 0}]
+} -result {1 1 1}
+
+test line-fit-falling {a falling line gives a negative gain} -body {
+    lindex [model::line_fit {0 10 20} {3.0 2.0 1.0}] 0
+} -result -0.1
+
+test line-fit-missing {a delay list shorter than the codes fails} -body {
+    model::line_fit {0 10 20} {1.0 2.0}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test kick-shift {a delay of 0.3 ps after a kick reads as +0.3 ps, and an advance as -0.3 ps} -body {
+    set f 3.85e9
+    set period [expr {1.0 / $f}]
+    set results {}
+    foreach shift {0.3e-12 -0.3e-12} {
+        lassign [kicked_sine $f [expr {5.25 * $period}] $shift 12 0.5e-12] times values
+        set row [lindex [model::kick_shifts $times $values [list [expr {5.25 * $period}]] 3] 0]
+        lappend results [near [lindex $row 0] 0.25 0.01] [near [lindex $row 1] $shift 0.01e-12]
+    }
+    set results
+} -result {1 1 1 1}
+
+test kick-shift-too-late {a kick without three crossings after it fails} -body {
+    set f 3.85e9
+    lassign [kicked_sine $f 0 0 6 1e-12] times values
+    model::kick_shifts $times $values [list [expr {5.1 / $f}]] 3
+} -returnCodes error -match glob -result {*too few zero crossings*}
+
+test phase-noise-white {a flat sensitivity and white noise give h^2 S / (8 pi^2 f^2)} -body {
+    set h 1e12
+    set level [lindex [model::phase_noise {1e6} [list $h $h] {1e-22 1e-22} [dict create g {{0.0} {0.0}}]] 0]
+    near $level [expr {10 * log10($h * $h * 1e-22 / (8 * acos(-1) ** 2 * 1e12))}] 1e-9
+} -result 1
+
+test phase-noise-flicker {a sensitivity of zero mean cancels a coherent flicker generator} -body {
+    set cancelled [lindex [model::phase_noise {1e4} {1e12 -1e12} {1e-30 1e-30} [dict create g {{1e-10} {1e-10}}]] 0]
+    set kept [lindex [model::phase_noise {1e4} {1e12 1e12} {1e-30 1e-30} [dict create g {{1e-10} {1e-10}}]] 0]
+    list [expr {$kept - $cancelled > 60}] [near $kept [expr {10 * log10(1e24 * 1e-20 / (8 * acos(-1) ** 2 * 1e8))}] 1e-6]
+} -result {1 1}
+
+test phase-noise-garbled {white densities of the wrong length fail} -body {
+    model::phase_noise {1e6} {1 2 3} {1 2} {}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test periodic-at {interpolation wraps around the cycle} -body {
+    list [near [model::periodic_at {0.9 0.1 0.5} {1.0 3.0 -1.0} 0.0] 2.0 1e-9] [near [model::periodic_at {0.1 0.5 0.9} {3.0 -1.0 1.0} 0.3] 1.0 1e-9]
+} -result {1 1}
+
+test phase-gap {the largest gap wraps round the cycle} -body {
+    list [model::phase_gap {0.1 0.2 0.3}] [model::phase_gap {1.05 0.55}]
+} -match glob -result {0.8* 0.5*}
+
+test solve-control {vctrl and K from a straight tuning line} -body {
+    set points {{0.35 3.80e9} {0.475 3.8125e9} {0.6 3.825e9} {0.725 3.8375e9} {0.85 3.85e9}}
+    lassign [model::solve_control $points 3.83e9] vctrl k
+    list [near $vctrl 0.65 1e-6] [near $k 1e8 1e3]
+} -result {1 1}
+
+test solve-control-flat {a falling tuning curve fails} -body {
+    model::solve_control {{0.35 3.9e9} {0.6 3.8e9} {0.85 3.7e9}} 3.8e9
+} -returnCodes error -match glob -result {*not positive*}
+
+test nearest-bands {each target takes the nearest band, in either order, and asks for missing neighbours} -body {
+    set centre [dict create 20 3.80e9 21 3.825e9 22 3.85e9]
+    list [model::nearest_bands $centre {3.82e9 3.851e9}] [model::nearest_bands [dict create 22 3.85e9 21 3.825e9 20 3.80e9] {3.851e9 3.82e9}]
+} -result {{{21 22} 23} {{22 21} 23}}
+
+test tuning-known-bank {band, vctrl and K of every channel from a known tuning law} -setup {
+    # Replace the oscillator runs by f = 3.5 GHz + 15 MHz band + 100 MHz/V x + 40 MHz/V^2 x^2, x = vctrl - 0.6 V
+    rename vco::frequencies vco::frequencies_saved
+    proc vco::frequencies {pairs {name points}} {
+        set result [dict create]
+        foreach pair $pairs {
+            lassign $pair band vctrl
+            dict set result $band,$vctrl [expr {3.5e9 + 15e6 * $band + 1e8 * ($vctrl - 0.6) + 4e7 * ($vctrl - 0.6) ** 2}]
+        }
+        return $result
+    }
+    rename model::timed model::timed_saved
+    proc model::timed {name script} { uplevel 1 $script }
+} -body {
+    set tuning [model::tuning]
+    set first [lindex [dict get $tuning channels] 0]
+    set last [lindex [dict get $tuning channels] end]
+    list [llength [dict get $tuning channels]] [dict get $first band] [near [dict get $first vctrl_v] 0.548958 1e-5] \
+        [near [dict get $first kvco_hz_per_v] 95.9166e6 1e3] [dict get $last band] [near [dict get $last vctrl_v] 0.624755 1e-5]
+} -cleanup {
+    rename vco::frequencies {}
+    rename vco::frequencies_saved vco::frequencies
+    rename model::timed {}
+    rename model::timed_saved model::timed
+} -result {7 17 1 1 29 1}
+
+test level-at {log interpolation between table points} -body {
+    model::level_at {1e5 1e6 1e7} {-90 -110 -130} 3.1622776601683795e5
+} -result -100.0
+
+test json-garbled {a parameter that is not a number fails} -body {
+    model::json {1.0 nan} {list num}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test json-nested {a dict of lists becomes JSON} -body {
+    model::json [dict create a {1 2} b null] {dict {a {list int} b num}}
+} -result {{"a": [1, 2], "b": null}}
+
+cleanupTests
