@@ -52,7 +52,7 @@ Ports
      - vctrl preset to 0.60 V while the loop is open, and the pump enable
    * - ``cp_code``
      - 5
-     - pump current code, from the ``PUMP`` register (16, 240 uA)
+     - pump current code, the ``PUMP`` register plus the offset of the band in use
    * - ``trim``
      - 5
      - delay trim of the detector's ref input, about 1.5 ps a step
@@ -62,8 +62,6 @@ Ports
    * - ``locked``, ``lms_fail``
      - 1, 1
      - lock flag, and the calibration-failure flag
-
-A per-band pump code is not built. The pump code is one register for all bands.
 
 Registers
 ---------
@@ -124,7 +122,7 @@ ever programmed, whichever order the two words are written in.
    * - 9
      - ``PUMP``
      - read, write
-     - pump code, bits 4:0 (16)
+     - base pump code, bits 4:0 (16, about 240 uA)
 
 Sequence
 --------
@@ -196,6 +194,79 @@ The channel is taken when the search starts, and a new start restarts it. A
 count above the target clears the bit on trial. The result b and the band above
 it (within 0 to 31) are then counted over W = 256 cycles, and the one whose
 count is nearer the target is kept, the lower on a tie.
+
+Pump code
+---------
+
+The oscillator gain at the operating point is highest at fast process, and
+the process shows in the band that the channels land in: bands 2 to 12 at
+fast process, 12 to 21 at typical and 20 to 27 at slow. The pump code
+therefore follows the band, so that Icp times the gain, and with it the loop
+bandwidth, stays inside 1.5 to 3 MHz. ``cp_code`` is the ``PUMP`` register (the base code) plus an offset
+chosen by the quarter of the band in use (``band[4:3]``), clamped to 0 to 31,
+and is registered once on ref. It follows a new band one ref cycle later,
+long before the loop closes. ``rtl/pump_code.sv`` holds the table and
+``model/logic.py`` (``PUMP_OFFSETS``) its mirror, which the model also uses
+for each channel's pump current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bands
+     - Offset
+     - Code with the base at 16
+   * - 0 to 7
+     - -3
+     - 13
+   * - 8 to 15
+     - -2
+     - 14
+   * - 16 to 23
+     - +1
+     - 17
+   * - 24 to 31
+     - +2
+     - 18
+
+The pump DAC is linear, so the model takes a channel's current as that at
+code 16 plus (code - 16) times the step that the model bench measures (about
+14 uA at typical process). The
+offsets were chosen from the model bench's tuning at typical, slow and fast
+process as it stood with the first cut of the oscillator (channels, bands and
+gains of each corner's ``params.json``). For every channel the bandwidth was
+computed with ``model.loop`` at offsets from -5 to +5, and of the tables with
+wide band ranges the one was kept that leaves the most margin at both ends
+together. Band 12 is used at fast process by the channel of the highest gain
+and at typical process by one of the lowest, so no table by band alone
+leaves more than about 15 % at both ends.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Process
+     - Bandwidth, one code
+     - Bandwidth, per band
+     - Phase margin, per band
+   * - typical
+     - 1.94 to 2.44 MHz
+     - 1.72 to 2.59 MHz
+     - 61.1 deg
+   * - slow
+     - 1.69 to 2.13 MHz
+     - 1.79 to 2.39 MHz
+     - 61.6 deg
+   * - fast
+     - 2.31 to 3.06 MHz
+     - 1.92 to 2.69 MHz
+     - 59.9 deg
+
+To re-derive the table after the oscillator changes, run the model bench at
+the three corners and repeat the search on their ``params.json``. Where the
+corners no longer share a band, a boundary can be placed between them and the
+margin grows. A base other than 16 moves every band by the same number of
+codes.
 
 Trim
 ----

@@ -52,6 +52,10 @@ MU_FINE = 15
 MU_WRAP = 2
 ALIGN = 3
 
+# Pump code by band quarter, added to the PUMP register
+PUMP_RESET = 16
+PUMP_OFFSETS = (-3, -2, 1, 2)
+
 # Search phases, those of the lock windows and those of the gain scaling
 S_IDLE, S_SETTLING, S_COUNTING, S_COMPARING, S_JUDGING = range(5)
 G_IDLE, G_SUBTRACTING, G_SIZING, G_MULTIPLYING, G_DIVIDING, G_LIMITING, G_LOADING = range(7)
@@ -60,6 +64,12 @@ W_IDLE, W_CLEARING, W_OPEN, W_WAITING, W_JUDGING = range(5)
 
 def ratio_word(integer_part, frac):
     return (integer_part << 16) | frac
+
+
+def pump_code(base, band):
+    """The pump code for a band: base plus the offset of the band's
+    quarter (band bits 4:3), clamped to 0..31."""
+    return min(max(int(base) + PUMP_OFFSETS[(int(band) >> 3) & 3], 0), 31)
 
 
 class Logic:
@@ -71,7 +81,7 @@ class Logic:
     taken as calibrated on the calibration channel (30 + 0x6A09/65536) and
     is scaled from there to each channel, as the RTL scales it."""
 
-    def __init__(self, integer_part=30, frac=0, g=None, lms_enable=True, cp_code=16, start=True):
+    def __init__(self, integer_part=30, frac=0, g=None, lms_enable=True, cp_code=PUMP_RESET, start=True):
         self.writes = []
         self.fcount = 0
         self.bbpd_pin = 0
@@ -89,7 +99,10 @@ class Logic:
         self.commit = 0
         self.refused = 0
         self.lms_enable = 1
-        self.cp_code = 16
+        self.pump_base = PUMP_RESET
+
+        # pump_code
+        self.cp_code = PUMP_RESET
 
         # sequencer
         self.state = RESET
@@ -225,7 +238,7 @@ class Logic:
             self.calibrated = 1
         if not lms_enable:
             self.write(CONTROL, 0)
-        if cp_code != 16:
+        if cp_code != PUMP_RESET:
             self.write(PUMP, cp_code)
         if start:
             self.change_channel(integer_part, frac)
@@ -339,6 +352,7 @@ class Logic:
             self.trim_edge(new)
             self.lock_edge(new)
             self.scale_edge(new)
+            new["cp_code"] = pump_code(self.pump_base, self.band)
             new["sign_meta"] = self.bbpd_pin
             new["sign"] = self.sign_meta
             new["alive_meta"] = 1 if self.quiet < 4 else 0
@@ -364,7 +378,7 @@ class Logic:
         elif address == FRACTION:
             new["shadow_frac"] = value
         elif address == PUMP:
-            new["cp_code"] = value & 31
+            new["pump_base"] = value & 31
         elif address == COMMIT:
             in_range = self.shadow_integer == 30 or (self.shadow_integer == 31 and self.shadow_frac <= 0x8000)
             if in_range:

@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import defaults
+from model import params as paramfile
 
 TWO_PI = 2 * math.pi
 
@@ -104,12 +105,14 @@ def channel_loop(params, channel):
 
 
 def sweep(params):
-    """Bandwidth and phase margin over the channels of params; returns
-    the figures and the rows."""
+    """Bandwidth and phase margin over the channels of params, each at the
+    pump current of its band's code; returns the figures and the rows."""
+    params = paramfile.band_pumps(params)
     rows = []
     for channel in params["channels"]:
         loop = channel_loop(params, channel)
         rows.append({"nf": channel["nf"], "band": channel["band"],
+                     "cp_code": channel.get("cp_code"), "icp_a": loop.icp,
                      "kvco_hz_per_v": channel["kvco_hz_per_v"],
                      "crossover_hz": loop.crossover(),
                      "bw_hz": loop.bandwidth(), "pm_deg": loop.phase_margin(),

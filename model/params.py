@@ -3,6 +3,8 @@
 import json
 import math
 
+from model import logic
+
 SCALARS = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
            "icp_step_a", "kpush_hz_per_v", "outbuf_pushing_s_per_v",
            "refbuf_delay_s", "feedback_delay_s"]
@@ -45,7 +47,7 @@ def check(params, plant_only=False):
             raise ParamsError(f"{key}: missing")
         finite(params[key], key)
     for key in POSITIVE:
-        if key in params and params[key] <= 0:
+        if key in params and finite(params[key], key) <= 0:
             raise ParamsError(f"{key}: must be positive")
 
     # Channels
@@ -105,8 +107,34 @@ def check(params, plant_only=False):
     return params
 
 
+def pump_current(params, code):
+    """Icp at a pump code, stepped linearly from the code measured."""
+    for key in ("icp_a", "icp_code", "icp_step_a"):
+        if key not in params:
+            raise ParamsError(f"{key}: missing")
+        finite(params[key], key)
+    return params["icp_a"] + (code - params["icp_code"]) * params["icp_step_a"]
+
+
+def band_pumps(params, base=logic.PUMP_RESET):
+    """A copy of params whose channels carry the pump code that the logic
+    gives their band from the base code, and its current (cp_code, icp_a).
+    A channel that carries its own icp_a keeps it."""
+    rows = []
+    for row in params["channels"]:
+        if "icp_a" not in row:
+            code = logic.pump_code(base, row["band"])
+            current = pump_current(params, code)
+            if not math.isfinite(current) or current <= 0:
+                raise ParamsError(f"band {row['band']}: pump code {code} gives {current!r} A")
+            row = dict(row, cp_code=code, icp_a=current)
+        rows.append(row)
+    return dict(params, channels=rows)
+
+
 def load(path):
-    """Read and check a params.json."""
+    """Read and check a params.json; each channel takes its band's pump
+    current."""
     try:
         with open(path) as handle:
             params = json.load(handle)
@@ -114,4 +142,4 @@ def load(path):
         raise ParamsError(f"{path}: {error.strerror}") from error
     except json.JSONDecodeError as error:
         raise ParamsError(f"{path}: not JSON ({error.msg})") from error
-    return check(params)
+    return band_pumps(check(params))

@@ -5,7 +5,7 @@ import math
 import numpy as np
 
 from model import defaults
-from model.params import check
+from model.params import ParamsError, check
 
 VPRE_V = 0.60
 TRIM_MIDDLE = 16
@@ -106,7 +106,13 @@ class Plant:
         p = self.params
         self.period = 1.0 / p["fref_hz"]
         self.r1, self.c1, self.c2 = p["r1_ohm"], p["c1_f"], p["c2_f"]
-        self.icp_unit = p["icp_a"] / p["icp_code"]
+        # Step the pump linearly from the code measured; a set without a
+        # measured step takes the pump as proportional to its code
+        self.icp_a, self.icp_code = p["icp_a"], p["icp_code"]
+        self.icp_step = p.get("icp_step_a", p["icp_a"] / p["icp_code"])
+        if isinstance(self.icp_step, bool) or not isinstance(self.icp_step, (int, float)) \
+                or not math.isfinite(self.icp_step) or self.icp_step <= 0:
+            raise ParamsError(f"icp_step_a: must be positive and finite ({self.icp_step!r})")
         self.path_delay = p["feedback_delay_s"] - p["refbuf_delay_s"]
         dtc = p["dtc"]
         # Interpolate the codes measured onto all 2048, from code 0
@@ -218,6 +224,9 @@ class Plant:
         ratio = sum(self.ratio_history) / len(self.ratio_history)
         return ratio * self.params["fref_hz"]
 
+    def pump_current(self, cp_code):
+        return max(self.icp_a + (cp_code - self.icp_code) * self.icp_step, 0.0)
+
     def cycle(self, band=16, p=15, s=0, code=0, trim=TRIM_MIDDLE, cp_code=16,
               closed=False, preset=False, dtc_en=False, **_):
         """Advance one reference period, centred on its reference edge."""
@@ -228,7 +237,7 @@ class Plant:
         if scale:
             ref_time += scale * self.sigma_ref_s * self.rng.standard_normal()
         ref_pending = self.ref_running
-        icp = self.icp_unit * cp_code if closed else 0.0
+        icp = self.pump_current(cp_code) if closed else 0.0
 
         # Record the ratio programmed, for a held offset
         self.ratio_history[self.ratio_index] = 2 * p + s

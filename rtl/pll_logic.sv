@@ -43,6 +43,7 @@ module pll_logic (
     logic        commit;
     logic        refused;
     logic        lms_enable;
+    logic [4:0]  pump_base;
     logic [3:0]  state;
     logic        search_start;
     logic        search_done;
@@ -112,7 +113,12 @@ module pll_logic (
         .addr(addr), .wdata(wdata), .wr(wr), .rdata(rdata),
         .status(status), .band(band), .trim(trim), .g(g_snapshot),
         .channel_integer(channel_integer), .channel_frac(channel_frac),
-        .commit(commit), .refused(refused), .lms_enable(lms_enable), .cp_code(cp_code)
+        .commit(commit), .refused(refused), .lms_enable(lms_enable), .pump_base(pump_base)
+    );
+
+    // Pump code from the base and the band in use
+    pump_code pump (
+        .clk(clk_ref), .rst_n(ref_rst_n), .base(pump_base), .quarter(band[4:3]), .cp_code(cp_code)
     );
 
     sequencer sequencing (

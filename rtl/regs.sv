@@ -22,7 +22,7 @@ module regs (
     output logic        commit,          // one cycle after an accepted commit
     output logic        refused,
     output logic        lms_enable,
-    output logic [4:0]  cp_code
+    output logic [4:0]  pump_base
 );
 
     localparam logic [3:0] CONTROL          = 4'd0;
@@ -53,7 +53,7 @@ module regs (
             commit          <= 1'b0;
             refused         <= 1'b0;
             lms_enable      <= 1'b1;
-            cp_code         <= 5'd16;
+            pump_base       <= 5'd16;
         end else begin
             commit <= 1'b0;
             if (wr) begin
@@ -61,7 +61,7 @@ module regs (
                     CONTROL:  lms_enable     <= wdata[0];
                     INTEGER:  shadow_integer <= wdata[5:0];
                     FRACTION: shadow_frac    <= wdata;
-                    PUMP:     cp_code        <= wdata[4:0];
+                    PUMP:     pump_base      <= wdata[4:0];
                     COMMIT: begin
                         // Apply the pair as one, or keep the old channel
                         if (in_range) begin
@@ -93,7 +93,7 @@ module regs (
                 CHANNEL_FRACTION: rdata <= channel_frac;
                 TUNING:           rdata <= {3'd0, trim, 3'd0, band};
                 GAIN:             rdata <= {1'b0, g};
-                PUMP:             rdata <= {11'd0, cp_code};
+                PUMP:             rdata <= {11'd0, pump_base};
                 default:          rdata <= '0;
             endcase
         end

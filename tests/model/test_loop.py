@@ -6,6 +6,7 @@ import unittest
 from contextlib import redirect_stderr, redirect_stdout
 
 from model import defaults, loop
+from model import params as paramfile
 
 
 def hand_loop(**changes):
@@ -67,7 +68,8 @@ class ChannelSweep(unittest.TestCase):
         rows = [dict(base, kvco_hz_per_v=80e6, nf=31.5),
                 dict(base, kvco_hz_per_v=120e6, nf=30.0),
                 dict(base, kvco_hz_per_v=100e6, nf=30.75)]
-        single = [loop.channel_loop(params, row) for row in rows]
+        pumped = paramfile.band_pumps(dict(params, channels=rows))["channels"]
+        single = [loop.channel_loop(params, row) for row in pumped]
         bandwidths = [each.bandwidth() / 1e6 for each in single]
         margins = [each.phase_margin() for each in single]
         self.assertEqual(len(set(round(b, 3) for b in bandwidths)), 3)
