@@ -36,6 +36,11 @@ namespace eval model {
     # DTC codes for the gain and INL fit; the first is also the code of the pushing
     # run, so that both runs reach it from the same code. Code 0 pushes most.
     variable dtc_codes {0 1024 512 1536 2047}
+
+    # Pump codes of the logic's per-band table at the reset base, and how far
+    # the current may leave the straight line through code 16 there
+    variable pump_table_codes {13 14 17 18}
+    variable pump_linearity 0.02
     variable dtc_push_offset -0.01
 
     # CPU seconds of each ngspice run, by run name
@@ -298,6 +303,7 @@ Xwire_cml ibias_cml 0 cparasitic c=20f
 # above, and the output current noise with both pairs on and with both off
 proc model::pump_deck {} {
     variable cp_code
+    variable pump_table_codes
     variable centre
     variable noise_points
     variable noise_start
@@ -314,7 +320,9 @@ proc model::pump_deck {} {
     append body "Vhold vctrl 0 $centre\nHsense sense 0 Vhold 1\nVinput input 0 dc 0 ac 1\nRinput input 0 1k\n"
     append body ".control\nset filetype=ascii\n"
     set above [expr {$cp_code + 1}]
-    foreach {name up dn code} [list up_code 1 0 $cp_code dn_code 0 1 $cp_code up_above 1 0 $above dn_above 0 1 $above] {
+    set rows [list up_code 1 0 $cp_code dn_code 0 1 $cp_code up_above 1 0 $above dn_above 0 1 $above]
+    foreach code $pump_table_codes { lappend rows up_at_$code 1 0 $code dn_at_$code 0 1 $code }
+    foreach {name up dn code} $rows {
         append body "alter vup dc = [expr {$up ? $vdd : 0}]\nalter vupb dc = [expr {$up ? 0 : $vdd}]\n"
         append body "alter vdn dc = [expr {$dn ? $vdd : 0}]\nalter vdnb dc = [expr {$dn ? 0 : $vdd}]\n"
         for {set bit 4} {$bit >= 0} {incr bit -1} {
@@ -346,6 +354,20 @@ proc model::pump_results {log on_fraction} {
     set icp [expr {($icp_up + $icp_dn) / 2.0}]
     set step [expr {($up_above + $dn_above) / 2.0 - $icp}]
     if {$step <= 0} { error "the pump current does not rise from code $cp_code to the next" }
+
+    # Check the straight line that the model takes through the per-band codes
+    variable pump_table_codes
+    variable pump_linearity
+    set worst 0.0
+    foreach code $pump_table_codes {
+        set measured [expr {([spice::value $log up_at_$code] - [spice::value $log dn_at_$code]) / 2.0}]
+        set line [expr {$icp + ($code - $cp_code) * $step}]
+        set worst [expr {max($worst, abs($measured / $line - 1.0))}]
+    }
+    puts stderr [format "bench: pump current within %.2f %% of the line over codes %s" [expr {100 * $worst}] $pump_table_codes]
+    if {$worst > $pump_linearity} {
+        error [format "the pump current departs %.1f %% from the line through code %d over codes %s" [expr {100 * $worst}] $cp_code $pump_table_codes]
+    }
     if {$on_fraction <= 0 || $on_fraction >= 0.5} { error "the on-time fraction $on_fraction is not a reset pulse" }
     lassign [spice::read_table $dir/pump_on.txt] frequencies on
     lassign [spice::read_table $dir/pump_off.txt] frequencies_off off
