@@ -4,45 +4,115 @@ source [file join [file dirname [info script]] lib spice.tcl]
 source [file join [file dirname [info script]] lib measure.tcl]
 source [file join [file dirname [info script]] lib vco.tcl]
 
-spice::require_transistors {vco vcobuf presc outbuf bias}
+spice::require_transistors {vco vcobuf presc cml2cmos outbuf bias}
 
+set ends {0.35 0.85}
 set controls {0.35 0.475 0.60 0.725 0.85}
 set centre 0.60
+set channel_low 3.75e9
+set channel_high 3.9375e9
+set started [clock milliseconds]
 
-# Measure the tuning table
+# Time four cycles a point, which holds the frequency to about 0.7 MHz, to keep the table within its CPU budget
+set vco::cycles 4
+
+# Measure every band at both ends of the control window
 set pairs {}
 for {set band 0} {$band < 32} {incr band} {
-    foreach vctrl $controls { lappend pairs [list $band $vctrl] }
+    foreach vctrl $ends { lappend pairs [list $band $vctrl] }
 }
-set started [clock milliseconds]
-set table [vco::frequencies $pairs vco_table]
+set measured [vco::measure $pairs vco_ends]
+set table [dict get $measured frequencies]
+set failures [dict get $measured failures]
+
+# Pick the bands that the channels use
+# Band search keeps the band nearest the target at 0.60 V, estimated here as
+# the middle of the band's ends; 5 MHz either side covers the estimate's error.
+set used {}
+for {set band 0} {$band < 32} {incr band} {
+    if {![dict exists $table $band,0.35] || ![dict exists $table $band,0.85]} continue
+    set middle [expr {([dict get $table $band,0.35] + [dict get $table $band,0.85]) / 2.0}]
+    if {$middle >= $channel_low - 5e6 && $middle <= $channel_high + 5e6} { lappend used $band }
+}
+if {[llength $used]} {
+    puts stderr "bench: the channels use bands [join $used {, }]"
+} else {
+    lappend failures [list -1 - "no band has its middle within [expr {$channel_low / 1e9}] to [expr {$channel_high / 1e9}] GHz"]
+}
+
+# Measure the inner points of their five-point curves
+set pairs {}
+foreach band $used {
+    foreach vctrl $controls {
+        if {$vctrl ni $ends} { lappend pairs [list $band $vctrl] }
+    }
+}
+set curves [dict create]
+if {[llength $pairs]} {
+    set measured [vco::measure $pairs vco_curves]
+    set curves [dict get $measured frequencies]
+    lappend failures {*}[dict get $measured failures]
+}
+foreach band $used {
+    foreach vctrl $ends {
+        if {[dict exists $table $band,$vctrl]} { dict set curves $band,$vctrl [dict get $table $band,$vctrl] }
+    }
+}
 puts stderr [format "bench: tuning table took %.0f s" [expr {([clock milliseconds] - $started) / 1000.0}]]
 
-# Write the table
+# Write the table, failed points included
+# The bands that the channels use are written with their five-point curves.
 set out [open [file join [spice::dir] tuning.txt] w]
-puts $out "# band vctrl_v frequency_hz at [spice::corner]"
-foreach pair $pairs {
-    puts $out [format "%2d %.3f %.6e" {*}$pair [dict get $table [join $pair ,]]]
+puts $out "# band vctrl_v frequency_hz swing_v vbc_v ct_v vs_v at [spice::corner], [spice::vdd] V, [spice::temp] C; a failed point reads 'failed'"
+for {set band 0} {$band < 32} {incr band} {
+    set source [expr {$band in $used ? $curves : $table}]
+    foreach vctrl [expr {$band in $used ? $controls : $ends}] {
+        if {[dict exists $source $band,$vctrl]} {
+            set point $vco::extra($band,$vctrl)
+            puts $out [format "%2d %.3f %.6e %.4f %.4f %.4f %.4f" $band $vctrl [dict get $source $band,$vctrl] \
+                [dict get $point swing] [dict get $point vbc] [dict get $point ct] [dict get $point vs]]
+        } else {
+            puts $out [format "%2d %.3f failed" $band $vctrl]
+        }
+    }
 }
 close $out
 
-# Range, gain and steps
+# Fail on any failed point, naming each
+if {[llength $failures]} {
+    foreach failure $failures {
+        puts stderr [format "bench: failed point: band %s, vctrl %s V: %s" {*}$failure]
+    }
+    lassign [lindex $failures 0] band vctrl reason
+    error "[llength $failures] tuning point(s) failed, the first at band $band, vctrl $vctrl V: $reason"
+}
+
+# Range, overlap, gain and steps
 set bands [dict create]
 set f_low Inf
 set f_high 0
+set supply 0
+set vbc_max -Inf
+set ct_max -Inf
+set ct_min Inf
+for {set band 0} {$band < 32} {incr band} {
+    set row [list [dict get $table $band,0.35] [dict get $table $band,0.85]]
+    dict set bands $band $row
+    set f_low [expr {min($f_low, [lindex $row 0])}]
+    set f_high [expr {max($f_high, [lindex $row 1])}]
+}
+foreach key [array names vco::extra] {
+    set point $vco::extra($key)
+    set supply [expr {max($supply, [dict get $point supply])}]
+    set vbc_max [expr {max($vbc_max, [dict get $point vbc])}]
+    set ct_max [expr {max($ct_max, [dict get $point ct])}]
+    set ct_min [expr {min($ct_min, [dict get $point ct])}]
+}
+set overlap [measure::band_overlap_mhz $bands]
 set kvco_min Inf
 set kvco_max -Inf
-set supply 0
-for {set band 0} {$band < 32} {incr band} {
-    set row {}
-    foreach vctrl $controls {
-        set f [dict get $table $band,$vctrl]
-        lappend row $f
-        set f_low [expr {min($f_low, $f)}]
-        set f_high [expr {max($f_high, $f)}]
-        set supply [expr {max($supply, [dict get $vco::extra($band,$vctrl) supply])}]
-    }
-    dict set bands $band $row
+foreach band $used {
+    set row [lmap vctrl $controls { dict get $curves $band,$vctrl }]
     foreach v0 [lrange $controls 0 end-1] v1 [lrange $controls 1 end] f0 [lrange $row 0 end-1] f1 [lrange $row 1 end] {
         set slope [expr {($f1 - $f0) / ($v1 - $v0)}]
         set kvco_min [expr {min($kvco_min, $slope)}]
@@ -51,39 +121,32 @@ for {set band 0} {$band < 32} {incr band} {
 }
 set step_max -Inf
 for {set band 0} {$band < 31} {incr band} {
-    set step [expr {[dict get $table [expr {$band + 1}],$centre] - [dict get $table $band,$centre]}]
+    set next [expr {$band + 1}]
+    set step [expr {([dict get $table $next,0.35] + [dict get $table $next,0.85] - [dict get $table $band,0.35] - [dict get $table $band,0.85]) / 2.0}]
     set step_max [expr {max($step_max, $step)}]
-    if {$step <= 0} { puts stderr "bench: band [expr {$band + 1}] is not above band $band at $centre V" }
+    if {$step <= 0} { puts stderr "bench: band $next is not above band $band" }
 }
-set overlap [measure::band_overlap_mhz $bands]
 
-# Start from a 1 mV kick at the lowest band and the highest
-# The start-up figure is the longer time to 90 % of the settled swing. The run
-# ends with vco_en low, which must stop the tank current; the bias block's
-# 100 uA still flows in the diode then.
+# Start from a 1 mV kick at the lowest band
+# The lowest band has the least loop gain, so it starts last: about 15 ns
+# at the slow corner. The run ends
+# with vco_en low, which must stop the tank current; the bias block's 100 uA
+# still flows in the diode then.
 set lines [vco::deck_lines 0 0.35]
-append lines "\n.ic v(outp)=0.7505 v(outn)=0.7495\n.option method=trap\n.save v(outp) v(outn) i(vddvco)\n.control\n"
-foreach band {0 31} {
-    append lines "reset\n"
-    foreach {bit level} [vco::band_levels $band [spice::vdd]] { append lines "alter vband$bit dc = $level\n" }
-    append lines "tran 5e-12 8e-9\nlet vd = v(outp) - v(outn)\n"
-    append lines "wrdata [file join [spice::dir] vco_start_$band.txt] vd\ndestroy all\n"
-}
+append lines "\n.ic v(outp)=0.8505 v(outn)=0.8495\n.option method=trap\n.save v(outp) v(outn) i(vddvco)\n.control\n"
+append lines "tran 5e-12 24e-9\nlet vd = v(outp) - v(outn)\n"
+append lines "wrdata [file join [spice::dir] vco_start.txt] vd\ndestroy all\n"
 append lines "reset\nalter ven dc = 0\nop\nlet off_current = -i(vddvco)\nprint off_current\n.endc\n"
 set log [spice::run vco_start $lines]
-if {[regexp -line {^\s*Error.*$} $log failure]} { error "vco_start: ngspice reported '$failure'" }
-set startup 0
-foreach band {0 31} {
-    lassign [spice::read_table [file join [spice::dir] vco_start_$band.txt]] times values
-    set settled 0
-    foreach time $times value $values {
-        if {$time >= 6e-9} { set settled [expr {max($settled, $value)}] }
-    }
-    if {$settled < 0.2} { error "band $band settles to only [format %.3f $settled] V of differential swing" }
-    set rises [measure::crossings $times $values [expr {0.9 * $settled}] rise]
-    if {![llength $rises]} { error "band $band never reaches 90 % of its swing" }
-    set startup [expr {max($startup, [lindex $rises 0])}]
+lassign [spice::read_table [file join [spice::dir] vco_start.txt]] times values
+set settled 0
+foreach time $times value $values {
+    if {$time >= 20e-9} { set settled [expr {max($settled, $value)}] }
 }
+if {$settled < 0.1} { error "band 0 settles to only [format %.3f $settled] V of differential swing" }
+set rises [measure::crossings $times $values [expr {0.9 * $settled}] rise]
+if {![llength $rises]} { error "band 0 never reaches 90 % of its swing" }
+set startup [lindex $rises 0]
 set off_current [spice::value $log off_current]
 if {$off_current > 150e-6} {
     error "the oscillator still draws [format %.0f [expr {$off_current * 1e6}]] uA with vco_en low"
@@ -93,8 +156,11 @@ if {$off_current > 150e-6} {
 spice::figure f_low_ghz [expr {$f_low / 1e9}] "the least frequency of the table"
 spice::figure f_high_ghz [expr {$f_high / 1e9}] "the greatest frequency of the table"
 spice::figure overlap_min_mhz $overlap "adjacent bands over 0.35 to 0.85 V"
-spice::figure kvco_min_mhz_per_v [expr {$kvco_min / 1e6}] "slopes between adjacent control points"
-spice::figure kvco_max_mhz_per_v [expr {$kvco_max / 1e6}] "slopes between adjacent control points"
-spice::figure step_max_mhz [expr {$step_max / 1e6}] "band steps at $centre V"
+spice::figure kvco_min_mhz_per_v [expr {$kvco_min / 1e6}] "slopes between adjacent control points, bands [join $used {, }]"
+spice::figure kvco_max_mhz_per_v [expr {$kvco_max / 1e6}] "slopes between adjacent control points, bands [join $used {, }]"
+spice::figure step_max_mhz [expr {$step_max / 1e6}] "band steps, mean of both ends"
 spice::figure power_mw [measure::power_mw [spice::vdd] $supply] "the oscillator's own supply, the greatest over the table"
+spice::figure vbc_max_v $vbc_max "largest forward collector-junction voltage of the tank pair over the table"
+spice::figure ct_v $ct_max "highest mean centre-tap voltage over the table"
+spice::figure ct_min_v $ct_min "lowest mean centre-tap voltage over the table"
 spice::figure startup_ns [expr {$startup * 1e9}] "a 1 mV kick to 90 % of the settled swing"

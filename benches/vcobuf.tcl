@@ -7,54 +7,28 @@ source [file join $here lib measure.tcl]
 set target 3.85e9
 set ripple 0.01
 set ripple_hz 10e6
-set settle 10e-9
+# The window starts 30 ns after the kick: at the slow corner the tank's swing and
+# bias settle for about 20 ns, which a window from 10 ns reads as 28 MHz/V of
+# pushing with no ripple at all.
+set settle 30e-9
 set span 100e-9
 set step 5e-12
 
-# Check the cells and find the optional ones
-spice::require_transistors {bias vco vcobuf presc outbuf}
-set netlist "\n[spice::read_file [spice::env NETLIST]]"
-proc has_cell {netlist cell} {
-    return [regexp -nocase -- "\n\\.subckt\[ \t\]+$cell\[ \t\]" $netlist]
-}
-set have_cml2cmos [has_cell $netlist cml2cmos]
-if {$have_cml2cmos} { spice::require_transistors {cml2cmos} }
+# Check the cells
+spice::require_transistors {bias vco vcobuf presc cml2cmos outbuf}
 
 # Pick the band and vctrl
-set vco_lib [file join $here lib vco.tcl]
-set have_vco_lib [file exists $vco_lib]
-if {$have_vco_lib} {
-    source $vco_lib
-    set tuning [vco::tune $target]
-    set band [dict get $tuning band]
-    set vctrl [format %.4f [dict get $tuning vctrl]]
-} else {
-    set band 16
-    set vctrl 0.6
-    puts stderr "bench: benches/lib/vco.tcl is absent, so the middle band is held at 0.6 V"
-}
+# A tuning that fails stops the bench, since a held guess would give K at an
+# operating point that the loop never uses.
+source [file join $here lib vco.tcl]
+set tuning [vco::tune $target]
+set band [dict get $tuning band]
+set vctrl [format %.4f [dict get $tuning vctrl]]
 
 # Write the oscillator, its bias and its loads
 set vdd [spice::vdd]
 set supply "dc {vdd} sin({vdd} [expr {$ripple * 1e3}]m [expr {$ripple_hz / 1e6}]meg)"
-if {$have_vco_lib} {
-    set lines [vco::deck_lines $band $vctrl]
-} else {
-    set lines "Vdd vdd 0 {vdd}\nVddvco vdd_vco 0 {vdd}\n"
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        append lines "Vband$bit band${bit}_drive 0 [expr {($band >> $bit) & 1 ? "{vdd}" : 0}]\n"
-        append lines "Rband$bit band${bit}_drive band$bit 1k\n"
-    }
-    append lines "Vctrl vctrl_drive 0 $vctrl\nRctrl vctrl_drive vctrl 1k\nCctrl vctrl 0 1.8p\n"
-    append lines "Vcode_high code_high 0 {vdd}\n"
-    append lines "Xbias code_high 0 0 0 0 code_high 0 0 0 0 code_high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias\n"
-    append lines "Vsink_cp ibias_cp 0 0.6\nVsink_dtc ibias_dtc 0 0.6\nCvpre vpre 0 1p\n"
-    append lines "Xvco vctrl band4 band3 band2 band1 band0 ibias_vco vdd outp outn vdd_vco 0 vco\n"
-    append lines "Xvcobuf outp outn ibias_cml osc_p osc_n vdd 0 vcobuf\n"
-    append lines "Xpresc osc_p osc_n 0 ibias_cml pre_p pre_n vdd 0 presc\n"
-    append lines "Xwire_pre_p pre_p 0 cparasitic c=10f\nXwire_pre_n pre_n 0 cparasitic c=10f\n"
-    append lines "Xoutbuf osc_p osc_n ibias_cml clk_out vdd 0 outbuf\nCload clk_out 0 100f\n"
-}
+set lines [vco::deck_lines $band $vctrl]
 
 # Put the ripple on both supplies and give each buffer an ammeter
 foreach {pattern replacement} [list \
@@ -68,12 +42,7 @@ foreach {pattern replacement} [list \
     }
 }
 set body "$lines\n"
-if {$have_cml2cmos} {
-    append body "Xcml2cmos pre_p pre_n pre_clk vdd_div 0 cml2cmos\nXwire_pre_clk pre_clk 0 cparasitic c=20f\n"
-} else {
-    puts stderr "bench: cml2cmos is absent, so presc drives only its wires"
-}
-set tank 0.75
+set tank 0.85
 set kick 0.025
 append body "\n* Kick the tank so it starts at once\n"
 append body ".ic v(outp)=[expr {$tank + $kick}] v(outn)=[expr {$tank - $kick}]\n"
@@ -100,11 +69,14 @@ if {[llength $osc_rise] < 300} { error "the oscillator made only [llength $osc_r
 set frequency [expr {([llength $osc_rise] - 1) / ([lindex $osc_rise end] - [lindex $osc_rise 0])}]
 puts stderr [format "bench: oscillator at %.4f GHz, %d cycles in the window" [expr {$frequency / 1e9}] [llength $osc_rise]]
 
-# Demodulate the frequency
+# Demodulate the phase
+# A 5 MHz/V pushing moves each cycle by only 50 kHz, under the simulation's
+# per-cycle timing noise, so K comes from the phase; the fit to cycle
+# frequencies is printed beside it as a coarse check.
+set k_hz [vco::phase_pushing $osc_rise $ripple_hz $ripple]
 set cycles [measure::cycle_frequencies $osc_rise]
-set k_hz [expr {[measure::tone_fit $cycles $ripple_hz 1] / $ripple}]
-puts stderr [format "bench: K %.3f MHz/V with a trend in the fit, %.3f MHz/V without" \
-    [expr {$k_hz / 1e6}] [expr {[measure::tone_fit $cycles $ripple_hz] / $ripple / 1e6}]]
+puts stderr [format "bench: K %.3f MHz/V from the phase, %.3f MHz/V from cycle frequencies" \
+    [expr {$k_hz / 1e6}] [expr {[measure::tone_fit $cycles $ripple_hz 1] / $ripple / 1e6}]]
 
 # Demodulate the output buffer's delay
 set delays [measure::cycle_delays $osc_rise $osc_fall $clk_rise $clk_fall [expr {1.0 / $frequency}]]
@@ -127,7 +99,7 @@ set vcobuf_mw [measure::power_mw $vdd [measure::average $times $ivcobuf $start [
 set outbuf_mw [measure::power_mw $vdd [measure::average $times $ioutbuf $start [expr {$start + $span}]]]
 
 spice::figure osc_frequency_ghz [expr {$frequency / 1e9}] "ripple transient, band $band, vctrl $vctrl V"
-spice::figure k_mhz_per_v [expr {$k_hz / 1e6}] "frequency of vcobuf's output demodulated at 10 MHz"
+spice::figure k_mhz_per_v [expr {$k_hz / 1e6}] "phase of vcobuf's output demodulated at 10 MHz"
 spice::figure supply_spur_dbc [measure::supply_spur_dbc $k_hz $ripple $ripple_hz] "20log10(K Vm / (2 fm)), 10 mV at 10 MHz"
 spice::figure outbuf_pushing_ps_per_v [expr {$pushing * 1e12}] "outbuf delay demodulated at 10 MHz"
 spice::figure outbuf_duty_pct [measure::duty_pct $clk_rise $clk_fall] "clk_out at vdd/2 over the window"

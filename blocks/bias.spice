@@ -54,12 +54,28 @@ XMSC2 ibias_cp cp_code2_b cp2 vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3
 XMSC3 ibias_cp cp_code3_b cp3 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 XMSC4 ibias_cp cp_code4_b cp4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 
+* PTAT gate bus for the oscillator
+* XQP repeats XQ1 at the same VBE, so its collector carries dvbe/R0, about
+* 3.4 uA at 27 C and in proportion to absolute temperature. Half of the
+* oscillator's current follows it, which raises the tank pair's gain hot,
+* where a constant current leaves too little, and trims the swing cold.
+XQP cpt va vss vss npn13G2 Nx=1
+XMP1 cpt cpt vdd vdd sg13_lv_pmos w=7.5u l=2u ng=6 ad=1.425e-12 as=1.8e-12 pd=9.78e-06 ps=1.288e-05  $ 6 units, the collector about 0.5 V under vdd
+XMP2 vnp cpt vdd vdd sg13_lv_pmos w=15u l=2u ng=12 ad=2.85e-12 as=3.225e-12 pd=1.956e-05 ps=2.266e-05  $ 12 units, 6.8 uA at 27 C
+XMNP vnp vnp vss vss sg13_lv_nmos w=6u l=2u ng=12 ad=1.14e-12 as=1.29e-12 pd=1.056e-05 ps=1.216e-05  $ the NMOS unit, so vnp meets vn at 27 C
+XMoffp2 cpt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ parks cpt at vdd while en is low
+
 * oscillator current DAC
-XMV0 vc0 vn vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.1e-12 pd=8.8e-06 ps=1.04e-05  $ 10 units, 6.25 uA into the oscillator's diode
-XMV1 vc1 vn vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.05e-12 pd=1.76e-05 ps=1.92e-05
-XMV2 vc2 vn vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=3.95e-12 pd=3.52e-05 ps=3.68e-05
-XMV3 vc3 vn vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.75e-12 pd=7.04e-05 ps=7.2e-05
-XMV4 vc4 vn vss vss sg13_lv_nmos w=80u l=2u ng=160 ad=1.52e-11 as=1.535e-11 pd=0.0001408 ps=0.0001424
+XMV0C vc0 vn vss vss sg13_lv_nmos w=2.5u l=2u ng=5 ad=4.75e-13 as=6.25e-13 pd=4.4e-06 ps=6e-06  $ 5 units on the constant bus and 5 on the PTAT one, 6.25 uA at 27 C
+XMV0P vc0 vnp vss vss sg13_lv_nmos w=2.5u l=2u ng=5 ad=4.75e-13 as=6.25e-13 pd=4.4e-06 ps=6e-06
+XMV1C vc1 vn vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.1e-12 pd=8.8e-06 ps=1.04e-05
+XMV1P vc1 vnp vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.1e-12 pd=8.8e-06 ps=1.04e-05
+XMV2C vc2 vn vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.05e-12 pd=1.76e-05 ps=1.92e-05
+XMV2P vc2 vnp vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.05e-12 pd=1.76e-05 ps=1.92e-05
+XMV3C vc3 vn vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=3.95e-12 pd=3.52e-05 ps=3.68e-05
+XMV3P vc3 vnp vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=3.95e-12 pd=3.52e-05 ps=3.68e-05
+XMV4C vc4 vn vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.75e-12 pd=7.04e-05 ps=7.2e-05
+XMV4P vc4 vnp vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.75e-12 pd=7.04e-05 ps=7.2e-05
 XMSV0 ibias_vco vco_code0 vc0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06  $ switches drop under 10 mV
 XMSV1 ibias_vco vco_code1 vc1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMSV2 ibias_vco vco_code2 vc2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06

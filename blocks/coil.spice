@@ -3,9 +3,9 @@
 * L is 1 nH differential, so the tank needs 4.1 to 2.9 pF a side for 3.5 to
 * 4.2 GHz. The band bank and varactors give the 1.2 pF of range, and a fixed
 * MIM of 2.5 pF a side with the pair, the buffer and the wiring gives the
-* rest. A larger coil would raise the 270 ohm parallel loss, but 3.2 mA already
-* swings the tank 0.24 to 0.37 V a side at typical, near the most that the
-* direct-coupled pair takes before its collectors saturate.
+* rest. A larger coil would raise the 270 ohm parallel loss, but 2 mA already
+* swings the top band 0.22 V a side at 1.14 V cold, the most that keeps the
+* pair's collector junctions under 0.4 V forward.
 .subckt coil a b ct vss
 
 * Two coupled halves

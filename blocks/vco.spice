@@ -2,75 +2,111 @@
 
 .subckt vco vctrl band4 band3 band2 band1 band0 ibias vco_en outp outn vdd vss
 
-* Bias mirror, 1:32
-* The bias block sinks 100 uA from the diode. L = 2 um keeps the source's
-* output conductance, and with it the supply pushing, low at 0.5 V of VDS.
+* Bias mirror, 1:21
+* The bias block sinks 100 uA at 27 C from the diode, half of it in
+* proportion to absolute temperature. L = 2 um keeps the source's
+* output conductance, and with it the supply pushing, low at the 0.27 to
+* 0.49 V of VDS that vdd leaves above the centre tap's VBE.
 XMD ibias ibias vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRF ibias pg vss rppd w=0.5u l=19u $ 10 kohm
-XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 50 pF of gate, pole near 0.3 MHz
+XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 30 pF of gate, pole near 0.5 MHz
 XMEN pg vco_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ holds pg within 20 mV of vdd against the filter resistor
-XMT ct pg vdd vdd sg13_lv_pmos w=3072u l=2u ng=768 as=584.9p ad=583.7p ps=3372u pd=3364u $ 3.2 mA into the centre tap
+XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.1 mA into the centre tap at 27 C, 1.9 mA cold, which keeps the top band's collector junction under 0.4 V
 
 * Tank
-* The bases sit on the opposite collectors, so the tank's common mode is one
-* VBE, about 0.7 V while it swings, and the source keeps 0.45 V of headroom.
+* Each base is driven from the opposite collector through a capacitive divider
+* of about 0.7, so the conducting device's collector junction sees its
+* own swing plus 0.7 of it, not the whole differential swing. The bases
+* take their DC from the centre tap through resistors, so the tank's DC point
+* is one VBE above vss and the current source alone sets the current.
 Xcoil outp outn ct vss coil
-XQ1 outp outn vss vss npn13G2 Nx=2 $ 1.6 mA mean, peaks near ikf
-XQ2 outn outp vss vss npn13G2 Nx=2
+XQ1 outp bp vss vss npn13G2 Nx=2 $ 1.05 mA mean at 27 C
+XQ2 outn bn vss vss npn13G2 Nx=2
+XCCP outn bp cap_cmim w=10u l=10u $ 150 fF coupling
+XCCN outp bn cap_cmim w=10u l=10u
+XCBP bp vss cap_cmim w=4.5u l=4.5u $ 30 fF, with Cbe and the wiring about 0.7 of the drive
+XCBN bn vss cap_cmim w=4.5u l=4.5u
+XRBP ct bp vss rppd w=0.5u l=5.7u $ 3 kohm, ten times the divider's reactance
+XRBN ct bn vss rppd w=0.5u l=5.7u
 XCXP outp vss cap_cmim w=41u l=41u $ 2.5 pF sets band 16 near 3.82 GHz
 XCXN outn vss cap_cmim w=41u l=41u
 
-* Varactor bias
-* An NMOS varactor with its gate on the tank turns over at a source voltage
-* near 0.3 V. The follower shifts vctrl down by about 0.32 V, so that point
-* falls near vctrl = 0.6 V. Its drain on the centre tap keeps vdd out of vs,
-* and its gate keeps the varactors' capacitance off the loop filter.
+* Varactor source
+* The follower shifts vctrl down by 0.22 to 0.40 V over the control window
+* and the corners. Its drain on the centre tap keeps vdd out of vs, and its
+* gate keeps the varactors' capacitance off the loop filter.
 XMF ct vctrl vs vss sg13_lv_nmos w=10u l=1u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 XRS vs vss vss rppd w=0.5u l=57u $ 30 kohm, 10 uA at vs = 0.3 V
 XCS vs vss cap_cmim w=20u l=20u $ 0.6 pF returns the tank's even harmonics
 
+* Varactor gate bias
+* The gates take a copy of the bias current through rppd and a diode, a
+* voltage that holds with temperature, not the tank's VBE. Two taps 0.2 V
+* apart bias the two halves of each varactor, so their turn-overs sit either
+* side of vctrl = 0.6 V and the gain stays near 100 MHz/V over 0.45 to 0.75 V.
+* The filter poles near 0.4 MHz keep the PMOS's supply ripple and the
+* resistors' noise off the gates.
+XMG vgh pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 8.3 uA, a twelfth of the diode
+XRGA vgh vgl vss rppd w=0.5u l=46u $ 24 kohm, 0.2 V between the taps
+XRGB vgl vgd vss rppd w=0.5u l=78u $ 41 kohm puts vgl near 0.59 V and vgh near 0.79 V
+XMGD vgd vgd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u $ its falling VGS cancels the rise of the half-PTAT current in the resistors
+XCGH vgh vss cap_cmim w=63u l=63u $ 6 pF
+XCGL vgl vss cap_cmim w=63u l=63u
+XRGPH vgh gph vss rppd w=0.5u l=19u $ 10 kohm, a thirtieth of the tank's loss after the coupling ratio
+XRGNH vgh gnh vss rppd w=0.5u l=19u
+XRGPL vgl gpl vss rppd w=0.5u l=19u
+XRGNL vgl gnl vss rppd w=0.5u l=19u
+
 * Varactors
-* 60 um gives about 115 MHz/V near 0.6 V in the bands that cover the range.
-XV1 vs outp vs vss sg13_lv_nmos w=60u l=0.25u ng=30 rfmode=1 as=12p ad=11.4p ps=76u pd=71.4u
-XV2 vs outn vs vss sg13_lv_nmos w=60u l=0.25u ng=30 rfmode=1 as=12p ad=11.4p ps=76u pd=71.4u
+* The 0.9 pF coupling caps keep about 0.7 of each half's swing of capacitance.
+XCVPH outp gph cap_cmim w=24.5u l=24.5u $ 0.9 pF
+XCVNH outn gnh cap_cmim w=24.5u l=24.5u
+XCVPL outp gpl cap_cmim w=24.5u l=24.5u
+XCVNL outn gnl cap_cmim w=24.5u l=24.5u
+XV1H vs gph vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u $ 26 um a half sets the plateau near 100 MHz/V
+XV2H vs gnh vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
+XV1L vs gpl vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
+XV2L vs gnl vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
 
 * Band bank
 * A cap pair is switched in while its bit is low, so the frequency rises with
 * the code. A high bit grounds the switch gate through the inverter and lifts
 * the lower plates to the bit's level, which keeps the switch off at the bottom
-* of the swing. The switches are small (Q near 20 for the MSB) because their
-* junctions on the bit's level push the frequency with vdd.
+* of the swing. The switches are sized for the loop gain of the lowest band
+* at the slow corner, where every switch is on and its resistance highest.
+* Larger ones would add junction capacitance on the bits' level, which
+* pushes the frequency with vdd.
 XC0P outp x0 cap_cmim w=5.3u l=5.3u $ 42 fF a side, a step of about 23 MHz
 XC0N outn y0 cap_cmim w=5.3u l=5.3u
-XS0 x0 g0 y0 vss sg13_lv_nmos w=5u l=0.13u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u
+XS0 x0 g0 y0 vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
 XR0P x0 band0 vss rppd w=0.5u l=20u
 XR0N y0 band0 vss rppd w=0.5u l=20u
 XI0 g0 band0 vdd vss sg13g2_inv_1
 
 XC1P outp x1 cap_cmim w=5.3u l=10.6u
 XC1N outn y1 cap_cmim w=5.3u l=10.6u
-XS1 x1 g1 y1 vss sg13_lv_nmos w=10u l=0.13u ng=4 as=2.65p ad=1.9p ps=17.12u pd=11.52u
+XS1 x1 g1 y1 vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
 XR1P x1 band1 vss rppd w=0.5u l=20u
 XR1N y1 band1 vss rppd w=0.5u l=20u
 XI1 g1 band1 vdd vss sg13g2_inv_1
 
 XC2P outp x2 cap_cmim w=10.6u l=10.6u
 XC2N outn y2 cap_cmim w=10.6u l=10.6u
-XS2 x2 g2 y2 vss sg13_lv_nmos w=20u l=0.13u ng=8 as=4.55p ad=3.8p ps=28.64u pd=23.04u
+XS2 x2 g2 y2 vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
 XR2P x2 band2 vss rppd w=0.5u l=20u
 XR2N y2 band2 vss rppd w=0.5u l=20u
 XI2 g2 band2 vdd vss sg13g2_inv_1
 
 XC3P outp x3 cap_cmim w=10.6u l=21.2u
 XC3N outn y3 cap_cmim w=10.6u l=21.2u
-XS3 x3 g3 y3 vss sg13_lv_nmos w=40u l=0.13u ng=16 as=8.35p ad=7.6p ps=51.68u pd=46.08u
+XS3 x3 g3 y3 vss sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u
 XR3P x3 band3 vss rppd w=0.5u l=20u
 XR3N y3 band3 vss rppd w=0.5u l=20u
 XI3 g3 band3 vdd vss sg13g2_inv_1
 
 XC4P outp x4 cap_cmim w=21.2u l=21.2u
 XC4N outn y4 cap_cmim w=21.2u l=21.2u
-XS4 x4 g4 y4 vss sg13_lv_nmos w=80u l=0.13u ng=32 as=15.95p ad=15.2p ps=97.76u pd=92.16u
+XS4 x4 g4 y4 vss sg13_lv_nmos w=160u l=0.13u ng=64 as=31.2p ad=30.4p ps=188.96u pd=184.32u
 XR4P x4 band4 vss rppd w=0.5u l=20u
 XR4N y4 band4 vss rppd w=0.5u l=20u
 XI4 g4 band4 vdd vss sg13g2_inv_1
@@ -80,4 +116,10 @@ Xw1 outp vss cparasitic c=15f
 Xw2 outn vss cparasitic c=15f
 Xw3 ct vss cparasitic c=10f
 Xw4 vs vss cparasitic c=5f
+Xw7 gph vss cparasitic c=3f
+Xw8 gnh vss cparasitic c=3f
+Xw9 gpl vss cparasitic c=3f
+Xw10 gnl vss cparasitic c=3f
+Xw5 bp vss cparasitic c=5f
+Xw6 bn vss cparasitic c=5f
 .ends vco

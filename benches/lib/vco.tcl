@@ -68,6 +68,8 @@ proc vco::deck_lines {band vctrl} {
         "Xpresc osc_p osc_n 0 ibias_cml pre_p pre_n vdd_div 0 presc" \
         "Xwire_pre_p pre_p 0 cparasitic c=10f" \
         "Xwire_pre_n pre_n 0 cparasitic c=10f" \
+        "Xcml2cmos pre_p pre_n pre_clk vdd_div 0 cml2cmos" \
+        "Xwire_pre_clk pre_clk 0 cparasitic c=20f" \
         "Xoutbuf osc_p osc_n ibias_cml clk_out vdd 0 outbuf" \
         "Cload clk_out 0 100f"
     return [join $lines \n]
@@ -75,13 +77,15 @@ proc vco::deck_lines {band vctrl} {
 
 # Control lines that set one point, run it and echo its crossing times
 # The control variables cm_next, kick_next and f_next carry the common mode,
-# kick and frequency of one point to the next, since vectors die with their plot.
+# kick and frequency of one point to the next, since vectors die with their
+# plot. A point that does not run passes on those of the last one that did,
+# so its dying swing does not starve the kicks of the points after it.
 proc vco::point_lines {band vctrl} {
     variable kick_ratio
     variable settle
     variable cycles
     variable step
-    set lines [list "alterparam vco_cm = \$cm_next" "alterparam vco_kick = \$kick_next" reset]
+    set lines [list "echo vco_begin $band $vctrl" "alterparam vco_cm = \$cm_next" "alterparam vco_kick = \$kick_next" reset]
     foreach {bit level} [band_levels $band [spice::vdd]] {
         lappend lines "alter vband$bit dc = $level"
     }
@@ -89,35 +93,61 @@ proc vco::point_lines {band vctrl} {
         "alter vctrl dc = $vctrl" \
         "let stop_time = $settle + [expr {$cycles + 1.3}] / (0.97 * \$f_next)" \
         "set t_stop = \$&stop_time" \
+        "set t_reached = 0" \
         "tran $step \$t_stop" \
+        "let t_end = time\[length(time) - 1\]" \
+        "set t_reached = \$&t_end" \
         "let vd = v(outp) - v(outn)" \
         "let cm = (v(outp) + v(outn)) / 2" \
         "let t_first = 0" \
         "let t_last = 0" \
         "meas tran t_first when vd=0 rise=1 td=$settle" \
         "meas tran t_last when vd=0 rise=[expr {$cycles + 1}] td=$settle" \
-        "meas tran swing max vd from=$settle to=\$t_stop" \
+        "let late = t_last - 2 * (t_last - t_first) / $cycles" \
+        "if late < $settle" \
+        "  let late = $settle" \
+        "end" \
+        "set late_start = \$&late" \
+        "meas tran swing max vd from=\$late_start to=\$t_stop" \
         "meas tran supply avg i(vddvco) from=$settle to=\$t_stop" \
         "meas tran cm_mean avg cm from=$settle to=\$t_stop" \
-        "echo vco_point $band $vctrl \$&t_first \$&t_last \$&swing \$&supply" \
+        "let vbc_p = v(xvco.bp) - v(outp)" \
+        "let vbc_n = v(xvco.bn) - v(outn)" \
+        "let vbc = (vbc_p + vbc_n + abs(vbc_p - vbc_n)) / 2" \
+        "let vbc_max = 0" \
+        "meas tran vbc_max max vbc from=\$late_start to=\$t_stop" \
+        "let ct_v = 0" \
+        "meas tran ct_v avg v(xvco.ct) from=$settle to=\$t_stop" \
+        "let vs_v = 0" \
+        "meas tran vs_v avg v(xvco.vs) from=$settle to=\$t_stop" \
+        "echo vco_point $band $vctrl \$&t_first \$&t_last \$&swing \$&supply \$&vbc_max \$&ct_v \$&vs_v \$t_reached \$t_stop" \
         "if t_last > t_first" \
-        "  let f_calc = $cycles / (t_last - t_first)" \
-        "  set f_next = \$&f_calc" \
-        "  set cm_next = \$&cm_mean" \
-        "  let kick_calc = $kick_ratio * swing" \
-        "  set kick_next = \$&kick_calc" \
+        "  if swing > 0.1" \
+        "    let f_calc = $cycles / (t_last - t_first)" \
+        "    set f_next = \$&f_calc" \
+        "    set cm_next = \$&cm_mean" \
+        "    let kick_calc = $kick_ratio * swing" \
+        "    set kick_next = \$&kick_calc" \
+        "  end" \
         "end" \
         "destroy all"
     return [join $lines \n]
 }
 
-# Frequency in Hz for each {band vctrl} pair, as a dict keyed by "band,vctrl"
-# Every point runs in one ngspice session, in order of band and then vctrl, so
-# that the frequency rises from each point to the next. The first point runs
-# twice and its first run is dropped: it starts from guesses, and reads about
-# 3 MHz low. The swing and supply current of each point are kept in the array
-# vco::extra, keyed the same way.
-proc vco::frequencies {pairs {name vco_points}} {
+# Measure {band vctrl} pairs in one ngspice session
+# Every point runs in order of band and then vctrl, so that the frequency rises
+# from each point to the next. The first point runs twice and its first run is
+# dropped: it starts from guesses, and reads about 3 MHz low. A point whose
+# transient stops early or whose oscillator does not run is kept as a failure
+# that names it, and the session goes on with the next point. The result is a
+# dict: frequencies keyed by "band,vctrl" in Hz, and failures, a list of
+# {band vctrl reason}. A temperature in C, where given, replaces the
+# corner's for this session. The swing, supply current, largest forward
+# collector-junction voltage, centre-tap voltage and varactor source voltage
+# of each good point are kept in the array vco::extra, keyed the same way. The
+# swing and the junction voltage are read over the last two timed cycles,
+# after what is left of the kick has died away.
+proc vco::measure {pairs {name vco_points} {temp ""}} {
     variable kick_ratio
     variable cycles
     variable first_guess_hz
@@ -131,7 +161,14 @@ proc vco::frequencies {pairs {name vco_points}} {
     append body "\n\n* kick the tank so it starts at once\n"
     append body ".param vco_cm=0.75 vco_kick=0.027\n"
     append body ".ic v(outp)=\{vco_cm+vco_kick\} v(outn)=\{vco_cm-vco_kick\}\n"
-    append body ".option method=trap\n.save v(outp) v(outn) i(vddvco)\n\n.control\n"
+    append body ".option method=trap\n.save v(outp) v(outn) v(xvco.bp) v(xvco.bn) v(xvco.ct) v(xvco.vs) i(vddvco)\n"
+    if {$temp ne ""} {
+        if {![string is double -strict $temp]} { error "the temperature must be a number in C, not '$temp'" }
+        append body "\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
+    } else {
+        set temp [spice::temp]
+    }
+    append body "\n.control\n"
 
     # Start from the DC common mode less the drop that the swing brings
     append body "op\nlet cm_start = (v(outp) + v(outn)) / 2 - 0.08\nset cm_next = \$&cm_start\nset f_next = $first_guess_hz\nset kick_next = [expr {$kick_ratio * $first_swing}]\n"
@@ -140,32 +177,101 @@ proc vco::frequencies {pairs {name vco_points}} {
         append body [point_lines $band $vctrl] \n
     }
     append body ".endc\n"
-    set log [spice::run $name $body]
-    if {[regexp -line {^\s*Error.*$} $log failure]} { error "$name: ngspice reported '$failure'" }
 
-    # Collect the points in order
+    # Run the session; a failed point must not void the others
+    set handle [spice::start $name $body]
+    set log_path [lindex $handle 2]
+    # spice::finish holds every deck to the corner's temperature, so a deck run
+    # at another one is checked against its own below.
+    if {[catch {spice::finish $handle} log]} {
+        set session_error $log
+        set log [spice::read_file $log_path]
+        if {[regexp {ran at \S+ C, not at the corner's} $session_error]} { set session_error "" }
+    } else {
+        set session_error ""
+    }
+    check_temperature $name $log $temp
+    return [collect $name $log $pairs $session_error]
+}
+
+# Points of a session's log in the order of pairs, as measure returns them
+# An ngspice error that no failed point explains fails the session.
+proc vco::collect {name log pairs {session_error ""}} {
+    variable cycles
+    variable extra
+
+    # Gather each point's line, with the ngspice errors met since it began
     set found {}
+    set errors {}
     foreach line [split $log \n] {
-        if {[regexp {^vco_point\s} $line]} { lappend found [lrange $line 1 end] }
+        if {[regexp {^vco_point\s} $line]} {
+            lappend found [concat [lrange $line 1 end] [list [join $errors "; "]]]
+            set errors {}
+        } elseif {[regexp {^vco_begin\s} $line]} {
+            set errors {}
+        } elseif {[regexp {Timestep too small|simulation\(s\) aborted|^\s*Error} $line]} {
+            lappend errors [string trim $line]
+        }
     }
     set found [lrange $found 1 end]
     if {[llength $found] != [llength $pairs]} {
+        if {$session_error ne ""} { error "$name: $session_error" }
         error "$name gave [llength $found] points, not [llength $pairs]"
     }
+
+    # Keep the points that ran and name the others
     set result [dict create]
+    set failures {}
     foreach pair $pairs point $found {
-        lassign $point band vctrl first last swing supply
+        lassign $point band vctrl first last swing supply vbc ct vs reached stop errors
         set key "[lindex $pair 0],[lindex $pair 1]"
         if {$band != [lindex $pair 0] || abs($vctrl - [lindex $pair 1]) > 1e-9} {
             error "$name: point $key came back as $band,$vctrl"
         }
-        if {!($first > 0 && $last > $first) || $swing < 0.1} {
-            error "$name: the oscillator did not run at band $band, vctrl $vctrl"
+        set numeric 1
+        foreach value [list $first $last $swing $supply $vbc $ct $vs] {
+            if {![string is double -strict $value]} { set numeric 0 }
         }
-        dict set result $key [expr {$cycles / ($last - $first)}]
-        set extra($key) [list swing $swing supply [expr {-$supply}]]
+        if {![string is double -strict $reached] || ![string is double -strict $stop]} {
+            set reason "the transient stopped before its end"
+        } elseif {$reached < 0.999 * $stop} {
+            set reason [format "the transient stopped at %.3f ns of %.3f ns" [expr {$reached * 1e9}] [expr {$stop * 1e9}]]
+        } elseif {!$numeric} {
+            set reason "a measure of the point failed"
+        } elseif {!($first > 0 && $last > $first) || $swing < 0.1} {
+            set reason [format "the oscillator did not run (swing %.3f V)" $swing]
+        } else {
+            dict set result $key [expr {$cycles / ($last - $first)}]
+            set extra($key) [list swing $swing supply [expr {-$supply}] vbc $vbc ct $ct vs $vs]
+            continue
+        }
+        if {$errors ne ""} { append reason " ($errors)" }
+        lappend failures [list {*}$pair $reason]
+        puts stderr "bench: band [lindex $pair 0], vctrl [lindex $pair 1] V failed: $reason"
     }
-    return $result
+    if {$session_error ne "" && ![llength $failures]} { error $session_error }
+    return [dict create frequencies $result failures $failures]
+}
+
+# Check that every analysis of a log ran at the temperature asked for
+proc vco::check_temperature {name log temp} {
+    set temperatures [regexp -all -inline {Doing analysis at TEMP = ([-0-9.e+]+)} $log]
+    if {![llength $temperatures]} { error "$name ran no analysis" }
+    foreach {- used} $temperatures {
+        if {abs($used - $temp) > 0.01} { error "$name ran at $used C, not at $temp C" }
+    }
+}
+
+# Frequency in Hz for each {band vctrl} pair, as a dict keyed by "band,vctrl"
+# Any failed point fails the call, naming each point that failed.
+proc vco::frequencies {pairs {name vco_points} {temp ""}} {
+    set measured [measure $pairs $name $temp]
+    set failures [dict get $measured failures]
+    if {[llength $failures]} {
+        set names [lmap failure $failures { format "band %d, vctrl %s V: %s" {*}$failure }]
+        error "$name: [llength $failures] point(s) failed: [join $names {; }]"
+    }
+    return [dict get $measured frequencies]
 }
 
 # Frequency at vctrl from three points by the parabola through them
@@ -233,4 +339,42 @@ proc vco::tune {target_hz} {
     set kvco [expr {([parabola $points [expr {$vctrl + 1e-3}]] - [parabola $points [expr {$vctrl - 1e-3}]]) / 2e-3}]
     puts stderr [format "bench: band %d, vctrl %.3f V, gain %.1f MHz/V" $best $vctrl [expr {$kvco / 1e6}]]
     return [dict create band $best vctrl $vctrl kvco_hz_per_v $kvco]
+}
+
+# Supply pushing in Hz/V from oscillator edges under a ripple of vm volts peak at fm
+# The edges' departure from a smooth parabola is the phase; a tone fit to it
+# gives the time deviation X, and the frequency deviation is f X 2 pi fm.
+# The phase holds the tone far above the per-cycle timing noise of the
+# simulation, which a fit to cycle frequencies does not.
+proc vco::phase_pushing {edges fm vm} {
+    measure::numbers "the edge list" $edges 8
+    measure::numbers "the ripple" [list $fm $vm] 2
+    if {$fm <= 0 || $vm <= 0} { error "the ripple's frequency and amplitude must be positive" }
+
+    # Fit the edge times with a parabola and the tone together
+    # The parabola takes up the period and a settling drift. Fitted apart, it
+    # would also take part of a tone that spans about one ripple period.
+    set n [llength $edges]
+    set w [expr {2.0 * acos(-1) * $fm}]
+    set size 5
+    set m [lrepeat $size [lrepeat $size 0.0]]
+    set v [lrepeat $size 0.0]
+    set previous -Inf
+    for {set k 0} {$k < $n} {incr k} {
+        set t [lindex $edges $k]
+        if {$t <= $previous} { error "the edges are not in time order at $t" }
+        set previous $t
+        set x [expr {double($k) / $n}]
+        set basis [list 1.0 $x [expr {$x * $x}] [expr {sin($w * $t)}] [expr {cos($w * $t)}]]
+        for {set i 0} {$i < $size} {incr i} {
+            lset v $i [expr {[lindex $v $i] + [lindex $basis $i] * $t}]
+            for {set j 0} {$j < $size} {incr j} {
+                lset m $i $j [expr {[lindex $m $i $j] + [lindex $basis $i] * [lindex $basis $j]}]
+            }
+        }
+    }
+    lassign [measure::solve $m $v] - slope - a b
+    set period [expr {$slope / $n}]
+    set deviation [expr {hypot($a, $b)}]
+    return [expr {$deviation / $period * 2.0 * acos(-1) * $fm / $vm}]
 }

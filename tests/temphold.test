@@ -1,0 +1,113 @@
+# Temperature-hold measurements on known answers
+
+package require tcltest
+namespace import ::tcltest::*
+source [file join [file dirname [info script]] .. benches lib measure.tcl]
+source [file join [file dirname [info script]] .. benches lib vco.tcl]
+source [file join [file dirname [info script]] .. benches lib temphold.tcl]
+
+proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
+
+# A straight curve of 100 MHz/V through 3.80 GHz at 0.60 V
+set line {}
+foreach v {0.35 0.475 0.60 0.725 0.85} { lappend line [list $v [expr {3.80e9 + 1e8 * ($v - 0.60)}]] }
+
+# A parabola f = 3.8 GHz + 100 MHz/V (v - 0.6) + 80 MHz/V^2 (v - 0.6)^2
+set bent {}
+foreach v {0.85 0.35 0.725 0.475 0.60} { lappend bent [list $v [expr {3.80e9 + 1e8 * ($v - 0.60) + 8e7 * ($v - 0.60)**2}]] }
+
+# Band guess
+
+test guess-middle {a target halfway in 1/f^2 lands on band 15 or 16} {
+    set f0 3.4e9
+    set f31 4.2e9
+    set target [expr {1.0 / sqrt((1.0 / $f0**2 + 1.0 / $f31**2) / 2.0)}]
+    expr {[temphold::guess $f0 $f31 $target] in {15 16}}
+} 1
+
+test guess-clamped {targets beyond the ends give bands 0 and 31} {
+    list [temphold::guess 3.4e9 4.2e9 3.0e9] [temphold::guess 3.4e9 4.2e9 5.0e9]
+} {0 31}
+
+test guess-swapped {band 31 below band 0 fails} -body {
+    temphold::guess 4.2e9 3.4e9 3.8e9
+} -returnCodes error -match glob -result {band 31 must run above band 0*}
+
+test guess-garbled {a missing frequency fails} -body {
+    temphold::guess 3.4e9 abc 3.8e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Band choice
+
+test nearest-both-orders {the nearest band wins whichever side it lies} {
+    list [temphold::nearest {20 3.790e9 21 3.812e9} 3.80e9] [temphold::nearest {20 3.788e9 21 3.810e9} 3.80e9]
+} {20 21}
+
+test chosen-one-count {a band within one count of the nearest may be kept too} {
+    list [temphold::chosen {20 3.7885e9 21 3.8110e9 22 3.835e9} 3.80e9] [temphold::chosen {20 3.780e9 21 3.8110e9} 3.80e9]
+} {{20 21} 21}
+
+test nearest-empty {no bands fail} -body {
+    temphold::nearest {} 3.8e9
+} -returnCodes error -match glob -result {no band*}
+
+test neighbours-edges {band 0 and band 31 have one neighbour} {
+    list [temphold::neighbours 0] [temphold::neighbours 31] [temphold::neighbours 12]
+} {{0 1} {30 31} {11 12 13}}
+
+# Solving a curve
+
+test solve-line {a straight curve gives the exact vctrl and its slope} {
+    set found [temphold::solve $line 3.81e9]
+    list [near [dict get $found vctrl] 0.70 1e-6] [near [dict get $found kvco] 1e8 1e3]
+} {1 1}
+
+test solve-bent {a parabola given out of order gives its root and local slope} {
+    set found [temphold::solve $bent 3.785e9]
+    set v [dict get $found vctrl]
+    set root [expr {0.60 + (-1e8 + sqrt(1e16 - 4 * 8e7 * 1.5e7)) / (2 * 8e7)}]
+    list [near $v $root 1e-6] [near [dict get $found kvco] [expr {1e8 + 2 * 8e7 * ($root - 0.60)}] 1e4]
+} {1 1}
+
+test solve-below {a target under the curve gives a vctrl under 0.35 V on the end line} {
+    set found [temphold::solve $line 3.77e9]
+    near [dict get $found vctrl] 0.30 1e-6
+} 1
+
+test solve-above {a target over the curve gives a vctrl over 0.85 V} {
+    set found [temphold::solve $line 3.83e9]
+    near [dict get $found vctrl] 0.90 1e-6
+} 1
+
+test solve-measured {a measured curve that steepens fourfold gives a vctrl between its points} {
+    set curve {{0.35 3906.18e6} {0.475 3908.82e6} {0.60 3914.45e6} {0.725 3931.79e6} {0.85 3959.55e6}}
+    set found [temphold::solve $curve 3937.5e6]
+    list [expr {[dict get $found vctrl] > 0.725 && [dict get $found vctrl] < 0.85}] [near [temphold::frequency $curve [dict get $found vctrl]] 3937.5e6 1e3]
+} {1 1}
+
+test solve-falling {a falling curve fails} -body {
+    temphold::solve {{0.35 3.9e9} {0.6 3.8e9} {0.85 3.7e9}} 3.8e9
+} -returnCodes error -match glob -result {the curve does not rise*}
+
+test frequency-drift-sign {a curve 5 MHz lower reads 5 MHz under the target at the same vctrl} {
+    set lower [lmap point $line { list [lindex $point 0] [expr {[lindex $point 1] - 5e6}] }]
+    near [expr {[temphold::frequency $lower 0.60] - 3.80e9}] -5e6 1
+} 1
+
+test frequency-short {a curve of two points fails} -body {
+    temphold::frequency {{0.35 3.7e9} {0.85 3.8e9}} 0.6
+} -returnCodes error -match glob -result {a curve needs*}
+
+# Temperature check of a log
+
+test temperature-asked {a log at the temperature asked for passes, another fails} -body {
+    set log "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n"
+    vco::check_temperature deck $log -40
+    vco::check_temperature deck $log 105
+} -returnCodes error -match glob -result {deck ran at -40.000000 C, not at 105 C}
+
+test temperature-none {a log with no analysis fails} -body {
+    vco::check_temperature deck "no analysis here\n" 27
+} -returnCodes error -match glob -result {deck ran no analysis}
+
+cleanupTests
