@@ -11,68 +11,75 @@
 * began at that output edge 3 input periods long. mod must be settled before
 * that half period starts, since a change inside it glitches the output, and
 * must hold until it ends, 2.5 input periods after the output rising edge.
-* At the slow corner and 4.6 GHz mod must be settled 360 ps after the output
-* rising crossing (70 ps of setup); the previous cycle's window closes 0.5
-* input period after that crossing.
+* The previous cycle's window closes 0.5 input period after that crossing.
 .subckt presc inp inn mod ibias outp outn vdd vss
 
 * Couple the clock to the switch gates
-* The switch sources sit near 0.2 V, under the HBT emitters, so the gates are
-* biased from a diode replica well below the input common mode.
-XCp inp ckp cap_cmim w=10u l=10u $ 150 fF, five times the switch gates
+* Each clock switch is the current source of its pair, with its source on vss,
+* because a tail device under the switches leaves them no headroom at 1.14 V
+* cold. The gates sit at the voltage of a diode replica fed by two units, so the
+* switch current follows ibias, not vdd.
+XCp inp ckp cap_cmim w=10u l=10u $ 150 fF, four times the switch gates
 XCn inn ckn cap_cmim w=10u l=10u
-XRp vbc ckp vss rppd w=0.5u l=20u $ 10 kohm, high pass near 100 MHz
-XRn vbc ckn vss rppd w=0.5u l=20u
-XRb1 vdd vbc vss rppd w=1u l=12u
-XMb vbc vbc nb vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ current density of a clock switch
-XRb2 nb vss vss rppd w=1u l=6u $ lifts the switch sources off the tails
+XRp vbc ckp vss rppd w=0.5u l=6u $ 3 kohm, high pass near 300 MHz, and the switch bias settles within about 4 ns
+XRn vbc ckn vss rppd w=0.5u l=6u
 
-* Bias the NOR reference at the middle of the latch swing
+* Bias the switch gates
+XMu pg ibias vss vss sg13_lv_nmos w=4u l=0.5u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ two units, 100 uA
+XMpd pg pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMpm vbc pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+XMr vbc vbc vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 150 uA a switch with no clock
+XCb vbc vss cap_cmim w=6u l=6u $ 55 fF
+
+* Bias the NOR reference 0.4 of the swing under vdd
+* Its pair then keeps its emitters about 25 mV higher than at mid swing, which
+* the latch needed at 1.14 V cold in an earlier cut. A third of the swing
+* distorted the output at the slow corner, and 0.28 of it made the latch
+* misread a high input there.
 XRr1 q4p vref vss rppd w=0.5u l=40u
 XRr2 q4n vref vss rppd w=0.5u l=40u
+XRr3 vdd vref vss rppd w=0.5u l=80u $ 42 kohm against the 10 kohm of the pair
 XCr vref vdd cap_cmim w=5u l=5u
 
 * Flip-flop 1
-X1 q2p q4p mod vref ckn ckp outp outn ibias vdd vss presc_norlatch
-X2 outp outn ckp ckn q2p q2n ibias vdd vss presc_latch
+X1 q2p q4p mod vref ckn ckp outp outn vdd vss presc_norlatch
+X2 outp outn ckp ckn q2p q2n vdd vss presc_latch
 
 * Flip-flop 2
-X3 q2p q2n ckn ckp m3p m3n ibias vdd vss presc_latch
-X4 m3p m3n ckp ckn q4p q4n ibias vdd vss presc_latch
+X3 q2p q2n ckn ckp m3p m3n vdd vss presc_latch
+X4 m3p m3n ckp ckn q4p q4n vdd vss presc_latch
 
 Xw1 outp vss cparasitic c=3f
 Xw2 outn vss cparasitic c=3f
 .ends
 
 * CML latch, transparent while ck is high
-.subckt presc_latch dp dn ck ckb qp qn ibias vdd vss
-XR1 vdd qn vss rppd w=1u l=6u $ 0.3 V swing at 200 uA
-XR2 vdd qp vss rppd w=1u l=6u
-XQ1 qn dp et vss npn13G2 Nx=1
-XQ2 qp dn et vss npn13G2 Nx=1
-XQ3 qn qp eh vss npn13G2 Nx=1
-XQ4 qp qn eh vss npn13G2 Nx=1
-XM1 et ck cs vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ low overdrive, so 0.2 V of clock switches it
-XM2 eh ckb cs vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMt cs ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u $ four units, 200 uA
+.subckt presc_latch dp dn ck ckb qp qn vdd vss
+XR1 vdd qn vss rppd w=1u l=4.6u $ 1.2 kohm, about 0.25 V of swing
+XR2 vdd qp vss rppd w=1u l=4.6u
+XQ1 qn dp et vss npn13G2 Nx=2 $ twice the emitter for the current peaks at the clock crests
+XQ2 qp dn et vss npn13G2 Nx=2
+XQ3 qn qp eh vss npn13G2 Nx=2
+XQ4 qp qn eh vss npn13G2 Nx=2
+XM1 et ck vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u $ clock switch and current source, 150 uA with no clock
+XM2 eh ckb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 Xw1 qp vss cparasitic c=3f
 Xw2 qn vss cparasitic c=3f
 .ends
 
 * CML latch with a NOR input against vref; input b counts only while mod is
 * high
-.subckt presc_norlatch a b mod vref ck ckb qp qn ibias vdd vss
-XR1 vdd qn vss rppd w=1u l=8u $ 0.4 V swing, the prescaler output
-XR2 vdd qp vss rppd w=1u l=8u
-XQa qp a et vss npn13G2 Nx=1
-XQb qp b eb vss npn13G2 Nx=1
-XQr qn vref et vss npn13G2 Nx=1
-XMs eb mod et vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mod switch, under 0.1 V drop at 200 uA
-XQ3 qn qp eh vss npn13G2 Nx=1
-XQ4 qp qn eh vss npn13G2 Nx=1
-XM1 et ck cs vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XM2 eh ckb cs vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
-XMt cs ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u
+.subckt presc_norlatch a b mod vref ck ckb qp qn vdd vss
+XR1 vdd qn vss rppd w=1u l=6u $ 1.6 kohm, about 0.3 V at the prescaler output
+XR2 vdd qp vss rppd w=1u l=6u
+XQa qp a et vss npn13G2 Nx=2
+XQb qp b eb vss npn13G2 Nx=2
+XQr qn vref et vss npn13G2 Nx=2
+XMs eb mod et vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mod switch, under 0.1 V drop at the latch current
+XQ3 qn qp eh vss npn13G2 Nx=2
+XQ4 qp qn eh vss npn13G2 Nx=2
+XM1 et ck vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
+XM2 eh ckb vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u
 Xw1 qp vss cparasitic c=3f
 Xw2 qn vss cparasitic c=3f
 .ends

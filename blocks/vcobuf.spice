@@ -18,23 +18,30 @@ XM1p ep ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=
 XM1n en ibias vss vss sg13_lv_nmos w=8u l=0.5u ng=4 as=1.7p ad=1.7p ps=11.7u pd=11.7u
 
 * Couple to the CML pair
-XC2p ep qp cap_cmim w=4.5u l=4.5u $ 30 fF against about 8 fF of pair input
-XC2n en qn cap_cmim w=4.5u l=4.5u
-XR2p vb qp vss rppd w=0.5u l=38u $ 20 kohm
+* The divider leaves about 0.17 V of drive at each base, enough to switch the
+* pair, so the tail and the collector junctions follow little of the tank swing.
+XC2p ep qp cap_cmim w=3.7u l=3.7u $ 20 fF against about 12 fF of pair input
+XC2n en qn cap_cmim w=3.7u l=3.7u
+XR2p vb qp vss rppd w=0.5u l=38u $ 20 kohm, high pass near 400 MHz
 XR2n vb qn vss rppd w=0.5u l=38u
 
 * Pair base bias
-* Set the bases 0.15 V under vdd, near the output common mode, so the tail keeps
-* 0.2 V of headroom and the pair stays out of saturation.
-XRb vdd vb vss rppd w=0.5u l=5.7u $ 3 kohm at 50 uA
-XMb vb ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+* A shunt regulator holds vb at VBE plus 50 uA times XRv, a bandgap voltage
+* times a ratio of rppd, so the tail keeps its headroom down to 1.14 V cold.
+* XRf must feed the unit sink and the bases with XQv still on at 1.14 V cold,
+* where vdd is only about 70 mV above vb.
+XRf vdd vb vss rppd w=1u l=3.2u $ 850 ohm
+XQv vb bv vss vss npn13G2 Nx=1
+XRv vb bv vss rppd w=0.5u l=9.2u $ 4.8 kohm, 0.24 V at one unit
+XMv bv ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u $ one unit
+XCv vb vss cap_cmim w=8u l=8u $ 100 fF against the pair's base currents
 
 * CML stage
-XQ2p outn qp tail vss npn13G2 Nx=1
-XQ2n outp qn tail vss npn13G2 Nx=1
-XM2 tail ibias vss vss sg13_lv_nmos w=32u l=0.5u ng=16 as=5.8p ad=5.8p ps=39.8u pd=39.8u $ 16 units, 800 uA
-XRLp vdd outp vss rppd w=2u l=4.5u $ 625 ohm, 0.5 V swing and vdd - 0.25 V common mode
-XRLn vdd outn vss rppd w=2u l=4.5u
+XQ2p outn qp tail vss npn13G2 Nx=2 $ twice the emitter lowers VBE by about 30 mV at 1.1 mA
+XQ2n outp qn tail vss npn13G2 Nx=2
+XM2 tail ibias vss vss sg13_lv_nmos w=44u l=0.5u ng=22 as=7.9p ad=7.9p ps=54.4u pd=54.4u $ 22 units, 1.1 mA
+XRLp vdd outp vss rppd w=2u l=3.4u $ 450 ohm, 0.5 V swing with the bandwidth to drive the prescaler at 4.6 GHz
+XRLn vdd outn vss rppd w=2u l=3.4u
 
 * Wire loads
 Xw1 bp vss cparasitic c=2f
@@ -43,4 +50,5 @@ Xw3 qp vss cparasitic c=2f
 Xw4 qn vss cparasitic c=2f
 Xw5 outp vss cparasitic c=5f
 Xw6 outn vss cparasitic c=5f
+Xw7 vb vss cparasitic c=2f
 .ends vcobuf
