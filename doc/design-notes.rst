@@ -87,7 +87,7 @@ Varactor turned over below the control window
 With the gates of the NMOS varactors on the tank and their sources on vctrl, the capacitance turned over at vctrl near 0.3 V, because the tank's common mode is one VBE (0.7 V while it swings); above 0.6 V the band hardly tuned. Seen in a vco scratch deck, typ, band 16, vctrl 0 to 1 V. An NMOS follower from vctrl (drain on the centre tap, 30 kohm of rppd to vss) now feeds the varactor sources about 0.32 V below vctrl, which puts the turnover near 0.55 V and keeps the varactors off the loop filter.
 
 Raising the tank common mode starved the current source
---------------------------------------------------------
+-------------------------------------------------------
 The first attempt at moving the varactor turnover put 80 ohm under the pair's emitters, which lifts the tank to 1.0 V. The PMOS source then had 0.2 V of headroom and sat in triode, its current fell to 2.6 mA and the frequency moved -91 MHz/V with vdd. Seen in a vco scratch deck, typ, band 16, vdd 1.20 and 1.25 V. The emitters went back to vss and the follower above took over the shift.
 
 Switch junctions on the bit level pushed the frequency
@@ -242,6 +242,68 @@ Held runs raced on the kit cells file
 The two held-vctrl decks were first started side by side. One mismatch sample at typ failed with "unknown subckt sg13g2_buf_2", because spice::start rewrites kit_cells.spice in the run folder for every deck, and the second start truncated the file while the first ngspice was still reading it. Seen in sample 5 of ``signoff sim signoff/virga.toml pfdcp --corner typ --samples 6``. The held decks now run one after the other.
 
 
+Oscillator
+----------
+These entries come from the rebuild of the oscillator's base drive, current source and varactor bias, and from the vco, vcobuf and temphold benches.
+
+Capacitive base drive too weak to oscillate
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the bases driven through 80 fF against 180 fF to ground, the divider came to about 0.18 with the devices' own capacitance, and the oscillation died within 20 ns. The tank's loss is near 150 to 200 ohm differential, so the pair needs a drive near a half or more. The ground capacitor was cut to 40 fF, then to 30 fF against a 150 fF coupling cap. Seen in a hand-run vco deck, typ, band 0, vctrl 0.6 V.
+
+Collector junction over 0.4 V in the top bands when cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 3.2 mA and a drive of about 0.6, band 31 at 0.85 V swung 0.70 V differential at tt, 1.14 V, -40 C, and the collector junction reached 0.555 V forward, though band 0 stayed at 0.30 V. The swing follows the tank's parallel loss, which grows about 2.6 times from band 0 to band 31, because the coil Q rises with frequency and the top bands have their switches off. The current was cut to 1.9 to 2.0 mA at -40 C. Seen in the vco bench at tt, 1.14 V, -40 C, where the signoff run vco-signoff-cold5 now reads 0.38 V (vbc_max_v).
+
+Swing read high after the kick
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The vco bench first read the swing and the junction voltage over the whole point after 0.5 ns of settling. In band 31 cold it read 0.54 V of swing and 0.49 V at the junction, where a 20 ns run settles to 0.41 and 0.35 V. The kick of each point is scaled from the swing of the point before, so the overshoot carried on from point to point. Both are now read over the last two timed cycles, and only a point that runs passes its kick on. Seen in the vco bench, band 31, -40 C, against a 20 ns run.
+
+Varactors followed the tank's VBE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the varactor gates on the tank (DC one VBE) and their sources on the vctrl follower, the varactor bias fell by about 0.25 V from -40 to 105 C. At tt, 1.14 V, -40 C the tuning curve was flat below 0.6 V (17 to 36 MHz/V) and steep above it (109 to 191 MHz/V). The temperature-hold bench found that the 3.75 GHz band chosen at -40 C needed vctrl 0.24 V at -40 C itself, with a drift of +13 MHz at 0.59 V and bandwidths of 0.89 to 1.02 MHz at the held points. The varactors are now AC-coupled, with their gates biased from a copy of the bandgap bias current, so the turnover sits near 0.6 V at every temperature. Seen in the temphold bench, typ (run vco-th1-typ).
+
+Narrow gain peak of a single varactor bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With one gate bias, the gain peaked near 110 MHz/V at 0.6 V and fell to 64 MHz/V at 0.76 V, where the 3.9375 GHz channel sat when held at 105 C with the band chosen at -40 C. The bandwidth there was 1.43 MHz against the 1.5 MHz limit. Each varactor was split into two halves biased 0.2 V apart, which widens the plateau of the gain. Seen in the temphold bench, typ (run vco-th2-typ).
+
+No loop gain at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At ss, 1.14 V, 105 C every point of the vco bench died away with a constant 1.7 mA. The pair's gm falls with temperature at constant current, and the band switches' resistance rises at ss and 105 C, so the lowest band, with every switch on, had a loop gain under one. With half of the bias current PTAT alone, band 0 still fell from 0.23 to 0.02 V over 24 ns (run vco-hp-slow). With the switches twice as wide as well, it held near 0.12 V (run vco-sw2-slow). The base drive then rose from about 0.65 to 0.7 and the current to 2.1 mA at 27 C, and band 0 at slow now settles near 0.15 to 0.17 V. Seen in the vco bench, slow (run vco-vco3-slow, which named each dead point).
+
+Supply pushing read from cycle frequencies
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The vcobuf bench's K came from a fit to each cycle's frequency. At 5 MHz/V the 10 mV ripple moves each cycle by 50 kHz, which is under the per-cycle timing noise of the simulation, and two runs of the same point at the fast corner read 6.43 and 4.34 MHz/V. K now comes from the phase (the edges' departure from a parabola, fitted together with the tone), which reads 6.13 and 6.12 MHz/V on the same two runs. Seen in the vcobuf bench, fast (runs vco-vcobuf-fast and vco-push-fast-all).
+
+Oscillator supply pushing over the spur limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first cut the directly coupled pair saturated, and the supply pushing K was 24.5 MHz/V at fast, a supply spur of -38.2 dBc against the -40 dBc limit (review finding L6). The saturating pair was the path, and it was replaced by the capacitive base drive above. With that drive at 2.4 mA and DC-coupled varactors, fast read 6.43 MHz/V and -49.86 dBc from the cycle frequencies and 6.13 MHz/V and -50.3 dBc from the phase (run vco-vcobuf-fast). The final tank (AC-coupled varactors, 2.1 mA half PTAT, wider switches) with the window from 10 ns read 15.0 MHz/V and -42.5 dBc at typ, 9.11 MHz/V and -46.8 dBc at fast, and 30.3 MHz/V and -36.4 dBc at slow (runs vco-vcobuf2-typ, vco-vcobuf2-fast and vco-vcobuf2-slow). At slow, ripple on the oscillator's own supply alone read 28.6 MHz/V, quiet band-switch inverters 27.5 MHz/V, a quiet bias mirror, tail source and varactor bias 28.4 MHz/V, and no ripple anywhere 27.8 MHz/V (runs vco-push-slow-vco, vco-push-slow-inv, vco-push-slow-mir and vco-push-slow-none). The slow figure was therefore the oscillator's own settling, and the window now starts 30 ns after the kick. The bench then reads 5.16 MHz/V and -51.8 dBc at slow, 2.78 MHz/V and -57.1 dBc at typ, and 3.29 MHz/V and -55.7 dBc at fast (runs vco-vcobuf3-slow, vco-vcobuf3-typ and vco-vcobuf3-fast), which meets the limit and the -50 dBc stretch at all three corners. The settling floor at slow with no ripple is 2.8 MHz/V (run vco-push-slow-none30), so K at slow lies between about 2.4 and 8 MHz/V. Seen in the vcobuf bench, typ, slow and fast.
+
+Temperature-hold solve failed at the joins of the curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Newton's method on the piecewise-parabolic tuning curve failed to converge where the pieces meet, and the solve stopped with "no vctrl reaches 3.9375e+09 Hz on the curve". The solve now bisects, and a test in tests/temphold.test covers the measured curve. Seen in the temphold bench, typ.
+
+
+Digital-to-time converter and measurement code
+----------------------------------------------
+These entries come from the DTC's fixed load and comparator, and from the Tcl procs that measure the DTC and check the netlists (benches/lib).
+
+Ramp too close to the comparator trip at code 0
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At code 0 every bottom plate falls just after div rises, and the ramp keeps falling under its current while the plates settle (0.2 ns at fast, 0.3 ns at slow). With the 350 fF fixed load the ramp was only 0.079 V (slow) and 0.088 V (fast) above the comparator's trip once the last plate had settled, against the 0.15 V needed, so the comparator could start to switch while the plates still moved. The plate step of about 0.26 V and up to 0.14 V of ramp fall during the plates' own delay took most of the 0.47 V between the ramp's start and the trip. The fixed load XCF was raised from 350 fF to 505 fF (w = l = 18.3 um), which scales down both the plate step and the fall during settling by 1.3 and leaves the step and range unchanged, because those depend only on the switched capacitance and the ramp current. The margin is now 0.170 V at slow, 0.182 V at typ and 0.176 V at fast, and at least 0.171 V over six mismatch samples at typ. Delays grow by about 0.3 ns (full scale 1.98 ns at slow). Seen in the dtc bench (ramp_margin_v), in probe runs dtc-margin-slow and dtc-margin-fast before the change, and in dtc-k13-slow, dtc-k13-fast and the bench runs dtc-slow3, dtc-typ3 and dtc-fast3 after it.
+
+DTC delay pushing near its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The larger fixed load lengthens the ramp, and the ramp current rises with vdd by about 0.04 % a mV, because XMT's gate is at vdd, so the tail under it, and with it XMS's drain, follows the supply. Together with the plates' own share (each plate takes vdd times its capacitance off the ramp, about range/vdd = 0.5 ps/mV at code 0), the pushing at code 0 at slow went from -0.85 to -0.965 ps/mV against the 1 ps/mV budget, which it meets with little margin. A cascode gate held at a fixed voltage instead of vdd would remove most of the current's share, but it was not tried. Seen in the dtc bench, slow (runs dtc-slow2 and dtc-slow3).
+
+Comparator comment claimed supply insensitivity
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The comparator's comment in the DTC netlist said that the ramp length does not change with the supply (review finding L13). The trip does track vdd, but the step and the range scale with vdd and the ramp current rises with vdd, so the delay moves by 0.3 to 1 ps/mV. The comment now says so, and the comment on XSN gives the measured trip (ramp at 0.63 to 0.76 V over the corners) instead of "near 0.6 V". Seen in the dtc bench at slow, typ and fast (runs dtc-slow3, dtc-typ3 and dtc-fast3).
+
+Netlist check read past the cell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+spice::require_transistors found a cell's body with a non-greedy pattern, which Tcl's regular expressions run greedily when the first quantifier is greedy. The body therefore ran on to a later cell's .ends (17,863 characters for pfd instead of 2,131), so a stand-in cell followed by a transistor cell could pass, and the search took 1 to 11 s a cell (25 s for the dtc bench's four cells). The body now ends at the cell's own .ends, XSPICE instances count as stand-ins, and a cell of passive elements only (the coil's pi model) passes. Seen in tests/spice.test (case cells-no-device) and in the timing of the check on the netlist of run dtc-typ2.
+
+
 Logic
 -----
 These entries come from the RTL and its Python mirror (model/logic.py) run against the plant of model/plant.py on its built-in typical parameters, in scripts and in the logic bench.
@@ -282,6 +344,10 @@ Testbench writes lost in the reset release
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The first two bus writes after reset went to the ref domain while its reset synchroniser was still releasing, so the fractional cold start ran on 30.0. The testbench now waits four cycles after reset, and doc/logic.rst states that the bus is ignored for two ref cycles after reset. Seen in the logic bench, case cold_start_fractional.
 
+Loop bandwidth over 3 MHz at fast process with one pump code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at fast process gave a loop bandwidth of 2.31 to 3.06 MHz, over the 3 MHz limit (bandwidth_high), and 1.69 MHz at slow process, 13 % over the 1.5 MHz limit. The pump code was one register value (16) for every band, while the oscillator gain at the operating point is highest at fast process (up to 130 MHz/V in band 12) and lowest at slow (75 MHz/V in band 22), and the pump current, R1 and C1 move with the corner as well. The per-band pump code of the architecture had not been built. The pump code cp_code is now the PUMP register (the base, 16) plus an offset by band quarter (-3 for bands 0 to 7, -2 for 8 to 15, +1 for 16 to 23 and +2 for 24 to 31), clamped to 0 to 31 and registered once on ref (rtl/pump_code.sv, mirrored in model/logic.py). The model then gives 1.72 to 2.69 MHz over all three corners. Band 12 is used at fast process by the highest-gain channel and at typical process by a low-gain one, so no table by band alone leaves more than about 15 % at both ends. Seen in the model bench at typ, slow and fast (params.json of build/hand/modelbench-model-typ5, modelbench-model-slow3 and modelbench-model-fast3), rerun through ``python3 -m model.run`` in build/hand/pumptable-model-typ, pumptable-model-slow and pumptable-model-fast.
+
 
 Phase-domain model
 ------------------
@@ -310,3 +376,28 @@ The first count of the plant started at a negative phase, so the first period re
 g carried over to near-integer channels
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the sign-data LMS of spur.py frozen within 1/64 of an integer, as in the planned update once every 524 us, and g kept from a calibration at 30.375, N.f 31.0078 gave -32.1 dBc and 30.9922 gave -32.3 dBc. Seen in python3 -m model.spur before model.logic existed, typ, built-in set. The wrap update of the logic removes this except on the smallest fractions. There, g carried over unscaled still gave -35.1 dBc on word 8, against -46.7 dBc with g scaled by N.f(calibration)/N.f at the change (spur.fractional_sweep with scale_g=True), and the logic now scales g at each new channel.
+
+
+Model bench
+-----------
+These entries come from the model bench (benches/model.tcl and benches/lib/model.tcl), which measures the blocks at its own corner and writes the parameters of the phase-domain model.
+
+Kicks at a stale period left part of the cycle unkicked
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first kicked runs placed kick k at k/24 of a cycle on, with the period of a tuning run of an earlier netlist. The tank ran 0.3 % slower, so the kicks swept only 0.28 to 0.99 of the cycle. The kicks now sweep 1.5 cycles, the sensitivity is interpolated around the cycle, and the bench fails when a gap over 0.1 of the cycle remains. Seen in a scratch script (osc_test.tcl in build/hand/modelbench-scratch), typ.
+
+Tank started small from its initial condition
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With .ic on the tank ends only, the capacitively coupled pair started from a few millivolts and took 7 ns to reach its swing. A 0.5 pC differential current kick at the start now brings it to its swing within 1 ns. Seen in a scratch script (isf_test2.tcl), typ.
+
+Tank noise taken from the integrated plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+After a .noise sweep the integrated plot is current, and plot names follow one counter over all analyses, so setplot noise1 and setplot previous picked the wrong plot. The control lines now walk $plots and take the one before the last, and the reader checks the raw file's plot name. Seen in a scratch script (noise_test.tcl), typ.
+
+First full bench over the CPU budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Nine DTC codes, two pushing runs, five tuning points a band and 24 bias points of .noise with a separate f0 analysis took about 450 s of ngspice before the model ran. The DTC now measures five codes and one run at vdd - 10 mV, and a band takes three new points (its 0.60 V point agrees within 0.3 MHz between ngspice sessions). The tank's white level comes from the same sweep (extended to 1.25 f0), and 16 bias points and 20 kicks are used. Seen in hand runs of the model bench, typ (build/hand/modelbench-model-typ and modelbench-model-typ2).
+
+End band that did not start failed the tuning at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Bands 0 and 31 anchored the guess of each channel's band, and at slow band 0 swung only 0.096 V, so vco::frequencies failed the whole ngspice session although no channel uses that band. The anchors are now bands 4, 16 and 28, and the guess interpolates between the two around the target. Seen in a hand run of the model bench, slow (build/hand/modelbench-model-slow2).

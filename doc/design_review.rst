@@ -4,10 +4,8 @@ Design review
 The plan was reviewed before any design work, by reviewers who had no part in
 it and were given only the requirements and the plan. They worked concrete
 cases through it and reported only faults they could show. A second reading of
-the plan and the specification later added cases S1 to S5; nothing was
-simulated for them. The table keeps each finding with the test or run that
-covers it. "Not built yet" means the part that would carry the test does not
-exist, and the case stands in ``signoff/pending`` under the key given.
+the plan and the specification later added cases S1 to S5. The tables keep
+each finding with the test or run that covers it.
 
 Findings of the first review
 ----------------------------
@@ -31,17 +29,20 @@ Findings of the first review
        The filter is R1 = 12 kohm, C1 = 36 pF, C2 = 1.8 pF at Icp = 240 uA.
        ``bias`` takes Icp from a bandgap voltage across rppd so that Icp R1
        tracks.
-     - Not built yet: the model and its rows ``bandwidth_low``,
-       ``bandwidth_high`` and ``phase_margin`` (key ``model``).
+     - Bench ``model`` at every corner: rows ``bandwidth_low``,
+       ``bandwidth_high`` and ``phase_margin``; the loop calculation is tested
+       on a closed-form type-II loop in ``tests/model/test_loop.py``. Each
+       band's pump code (``doc/logic.rst``) keeps the spread inside the rows.
    * - R2
      - Counting fb edges resolved 120 MHz at W = 32 against a 23 MHz band
        step, so band search could pick a band that needs 1.34 V of vctrl.
      - high
      - ``fcount`` counts the prescaler output in a gated ripple counter, 7.8
        MHz a count at W = 32, then the two nearest bands are counted at W = 64.
-     - ``fcount`` is built and was run at 2.3 GHz at the slow corner by hand
-       (design notes). The band search and its logic bench are not built yet
-       (key ``logic``).
+     - ``fcount`` was run at 2.3 GHz at the slow corner by hand (design
+       notes). Band search runs in every cold start and channel change of the
+       logic bench, and its case ``model_agreement`` checks that the RTL and
+       the model's mirror choose the same band.
    * - R3
      - Lock qualification by sign changes gave false loss of lock every few
        microseconds and never qualified a noiseless integer channel.
@@ -49,7 +50,8 @@ Findings of the first review
      - Frequency lock from ``fcount`` windows, phase lock from the running mean
        of the bbpd sign with the trim active, loss only on a count error or a
        sign mean above 0.9 over 1024 cycles.
-     - Not built yet: ``lock_detect`` and its logic bench cases (key ``logic``).
+     - Logic bench cases ``noise_half`` and ``noise_budget`` (no false loss in
+       1 ms) and ``cold_start_integer`` (a noiseless integer channel locks).
    * - R4
      - A capacitor-loaded CMOS stage slows 2.0 to 2.4 times from fast to slow,
        so a 10-bit DTC with 360 ps at fast has a mean step of 0.88 ps at slow.
@@ -67,16 +69,18 @@ Findings of the first review
      - K is the frequency pushing of the oscillator with its loads, taken on
        vcobuf's output. ``outbuf`` keeps CML gain up to its last CMOS stage.
      - ``vcobuf`` bench at every corner prints ``k_mhz_per_v`` and
-       ``outbuf_pushing_ps_per_v`` separately: row ``supply_spur``. The model's
-       stretch row ``supply_spur_all_paths`` is not built yet (key ``model``).
+       ``outbuf_pushing_ps_per_v`` separately: row ``supply_spur``. The model
+       adds outbuf's pushing to the stretch row ``supply_spur_all_paths`` and
+       to the jitter.
    * - R6
      - About 1.5 ns more CMOS delay in the fb path than in the ref path moves
        2.1 ps/mV at slow, a -35 to -32 dBc spur that no row saw.
      - medium
      - The DTC driver runs from a bias current, with 1 ps/mV for the whole
        feedback path.
-     - ``dtc`` bench prints ``pushing_ps_per_mv`` at every corner. Its use in
-       the model's spur and jitter is not built yet (key ``model``).
+     - ``dtc`` bench prints ``pushing_ps_per_mv`` at every corner, and the
+       model bench passes it to the stretch row ``supply_spur_all_paths`` and
+       the jitter.
    * - R7
      - bbpd_q settles inside the capture window of the fb-domain flops, so the
        sign lands in cycle k or k-1, and LMS moves g the wrong way for
@@ -84,8 +88,8 @@ Findings of the first review
      - medium
      - bbpd_q is captured by the next fb edge and paired with the residue of
        the judged edge through a one-cycle delay.
-     - Not built yet: ``lms`` and its logic bench case with bbpd_q delays of
-       0.05 to 4 ns (key ``logic``).
+     - Logic bench case ``detector_delay`` (bbpd_q 0.05 to 4 ns after fb, g
+       converging within 0.4 % of one period at N.f 30.5).
    * - R8
      - The benches added up to 55 minutes a corner and the 2 us loop run had
        no margin under 30 minutes.
@@ -117,7 +121,8 @@ Cases of the second reading
      - Band search holds S at 0. A lock window compares ``fcount`` with the
        sum of the P values programmed over the window, not with W N.f / 2.
        The rule is written in the logic's description (``doc/logic.rst``).
-     - Not built yet (key ``case-fcount-modulus``).
+     - Logic bench case ``s1_counting``: 31.0 locks with every window
+       expecting 960, not the 992 of W N.f / 2, and holds lock for 100 us.
    * - S2
      - After the one-time trim, 0.55 ps of drift (or the pump's static phase
        moving with temperature) lifts the sign mean above 0.9 and drops a
@@ -125,7 +130,8 @@ Cases of the second reading
      - medium
      - The trim keeps tracking slowly while locked, and phase loss is
        reported only when the trim sits at a rail.
-     - Not built yet (key ``case-trim-drift``).
+     - Logic bench cases ``trim_drift`` (5 ps over 100 us, lock held) and
+       ``phase_rail`` (the trim rails and loss is flagged).
    * - S3
      - On a near-integer fraction the residue keeps one side of 1/2 for
        hundreds of microseconds and LMS walks g away by hundreds of codes.
@@ -133,16 +139,16 @@ Cases of the second reading
      - g is calibrated at start-up on a mid-range fraction; where the residue
        pattern lies inside the loop bandwidth, g is updated only from the
        sign's change across an accumulator wrap.
-     - Not built yet (key ``case-lms-near-integer``).
+     - Logic bench case ``near_integer_lms``: 30 + 1/65536 for 600 us, g
+       within 1.8 % of its calibrated value, lock held.
    * - S4
      - The band is chosen cold and the chip warms with the band held. The tank
        common mode follows VBE down by about 0.19 V, so vctrl must fall below
        0.35 V.
      - medium
-     - Open. The fix (varactors AC-coupled with their tank side biased from
-       the bandgap, or a band re-check on a vctrl window) changes the
-       oscillator and the logic together.
-     - Still open (key ``case-vbe-drift``).
+     - The varactors are AC-coupled with their gates biased from the bias
+       block's current, so the tuning no longer follows the tank's VBE (A1).
+     - Bench ``temphold`` at typ, slow and fast (A1).
    * - S5
      - A channel change that needs two register writes passes through an
        intermediate channel: written in either fixed order, one of the two
@@ -150,4 +156,135 @@ Cases of the second reading
      - medium
      - Integer and fraction go to shadow registers; the pair is range-checked
        and applied once on a commit write.
-     - Not built yet (key ``case-channel-commit``).
+     - Logic bench cases ``channel_changes`` (both write orders, channel and
+       lock checked between the writes) and ``refused_pair``.
+
+Review of the revised plan
+--------------------------
+
+After the first loop the plan was revised (measured tuning, the temperature
+requirement, the pump's amplifiers, the CML tails, the two-run form at every
+corner, the run-time budget) and read again by a reviewer who had no part in
+the revision. Each finding was checked by following its numbers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - A1
+     - Band search leaves the operating point up to half a band step plus one final count from 0.60 V, so the temperature drift has little room, and a varactor bias that moves with the tank's VBE also moves the gain (down to 33 MHz/V, bandwidth 0.85 MHz).
+     - high
+     - The varactors are AC-coupled and their gates biased from the bias block's current in two taps 0.2 V apart, so the tuning no longer follows the tank's VBE and the gain stays near 100 MHz/V over 0.45 to 0.75 V. The final band count is over W = 256 (1 MHz a count).
+     - Bench ``temphold`` (band chosen at one end of -40 to 105 C, held at the other) at typ, slow and fast: project rows ``temperature_hold_vctrl_low``, ``temperature_hold_vctrl_high``, ``temperature_hold_bandwidth_low``, ``temperature_hold_bandwidth_high``. Logic bench cases of band search.
+   * - A2
+     - AC-coupled bases under a top-fed tank would put two current sources in series, and the collector junction of the conducting device still peaks near the whole swing.
+     - high
+     - The bases are driven through a capacitive divider of about 0.7 and biased from the centre tap through 3 kohm, so the PMOS source alone sets the tank's DC point.
+     - Bench ``vco`` prints ``vbc_max_v`` and ``ct_v`` at every corner; one run at tt, 1.14 V, -40 C gave 0.382 V and 0.868 V.
+   * - A3
+     - Lock detection missed a loop 4 to 8 MHz off: under the count threshold, with the sign mean near zero and the trim away from its rails.
+     - high
+     - Loss of lock on any cycle slip: each 64-cycle window must hold exactly 64 fb edges, counted in the fb domain and returned by handshake.
+     - Logic bench cases ``offset_5mhz`` (loss flagged by the count error) and ``offset_3mhz`` (flagged by the slip rule).
+   * - A4
+     - The settling run's frequency check passed by construction (the held P and S give N.f), accepted a steady ramp in the window before, and a run that never settled passed by ending.
+     - medium
+     - The output frequency is read from the behavioural oscillator's own frequency node, the ref and fb edge counts must be equal over the run's second half, both of the last two 32-cycle windows are judged, and the run ends at 4 us with its figures as they stand.
+     - Bench ``loop`` at every corner: rows ``lock``, ``lock_phase``, ``lock_typical``, ``lock_typical_phase``; a run with up and dn swapped at the pump (below, L8).
+   * - A5
+     - Ten transistor cycles cost 17 to 21 CPU minutes a corner, twice that with a pump-off twin, so the first loop's own figures already gave 268 to 280 CPU minutes before samples and faults.
+     - medium
+     - Each bench records its CPU time, the loop bench runs its runs side by side, and its twin shares every time point up to the pump's enable.
+     - ``doc/results.rst`` lists every bench run's CPU time from the CI run that made the tables.
+
+Review of the first loop
+------------------------
+
+The first loop's netlists, benches, measurement code, open items and the logs
+of a clean-clone CI run were read. Each finding below comes with the work that
+built the logic, the model and the corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - L1
+     - The vco bench stopped at typ and fast with "Timestep too small" in the tank's npn13G2, and one failing point voided the 160-point table.
+     - high
+     - The cause was the saturating pair (L2). A point whose transient stops, whose oscillator dies or whose measure fails is named by its band and vctrl and fails the bench after the table is written. The bench measures every band at both ends of the window and the inner points of the bands that the channels use.
+     - ``tests/vco.test``; bench ``vco`` at typ, slow and fast: rows ``range_low``, ``range_high``, ``band_overlap``.
+   * - L2
+     - The direct-coupled pair forward-biased its collector junction by the whole differential swing (0.58 V at typ, 0.74 V at fast).
+     - high
+     - Capacitive base drive of about 0.7, bases biased from the centre tap, one current source (A2).
+     - Bench ``vco``: ``vbc_max_v`` at every corner (0.382 V at tt, 1.14 V, -40 C).
+   * - L3
+     - The varactor follower shifted vctrl by about 0.5 V, not 0.32 V, and the varactors followed the tank's VBE: +8 MHz of drift with the band held, against about 10 MHz of room.
+     - high
+     - As A1. The follower's comment gives the measured shift (0.22 to 0.40 V).
+     - Bench ``temphold`` at typ, slow and fast (A1).
+   * - L4
+     - The CML tails followed vdd one for one: at tt, 1.14 V, -40 C vcobuf's tail averaged 0.147 V (0.084 V at its dip) and outbuf's 0.119 V (0.078 V).
+     - high
+     - vcobuf and outbuf take their pair bases from a VBE-plus-0.24 V regulator inside each block. presc's latches have no tail device: each clock switch is its pair's current source. vcobuf and outbuf now keep 0.181 V and 0.179 V at the dip at tt, 1.14 V, -40 C. presc's latch that takes mod still dips to 0.094 V there, and cml2cmos's duty cycle is 38 to 41 %.
+     - Design bench ``cml`` at typ, slow, fast and at tt and ss, 1.14 V, -40 C. The two misses at 1.14 V cold stand in ``signoff/pending`` (``cml-presc-tail-cold``, ``cml-c2c-duty-cold``).
+   * - L5
+     - The pump's replica amplifier and dummy follower had NMOS inputs at vctrl, starved at vctrl 0.35 V at ss, 1.14 V, -40 C, and the follower's 15 uA could not hold the dummy node against a lone source (0.78 V above vctrl).
+     - high
+     - Both amplifiers use a rail-to-rail input stage (NMOS and PMOS pairs summed by mirrors), and the follower has a class-A output that sinks 1.25 Icp and sources 2.25 Icp.
+     - Bench ``pfdcp`` held-vctrl transients at 0.35 and 0.85 V (``mismatch_035_pct``, ``mismatch_085_pct``, ``dummy_excursion_mv``) at every corner, and one run at ss, 1.14 V, -40 C (lone-pulse mismatch 0.38 % and 0.19 %, dummy node within 156 mV).
+   * - L6
+     - K was 24.5 MHz/V at the fast corner (-38.2 dBc).
+     - high
+     - The path was the saturating pair (L2). The bench now demodulates K from the phase and starts its window 30 ns after the kick, because the cycle-frequency fit was noise-limited and the slow corner was still settling.
+     - Bench ``vcobuf`` at every corner: rows ``supply_spur`` and ``supply_spur_stretch``.
+   * - L7
+     - Lock at slow missed (-13.8 ppm) because the settling run stopped at 2 us in the R1 C1 tail.
+     - medium
+     - The settling run goes on in steps until both of its last windows are settled, at most 4 us. ``freq_error_ppm`` is the larger magnitude of two least-squares slopes (A4).
+     - Bench ``loop`` at every corner; ``tests/loop.test``.
+   * - L8
+     - The ten-cycle run did not start in lock: the oscillator slowed about 11 MHz as its tank and bias settled, and the correction verdict came from a straight line through periods that rose and fell.
+     - medium
+     - The pump stays off while the oscillator settles, then ref is placed just ahead of fb's next edge in the same run, and the correction is judged against a pump-off twin that shares every time point up to the enable, with a margin, together with vctrl and C1's node.
+     - Bench ``loop`` at every corner; one run outside CI with up and dn swapped at the pump, which the bench failed (``doc/design-notes.rst``).
+   * - L9
+     - The settling run's behavioural oscillator had no divider delay, a constant 170 ps refbuf delay and no varactor load on vctrl.
+     - medium
+     - All three are fitted at the run's corner from short transistor runs.
+     - Bench ``loop`` prints ``refbuf_delay_ps``, ``divider_delay_ps`` and ``varactor_ff`` at every corner.
+   * - L10
+     - The settling run took 1778 s for 2 us with trtol = 1, a 100 ps maximum step and 1 fs XSPICE delays.
+     - medium
+     - XSPICE delays of 1 ps, a 200 ps maximum step, only the measured nodes saved, and ``.option acct``. ngspice holds trtol at 1 in any deck with XSPICE devices, and forcing 7 moved edges by up to 57 ps, so it stays at 1. The new options differ from the old run by 4 ps in fb - ref, not the 0.1 ps hoped for, because the transistor edges are solved only to that accuracy.
+     - The comparison of old and new options at typ (``doc/design-notes.rst``); each bench's CPU time in ``doc/results.rst``.
+   * - L11
+     - ``blocks/pll.spice`` had no wire loads on the nets between blocks; the vco and vcobuf benches loaded presc with 10 fF; the dtc bench loaded fb with kit gates; vcobuf fell back silently to band 16.
+     - medium
+     - Estimated wire loads on ref, fb, up, upb, dn, dnb, vctrl, the oscillator and prescaler outputs and div; presc loaded by cml2cmos; fb loaded by the pfd and bbpd blocks; the fallback fails.
+     - Benches ``loop``, ``vco``, ``vcobuf`` and ``dtc`` (``load_shift_ps`` checks that the blocks shift codes 0 and 2047 alike).
+   * - L12
+     - The both-orders tests had positive worsts only, so a lost abs() passed; ``spice::read_table``, a failed measure, the log scan and the loop's count were untested; the NaN test of ``spice::figure`` could never be true.
+     - medium
+     - Negative worsts in both orders; tests of the table reader, failed and missing measures, the log scan on saved logs, ``dtc::compose`` and the period count, each with garbled or missing input; NaN and infinite figures fail.
+     - ``tclsh tests/run.tcl`` (``tests/measure.test``, ``tests/spice.test``, ``tests/dtc.test``).
+   * - L13
+     - Comments did not match the circuits: outbuf's "no crowbar current", the follower's 0.32 V, XMT's 0.45 V, the pump's "low-threshold" loads, the modulator's derivation, the DTC's supply insensitivity; the DTC ramp's margin over the comparator at code 0 was unchecked.
+     - low
+     - Each comment was corrected to what the runs show. The DTC's fixed load was raised from 350 to 505 fF, because the margin was 0.079 V at slow and 0.088 V at fast.
+     - Bench ``dtc`` prints ``ramp_margin_v`` at every corner (at least 0.170 V).
+   * - L14
+     - The README's figures came from an older commit's run and hand runs.
+     - medium
+     - ``doc/tables.tcl`` writes the README's table and ``doc/results.rst`` from one CI run's ``build/signoff/virga/`` results, naming its commit.
+     - ``tests/tables.test``; the tables themselves.
