@@ -29,9 +29,12 @@ pending:
 signoff: cosim
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-# Make the lock-transient plot from a hand run of the loop at typ (tclsh benches/run.tcl typ loop)
+# Draw the plots from the benches' run folders of the last sign-off run in build/
+RUN := build/signoff/virga/spec
 plots:
-	tclsh doc/plots/lock_plot.tcl build/hand/loop-typ doc/plots/lock_transient.png
+	tclsh doc/plots/tuning_plot.tcl doc/plots/tuning.png typ=$(RUN)/vco/typ slow=$(RUN)/vco/slow fast=$(RUN)/vco/fast
+	tclsh doc/plots/noise_plot.tcl $(RUN)/model/typ doc/plots/phase_noise.png
+	tclsh doc/plots/lock_plot.tcl $(RUN)/loop/typ doc/plots/lock_transient.png
 
 # Write the README and datasheet results tables from the last sign-off run in build/
 tables:

@@ -56,10 +56,17 @@ def residue_sigma(params):
     step = float(dtc["step_s"])
     codes = np.asarray(dtc["codes"], dtype=float)
     delays = np.asarray(dtc["delays_s"], dtype=float)
+    order = np.argsort(codes)
+    codes, delays = codes[order], delays[order]
     period = 1.0 / min(c["f_hz"] for c in params["channels"])
+
+    # Fit over the codes of one period; where fewer than three were measured
+    # there, take the three lowest, which widens the span the INL is read on
     used = codes <= codes[0] + period / step + 1
     if used.sum() < 3:
-        raise ValueError("noise: fewer than three DTC codes span one period")
+        used = np.arange(codes.size) < 3
+    if used.sum() < 3:
+        raise ValueError("noise: fewer than three DTC codes were measured")
     fit = np.polyfit(codes[used], delays[used], 1)
     inl = delays[used] - np.polyval(fit, codes[used])
     return math.sqrt(step ** 2 / 12 + float(np.mean(inl ** 2)))

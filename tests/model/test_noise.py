@@ -108,3 +108,27 @@ class Sources(unittest.TestCase):
 
 if __name__ == "__main__":
     unittest.main()
+
+
+class Residue(unittest.TestCase):
+
+    def dtc_params(self, codes, bow):
+        params = defaults.typical()
+        step = 0.25e-12
+        params["dtc"] = dict(params["dtc"], step_s=step, codes=codes,
+                             delays_s=[1e-9 + c * step + (bow if c == 512 else 0.0) for c in codes])
+        return params
+
+    def test_rounding_alone_on_a_straight_line(self):
+        sigma = noise.residue_sigma(self.dtc_params([0, 256, 512, 768, 2047], 0.0))
+        self.assertAlmostEqual(sigma, 0.25e-12 / math.sqrt(12), delta=1e-16)
+
+    def test_code_order_does_not_matter(self):
+        ordered = noise.residue_sigma(self.dtc_params([0, 512, 1024, 1536, 2047], 0.3e-12))
+        shuffled = noise.residue_sigma(self.dtc_params([1024, 0, 2047, 512, 1536], 0.3e-12))
+        self.assertAlmostEqual(ordered, shuffled, delta=1e-18)
+        self.assertGreater(ordered, 0.25e-12 / math.sqrt(12) * 1.5)
+
+    def test_too_few_codes_fail(self):
+        with self.assertRaises(ValueError):
+            noise.residue_sigma(self.dtc_params([0, 2047], 0.0))

@@ -62,7 +62,7 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | runs the closed loop at the typical corner and prints its figures |
 | `make check` | runs the unit tests, builds the logic model and runs `signoff run` on every configuration in `signoff/` |
 | `make tables` | writes the README and `doc/results.rst` tables from the last sign-off run in `build/` |
-| `make plots` | draws the tuning curves, phase noise by source and lock transient from hand runs in `build/hand/` |
+| `make plots` | draws the tuning curves, phase noise by source and lock transient from the last sign-off run in `build/` |
 
 `make check` is the test command that CI runs (`.ci/run`). You can run one
 bench at one corner by hand with `tclsh benches/run.tcl typ vco`, which leaves
