@@ -29,6 +29,21 @@ Xfcount pre_clk fcount_gate fcount_clear count11 count10 count9 count8 count7 co
 + count5 count4 count3 count2 count1 count0 vdd_div vss fcount
 Xdtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias_dtc fb vdd vss dtc
 
+* Estimated wire loads of the nets between blocks: about 0.1 fF/um of
+* route, with the pump beside the PFD and the filter under the oscillator
+Xw_ref ref vss cparasitic c=10f
+Xw_fb fb vss cparasitic c=10f
+Xw_up up vss cparasitic c=5f
+Xw_upb upb vss cparasitic c=5f
+Xw_dn dn vss cparasitic c=5f
+Xw_dnb dnb vss cparasitic c=5f
+Xw_vctrl vctrl vss cparasitic c=30f
+Xw_osc_p osc_p vss cparasitic c=10f
+Xw_osc_n osc_n vss cparasitic c=10f
+Xw_pre_p pre_p vss cparasitic c=10f
+Xw_pre_n pre_n vss cparasitic c=10f
+Xw_div div vss cparasitic c=10f
+
 * bias
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
 + en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd vss bias

@@ -87,8 +87,99 @@ limits come from the solver instead:
 * ngspice's default reltol of 1e-3 solves vctrl to about 0.6 mV, which is
   57 kHz. The loop's phase then wanders by about 1 ps and the frequency
   over 32 cycles by about 4 ppm. Use reltol=1e-4 where 1 ppm must be shown.
+* ngspice lowers trtol to 1 in any deck with XSPICE devices, whatever the
+  deck sets. Do not raise it with ``.option xtrtol``: at 7 the settling run
+  of the loop bench had half the time points, but its transistor edges moved
+  by up to 57 ps against a run at 1.
 * Edge timing in the behavioural blocks needs trtol=1. With the default of
   7 the solver steps across the DTC's crossing by up to 7 ps.
+
+Oscillator at the divider's rate
+--------------------------------
+
+``behavioural::divided_oscillator_lines`` takes the same arguments and
+stands in for the same blocks, but its ``d_osc`` runs at f(vctrl) / N, one
+cycle a count, so it places time points only at div's edges. Each bit of P
+and S is held in a ``d_dff`` at the rising edge of the oscillator's own div,
+and the ratio N = 2P + S of the count in progress is on the node
+``osc_ratio``. The node ``osc_frequency`` carries f(vctrl) in GHz, so the
+mean of it over a window is the oscillator's own phase advance over that
+window, whatever the dividers do. The settling run of the loop bench uses
+this form.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Default
+     - Meaning
+   * - ``-delay``
+     - 20p
+     - oscillator edge to div at vdd/2, through presc, cml2cmos and counter;
+       the bridge and kit inverter take 16 ps of it
+   * - ``-least``
+     - 1p
+     - delay of every other XSPICE model of the oscillator
+   * - ``-first_ratio``
+     - 30
+     - N of the first count, the modulator's ratio out of reset
+
+Keep every XSPICE delay at 1 ps or more. A delay of 1 fs makes each event
+set breakpoints 1 fs apart, and each one restarts the analog step from its
+smallest value.
+
+Settling run of the loop bench
+------------------------------
+
+The loop bench (``benches/loop.tcl``) fits the settling run's stand-ins to
+the transistor blocks at its corner before it starts the run. Every other
+block of the run is on transistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Measured by
+   * - tuning of the band in use
+     - five points of the vco bench's deck, 0.35 to 0.85 V
+   * - refbuf delay
+     - ``loop_fit_delay``: refbuf from 50 ohm with 100 ps edges, loaded by
+       pfd and bbpd
+   * - divider delay
+     - ``loop_fit_delay``: a sine of the oscillator's swing drives vcobuf,
+       presc, cml2cmos and counter, and each div edge is traced back through
+       pre_clk and the prescaler to the tank's crossing that set it
+   * - varactor follower's load on vctrl
+     - ``loop_fit_ac``: AC current into the oscillator's vctrl at 1 MHz
+   * - pump current, R1, C1, C2
+     - ``loop_fit_ac``: DC current with up or dn asserted into vctrl held at
+       the operating point; the filter's admittance at 10 kHz and 100 MHz
+
+The oscillator starts at the vctrl that the tuning gives for N.f = 30.25,
+and fb's first edge trails ref's by 0.8 ns at the PFD. ngspice runs the deck
+in pipe mode. From 1.5 us on, it stops every 0.25 us, the bench reads the
+saved waveforms and resumes the run unless the loop has settled. The run
+has settled when both windows of 32 reference cycles at its end are within
+2.5 ppm and 25 ps. At 4 us it ends whatever the figures are, and they stand
+as measured.
+
+The lock figures come from the phase error fb - ref at each reference edge.
+
+* The frequency error of a window is the least-squares slope of its phase
+  error, in ppm of the reference period, negative when fb is slow.
+  ``freq_error_ppm`` is the larger magnitude of the last window and the one
+  before it, and ``freq_error_signed_ppm`` the last window's with its sign.
+* ``phase_error_ps`` is the largest magnitude over the same two windows.
+* The run fails if the counts of ref and fb edges over its second half
+  differ, or if the ratio held at the edges of the last window does not
+  average N.f.
+* ``output_hz`` is the mean of ``osc_frequency`` over the last window, and
+  ``output_error_ppm`` its error against N.f times 125 MHz.
+
+The bench writes ``settle_phase.txt`` (cycle, time of the ref edge, fb - ref)
+and ``settle_params.txt`` (the operating point and the fits) into its run
+folder for the model's step response. ``feedback_delay_s`` there is the
+divider delay plus the DTC's delay at code 0.
 
 Modulator in d_cosim
 --------------------

@@ -18,7 +18,9 @@ proc expected_sequence {integer frac g cycles} {
     for {set k 0} {$k < $cycles} {incr k} {
         set sum [expr {$accumulator + $frac}]
         set ratio [expr {$integer + ($sum >> 16)}]
-        set code [expr {min(2047, ($word * $accumulator + 524288) >> 20)}]
+        # The pipelined multiply's look-ahead register starts at zero, so the
+        # code of the second fb edge after reset is zero
+        set code [expr {$k == 1 ? 0 : min(2047, ($word * $accumulator + 524288) >> 20)}]
         lappend result [list [expr {$ratio >> 1}] [expr {$ratio & 1}] $code]
         set accumulator [expr {$sum & 0xffff}]
     }

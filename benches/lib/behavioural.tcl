@@ -306,10 +306,16 @@ proc behavioural::oscillator_divider_lines {vctrl_node p_nodes s_nodes div_node 
 # points only at div's edges, not at every oscillator edge. This keeps the
 # settling run's time points to those of the transistor blocks. The first
 # count is held at 2 x 15 + 0, the modulator's ratio out of reset.
-# initial_phase is the number of oscillator periods from t = 0 to the first
-# rising edge of div. The same options as oscillator_divider_lines apply.
+# initial_phase is the number of oscillator periods from t = 0 to the rising
+# edge of d_osc that ends the first count; div follows it by -delay. The same
+# options as oscillator_divider_lines apply, and -delay is the whole delay of
+# presc, cml2cmos and counter from the oscillator's edge to div, and -bridge
+# the part of it that the bridge and the kit inverter take (half the bridge's
+# edge without the cells). -least is the delay of every other XSPICE model in the
+# oscillator, 1 ps unless a comparison with an older run needs less. The node NAME_frequency carries the
+# oscillator's frequency in GHz and NAME_ratio the ratio held for the count.
 proc behavioural::divided_oscillator_lines {vctrl_node p_nodes s_nodes div_node tuning_table initial_phase args} {
-    set options [dict merge {-prefix osc -vdd vdd -vss 0 -edge 50p -cells 1 -first_ratio 30} $args]
+    set options [dict merge {-prefix osc -vdd vdd -vss 0 -delay 20p -bridge 16p -edge 50p -cells 1 -first_ratio 30 -least 1e-12} $args]
     dict with options {}
     set prefix ${-prefix}
     if {[llength $p_nodes] != 5 || [llength $s_nodes] != 2} { error "the dividers read 5 p and 2 s nodes" }
@@ -332,23 +338,35 @@ proc behavioural::divided_oscillator_lines {vctrl_node p_nodes s_nodes div_node 
         lappend terms "$weight*V(${prefix}_a$node)"
     }
     set pwl [join [lmap pair $table { format "%.6g,%.9e" [lindex $pair 0] [expr {[lindex $pair 1] / 1e9}] }] ,]
-    lappend lines "B${prefix}_rate ${prefix}_rate 0 V=pwl(V($vctrl_node),$pwl)/([join $terms +])"
+    lappend lines "B${prefix}_frequency ${prefix}_frequency 0 V=pwl(V($vctrl_node),$pwl)"
+    lappend lines "B${prefix}_ratio ${prefix}_ratio 0 V=[join $terms +]"
+    lappend lines "B${prefix}_rate ${prefix}_rate 0 V=V(${prefix}_frequency)/V(${prefix}_ratio)"
     lappend lines "A${prefix} ${prefix}_rate ${prefix}_div ${prefix}_osc"
 
-    # Undo the kit inverter's inversion in the digital domain
+    # Delay div by the dividers' own delay less what the bridge and the kit
+    # inverter add, and undo the inverter's inversion in the digital domain
+    set outer [expr {${-cells} ? [logic::number ${-bridge}] : [logic::number ${-edge}] / 2.0}]
+    set least [logic::number ${-least}]
+    set inner [expr {[logic::number ${-delay}] - $outer - $least}]
+    if {$inner < 1e-12} { error "the divider delay must exceed the bridge's [expr {$outer * 1e12}] ps by 2 ps" }
     if {${-cells}} {
         lappend lines "A${prefix}_invert ${prefix}_div ${prefix}_divb ${prefix}_invert"
         lappend lines "A${prefix}_dac \[${prefix}_divb\] \[${prefix}_diva\] ${prefix}_dac"
         lappend lines "X${prefix}_inv $div_node ${prefix}_diva ${-vdd} ${-vss} sg13g2_inv_1"
-        lappend lines ".model ${prefix}_invert d_inverter rise_delay=1e-15 fall_delay=1e-15 input_load=1e-15"
+        lappend lines ".model ${prefix}_invert d_inverter rise_delay=$inner fall_delay=$inner input_load=1e-15"
     } else {
-        lappend lines "A${prefix}_dac \[${prefix}_div\] \[$div_node\] ${prefix}_dac"
+        lappend lines "A${prefix}_delay ${prefix}_div ${prefix}_divd ${prefix}_buffer"
+        lappend lines "A${prefix}_dac \[${prefix}_divd\] \[$div_node\] ${prefix}_dac"
+        lappend lines ".model ${prefix}_buffer d_buffer rise_delay=$inner fall_delay=$inner input_load=1e-15"
     }
-    lappend lines ".model ${prefix}_osc d_osc cntl_array=\[0 1\] freq_array=\[0 1e9\] duty_cycle=0.5 init_phase=[format %.6f $phase] rise_delay=1e-15 fall_delay=1e-15"
-    lappend lines ".model ${prefix}_hold0 d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ic=0 data_load=1e-15 clk_load=1e-15"
-    lappend lines ".model ${prefix}_hold1 d_dff clk_delay=1e-15 set_delay=1e-15 reset_delay=1e-15 ic=1 data_load=1e-15 clk_load=1e-15"
-    lappend lines ".model ${prefix}_level dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=1e-15 t_fall=1e-15"
-    lappend lines ".model ${prefix}_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-15 fall_delay=1e-15"
+
+    # Keep every XSPICE delay at 1 ps or more: a delay of 1 fs sets breakpoints
+    # that restart the analog step from its smallest value
+    lappend lines ".model ${prefix}_osc d_osc cntl_array=\[0 1\] freq_array=\[0 1e9\] duty_cycle=0.5 init_phase=[format %.6f $phase] rise_delay=$least fall_delay=$least"
+    lappend lines ".model ${prefix}_hold0 d_dff clk_delay=$least set_delay=$least reset_delay=$least ic=0 data_load=1e-15 clk_load=1e-15"
+    lappend lines ".model ${prefix}_hold1 d_dff clk_delay=$least set_delay=$least reset_delay=$least ic=1 data_load=1e-15 clk_load=1e-15"
+    lappend lines ".model ${prefix}_level dac_bridge out_low=0 out_high=1 out_undef=0.5 input_load=1e-15 t_rise=$least t_fall=$least"
+    lappend lines ".model ${prefix}_adc adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=$least fall_delay=$least"
     lappend lines ".model ${prefix}_dac dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} input_load=1e-15 t_rise=${-edge} t_fall=${-edge}"
     return [join $lines \n]
 }
