@@ -62,7 +62,7 @@ proc tables::values {text} {
         set fields [split [string trim $line] ,]
         if {[llength $fields] != 5} { error "values.csv: cannot read the line '$line'" }
         lassign $fields row where value unit netlist
-        if {![string is double -strict $value]} { error "values.csv: '$value' of $row is not a number" }
+        if {[regexp -nocase {nan|inf} $value] || ![string is double -strict $value]} { error "values.csv: '$value' of $row is not a number" }
         dict lappend values $row [list $where $value $netlist]
     }
     return $values
@@ -166,6 +166,38 @@ proc tables::cpu {folder} {
     return $found
 }
 
+# Figures that each bench printed at the three corners: bench -> name -> corner -> value
+proc tables::figures {folder} {
+    set found [dict create]
+    foreach corner {typ slow fast} {
+        foreach path [lsort [glob -nocomplain -directory [file join $folder spec] -- */$corner/command.log]] {
+            set bench [file tail [file dirname [file dirname $path]]]
+            foreach line [split [read_file $path] \n] {
+                if {[regexp {^([a-z][a-z0-9_]*) = ([-+0-9.eE]+|nan|inf|-inf)\s*$} $line -> name value]} {
+                    if {[regexp -nocase {nan|inf} $value] || ![string is double -strict $value]} { error "$path: $name = $value is not a finite number" }
+                    dict set found $bench $name $corner $value
+                }
+            }
+        }
+    }
+    return $found
+}
+
+proc tables::figures_rst {found} {
+    set text "Every figure that each bench printed at the three corners in the same run.\n"
+    foreach bench [lsort [dict keys $found]] {
+        append text "\n``$bench``\n\n.. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - typ\n     - slow\n     - fast\n"
+        foreach name [lsort [dict keys [dict get $found $bench]]] {
+            append text "   * - ``$name``\n"
+            foreach corner {typ slow fast} {
+                set value [expr {[dict exists $found $bench $name $corner] ? [format %.5g [dict get $found $bench $name $corner]] : "-"}]
+                append text "     - $value\n"
+            }
+        }
+    }
+    return "$text\n"
+}
+
 # Replace the text between the markers of a file
 proc tables::splice {path text} {
     variable begin
@@ -224,7 +256,7 @@ proc tables::main {argv} {
     set cpu [cpu $folder]
     if {![llength $cpu]} { error "no cpu_time.txt in [file join $folder spec]" }
     splice [file join $root README.md] [markdown $lines $commit]
-    splice [file join $root doc results.rst] [rst $lines $cpu $commit]
+    splice [file join $root doc results.rst] "[rst $lines $cpu $commit][figures_rst [figures $folder]]"
     puts stderr "tables: wrote [llength $lines] rows and [llength $cpu] bench runs"
 }
 

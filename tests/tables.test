@@ -98,4 +98,31 @@ test cpu-garbled "an unreadable times file fails" -setup {
     removeDirectory tables_bad
 } -returnCodes error -match glob -result {*cannot read the children's times}
 
+test figures-read "bench figures are read by corner, other lines skipped" -setup {
+    set folder [makeDirectory tables_figures]
+    foreach corner {typ slow} value {2.78 5.16} {
+        file mkdir [file join $folder spec vcobuf $corner]
+        set channel [open [file join $folder spec vcobuf $corner command.log] w]
+        puts $channel "bench: running vcobuf\nk_mhz_per_v = $value\nsupply_spur_dbc = -57.1"
+        close $channel
+    }
+} -body {
+    set found [tables::figures $folder]
+    list [dict get $found vcobuf k_mhz_per_v typ] [dict get $found vcobuf k_mhz_per_v slow] [dict exists $found vcobuf k_mhz_per_v fast]
+} -cleanup {
+    removeDirectory tables_figures
+} -result {2.78 5.16 0}
+
+test figures-nan "a NaN figure fails" -setup {
+    set folder [makeDirectory tables_nan]
+    file mkdir [file join $folder spec vco typ]
+    set channel [open [file join $folder spec vco typ command.log] w]
+    puts $channel "f_low_ghz = nan"
+    close $channel
+} -body {
+    tables::figures $folder
+} -cleanup {
+    removeDirectory tables_nan
+} -returnCodes error -match glob -result {*is not a finite number}
+
 cleanupTests
