@@ -2,104 +2,104 @@ Datasheet
 =========
 
 virga-synth synthesises 3.75 to 3.9375 GHz from a 125 MHz reference in IHP
-SG13G2, on a 1.2 V supply (1.14 to 1.26 V) from -40 to 105 C. The table of
-rows, limits and figures is in the README, made from the last sign-off run.
-This page gives what an integrator needs beyond that table and says how each
-figure was made.
+SG13G2, on a 1.2 V supply (1.14 to 1.26 V) from -40 to 105 C. The tables at
+the end of this page are written by ``doc/tables.tcl`` from the results of one
+CI sign-off run, which they name. They list every row of the specification
+and the project's own rows with their figure at each corner, every figure that
+each bench printed, and the CPU time of each bench run. This page says how
+those figures are made and what an integrator needs beyond them.
+
+Source of each figure
+---------------------
+
+Each figure names its source:
+
+* Schematic: the transistor netlists of ``blocks/``, simulated with junction
+  areas and estimated wire loads (benches ``vco``, ``vcobuf``, ``dtc``,
+  ``pfdcp``, ``temphold`` and ``loop``).
+* Model: the phase-domain model of ``model/``, whose parameters the ``model``
+  bench measures on the same netlists at the same corner (tuning and gain at
+  the operating point of seven channels from N.f = 30.0 to 31.5, pump current
+  and noise, oscillator noise from the impulse sensitivity function and
+  ``.noise``, the DTC's transfer and pushing, the supply pushing K and the
+  filter as built). Bandwidth, phase margin, jitter, spurs, channel change and
+  area come from it. Jitter and phase noise are estimates from simulated
+  sensitivities and device noise, because ngspice has no periodic noise
+  analysis and its devices are silent in transient.
+* Extracted layout: none yet. The DTC is the first block to be drawn.
 
 How the closed loop is run
 --------------------------
 
-A 2 us run of the whole transistor loop at a 5 ps maximum step would take
-far more than 30 minutes a corner here, because the PDK's PSP models cost
-about 25 us of CPU per MOS device and time point and the loop holds about 650
-of them. The loop bench therefore uses the two-run form at every corner:
+The whole transistor loop costs 13 to 16 s of CPU a nanosecond here, so a
+single 2 us transistor run would take 7 to 9 CPU hours a corner. The loop
+bench therefore uses two runs at every corner, side by side:
 
 * The settling run has a behavioural oscillator and dividers, fitted at the
-  run's own corner to five points of the vco bench's tuning curve in the
-  chosen band. It is one d_osc running at f(vctrl) / (2P + S), so it places
-  time points only at div's edges. refbuf, pfd, bbpd, cp, lpf, dtc and bias
-  are transistors, and the modulator acts through ``d_cosim`` and kit
-  inverters. It starts with vctrl preset from the tuning curve and fb 0.8 ns
-  (a tenth of the reference period) behind ref, on N.f = 30.25, and runs
-  2 us. ``freq_error_ppm`` and ``phase_error_ps`` come from its last 32
-  reference cycles.
-* The ten-cycle run has every block on transistors (``blocks/pll.spice``)
-  and the same modulator. A first short run with the pump off finds fb's
-  edges. The run then starts again with ref placed 20 ps ahead of fb's second
-  edge, enables the pump and runs ten reference cycles. It must count
-  2P + S oscillator periods in every div cycle and move vctrl and the phase
-  error the right way, or the bench fails. ``power_mw`` comes from its last
-  five reference cycles.
+  run's own corner (tuning around the operating point, the divider's delay
+  traced in the transistor run, the refbuf delay and the varactor follower's
+  load on vctrl from short fit runs). refbuf, pfd, bbpd, cp, lpf, dtc and bias
+  are transistors, and the modulator acts through ``d_cosim``. It starts with
+  fb 0.8 ns behind ref on N.f = 30.25 and runs until both of its last two
+  32-cycle windows are within 2.5 ppm and 25 ps, or 4 us. ``freq_error_ppm``
+  and ``phase_error_ps`` are the larger of the two windows. The ref and fb
+  edge counts must be equal over its second half, and the held ratio must
+  average N.f.
+* The ten-cycle run has every block on transistors (``blocks/pll.spice``).
+  The pump stays off for 44 ns while the oscillator settles, then ref is
+  placed just ahead of fb's next edge and the run resumes for ten reference
+  cycles. Its twin keeps the pump off from the same time point. The run must
+  count 2P + S oscillator periods in every div cycle, and must move fb toward
+  ref, vctrl and C1's node the right way against its twin. ``power_mw`` comes
+  from this run.
 
-The divider domain (presc, cml2cmos, counter, fcount) has its own supply pin,
-``vdd_div``. Its TSPC stages and the prescaler's mod loop have no operating
-point that ngspice can find, so the benches bring that supply up in the first
-half nanosecond, as a power-up would.
+The model runs the settling run's start with the operating point of that run,
+and ``step_error_pct`` is the largest difference between the two phase-error
+responses as a share of the initial step (row ``model_agreement``).
 
-CPU time
---------
+Pump code
+---------
 
-CPU times are for one corner on one core, from the hand run of the loop bench
-at typ (``tclsh benches/run.tcl typ loop``) while other simulations shared the
-machine, so they are upper figures.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Run
-     - CPU (s)
-   * - tuning (vco runs for band, vctrl and the fitted curve)
-     - 78
-   * - DTC gain (three codes)
-     - 21
-   * - settling run, 2 us
-     - 1778
-   * - ten-cycle run: edges with the pump off (20 ns)
-     - 261
-   * - ten-cycle run: closed loop (about 100 ns)
-     - 1562
-
-The loop bench runs the settling run beside the ten-cycle runs, so it took
-33 minutes of wall time and 50 minutes of CPU. From the ten-cycle runs the
-whole transistor loop costs about 13 to 16 s of CPU a nanosecond at typ, so
-the plan's single 2 us transistor run would take about 7 to 9 hours of CPU,
-far past the 25-minute budget. That is why every corner uses the two-run
-form.
+The pump current is set by a 5-bit code, 15 uA a step at typ. The logic adds a
+per-band offset to the pump register (``doc/logic.rst``), so that Icp times the
+oscillator gain stays within the bandwidth rows over the process corners. The
+loop and model benches use the band's code. The ``pfdcp`` bench measures the
+reference spur at code 16.
 
 Pushing figures for integrators
 -------------------------------
 
-The figures below are from the schematic, in the sign-off run of commit
-3eff940 (benches ``vcobuf`` and ``dtc``). K is the frequency pushing of the
-oscillator with vcobuf, presc and outbuf attached, taken on vcobuf's output
-under 10 mV peak of 10 MHz ripple. The output buffer's and the feedback path's
-delay pushing do not enter the ``supply_spur`` row; the model that adds them
-to the spur of every path is not built yet.
+K is the frequency pushing of the oscillator with vcobuf, presc and outbuf
+attached, taken on vcobuf's output under 10 mV peak of 10 MHz ripple
+(``vcobuf.k_mhz_per_v``). The output buffer's delay pushing
+(``vcobuf.outbuf_pushing_ps_per_v``) and the feedback path's
+(``dtc.pushing_ps_per_mv``, the worst of codes 0, 1024 and 2047) do not enter
+the ``supply_spur`` row. The model adds all three to the supply spur of every
+path (``model.supply_spur_all_dbc``, a stretch row) and to the jitter, with
+100 nV per root hertz assumed on the shared rail. Their figures at each corner
+are in the bench tables below.
 
-.. list-table::
-   :header-rows: 1
+Static phase error and area
+---------------------------
 
-   * - Corner
-     - K (MHz/V)
-     - Supply spur (dBc)
-     - outbuf delay pushing (ps/V)
-     - DTC delay pushing (ps/mV)
-   * - typ
-     - 6.2
-     - -50.2
-     - 25.4
-     - 0.52
-   * - slow
-     - 5.1
-     - -51.8
-     - 25.4
-     - 0.71
-   * - fast
-     - 24.5
-     - -38.2 (unmet)
-     - 18.4
-     - 0.36
+The static phase error before trim is ``pfdcp.static_phase_ps``, the offset of
+the locked phase at the detector. The bbpd trim takes it out in the locked
+loop. The area (``model.area_mm2``) is an estimate from device sizes: MOS W L
+times 10, cap_cmim times 1.3, rppd times 1.5, the kit's standard cells from
+their LEF, a 230 um square for the coil, and the loop filter. No block is
+drawn yet.
 
-At the fast corner the oscillator's own pushing misses the -40 dBc row. The
-row stands in ``signoff/pending``.
+Power
+-----
+
+``loop.power_mw`` is the supply power of the whole locked loop at typ, from the
+all-transistor run. The oscillator's own share is ``vco.power_mw``, and
+vcobuf's and outbuf's are ``vcobuf.vcobuf_power_mw`` and
+``vcobuf.outbuf_power_mw``. The logic is not included, because it is not
+synthesised yet.
+
+Results
+-------
+
+.. results: generated by doc/tables.tcl, do not edit
+.. results: end

@@ -200,7 +200,7 @@ the revision. Each finding was checked by following its numbers.
      - Ten transistor cycles cost 17 to 21 CPU minutes a corner, twice that with a pump-off twin, so the first loop's own figures already gave 268 to 280 CPU minutes before samples and faults.
      - medium
      - Each bench records its CPU time, the loop bench runs its runs side by side, and its twin shares every time point up to the pump's enable.
-     - ``doc/results.rst`` lists every bench run's CPU time from the CI run that made the tables.
+     - ``doc/datasheet.rst`` lists every bench run's CPU time from the CI run that made the tables.
 
 Review of the first loop
 ------------------------
@@ -267,7 +267,7 @@ built the logic, the model and the corners.
      - The settling run took 1778 s for 2 us with trtol = 1, a 100 ps maximum step and 1 fs XSPICE delays.
      - medium
      - XSPICE delays of 1 ps, a 200 ps maximum step, only the measured nodes saved, and ``.option acct``. ngspice holds trtol at 1 in any deck with XSPICE devices, and forcing 7 moved edges by up to 57 ps, so it stays at 1. The new options differ from the old run by 4 ps in fb - ref, not the 0.1 ps hoped for, because the transistor edges are solved only to that accuracy.
-     - The comparison of old and new options at typ (``doc/design-notes.rst``); each bench's CPU time in ``doc/results.rst``.
+     - The comparison of old and new options at typ (``doc/design-notes.rst``); each bench's CPU time in ``doc/datasheet.rst``.
    * - L11
      - ``blocks/pll.spice`` had no wire loads on the nets between blocks; the vco and vcobuf benches loaded presc with 10 fF; the dtc bench loaded fb with kit gates; vcobuf fell back silently to band 16.
      - medium
@@ -286,5 +286,5 @@ built the logic, the model and the corners.
    * - L14
      - The README's figures came from an older commit's run and hand runs.
      - medium
-     - ``doc/tables.tcl`` writes the README's table and ``doc/results.rst`` from one CI run's ``build/signoff/virga/`` results, naming its commit.
+     - ``doc/tables.tcl`` writes the README's table and ``doc/datasheet.rst`` from one CI run's ``build/signoff/virga/`` results, naming its commit.
      - ``tests/tables.test``; the tables themselves.
