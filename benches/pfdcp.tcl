@@ -93,9 +93,9 @@ set mismatch [pfdcp::mismatch_pct $up_ua $dn_ua]
 # The .ic starts the filter at the channel's control voltage and both state
 # cells of the detector idle. Left to the operating point, a cell can start
 # half set and kick vctrl by millivolts, which then relaxes over many cycles.
-proc loop_body {name delay cycles} {
-    global vctrl vdd period dir
-    set stop [expr {1e-9 + $cycles * $period + 5e-9}]
+# Reference, detector, pump and filter, with fb from a source through a kit buffer
+# Vprobe reads the pump current, and 100 fF stands for the varactor gates.
+proc front_end {fb_source} {
     set body "Vdd vdd 0 {vdd}\n[bias_lines]\n"
     append body {
 * reference, 125 MHz from 50 ohm with 100 ps edges
@@ -105,23 +105,25 @@ Xrefbuf ref_in ref vdd 0 refbuf
 
 * feedback clock through a kit buffer
 }
-    append body "Vfb fb_src 0 pulse(0 {vdd} $delay 100p 100p 3.9n 8n)\n"
+    append body "Vfb fb_src 0 $fb_source\n"
     append body {Xfbbuf fb fb_src vdd 0 sg13g2_buf_2
-
-* bbpd and logic clock inputs on ref and fb
 Xwire_ref ref 0 cparasitic c=10f
 Xwire_fb fb 0 cparasitic c=10f
 
 * detector, pump and filter
-* Vprobe reads the pump current.
 Xpfd ref fb up upb dn dnb vdd 0 pfd
 Xcp up upb dn dnb ibias_cp cp_en preset vpre vcp vdd 0 cp
 Vprobe vcp vctrl 0
 Xlpf vctrl 0 lpf
-
-* varactor gates of the oscillator
 Xwire_var vctrl 0 cparasitic c=100f
 }
+    return $body
+}
+
+proc loop_body {name delay cycles} {
+    global vctrl vdd period dir
+    set stop [expr {1e-9 + $cycles * $period + 5e-9}]
+    set body [front_end "pulse(0 {vdd} $delay 100p 100p 3.9n 8n)"]
     append body ".ic v(vctrl)=$vctrl v(xlpf.mid)=$vctrl v(xpfd.upn)=$vdd v(xpfd.dnn)=$vdd\n"
     append body ".option method=trap trtol=1\n.tran 10p $stop 0 40p\n\n.control\nrun\n"
     append body "meas tran charge integ i(vprobe) from=[expr {$stop - 2 * $period}] to=$stop\n"
@@ -190,27 +192,7 @@ proc held_body {name level delay} {
     }
     set start [expr {1e-9 + $period - 3.5e-9}]
     set stop [expr {$start + 4 * $period}]
-    set body "Vdd vdd 0 {vdd}\n[bias_lines]\n"
-    append body {
-* reference, 125 MHz from 50 ohm with 100 ps edges
-Vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)
-Rref ref_src ref_in 50
-Xrefbuf ref_in ref vdd 0 refbuf
-
-* feedback clock through a kit buffer, one edge a cycle
-}
-    append body "Vfb fb_src 0 [pfdcp::pulse_train $edges 2e-9 100e-12 $vdd]\n"
-    append body {Xfbbuf fb fb_src vdd 0 sg13g2_buf_2
-Xwire_ref ref 0 cparasitic c=10f
-Xwire_fb fb 0 cparasitic c=10f
-
-* detector, pump and filter, with vctrl held
-Xpfd ref fb up upb dn dnb vdd 0 pfd
-Xcp up upb dn dnb ibias_cp cp_en preset vpre vcp vdd 0 cp
-Vprobe vcp vctrl 0
-Xlpf vctrl 0 lpf
-Xwire_var vctrl 0 cparasitic c=100f
-}
+    set body [front_end [pfdcp::pulse_train $edges 2e-9 100e-12 $vdd]]
     append body "Vhold hold 0 $level\nRhold hold vctrl 5\n"
     append body ".ic v(vctrl)=$level v(xlpf.mid)=$level v(xpfd.upn)=$vdd v(xpfd.dnn)=$vdd\n"
     append body ".option method=trap\n.tran 10p [expr {$stop + 0.5e-9}] 0 40p\n\n.control\nrun\n"

@@ -283,6 +283,47 @@ Temperature-hold solve failed at the joins of the curve
 Newton's method on the piecewise-parabolic tuning curve failed to converge where the pieces meet, and the solve stopped with "no vctrl reaches 3.9375e+09 Hz on the curve". The solve now bisects, and a test in tests/temphold.test covers the measured curve. Seen in the temphold bench, typ.
 
 
+CML buffers and prescaler
+-------------------------
+These entries come from the bias of the CML tails in vcobuf, outbuf and presc, from cml2cmos, and from the cml design bench (benches/cml.tcl).
+
+CML tails followed the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pair bases of vcobuf and outbuf sat at vdd - 0.15 V, 3 kohm times one 50 uA unit under vdd, so each tail dropped one for one with the supply (review finding L4). At tt, 1.14 V, -40 C the tail of vcobuf averaged 0.169 V with a dip to 0.083 V, and that of outbuf 0.119 V with a dip to 0.076 V. Each block now biases its bases from a shunt regulator, an npn13G2 whose base hangs one unit (50 uA) under vb through 4.8 kohm, fed from vdd by 850 ohm. vb is then VBE plus a bandgap voltage times a ratio of rppd and does not follow vdd. The pairs were made Nx=2 to lower VBE at 1.1 and 1.4 mA. Seen in the cml bench, tt, 1.14 V, -40 C, in a hand run with an added cold corner.
+
+vcobuf tail dipped with the tank swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 30 fF into the pair the bases carried about 0.28 V of the tank, and the tail followed the base crest. The dip then sat 85 mV under the mean, and the conducting collector junction was forward-biased by more than 0.5 V at 1.14 V cold. The coupling cap is now 20 fF (about 0.17 V at each base). Seen in the cml bench, tt, 1.14 V, -40 C.
+
+Prescaler tail had no headroom at 1.14 V cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The HBT emitters of a latch sit at vdd - VBE less half the swing while the data inputs cross, about 0.12 V at 1.14 V cold, and both the clock switch and the tail device had to fit under that. The tail (cs) dipped to 0.112 V, and with mod high the prescaler divided by 4 instead of 3. Seen in the cml bench, tt, 1.14 V, -40 C, first cut. The tail device was removed. Each clock switch is now the current source of its pair, with its gate biased from a diode replica fed by two units, so the switch drain (et, eh) is the tail. The divider now divides by 2 and 3 at every corner run.
+
+Tail-less latches starved or stuck in class A
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 60 uA a switch at no clock the latches were too weak and divided by 3 with mod low at 1.14 V cold. At the slow corner the clock at the switch gates was only about 0.11 V, because the output of vcobuf is bandwidth limited at 4.6 GHz there, so both switches of a latch conducted almost equally and the hold pair kept the state. Seen in the cml bench, tt, 1.14 V, -40 C, and slow. vcobuf now runs 1.1 mA into 450 ohm (0.5 V swing with more bandwidth), and the switches idle at 150 uA.
+
+NOR reference shifted too far
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lifting the reference of the NOR latch to 0.28 of the swing under vdd raised its emitters at 1.14 V cold, but at the slow corner the latch then misread a high input (periods of 3 with mod low). Smaller shifts followed (see below). Seen in the cml bench, slow.
+
+cml2cmos duty cycle with the smaller prescaler swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the output of the prescaler at about 0.3 V, the single mirror branch (node o) gave a duty cycle of 61 to 74 % at typ and at 1.14 V cold, because its falling edge passes one more mirror. A second, mirror-image branch with a cross-coupled inverter pair either inverted the clock or held its state. The converter now keeps only the mirror-image branch (node ob), with a tail of 0.45 mA and its first inverter at 1.1/2 um, which followed the duty cycle of the prescaler within 1 % at 1.14 V cold. Seen in the cml bench, typ and tt, 1.14 V, -40 C.
+
+NOR reference shift against the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reference a third of the swing under vdd, the prescaler divided correctly at the slow corner, but its output sat positive about 80 % of the time at 4.6 GHz, and cml2cmos stopped toggling there (63 % at 3.94 GHz). At 105 C the third of the swing left the reference pair conducting while input a was high, so the two outputs swung unequally. The reference now sits 0.4 of the swing under vdd (XRr3 42 kohm), which brought the converter at the slow corner to 50 and 53 % (47.7 and 46.8 % with the final gate resistors). A shift of 0.37 gave 57 and 65 %. The price is a lower prescaler tail and converter duty cycle at 1.14 V cold, both still open. Seen in the cml bench, slow, tt, 1.14 V, -40 C, and ss, 1.14 V, -40 C.
+
+outbuf duty cycle at the slow corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The output stage gave a duty cycle of 54.3 % at the slow corner in the first cut and 55.9 % in the vcobuf bench with the new buffers, against 50 % within 5 %. The NMOS gate bias diode is now 1/21 of the output NMOS instead of 1/20, which gives 52.8 % at slow and 49.8 % at typ in the vcobuf bench. The duty cycle moves about 5 % at slow for 10 % of diode width, so this ratio must be kept exact. Seen in the cml bench, slow, first cut and new, and in the vcobuf bench, slow and typ.
+
+Prescaler start-up after the divider supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With 10 kohm from vbc to the clock switch gates, the switch bias settled about 7 ns after the divider supply ramp at the slow corner, and until then the latches passed the clock at the input rate. The resistors are now 3 kohm, and the prescaler divides from about 4.5 ns. Benches that count from 3 ns still see one wrong first period at slow. The divider bench at slow reports 4 divide errors, all on the first div period of a setting, with every later period exact (P 15 S 0 and 1, P 16 S 0, P 8 S 3, P 31 S 3 at 4.6 GHz). Seen in the cml bench and the divider bench, slow. The cml bench judges division from 9 ns.
+
+
 Digital-to-time converter and measurement code
 ----------------------------------------------
 These entries come from the DTC's fixed load and comparator, and from the Tcl procs that measure the DTC and check the netlists (benches/lib).
@@ -401,3 +442,48 @@ Nine DTC codes, two pushing runs, five tuning points a band and 24 bias points o
 End band that did not start failed the tuning at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Bands 0 and 31 anchored the guess of each channel's band, and at slow band 0 swung only 0.096 V, so vco::frequencies failed the whole ngspice session although no channel uses that band. The anchors are now bands 4, 16 and 28, and the guess interpolates between the two around the target. Seen in a hand run of the model bench, slow (build/hand/modelbench-model-slow2).
+
+
+Closed-loop bench
+-----------------
+These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tcl), its settling run and its ten-cycle transistor runs.
+
+Settling run stopped before it settled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run ended at a fixed 2 us, so at the slow corner its last window was still in the R1 C1 tail (-13.8 ppm, review finding L7). The run now goes on in steps of 0.25 us from 1.5 us and stops only when both of its last two windows of 32 cycles are within 2.5 ppm and 25 ps, or at 4 us, and the figures stand as measured. Seen in the loop bench (loop::settle in benches/lib/loop.tcl), whose settling run now stops settled at 2.50 us at typ, 3.50 us at slow and 2.25 us at fast.
+
+A signed frequency figure passed a lone maximum
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+freq_error_ppm was printed with its sign, so -13.8 ppm met "at most 5 ppm". The figure is now the larger magnitude of the last window and the window before, each a least-squares slope of the phase error, and the sign goes into freq_error_signed_ppm. Seen in the loop bench, slow, and covered by the tests lock-both-windows-* and lock-phase-negative in tests/loop.test.
+
+Ten-cycle run did not start in lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The transistor run started from a kicked tank, so the frequency of the oscillator moved while the pump acted, and the correction verdict came from a line fitted to periods that rose and fell (review finding L8). The run now keeps the pump off for 44 ns, stops, places ref so that the next edge of fb comes 40 ps after it at the PFD, and resumes (ngspice stop, alter and resume). The oscillator is within about 0.03 MHz of its final frequency from 25 ns. A pump-off twin runs the same deck beside it, and the check is the difference of the two at the last cycle, with a margin of 2 ps, with vctrl and the node of C1 required to move the right way. Seen in the loop bench, typ.
+
+Ref placed during the modulator's start-up
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first form stopped at 34 ns and placed ref one reference period after the last edge of fb. The DTC codes of the modulator are not yet in their steady pattern there, because the count out of reset is long, so the next period of fb was 8.066 ns and the run started 106 ps from lock instead of 40 ps, which the start check caught. The pump still moved fb 99 ps toward ref against the pump-off twin. The pump now stays off until 44 ns, two fb edges later. Seen in the loop bench, typ (build/hand/loop-loop-typ-1).
+
+Fit run of the dividers stalled in cml2cmos
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A first fit of the divider delay drove vcobuf, presc, cml2cmos and counter from a sine of the oscillator's swing (review finding L9). With a 5 ps maximum step pre_clk stopped toggling, because the output of the prescaler at this swing is near the threshold of the converter, and with 2 ps the fit took 350 s of CPU for 19 ns. The divider delay is now taken from the start of the transistor run, where the real oscillator drives the dividers. Each div edge is traced back through pre_clk, the prescaler and vcobuf to the crossing of the tank that set it (loop::divider_delay). Seen in the fit deck of the loop bench, and in the loop bench at typ, which gives 441.6 ps.
+
+The behavioural divider's bridge was taken as 16 ps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run placed its first fb edge 0.8 ns after ref, assuming 16 ps for the dac_bridge and kit inverter on div (review finding L9). With the DTC as load the inverter takes 126 ps at typ, so fb started about 123 ps later than planned. The bench now measures that inverter with the DTC as its load in loop_fit_delay, and the behavioural dividers subtract it from the fitted divider delay (option -bridge). Seen in the loop bench, typ.
+
+Default trtol moves the transistor edges by tens of picoseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ngspice lowers trtol to 1 in any deck with XSPICE devices ("Reducing trtol to 1 for xspice 'A' devices"), so leaving trtol out changes nothing (review finding L10). Forcing the ngspice default of 7 with .option xtrtol=7 halved the time points of the settling run, but moved fb - ref by up to 57 ps against the old run in the first 0.3 us, so it is not used. Seen in the comparison of old and new options below, typ.
+
+Old and new solver options differed by a few picoseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The new options of the settling run were checked against the old ones on 0.3 us of the run at typ. Both decks came from the same netlist and modulator build (frozen copies in build/hand/loop-probe/frozen) with the same fits and ran from the same 1.23 ns start, and fb - ref was compared cycle by cycle over the 38 reference cycles. The old options (trtol=1, a maximum step of 100 ps and oscillator XSPICE delays of 1 fs) took 11577 time points with 2672 rejected and 150.2 s of CPU, and a repeat gave the same points in 168.6 s with a difference of 0.000 ps. The new options (trtol left to ngspice, which sets 1 with XSPICE, a maximum step of 200 ps and delays of 1 ps) took 10882 points with 2745 rejected and 139.6 s, and differed from the old run by 4.06 ps at most (0.17 ps at the first edge). The new options at a 100 ps maximum step took 11578 points with 2687 rejected and 167.7 s, and differed by 3.36 ps. Forcing trtol to 7 took 4818 points with 768 rejected and 79.0 s, and differed by 57.2 ps. The check asked for 0.1 ps and is not met. ngspice repeats a run exactly, but any change of the time steps (here only the XSPICE delays from 1 fs to 1 ps, at the same maximum step) moves fb - ref by a few picoseconds while the phase error is still near 1 ns, because the transistor PFD and DTC edges are solved only to that accuracy at reltol 1e-3 and trtol 1. The new options are kept, because they cost 7 % less and differ from the old run by less than the old run's own sensitivity to its step pattern. The CPU times are process times of ngspice, with several runs sharing the machine (runs c2_old, c2_oldagain, c2_new, c2_new100 and c2_newx).
+
+Settling run's CPU did not fall with the new options
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The old settling run's 1778 s for 2 us was elapsed time, and its CPU time was lower. On the present blocks the settling run costs about 470 CPU seconds a microsecond at typ with the old or the new options (150 against 140 s for 0.3 us), because its time points come from the edges of the transistor blocks (about 45 points an edge, 216 a reference cycle), not from the XSPICE delays (review findings L10 and A5). What saves CPU is the settling test, which stopped the typ run at 2.5 us and the slow run at 3.5 us instead of 4 us. The bench still takes about 50 CPU minutes at typ (transistor runs 30, settling run 17), over the 45-minute budget, which remains open. Seen in the loop bench, typ, and its settling run alone at slow.
+
+Swapped pump failed the correction check
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+To show that the correction check can fail, up and upb were swapped with dn and dnb at Xcp in a copy of blocks/pll.spice, outside CI. The pump-on deck of the typ bench run (build/hand/loop-loop-typ/loop_transistors.sp) was pointed at the patched copy and at the modulator build of that run, run, and judged with the bench's own loop::twin_figures, loop::correction and loop::require_correction against the pump-off run of the typ bench. Over the 11 placed ref edges fb - ref went from 35.9 to 58.7 ps with the swapped pump, from 35.6 to 55.1 ps with the pump off and from 35.6 to 0.7 ps with the normal pump. The starts agree within 0.3 ps, and the swapped pump moved fb 3.6 ps away from ref and vctrl by -0.45 mV and C1 by -0.41 mV, the wrong way. The check failed as it must ("the pump moved fb -3.62 ps toward ref against the pump-off run, less than 2.0 ps"), in 793 s of CPU. The swapped pump delivers about a tenth of the normal pump's net charge for the same 36 ps (C1 -0.41 against +4.74 mV), so the up and dn switches do not pass a short pulse-width difference alike. This was one run and is not explained. Seen in a hand run of the loop bench's transistor deck, typ (build/hand/loop-swap).
