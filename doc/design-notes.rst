@@ -444,6 +444,19 @@ End band that did not start failed the tuning at slow
 Bands 0 and 31 anchored the guess of each channel's band, and at slow band 0 swung only 0.096 V, so vco::frequencies failed the whole ngspice session although no channel uses that band. The anchors are now bands 4, 16 and 28, and the guess interpolates between the two around the target. Seen in a hand run of the model bench, slow (build/hand/modelbench-model-slow2).
 
 
+Supply pushing read from cycle frequencies in the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench read K from the cycle frequencies of a window that started
+10 ns after the kick, the method that the vcobuf bench had dropped. It gave
+18.8 MHz/V at typ where the vcobuf bench gave 2.8 MHz/V, and the model's
+supply spur of every path came out -33.6 dBc, with the oscillator's path at
+-39.7 dBc. The model bench now demodulates K from the phase and starts its
+window 30 ns after the kick, as the vcobuf bench does. It then reads
+1.8 MHz/V at typ (N.f 30.75) and the supply spur of every path -38.8 dBc.
+Seen in the model bench at typ in the sign-off run of bfdc67b (before) and
+in a hand run at typ (after).
+
 Closed-loop bench
 -----------------
 These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tcl), its settling run and its ten-cycle transistor runs.

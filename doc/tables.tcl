@@ -102,9 +102,9 @@ proc tables::limit {row} {
     set unit [dict get $row unit]
     set min [dict get $row min]
     set max [dict get $row max]
-    if {$min ne "" && $max ne ""} { return "$min to $max $unit" }
-    if {$max ne ""} { return "at most $max $unit" }
-    if {$min ne ""} { return "at least $min $unit" }
+    if {$min ne "" && $max ne ""} { return [string trim "$min to $max $unit"] }
+    if {$max ne ""} { return [string trim "at most $max $unit"] }
+    if {$min ne ""} { return [string trim "at least $min $unit"] }
     return "reported"
 }
 
@@ -118,7 +118,13 @@ proc tables::within {row value} {
 
 # Source of a figure: the model, the schematic or the extracted layout
 proc tables::source {row netlist} {
-    if {[string match model.* [dict get $row figure]]} { return model }
+    set figure [dict get $row figure]
+    switch -glob -- $figure {
+        model.* { return model }
+        logic.* - flow.* { return logic }
+        loop.step_error_pct { return "model against schematic" }
+        temphold.bw_* { return "model on schematic tuning" }
+    }
     if {$netlist eq "layout"} { return "extracted layout" }
     return schematic
 }
@@ -156,13 +162,16 @@ proc tables::table {rows values open} {
 # CPU seconds of each bench run: the children's user and system time that bash's times wrote
 proc tables::cpu {folder} {
     set found {}
-    foreach path [lsort [glob -nocomplain -directory [file join $folder spec] -- */*/cpu_time.txt]] {
+    set paths [lsort [glob -nocomplain -directory [file join $folder spec] -- */*/cpu_time.txt]]
+    lappend paths {*}[lsort [glob -nocomplain -directory [file join $folder faults] -- */run/spec/*/*/cpu_time.txt]]
+    foreach path $paths {
         set lines [split [string trim [read_file $path]] \n]
         if {[llength $lines] != 2 || ![regexp {^(\d+)m([0-9.]+)s\s+(\d+)m([0-9.]+)s$} [lindex $lines 1] -> um us sm ss]} {
             error "$path: cannot read the children's times"
         }
         set run [file tail [file dirname $path]]
         set bench [file tail [file dirname [file dirname $path]]]
+        if {[regexp {/faults/([^/]+)/run/} $path -> fault]} { set bench "$bench (fault $fault)" }
         lappend found [list $bench $run [expr {60 * $um + $us + 60 * $sm + $ss}]]
     }
     return $found
@@ -209,7 +218,7 @@ proc tables::splice {path text} {
     set last [string first $end $old]
     if {$first < 0 || $last < $first} { error "$path has no generated results markers" }
     set new [string range $old 0 [expr {$first + [string length $begin] - 1}]]
-    append new \n $text [string range $old $last end]
+    append new \n\n $text [string range $old $last end]
     write_file $path $new
 }
 

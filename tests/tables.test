@@ -125,4 +125,24 @@ test figures-nan "a NaN figure fails" -setup {
     removeDirectory tables_nan
 } -returnCodes error -match glob -result {*is not a finite number}
 
+test cpu-faults "a fault's runs are named with the fault" -setup {
+    set folder [makeDirectory tables_fault]
+    file mkdir [file join $folder spec dtc typ] [file join $folder faults unit_grounded run spec dtc slow]
+    foreach path [list [file join $folder spec dtc typ cpu_time.txt] [file join $folder faults unit_grounded run spec dtc slow cpu_time.txt]] seconds {1m0.000s 0m30.000s} {
+        set channel [open $path w]
+        puts $channel "0m0.001s 0m0.000s\n$seconds 0m0.000s"
+        close $channel
+    }
+} -body {
+    tables::cpu $folder
+} -cleanup {
+    removeDirectory tables_fault
+} -result {{dtc typ 60.0} {{dtc (fault unit_grounded)} slow 30.0}}
+
+test source-by-figure "model, logic, comparison and schematic figures name their source" -body {
+    lmap figure {model.bw_min_mhz logic.failures loop.step_error_pct temphold.bw_min_mhz loop.freq_error_ppm} {
+        tables::source [dict create figure $figure] configured
+    }
+} -result {model logic {model against schematic} {model on schematic tuning} schematic}
+
 cleanupTests

@@ -30,7 +30,9 @@ namespace eval model {
     # Supply ripple on the oscillator and its loads
     variable ripple 0.01
     variable ripple_hz 10e6
-    variable ripple_settle 10e-9
+    # The window starts 30 ns after the kick, as in the vcobuf bench, because the
+    # tank's swing and bias are still settling before then at the slow corner
+    variable ripple_settle 30e-9
     variable ripple_step 5e-12
 
     # DTC codes for the gain and INL fit; the first is also the code of the pushing
@@ -874,7 +876,7 @@ proc model::ripple_results {span} {
     set clk_fall [measure::window [measure::crossings $times $clk $half fall] $ripple_settle [expr {$span + 1e-9}]]
     if {[llength $osc_rise] < 300} { error "the oscillator made only [llength $osc_rise] cycles under the ripple" }
     set frequency [expr {([llength $osc_rise] - 1) / ([lindex $osc_rise end] - [lindex $osc_rise 0])}]
-    set k [measure::pushing_hz_per_v $osc_rise $ripple $ripple_hz]
+    set k [vco::phase_pushing $osc_rise $ripple_hz $ripple]
     set delays [measure::cycle_delays $osc_rise $osc_fall $clk_rise $clk_fall [expr {1.0 / $frequency}]]
     set pushing [expr {[measure::tone_fit $delays $ripple_hz 1] / $ripple}]
     puts stderr [format "bench: under ripple the oscillator runs at %.4f GHz, K %.3f MHz/V, outbuf %.2f ps/V" \
@@ -978,7 +980,7 @@ proc model::measure {} {
         [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, weighted by the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
         [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is not included" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
         "dtc: delays through dtc::delays at the codes listed, step and INL from a least-squares line; pushing is the magnitude at code [lindex $model::dtc_codes 0] from a run at vdd - 10 mV; jitter_s is the plan's 150 fs budget, not measured" \
-        "kpush and outbuf pushing (magnitudes): 10 mV peak of 10 MHz ripple on every supply of the oscillator and its loads, frequency of vcobuf's output and outbuf's delay demodulated over one ripple period" \
+        "kpush and outbuf pushing (magnitudes): 10 mV peak of 10 MHz ripple on every supply of the oscillator and its loads, the phase of vcobuf's output and outbuf's delay demodulated over one ripple period from 30 ns after the kick" \
         [format "filter: R1, C1 and C2 fitted to the AC response at %.0f MHz; C2 includes the pump's output and the oscillator's control input (%.3f pF for the filter alone)" [expr {$filter_hz / 1e6}] [expr {[dict get $filter c2_filter_f] * 1e12}]] \
         "refbuf_delay: 50 % of ref_in to 50 % of ref; feedback_delay: DTC delay from div to fb at code 0"]
     set params [dict create \
