@@ -453,9 +453,9 @@ The model bench read K from the cycle frequencies of a window that started
 supply spur of every path came out -33.6 dBc, with the oscillator's path at
 -39.7 dBc. The model bench now demodulates K from the phase and starts its
 window 30 ns after the kick, as the vcobuf bench does. It then reads
-1.8 MHz/V at typ (N.f 30.75) and the supply spur of every path -38.8 dBc.
-Seen in the model bench at typ in the sign-off run of bfdc67b (before) and
-in a hand run at typ (after).
+1.8 MHz/V at typ (N.f 30.75) and the supply spur of every path -38.8 dBc
+(-38.7 dBc at slow, -39.6 dBc at fast). Seen in the model bench at typ in the
+sign-off run of bfdc67b (before) and in hand runs at each corner (after).
 
 Closed-loop bench
 -----------------
