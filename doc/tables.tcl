@@ -13,18 +13,11 @@ namespace eval tables {
     }
 }
 
+# Read and write files as the benches do
+source [file join $tables::root benches lib spice.tcl]
 proc tables::read_file {path} {
     if {![file readable $path]} { error "cannot read $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc tables::write_file {path text} {
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
+    return [spice::read_file $path]
 }
 
 # Read the [[spec]] rows of a limits file: name, figure, min, max, unit, about, stretch, corners
@@ -219,7 +212,7 @@ proc tables::splice {path text} {
     if {$first < 0 || $last < $first} { error "$path has no generated results markers" }
     set new [string range $old 0 [expr {$first + [string length $begin] - 1}]]
     append new \n\n $text [string range $old $last end]
-    write_file $path $new
+    spice::write_file $path $new
 }
 
 proc tables::markdown {lines commit} {
