@@ -500,3 +500,7 @@ The old settling run's 1778 s for 2 us was elapsed time, and its CPU time was lo
 Swapped pump failed the correction check
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 To show that the correction check can fail, up and upb were swapped with dn and dnb at Xcp in a copy of blocks/pll.spice, outside CI. The pump-on deck of the typ bench run (build/hand/loop-loop-typ/loop_transistors.sp) was pointed at the patched copy and at the modulator build of that run, run, and judged with the bench's own loop::twin_figures, loop::correction and loop::require_correction against the pump-off run of the typ bench. Over the 11 placed ref edges fb - ref went from 35.9 to 58.7 ps with the swapped pump, from 35.6 to 55.1 ps with the pump off and from 35.6 to 0.7 ps with the normal pump. The starts agree within 0.3 ps, and the swapped pump moved fb 3.6 ps away from ref and vctrl by -0.45 mV and C1 by -0.41 mV, the wrong way. The check failed as it must ("the pump moved fb -3.62 ps toward ref against the pump-off run, less than 2.0 ps"), in 793 s of CPU. The swapped pump delivers about a tenth of the normal pump's net charge for the same 36 ps (C1 -0.41 against +4.74 mV), so the up and dn switches do not pass a short pulse-width difference alike. This was one run and is not explained. Seen in a hand run of the loop bench's transistor deck, typ (build/hand/loop-swap).
+
+d_cosim model path lowercased by ngspice
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ngspice lowercases the arguments of the d_cosim model line, quoted or not, so the absolute path of the modulator's vvp file failed to open when the clone lay in a folder with capitals (a temporary folder of the form tmp.ZljMve47Sv), and the loop bench stopped at every corner with "Unable to open input file". An earlier clone in a lowercase folder had passed, which hid it. The deck now names the file relative to the project's root, from which every bench runs, and the bench fails with its reason if the path would still hold capitals. Seen in the sign-off run of 4691302 (loop, all corners); the fix was run on the behavioural modulator bench from a clone in a folder with capitals (0 sequence errors).

@@ -88,6 +88,12 @@ proc logic::modulator_lines {fb_node p_nodes s_nodes code_nodes integer frac g d
     if {$word < 0 || $word > 32767} { error "DTC gain $g codes is outside 15 bits with 4 fractional" }
     set vvp [build ${-cells}]
 
+    # Name the model relative to the run's folder, the project's root, because
+    # ngspice lowercases the d_cosim arguments, so a path with capitals fails
+    set here [file normalize [pwd]]/
+    if {[string first $here $vvp] == 0} { set vvp [string range $vvp [string length $here] end] }
+    if {$vvp ne [string tolower $vvp]} { error "ngspice would lowercase the d_cosim model's path $vvp: run the bench from the project's root" }
+
     set lines {}
     lappend lines "* Modulator in d_cosim: integer $integer, frac $frac, g $g codes, dtc_en $dtc_en"
 
