@@ -3,7 +3,7 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check lock test cosim signoff pending plots tables clean
+.PHONY: check lock test cosim layout signoff pending plots tables clean
 
 # Run every test and every sign-off configuration
 check: test cosim pending signoff
@@ -26,7 +26,17 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@grep -vE '^\s*(#|$$)' signoff/pending
 
-signoff: cosim
+# Draw the DTC in batch Magic; the GDS stays in build/
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout: build/layout/dtc.gds
+
+build/layout/dtc.gds: layout/dtc.tcl
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtc.tcl < /dev/null > magic.log 2>&1
+	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/dtc.gds ]; then \
+	    cat build/layout/magic.log; echo "layout: Magic failed"; rm -f build/layout/dtc.gds; exit 1; fi
+
+signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 # Draw the plots from the benches' run folders of the last sign-off run in build/

@@ -5,7 +5,15 @@ source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib dtc.tcl]
 
-spice::require_transistors {dtc bias pfd bbpd}
+# The drawn DTC's own configuration lists only the dtc: its bench takes the bias block's
+# schematic beside it and measures the code sweep alone
+set drawn [expr {[lindex $argv 0] eq "drawn"}]
+if {$drawn} {
+    set spice::blocks [list [file normalize [file join $here .. blocks bias.spice]]]
+    spice::require_transistors {dtc bias}
+} else {
+    spice::require_transistors {dtc bias pfd bbpd}
+}
 
 # Choose the codes
 # A transient of all 2048 codes costs about 30 times the default run, so by default the
@@ -53,6 +61,14 @@ if {$full} {
     if {$worst > 0.5} { error "the composed delays miss the measured ones by $worst ps" }
 }
 
+set range [measure::dtc_range_ps $delays]
+if {$drawn} {
+    spice::figure range_ps $range
+    spice::figure step_max_ps [measure::dtc_step_max_ps $delays]
+    spice::figure inl_ps [measure::dtc_inl_ps $delays]
+    exit 0
+}
+
 # Measure codes 0 and 2047 with fb on the pfd and bbpd blocks
 # Two periods settle the run, which leaves up to about 0.2 ps of the start in each delay.
 set loaded_columns [dtc::run {2047 0 0 2047} dtc_loaded 0 1]
@@ -98,7 +114,6 @@ set ramp_start [dtc::ramp_start $times [lindex $columns 3] [lrange $columns 5 en
 set trip [dtc::trip]
 puts stderr [format "bench: at code 0 the ramp starts at %.3f V once the plates settle; the comparator trips at %.3f V" $ramp_start $trip]
 
-set range [measure::dtc_range_ps $delays]
 spice::figure range_ps $range
 spice::figure step_max_ps [measure::dtc_step_max_ps $delays]
 spice::figure step_mean_ps [expr {$range / 2047.0}]

@@ -2,30 +2,41 @@
 
 .subckt dtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias fb vdd vss
 
-* bias mirror, 10 uA a finger
+* bias mirror, 20 uA a finger of 1.4 um
 * l=0.35u keeps the gate node fast, so the delay does not depend on how long div stays
 * low (checked from 3 to 5 ns).
-XMB ibias ibias vss vss sg13_lv_nmos w=1.4u l=0.35u ng=2 ad=0.238p as=0.476p pd=2.08u ps=4.16u  $ takes the 20 uA of ibias_dtc
-XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=28 ad=3.33p as=3.57p pd=29.12u ps=31.2u  $ 280 uA ramp current
+XMB ibias ibias vss vss sg13_lv_nmos w=1.4u l=0.35u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ takes the 20 uA of ibias_dtc
+XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 265 uA ramp current at typ, fourteen fingers like XMB's
+
+* cascode gate
+* XMT's gate sits two diode drops over vss instead of at vdd, so the tail under it, and with
+* it the ramp current, no longer follows the supply. The drops run at low current density,
+* where they stay within 0.89 to 0.92 V over the corners.
+XMC share ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ 6 to 9 uA share of ibias; l=2u, since its drain follows vdd
+XPD share share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ wide, so XPS still saturates with 0.2 V across it at slow
+XPS cascode share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ repeats XPD
+XMV cascode cascode stack vss sg13_lv_nmos w=1u l=0.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ about 0.45 V a drop at this density
+XMW stack stack vss vss sg13_lv_nmos w=1u l=0.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ repeats XMV
+XMF vss cascode vss vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 0.75 pF holds the gate within 4 mV as the ramp falls
 
 * ramp current and its steering
 * The current never stops: it flows through the precharge device while div is low and
 * through XMD once the edge has left, so the mirror gate sees no kick when a ramp starts.
-XMT ramp vdd tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ long cascode keeps tail steady as the ramp falls
-XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ matches XMT, takes the current after the edge
-XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 40 mV below vdd at 280 uA
+XMT ramp cascode tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  $ wide, so the tail stays 0.33 to 0.36 V under a 0.9 V gate
+XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ takes the current after the edge; its gate rises to vdd, far above XMT's
+XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 30 mV below vdd at 265 uA
 
 * comparator and output buffer
 * The PMOS trips a fixed voltage below vdd, where the ramp starts, but the delay still moves
 * with the supply. Each plate takes vdd times its capacitance off the ramp, so the step and
-* the range scale with vdd, and the tail under XMT follows vdd, which raises the ramp current
-* by about 0.04 % a mV. Together they give up to 1 ps/mV at code 0 at the slow corner.
+* the range scale with vdd. This gives about 0.55 ps/mV at code 0 at the slow corner and
+* almost nothing at full scale, where no plate falls.
 * The PMOS's load is a constant current from the mirror, whose gate is filtered so that the
 * swing of sense does not reach the ramp current.
 XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
-XRS ibias sbias vss rppd w=0.5u l=100u  $ 52 kohm
-XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 30 ns with XRS
+XRS ibias vdd sbias vss sg13_lv_nmos w=1u l=7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 53 kohm in triode at typ, 37 to 100 kohm over corners and supply
+XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 20 to 60 ns with XRS
 xinv1 senseb sense vdd vss sg13g2_inv_1
 xinv2 fb senseb vdd vss sg13g2_inv_2
 
@@ -54,45 +65,47 @@ xbb0 bp_b0 divd code0 vdd vss sg13g2_nor2_1
 
 * thermometer units of 7 fF, 128 LSB each
 * code10 to code8 switch seven groups of two units as a thermometer, code7 one unit, so an
-* MSB step never swaps more than three units. Groups 3, 5 and 7 are 0.2 to 0.4 % smaller,
-* because their drivers leave the plates a few mV further below vss as the ramp falls.
-XCg1a ramp bp_g1 cap_cmim w=2.108u l=2.108u
-XCg1b ramp bp_g1 cap_cmim w=2.108u l=2.108u
-XCg2a ramp bp_g2 cap_cmim w=2.108u l=2.108u
-XCg2b ramp bp_g2 cap_cmim w=2.108u l=2.108u
-XCg3a ramp bp_g3 cap_cmim w=2.106u l=2.106u
-XCg3b ramp bp_g3 cap_cmim w=2.106u l=2.106u
-XCg4a ramp bp_g4 cap_cmim w=2.108u l=2.108u
-XCg4b ramp bp_g4 cap_cmim w=2.108u l=2.108u
-XCg5a ramp bp_g5 cap_cmim w=2.106u l=2.106u
-XCg5b ramp bp_g5 cap_cmim w=2.106u l=2.106u
-XCg6a ramp bp_g6 cap_cmim w=2.108u l=2.108u
-XCg6b ramp bp_g6 cap_cmim w=2.108u l=2.108u
-XCg7a ramp bp_g7 cap_cmim w=2.104u l=2.104u
-XCg7b ramp bp_g7 cap_cmim w=2.104u l=2.104u
-XCu7 ramp bp_u7 cap_cmim w=2.108u l=2.108u
+* MSB step never swaps more than three units. Every unit is 2.11 um, the kit generator's
+* 10 nm grid, so the 0.2 to 0.4 % trim of groups 3, 5 and 7 is gone.
+XCg1a ramp bp_g1 cap_cmim w=2.11u l=2.11u
+XCg1b ramp bp_g1 cap_cmim w=2.11u l=2.11u
+XCg2a ramp bp_g2 cap_cmim w=2.11u l=2.11u
+XCg2b ramp bp_g2 cap_cmim w=2.11u l=2.11u
+XCg3a ramp bp_g3 cap_cmim w=2.11u l=2.11u
+XCg3b ramp bp_g3 cap_cmim w=2.11u l=2.11u
+XCg4a ramp bp_g4 cap_cmim w=2.11u l=2.11u
+XCg4b ramp bp_g4 cap_cmim w=2.11u l=2.11u
+XCg5a ramp bp_g5 cap_cmim w=2.11u l=2.11u
+XCg5b ramp bp_g5 cap_cmim w=2.11u l=2.11u
+XCg6a ramp bp_g6 cap_cmim w=2.11u l=2.11u
+XCg6b ramp bp_g6 cap_cmim w=2.11u l=2.11u
+XCg7a ramp bp_g7 cap_cmim w=2.11u l=2.11u
+XCg7b ramp bp_g7 cap_cmim w=2.11u l=2.11u
+XCu7 ramp bp_u7 cap_cmim w=2.11u l=2.11u
 
 * binary bits
 * Below 64 LSB the coupling is smaller than the smallest cap_cmim, so each bit couples
 * through a capacitive divider. Sizes were trimmed in simulation at typical.
-XC6 ramp bp_b6 cap_cmim w=1.476u l=1.476u  $ 64 LSB
+* Sizes are on the layout's 5 nm grid, and no MIM is under 1.15 um, the least square with
+* the kit's minimum area of 1.3 um2.
+XC6 ramp bp_b6 cap_cmim w=1.475u l=1.475u  $ 64 LSB
 XC5s ramp mid5 cap_cmim w=1.475u l=1.475u  $ 32 LSB, two in series
-XC5p mid5 bp_b5 cap_cmim w=1.503u l=1.503u
-XC4s ramp mid4 cap_cmim w=1.273u l=1.273u  $ 16 LSB
-XC4p mid4 bp_b4 cap_cmim w=1.273u l=1.273u
-XC4g mid4 vss cap_cmim w=1.243u l=1.243u
-XC3s ramp mid3 cap_cmim w=1.14u l=1.14u  $ 8 LSB
-XC3p mid3 bp_b3 cap_cmim w=1.14u l=1.14u
-XC3g mid3 vss cap_cmim w=1.961u l=1.961u
-XC2s ramp mid2 cap_cmim w=1.14u l=1.14u  $ 4 LSB
-XC2p mid2 bp_b2 cap_cmim w=1.14u l=1.14u
-XC2g mid2 vss cap_cmim w=3.232u l=3.232u
-XC1s ramp mid1 cap_cmim w=1.14u l=1.14u  $ 2 LSB
-XC1p mid1 bp_b1 cap_cmim w=1.14u l=1.14u
-XC1g mid1 vss cap_cmim w=4.901u l=4.901u
-XC0s ramp mid0 cap_cmim w=1.14u l=1.14u  $ 1 LSB, about 55 aF
-XC0p mid0 bp_b0 cap_cmim w=1.14u l=1.14u
-XC0g mid0 vss cap_cmim w=7.084u l=7.084u
+XC5p mid5 bp_b5 cap_cmim w=1.505u l=1.505u
+XC4s ramp mid4 cap_cmim w=1.275u l=1.275u  $ 16 LSB
+XC4p mid4 bp_b4 cap_cmim w=1.275u l=1.275u
+XC4g mid4 vss cap_cmim w=1.245u l=1.245u
+XC3s ramp mid3 cap_cmim w=1.15u l=1.15u  $ 8 LSB
+XC3p mid3 bp_b3 cap_cmim w=1.15u l=1.15u
+XC3g mid3 vss cap_cmim w=1.96u l=1.96u
+XC2s ramp mid2 cap_cmim w=1.15u l=1.15u  $ 4 LSB
+XC2p mid2 bp_b2 cap_cmim w=1.15u l=1.15u
+XC2g mid2 vss cap_cmim w=3.23u l=3.23u
+XC1s ramp mid1 cap_cmim w=1.15u l=1.15u  $ 2 LSB
+XC1p mid1 bp_b1 cap_cmim w=1.15u l=1.15u
+XC1g mid1 vss cap_cmim w=4.9u l=4.9u
+XC0s ramp mid0 cap_cmim w=1.15u l=1.15u  $ 1 LSB, about 55 aF
+XC0p mid0 bp_b0 cap_cmim w=1.15u l=1.15u
+XC0g mid0 vss cap_cmim w=7.08u l=7.08u
 
 * divider keepers
 * An off PMOS gives each divider node a DC level near vdd; its leakage is far too small to
@@ -108,6 +121,28 @@ XK0 mid0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 * Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled
 * the ramp is still at least 0.15 V above the comparator's trip at every corner. The ramp
 * keeps falling while the plates do, by up to 0.1 V at slow.
-XCF ramp vss cap_cmim w=18.3u l=18.3u  $ 505 fF
-Xw1 ramp vss cparasitic c=5f
+* The array's 21 dummy units, top plate to the ramp and bottom plate to vss, carry 174 fF
+* of it, and XCF the rest.
+XCF ramp vss cap_cmim w=14.86u l=14.86u  $ 342 fF, 516 fF with the dummies
+XCD1 ramp vss cap_cmim w=2.11u l=2.11u
+XCD2 ramp vss cap_cmim w=2.11u l=2.11u
+XCD3 ramp vss cap_cmim w=2.11u l=2.11u
+XCD4 ramp vss cap_cmim w=2.11u l=2.11u
+XCD5 ramp vss cap_cmim w=2.11u l=2.11u
+XCD6 ramp vss cap_cmim w=2.11u l=2.11u
+XCD7 ramp vss cap_cmim w=2.11u l=2.11u
+XCD8 ramp vss cap_cmim w=2.11u l=2.11u
+XCD9 ramp vss cap_cmim w=2.11u l=2.11u
+XCD10 ramp vss cap_cmim w=2.11u l=2.11u
+XCD11 ramp vss cap_cmim w=2.11u l=2.11u
+XCD12 ramp vss cap_cmim w=2.11u l=2.11u
+XCD13 ramp vss cap_cmim w=2.11u l=2.11u
+XCD14 ramp vss cap_cmim w=2.11u l=2.11u
+XCD15 ramp vss cap_cmim w=2.11u l=2.11u
+XCD16 ramp vss cap_cmim w=2.11u l=2.11u
+XCD17 ramp vss cap_cmim w=2.11u l=2.11u
+XCD18 ramp vss cap_cmim w=2.11u l=2.11u
+XCD19 ramp vss cap_cmim w=2.11u l=2.11u
+XCD20 ramp vss cap_cmim w=2.11u l=2.11u
+XCD21 ramp vss cap_cmim w=2.11u l=2.11u
 .ends dtc

@@ -19,14 +19,25 @@ proc spice::temp {} { return [env TEMP] }
 
 # Lines that every deck starts with: the corner's models, the cells under test and the kit cells the bench adds
 proc spice::preamble {} {
+    variable blocks
     set header [file normalize [env HEADER]]
     set netlist [file normalize [env NETLIST]]
-    foreach path [list $header $netlist] {
+    foreach path [concat [list $header $netlist] $blocks] {
         if {![file readable $path]} { error "cannot read $path" }
     }
-    set extra [kit_cells [read_file $netlist]]
-    return ".include \"$header\"\n.include \"$netlist\"\n.include \"$extra\"\n"
+    set text [read_file $netlist]
+    set lines ".include \"$header\"\n.include \"$netlist\"\n"
+    foreach path $blocks {
+        append text \n [read_file $path]
+        append lines ".include \"[file normalize $path]\"\n"
+    }
+    set extra [kit_cells $text]
+    return "$lines.include \"$extra\"\n"
 }
+
+# Block schematics that a bench includes beside the netlist, where the configuration
+# lists only the block under test (the drawn DTC's bench takes the bias block this way)
+namespace eval spice { variable blocks {} }
 
 # Write the standard cells that the netlist does not define yet, so a bench can use any of them
 proc spice::kit_cells {netlist} {
@@ -59,7 +70,9 @@ proc spice::kit_cells {netlist} {
 # A cell of passive elements only, such as the coil's pi model, needs no kit device.
 proc spice::require_transistors {cells} {
     variable kit_devices
+    variable blocks
     set text [read_file [env NETLIST]]
+    foreach path $blocks { append text \n [read_file $path] }
     set pattern [join $kit_devices |]
     foreach cell $cells {
         set body [subckt_body $text $cell]
