@@ -191,11 +191,14 @@ proc mim {name x y w {l ""}} {
         device $name cap_cmim [expr {$x - $w / 2.0 - 0.6}] [expr {$y - $l / 2.0 - 0.6}] w $w l $l
         return
     }
-    rect metal5 [expr {$x - $w / 2.0 - 0.6}] [expr {$y - $l / 2.0 - 0.6}] [expr {$x + $w / 2.0 + 0.6}] [expr {$y + $l / 2.0 + 0.6}]
-    rect mimcap [expr {$x - $w / 2.0}] [expr {$y - $l / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $l / 2.0}]
-    set cw [expr {min($w, 1.64) / 2.0}]
-    set cl [expr {min($l, 1.64) / 2.0}]
-    rect mimcc [expr {$x - $cw}] [expr {$y - $cl}] [expr {$x + $cw}] [expr {$y + $cl}]
+    # edges on the 5 nm grid, so that the plate keeps its 0.6 um around the MIM exactly
+    set x1 [expr {round(($x - $w / 2.0) / 0.005) * 0.005}]
+    set y1 [expr {round(($y - $l / 2.0) / 0.005) * 0.005}]
+    rect metal5 [expr {$x1 - 0.6}] [expr {$y1 - 0.6}] [expr {$x1 + $w + 0.6}] [expr {$y1 + $l + 0.6}]
+    rect mimcap $x1 $y1 [expr {$x1 + $w}] [expr {$y1 + $l}]
+    set cw [expr {(max($w, 1.64) - 1.64) / 2.0}]
+    set cl [expr {(max($l, 1.64) - 1.64) / 2.0}]
+    rect mimcc [expr {$x1 + $cw}] [expr {$y1 + $cl}] [expr {$x1 + $w - $cw}] [expr {$y1 + $l - $cl}]
     rect metal6 [expr {$x - 0.82}] [expr {$y - 0.82}] [expr {$x + 0.82}] [expr {$y + 0.82}]
 }
 
@@ -283,6 +286,9 @@ set row {
 set x 2.0
 set local {}
 foreach {name cell width nets} $row {
+    # the comparator's inverters stand apart, with the vdd link between them and the plate
+    # drivers, so that no plate's output runs beside sense
+    if {$name eq "xinv1"} { set x [expr {$x + 1.86}] }
     stdcell $name $cell $x 0
     foreach {pin net} $nets {
         lassign [dict get $pins $cell $pin] px py
@@ -377,11 +383,22 @@ rect via3 [expr {$ring_drop - 0.1}] [expr {[dict get $tracks vss] - 0.1}] [expr 
 tap vss $ring_drop
 
 # Ramp on TopMetal1 over the whole array and the fixed load
-# The sheet reaches 0.6 um past the outer MIMs, so that no edge of it faces a MIM's edge
-# closer than the kit allows.
+# The sheet reaches 0.6 um past the outer MIMs on the left and top, so that no edge of it
+# faces a MIM's edge closer than the kit allows. At the bottom it stops inside the first row,
+# and a vss sheet of metal5 over the plate tracks keeps them out of its sight: each binary
+# plate's own coupling to the ramp is a few tens of aF, so a stray one of the same size
+# would double the weight of the least bits.
 set sheet_left [expr {[column_x 0] - $unit / 2.0 - 0.6}]
-set sheet_bottom [expr {[row_y 0] - $unit / 2.0 - 0.6}]
+set sheet_bottom [expr {[row_y 0] - $unit / 2.0 + 0.1}]
 set sheet_top [expr {[row_y 5] + $unit / 2.0 + 0.6}]
+
+# TopMetal1 from an s cap's pad to the ramp sheet. A stub that meets the sheet's bottom edge
+# starts there, so that the step between them leaves no part of TopMetal1 narrower than 1.64 um.
+proc ramp_stub {x y} {
+    set low [expr {$y - 0.82}]
+    if {$low < $::sheet_bottom && $y + 0.82 > $::sheet_bottom} { set low $::sheet_bottom }
+    rect metal6 [expr {$x - 0.82}] $low $::sheet_left [expr {max($y + 0.82, $low + 1.64)}]
+}
 
 # Binary bits
 # Each bit is a row left of the array: the cap to the ramp (s) next to the array, its
@@ -389,13 +406,13 @@ set sheet_top [expr {[row_y 5] + $unit / 2.0 + 0.6}]
 # the divider node to the plate (p) and to vss (g), joined on TopMetal1. The keeper sits
 # under the landing.
 set bits {
-    b6 {15.04 1.475 {} {}}
-    b5 {18.34 1.475 1.505 {}}
-    b4 {21.64 1.275 1.275 1.245}
-    b3 {24.94 1.15 1.15 1.96}
-    b2 {29.035 1.15 1.15 3.23}
-    b1 {34.6 1.15 1.15 4.90}
-    b0 {42.09 1.15 1.15 7.08}
+    b6 {15.265 1.455 {} {}}
+    b5 {18.565 1.475 1.69 {}}
+    b4 {21.865 1.275 1.275 1.245}
+    b3 {25.285 1.15 1.15 2.32}
+    b2 {29.97 1.15 1.15 4.05}
+    b1 {36.54 1.15 1.15 6.09}
+    b0 {46.085 1.15 1.15 10.0}
 }
 set s_x 18.5
 set land_x 15.12
@@ -416,11 +433,11 @@ foreach {bit spec} $bits {
         wire metal4 0.2 $s_x $y $s_x [dict get $tracks bp_b6]
         rect via3 [expr {$s_x - 0.1}] [expr {[dict get $tracks bp_b6] - 0.1}] [expr {$s_x + 0.1}] [expr {[dict get $tracks bp_b6] + 0.1}]
         tap bp_b6 $s_x
-        rect metal6 [expr {$s_x - 0.82}] [expr {$y - 0.82}] [expr {$sheet_left + 0.1}] [expr {$y + 0.82}]
+        ramp_stub $s_x $y
         continue
     }
     mim XC${k}s $s_x $y $ws
-    rect metal6 [expr {$s_x - 0.82}] [expr {$y - 0.82}] [expr {$sheet_left + 0.1}] [expr {$y + 0.82}]
+    ramp_stub $s_x $y
 
     # divider node: s's bottom plate out to the landing
     lassign [plate XC${k}s] sx1
@@ -476,6 +493,8 @@ set filter_x 69.0
 set filter_y 24.2
 mim XCS $filter_x $filter_y 20.0
 rect metal5 57.0 13.6 59.0 15.6
+rect metal5 $sheet_left 4.5 55.0 [expr {[row_y 0] - $unit / 2.0 - 0.6}]
+rect metal5 11.0 4.5 $sheet_left 13.6
 set sheet_right [expr {$load_x + $load_size / 2.0 + 0.6}]
 rect metal6 $sheet_left $sheet_bottom $sheet_right $sheet_top
 
@@ -483,14 +502,14 @@ rect metal6 $sheet_left $sheet_bottom $sheet_right $sheet_top
 # The ramp devices sit next to the ramp's way down from TopMetal1, the bias mirror at the
 # far end, away from the plate drivers.
 set core_y 1.0
-device XMP sg13_lv_pmos 56.4 $core_y w 4 l 0.13 nf 4 guard 1 conn_gates 1 topc 1 botc 1
-device XSP sg13_lv_pmos 61.2 $core_y w 4 l 0.2 nf 2 guard 1 conn_gates 1 topc 1 botc 1
-device XMT sg13_lv_nmos 65.4 $core_y w 3 l 0.35 nf 4 guard 1 conn_gates 1 topc 1 botc 1
-device XMD sg13_lv_nmos 71.0 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
-device XSN sg13_lv_nmos 75.2 $core_y w 2 l 0.5 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70
-device XMB sg13_lv_nmos 79.4 $core_y w 1.4 l 0.35 nf 1 guard 1 topc 1 botc 1
-device XMS sg13_lv_nmos 83.2 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
-device XRS sg13_lv_nmos 96.8 $core_y w 1.0 l 7.0 nf 1 guard 1 topc 1 botc 1
+device XMP sg13_lv_pmos 58.0 $core_y w 4 l 0.13 nf 4 guard 1 conn_gates 1 topc 1 botc 1
+device XSP sg13_lv_pmos 62.8 $core_y w 4 l 0.2 nf 2 guard 1 conn_gates 1 topc 1 botc 1
+device XMT sg13_lv_nmos 67.0 $core_y w 3 l 0.35 nf 4 guard 1 conn_gates 1 topc 1 botc 1
+device XMD sg13_lv_nmos 72.6 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
+device XSN sg13_lv_nmos 76.8 $core_y w 2 l 0.5 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70
+device XMB sg13_lv_nmos 81.0 $core_y w 1.4 l 0.35 nf 1 guard 1 topc 1 botc 1
+device XMS sg13_lv_nmos 84.8 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
+device XRS sg13_lv_nmos 98.4 $core_y w 1.0 l 1.4 nf 1 guard 1 topc 1 botc 1
 
 # The cascode's bias sits in a second row above the core's tracks, its NMOS under the
 # filter capacitor, whose vss plate takes their guard rings
@@ -593,9 +612,9 @@ set core_devices {
     XSP sense vdd  ramp  vdd
     XMT ramp  tail cascode vss
     XMD vdd   tail sense vss
-    XSN sense vss  sbias vss
+    XSN sense vss  ibias vss
     XMB ibias vss  ibias vss
-    XMS tail  vss  ibias vss
+    XMS tail  vss  sbias vss
     XRS ibias sbias vdd  vss
     XMF vss   vss  cascode vss
     XMC share vss  ibias vss
@@ -655,7 +674,7 @@ foreach {name even odd gate ring} $core_devices {
 }
 
 # div reaches XMP's gate from its track on a metal4 riser left of the core
-set div_x 55.2
+set div_x 52.0
 lassign [lindex [gate_pads XMP top] 0] gx1 gy1 gx2 gy2
 set gy [expr {($gy1 + $gy2) / 2.0}]
 set ty [dict get $tracks div]
@@ -704,13 +723,13 @@ rect metal1 [expr {$tap_x1 - 0.03}] 3.56 [expr {$tap_x2 + 0.07}] [expr {$k_high 
 
 # Supply rails along the cell row, and the links of the vss and vdd tracks to them
 rect metal1 0.5 -0.22 104.0 0.22
-rect metal1 0.5 3.56 55.6 4.0
+rect metal1 0.5 3.56 57.0 4.0
 set vss_link 1.0
 wire metal2 0.2 $vss_link 0.0 $vss_link [dict get $tracks vss]
 via 1 $vss_link 0.0
 rect via2 [expr {$vss_link - 0.1}] [expr {[dict get $tracks vss] - 0.1}] [expr {$vss_link + 0.1}] [expr {[dict get $tracks vss] + 0.1}]
 tap vss $vss_link
-set vdd_link 55.4
+set vdd_link 52.5
 wire metal2 0.2 $vdd_link 3.78 $vdd_link [dict get $tracks vdd]
 via 1 $vdd_link 3.78
 rect via2 [expr {$vdd_link - 0.1}] [expr {[dict get $tracks vdd] - 0.1}] [expr {$vdd_link + 0.1}] [expr {[dict get $tracks vdd] + 0.1}]

@@ -102,7 +102,26 @@ def dtc_table():
     return {"codes": codes.tolist(), "delays_s": delays.tolist(),
             "step_s": DTC_STEP_S, "inl_s": inl.tolist(),
             "jitter_s": 1.5e-13,                 # architecture, full scale
-            "pushing_s_per_v": 0.52e-12 / 1e-3}  # datasheet, typ
+            "pushing_s_per_v": 0.52e-12 / 1e-3,  # datasheet, typ
+            "jitter_psd": dtc_jitter_psd()}
+
+
+# DTC edge-time noise: white, 3.3 ps rms per edge up to the 62.5 MHz of the
+# reference's Nyquist band (model bench, typ, schematic DTC with the ramp
+# mirror unfiltered)
+def dtc_jitter_psd():
+    f = np.logspace(4, 8, 19)
+    density = np.full_like(f, (3.3e-12) ** 2 / 62.5e6)
+    return {"f_hz": f.tolist(), "s2_per_hz": density.tolist()}
+
+
+# Tail-source noise: the oscillator's 2.77 MHz/mA of tail current (model
+# bench, typ) and a white 4e-18 A2/Hz with a 1/f corner at 300 kHz, near
+# what the bench's common-mode .noise gave at typ
+def tail_noise():
+    f = np.logspace(4, 8, 21)
+    density = 4e-18 * (1 + 3e5 / f)
+    return {"f_hz": f.tolist(), "a2_per_hz": density.tolist(), "hz_per_a": 2.77e9}
 
 
 # Oscillator noise: the L(1 MHz) budget of -110 dBc/Hz (architecture,
@@ -154,6 +173,7 @@ def typical():
         "channels": channels(bands),
         "bands": bands,
         "dtc": dtc_table(),
+        "tail_noise": tail_noise(),
         # Datasheet (Pushing figures for integrators), typ: K 6.2 MHz/V,
         # outbuf 25.4 ps/V
         "kpush_hz_per_v": 6.2e6,

@@ -21,7 +21,7 @@ SUPPLY_DENSITY_V = 100e-9
 PFD_JITTER_S = 100e-15
 COUNTER_JITTER_S = 100e-15
 
-SOURCES = ["oscillator", "pump", "r1", "edges", "dtc_residue", "supply"]
+SOURCES = ["oscillator", "tail", "pump", "r1", "edges", "dtc_residue", "supply"]
 
 
 def interpolate_log(f_table, y_table, f, slope_ends=False):
@@ -76,10 +76,13 @@ def spectra(params, channel, f, fractional=True):
     """Output phase noise S_phi (rad^2/Hz, one-sided) of each source at
     one channel:
       oscillator   S_vco |1 / (1 + G)|^2
+      tail         Ki^2 i^2 / f^2 |1 / (1 + G)|^2, the tail current's noise i^2
+                   moving the frequency by Ki (Hz/A) in common mode
       pump, bias   i^2 (2 pi N / Icp)^2 |G / (1 + G)|^2, i^2 scaled with Icp
                    on a channel with its own pump current
       R1           4 k T R1 |C1 / (s R1 C1 C2 + Ctot)|^2 |2 pi K / s|^2 |1 / (1 + G)|^2
-      edges        (2 pi f0)^2 S_t |G / (1 + G)|^2, S_t from refbuf, pfd, counter, dtc
+      edges        (2 pi f0)^2 S_t |G / (1 + G)|^2, S_t white from refbuf, pfd
+                   and counter, plus the DTC's measured density of edge times
       residue      the same with sigma of residue_sigma (fractional only)
       supply       v^2 [ (Kp / f)^2 |1/(1+G)|^2 + (2 pi f0 p_fb)^2 |G/(1+G)|^2
                         + (2 pi f0 p_out)^2 ]"""
@@ -99,6 +102,13 @@ def spectra(params, channel, f, fractional=True):
                             params["vco_noise"]["dbc_per_hz"], f, slope_ends=True)
     result["oscillator"] = 2 * 10 ** (level / 10) * high
 
+    # Tail source
+    tail = params.get("tail_noise")
+    if not isinstance(tail, dict):
+        raise ValueError("noise: the parameters lack tail_noise")
+    density = interpolate_log(tail["f_hz"], tail["a2_per_hz"], f)
+    result["tail"] = (float(tail["hz_per_a"]) / f) ** 2 * density * high
+
     # Pump and bias
     density = interpolate_log(params["pump_noise"]["f_hz"],
                               params["pump_noise"]["a2_per_hz"], f)
@@ -112,10 +122,14 @@ def spectra(params, channel, f, fractional=True):
                     * (channel["kvco_hz_per_v"] / f) ** 2 * high)
 
     # Reference path and edges
-    dtc_jitter = float(params["dtc"]["jitter_s"])
+    dtc_psd = params["dtc"].get("jitter_psd")
+    if not isinstance(dtc_psd, dict):
+        raise ValueError("noise: the parameters lack dtc.jitter_psd")
+    dtc_density = interpolate_log(dtc_psd["f_hz"], dtc_psd["s2_per_hz"], f)
     refbuf = float(params.get("refbuf_jitter_s", 50e-15))
-    sigma2 = refbuf ** 2 + PFD_JITTER_S ** 2 + COUNTER_JITTER_S ** 2 + dtc_jitter ** 2
-    result["edges"] = (TWO_PI * f0) ** 2 * white_time(math.sqrt(sigma2), fref) * low
+    sigma2 = refbuf ** 2 + PFD_JITTER_S ** 2 + COUNTER_JITTER_S ** 2
+    result["edges"] = ((TWO_PI * f0) ** 2 * (white_time(math.sqrt(sigma2), fref) + dtc_density)
+                       * low)
 
     # DTC residue after LMS
     if fractional:

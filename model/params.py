@@ -94,9 +94,24 @@ def check(params, plant_only=False):
         if key not in dtc:
             raise ParamsError(f"dtc.{key}: missing")
         finite(dtc[key], f"dtc.{key}")
+    if not plant_only:
+        psd = dtc.get("jitter_psd")
+        if not isinstance(psd, dict):
+            raise ParamsError("dtc.jitter_psd: missing")
+        f = series(psd, "f_hz", "dtc.jitter_psd")
+        series(psd, "s2_per_hz", "dtc.jitter_psd", len(f))
+        if min(f) <= 0:
+            raise ParamsError("dtc.jitter_psd.f_hz: must be positive")
 
     # Noise tables
-    for name, key in (("pump_noise", "a2_per_hz"), ("vco_noise", "dbc_per_hz")):
+    tables = [("pump_noise", "a2_per_hz"), ("vco_noise", "dbc_per_hz")]
+    if not plant_only:
+        tail = params.get("tail_noise")
+        if not isinstance(tail, dict) or "hz_per_a" not in tail:
+            raise ParamsError("tail_noise: missing")
+        finite(tail["hz_per_a"], "tail_noise.hz_per_a")
+        tables.append(("tail_noise", "a2_per_hz"))
+    for name, key in tables:
         table = params.get(name)
         if not isinstance(table, dict):
             raise ParamsError(f"{name}: missing")

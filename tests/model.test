@@ -160,4 +160,89 @@ test json-nested {a dict of lists becomes JSON} -body {
     model::json [dict create a {1 2} b null] {dict {a {list int} b num}}
 } -result {{"a": [1, 2], "b": null}}
 
+
+test slope-at {the slope of a sampled line, rising and falling} -body {
+    set times {0.0 1e-12 2e-12 3e-12 4e-12}
+    list [near [model::slope_at $times {0.0 0.003 0.006 0.009 0.012} 2.5e-12] 3e9 1e3] \
+        [near [model::slope_at $times {1.0 0.9 0.8 0.7 0.6} 0.5e-12] -1e11 1e3]
+} -result {1 1}
+
+test slope-at-outside {a time past the last sample fails} -body {
+    model::slope_at {0.0 1.0} {0.0 1.0} 2.0
+} -returnCodes error -match glob -result {*outside the samples*}
+
+test log-integral {a 1/f density from 10 kHz to 1 MHz integrates to ln 100, and 1 from 0.1 to 1 MHz to 0.9 MHz} -body {
+    set frequencies {}
+    for {set k 0} {$k <= 20} {incr k} { lappend frequencies [expr {1e4 * 10 ** ($k / 10.0)}] }
+    set high [lmap f $frequencies { expr {$f >= 1e5 ? $f : [continue]} }]
+    list [near [model::log_integral $frequencies [lmap f $frequencies { expr {1.0 / $f} }]] [expr {log(100.0)}] 1e-9] \
+        [near [model::log_integral $high [lrepeat [llength $high] 1.0]] 0.9e6 0.01e6]
+} -result {1 1}
+
+test log-integral-falling {frequencies that fall fail} -body {
+    model::log_integral {1e6 1e5} {1.0 1.0}
+} -returnCodes error -match glob -result {*do not rise*}
+
+test edge-spectrum {3 uV/rtHz over 3 V/ns, and 10 pA/rtHz over 1 ns of a 100 uA ramp, with the ramp's null at 1/span} -body {
+    set density [model::edge_spectrum {1e4 1e9} {9e-12 9e-12} 3e9 {1e-22 1e-22} 100e-6 1e-9]
+    set ramp_only [model::edge_spectrum {1e4} {0.0} 3e9 {1e-22} 100e-6 1e-9]
+    list [near [lindex $density 0] 1.01e-30 1e-34] [near [lindex $density 1] 1e-30 1e-34] [near [lindex $ramp_only 0] 1e-32 1e-36]
+} -result {1 1 1}
+
+test edge-spectrum-no-slew {a slew of zero fails} -body {
+    model::edge_spectrum {1e4} {1e-12} 0 {1e-22} 100e-6 1e-9
+} -returnCodes error -match glob -result {*must be positive*}
+
+test sequence-spectrum {white density to 1 GHz folds its part above 62.5 MHz into the band at 125 MHz} -body {
+    set frequencies {}
+    for {set k 0} {$k <= 50} {incr k} { lappend frequencies [expr {1e4 * 10 ** ($k / 10.0)}] }
+    lassign [model::sequence_spectrum $frequencies [lrepeat [llength $frequencies] 1e-30] 125e6] low psd
+    # The fold starts at the last point kept, 50.1 MHz, and the trapezoids in log f read 0.5 % high on a flat density.
+    list [expr {[lindex $low end] < 62.5e6 && [lindex $low end] > 50e6}] [near [lindex $psd 0] [expr {1e-30 * (1 + 2 * (1e9 - 50.12e6) / 125e6)}] 2e-31]
+} -result {1 1}
+
+test sequence-spectrum-short {a table that ends below half the rate fails} -body {
+    model::sequence_spectrum {1e4 1e5 1e6} {1 1 1} 125e6
+} -returnCodes error -match glob -result {*both sides*}
+
+test device-density {totals of the named devices add in power, their generators are not counted again} -body {
+    set table [dict create frequency {1e4 1e6} inoise_spectrum {1 1} onoise_spectrum {9 9} \
+        onoise_n.xvco.xmt.nsg13_lv_pmos {3e-11 1e-11} onoise_n.xvco.xmt.nsg13_lv_pmos_flicker {2e-11 0} \
+        onoise_n.xvco.xmt.nsg13_lv_pmos_idid {1e-11 1e-11} onoise_n.xbias.xp0.nsg13_lv_pmos {4e-11 0} \
+        onoise_n.xbias.xp0.nsg13_lv_pmos_flicker#2 {4e-11 0} onoise_n.xvco.xq1.qnpn13g2 {1e-9 1e-9} \
+        onoise_rband0 {1e-9 1e-9} onoise_rband0_thermal {1e-9 1e-9}]
+    lassign [model::device_density $table {xvco.xmt. xbias.}] density devices
+    list [near [lindex $density 0] 25e-22 1e-27] [near [lindex $density 1] 1e-22 1e-27] [lsort $devices]
+} -result {1 1 {onoise_n.xbias.xp0.nsg13_lv_pmos onoise_n.xvco.xmt.nsg13_lv_pmos}}
+
+test device-density-none {a table without the named devices fails} -body {
+    model::device_density [dict create frequency {1e4} onoise_rband0 {1e-9}] {xvco.xmt.}
+} -returnCodes error -match glob -result {*no device matching*}
+
+test fm-level {50 MHz/mA and 1e-22 A^2/Hz give -129.0 dBc/Hz at 1 MHz, whatever the gain's sign} -body {
+    list [near [model::fm_level 5e10 1e-22 1e6] -129.0309 1e-3] [near [model::fm_level -5e10 1e-22 1e6] -129.0309 1e-3]
+} -result {1 1}
+
+test fm-level-garbled {a density of zero fails} -body {
+    model::fm_level 5e10 0 1e6
+} -returnCodes error -match glob -result {*must be positive*}
+
+test tail-push-point {the frequency of a sine and the current that a drive leads into a held node} -body {
+    set times {}
+    set values {}
+    set centre {}
+    for {set k 0} {$k < 8000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        lappend times $t
+        lappend values [expr {sin(2 * acos(-1) * 3.84e9 * $t)}]
+        lappend centre 0.9
+    }
+    lassign [model::tail_push_point $times $values $centre 2.9] current frequency
+    list [near $current 200e-6 1e-9] [near $frequency 3.84e9 1e4]
+} -result {1 1}
+
+test tail-push-point-short {a run that ends before the window fails} -body {
+    model::tail_push_point {0 1e-9 2e-9} {0 1 0} {0.9 0.9 0.9} 2.9
+} -returnCodes error -match glob -result {*cycles in the push window*}
+
 cleanupTests

@@ -45,6 +45,25 @@ namespace eval model {
     variable pump_linearity 0.02
     variable dtc_push_offset -0.01
 
+    # DTC noise: div held high and the ramp held at the comparator's trip through a small
+    # resistance, which carries the ramp current and its noise; the sweep of the integration
+    variable dtc_hold_ohm 10
+    variable dtc_noise_points 10
+    variable dtc_noise_start 10e3
+    variable dtc_noise_stop 100e9
+
+    # Tail pushing: a current led into the centre tap from each drive level through a
+    # resistor, and the window of the frequency after the start
+    # The gain settles slowly: at typ it read 3.6 MHz/mA over 6 to 12 ns, 2.8 over 24 to 30 ns
+    # and 2.7 from 36 ns on, so the window over 24 to 36 ns leans a few percent high.
+    variable tail_push_ohm 10e3
+    variable tail_push_drives {-1.1 2.9}
+    variable tail_push_settle 24e-9
+    variable tail_push_stop 36e-9
+    variable tail_push_step 5e-12
+    # Instance paths of the tail source, its gate filter, its mirror and the bias block
+    variable tail_devices {xvco.xmt. xvco.xmd. xvco.xmen. xvco.xrf. xbias.}
+
     # CPU seconds of each ngspice run, by run name
     variable cpu
     array set cpu {}
@@ -661,6 +680,15 @@ proc model::noise_deck {band vctrl nodes points f0} {
         error "the oscillator's deck lines hold no control source"
     }
     append body "Hsense_p half 0 Vhold0 0.5\nHsense_n sense half Vhold1 -0.5\n"
+
+    # Sum the currents of every hold, the common mode that the tail feeds
+    set previous 0
+    set last [expr {[llength $nodes] - 1}]
+    for {set k 0} {$k <= $last} {incr k} {
+        set next [expr {$k == $last ? "common" : "common$k"}]
+        append body "Hcommon$k $next $previous Vhold$k 1\n"
+        set previous $next
+    }
     append body "Vinput input 0 dc 0 ac 1\nRinput input 0 1k\n.control\nset filetype=ascii\n"
     set index 0
     foreach row $points {
@@ -672,6 +700,8 @@ proc model::noise_deck {band vctrl nodes points f0} {
     }
     append body "noise v([tuning_node]) vctrl dec $noise_points $noise_start $noise_stop\n"
     append body "[spectral_plot]wrdata $dir/tuning_noise.txt inoise_spectrum\n"
+    append body "noise v(common) vctrl dec $noise_points $noise_start $noise_stop 1\n"
+    append body "[spectral_plot]write $dir/tail_noise.raw\n"
     append body ".endc\n"
     return $body
 }
@@ -816,6 +846,117 @@ proc model::tank_noise_results {log kicked f0 kvco} {
         isf_rms $rms isf_mean $mean]
 }
 
+# Tail source
+
+# Noise density (A^2/Hz) at each point of a .noise table from the devices whose instance path
+# holds one of the patterns; returns the densities and the devices summed
+# Each device's total is summed, never its generators, whose vectors carry the total's name
+# and a suffix after an underscore.
+proc model::device_density {table patterns} {
+    if {![llength $patterns]} { error "no device patterns were given" }
+    if {![dict exists $table frequency]} { error "the noise table has no frequency column" }
+    set count [llength [dict get $table frequency]]
+    set density [lrepeat $count 0.0]
+    set devices {}
+    dict for {name values} $table {
+        if {![string match onoise_* $name] || $name in {onoise_spectrum onoise_total}} continue
+        set matched 0
+        foreach pattern $patterns {
+            if {[string first $pattern $name] >= 0} { set matched 1; break }
+        }
+        if {!$matched} continue
+
+        # Skip a generator: a shorter name that ends before one of its underscores is a total
+        set generator 0
+        for {set at [string first _ $name 7]} {$at >= 0} {set at [string first _ $name [expr {$at + 1}]]} {
+            if {[dict exists $table [string range $name 0 [expr {$at - 1}]]]} { set generator 1; break }
+        }
+        if {$generator} continue
+        if {[llength $values] != $count} { error "$name has [llength $values] points, not $count" }
+        lappend devices $name
+        set index 0
+        foreach value $values {
+            lset density $index [expr {[lindex $density $index] + $value * $value}]
+            incr index
+        }
+    }
+    if {![llength $devices]} { error "the noise table holds no device matching [join $patterns {, }]" }
+    return [list $density $devices]
+}
+
+# Phase noise L(f) in dBc/Hz of a current noise density (A^2/Hz) that moves the frequency by gain (Hz/A)
+proc model::fm_level {gain density f} {
+    measure::numbers "the gain, density and offset" [list $gain $density $f] 3
+    if {$density <= 0 || $f <= 0} { error "the density and the offset must be positive" }
+    return [expr {10.0 * log10($gain * $gain * $density / (2.0 * $f * $f))}]
+}
+
+# Tank with a current led into its centre tap from each drive level in turn; returns the started deck
+proc model::tail_push_start {band vctrl} {
+    variable tail_push_ohm
+    variable tail_push_drives
+    variable tail_push_stop
+    variable tail_push_step
+    set dir [spice::dir]
+    set body "[tank_lines $band $vctrl]\n* current into the centre tap from a source through a resistor\n"
+    append body "Vpush push_drive 0 dc [lindex $tail_push_drives 0]\nRpush push_drive xvco.ct $tail_push_ohm\n"
+    append body ".ic v(outp)=0.775 v(outn)=0.725\n.option method=trap\n.save v(outp) v(outn) v(xvco.ct)\n"
+    append body ".tran $tail_push_step [format %.6e $tail_push_stop] 0 $tail_push_step\n.control\n"
+    # Reset before each run: without it the second run started with the centre tap at 1.6 V
+    # and ran 21 MHz away from the same run made first
+    set index 0
+    foreach drive $tail_push_drives {
+        append body "reset\nalter vpush dc = $drive\nrun\nwrdata $dir/tail_push_$index.txt v(outp)-v(outn) v(xvco.ct)\n"
+        incr index
+    }
+    append body ".endc\n"
+    return [spice::start model_tail_push $body]
+}
+
+# Current led into the centre tap and the tank's frequency over the window of one push run
+proc model::tail_push_point {times differential centre drive} {
+    variable tail_push_ohm
+    variable tail_push_settle
+    variable tail_push_stop
+    set span [expr {$tail_push_stop - $tail_push_settle}]
+    set edges [measure::window [measure::crossings $times $differential 0.0 rise] $tail_push_settle $span]
+    if {[llength $edges] < 10} { error "the tank made only [llength $edges] cycles in the push window" }
+    set frequency [expr {([llength $edges] - 1) / ([lindex $edges end] - [lindex $edges 0])}]
+    set level [measure::average $times $centre $tail_push_settle $tail_push_stop]
+    return [list [expr {($drive - $level) / $tail_push_ohm}] $frequency]
+}
+
+# Frequency gain of the tail current from the push runs, and the tail's current noise from
+# the common mode of the held tank; with the FM level that they give
+proc model::tail_results {} {
+    variable tail_push_drives
+    variable tail_devices
+    set dir [spice::dir]
+    set currents {}
+    set frequencies {}
+    set index 0
+    foreach drive $tail_push_drives {
+        lassign [spice::read_table $dir/tail_push_$index.txt] times differential centre
+        lassign [tail_push_point $times $differential $centre $drive] current frequency
+        puts stderr [format "bench: %+.1f uA into the centre tap, %.6f GHz" [expr {$current * 1e6}] [expr {$frequency / 1e9}]]
+        lappend currents $current
+        lappend frequencies $frequency
+        incr index
+    }
+    set spread [expr {[tcl::mathfunc::max {*}$currents] - [tcl::mathfunc::min {*}$currents]}]
+    if {$spread < 100e-6} { error "the push runs led currents only [format %.3g $spread] A apart into the centre tap" }
+    set gain [lindex [line_fit $currents $frequencies] 0]
+
+    set table [read_raw $dir/tail_noise.raw "Noise Spectral Density Curves"]
+    lassign [device_density $table $tail_devices] density devices
+    set offsets [dict get $table frequency]
+    set levels [lmap f $offsets s $density { fm_level $gain $s $f }]
+    set l1mhz [level_at $offsets $levels 1e6]
+    puts stderr [format "bench: tail gain %.2f MHz/mA, noise %.3g A/rtHz at 1 MHz from %d devices, L(1 MHz) %.1f dBc/Hz" \
+        [expr {$gain / 1e9}] [expr {sqrt([measure::value_at $offsets $density 1e6])}] [llength $devices] $l1mhz]
+    return [dict create hz_per_a $gain f_hz $offsets a2_per_hz $density l1mhz_dbc $l1mhz]
+}
+
 # Kicks, bias points and .noise of the tank at one band and control voltage, one after the other
 proc model::oscillator_noise {band vctrl f0 kvco} {
     model::finish [kick_start $band $vctrl $f0]
@@ -907,12 +1048,116 @@ proc model::line_fit {codes delays} {
     return [list $gain $offset $residues]
 }
 
-# Delays of the fit codes, the gain and INL, and the delay pushing at the first code
-# The pushing is the magnitude of the change from a run with vdd lowered by 10 mV.
+# Slope of sampled values at time t, from the two samples around it
+proc model::slope_at {times values t} {
+    measure::numbers "the time column" $times 2
+    measure::numbers "the value column" $values 2
+    measure::numbers "the time" [list $t]
+    if {[llength $times] != [llength $values]} { error "the time and value columns differ in length" }
+    set index [lsearch -sorted -real -bisect $times $t]
+    if {$index < 0 || $index >= [llength $times] - 1} { error "the time $t lies outside the samples" }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    if {$t1 <= $t0} { error "the samples are not in time order at $t" }
+    return [expr {([lindex $values $index+1] - [lindex $values $index]) / ($t1 - $t0)}]
+}
+
+# Integral over frequency of a density sampled at rising frequencies, by trapezoids of
+# density times frequency in log f, which is exact for a 1/f density
+proc model::log_integral {frequencies densities} {
+    measure::numbers "the frequencies" $frequencies 2
+    measure::numbers "the densities" $densities 2
+    if {[llength $frequencies] != [llength $densities]} { error "the frequencies and densities differ in length" }
+    set total 0.0
+    foreach f0 [lrange $frequencies 0 end-1] f1 [lrange $frequencies 1 end] s0 [lrange $densities 0 end-1] s1 [lrange $densities 1 end] {
+        if {$f0 <= 0 || $f1 <= $f0} { error "the frequencies do not rise from zero at $f1 Hz" }
+        set total [expr {$total + ($s0 * $f0 + $s1 * $f1) / 2.0 * log($f1 / $f0)}]
+    }
+    return $total
+}
+
+# Density (s^2/Hz) of an edge's time from the comparator's output noise (V^2/Hz) over its
+# slew, and from the ramp current's noise (A^2/Hz) integrated over a ramp of span seconds,
+# span^2 sinc^2(pi f span), over the ramp current
+proc model::edge_spectrum {frequencies sense_densities slew ramp_densities current span} {
+    measure::numbers "the slew, current and span" [list $slew $current $span] 3
+    if {$slew <= 0 || $current <= 0 || $span <= 0} { error "the slew, the ramp current and the span must be positive" }
+    if {[llength $frequencies] != [llength $sense_densities] || [llength $frequencies] != [llength $ramp_densities]} {
+        error "the frequencies and densities differ in length"
+    }
+    set pi [expr {acos(-1)}]
+    set result {}
+    foreach f $frequencies sense $sense_densities ramp $ramp_densities {
+        if {$f <= 0 || $sense < 0 || $ramp < 0} { error "a frequency or a density is not positive" }
+        set x [expr {$pi * $f * $span}]
+        lappend result [expr {$sense / ($slew * $slew) + $ramp * ($span * sin($x) / $x / $current) ** 2}]
+    }
+    return $result
+}
+
+# Density of a sequence of edge times at rate from the density of the continuous time error:
+# the table up to rate/2, with the part above folded down as white noise, 2 sigma^2 / rate;
+# returns its frequencies and densities
+proc model::sequence_spectrum {frequencies densities rate} {
+    measure::numbers "the rate" [list $rate]
+    set kept [llength [lmap f $frequencies { expr {$f <= $rate / 2.0 ? 1 : [continue]} }]]
+    if {$kept < 2 || $kept == [llength $frequencies]} { error "the table does not reach both sides of [format %.4g [expr {$rate / 2.0}]] Hz" }
+    set folded [expr {2.0 * [log_integral [lrange $frequencies $kept-1 end] [lrange $densities $kept-1 end]] / $rate}]
+    return [list [lrange $frequencies 0 $kept-1] [lmap s [lrange $densities 0 $kept-1] { expr {$s + $folded} }]]
+}
+
+# DTC at code 0 with div high and the ramp held at the comparator's trip: .noise of the
+# comparator's output and of the ramp current; returns the started deck
+proc model::dtc_noise_start {} {
+    variable dtc_hold_ohm
+    variable dtc_noise_points
+    variable dtc_noise_start
+    variable dtc_noise_stop
+    set dir [spice::dir]
+    set half [expr {[spice::vdd] / 2.0}]
+    set body [dtc::body {0} [dtc::supply 0] 0]
+    if {[regsub -line {^Vclock .*$} $body "Vclock clock_in 0 {vdd}" body] != 1} { error "the DTC's deck lines hold no div clock" }
+    append body "* ramp held through a small resistance, its current read by a sensor\n"
+    append body "Vramp ramp_drive 0 dc $half ac 1\nRramp ramp_drive xdtc.ramp $dtc_hold_ohm\nHramp ramp_current 0 Vramp 1\n"
+    append body ".control\nset filetype=ascii\n"
+    append body "dc vramp 0 [spice::vdd] 1m\nmeas dc trip when v(xdtc.sense)=$half fall=1\nalter vramp dc = \$&trip\nop\n"
+    append body "let held_sense = v(xdtc.sense)\nlet held_current = -i(vramp)\nprint held_sense held_current\n"
+    foreach {name output} {sense v(xdtc.sense) ramp v(ramp_current)} {
+        append body "noise $output vramp dec $dtc_noise_points $dtc_noise_start $dtc_noise_stop\n"
+        append body "[spectral_plot]wrdata $dir/dtc_${name}_noise.txt onoise_spectrum\n"
+    }
+    append body ".endc\n"
+    return [spice::start model_dtc_noise $body]
+}
+
+# Noise densities of the held comparator's output (V^2/Hz) and of the ramp current (A^2/Hz), and the ramp current
+proc model::dtc_noise_results {log} {
+    if {![regexp {Using SPARSE} $log] || [regexp {Using KLU} $log]} { error "the DTC's .noise did not run on the sparse solver" }
+    set half [expr {[spice::vdd] / 2.0}]
+    set held [spice::value $log held_sense]
+    if {abs($held - $half) > 0.05} { error [format "the comparator's output sits at %.3f V, not at its trip %.3f V" $held $half] }
+    set current [spice::value $log held_current]
+    if {$current <= 0} { error "the held ramp takes [format %.3g $current] A" }
+    set dir [spice::dir]
+    lassign [spice::read_table $dir/dtc_sense_noise.txt] frequencies sense
+    lassign [spice::read_table $dir/dtc_ramp_noise.txt] ramp_frequencies ramp
+    if {$frequencies ne $ramp_frequencies} { error "the DTC's two noise tables have different frequencies" }
+    return [dict create current_a $current f_hz $frequencies sense_v2_per_hz [lmap a $sense { expr {$a * $a} }] \
+        ramp_a2_per_hz [lmap a $ramp { expr {$a * $a} }]]
+}
+
+# Delays of the fit codes, the gain and INL, the delay pushing at the first code and the random jitter
+# The pushing is the magnitude of the change from a run with vdd lowered by 10 mV. The jitter
+# takes the least slew of sense over the codes, and the longest ramp, from div's edge, which
+# turns the precharge off, to the trip of sense.
 proc model::dtc {} {
     variable dtc_codes
     variable dtc_push_offset
-    set delays_ps [timed model_dtc { dtc::delays $dtc_codes model_dtc 0 0 }]
+    variable reference
+    set all [concat $dtc::warmup $dtc_codes]
+    set half [expr {[spice::vdd] / 2.0}]
+    lassign [timed model_dtc { dtc::run $all model_dtc 0 0 {v(xdtc.sense) v(xdtc.ramp)} }] times div fb sense ramp
+    set delays_ps [dtc::edge_delays $times $div $fb $half [llength $all] [llength $dtc::warmup] model_dtc]
     set delays [lmap delay $delays_ps { expr {$delay * 1e-12} }]
     lassign [line_fit $dtc_codes $delays] step offset inl
     if {$step <= 0} { error "the DTC delay does not grow with the code" }
@@ -923,8 +1168,41 @@ proc model::dtc {} {
     set delay0 [lindex $delays [lsearch -exact $dtc_codes 0]]
     puts stderr [format "bench: DTC %.1f ps at code 0, %.4f ps a code, INL %.3f ps over %d codes, pushing %.3f ps/mV" \
         [expr {$delay0 * 1e12}] [expr {$step * 1e12}] [expr {$worst * 1e12}] [llength $dtc_codes] [expr {$pushing * 1e9}]]
+
+    # Read the slew of sense, the ramp's slope where sense crosses its trip, and the ramp's length
+    set crossings [lrange [measure::crossings $times $sense $half rise] [llength $dtc::warmup] end]
+    set starts [lrange [measure::crossings $times $div $half rise] [llength $dtc::warmup] end]
+    if {[llength $crossings] != [llength $dtc_codes] || [llength $starts] != [llength $dtc_codes]} {
+        error "sense rose [llength $crossings] times and div [llength $starts] times for [llength $dtc_codes] codes"
+    }
+    set slews [lmap t $crossings { slope_at $times $sense $t }]
+    set slopes [lmap t $crossings { slope_at $times $ramp $t }]
+    set spans [lmap start $starts t $crossings { expr {$t - $start} }]
+    set slew [tcl::mathfunc::min {*}$slews]
+    set span [tcl::mathfunc::max {*}$spans]
+    if {[tcl::mathfunc::min {*}$spans] <= 0} { error "sense trips before div rises" }
+
+    # Combine the held comparator's noise with the ramp's, as a density and as an rms per edge
+    set noise [dtc_noise_results [model::finish [dtc_noise_start]]]
+    set frequencies [dict get $noise f_hz]
+    set sense_noise [dict get $noise sense_v2_per_hz]
+    set ramp_noise [dict get $noise ramp_a2_per_hz]
+    set current [dict get $noise current_a]
+    set zeros [lrepeat [llength $frequencies] 0.0]
+    set comparator [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $sense_noise $slew $zeros $current $span]])}]
+    set ramp_part [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $zeros $slew $ramp_noise $current $span]])}]
+    set density [edge_spectrum $frequencies $sense_noise $slew $ramp_noise $current $span]
+    set jitter [expr {sqrt([log_integral $frequencies $density])}]
+    lassign [sequence_spectrum $frequencies $density $reference] psd_f psd
+    puts stderr [format "bench: DTC sense slews %.2f to %.2f V/ns with the ramp at %.3f to %.3f V/ns; ramp %.1f uA over %.0f ps" \
+        [expr {$slew * 1e-9}] [expr {[tcl::mathfunc::max {*}$slews] * 1e-9}] [expr {[tcl::mathfunc::min {*}$slopes] * 1e-9}] \
+        [expr {[tcl::mathfunc::max {*}$slopes] * 1e-9}] [expr {$current * 1e6}] [expr {$span * 1e12}]]
+    puts stderr [format "bench: DTC jitter %.1f fs rms: comparator %.1f fs, ramp current %.1f fs; edge density %.3g s^2/Hz at %.0f kHz, %.3g at %.0f MHz" \
+        [expr {$jitter * 1e15}] [expr {$comparator * 1e15}] [expr {$ramp_part * 1e15}] \
+        [lindex $psd 0] [expr {[lindex $psd_f 0] / 1e3}] [lindex $psd end] [expr {[lindex $psd_f end] / 1e6}]]
     return [dict create codes $dtc_codes delays_s $delays step_s $step inl_s $inl inl_max_s $worst \
-        delay0_s $delay0 pushing_s_per_v $pushing]
+        delay0_s $delay0 pushing_s_per_v $pushing jitter_s $jitter comparator_jitter_s $comparator ramp_jitter_s $ramp_part \
+        slew_v_per_s $slew psd_f_hz $psd_f psd_s2_per_hz $psd]
 }
 
 # Whole measurement
@@ -960,6 +1238,8 @@ proc model::measure {} {
         set kicked [model::kick_results $f0]
         set log [model::finish [model::tank_noise_start $band $vctrl $f0 $kicked]]
         set oscillator [model::tank_noise_results $log $kicked $f0 [dict get $middle kvco_hz_per_v]]
+        model::finish [model::tail_push_start $band $vctrl]
+        set tail [model::tail_results]
         set dtc [model::dtc]
     } message]} {
         model::abandon $running $message
@@ -978,8 +1258,12 @@ proc model::measure {} {
         "bands: f_mid at 0.60 V for the bands measured there, f_low and f_high at 0.35 and 0.85 V for the bands that the channels use, null elsewhere" \
         [format "icp: mean of up and down at code %d with vctrl held at 0.60 V; step from code %d" $model::cp_code [expr {$model::cp_code + 1}]] \
         [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, weighted by the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
-        [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is not included" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
-        "dtc: delays through dtc::delays at the codes listed, step and INL from a least-squares line; pushing is the magnitude at code [lindex $model::dtc_codes 0] from a run at vdd - 10 mV; jitter_s is the plan's 150 fs budget, not measured" \
+        [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is in tail_noise" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
+        [format "tail_noise: hz_per_a from two runs of %.0f ns of the tank with current led into the centre tap from %s V through %.0f kohm, frequency and current over %.0f to %.0f ns; a2_per_hz is .noise of the summed currents of the held tank (last bias point) from the devices %s; the tail's noise near 2 f0 is not included" \
+            [expr {$model::tail_push_stop * 1e9}] [join $model::tail_push_drives " and "] [expr {$model::tail_push_ohm / 1e3}] \
+            [expr {$model::tail_push_settle * 1e9}] [expr {$model::tail_push_stop * 1e9}] [join $model::tail_devices " "]] \
+        [format "dtc: delays at the codes listed, step and INL from a least-squares line; pushing is the magnitude at code %d from a run at vdd - 10 mV; jitter_s is the rms of an edge's time and jitter_psd the density of the edge sequence up to fref/2, the part above folded in as white noise; both from the held comparator's output noise density (.noise at code 0, div high, ramp held at the trip through %g ohm, %.0f kHz to %.0f GHz) over the least slew of sense at vdd/2 in the delay run, and the ramp current's noise density weighted by span^2 sinc^2 over the longest ramp (div's edge to the trip of sense) and divided by the ramp current" \
+            [lindex $model::dtc_codes 0] $model::dtc_hold_ohm [expr {$model::dtc_noise_start / 1e3}] [expr {$model::dtc_noise_stop / 1e9}]] \
         "kpush and outbuf pushing (magnitudes): 10 mV peak of 10 MHz ripple on every supply of the oscillator and its loads, the phase of vcobuf's output and outbuf's delay demodulated over one ripple period from 30 ns after the kick" \
         [format "filter: R1, C1 and C2 fitted to the AC response at %.0f MHz; C2 includes the pump's output and the oscillator's control input (%.3f pF for the filter alone)" [expr {$filter_hz / 1e6}] [expr {[dict get $filter c2_filter_f] * 1e12}]] \
         "refbuf_delay: 50 % of ref_in to 50 % of ref; feedback_delay: DTC delay from div to fb at code 0"]
@@ -992,7 +1276,9 @@ proc model::measure {} {
         channels $channels \
         bands [model::band_table $tuning] \
         dtc [dict create codes [dict get $dtc codes] delays_s [dict get $dtc delays_s] step_s [dict get $dtc step_s] \
-            inl_s [dict get $dtc inl_s] jitter_s 150e-15 pushing_s_per_v [dict get $dtc pushing_s_per_v]] \
+            inl_s [dict get $dtc inl_s] jitter_s [dict get $dtc jitter_s] pushing_s_per_v [dict get $dtc pushing_s_per_v] \
+            jitter_psd [dict create f_hz [dict get $dtc psd_f_hz] s2_per_hz [dict get $dtc psd_s2_per_hz]]] \
+        tail_noise [dict create f_hz [dict get $tail f_hz] a2_per_hz [dict get $tail a2_per_hz] hz_per_a [dict get $tail hz_per_a]] \
         kpush_hz_per_v [dict get $pushing kpush_hz_per_v] outbuf_pushing_s_per_v [dict get $pushing outbuf_pushing_s_per_v] \
         refbuf_delay_s [dict get $edges refbuf_delay_s] feedback_delay_s [dict get $dtc delay0_s] \
         netlist [file normalize [spice::env NETLIST]] notes $notes]
@@ -1010,6 +1296,10 @@ proc model::measure {} {
     lappend figures [list dtc_step_ps [expr {[dict get $dtc step_s] * 1e12}] "the DTC runs"]
     lappend figures [list dtc_inl_ps [expr {[dict get $dtc inl_max_s] * 1e12}] "the DTC runs, codes $model::dtc_codes"]
     lappend figures [list dtc_pushing_ps_per_mv [expr {[dict get $dtc pushing_s_per_v] * 1e9}] "the DTC runs"]
+    lappend figures [list dtc_jitter_fs [expr {[dict get $dtc jitter_s] * 1e15}] "the DTC's .noise and delay run"]
+    lappend figures [list dtc_comparator_jitter_fs [expr {[dict get $dtc comparator_jitter_s] * 1e15}] "the DTC's .noise and delay run"]
+    lappend figures [list tail_push_mhz_per_ma [expr {[dict get $tail hz_per_a] / 1e9}] "the tail push runs"]
+    lappend figures [list tail_l1mhz_dbc [dict get $tail l1mhz_dbc] "the tail push runs and the tank's .noise"]
     lappend figures [list feedback_delay_ps [expr {[dict get $dtc delay0_s] * 1e12}] "the DTC at code 0"]
     lappend figures [list refbuf_delay_ps [expr {[dict get $edges refbuf_delay_s] * 1e12}] "the reference path run"]
     lappend figures [list r1_kohm [expr {[dict get $filter r1_ohm] / 1e3}] "the filter's AC response"]
@@ -1060,7 +1350,9 @@ proc model::write_params {path params} {
         vco_noise {dict {f_hz {list num} dbc_per_hz {list num}}} \
         channels [list list $channel] \
         bands {dict {band {list int} f_low_hz {list num} f_mid_hz {list num} f_high_hz {list num}}} \
-        dtc {dict {codes {list int} delays_s {list num} step_s num inl_s {list num} jitter_s num pushing_s_per_v num}} \
+        dtc {dict {codes {list int} delays_s {list num} step_s num inl_s {list num} jitter_s num pushing_s_per_v num
+            jitter_psd {dict {f_hz {list num} s2_per_hz {list num}}}}} \
+        tail_noise {dict {f_hz {list num} a2_per_hz {list num} hz_per_a num}} \
         kpush_hz_per_v num outbuf_pushing_s_per_v num refbuf_delay_s num feedback_delay_s num \
         netlist str notes {list str}]]
     spice::write_file $path "[json $params $type]\n"

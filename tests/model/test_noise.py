@@ -8,6 +8,8 @@ import unittest
 import numpy as np
 
 from model import defaults, noise
+from model import loop as loopmodel
+from tests.model.tables import measured, tail_table
 
 
 class Integration(unittest.TestCase):
@@ -53,7 +55,7 @@ class Integration(unittest.TestCase):
 class Sources(unittest.TestCase):
 
     def setUp(self):
-        self.params = defaults.typical()
+        self.params = measured(defaults.typical())
 
     def test_oscillator_is_high_passed(self):
         print("noise: oscillator noise is suppressed inside the loop")
@@ -64,6 +66,54 @@ class Sources(unittest.TestCase):
                                      self.params["vco_noise"]["dbc_per_hz"]) / 10)
         self.assertLess(parts["oscillator"][0], level[0] / 100)
         self.assertAlmostEqual(parts["oscillator"][1] / level[1], 1.0, delta=0.05)
+
+    def test_tail_known_level(self):
+        # Ki 5e10 Hz/A and 1e-22 A^2/Hz give L(50 MHz) = 10 log10(Ki^2 i^2 / (2 f^2))
+        # = -163.0 dBc/Hz, where the loop no longer suppresses it
+        print("noise: tail noise of 1e-22 A^2/Hz at 50 MHz/mA is -163.0 dBc/Hz at 50 MHz")
+        channel = self.params["channels"][0]
+        parts = noise.spectra(self.params, channel, np.array([1e4, 5e7]))
+        self.assertAlmostEqual(10 * math.log10(parts["tail"][1] / 2), -163.0, delta=0.1)
+        self.assertLess(parts["tail"][0], (5e10 / 1e4) ** 2 * 1e-22 / 100)
+
+    def test_tail_scales_with_gain_squared(self):
+        print("noise: doubling the tail gain quadruples its noise")
+        channel = self.params["channels"][0]
+        f = np.array([1e6])
+        single = noise.spectra(self.params, channel, f)["tail"][0]
+        doubled = dict(self.params, tail_noise=tail_table(gain=-1e11))
+        self.assertAlmostEqual(noise.spectra(doubled, channel, f)["tail"][0] / single, 4.0, places=9)
+
+    def test_tail_missing_fails(self):
+        print("noise: parameters without tail_noise fail")
+        params = dict(self.params)
+        del params["tail_noise"]
+        with self.assertRaises(ValueError):
+            noise.spectra(params, self.params["channels"][0], np.array([1e6]))
+
+    def test_dtc_density_adds_to_the_white_edges(self):
+        # A flat DTC density equal to a white 150 fs sequence gives the edges of
+        # refbuf, pfd, counter and a 150 fs DTC: sqrt(50^2 + 100^2 + 100^2 + 150^2) fs
+        print("noise: a flat DTC density of 2 sigma^2 / fref equals a white sigma of 150 fs")
+        channel = self.params["channels"][0]
+        f = np.array([1e5])
+        edges = noise.spectra(self.params, channel, f)["edges"][0]
+        low = np.abs(loopmodel.channel_loop(self.params, channel).jitter_transfer(f))[0] ** 2
+        sigma = math.sqrt(50e-15 ** 2 + 100e-15 ** 2 + 100e-15 ** 2 + 150e-15 ** 2)
+        expected = (2 * math.pi * channel["f_hz"]) ** 2 * noise.white_time(sigma, 125e6) * low
+        self.assertAlmostEqual(edges / expected, 1.0, places=6)
+        doubled = measured(defaults.typical(), 4 * noise.white_time(150e-15, 125e6))
+        sigma = math.sqrt(50e-15 ** 2 + 100e-15 ** 2 + 100e-15 ** 2 + 300e-15 ** 2)
+        expected = (2 * math.pi * channel["f_hz"]) ** 2 * noise.white_time(sigma, 125e6) * low
+        self.assertAlmostEqual(noise.spectra(doubled, channel, f)["edges"][0] / expected, 1.0, places=6)
+
+    def test_dtc_density_missing_fails(self):
+        print("noise: parameters without the DTC's density fail")
+        dtc = dict(defaults.typical()["dtc"])
+        del dtc["jitter_psd"]
+        params = dict(self.params, dtc=dtc)
+        with self.assertRaises(ValueError):
+            noise.spectra(params, self.params["channels"][0], np.array([1e6]))
 
     def test_pump_floor_in_band(self):
         # The default pump density is sized to -108 dBc/Hz in band at N = 30.75

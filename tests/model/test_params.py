@@ -70,6 +70,21 @@ class ParamsFile(unittest.TestCase):
         broken["channels"] = []
         cases.append(broken)
         broken = copy.deepcopy(self.good)
+        del broken["tail_noise"]
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["tail_noise"]["hz_per_a"] = math.nan
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["tail_noise"]["a2_per_hz"] = broken["tail_noise"]["a2_per_hz"][:-1]
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        del broken["dtc"]["jitter_psd"]
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["dtc"]["jitter_psd"]["s2_per_hz"][0] = math.nan
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
         broken["bands"]["f_mid_hz"][2] = "3.4e9"
         cases.append(broken)
         broken = copy.deepcopy(self.good)

@@ -5,6 +5,7 @@ import unittest
 import numpy as np
 
 from model import defaults, noise
+from tests.model.tables import measured
 from model.plant import Plant, complete_bands, filter_step, prescaler_edges
 
 
@@ -117,9 +118,9 @@ class ClosedLoop(unittest.TestCase):
         f = np.fft.rfftfreq(length, 8e-9)
         keep = (f >= 1e4) & (f <= 5e7)
         simulated = np.sqrt(np.trapezoid(spectrum[keep], f[keep])) / (2 * np.pi * 31 * 125e6)
-        params = plant.params
+        params = measured(plant.params, gain=0.0)
         _, parts, _ = noise.jitter(dict(params, channels=[params["channels"][4]]), False)
-        expected = np.sqrt(sum(v ** 2 for k, v in parts.items() if k != "supply"))
+        expected = np.sqrt(sum(v ** 2 for k, v in parts.items() if k not in ("supply", "tail")))
         self.assertAlmostEqual(simulated / expected, 1.0, delta=0.25)
 
     def test_bbpd_and_trim(self):

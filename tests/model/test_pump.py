@@ -8,6 +8,7 @@ import unittest
 from model import defaults, logic, loop
 from model import params as paramfile
 from model.plant import Plant
+from tests.model.tables import measured
 
 QUIET = {"fb_edges": 0, "ref": 1, "bbpd_q": 0, "presc_edges": 0}
 
@@ -108,7 +109,7 @@ class ChannelCurrent(unittest.TestCase):
 
     def test_load_gives_each_channel_its_current(self):
         print("pump: a loaded params.json carries each channel's pump current")
-        params = self.params([12, 18])
+        params = measured(self.params([12, 18]))
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "params.json")
             with open(path, "w") as handle:
