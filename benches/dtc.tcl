@@ -62,10 +62,12 @@ if {$full} {
 }
 
 set range [measure::dtc_range_ps $delays]
+set wiring [dtc::ramp_wiring_ff [spice::read_file [spice::env NETLIST]]]
 if {$drawn} {
     spice::figure range_ps $range
     spice::figure step_max_ps [measure::dtc_step_max_ps $delays]
     spice::figure inl_ps [measure::dtc_inl_ps $delays]
+    spice::figure ramp_wiring_ff $wiring
     exit 0
 }
 
@@ -123,3 +125,4 @@ spice::figure delay_max_ps [lindex $loaded 1] "the run with fb on the pfd and bb
 spice::figure load_shift_ps $shift
 spice::figure pushing_ps_per_mv [expr {abs($worst_pushing)}]
 spice::figure ramp_margin_v [expr {$ramp_start - $trip}]
+spice::figure ramp_wiring_ff $wiring

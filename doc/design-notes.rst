@@ -313,7 +313,7 @@ With the output of the prescaler at about 0.3 V, the single mirror branch (node 
 
 NOR reference shift against the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the reference a third of the swing under vdd, the prescaler divided correctly at the slow corner, but its output sat positive about 80 % of the time at 4.6 GHz, and cml2cmos stopped toggling there (63 % at 3.94 GHz). At 105 C the third of the swing left the reference pair conducting while input a was high, so the two outputs swung unequally. The reference now sits 0.4 of the swing under vdd (XRr3 42 kohm), which brought the converter at the slow corner to 50 and 53 % (47.7 and 46.8 % with the final gate resistors). A shift of 0.37 gave 57 and 65 %. The price is a lower prescaler tail and converter duty cycle at 1.14 V cold, both still open. Seen in the cml bench, slow, tt, 1.14 V, -40 C, and ss, 1.14 V, -40 C.
+With the reference a third of the swing under vdd, the prescaler divided correctly at the slow corner, but its output sat positive about 80 % of the time at 4.6 GHz, and cml2cmos stopped toggling there (63 % at 3.94 GHz). At 105 C the third of the swing left the reference pair conducting while input a was high, so the two outputs swung unequally. The reference now sits 0.4 of the swing under vdd (XRr3 42 kohm), which brought the converter at the slow corner to 50 and 53 % (47.7 and 46.8 % with the final gate resistors). A shift of 0.37 gave 57 and 65 %. The price is a lower prescaler tail and converter duty cycle at 1.14 V cold. Seen in the cml bench, slow, tt, 1.14 V, -40 C, and ss, 1.14 V, -40 C. The reference was later tied to vdd - VBE (see NOR reference tracking temperature).
 
 outbuf duty cycle at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -323,6 +323,10 @@ Prescaler start-up after the divider supply ramp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With 10 kohm from vbc to the clock switch gates, the switch bias settled about 7 ns after the divider supply ramp at the slow corner, and until then the latches passed the clock at the input rate. The resistors are now 3 kohm, and the prescaler divides from about 4.5 ns. Benches that count from 3 ns still see one wrong first period at slow. The divider bench at slow reports 4 divide errors, all on the first div period of a setting, with every later period exact (P 15 S 0 and 1, P 16 S 0, P 8 S 3, P 31 S 3 at 4.6 GHz). Seen in the cml bench and the divider bench, slow. The cml bench judges division from 9 ns.
 
+
+NOR reference tracking temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 1.14 V, -40 C the NOR latch's emitters dipped to 0.094 V at tt and 0.098 V at ss against 0.15 V, and the converter's duty cycle was 41 and 39 % at tt (38 and 24 % at ss). The reference sat 0.4 of the swing under vdd at every temperature, which a high input needs at 105 C (about 4.6 thermal voltages of margin) but which gave 8 thermal voltages at -40 C, and the prescaler's output was then positive only 45 % of the time, which the converter followed. The reference now hangs 0.27 of vdd - VBE plus 0.12 of Q4's mean drop under vdd, from a new diode-connected npn13G2 (XQe) fed through XRe, with XRr3 at 4.7 kohm and XRr1 and XRr2 at 47 kohm. The shift is unchanged at 105 C (0.152 V) and falls from 0.168 to 0.115 V at -40 C. The converter now reads 48.2 and 48.9 % at tt cold and 48.7 and 51.0 % at ss cold (3.94 and 4.6 GHz), and 46.1 to 49.1 % at the three corners, and the NOR latch's emitters hold 0.142 and 0.140 V. The least tail is now latch 1's hold pair and latch 2's input pair (0.134 V at tt, 0.112 V at ss, 1.14 V, -40 C), whose bases are latch 1's slow outputs. They already dipped that far before the change, in the prescaler deck at 4.6 GHz. A first cut with 0.105 V of shift at -40 C gave 55.2 % at 4.6 GHz at ss cold and was not kept. Presc and cml2cmos draw 1.3 to 1.5 % more. Seen in the cml bench (schematic) at typ, slow, fast and at tt and ss, 1.14 V, -40 C, and in the vcobuf bench at typ (supply spur -57.07 dBc, as before).
 
 Digital-to-time converter and measurement code
 ----------------------------------------------
@@ -334,7 +338,7 @@ At code 0 every bottom plate falls just after div rises, and the ramp keeps fall
 
 DTC delay pushing near its budget
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The larger fixed load lengthens the ramp, and the ramp current rises with vdd by about 0.04 % a mV, because XMT's gate is at vdd, so the tail under it, and with it XMS's drain, follows the supply. Together with the plates' own share (each plate takes vdd times its capacitance off the ramp, about range/vdd = 0.5 ps/mV at code 0), the pushing at code 0 at slow went from -0.85 to -0.965 ps/mV against the 1 ps/mV budget, which it meets with little margin. A cascode gate held at a fixed voltage instead of vdd would remove most of the current's share, but it was not tried. Seen in the dtc bench, slow (runs dtc-slow2 and dtc-slow3).
+The larger fixed load lengthens the ramp, and the ramp current rises with vdd by about 0.04 % a mV, because XMT's gate is at vdd, so the tail under it, and with it XMS's drain, follows the supply. Together with the plates' own share (each plate takes vdd times its capacitance off the ramp, about range/vdd = 0.5 ps/mV at code 0), the pushing at code 0 at slow went from -0.85 to -0.965 ps/mV against the 1 ps/mV budget, which it meets with little margin. A cascode gate held at a fixed voltage instead of vdd would remove most of the current's share. Seen in the dtc bench, slow (runs dtc-slow2 and dtc-slow3). The cascode gate was later moved off vdd (see Ramp current followed the supply).
 
 Comparator comment claimed supply insensitivity
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -344,6 +348,51 @@ Netlist check read past the cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 spice::require_transistors found a cell's body with a non-greedy pattern, which Tcl's regular expressions run greedily when the first quantifier is greedy. The body therefore ran on to a later cell's .ends (17,863 characters for pfd instead of 2,131), so a stand-in cell followed by a transistor cell could pass, and the search took 1 to 11 s a cell (25 s for the dtc bench's four cells). The body now ends at the cell's own .ends, XSPICE instances count as stand-ins, and a cell of passive elements only (the coil's pi model) passes. Seen in tests/spice.test (case cells-no-device) and in the timing of the check on the netlist of run dtc-typ2.
 
+
+DTC cascode gate and ramp mirror
+--------------------------------
+These entries come from the DTC's ramp current source after the first closed loop: its supply pushing, which the stretch row of the supply spur of every path weighs, and its noise, which the model bench now measures.
+
+Ramp current followed the supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+XMT's gate was tied to vdd, so the tail under it followed the supply one for one, and with it XMS's drain. At l=0.35u that raised the ramp current by about 0.04 % a mV, which gave about half of the delay pushing at code 0 and nearly all of it at full scale (-0.713, -0.599 and -0.488 ps/mV at codes 0, 1024 and 2047 at typ). XMT's gate now sits at two diode drops over vss (XMV, XMW), about 0.9 V at every corner, fed by a share of ibias (XMC) that a PMOS pair (XPD, XPS) mirrors up from vdd, with an 8 by 8 um MOS capacitor (XMF) on it. XMT is twice as wide, so the tail stays at 0.33 to 0.36 V. The pushing left is the plates' own share: 0.396, 0.539 and 0.296 ps/mV at typ, slow and fast against 0.713, 0.965 and 0.508 before, and the supply spur of every path at typ went from -38.8 to -42.7 dBc. The ramp current is 4.5 to 10 % lower, so range and delays grow by as much. Seen in the dtc bench at each corner and the model bench at typ (schematic, hand runs dtcsup-dtc-typ, -slow, -fast and dtcsup-model-typ against lead-model2-typ, dtc-slow3 and dtc-fast3).
+
+Cascode gate source out of headroom at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first cut XMC fed 15 uA at slow into the PMOS pair at 10u/1u, which put the gate at 0.93 V and left XPS 0.2 V at a high current density, so the gate moved 3.5 mV for 20 mV of supply (-0.566 ps/mV at code 0). A longer XMC at more current made it worse (8.3 mV). The share is now 6 to 9 uA and the diodes 1 um wide, so the pair runs in weak inversion and the gate moves 1.6 mV. A single strong-inversion diode gave 0.69 to 0.95 V over the corners, which starved XMS at fast, so two were kept. Without XMF the ramp pulled the gate down by 22 mV, 4 mV more at code 0 than at full scale. Seen in probe runs b1 to b5 and diode-* at slow and fast (schematic).
+
+Ramp mirror carried the bias noise
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Once the model bench measured the DTC's random jitter it read 3.3 ps rms per edge at typ (2.5 to 4.1 ps over the corners), 17 to 28 times the plan's 150 fs. Nine tenths of it is the ramp current's noise: the ramp is a 1:14 copy of ibias_dtc through an unfiltered gate, so the noise of XMB and of the bias block's output device reaches the ramp fourteen times larger. With that jitter the model's LMS calibration ends 0.25 % off and the near-integer channel change read 1.47 ppm at typ against 1 ppm. XMS's gate now takes a filtered copy of ibias (sbias, through XRS and the 600 fF of XCS). A 52 kohm filter first kept the comparator's load XSN on the same node, and the delay then drifted by 2 ps over 100 ns and carried one period's trip into the next, because XSN's drain swings with sense and its kick stayed on sbias for the filter's 30 ns. XSN now sits on ibias, where the kick is gone in a fraction of a ns, and XRS is 11 kohm (about 7 ns), so sbias settles within the bench's six warm-up periods. Seen in scratch runs seqs (drift) and seqs2 (settled after two periods) on the schematic at typ, and in the model bench (figures in the datasheet).
+
+
+DTC layout
+----------
+These entries come from drawing the DTC in Magic (layout/dtc.tcl) and from its extracted netlist.
+
+Kit generator refused the small MIMs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The cap_cmim generator clamps both sides to 2 um, and its top contact keeps 0.56 um inside the MIM, so a plate under 1.56 um got no TopVia1 (MIM.h). The binary bits need 1.15 to 1.7 um. The script draws caps under 2 um itself, with the contact over the whole MIM up to TopMetal1's 1.64 um pad, which puts the via 0.36 um inside the MIM edge (MIM.d). The 1.14 um caps of the schematic had 1.2996 um2, under the kit's least MIM area of 1.3 um2 (MIM.f), so no MIM is now under 1.15 um, and every size is on the 5 nm grid (the thermometer units on the generator's 10 nm grid, 2.11 um, so their 0.2 to 0.4 % trim is gone). Own MIMs off the grid first lost 5 nm of plate enclosure (MIM.c), so their edges are now rounded before the plate is drawn. Seen in the kit's DRC deck on scratch layouts and on the drawn DTC.
+
+Filter resistor not recognised as a device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The 100 um rppd filter resistor was drawn by the kit's generator, but Magic writes rppd without its EXTBlock layer, so signoff's LVS saw no resistor at all. The resistor is now an NMOS in triode with its gate on vdd (XRS), 53 kohm at typ for the first cut (w=1u l=7u) and 11 kohm for the ramp mirror's filter (w=1u l=1.4u). Its value moves with corner and supply, which the filter's role allows. The snake form of the generator's rppd extracted as one resistor of negative width, and was not used. Seen in signoff extract of the drawn DTC.
+
+Guard-ring contacts replaced by vias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first ring taps put a via1 over the ring's contact row. Magic replaces one contact type with another where they overlap, so the ring lost its contacts there, and the kit's deck read the remains as contact bars (CntB.a1, CntB.b, CntB.h1). The taps now sit 0.18 um outside the ring's outer edge, with the metal1 pad reaching back over it. Seen in the kit's DRC deck on the drawn DTC.
+
+Short single-finger bars ran into the ring taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A bar over one column is lengthened to 0.8 um for metal3's least area, outwards. On the short single-finger devices of the cascode bias both bars sit at the contacts' height, where the first ring tap to the capacitor plate above also sat, so share, cascode and stack were all shorted to vss. LVS named the nets. The tap to the plate now leaves the ring's left side at its top corner, clear of bars and gate. Seen in signoff's LVS of the drawn DTC.
+
+Binary bits weighed up to four times their design
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the first extraction bit 0 weighed 1.02 ps against 0.25, bits 1 to 3 about 0.45 ps too much each, and code 127 sat 1.6 ps above code 128, so the largest step was 2.6 ps against 1 ps. Each of the small bits couples only tens of aF to the ramp through its divider, so a stray capacitance of the same size doubles it. Three strays were found by taking capacitors out of the extracted netlist and rerunning (scratch harness, typ): the plate tracks running under the ramp sheet's bottom edge (bp_b0 to ramp 0.081 fF, worth 0.38 ps), bp_b0's output running 1 um beside sense (0.32 fF), and each divider node's coupling to the ramp and to its own plate (0.37 and 0.44 fF). The ramp sheet now stops inside the first row of MIMs, a vss sheet of metal5 covers the plate tracks, and the comparator's inverters stand 1.9 um away from the drivers with the vdd link between. The direct couplings fell to 15 to 30 aF (bit 0, 160 aF), and the g caps were then trimmed on the extracted netlist: bit 0's from 7.08 to 10 um, bit 1's from 4.9 to 6.09, bit 2's from 3.23 to 4.05, bit 3's from 1.96 to 2.32, bit 5's p cap from 1.505 to 1.69 um and bit 6 from 1.475 to 1.455 um. Bit 0 still weighs about 0.6 ps, 2.3 LSB, which the other bits leave as the largest step (0.6 ps at typ in the scratch harness). Seen in signoff extract and scratch runs ext1 to ext7 at typ (extracted layout).
+
+Composed delays missed the measured ones at fast
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench composes every code from the segment ends and the binary weights fitted at one base (1024). On the extracted netlist at fast the composition missed a checking code by 0.76 ps (code 1976), against the bench's 0.5 ps, because the plates switched in move the binary weights a little. The weights are now fitted at three bases (256, 1024 and 1792) and taken on the straight line between the two nearest for each segment, which costs 14 more codes a run. Seen in the drawn DTC's bench at fast (signoff run of the dtc configuration).
 
 Logic
 -----
@@ -422,6 +471,14 @@ With the sign-data LMS of spur.py frozen within 1/64 of an integer, as in the pl
 Model bench
 -----------
 These entries come from the model bench (benches/model.tcl and benches/lib/model.tcl), which measures the blocks at its own corner and writes the parameters of the phase-domain model.
+
+DTC jitter passed as a white edge sequence
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench now measures the DTC's random jitter: a .noise of the comparator's output and of the ramp current with the ramp held at the trip, over the least slew of sense and the longest ramp. Its first form passed only the rms per edge to the model, which spreads it evenly up to fref/2, while most of the ramp current's noise is the flicker of the mirror and the bias. That gave 0.936 ps fractional jitter at typ where the density of edge times that the model now takes gives 1.476 ps (model bench, typ, schematic DTC before its ramp mirror was filtered, runs noisemeas-model-typ-a1 and noisemeas-model-typ). The white form was not kept.
+
+Tail pushing read from a second transient of one session
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench measures the oscillator's frequency against the current led into the coil's centre tap, which the differential kicks do not weigh. Its two push runs first ran as alter then run in one ngspice session, and the second started with the centre tap at 1.6 V instead of 0.75 V, so the tail pushing read -56.6 MHz/mA and the tail's jitter 2.16 ps. A reset before each run gives 2.77 MHz/mA at typ and a tail share of 0.072 ps of the fractional jitter. The pushing reads 3.6 MHz/mA over 6 to 12 ns and 2.7 from 36 to 60 ns, so the bench's window over 24 to 36 ns reads a few percent high. Seen in scratch runs twice, piece and long at typ (schematic).
 
 Kicks at a stale period left part of the cycle unkicked
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1,7 +1,8 @@
 # Results tables from one sign-off run
 #
 # Usage: tclsh doc/tables.tcl RUN_FOLDER COMMIT
-# RUN_FOLDER is a run's build/signoff/virga. The script rewrites the results
+# RUN_FOLDER is a run's build/signoff/virga; the drawn DTC's results are read from the
+# build/signoff/dtc beside it. The script rewrites the results
 # tables of README.md and doc/datasheet.rst, between their generated markers,
 # and names COMMIT as the commit that the run simulated.
 
@@ -123,12 +124,13 @@ proc tables::source {row netlist} {
 }
 
 # One line a row: name, limit, figures at each point, status, source, bench
-proc tables::table {rows values open} {
+proc tables::table {rows values open {config virga}} {
     set lines {}
     foreach row $rows {
         set name [dict get $row name]
         set bench [lindex [split [dict get $row figure] .] 0]
-        set pending [expr {[dict exists $open virga:spec:$name] ? [dict get $open virga:spec:$name] : ""}]
+        set key $config:spec:$name
+        set pending [expr {[dict exists $open $key] ? [dict get $open $key] : ""}]
         if {![dict exists $values $name]} {
             set status [expr {$pending ne "" ? "open: $pending" : "no figure"}]
             lappend lines [list $name [limit $row] none $status - $bench]
@@ -153,7 +155,7 @@ proc tables::table {rows values open} {
 }
 
 # CPU seconds of each bench run: the children's user and system time that bash's times wrote
-proc tables::cpu {folder} {
+proc tables::cpu {folder {label ""}} {
     set found {}
     set paths [lsort [glob -nocomplain -directory [file join $folder spec] -- */*/cpu_time.txt]]
     lappend paths {*}[lsort [glob -nocomplain -directory [file join $folder faults] -- */run/spec/*/*/cpu_time.txt]]
@@ -164,6 +166,7 @@ proc tables::cpu {folder} {
         }
         set run [file tail [file dirname $path]]
         set bench [file tail [file dirname [file dirname $path]]]
+        if {$label ne ""} { set bench "$bench ($label)" }
         if {[regexp {/faults/([^/]+)/run/} $path -> fault]} { set bench "$bench (fault $fault)" }
         lappend found [list $bench $run [expr {60 * $um + $us + 60 * $sm + $ss}]]
     }
@@ -259,6 +262,15 @@ proc tables::main {argv} {
     set lines [table $rows $values $open]
     set cpu [cpu $folder]
     if {![llength $cpu]} { error "no cpu_time.txt in [file join $folder spec]" }
+
+    # The drawn DTC's own configuration, from the same run
+    set drawn [file join [file dirname $folder] dtc]
+    puts stderr "tables: reading [file join $drawn spec values.csv]"
+    set drawn_rows [rows [read_file [file join $root signoff dtc.limits.toml]]]
+    lappend lines {*}[table $drawn_rows [values [read_file [file join $drawn spec values.csv]]] $open dtc]
+    set drawn_cpu [cpu $drawn drawn]
+    if {![llength $drawn_cpu]} { error "no cpu_time.txt in [file join $drawn spec]" }
+    lappend cpu {*}$drawn_cpu
     splice [file join $root README.md] [markdown $lines $commit]
     splice [file join $root doc datasheet.rst] "[rst $lines $cpu $commit][figures_rst [figures $folder]]"
     puts stderr "tables: wrote [llength $lines] rows and [llength $cpu] bench runs"

@@ -3,6 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches lib spice.tcl]
 source [file join $here .. benches lib measure.tcl]
 source [file join $here .. benches lib dtc.tcl]
 
@@ -53,6 +54,26 @@ test compose-step-figure {the largest step is the falling step into segment 11, 
     format %.3f [measure::dtc_step_max_ps [dtc::compose [model_at $starts $weights]]]
 } 1.030
 
+test compose-weights-by-segment {binary weights that grow by 1 % a segment are composed exactly} {
+    set at [dict create]
+    set codes [dtc::element_codes [dtc::check_codes 8 5]]
+    proc scaled_delay {code starts weights} {
+        set m [expr {$code >> 7}]
+        set delay [lindex $starts $m]
+        for {set bit 0} {$bit < 7} {incr bit} {
+            if {($code >> $bit) & 1} { set delay [expr {$delay + [lindex $weights $bit] * (1 + 0.01 * $m)}] }
+        }
+        return $delay
+    }
+    foreach code $codes { dict lappend at $code [scaled_delay $code $starts $weights] }
+    set delays [dtc::compose $at]
+    set worst 0.0
+    foreach code {5 300 1000 1500 2040} {
+        set worst [expr {max($worst, abs([lindex $delays $code] - [scaled_delay $code $starts $weights]))}]
+    }
+    expr {$worst < 1e-9}
+} 1
+
 test compose-repeats {repeated measures of a code are averaged} {
     set at [model_at $starts $weights]
     dict set at 0 [list 799.0 801.0]
@@ -68,8 +89,8 @@ test compose-missing-segment-end {a missing segment end fails} -body {
 } -returnCodes error -result {the measured delays lack code 767}
 
 test compose-missing-weight {a missing binary weight code fails} -body {
-    dtc::compose [dict remove [model_at $starts $weights] 1032]
-} -returnCodes error -result {the measured delays lack code 1032}
+    dtc::compose [dict remove [model_at $starts $weights] 264]
+} -returnCodes error -result {the measured delays lack code 264}
 
 test compose-garbled-delay {a garbled delay fails} -body {
     set at [model_at $starts $weights]
@@ -165,8 +186,9 @@ test bench-known {the bench's figures of a DTC of 0.25 ps a code and 9 ps of det
     set figures {}
     foreach {- name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $output] { dict set figures $name $value }
     list $status [dict get $figures range_ps] [dict get $figures step_max_ps] [dict get $figures delay0_ps] \
-        [dict get $figures load_shift_ps] [dict get $figures pushing_ps_per_mv] [dict get $figures ramp_margin_v]
-} {0 511.75 0.25 809 9 20.47 0.186}
+        [dict get $figures load_shift_ps] [dict get $figures pushing_ps_per_mv] [dict get $figures ramp_margin_v] \
+        [dict get $figures ramp_wiring_ff]
+} {0 511.75 0.25 809 9 20.47 0.186 3}
 
 test bench-delays-file {the bench writes every measured code with the detectors' shift} {
     mock_bench 0.0
@@ -174,7 +196,7 @@ test bench-delays-file {the bench writes every measured code with the detectors'
     set lines [split [string trim [read $channel]] \n]
     close $channel
     list [llength $lines] [lindex $lines 0] [lindex $lines 1] [lindex $lines end]
-} {44 {# code delay_ps (measured without the pfd and bbpd blocks, plus their 9.000 ps)} {0 809.0000} {2047 1320.7500}}
+} {58 {# code delay_ps (measured without the pfd and bbpd blocks, plus their 9.000 ps)} {0 809.0000} {2047 1320.7500}}
 
 test bench-load-changes-range {detectors that shift full scale 1 ps more than code 0 fail the bench} {
     lassign [mock_bench 1.0] status output
@@ -185,6 +207,15 @@ test bench-load-small-shift {detectors that shift full scale 0.3 ps more than co
     lassign [mock_bench 0.3] status output
     list $status [regexp -line {^load_shift_ps = 9.15$} $output]
 } {0 1}
+
+test ramp-wiring-sum {the capacitors on ramp inside the dtc are summed, in either order and with suffixes} -body {
+    set netlist ".subckt other ramp vss\nC1 ramp vss 9f\n.ends\n.subckt dtc div ramp vss\nCw1 ramp vss 1.5e-15\nCw2 mid0 RAMP 2f\nCw3 mid0 vss 7f\nC4 ramp x 500a\nXc ramp vss cap_cmim w=2u l=2u\n.ends\n"
+    format %.3f [dtc::ramp_wiring_ff $netlist]
+} -result 4.000
+
+test ramp-wiring-garbled {a capacitor value that cannot be read fails} -body {
+    dtc::ramp_wiring_ff ".subckt dtc ramp vss\nCw1 ramp vss abc\n.ends\n"
+} -returnCodes error -match glob -result {ramp wiring: cannot read*}
 
 # Report in the plain form that CI reads
 set passed $::tcltest::numTests(Passed)

@@ -74,6 +74,13 @@ test table-status "met, unmet with its open reason, and a row with no figure" -b
     lmap line [tables::table $rows $values $open] { lindex $line 3 }
 } -result {{unmet, open: K is high at fast} met {no figure}}
 
+test table-config "a row of another configuration takes its open reason under that name" -body {
+    set rows [tables::rows $limits]
+    set values [tables::values "row,where,value,unit,netlist\nspur,typ,-38.2,dBc,layout\n"]
+    set open [tables::pending "virga:spec:spur   not this one\ndtc:spec:spur   drawn spur high\n"]
+    lmap line [lrange [tables::table $rows $values $open dtc] 0 0] { list [lindex $line 3] [lindex $line 4] }
+} -result {{{unmet, open: drawn spur high} {extracted layout}}}
+
 test cpu-read "the children's times are summed" -setup {
     set folder [makeDirectory tables_run]
     file mkdir [file join $folder spec vco typ]

@@ -12,7 +12,7 @@ namespace eval dtc {
     # the plates settle
     variable warmup {2047 0 1024 0 2047 1024}
     # Code at which the binary weights are measured, in the middle of the range
-    variable weight_base 1024
+    variable weight_bases {256 1024 1792}
     # The ref edge leads div's by this much, so it reaches the pfd and bbpd before fb at every
     # code and corner, and both detectors reset every period as in the loop
     variable ref_lead 0.3e-9
@@ -187,11 +187,13 @@ proc dtc::trip {{name dtc_trip}} {
 
 # Delays of all 2048 codes from the measured elements
 # at: dict code -> delays (a list, repeats allowed) holding codes 128m and 128m + 127 for
-# every m and codes from weight_base to weight_base + 127. Each 128-code segment takes the
-# measured delays at its ends and spreads the span in proportion to the binary weights,
-# which a least-squares fit takes from the codes measured above weight_base.
+# every m and, above each base of weight_bases, the base and the base plus each bit. Each
+# 128-code segment takes the measured delays at its ends and spreads the span in proportion
+# to the binary weights. The weights are fitted above each base and taken for each segment
+# on the straight line through the two nearest bases' segments, because in the drawn DTC the
+# plates that are switched in move the binary bits' weights a little.
 proc dtc::compose {at} {
-    variable weight_base
+    variable weight_bases
     if {[catch {dict size $at}]} { error "the measured delays are not a dictionary of codes" }
     dict for {code delays} $at {
         if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
@@ -199,15 +201,25 @@ proc dtc::compose {at} {
     }
     set needed {}
     for {set m 0} {$m < 16} {incr m} { lappend needed [expr {128 * $m}] [expr {128 * $m + 127}] }
-    for {set bit 0} {$bit < 7} {incr bit} { lappend needed [expr {$weight_base + (1 << $bit)}] }
+    foreach base $weight_bases {
+        for {set bit 0} {$bit < 7} {incr bit} { lappend needed [expr {$base + (1 << $bit)}] }
+    }
     foreach code $needed {
         if {![dict exists $at $code]} { error "the measured delays lack code $code" }
     }
-    set weights [binary_weights $at]
-    set total [tcl::mathop::+ {*}$weights]
-    if {$total <= 0} { error "the binary weights do not add up to a positive delay" }
+    set fitted [lmap base $weight_bases { binary_weights $at $base }]
+    set segments [lmap base $weight_bases { expr {$base / 128} }]
     set delays {}
     for {set m 0} {$m < 16} {incr m} {
+        # the two bases around the segment, or the last two past either end
+        set k 1
+        while {$k < [llength $segments] - 1 && $m > [lindex $segments $k]} { incr k }
+        set m_a [lindex $segments $k-1]
+        set m_b [lindex $segments $k]
+        set t [expr {double($m - $m_a) / ($m_b - $m_a)}]
+        set weights [lmap a [lindex $fitted $k-1] b [lindex $fitted $k] { expr {$a + $t * ($b - $a)} }]
+        set total [tcl::mathop::+ {*}$weights]
+        if {$total <= 0} { error "the binary weights do not add up to a positive delay" }
         set low [measure::mean [dict get $at [expr {128 * $m}]]]
         set high [measure::mean [dict get $at [expr {128 * $m + 127}]]]
         for {set l 0} {$l < 128} {incr l} {
@@ -221,15 +233,16 @@ proc dtc::compose {at} {
     return $delays
 }
 
-
-# Weights of the seven binary bits, fitted to every delay measured from weight_base up to
-# weight_base + 127 as an offset plus the weights of the bits that are set
-proc dtc::binary_weights {at} {
-    variable weight_base
+# Weights of the seven binary bits, fitted to every delay measured from a base (by default
+# the first of weight_bases) up to the base + 127 as an offset plus the weights of the bits
+# that are set
+proc dtc::binary_weights {at {base ""}} {
+    variable weight_bases
+    if {$base eq ""} { set base [lindex $weight_bases 0] }
     set rows {}
     set values {}
     dict for {code delays} $at {
-        set l [expr {$code - $weight_base}]
+        set l [expr {$code - $base}]
         if {$l < 0 || $l > 127} continue
         set row [list 1.0]
         for {set bit 0} {$bit < 7} {incr bit} { lappend row [expr {($l >> $bit) & 1 ? 1.0 : 0.0}] }
@@ -252,13 +265,15 @@ proc dtc::binary_weights {at} {
 
 
 # Codes that compose needs, with checking codes, in a fixed shuffled order
-# Above weight_base each bit goes alone. The base is measured twice, as it also starts a
-# segment, so the fit has nine delays for its eight unknowns.
+# Above each base each bit goes alone. A base is measured twice, as it also starts a segment,
+# so each fit has nine delays for its eight unknowns.
 proc dtc::element_codes {checks} {
-    variable weight_base
-    set codes [list $weight_base]
+    variable weight_bases
+    set codes $weight_bases
     for {set m 0} {$m < 16} {incr m} { lappend codes [expr {128 * $m}] [expr {128 * $m + 127}] }
-    for {set bit 0} {$bit < 7} {incr bit} { lappend codes [expr {$weight_base + (1 << $bit)}] }
+    foreach base $weight_bases {
+        for {set bit 0} {$bit < 7} {incr bit} { lappend codes [expr {$base + (1 << $bit)}] }
+    }
     set codes [concat $codes $checks]
     return [shuffle $codes 7]
 }
@@ -288,4 +303,27 @@ proc dtc::check_codes {count seed} {
         if {$l != 0 && $l != 127 && ($l & ($l - 1)) != 0 && $code ni $codes} { lappend codes $code }
     }
     return $codes
+}
+
+# Wiring capacitance on the ramp node, in fF: the sum of the plain capacitors of the dtc
+# subcircuit that touch ramp. An extracted netlist has them; the schematic has none, so its
+# figure is 0. Values are numbers in farads or with an f or a suffix.
+proc dtc::ramp_wiring_ff {text} {
+    set body [spice::subckt_body $text dtc]
+    set total 0.0
+    foreach line [split $body \n] {
+        if {![regexp -nocase {^\s*c\S*\s+(\S+)\s+(\S+)\s+(\S+)} $line -> a b value]} continue
+        if {[string tolower $a] ne "ramp" && [string tolower $b] ne "ramp"} continue
+        if {[regexp -nocase {^([-+0-9.eE]+)f$} $value -> number]} {
+            set farads [expr {$number * 1e-15}]
+        } elseif {[regexp -nocase {^([-+0-9.eE]+)a$} $value -> number]} {
+            set farads [expr {$number * 1e-18}]
+        } elseif {[string is double -strict $value]} {
+            set farads $value
+        } else {
+            error "ramp wiring: cannot read the value of '$line'"
+        }
+        set total [expr {$total + $farads}]
+    }
+    return [expr {$total * 1e15}]
 }

@@ -7,8 +7,14 @@
 lassign $argv folder extra
 if {$extra eq ""} { set extra 0.0 }
 set root [file normalize [file join [file dirname [info script]] .. ..]]
-array set env [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_CORNER typ]
 file mkdir $folder
+
+# Write a netlist whose dtc carries 3 fF of wiring on its ramp
+set netlist [file join $folder cells.spice]
+set channel [open $netlist w]
+puts $channel ".subckt dtc div ramp vss\nCw1 ramp vss 2e-15\nCw2 sense ramp 1f\n.ends dtc"
+close $channel
+array set env [list SIGNOFF_DIR $folder SIGNOFF_VDD 1.2 SIGNOFF_TEMP 27 SIGNOFF_CORNER typ SIGNOFF_NETLIST $netlist]
 foreach library {spice measure dtc} { source [file join $root benches lib $library.tcl] }
 
 # Stand in for the simulator and the netlist check
