@@ -45,6 +45,7 @@ plots:
 	tclsh doc/plots/tuning_plot.tcl doc/plots/tuning.png typ=$(RUN)/vco/typ slow=$(RUN)/vco/slow fast=$(RUN)/vco/fast
 	tclsh doc/plots/noise_plot.tcl $(RUN)/model/typ doc/plots/phase_noise.png
 	tclsh doc/plots/lock_plot.tcl $(RUN)/loop/typ doc/plots/lock_transient.png
+	$(PYTHON_EXE) doc/plots/layout_plot.py build/layout/dtc.gds doc/plots/dtc_layout.png
 
 # Write the README and datasheet results tables from the last sign-off run in build/
 tables:

@@ -3,14 +3,13 @@
 .subckt dtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias fb vdd vss
 
 * bias mirror, 20 uA a finger of 1.4 um
-* XMS's gate takes a filtered copy of ibias (sbias), so that the bias block's and XMB's noise
-* above a few MHz does not reach the ramp current fourteen times larger. XSN, whose drain
-* swings with sense, stays on ibias: its kick there is gone in a fraction of a ns, while on
-* sbias it would last the filter's 30 ns and carry one period's delay into the next.
+* XMS's gate stays on ibias, which XMB holds within a fraction of a ns. On a filtered copy of
+* ibias the tail's swing after each trip, whose length follows the code, moved the next
+* period's ramp current, so each delay depended on the code before it.
 * l=0.35u keeps the gate node fast, so the delay does not depend on how long div stays
 * low (checked from 3 to 5 ns).
 XMB ibias ibias vss vss sg13_lv_nmos w=1.4u l=0.35u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ takes the 20 uA of ibias_dtc
-XMS tail sbias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 265 uA ramp current at typ, fourteen fingers like XMB's
+XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 265 uA ramp current at typ, fourteen fingers like XMB's
 
 * cascode gate
 * XMT's gate sits two diode drops over vss instead of at vdd, so the tail under it, and with
@@ -35,11 +34,12 @@ XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u
 * with the supply. Each plate takes vdd times its capacitance off the ramp, so the step and
 * the range scale with vdd. This gives about 0.55 ps/mV at code 0 at the slow corner and
 * almost nothing at full scale, where no plate falls.
-* The PMOS's load is a constant current from the mirror.
+* The PMOS's load is a constant current from the mirror, whose gate is filtered so that the
+* swing of sense does not reach the ramp current.
 XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XSN sense ibias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
-XRS ibias vdd sbias vss sg13_lv_nmos w=1u l=1.4u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ about 11 kohm in triode at typ
-XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, about 7 ns with XRS, so sbias settles within the first periods and the gate of XMS
+XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
+XRS ibias vdd sbias vss sg13_lv_nmos w=1u l=7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 53 kohm in triode at typ, 37 to 100 kohm over corners and supply
+XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 20 to 60 ns with XRS and the gate of XMS
 xinv1 senseb sense vdd vss sg13g2_inv_1
 xinv2 fb senseb vdd vss sg13g2_inv_2
 

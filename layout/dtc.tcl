@@ -509,7 +509,7 @@ device XMD sg13_lv_nmos 72.6 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1
 device XSN sg13_lv_nmos 76.8 $core_y w 2 l 0.5 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70
 device XMB sg13_lv_nmos 81.0 $core_y w 1.4 l 0.35 nf 1 guard 1 topc 1 botc 1
 device XMS sg13_lv_nmos 84.8 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
-device XRS sg13_lv_nmos 98.4 $core_y w 1.0 l 1.4 nf 1 guard 1 topc 1 botc 1
+device XRS sg13_lv_nmos 98.4 $core_y w 1.0 l 7.0 nf 1 guard 1 topc 1 botc 1
 
 # The cascode's bias sits in a second row above the core's tracks, its NMOS under the
 # filter capacitor, whose vss plate takes their guard rings
@@ -612,9 +612,9 @@ set core_devices {
     XSP sense vdd  ramp  vdd
     XMT ramp  tail cascode vss
     XMD vdd   tail sense vss
-    XSN sense vss  ibias vss
+    XSN sense vss  sbias vss
     XMB ibias vss  ibias vss
-    XMS tail  vss  sbias vss
+    XMS tail  vss  ibias vss
     XRS ibias sbias vdd  vss
     XMF vss   vss  cascode vss
     XMC share vss  ibias vss
