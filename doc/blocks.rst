@@ -24,7 +24,8 @@ Conventions
   ``m=`` on a subcircuit, since ngspice can drop it silently.
 * Wire loads are the PDK's ``cparasitic`` (``Xw1 net vss cparasitic c=5f``).
   MOS junction areas are given (``as ad ps pd``) where a device is not a
-  standard cell.
+  standard cell. A drawn block (so far ``dtc``) carries no wire loads: its
+  extracted layout holds them, and its schematic is the LVS reference.
 
 Bias currents
 -------------

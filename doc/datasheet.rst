@@ -15,8 +15,8 @@ Source of each figure
 Each figure names its source:
 
 * Schematic: the transistor netlists of ``blocks/``, simulated with junction
-  areas and estimated wire loads (benches ``vco``, ``vcobuf``, ``dtc``,
-  ``pfdcp``, ``temphold`` and ``loop``).
+  areas and estimated wire loads (benches ``vco``, ``vcobuf``, ``pfdcp``,
+  ``temphold`` and ``loop``, for every block but the DTC).
 * Model: the phase-domain model of ``model/``, whose parameters the ``model``
   bench measures on the same netlists at the same corner (tuning and gain at
   the operating point of seven channels from N.f = 30.0 to 31.5, pump current
@@ -26,7 +26,12 @@ Each figure names its source:
   area come from it. Jitter and phase noise are estimates from simulated
   sensitivities and device noise, because ngspice has no periodic noise
   analysis and its devices are silent in transient.
-* Extracted layout: none yet. The DTC is the first block to be drawn.
+* Extracted layout: the DTC, drawn in Magic by ``layout/dtc.tcl`` and
+  extracted with capacitance only. Every bench that lists the DTC (``dtc``,
+  ``model``, ``loop``) simulates that netlist, so the DTC rows, the lock rows
+  and the model's rows read the drawn DTC; the other blocks are schematics.
+  The drawn DTC's own configuration (``signoff/dtc.toml``) holds it to the
+  kit's DRC deck, LVS and the row ``dtc_step_drawn``.
 
 How the closed loop is run
 --------------------------
@@ -38,15 +43,17 @@ bench therefore uses two runs at every corner, side by side:
 * The settling run has a behavioural oscillator and dividers, fitted at the
   run's own corner (tuning around the operating point, the divider's delay
   traced in the transistor run, the refbuf delay and the varactor follower's
-  load on vctrl from short fit runs). refbuf, pfd, bbpd, cp, lpf, dtc and bias
-  are transistors, and the modulator acts through ``d_cosim``. It starts with
+  load on vctrl from short fit runs). refbuf, pfd, bbpd, cp, lpf and bias are
+  transistors, the dtc its extracted layout, and the modulator acts through
+  ``d_cosim``. It starts with
   fb 0.8 ns behind ref on N.f = 30.25 and runs until both of its last two
-  32-cycle windows are within 2.5 ppm and 25 ps, or 4 us. ``freq_error_ppm``
+  32-cycle windows are within 2.5 ppm and 25 ps, tested every eight
+  reference cycles from 1.5 us, or 4 us. ``freq_error_ppm``
   and ``phase_error_ps`` are the larger of the two windows. The ref and fb
   edge counts must be equal over its second half, and the held ratio must
   average N.f.
 * The ten-cycle run has every block on transistors (``blocks/pll.spice``).
-  The pump stays off for 44 ns while the oscillator settles, then ref is
+  The pump stays off for 38 ns while the oscillator settles, then ref is
   placed just ahead of fb's next edge and the run resumes for ten reference
   cycles. Its twin keeps the pump off from the same time point. The run must
   count 2P + S oscillator periods in every div cycle, and must move fb toward
@@ -56,6 +63,63 @@ bench therefore uses two runs at every corner, side by side:
 The model runs the settling run's start with the operating point of that run,
 and ``step_error_pct`` is the largest difference between the two phase-error
 responses as a share of the initial step (row ``model_agreement``).
+
+Drawn DTC
+---------
+
+The DTC is 104.2 by 59.4 um (6194 um2 inside its bounding box). The fifteen
+thermometer units sit in a common-centroid four-by-four array inside a ring of
+21 dummy units, whose top plates are the ramp and bottom plates vss, so that
+they also carry 174 fF of the fixed load. The binary bits sit left of the
+array, the ramp's TopMetal1 covers the array and the fixed load, and a vss
+sheet of metal5 lies between it and the plate tracks. The layout changed the
+schematic in these ways:
+
+* The binary dividers were trimmed on the extracted netlist, because their
+  couplings of tens of aF are of the size of the layout's strays (bit 0's g
+  cap from 7.08 to 10 um, bit 1's from 4.9 to 6.09 um, bit 2's from 3.23 to
+  4.05 um, bit 3's from 1.96 to 2.32 um, bit 5's p cap from 1.505 to 1.69 um
+  and bit 6 from 1.475 to 1.455 um). The schematic alone, without the strays,
+  therefore has the larger steps of the table below; it is kept as the LVS
+  reference.
+* The filter resistor is an NMOS in triode (53 kohm at typ), because Magic
+  writes no rppd that LVS recognises.
+* No MIM is under 1.15 um (the kit's least area) and every size is on the 5 nm
+  grid; the thermometer units are 2.11 um, so their 0.2 to 0.4 % trim is gone.
+
+Schematic and extracted DTC at each corner. The schematic figures come from
+hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit addf8c4,
+``tclsh benches/run.tcl CORNER dtc``); the extracted figures from the drawn
+DTC's configuration (``signoff run signoff/dtc.toml``, same commit) and, for
+the pushing, from the ``dtc`` bench of the sign-off run named in the results.
+INL is the largest deviation from the least-squares line through the 2048
+delays.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic typ / slow / fast
+     - Extracted typ / slow / fast
+   * - Range (ps)
+     - 507.2 / 599.9 / 423.1
+     - 535.4 / 630.4 / 448.8
+   * - Largest step (ps)
+     - 2.00 / 2.44 / 1.66
+     - 0.77 / 0.81 / 0.63
+   * - INL after a gain fit (ps)
+     - 1.32 / 1.63 / 1.08
+     - 0.76 / 0.89 / 0.63
+   * - Delay pushing, worst of codes 0, 1024, 2047 (ps/mV)
+     - 0.396 / 0.551 / 0.294
+     - PUSHING_EXTRACTED
+   * - Wiring capacitance on the ramp (fF)
+     - 0 (no estimate is kept)
+     - 41.6
+
+The ramp's 42 fF of wiring lengthens every delay by about 5 % and the range
+with it; the steps and INL of the extracted DTC are those of the trimmed
+dividers.
 
 Pump code
 ---------

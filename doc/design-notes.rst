@@ -361,9 +361,14 @@ Cascode gate source out of headroom at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the first cut XMC fed 15 uA at slow into the PMOS pair at 10u/1u, which put the gate at 0.93 V and left XPS 0.2 V at a high current density, so the gate moved 3.5 mV for 20 mV of supply (-0.566 ps/mV at code 0). A longer XMC at more current made it worse (8.3 mV). The share is now 6 to 9 uA and the diodes 1 um wide, so the pair runs in weak inversion and the gate moves 1.6 mV. A single strong-inversion diode gave 0.69 to 0.95 V over the corners, which starved XMS at fast, so two were kept. Without XMF the ramp pulled the gate down by 22 mV, 4 mV more at code 0 than at full scale. Seen in probe runs b1 to b5 and diode-* at slow and fast (schematic).
 
-Ramp mirror carried the bias noise
+Ramp mirror carries the bias noise
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Once the model bench measured the DTC's random jitter it read 3.3 ps rms per edge at typ (2.5 to 4.1 ps over the corners), 17 to 28 times the plan's 150 fs. Nine tenths of it is the ramp current's noise: the ramp is a 1:14 copy of ibias_dtc through an unfiltered gate, so the noise of XMB and of the bias block's output device reaches the ramp fourteen times larger. With that jitter the model's LMS calibration ends 0.25 % off and the near-integer channel change read 1.47 ppm at typ against 1 ppm. XMS's gate now takes a filtered copy of ibias (sbias, through XRS and the 600 fF of XCS). A 52 kohm filter first kept the comparator's load XSN on the same node, and the delay then drifted by 2 ps over 100 ns and carried one period's trip into the next, because XSN's drain swings with sense and its kick stayed on sbias for the filter's 30 ns. XSN now sits on ibias, where the kick is gone in a fraction of a ns, and XRS is 11 kohm (about 7 ns), so sbias settles within the bench's six warm-up periods. Seen in scratch runs seqs (drift) and seqs2 (settled after two periods) on the schematic at typ, and in the model bench (figures in the datasheet).
+Once the model bench measured the DTC's random jitter it read 3.3 ps rms per edge at typ (2.5 to 4.1 ps over the corners), 17 to 28 times the plan's 150 fs. Nine tenths of it is the ramp current's noise: the ramp is a 1:14 copy of ibias_dtc, so the noise of XMB and of the bias block's output device reaches the ramp fourteen times larger, most of it flicker. With that jitter the model's LMS calibration ends 0.25 % off and the near-integer channel change read 1.47 ppm at typ against 1 ppm (model bench, schematic, run noisemeas-model-typ). Two attempts were made and neither was kept:
+
+* XMS's gate on a filtered copy of ibias. With sbias at 30 ns and XSN still on it, the delay drifted by 2 ps over 100 ns, because XSN's drain swings with sense. With XSN moved to ibias and a 7 ns filter (XRS 11 kohm), the DTC's jitter fell to 2.6 ps at typ, but the delay of a code then depended on the code before it: 0.86 ps between code 1431 after code 0 and after 2047 at fast, so the bench's composition missed a checking code by 1.05 ps. The tail swings by about 0.35 V after each trip, for as long as the trip leaves before div falls, and XMS's gate capacitance carries that into a high-impedance gate node. The filter also left the flicker below its pole, so jitter_frac_ps rose to 1.74 ps at typ and the channel change still read 1.08 ppm. With XMS back on ibias the dependence is under 0.1 ps (scratch runs ext9 and sI, fast, extracted layout and schematic).
+* XMB and XMS at l=1u (4u and 56u) to cut their flicker, with the filter. The DTC's jitter rose to 3.5 ps and jitter_frac_ps to 2.23 ps at typ (model bench, schematic, scratch run nx).
+
+The ramp current's noise stays open, with the rows it moves (see signoff/pending).
 
 
 DTC layout
@@ -376,7 +381,7 @@ The cap_cmim generator clamps both sides to 2 um, and its top contact keeps 0.56
 
 Filter resistor not recognised as a device
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The 100 um rppd filter resistor was drawn by the kit's generator, but Magic writes rppd without its EXTBlock layer, so signoff's LVS saw no resistor at all. The resistor is now an NMOS in triode with its gate on vdd (XRS), 53 kohm at typ for the first cut (w=1u l=7u) and 11 kohm for the ramp mirror's filter (w=1u l=1.4u). Its value moves with corner and supply, which the filter's role allows. The snake form of the generator's rppd extracted as one resistor of negative width, and was not used. Seen in signoff extract of the drawn DTC.
+The 100 um rppd filter resistor was drawn by the kit's generator, but Magic writes rppd without its EXTBlock layer, so signoff's LVS saw no resistor at all. The resistor is now an NMOS in triode with its gate on vdd (XRS, w=1u l=7u), 53 kohm at typ and 37 to 100 kohm over the corners and supply, which the filter's role allows. The snake form of the generator's rppd extracted as one resistor of negative width, and was not used. Seen in signoff extract of the drawn DTC.
 
 Guard-ring contacts replaced by vias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -392,7 +397,7 @@ On the first extraction bit 0 weighed 1.02 ps against 0.25, bits 1 to 3 about 0.
 
 Composed delays missed the measured ones at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The bench composes every code from the segment ends and the binary weights fitted at one base (1024). On the extracted netlist at fast the composition missed a checking code by 0.76 ps (code 1976), against the bench's 0.5 ps, because the plates switched in move the binary weights a little. The weights are now fitted at three bases (256, 1024 and 1792) and taken on the straight line between the two nearest for each segment, which costs 14 more codes a run. Seen in the drawn DTC's bench at fast (signoff run of the dtc configuration).
+The bench composes every code from the segment ends and the binary weights fitted at one base (1024). On the extracted netlist at fast the composition missed a checking code by 0.76 ps (code 1976), against the bench's 0.5 ps. Part of it was the filtered ramp mirror's memory of the code before (see Ramp mirror carries the bias noise), and part the binary weights, which the plates switched in move a little. The weights are now fitted at three bases (256, 1024 and 1792) and taken on the straight line between the two nearest for each segment, which costs 14 more codes a run. Seen in the drawn DTC's bench at fast (signoff run of the dtc configuration).
 
 Logic
 -----
@@ -520,7 +525,7 @@ These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tc
 
 Settling run stopped before it settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run ended at a fixed 2 us, so at the slow corner its last window was still in the R1 C1 tail (-13.8 ppm, review finding L7). The run now goes on in steps of 0.25 us from 1.5 us and stops only when both of its last two windows of 32 cycles are within 2.5 ppm and 25 ps, or at 4 us, and the figures stand as measured. Seen in the loop bench (loop::settle in benches/lib/loop.tcl), whose settling run now stops settled at 2.50 us at typ, 3.50 us at slow and 2.25 us at fast.
+The settling run ended at a fixed 2 us, so at the slow corner its last window was still in the R1 C1 tail (-13.8 ppm, review finding L7). The run now goes on from 1.5 us and stops only when both of its last two windows of 32 cycles are within 2.5 ppm and 25 ps, or at 4 us, and the figures stand as measured (tested every 0.25 us at first, every eight reference cycles since; see Settling run stopped late on the noise of its own test). Seen in the loop bench (loop::settle in benches/lib/loop.tcl), whose settling run now stops settled at 2.50 us at typ, 3.50 us at slow and 2.25 us at fast.
 
 A signed frequency figure passed a lone maximum
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -532,7 +537,7 @@ The transistor run started from a kicked tank, so the frequency of the oscillato
 
 Ref placed during the modulator's start-up
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The first form stopped at 34 ns and placed ref one reference period after the last edge of fb. The DTC codes of the modulator are not yet in their steady pattern there, because the count out of reset is long, so the next period of fb was 8.066 ns and the run started 106 ps from lock instead of 40 ps, which the start check caught. The pump still moved fb 99 ps toward ref against the pump-off twin. The pump now stays off until 44 ns, two fb edges later. Seen in the loop bench, typ (build/hand/loop-loop-typ-1).
+The first form stopped at 34 ns and placed ref one reference period after the last edge of fb. The DTC codes of the modulator are not yet in their steady pattern there, because the count out of reset is long, so the next period of fb was 8.066 ns and the run started 106 ps from lock instead of 40 ps, which the start check caught. The pump still moved fb 99 ps toward ref against the pump-off twin. The pump then stayed off until 44 ns, two fb edges later, and since the run time was cut it stops at 38 ns, one edge later than the first form, where fb's periods are already steady. Seen in the loop bench, typ (build/hand/loop-loop-typ-1, looptime-loop-typ-attempt).
 
 Fit run of the dividers stalled in cml2cmos
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -561,3 +566,11 @@ To show that the correction check can fail, up and upb were swapped with dn and 
 d_cosim model path lowercased by ngspice
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 ngspice lowercases the arguments of the d_cosim model line, quoted or not, so the absolute path of the modulator's vvp file failed to open when the clone lay in a folder with capitals (a temporary folder of the form tmp.ZljMve47Sv), and the loop bench stopped at every corner with "Unable to open input file". An earlier clone in a lowercase folder had passed, which hid it. The deck now names the file relative to the project's root, from which every bench runs, and the bench fails with its reason if the path would still hold capitals. Seen in the sign-off run of 4691302 (loop, all corners); the fix was run on the behavioural modulator bench from a clone in a folder with capitals (0 sequence errors).
+
+Settling run stopped late on the noise of its own test
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run was tested every 0.25 us from 1.5 us. Once the loop has settled, the frequency error of a 32-cycle window moves by about 3 ppm from one cycle to the next, so the test passed at only 35 to 40 % of cycles, and the typ run first passed at 2.19 us but stopped at 3.00 us. The test is now made every eight reference cycles (64 ns) with the same windows, limits, first and last check and figures of record. The transistor runs also stop at 27 ns to write the start for the divider's delay, so the settling run starts about 110 s sooner, and ref is placed from a stop at 38 ns instead of 44 ns. At typ the bench took 2263 CPU seconds and 18.5 minutes of wall time against 2807 s and 26.9 minutes, the settling run stopping at 2.27 us (freq_error_ppm 1.55, phase_error_ps 15.5, step_error_pct 14.5, the transistor run's checks unchanged). Counted by time points the saving is about 13 %, the rest being a lighter machine. Seen in the loop bench, typ, schematic (looptime-loop-typ-before and looptime-loop-typ-attempt); slow and fast were not run by hand.
+
+Behavioural divider 1 ps short with 1 ps XSPICE delays
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The behavioural divider gave its kit inverter the divider's delay less the bridge's and less the oscillator model's own delay, which never reaches div. When the XSPICE delays were raised from 1 fs to 1 ps the settling run's divider came 1 ps short of the fitted delay and its first fb edge 1.0 ps early. Converged at reltol 1e-5, that was the whole difference between the old and new solver options at the first edge; at reltol 1e-3 each set lies 4.4 to 5.6 ps from its own converged run, which was most of the 4.06 ps gap. The inverter now takes the whole delay less the bridge's, and the two sets of options agree within 0.007 ps at the first edge and 0.015 ps at 0.3 us at reltol 1e-5. During acquisition the 200 ps maximum step still moves fb - ref by up to 0.58 ps, at the 13th cycle, where the phase error is about 410 ps. Seen in hand runs of the frozen settling deck at typ (build/hand/looptime-options, runs newosc4, newfix4 and newfix5) and the loop bench at typ (looptime-loop-typ-fix: settled at 2.33 us, freq_error_ppm 2.23, phase_error_ps 15.35).

@@ -288,3 +288,59 @@ built the logic, the model and the corners.
      - medium
      - ``doc/tables.tcl`` writes the README's table and ``doc/datasheet.rst`` from one CI run's ``build/signoff/virga/`` results, naming its commit.
      - ``tests/tables.test``; the tables themselves.
+
+Review of the logic, model and corners
+--------------------------------------
+
+The landed logic, model and corners were read before their issue closed: the
+temperature-hold bench, the loop bench's correction and count code, the loop
+model's gain and margin, the oscillator's comments against its sizes, the wire
+loads, and every deck of a clean-clone CI run at typ; and that CI run was
+repeated from a folder whose name has capitals. The model bench's own
+measurements were read again while the DTC was drawn. Each finding comes with
+the work that drew the DTC.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - D1
+     - CI failed from a clean clone in a folder with capitals: ngspice lowercases the path of the ``d_cosim`` model, so the loop bench found no modulator at any corner.
+     - high
+     - The deck names the vvp file relative to the project's root, and the deck fails with its reason if the path would still hold capitals.
+     - The CI run of this issue's last commit, from a ``mktemp`` folder (bench ``loop`` at every corner).
+   * - D2
+     - The DTC's random jitter was taken from the plan (150 fs); measured on transistors it is 2.5 to 4.1 ps rms per edge, most of it the ramp mirror's copy of the bias noise.
+     - high
+     - The model bench measures it at every corner and the model uses its density of edge times. A filter on the mirror's gate made each delay depend on the code before (0.86 ps at fast) and longer mirror devices raised the jitter, so neither was kept. ``channel_change_error`` and the jitter rows follow from the model (see ``signoff/pending``).
+     - Bench ``model`` at every corner: ``dtc_jitter_fs``, ``jitter_frac_ps``, ``lock_error_ppm``; ``doc/design-notes.rst``.
+   * - D3
+     - The oscillator's tail-source noise enters the tank in common mode, which the differential kicks do not weigh.
+     - medium
+     - The model bench measures the tail pushing and the tail's noise, and the model adds the source ``tail``. Its noise near twice the oscillator frequency is not weighed (``model-tail-noise`` in ``signoff/pending``).
+     - Bench ``model``: ``tail_push_mhz_per_ma``, ``tail_l1mhz_dbc`` at every corner; ``tests/model.test``.
+   * - D4
+     - The temperature-hold bench's bandwidth rows use a nominal Icp of 240 uA and the model's typical filter and feedback delay, not the corner's pump current at the band's code.
+     - medium
+     - Not mended: the bench runs no pump. The rows say so in their text, and the model bench's bandwidth rows use the measured current and code at every corner.
+     - Rows ``temperature_hold_bandwidth_low`` and ``_high`` (text); bench ``model``: ``bw_min_mhz``, ``bw_max_mhz``.
+   * - D5
+     - vbc_max is 0.424 V at typ and 0.521 V at fast, over the 0.4 V that the plan names at 1.14 V cold.
+     - low
+     - No change: the plan bounds it at 1.14 V, -40 C, where it is 0.382 V.
+     - Bench ``vco``: ``vbc_max_v`` at every corner.
+   * - D6
+     - The pump's flicker sets the in-band floor near -103 dBc/Hz at 300 kHz, above the plan's -108 dBc/Hz budget.
+     - low
+     - Not mended: the DTC's measured jitter (D2) now outweighs it several times over in the fractional jitter.
+     - Bench ``model``: phase noise by source (``doc/plots/phase_noise.png``).
+   * - D7
+     - ``tb/logic_tb.sv`` and ``tb/reset_test.sv`` repeat the same ``pll_logic`` instance with its port list.
+     - low
+     - Not mended in this issue.
+     - Bench ``logic`` and the reset test.

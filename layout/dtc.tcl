@@ -231,7 +231,7 @@ proc row_y {r} { return [expr {$::array_y + 1.8 + $::pitch * $r}] }
 # Track heights (metal3)
 set tracks {}
 set y -0.8
-foreach net {divd code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 div} {
+foreach net {divd code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 shield div} {
     dict set tracks $net $y
     set y [expr {$y - 0.5}]
 }
@@ -366,7 +366,6 @@ for {set r 1} {$r < 6} {incr r} { lappend ring [list $r 5] }
 for {set c 4} {$c >= 0} {incr c -1} { lappend ring [list 5 $c] }
 for {set r 4} {$r >= 1} {incr r -1} { lappend ring [list $r 0] }
 lappend ring [list 0 0]
-set half [expr {$unit / 2.0 + 0.6}]
 foreach a [lrange $ring 0 end-1] b [lrange $ring 1 end] {
     lassign $a r1 c1
     lassign $b r2 c2
@@ -421,7 +420,6 @@ set p_left 11.2
 set g_right 10.39
 set spine_x 2.1
 set lane 11.45
-set keeper_tap 17.78
 foreach {bit spec} $bits {
     lassign $spec y ws wp wg
     set k [string index $bit 1]
@@ -725,10 +723,17 @@ rect metal1 [expr {$tap_x1 - 0.03}] 3.56 [expr {$tap_x2 + 0.07}] [expr {$k_high 
 rect metal1 0.5 -0.22 104.0 0.22
 rect metal1 0.5 3.56 57.0 4.0
 set vss_link 1.0
-wire metal2 0.2 $vss_link 0.0 $vss_link [dict get $tracks vss]
+wire metal2 0.2 $vss_link [dict get $tracks shield] $vss_link [dict get $tracks vss]
 via 1 $vss_link 0.0
 rect via2 [expr {$vss_link - 0.1}] [expr {[dict get $tracks vss] - 0.1}] [expr {$vss_link + 0.1}] [expr {[dict get $tracks vss] + 0.1}]
 tap vss $vss_link
+
+# A vss track between div and the code tracks, along div's whole length: code0 toggles
+# while div is high, and 7 fF between them put a 0.2 V step on the counter's div output,
+# whose flip-flop then rose again mid-cycle
+set y [dict get $tracks shield]
+rect via2 [expr {$vss_link - 0.1}] [expr {$y - 0.1}] [expr {$vss_link + 0.1}] [expr {$y + 0.1}]
+rect metal3 [expr {$vss_link - 0.2}] [expr {$y - 0.1}] [expr {$div_x + 0.2}] [expr {$y + 0.1}]
 set vdd_link 52.5
 wire metal2 0.2 $vdd_link 3.78 $vdd_link [dict get $tracks vdd]
 via 1 $vdd_link 3.78

@@ -125,4 +125,68 @@ test fit-ac-missing {a log without the AC rows fails} -body {
     loop::fit_ac_values "i(vpump) = 2.4e-04\ni(vpump) = -2.3e-04\n"
 } -returnCodes error -match glob -result {*0 AC rows*}
 
+test check-times {the settling test runs every eight reference cycles from 1.5 us and ends at 4 us} -body {
+    set times [loop::check_times]
+    list [llength $times] [format %.3f [expr {[lindex $times 0] * 1e6}]] [format %.0f [expr {([lindex $times 1] - [lindex $times 0]) * 1e9}]] \
+        [format %.3f [expr {[lindex $times end] * 1e6}]] [expr {[lindex $times end] == $loop::settle_limit}]
+} -result {41 1.500 64 4.000 1}
+
+test check-times-bad {a settling step that is not positive fails} -body {
+    set loop::settle_every 0
+    loop::check_times
+} -cleanup {
+    set loop::settle_every 64e-9
+} -returnCodes error -match glob -result {*settle_every > 0*}
+
+test divider-delay-whole {the behavioural divider's inverter takes the divider delay less the bridge's} -body {
+    set lines [split [behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 10.0 \
+        -delay 440p -bridge 126p -least 1p] \n]
+    set invert [lsearch -inline -glob $lines ".model osc_invert *"]
+    regexp {rise_delay=(\S+) fall_delay=(\S+)} $invert -> rise fall
+    list [format %.3f [expr {$rise * 1e12}]] [format %.3f [expr {$fall * 1e12}]]
+} -result {314.000 314.000}
+
+test divider-delay-short {a divider delay within the bridge's fails} -body {
+    behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 10.0 -delay 126p -bridge 126p
+} -returnCodes error -match glob -result {*must exceed the bridge's*}
+
+# Decks of the two transistor runs, with the modulator's lines stood in for
+proc twin_decks {} {
+    set ::env(SIGNOFF_DIR) /tmp/loop-test
+    set ::env(SIGNOFF_VDD) 1.2
+    rename logic::modulator_lines real_modulator_lines
+    proc logic::modulator_lines {args} { return "* modulator" }
+    try {
+        return [list [loop::transistor_deck twin 14 0.59 1139.0 1 171e-12] [loop::transistor_deck twin 14 0.59 1139.0 0 171e-12]]
+    } finally {
+        rename logic::modulator_lines {}
+        rename real_modulator_lines logic::modulator_lines
+    }
+}
+
+test transistor-twins {the pump-on and pump-off decks differ only in the enable} -body {
+    lassign [twin_decks] on off
+    set differ {}
+    foreach a [split $on \n] b [split $off \n] { if {$a ne $b} { lappend differ $a $b } }
+    set differ
+} -result {{let enable = tref + 50p + 171e-12 + 1n} {let enable = 1}}
+
+test transistor-start-order {the start's waveforms are written at the first stop, before ref is placed} -body {
+    set lines [split [lindex [twin_decks] 0] \n]
+    set stops [lsearch -all -glob $lines "stop when time > *"]
+    set times [lmap index $stops { lindex [split [lindex $lines $index]] end }]
+    set written [lsearch -glob $lines "wrdata /tmp/loop-test/twin_start.txt *"]
+    set done [lsearch -glob $lines "wrdata /tmp/loop-test/twin_start.done *"]
+    set placed [lsearch -glob $lines "meas tran tfb *"]
+    lassign $stops first second
+    list [lmap time $times { format %.0f [expr {$time * 1e9}] }] [expr {$first < $written && $written < $done && $done < $second && $second < $placed}]
+} -result {{27 38} 1}
+
+test transistor-start-late {a start file written after ref is placed fails} -body {
+    set loop::divider_time 40e-9
+    twin_decks
+} -cleanup {
+    set loop::divider_time 27e-9
+} -returnCodes error -match glob -result {*before ref is placed*}
+
 cleanupTests

@@ -344,10 +344,12 @@ proc behavioural::divided_oscillator_lines {vctrl_node p_nodes s_nodes div_node 
     lappend lines "A${prefix} ${prefix}_rate ${prefix}_div ${prefix}_osc"
 
     # Delay div by the dividers' own delay less what the bridge and the kit
-    # inverter add, and undo the inverter's inversion in the digital domain
+    # inverter add, and undo the inverter's inversion in the digital domain.
+    # d_osc's own delay does not reach div: with 1 ps on d_osc and 1 ps less on
+    # the inverter, fb came 1.0 ps early, so the inverter takes the whole remainder.
     set outer [expr {${-cells} ? [logic::number ${-bridge}] : [logic::number ${-edge}] / 2.0}]
     set least [logic::number ${-least}]
-    set inner [expr {[logic::number ${-delay}] - $outer - $least}]
+    set inner [expr {[logic::number ${-delay}] - $outer}]
     if {$inner < 1e-12} { error "the divider delay must exceed the bridge's [expr {$outer * 1e12}] ps by 2 ps" }
     if {${-cells}} {
         lappend lines "A${prefix}_invert ${prefix}_div ${prefix}_divb ${prefix}_invert"

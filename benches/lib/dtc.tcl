@@ -9,7 +9,7 @@ namespace eval dtc {
     variable code_at 2.2e-9
     variable code_edge 80e-12
     # Periods run before the codes asked for, so the bias and the plates settle
-    variable warmup {2047 0 1024 0 2047 1024}
+    variable warmup {2047 0 1024}
     # Code at which the binary weights are measured, in the middle of the range
     variable weight_bases {256 1024 1792}
     # The ref edge leads div's by this much, so it reaches the pfd and bbpd before fb at every

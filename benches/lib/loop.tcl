@@ -17,9 +17,11 @@ namespace eval loop {
     variable code_nodes {code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}
     variable blocks {refbuf pfd bbpd cp lpf vco coil vcobuf presc cml2cmos counter fcount dtc outbuf bias}
 
-    # Settling run: tested every settle_every from settle_first, never past settle_limit
+    # Settling run: tested every settle_every from settle_first, never past settle_limit.
+    # Once settled, the windows' frequency error moves by about 3 ppm from one
+    # cycle to the next, so the test is made every eight reference cycles.
     variable settle_first 1.5e-6
-    variable settle_every 0.25e-6
+    variable settle_every 64e-9
     variable settle_limit 4e-6
     variable settle_ppm 2.5
     variable settle_ps 25
@@ -29,8 +31,12 @@ namespace eval loop {
     variable limit_ppm 5.0
     variable limit_ps 50.0
 
-    # Transistor runs: pump off until the oscillator has settled, then ten cycles
-    variable start_time 44e-9
+    # Transistor runs: pump off until the oscillator has settled, then ten cycles.
+    # The start's waveforms are written at divider_time, after the second and
+    # third div edges, so that the settling run can start before ref is placed.
+    # fb's periods are steady from its edge near 35 ns, the first that start_time follows.
+    variable divider_time 27e-9
+    variable start_time 38e-9
     variable late 40e-12
     variable margin_ps 2.0
 
@@ -440,15 +446,28 @@ proc loop::settle_figures {path} {
     return $figures
 }
 
+# Times of the settling checks, the last at settle_limit
+proc loop::check_times {} {
+    variable settle_first
+    variable settle_every
+    variable settle_limit
+    if {!($settle_every > 0) || !($settle_first > 0) || $settle_first > $settle_limit} {
+        error "the settling checks need 0 < settle_first <= settle_limit and settle_every > 0"
+    }
+    set count [expr {int(ceil(($settle_limit - $settle_first) / $settle_every - 1e-9)) + 1}]
+    set times {}
+    for {set k 0} {$k < $count} {incr k} {
+        lappend times [expr {min($settle_limit, $settle_first + $k * $settle_every)}]
+    }
+    return $times
+}
+
 # Run the settling deck in ngspice's pipe mode, testing for settling at each check
 #
 # ngspice runs to each check time and stops; the bench writes the saved
 # vectors, reads them, and resumes unless the loop has settled. The number of
 # checks is bounded by settle_limit.
 proc loop::settle {name body} {
-    variable settle_first
-    variable settle_every
-    variable settle_limit
     set dir [spice::dir]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -461,14 +480,13 @@ proc loop::settle {name body} {
     set channel [open |[list sh -c $script sh $deck 2>@1] r+]
     fconfigure $channel -buffering line
     set text ""
-    set checks [expr {int(ceil(($settle_limit - $settle_first) / $settle_every)) + 1}]
     set figures ""
-    for {set k 0} {$k < $checks} {incr k} {
-        set stop [expr {min($settle_limit, $settle_first + $k * $settle_every)}]
-        set last [expr {$stop >= $settle_limit * (1 - 1e-9)}]
+    set times [check_times]
+    foreach stop $times {
+        set last [expr {$stop == [lindex $times end]}]
         set commands [list "delete all"]
         if {!$last} { lappend commands "stop when time > $stop" }
-        lappend commands [expr {$k == 0 ? "run" : "resume"}]
+        lappend commands [expr {$figures eq "" ? "run" : "resume"}]
         lappend commands "wrdata $table v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)" "echo loop_check_done"
         foreach command $commands { puts $channel $command }
         while {[gets $channel line] >= 0} {
@@ -486,7 +504,7 @@ proc loop::settle {name body} {
             error "$message (see $log)"
         }
         set figures [settle_figures $table]
-        puts stderr [format "bench: %s at %.2f us: %.2f and %.2f ppm, %.1f and %.1f ps over the last two windows" $name \
+        puts stderr [format "bench: %s at %.3f us: %.2f and %.2f ppm, %.1f and %.1f ps over the last two windows" $name \
             [expr {[dict get $figures end] * 1e6}] [dict get $figures last_ppm] [dict get $figures before_ppm] \
             [dict get $figures last_ps] [dict get $figures before_ps]]
         if {$last || [settled $figures]} break
@@ -504,11 +522,11 @@ proc loop::settle {name body} {
 
 # Ten cycles on transistors: the whole loop, the pump off until start_time
 #
-# At start_time the run stops, writes the start's waveforms to NAME_start.txt
-# (then NAME_start.done), places ref so that its next edge at the PFD leads
-# fb's by `late`, and resumes; with pump 1 the pump is enabled 1 ns
-# after that first ref edge, with pump 0 never. Both forms share every time
-# point up to the enable.
+# At divider_time the run stops, writes the start's waveforms to NAME_start.txt
+# (then NAME_start.done) and resumes. At start_time it stops again, places ref
+# so that its next edge at the PFD leads fb's by `late`, and resumes; with
+# pump 1 the pump is enabled 1 ns after that first ref edge, with pump 0
+# never. Both forms share every time point up to the enable.
 proc loop::transistor_deck {name band vctrl g pump refbuf_delay} {
     variable reference
     variable p_nodes
@@ -516,9 +534,11 @@ proc loop::transistor_deck {name band vctrl g pump refbuf_delay} {
     variable code_nodes
     variable integer
     variable frac
+    variable divider_time
     variable start_time
     variable cycles
     variable late
+    if {$divider_time >= $start_time} { error "the start's waveforms must be written before ref is placed" }
     set period [expr {1.0 / $reference}]
     set stop [expr {$start_time + ($cycles + 1.5) * $period}]
     set band_levels [levels [lmap k {4 3 2 1 0} { expr {($band >> $k) & 1} }]]
@@ -568,8 +588,14 @@ Xbbpd_load bbpd_q_buffered bbpd_q vdd_logic 0 sg13g2_buf_1
 .option method=trap reltol=1e-3 acct
 .save [join $saved]
 .control
-stop when time > $start_time
+stop when time > $divider_time
 tran 5p $stop 0 5p
+wrdata [file join [spice::dir] ${name}_start.txt] [join $start_waves]
+let written = 1
+wrdata [file join [spice::dir] ${name}_start.done] written
+delete all
+stop when time > $start_time
+resume
 meas tran tfb when v(fb)=[expr {[spice::vdd] / 2.0}] rise=last
 let tref = tfb + $period - $late - 50p - $refbuf_delay
 while tref < [expr {$start_time + 0.5e-9}]
@@ -577,8 +603,6 @@ while tref < [expr {$start_time + 0.5e-9}]
 end
 $enable
 echo loop_placed \$&tfb \$&tref \$&enable
-wrdata [file join [spice::dir] ${name}_start.txt] [join $start_waves]
-wrdata [file join [spice::dir] ${name}_start.done] tfb
 alter @vref\[pulse\] = \[ 0 [spice::vdd] \$&tref 100p 100p $high_time $period \]
 alter @vcp_en\[pulse\] = \[ 0 [spice::vdd] \$&enable 100p 100p 1 2 \]
 delete all
