@@ -67,7 +67,7 @@ responses as a share of the initial step (row ``model_agreement``).
 Drawn DTC
 ---------
 
-The DTC is 104.2 by 59.4 um (6194 um2 inside its bounding box). The fifteen
+The DTC is 104.2 by 59.4 um as drawn; signoff reads its area as 6371 um2 (``dtc.area_um2``). The fifteen
 thermometer units sit in a common-centroid four-by-four array inside a ring of
 21 dummy units, whose top plates are the ramp and bottom plates vss, so that
 they also carry 174 fF of the fixed load. The binary bits sit left of the
@@ -88,12 +88,12 @@ schematic in these ways:
   grid; the thermometer units are 2.11 um, so their 0.2 to 0.4 % trim is gone.
 
 Schematic and extracted DTC at each corner. The schematic figures come from
-hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit addf8c4,
-``tclsh benches/run.tcl CORNER dtc``); the extracted figures from the drawn
-DTC's configuration (``signoff run signoff/dtc.toml``, same commit) and, for
-the pushing, from the ``dtc`` bench of the sign-off run named in the results.
-INL is the largest deviation from the least-squares line through the 2048
-delays.
+hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit addf8c4, whose
+DTC is the one drawn, ``tclsh benches/run.tcl CORNER dtc``); the extracted
+figures from the drawn DTC's configuration in the CI sign-off run of commit
+c4fce14 (``signoff/dtc.toml``) and, for the pushing, from the ``dtc`` bench of
+the same run. INL is the largest deviation from the least-squares line
+through the 2048 delays.
 
 .. list-table::
    :header-rows: 1
@@ -103,13 +103,13 @@ delays.
      - Extracted typ / slow / fast
    * - Range (ps)
      - 507.2 / 599.9 / 423.1
-     - 535.4 / 630.4 / 448.8
+     - 535.1 / 630.1 / 448.8
    * - Largest step (ps)
      - 2.00 / 2.44 / 1.66
-     - 0.77 / 0.81 / 0.63
+     - 0.73 / 0.63 / 0.54
    * - INL after a gain fit (ps)
      - 1.32 / 1.63 / 1.08
-     - 0.76 / 0.89 / 0.63
+     - 0.90 / 0.84 / 0.68
    * - Delay pushing, worst of codes 0, 1024, 2047 (ps/mV)
      - 0.396 / 0.551 / 0.294
      - PUSHING_EXTRACTED

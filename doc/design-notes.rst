@@ -313,7 +313,7 @@ With the output of the prescaler at about 0.3 V, the single mirror branch (node 
 
 NOR reference shift against the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the reference a third of the swing under vdd, the prescaler divided correctly at the slow corner, but its output sat positive about 80 % of the time at 4.6 GHz, and cml2cmos stopped toggling there (63 % at 3.94 GHz). At 105 C the third of the swing left the reference pair conducting while input a was high, so the two outputs swung unequally. The reference now sits 0.4 of the swing under vdd (XRr3 42 kohm), which brought the converter at the slow corner to 50 and 53 % (47.7 and 46.8 % with the final gate resistors). A shift of 0.37 gave 57 and 65 %. The price is a lower prescaler tail and converter duty cycle at 1.14 V cold. Seen in the cml bench, slow, tt, 1.14 V, -40 C, and ss, 1.14 V, -40 C. The reference was later tied to vdd - VBE (see NOR reference tracking temperature).
+With the reference a third of the swing under vdd, the prescaler divided correctly at the slow corner, but its output sat positive about 80 % of the time at 4.6 GHz, and cml2cmos stopped toggling there (63 % at 3.94 GHz). At 105 C the third of the swing left the reference pair conducting while input a was high, so the two outputs swung unequally. The reference now sits 0.4 of the swing under vdd (XRr3 42 kohm), which brought the converter at the slow corner to 50 and 53 % (47.7 and 46.8 % with the final gate resistors). A shift of 0.37 gave 57 and 65 %. The price is a lower prescaler tail and converter duty cycle at 1.14 V cold. Seen in the cml bench, slow, tt, 1.14 V, -40 C, and ss, 1.14 V, -40 C. A reference from vdd - VBE was tried later (see NOR reference tracking temperature).
 
 outbuf duty cycle at the slow corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -326,7 +326,7 @@ With 10 kohm from vbc to the clock switch gates, the switch bias settled about 7
 
 NOR reference tracking temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At 1.14 V, -40 C the NOR latch's emitters dipped to 0.094 V at tt and 0.098 V at ss against 0.15 V, and the converter's duty cycle was 41 and 39 % at tt (38 and 24 % at ss). The reference sat 0.4 of the swing under vdd at every temperature, which a high input needs at 105 C (about 4.6 thermal voltages of margin) but which gave 8 thermal voltages at -40 C, and the prescaler's output was then positive only 45 % of the time, which the converter followed. The reference now hangs 0.27 of vdd - VBE plus 0.12 of Q4's mean drop under vdd, from a new diode-connected npn13G2 (XQe) fed through XRe, with XRr3 at 4.7 kohm and XRr1 and XRr2 at 47 kohm. The shift is unchanged at 105 C (0.152 V) and falls from 0.168 to 0.115 V at -40 C. The converter now reads 48.2 and 48.9 % at tt cold and 48.7 and 51.0 % at ss cold (3.94 and 4.6 GHz), and 46.1 to 49.1 % at the three corners, and the NOR latch's emitters hold 0.142 and 0.140 V. The least tail is now latch 1's hold pair and latch 2's input pair (0.134 V at tt, 0.112 V at ss, 1.14 V, -40 C), whose bases are latch 1's slow outputs. They already dipped that far before the change, in the prescaler deck at 4.6 GHz. A first cut with 0.105 V of shift at -40 C gave 55.2 % at 4.6 GHz at ss cold and was not kept. Presc and cml2cmos draw 1.3 to 1.5 % more. Seen in the cml bench (schematic) at typ, slow, fast and at tt and ss, 1.14 V, -40 C, and in the vcobuf bench at typ (supply spur -57.07 dBc, as before).
+At 1.14 V, -40 C the NOR latch's emitters dipped to 0.094 V at tt and 0.098 V at ss against 0.15 V, and the converter's duty cycle was 41 and 39 % at tt (38 and 24 % at ss). The reference sat 0.4 of the swing under vdd at every temperature, which a high input needs at 105 C (about 4.6 thermal voltages of margin) but which gave 8 thermal voltages at -40 C, and the prescaler's output was then positive only 45 % of the time, which the converter followed. The reference now hangs 0.27 of vdd - VBE plus 0.12 of Q4's mean drop under vdd, from a new diode-connected npn13G2 (XQe) fed through XRe, with XRr3 at 4.7 kohm and XRr1 and XRr2 at 47 kohm. The shift is unchanged at 105 C (0.152 V) and falls from 0.168 to 0.115 V at -40 C. The converter now reads 48.2 and 48.9 % at tt cold and 48.7 and 51.0 % at ss cold (3.94 and 4.6 GHz), and 46.1 to 49.1 % at the three corners, and the NOR latch's emitters hold 0.142 and 0.140 V. The least tail is now latch 1's hold pair and latch 2's input pair (0.134 V at tt, 0.112 V at ss, 1.14 V, -40 C), whose bases are latch 1's slow outputs. They already dipped that far before the change, in the prescaler deck at 4.6 GHz. A first cut with 0.105 V of shift at -40 C gave 55.2 % at 4.6 GHz at ss cold and was not kept. Presc and cml2cmos draw 1.3 to 1.5 % more. Seen in the cml bench (schematic) at typ, slow, fast and at tt and ss, 1.14 V, -40 C, and in the vcobuf bench at typ (supply spur -57.07 dBc, as before). The change is not in the design yet: with it the divider bench at slow counted its first P 8 S 3 period differently (the counter's first load after the supply ramp), and the closed loop's ten-cycle run, which counts div cycles from start-up, has not been run with it at slow. The reference stays at 0.4 of the swing, and the two cases stay open.
 
 Digital-to-time converter and measurement code
 ----------------------------------------------
@@ -351,11 +351,11 @@ spice::require_transistors found a cell's body with a non-greedy pattern, which 
 
 DTC cascode gate and ramp mirror
 --------------------------------
-These entries come from the DTC's ramp current source after the first closed loop: its supply pushing, which the stretch row of the supply spur of every path weighs, and its noise, which the model bench now measures.
+These entries come from the DTC's ramp current source after the first closed loop: its supply pushing, which the stretch row of the supply spur of every path weighs, and its noise, which the model bench now measures. Neither change below is in the design.
 
 Ramp current followed the supply
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-XMT's gate was tied to vdd, so the tail under it followed the supply one for one, and with it XMS's drain. At l=0.35u that raised the ramp current by about 0.04 % a mV, which gave about half of the delay pushing at code 0 and nearly all of it at full scale (-0.713, -0.599 and -0.488 ps/mV at codes 0, 1024 and 2047 at typ). XMT's gate now sits at two diode drops over vss (XMV, XMW), about 0.9 V at every corner, fed by a share of ibias (XMC) that a PMOS pair (XPD, XPS) mirrors up from vdd, with an 8 by 8 um MOS capacitor (XMF) on it. XMT is twice as wide, so the tail stays at 0.33 to 0.36 V. The pushing left is the plates' own share: 0.396, 0.539 and 0.296 ps/mV at typ, slow and fast against 0.713, 0.965 and 0.508 before, and the supply spur of every path at typ went from -38.8 to -42.7 dBc. The ramp current is 4.5 to 10 % lower, so range and delays grow by as much. Seen in the dtc bench at each corner and the model bench at typ (schematic, hand runs dtcsup-dtc-typ, -slow, -fast and dtcsup-model-typ against lead-model2-typ, dtc-slow3 and dtc-fast3).
+XMT's gate was tied to vdd, so the tail under it followed the supply one for one, and with it XMS's drain. At l=0.35u that raised the ramp current by about 0.04 % a mV, which gave about half of the delay pushing at code 0 and nearly all of it at full scale (-0.713, -0.599 and -0.488 ps/mV at codes 0, 1024 and 2047 at typ). XMT's gate now sits at two diode drops over vss (XMV, XMW), about 0.9 V at every corner, fed by a share of ibias (XMC) that a PMOS pair (XPD, XPS) mirrors up from vdd, with an 8 by 8 um MOS capacitor (XMF) on it. XMT is twice as wide, so the tail stays at 0.33 to 0.36 V. The pushing left is the plates' own share: 0.396, 0.539 and 0.296 ps/mV at typ, slow and fast against 0.713, 0.965 and 0.508 before, and the supply spur of every path at typ went from -38.8 to -42.7 dBc. The ramp current is 4.5 to 10 % lower, so range and delays grow by as much. Seen in the dtc bench at each corner and the model bench at typ (schematic, hand runs dtcsup-dtc-typ, -slow, -fast and dtcsup-model-typ against lead-model2-typ, dtc-slow3 and dtc-fast3). The change was taken out again (see Divider miscounted with the drawn DTC).
 
 Cascode gate source out of headroom at slow
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -389,11 +389,15 @@ The first ring taps put a via1 over the ring's contact row. Magic replaces one c
 
 Short single-finger bars ran into the ring taps
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-A bar over one column is lengthened to 0.8 um for metal3's least area, outwards. On the short single-finger devices of the cascode bias both bars sit at the contacts' height, where the first ring tap to the capacitor plate above also sat, so share, cascode and stack were all shorted to vss. LVS named the nets. The tap to the plate now leaves the ring's left side at its top corner, clear of bars and gate. Seen in signoff's LVS of the drawn DTC.
+A bar over one column is lengthened to 0.8 um for metal3's least area, outwards. On the short single-finger devices of the cascode bias both bars sit at the contacts' height, where the first ring tap to the capacitor plate above also sat, so share, cascode and stack were all shorted to vss. LVS named the nets. The tap to the plate then left the ring's left side at its top corner, clear of bars and gate. Seen in signoff's LVS of the drawn DTC. Those devices were later taken out with the cascode gate.
 
 Binary bits weighed up to four times their design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 On the first extraction bit 0 weighed 1.02 ps against 0.25, bits 1 to 3 about 0.45 ps too much each, and code 127 sat 1.6 ps above code 128, so the largest step was 2.6 ps against 1 ps. Each of the small bits couples only tens of aF to the ramp through its divider, so a stray capacitance of the same size doubles it. Three strays were found by taking capacitors out of the extracted netlist and rerunning (scratch harness, typ): the plate tracks running under the ramp sheet's bottom edge (bp_b0 to ramp 0.081 fF, worth 0.38 ps), bp_b0's output running 1 um beside sense (0.32 fF), and each divider node's coupling to the ramp and to its own plate (0.37 and 0.44 fF). The ramp sheet now stops inside the first row of MIMs, a vss sheet of metal5 covers the plate tracks, and the comparator's inverters stand 1.9 um away from the drivers with the vdd link between. The direct couplings fell to 15 to 30 aF (bit 0, 160 aF), and the g caps were then trimmed on the extracted netlist: bit 0's from 7.08 to 10 um, bit 1's from 4.9 to 6.09, bit 2's from 3.23 to 4.05, bit 3's from 1.96 to 2.32, bit 5's p cap from 1.505 to 1.69 um and bit 6 from 1.475 to 1.455 um. Bit 0 still weighs about 0.6 ps, 2.3 LSB, which the other bits leave as the largest step (0.6 ps at typ in the scratch harness). Seen in signoff extract and scratch runs ext1 to ext7 at typ (extracted layout).
+
+Divider miscounted with the drawn DTC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the drawn DTC in the loop, the ten-cycle transistor run at typ counted 19 and 11 oscillator periods in place of 30 in six and then twelve div cycles: div fell and rose again one clock later, so the counter reloaded early. The same run with the earlier schematic DTC counted right. The div input track first ran for 50 um beside code0's (7.4 fF), and code0 changes while div is high, which put a step of about 0.2 V on the counter's dynamic div output. A vss track now runs between div and the code tracks, and div's coupling to code0 is gone from the extracted netlist, but the run still miscounted. The other change in the DTC was the cascode gate of XMT (see Ramp current followed the supply): with XMT's gate at 0.9 V the tail sits at 0.35 V during the ramp and rises by about 0.3 V when XMD takes the current at each trip, which XMS's gate capacitance passes to ibias_dtc and so into the bias block that also feeds the prescaler's tails. That change was taken out, so XMT's gate is on vdd again and the tail stays put at the trip; the supply pushing goes back to 0.5 to 1 ps/mV. The loop's count with this DTC is shown by the CI run that the datasheet names. Seen in the loop bench at typ (signoff sim, extracted layout, three runs: with and without the prescaler change, and with the shield).
 
 Composed delays missed the measured ones at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -344,3 +344,45 @@ the work that drew the DTC.
      - low
      - Not mended in this issue.
      - Bench ``logic`` and the reset test.
+
+Review of the drawn DTC
+-----------------------
+
+The layout script, the drawn DTC's extracted netlist, the DTC bench's changes
+and the loop bench's runs with the drawn DTC were read before this issue
+closed. Each finding below comes with the next work that builds something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - E1
+     - The DTC's schematic, trimmed for the layout's strays, misses the step row on its own (2.0, 2.4 and 1.7 ps at typ, slow and fast), so it is no longer a design view, only the LVS reference.
+     - medium
+     - Open: the extraction's strays on the divider nodes and plates should enter the schematic as estimated loads.
+     - Hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (datasheet, Drawn DTC).
+   * - E2
+     - Bit 0 of the drawn DTC weighs about 2.3 LSB, the floor of its strays, so every odd code steps by about 0.55 ps at typ.
+     - medium
+     - Open: a divider with larger caps, or the bit's plate track shielded over its whole length.
+     - Bench ``dtc`` on the extracted layout (``step_max_ps``).
+   * - E3
+     - The counter's div output is a dynamic flip-flop that a 0.2 V step from a neighbouring wire turned over; the DTC's shield only removed this aggressor.
+     - medium
+     - Open: a static buffer on div inside the counter.
+     - Bench ``loop``: count of oscillator periods in every div cycle.
+   * - E4
+     - ``layout/dtc.tcl`` has grown to about 790 lines, with general procs that read device geometry back from the written cells.
+     - low
+     - Open: the procs could be cut to the cases the DTC uses.
+     - ``make layout``; ``signoff run signoff/dtc.toml`` (DRC, LVS).
+   * - E5
+     - The drawn DTC leaves space unused right of the bias row and above the core (6371 um2 by signoff).
+     - low
+     - Open: the filter capacitor and the bias row could move under the fixed load.
+     - ``dtc.area_um2`` in the drawn DTC's configuration.

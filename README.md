@@ -103,10 +103,10 @@ the array with the plates' metal5 and a vss sheet below it, and the comparator
 and bias away from the plate drivers. Its own configuration,
 `signoff/dtc.toml`, holds it to the kit's DRC deck, LVS and the drawn step row.
 
-![The drawn DTC, 104.2 by 59.4 um (6194 um2)](doc/plots/dtc_layout.png)
+![The drawn DTC, 104.2 by 59.4 um](doc/plots/dtc_layout.png)
 
-*The drawn DTC, 104.2 by 59.4 um (6194 um²), plotted from the GDS of `make
-layout` by `doc/plots/layout_plot.py`.*
+*The drawn DTC, 104.2 by 59.4 um, 6371 um² by signoff (`dtc.area_um2`), plotted
+from the GDS of `make layout` by `doc/plots/layout_plot.py`.*
 
 ## Sign-off
 
