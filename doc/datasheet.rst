@@ -88,11 +88,11 @@ schematic in these ways:
   grid; the thermometer units are 2.11 um, so their 0.2 to 0.4 % trim is gone.
 
 Schematic and extracted DTC at each corner. The schematic figures come from
-hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit addf8c4, whose
-DTC is the one drawn, ``tclsh benches/run.tcl CORNER dtc``); the extracted
-figures from the drawn DTC's configuration in the CI sign-off run of commit
-c4fce14 (``signoff/dtc.toml``) and, for the pushing, from the ``dtc`` bench of
-the same run. INL is the largest deviation from the least-squares line
+hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit 6cb620b,
+``tclsh benches/run.tcl CORNER dtc``); the extracted figures from the drawn
+DTC's configuration in the CI sign-off run of the same commit
+(``signoff/dtc.toml``) and, for the pushing, from the ``dtc`` bench of that
+run. INL is the largest deviation from the least-squares line
 through the 2048 delays.
 
 .. list-table::
@@ -102,17 +102,20 @@ through the 2048 delays.
      - Schematic typ / slow / fast
      - Extracted typ / slow / fast
    * - Range (ps)
-     - 507.2 / 599.9 / 423.1
-     - 535.1 / 630.1 / 448.8
+     - 475.5 / 579.4 / 384.3
+     - EXT_RANGE
    * - Largest step (ps)
-     - 2.00 / 2.44 / 1.66
-     - 0.73 / 0.63 / 0.54
+     - 1.91 / 2.39 / 1.45
+     - EXT_STEP
    * - INL after a gain fit (ps)
-     - 1.32 / 1.63 / 1.08
-     - 0.90 / 0.84 / 0.68
+     - 1.28 / 1.63 / 0.96
+     - EXT_INL
    * - Delay pushing, worst of codes 0, 1024, 2047 (ps/mV)
-     - 0.396 / 0.551 / 0.294
+     - 0.699 / 0.937 / 0.499
      - PUSHING_EXTRACTED
+   * - Ramp margin over the comparator's trip at code 0 (V)
+     - 0.164 / 0.149 / 0.162
+     - EXT_MARGIN
    * - Wiring capacitance on the ramp (fF)
      - 0 (no estimate is kept)
      - 41.6

@@ -372,16 +372,21 @@ closed. Each finding below comes with the next work that builds something.
      - Open: a divider with larger caps, or the bit's plate track shielded over its whole length.
      - Bench ``dtc`` on the extracted layout (``step_max_ps``).
    * - E3
-     - The counter's div output is a dynamic flip-flop that a 0.2 V step from a neighbouring wire turned over; the DTC's shield only removed this aggressor.
-     - medium
-     - Open: a static buffer on div inside the counter.
-     - Bench ``loop``: count of oscillator periods in every div cycle.
+     - With the drawn DTC the closed loop's divider miscounted (19 and 11 periods for 30) until the cascode gate of XMT was taken out; the path from the DTC into the divider was not isolated, and the counter's div output is a dynamic flip-flop.
+     - high
+     - Open: find the path (ibias_dtc into the bias block and the prescaler's tails, or div itself) and give the counter a static buffer on div, so that the cascode gate, which halved the DTC's supply pushing, can come back.
+     - Bench ``loop``: count of oscillator periods in every div cycle, at every corner.
    * - E4
-     - ``layout/dtc.tcl`` has grown to about 790 lines, with general procs that read device geometry back from the written cells.
+     - The supply spur of every path stays near -39 dBc (stretch -40 dBc), set by the DTC's pushing (0.5 to 1 ps/mV), since the cascode gate is out (E3).
+     - low
+     - Open, with E3.
+     - Bench ``model``: ``supply_spur_all_dbc``; bench ``dtc``: ``pushing_ps_per_mv``.
+   * - E5
+     - ``layout/dtc.tcl`` has grown to about 720 lines, with general procs that read device geometry back from the written cells.
      - low
      - Open: the procs could be cut to the cases the DTC uses.
      - ``make layout``; ``signoff run signoff/dtc.toml`` (DRC, LVS).
-   * - E5
+   * - E6
      - The drawn DTC leaves space unused right of the bias row and above the core (6371 um2 by signoff).
      - low
      - Open: the filter capacitor and the bias row could move under the fixed load.

@@ -231,7 +231,7 @@ proc row_y {r} { return [expr {$::array_y + 1.8 + $::pitch * $r}] }
 # Track heights (metal3)
 set tracks {}
 set y -0.8
-foreach net {divd code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 shield div} {
+foreach net {div shield divd code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0} {
     dict set tracks $net $y
     set y [expr {$y - 0.5}]
 }
@@ -263,7 +263,6 @@ set pins {
     sg13g2_inv_2    {A {0.445 1.685} Y {1.23 1.685}}
 }
 set row {
-    xdel  sg13g2_buf_4    3.84 {A div X divd}
     xand7 sg13g2_nand3_1  2.40 {A code10 B code9 C code8 Y all7b}
     xbg1  sg13g2_nor4_2   5.76 {A divd B code10 C code9 D code8 Y bp_g1}
     xbg2  sg13g2_nor3_2   4.32 {A divd B code10 C code9 Y bp_g2}
@@ -280,6 +279,7 @@ set row {
     xbb2  sg13g2_nor2_1   1.92 {A divd B code2 Y bp_b2}
     xbb1  sg13g2_nor2_1   1.92 {A divd B code1 Y bp_b1}
     xbb0  sg13g2_nor2_1   1.92 {A divd B code0 Y bp_b0}
+    xdel  sg13g2_buf_4    3.84 {A div X divd}
     xinv1 sg13g2_inv_1    1.44 {A sense Y senseb}
     xinv2 sg13g2_inv_2    1.92 {A senseb Y fb}
 }
@@ -668,9 +668,9 @@ via 1 $vss_link 0.0
 rect via2 [expr {$vss_link - 0.1}] [expr {[dict get $tracks vss] - 0.1}] [expr {$vss_link + 0.1}] [expr {[dict get $tracks vss] + 0.1}]
 tap vss $vss_link
 
-# A vss track between div and the code tracks, along div's whole length: code0 toggles
-# while div is high, and 7 fF between them put a 0.2 V step on the counter's div output,
-# whose flip-flop then rose again mid-cycle
+# A vss track between div and the other input tracks. The buffer that takes div stands at
+# the end of the row, beside XMP, so div's own wire is a few um long: on the counter's
+# dynamic output every fF of it counts.
 set y [dict get $tracks shield]
 rect via2 [expr {$vss_link - 0.1}] [expr {$y - 0.1}] [expr {$vss_link + 0.1}] [expr {$y + 0.1}]
 rect metal3 [expr {$vss_link - 0.2}] [expr {$y - 0.1}] [expr {$div_x + 0.2}] [expr {$y + 0.1}]
@@ -691,7 +691,7 @@ dict for {net xs} $taps {
     set y [dict get $tracks $net]
     set x1 [tcl::mathfunc::min {*}$xs]
     set x2 [tcl::mathfunc::max {*}$xs]
-    if {$net in {div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}} { set x1 0.3 }
+    if {$net in {code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0}} { set x1 0.3 }
     rect metal3 [expr {$x1 - 0.2}] [expr {$y - 0.1}] [expr {$x2 + 0.2}] [expr {$y + 0.1}]
 }
 
@@ -703,9 +703,10 @@ dict for {net xs} $taps {
 }
 
 # Ports
-foreach net {div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0} {
+foreach net {code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0} {
     port_label $net metal3 0.3 [dict get $tracks $net]
 }
+port_label div metal3 [tcl::mathfunc::min {*}[dict get $taps div]] [dict get $tracks div]
 port_label ibias metal3 [tcl::mathfunc::max {*}[dict get $taps ibias]] [dict get $tracks ibias]
 port_label vdd metal1 1.0 3.78
 port_label vss metal1 1.0 0.0
