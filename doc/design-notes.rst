@@ -397,7 +397,7 @@ On the first extraction bit 0 weighed 1.02 ps against 0.25, bits 1 to 3 about 0.
 
 Divider miscounted with the drawn DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the drawn DTC in the loop, the ten-cycle transistor run at typ counted 19 and 11 oscillator periods in place of 30 in six and then twelve div cycles: div fell and rose again one clock later, so the counter reloaded early. The same run with the earlier schematic DTC counted right. The div input track first ran for 50 um beside code0's (7.4 fF), and code0 changes while div is high, which put a step of about 0.2 V on the counter's dynamic div output. A vss track now runs between div and the code tracks, and div's coupling to code0 is gone from the extracted netlist, but the run still miscounted. The other change in the DTC was the cascode gate of XMT (see Ramp current followed the supply): with XMT's gate at 0.9 V the tail sits at 0.35 V during the ramp and rises by about 0.3 V when XMD takes the current at each trip, which XMS's gate capacitance passes to ibias_dtc and so into the bias block that also feeds the prescaler's tails. That change was taken out, so XMT's gate is on vdd again and the tail stays put at the trip; the supply pushing goes back to 0.5 to 1 ps/mV. The CI run of that commit still miscounted at typ, in the same pattern. What was left is div's load: the drawn DTC added 15.6 fF of wire to div, whose input track ran the length of the driver row to the buffer at its far end, on the counter's dynamic output, which the schematic had at an estimated 10 fF between the blocks. The buffer now stands at the row's end beside XMP, and div's wire inside the DTC is 5.4 fF. The loop's count with this DTC is shown by the CI run that the datasheet names. Seen in the loop bench at typ (signoff sim, extracted layout, three runs: with and without the prescaler change, and with the shield; and the CI run of commit 6cb620b).
+With the drawn DTC in the loop, the ten-cycle transistor run at typ counted 19 and 11 oscillator periods in place of 30 in six and then twelve div cycles: div fell and rose again one clock later, so the counter reloaded early. The same run with the earlier schematic DTC counted right. The div input track first ran for 50 um beside code0's (7.4 fF), and code0 changes while div is high, which put a step of about 0.2 V on the counter's dynamic div output. A vss track now runs between div and the code tracks, and div's coupling to code0 is gone from the extracted netlist, but the run still miscounted. The other change in the DTC was the cascode gate of XMT (see Ramp current followed the supply): with XMT's gate at 0.9 V the tail sits at 0.35 V during the ramp and rises by about 0.3 V when XMD takes the current at each trip, which XMS's gate capacitance passes to ibias_dtc and so into the bias block that also feeds the prescaler's tails. That change was taken out, so XMT's gate is on vdd again and the tail stays put at the trip; the supply pushing goes back to 0.5 to 1 ps/mV. The CI run of that commit still miscounted at typ, in the same pattern. What was left is div's load: the drawn DTC added 15.6 fF of wire to div, whose input track ran the length of the driver row to the buffer at its far end, on the counter's dynamic output, which the schematic had at an estimated 10 fF between the blocks. The buffer now stands at the row's end beside XMP, and div's wire inside the DTC is 5.4 fF. With that, the CI run of commit 73c9002 counts every div cycle exactly at typ and fast. The cascode gate was taken out on a suspicion that this last run does not bear out, and can come back once the loop has been run with it (review finding E3). Seen in the loop bench at typ (signoff sim, extracted layout, three runs: with and without the prescaler change, and with the shield; and the CI run of commit 6cb620b).
 
 Composed delays missed the measured ones at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

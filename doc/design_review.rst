@@ -372,9 +372,9 @@ closed. Each finding below comes with the next work that builds something.
      - Open: a divider with larger caps, or the bit's plate track shielded over its whole length.
      - Bench ``dtc`` on the extracted layout (``step_max_ps``).
    * - E3
-     - With the drawn DTC the closed loop's divider miscounted (19 and 11 periods for 30) until the cascode gate of XMT was taken out; the path from the DTC into the divider was not isolated, and the counter's div output is a dynamic flip-flop.
+     - With the drawn DTC the closed loop's divider miscounted (19 and 11 periods for 30): the DTC's 15.6 fF of wire on div loaded the counter's dynamic div output. Moving div's buffer beside XMP (5.4 fF) cured it; the cascode gate of XMT, taken out on an earlier suspicion, was not tried again.
      - high
-     - Open: find the path (ibias_dtc into the bias block and the prescaler's tails, or div itself) and give the counter a static buffer on div, so that the cascode gate, which halved the DTC's supply pushing, can come back.
+     - Open: give the counter a static buffer on div, so that its count does not hang on its load, and bring the cascode gate back, which halved the DTC's supply pushing.
      - Bench ``loop``: count of oscillator periods in every div cycle, at every corner.
    * - E4
      - The supply spur of every path stays near -39 dBc (stretch -40 dBc), set by the DTC's pushing (0.5 to 1 ps/mV), since the cascode gate is out (E3).
@@ -391,3 +391,8 @@ closed. Each finding below comes with the next work that builds something.
      - low
      - Open: the filter capacitor and the bias row could move under the fixed load.
      - ``dtc.area_um2`` in the drawn DTC's configuration.
+   * - E7
+     - On the extracted DTC the ramp's margin over the comparator's trip at code 0 is 0.135 V at slow (0.150 and 0.152 V at fast and typ), under the 0.15 V the fixed load was sized for, and the pushing at code 0 at slow is 1.01 ps/mV against the plan's 1 ps/mV.
+     - medium
+     - Open: the fixed load was split into dummies and XCF for the schematic's margin; the drawn DTC needs its own (a larger XCF, or a smaller plate step).
+     - Bench ``dtc`` on the extracted layout: ``ramp_margin_v``, ``pushing_ps_per_mv`` at every corner.

@@ -110,16 +110,23 @@ proc tables::within {row value} {
     return 1
 }
 
-# Source of a figure: the model, the schematic or the extracted layout
+# Source of a figure: the model, the schematic or the extracted layout. The benches in
+# drawn simulate the DTC's extracted layout among schematic blocks.
+namespace eval tables { variable drawn {} }
 proc tables::source {row netlist} {
+    variable drawn
     set figure [dict get $row figure]
+    set bench [lindex [split $figure .] 0]
+    set dtc [expr {$bench in $drawn}]
     switch -glob -- $figure {
-        model.* { return model }
+        model.* { return [expr {$dtc ? "model, DTC from its extracted layout" : "model"}] }
         logic.* - flow.* { return logic }
-        loop.step_error_pct { return "model against schematic" }
+        loop.step_error_pct { return [expr {$dtc ? "model against schematic, DTC extracted layout" : "model against schematic"}] }
         temphold.bw_* { return "model on schematic tuning" }
+        dtc.* { if {$dtc} { return "extracted layout" } }
     }
     if {$netlist eq "layout"} { return "extracted layout" }
+    if {$dtc} { return "schematic, DTC extracted layout" }
     return schematic
 }
 
@@ -256,6 +263,8 @@ proc tables::main {argv} {
     puts stderr "tables: reading [file join $folder spec values.csv]"
     set rows [rows [read_file [file join $root signoff virga.limits.toml]]]
     set own [read_file [file join $root signoff virga.toml]]
+    # the benches that simulate the DTC, once virga.toml gives it its layout
+    if {[regexp {\[\[cell\]\]\s*\nname = "dtc"\s*\nlayout = } $own]} { variable drawn {dtc model loop} }
     if {[regexp {(?n)^\[\[spec\]\]} $own]} { lappend rows {*}[rows $own] }
     set values [values [read_file [file join $folder spec values.csv]]]
     set open [pending [read_file [file join $root signoff pending]]]

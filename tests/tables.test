@@ -81,6 +81,14 @@ test table-config "a row of another configuration takes its open reason under th
     lmap line [lrange [tables::table $rows $values $open dtc] 0 0] { list [lindex $line 3] [lindex $line 4] }
 } -result {{{unmet, open: drawn spur high} {extracted layout}}}
 
+test table-drawn "a bench that simulates the drawn DTC names its extracted layout" -body {
+    set tables::drawn {dtc model loop}
+    set result [list [tables::source {figure dtc.step_max_ps} schematic] [tables::source {figure loop.freq_error_ppm} schematic] \
+        [tables::source {figure vco.fmin_ghz} schematic]]
+    set tables::drawn {}
+    set result
+} -result {{extracted layout} {schematic, DTC extracted layout} schematic}
+
 test cpu-read "the children's times are summed" -setup {
     set folder [makeDirectory tables_run]
     file mkdir [file join $folder spec vco typ]
