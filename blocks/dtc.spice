@@ -28,7 +28,7 @@ XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u
 XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
 XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
 XRS ibias vdd sbias vss sg13_lv_nmos w=1u l=7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 53 kohm in triode at typ, 37 to 100 kohm over corners and supply
-XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 20 to 60 ns with XRS and the gate of XMS
+XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 20 to 60 ns with XRS
 xinv1 senseb sense vdd vss sg13g2_inv_1
 xinv2 fb senseb vdd vss sg13g2_inv_2
 
@@ -77,7 +77,9 @@ XCu7 ramp bp_u7 cap_cmim w=2.11u l=2.11u
 
 * binary bits
 * Below 64 LSB the coupling is smaller than the smallest cap_cmim, so each bit couples
-* through a capacitive divider. Sizes were trimmed in simulation at typical.
+* through a capacitive divider. The sizes were trimmed on the extracted layout at typ, whose
+* strays add to each divider; without them this netlist's bits are light and its largest
+* step is about 2 ps, so the netlist serves as the layout's LVS reference.
 * Sizes are on the layout's 5 nm grid, and no MIM is under 1.15 um, the least square with
 * the kit's minimum area of 1.3 um2.
 XC6 ramp bp_b6 cap_cmim w=1.455u l=1.455u  $ 64 LSB
@@ -95,7 +97,7 @@ XC2g mid2 vss cap_cmim w=4.05u l=4.05u
 XC1s ramp mid1 cap_cmim w=1.15u l=1.15u  $ 2 LSB
 XC1p mid1 bp_b1 cap_cmim w=1.15u l=1.15u
 XC1g mid1 vss cap_cmim w=6.09u l=6.09u
-XC0s ramp mid0 cap_cmim w=1.15u l=1.15u  $ 1 LSB, about 55 aF
+XC0s ramp mid0 cap_cmim w=1.15u l=1.15u  $ 1 LSB by design, about 2.3 LSB on the layout with its strays
 XC0p mid0 bp_b0 cap_cmim w=1.15u l=1.15u
 XC0g mid0 vss cap_cmim w=10u l=10u
 
@@ -111,8 +113,9 @@ XK0 mid0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 
 * fixed load
 * Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled
-* the ramp is still at least 0.15 V above the comparator's trip at every corner. The ramp
-* keeps falling while the plates do, by up to 0.1 V at slow.
+* the ramp is still about 0.15 V above the comparator's trip (0.135 V at slow on the
+* extracted layout, short of the 0.15 V aimed at). The ramp keeps falling while the plates
+* do, by up to 0.1 V at slow.
 * The array's 21 dummy units, top plate to the ramp and bottom plate to vss, carry 174 fF
 * of it, and XCF the rest.
 XCF ramp vss cap_cmim w=14.86u l=14.86u  $ 342 fF, 516 fF with the dummies
