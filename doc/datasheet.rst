@@ -148,7 +148,8 @@ attached, taken on vcobuf's output under 10 mV peak of 10 MHz ripple
 the ``supply_spur`` row. The model adds all three to the supply spur of every
 path (``model.supply_spur_all_dbc``, a stretch row) and to the jitter, with
 100 nV per root hertz assumed on the shared rail. Their figures at each corner
-are in the bench tables below.
+are in the table of figures for integrators below, written by the same
+generator from the same run as the results.
 
 Static phase error and area
 ---------------------------
@@ -157,8 +158,9 @@ The static phase error before trim is ``pfdcp.static_phase_ps``, the offset of
 the locked phase at the detector. The bbpd trim takes it out in the locked
 loop. The area (``model.area_mm2``) is an estimate from device sizes: MOS W L
 times 10, cap_cmim times 1.3, rppd times 1.5, the kit's standard cells from
-their LEF, a 230 um square for the coil, and the loop filter. No block is
-drawn yet.
+their LEF, a 230 um square for the coil, and the loop filter. Of the blocks,
+only the DTC is drawn, and its area as drawn stands beside the estimate in the
+table of figures for integrators.
 
 Power
 -----

@@ -212,6 +212,66 @@ proc tables::figures_rst {found} {
     return "$text\n"
 }
 
+# Figures for integrators: label, figure (bench.name), unit, source. The
+# analog power not listed by block is the locked loop's less the blocks listed.
+namespace eval tables {
+    variable integrator {
+        {"Oscillator frequency pushing K, on vcobuf's output" vcobuf.k_mhz_per_v MHz/V schematic}
+        {"Oscillator frequency pushing K, as the model takes it" model.kpush_mhz_per_v MHz/V schematic}
+        {"Output buffer delay pushing" vcobuf.outbuf_pushing_ps_per_v ps/V schematic}
+        {"Feedback path delay pushing (DTC, worst of codes 0, 1024, 2047)" dtc.pushing_ps_per_mv ps/mV "extracted layout"}
+        {"Static phase error before trim" pfdcp.static_phase_ps ps schematic}
+        {"Pump current at the band's code" model.icp_ua uA schematic}
+        {"Power, whole locked loop (analog)" loop.power_mw mW "schematic, DTC extracted layout"}
+        {"Power, oscillator" vco.power_mw mW schematic}
+        {"Power, vcobuf" vcobuf.vcobuf_power_mw mW schematic}
+        {"Power, outbuf" vcobuf.outbuf_power_mw mW schematic}
+        {"Power, other analog blocks (loop less the three above)" rest mW "schematic, DTC extracted layout"}
+        {"Active area estimate from device sizes" model.area_mm2 mm2 model}
+    }
+}
+
+# Value of a figure at a corner; "rest" is the loop's power less the blocks listed
+proc tables::figure_at {found figure corner} {
+    if {$figure eq "rest"} {
+        set rest [figure_at $found loop.power_mw $corner]
+        foreach part {vco.power_mw vcobuf.vcobuf_power_mw vcobuf.outbuf_power_mw} {
+            set rest [expr {$rest - [figure_at $found $part $corner]}]
+        }
+        return $rest
+    }
+    lassign [split $figure .] bench name
+    if {![dict exists $found $bench $name $corner]} { error "the run has no figure $figure at $corner" }
+    return [dict get $found $bench $name $corner]
+}
+
+proc tables::integrator_rst {found extra} {
+    variable integrator
+    set text "Figures for integrators at each corner, from the same run.\n\n"
+    append text ".. list-table::\n   :header-rows: 1\n\n   * - Figure\n     - Unit\n     - typ\n     - slow\n     - fast\n     - Source\n     - Bench\n"
+    foreach item $integrator {
+        lassign $item label figure unit source
+        append text "   * - $label\n     - $unit\n"
+        foreach corner {typ slow fast} { append text "     - [format %.4g [figure_at $found $figure $corner]]\n" }
+        set bench [expr {$figure eq "rest" ? "loop, vco, vcobuf" : [lindex [split $figure .] 0]}]
+        append text "     - $source\n     - $bench\n"
+    }
+    foreach item $extra {
+        lassign $item label unit value source bench
+        append text "   * - $label\n     - $unit\n     - $value\n     - $value\n     - $value\n     - $source\n     - $bench\n"
+    }
+    return "$text\n"
+}
+
+# A figure of a sign-off report.json, such as dtc.area_um2
+proc tables::report_figure {path figure} {
+    set text [read_file $path]
+    if {![regexp "\"[string map {. \\.} $figure]\": (\[-+0-9.eE\]+)" $text -> value] || ![string is double -strict $value]} {
+        error "$path has no figure $figure"
+    }
+    return $value
+}
+
 # Replace the text between the markers of a file
 proc tables::splice {path text} {
     variable markers
@@ -281,7 +341,9 @@ proc tables::main {argv} {
     if {![llength $drawn_cpu]} { error "no cpu_time.txt in [file join $drawn spec]" }
     lappend cpu {*}$drawn_cpu
     splice [file join $root README.md] [markdown $lines $commit]
-    splice [file join $root doc datasheet.rst] "[rst $lines $cpu $commit][figures_rst [figures $folder]]"
+    set found [figures $folder]
+    set extra [list [list "DTC as drawn (signoff's area)" um2 [format %.0f [report_figure [file join $drawn report.json] dtc.area_um2]] "extracted layout" dtc]]
+    splice [file join $root doc datasheet.rst] "[rst $lines $cpu $commit][integrator_rst $found $extra][figures_rst $found]"
     puts stderr "tables: wrote [llength $lines] rows and [llength $cpu] bench runs"
 }
 

@@ -160,4 +160,21 @@ test source-by-figure "model, logic, comparison and schematic figures name their
     }
 } -result {model logic {model against schematic} {model on schematic tuning} schematic}
 
+test figure-rest "the other blocks' power is the loop's less the blocks listed" -body {
+    set found [dict create loop {power_mw {typ 12.0}} vco {power_mw {typ 2.5}} vcobuf {vcobuf_power_mw {typ 1.5} outbuf_power_mw {typ 3.0}}]
+    tables::figure_at $found rest typ
+} -result 5.0
+
+test figure-missing "a figure the run lacks fails" -body {
+    tables::figure_at [dict create vco {power_mw {typ 2.5}}] vco.power_mw slow
+} -returnCodes error -result {the run has no figure vco.power_mw at slow}
+
+test report-figure "a figure of report.json is read, a missing one fails" -setup {
+    set path [makeFile {{"figures": {"dtc.area_um2": 6370.8, "dtc.wiring_fF": -1.5e2}}} report.json]
+} -body {
+    list [tables::report_figure $path dtc.area_um2] [tables::report_figure $path dtc.wiring_fF] [catch {tables::report_figure $path dtc.height_um}]
+} -cleanup {
+    removeFile report.json
+} -result {6370.8 -1.5e2 1}
+
 cleanupTests
