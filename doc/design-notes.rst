@@ -578,3 +578,7 @@ The settling run was tested every 0.25 us from 1.5 us. Once the loop has settled
 Behavioural divider 1 ps short with 1 ps XSPICE delays
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The behavioural divider gave its kit inverter the divider's delay less the bridge's and less the oscillator model's own delay, which never reaches div. When the XSPICE delays were raised from 1 fs to 1 ps the settling run's divider came 1 ps short of the fitted delay and its first fb edge 1.0 ps early. Converged at reltol 1e-5, that was the whole difference between the old and new solver options at the first edge; at reltol 1e-3 each set lies 4.4 to 5.6 ps from its own converged run, which was most of the 4.06 ps gap. The inverter now takes the whole delay less the bridge's, and the two sets of options agree within 0.007 ps at the first edge and 0.015 ps at 0.3 us at reltol 1e-5. During acquisition the 200 ps maximum step still moves fb - ref by up to 0.58 ps, at the 13th cycle, where the phase error is about 410 ps. Seen in hand runs of the frozen settling deck at typ (build/hand/looptime-options, runs newosc4, newfix4 and newfix5) and the loop bench at typ (looptime-loop-typ-fix: settled at 2.33 us, freq_error_ppm 2.23, phase_error_ps 15.35).
+
+Settling run's whole trajectory under a 100 ps maximum step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
