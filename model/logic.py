@@ -25,6 +25,8 @@ QUALIFY_TRIES = 8
 CAL_WINDOWS = 16
 CAL_BLOCKS = 32
 CAL_TOLERANCE = 32
+MEAN_BLOCKS = 16
+MEAN_SHIFT = 8
 LMS_CYCLES = 384
 CAL_INTEGER = 30
 CAL_FRAC = 0x6A09
@@ -115,6 +117,10 @@ class Logic:
         self.windows = 0
         self.blocks = 0
         self.g_mark = 0
+        self.averaging = 0
+        self.mean_blocks = 0
+        self.g_sum = 0
+        self.use_mean = 0
         self.search_start = 0
         self.trim_search = 0
         self.lock_lost = 0
@@ -279,6 +285,11 @@ class Logic:
     def lms_fine(self):
         return 1 if self.state >= QUALIFY else 0
 
+    def g_carried(self):
+        """The g that gain_scale takes at a new preset: the mean over the
+        last blocks right after the start-up calibration, else the snapshot."""
+        return (self.g_sum >> MEAN_SHIFT) & G_MAX if self.use_mean else self.g_snapshot
+
     def lms_run(self):
         return 1 if self.lms_enable and self.fractional() and self.state >= CALIBRATE else 0
 
@@ -393,6 +404,7 @@ class Logic:
     def sequencer_edge(self, new):
         new["search_start"] = 0
         new["trim_search"] = 0
+        new["use_mean"] = 0
         if self.commit:
             new["pending"] = 1
         if self.timer != 0:
@@ -446,6 +458,7 @@ class Logic:
                 new["tries"] = 0
                 new["windows"] = 0
                 new["blocks"] = 0
+                new["averaging"] = 0
                 new["g_mark"] = self.g_snapshot
                 new["timer"] = LMS_CYCLES - 1
                 channel_lms = self.lms_enable and self.fractional() and not self.near_integer()
@@ -458,17 +471,30 @@ class Logic:
                     go_preset()
                 elif not self.calibrating:
                     new["windows"] = 0
-                elif self.windows == CAL_WINDOWS - 1:
-                    new["windows"] = 0
-                    new["blocks"] = (self.blocks + 1) & 63
-                    new["g_mark"] = self.g_snapshot
-                    change = abs(self.g_snapshot - self.g_mark)
-                    if change < CAL_TOLERANCE or self.fail_snapshot or self.blocks == CAL_BLOCKS - 1:
-                        new["calibrating"] = 0
-                        new["calibrated"] = 1
-                        go_preset()
                 else:
-                    new["windows"] = self.windows + 1
+                    if self.averaging:
+                        new["g_sum"] = (self.g_sum + self.g_snapshot) & 0x7FFFFF
+                    if self.windows != CAL_WINDOWS - 1:
+                        new["windows"] = self.windows + 1
+                    else:
+                        new["windows"] = 0
+                        new["g_mark"] = self.g_snapshot
+                        change = abs(self.g_snapshot - self.g_mark)
+                        finished = self.averaging and self.mean_blocks == MEAN_BLOCKS - 1
+                        if self.fail_snapshot or finished:
+                            new["use_mean"] = 1 if finished and not self.fail_snapshot else 0
+                            new["averaging"] = 0
+                            new["calibrating"] = 0
+                            new["calibrated"] = 1
+                            go_preset()
+                        elif self.averaging:
+                            new["mean_blocks"] = (self.mean_blocks + 1) & 15
+                        else:
+                            new["blocks"] = (self.blocks + 1) & 63
+                            if change < CAL_TOLERANCE or self.blocks == CAL_BLOCKS - 1:
+                                new["averaging"] = 1
+                                new["mean_blocks"] = 0
+                                new["g_sum"] = 1 << (MEAN_SHIFT - 1)
         elif state == QUALIFY:
             if self.window_done:
                 if self.window_good:
@@ -594,8 +620,8 @@ class Logic:
     def scale_edge(self, new):
         if self.new_preset():
             new["ratio_target"] = ratio_word(*self.active())
-            new["g_before"] = self.g_snapshot
-            new["g_shift"] = self.g_snapshot
+            new["g_before"] = self.g_carried()
+            new["g_shift"] = self.g_carried()
             new["sc_product"] = 0
             new["sc_steps"] = 14
             new["sc_phase"] = G_SUBTRACTING

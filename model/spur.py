@@ -243,21 +243,30 @@ def calibrate(params, seed=1):
     """Start-up calibration with budget noise: the logic's own, from its
     reset value of g, where model.logic is there; else the own LMS on a
     mid-range fraction from 90 % of the ideal g. Returns g, its start and
-    the N.f of the calibration."""
+    the N.f of the calibration. The logic's g is the one it carries out of
+    the calibration channel, before it is scaled to the next channel."""
     if logic_class() is not None:
         from model import logic
         nf = logic.CAL_INTEGER + logic.CAL_FRAC / 65536
         run = LogicRun(params, 30, CALIBRATION_WORD, None, seed=seed)
         run.plant.noise_scale = 1.0
+        carried = None
         for _ in range(CALIBRATION_LIMIT):
             run.step()
+
+            # Take g as the logic carries it out of the calibration channel,
+            # since a later Logic(g=...) scales it from that channel
+            if carried is None and run.logic.calibrated and run.logic.sc_phase == logic.G_SUBTRACTING:
+                carried = run.logic.g_before
             if run.drive["locked"]:
                 break
         else:
             raise RuntimeError("spur: the start-up calibration did not end in lock")
         if run.drive["lms_fail"]:
             raise RuntimeError("spur: the start-up calibration failed")
-        return run.g, logic.G_START, nf
+        if carried is None:
+            raise RuntimeError("spur: the calibration ended without carrying g to a channel")
+        return carried, logic.G_START, nf
     nf = 30 + CALIBRATION_WORD / 65536
     start = int(round(ideal_g(params, nf * params["fref_hz"]) * 0.9))
     run = FractionalRun(params, 30, CALIBRATION_WORD, start, seed=seed)

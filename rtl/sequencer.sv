@@ -15,7 +15,7 @@ module sequencer (
     input  logic        window_done,
     input  logic        window_good,
     input  logic        phase_lost,
-    input  logic [14:0] g,
+    input  logic [14:0] g,            // g of the last lock window
     input  logic        lms_fail,
     input  logic        ref_lost,      // the fb domain saw no reference for a while
 
@@ -37,7 +37,8 @@ module sequencer (
     output logic        locked,
     output logic        calibrated,
     output logic        lock_lost,
-    output logic        new_preset      // first cycle of each preset
+    output logic        new_preset,     // first cycle of each preset
+    output logic [14:0] g_carried       // g for gain_scale at that preset
 );
 
     localparam logic [3:0] RESET     = 4'd0;
@@ -63,6 +64,8 @@ module sequencer (
     localparam int CAL_BLOCKS    = 32;
     localparam int CAL_TOLERANCE = 32;     // 2 codes of g over one block of windows
     localparam int LMS_CYCLES    = 384;    // g follows the oscillator period of a new channel
+    localparam int MEAN_BLOCKS   = 16;     // blocks averaged once g has stopped moving
+    localparam int MEAN_SHIFT    = 8;      // log2 of the windows averaged, 16 per block
 
     // Start-up calibration runs at 30.414, a mid-range fraction whose residues
     // spread evenly over the period: at 30.5 the residue is only 0 or 1/2, so
@@ -79,6 +82,11 @@ module sequencer (
     logic [5:0]  blocks;
     logic [14:0] g_mark;
     logic [15:0] g_change;
+    logic        averaging;
+    logic [3:0]  mean_blocks;
+    logic [22:0] g_sum;
+    logic        use_mean;
+    logic        averaged;
     logic        fractional;
     logic        lms_channel;
 
@@ -100,6 +108,11 @@ module sequencer (
     assign lms_fine    = (state >= QUALIFY);
     assign locked      = (state == LOCKED) && !(fractional && lms_fail);
     assign new_preset  = (state == PRESET) && (timer == 9'(PRESET_CYCLES - 1));
+    assign averaged    = averaging && (mean_blocks == 4'(MEAN_BLOCKS - 1));
+
+    // Carry the mean of the averaged blocks out of the start-up calibration,
+    // since a single snapshot of g still holds the LMS's wander
+    assign g_carried = use_mean ? g_sum[22:8] : g;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -113,12 +126,17 @@ module sequencer (
             windows      <= '0;
             blocks       <= '0;
             g_mark       <= '0;
+            averaging    <= 1'b0;
+            mean_blocks  <= '0;
+            g_sum        <= '0;
+            use_mean     <= 1'b0;
             search_start <= 1'b0;
             trim_search  <= 1'b0;
             lock_lost    <= 1'b0;
         end else begin
             search_start <= 1'b0;
             trim_search  <= 1'b0;
+            use_mean     <= 1'b0;
             if (commit)
                 pending <= 1'b1;
             if (timer != 0)
@@ -186,6 +204,7 @@ module sequencer (
                             tries   <= '0;
                             windows <= '0;
                             blocks  <= '0;
+                            averaging <= 1'b0;
                             g_mark  <= g;
                             timer   <= 9'(LMS_CYCLES - 1);
                             state   <= (calibrating || (lms_channel && !near_integer)) ? CALIBRATE : QUALIFY;
@@ -203,20 +222,34 @@ module sequencer (
                                 state <= PRESET;
                             end else if (!calibrating) begin
                                 windows <= '0;
-                            end else if (windows == 5'(CAL_WINDOWS - 1)) begin
-                                // End the calibration once g has stopped moving
-                                windows <= '0;
-                                blocks  <= blocks + 1'b1;
-                                g_mark  <= g;
-                                if (g_change < 16'(CAL_TOLERANCE) || lms_fail ||
-                                    blocks == 6'(CAL_BLOCKS - 1)) begin
-                                    calibrating <= 1'b0;
-                                    calibrated  <= 1'b1;
-                                    timer       <= 9'(PRESET_CYCLES - 1);
-                                    state       <= PRESET;
-                                end
                             end else begin
-                                windows <= windows + 1'b1;
+                                if (averaging)
+                                    g_sum <= g_sum + {8'd0, g};
+                                if (windows != 5'(CAL_WINDOWS - 1)) begin
+                                    windows <= windows + 1'b1;
+                                end else begin
+                                    windows <= '0;
+                                    g_mark  <= g;
+                                    if (lms_fail || averaged) begin
+                                        // End the calibration with the mean, or at once on a failure
+                                        use_mean    <= averaged && !lms_fail;
+                                        averaging   <= 1'b0;
+                                        calibrating <= 1'b0;
+                                        calibrated  <= 1'b1;
+                                        timer       <= 9'(PRESET_CYCLES - 1);
+                                        state       <= PRESET;
+                                    end else if (averaging) begin
+                                        mean_blocks <= mean_blocks + 1'b1;
+                                    end else begin
+                                        // Average g once it has stopped moving; the sum starts at half an LSB of the mean
+                                        blocks <= blocks + 1'b1;
+                                        if (g_change < 16'(CAL_TOLERANCE) || blocks == 6'(CAL_BLOCKS - 1)) begin
+                                            averaging   <= 1'b1;
+                                            mean_blocks <= '0;
+                                            g_sum       <= 23'(2 ** (MEAN_SHIFT - 1));
+                                        end
+                                    end
+                                end
                             end
                         end
 
