@@ -117,11 +117,14 @@ def dtc_jitter_psd():
 
 # Tail-source noise: the oscillator's 2.77 MHz/mA of tail current (model
 # bench, typ) and a white 4e-18 A2/Hz with a 1/f corner at 300 kHz, near
-# what the bench's common-mode .noise gave at typ
+# what the bench's common-mode .noise gave at typ; near 2 f0 the tail's
+# sensitivity of 6.1e11 rad/C from the kicks of the same run, and a
+# density of 1e-22 A2/Hz (assumed)
 def tail_noise():
     f = np.logspace(4, 8, 21)
     density = 4e-18 * (1 + 3e5 / f)
-    return {"f_hz": f.tolist(), "a2_per_hz": density.tolist(), "hz_per_a": 2.77e9}
+    return {"f_hz": f.tolist(), "a2_per_hz": density.tolist(), "hz_per_a": 2.77e9,
+            "a2_per_hz_2f0": 1e-22, "isf2_rad_per_c": 6.1e11}
 
 
 # Oscillator noise: the L(1 MHz) budget of -110 dBc/Hz (architecture,

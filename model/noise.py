@@ -21,7 +21,7 @@ SUPPLY_DENSITY_V = 100e-9
 PFD_JITTER_S = 100e-15
 COUNTER_JITTER_S = 100e-15
 
-SOURCES = ["oscillator", "tail", "pump", "r1", "edges", "dtc_residue", "supply"]
+SOURCES = ["oscillator", "tail", "tail_2f0", "pump", "r1", "edges", "dtc_residue", "supply"]
 
 
 def interpolate_log(f_table, y_table, f, slope_ends=False):
@@ -78,6 +78,9 @@ def spectra(params, channel, f, fractional=True):
       oscillator   S_vco |1 / (1 + G)|^2
       tail         Ki^2 i^2 / f^2 |1 / (1 + G)|^2, the tail current's noise i^2
                    moving the frequency by Ki (Hz/A) in common mode
+      tail_2f0     c2^2 i2^2 / (2 (2 pi f)^2) |1 / (1 + G)|^2, the tail's noise i2^2
+                   near 2 f0 mixed down by the second harmonic c2 (rad/C) of
+                   its sensitivity
       pump, bias   i^2 (2 pi N / Icp)^2 |G / (1 + G)|^2, i^2 scaled with Icp
                    on a channel with its own pump current
       R1           4 k T R1 |C1 / (s R1 C1 C2 + Ctot)|^2 |2 pi K / s|^2 |1 / (1 + G)|^2
@@ -108,6 +111,11 @@ def spectra(params, channel, f, fractional=True):
         raise ValueError("noise: the parameters lack tail_noise")
     density = interpolate_log(tail["f_hz"], tail["a2_per_hz"], f)
     result["tail"] = (float(tail["hz_per_a"]) / f) ** 2 * density * high
+    for key in ("a2_per_hz_2f0", "isf2_rad_per_c"):
+        if key not in tail:
+            raise ValueError(f"noise: the parameters lack tail_noise.{key}")
+    result["tail_2f0"] = (float(tail["isf2_rad_per_c"]) ** 2 * float(tail["a2_per_hz_2f0"])
+                          / (2 * (TWO_PI * f) ** 2) * high)
 
     # Pump and bias
     density = interpolate_log(params["pump_noise"]["f_hz"],

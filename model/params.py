@@ -110,6 +110,11 @@ def check(params, plant_only=False):
         if not isinstance(tail, dict) or "hz_per_a" not in tail:
             raise ParamsError("tail_noise: missing")
         finite(tail["hz_per_a"], "tail_noise.hz_per_a")
+        for key in ("a2_per_hz_2f0", "isf2_rad_per_c"):
+            if key not in tail:
+                raise ParamsError(f"tail_noise.{key}: missing")
+            if finite(tail[key], f"tail_noise.{key}") < 0:
+                raise ParamsError(f"tail_noise.{key}: must not be negative")
         tables.append(("tail_noise", "a2_per_hz"))
     for name, key in tables:
         table = params.get(name)

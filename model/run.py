@@ -28,6 +28,8 @@ def jitter_figures(params, folder):
         labels = ", ".join(f"{key} {value * 1e12:.3f}" for key, value in parts.items())
         report(f"model: {name} at N.f {worst['nf']} (an estimate from simulated "
                f"sensitivities and device noise): {labels} ps")
+        report(f"model: {name}: the tail's noise near 2 f0 takes {parts['tail_2f0'] * 1e12:.3f} ps "
+               f"of {total * 1e12:.3f} ps, {100 * (parts['tail_2f0'] / total) ** 2:.2f} % of the power")
     noise.write_table(params, os.path.join(folder, "phase_noise_by_source.txt"))
     return result
 

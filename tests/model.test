@@ -245,4 +245,55 @@ test tail-push-point-short {a run that ends before the window fails} -body {
     model::tail_push_point {0 1e-9 2e-9} {0 1 0} {0.9 0.9 0.9} 2.9
 } -returnCodes error -match glob -result {*cycles in the push window*}
 
+test harmonic-known {a sine of amplitude 3 at twice the cycle, with an offset of 0.5, in either phase} -body {
+    set values {}
+    set shifted {}
+    for {set k 0} {$k < 64} {incr k} {
+        set x [expr {2 * acos(-1) * $k / 64.0}]
+        lappend values [expr {0.5 + 3 * cos(2 * $x)}]
+        lappend shifted [expr {0.5 - 3 * sin(2 * $x + 0.4)}]
+    }
+    list [near [model::harmonic $values 2] 3.0 1e-9] [near [model::harmonic $shifted 2] 3.0 1e-9] \
+        [near [model::harmonic $values 0] 0.5 1e-9] [near [model::harmonic $values 1] 0.0 1e-9]
+} -result {1 1 1 1}
+
+test harmonic-short {four samples cannot give the second harmonic} -body {
+    model::harmonic {1 0 1 0} 2
+} -returnCodes error -match glob -result {*cannot resolve harmonic 2*}
+
+test harmonic-level-known {6e11 rad/C and 1e-22 A^2/Hz give -126.42 dBc/Hz at 1 MHz and -160.40 at 50 MHz} -body {
+    list [near [model::harmonic_level 6e11 1e-22 1e6] -126.42 0.02] [near [model::harmonic_level 6e11 1e-22 50e6] -160.40 0.02]
+} -result {1 1}
+
+test harmonic-level-garbled {a missing density fails} -body {
+    model::harmonic_level 6e11 {} 1e6
+} -returnCodes error -match glob -result {*}
+
+test tail-isf-hard-switching {a cosine sensitivity steered by a large base swing gives |cos| / 2: c0 A / pi, c2 2 A / (3 pi)} -body {
+    set phases {}
+    set sensitivity {}
+    set drive {}
+    for {set k 0} {$k < 40} {incr k} {
+        set x [expr {($k + 0.5) / 40.0}]
+        lappend phases $x
+        lappend sensitivity [expr {1e12 * cos(2 * acos(-1) * $x)}]
+        lappend drive [expr {5.0 * cos(2 * acos(-1) * $x)}]
+    }
+    set isf [model::tail_isf $phases $sensitivity $phases $drive 27 512]
+    set pi [expr {acos(-1)}]
+    list [near [model::harmonic $isf 0] [expr {1e12 / $pi}] 2e9] [near [model::harmonic $isf 2] [expr {2e12 / (3 * $pi)}] 4e9]
+} -result {1 1}
+
+test tail-isf-swapped-drive {a swapped base difference turns the sign, not the size} -body {
+    set phases {0.0 0.25 0.5 0.75}
+    set sensitivity {1e12 0 -1e12 0}
+    set plus [model::tail_isf $phases $sensitivity $phases {1 0 -1 0} 27 64]
+    set minus [model::tail_isf $phases $sensitivity $phases {-1 0 1 0} 27 64]
+    list [near [model::harmonic $plus 2] [model::harmonic $minus 2] 1.0] [expr {[model::harmonic $plus 0] > 0}] [expr {[model::harmonic $minus 0] < 0}]
+} -result {1 1 1}
+
+test tail-isf-garbled {a base difference of the wrong length fails} -body {
+    model::tail_isf {0.0 0.5} {1e12 -1e12} {0.0 0.5} {1} 27
+} -returnCodes error -match glob -result {*a value at each*}
+
 cleanupTests

@@ -537,6 +537,22 @@ proc model::tank_bases {} {
     return $bases
 }
 
+# Base of the pair's device on each tank end, as a dict of tank end to base node
+proc model::pair_bases {} {
+    set text "\n[spice::read_file [spice::env NETLIST]]"
+    if {![regexp -nocase -- {\n\.subckt[ \t]+?vco[ \t](.*?)\n\.ends} $text -> body]} { error "the netlist holds no .subckt vco" }
+    set bases [dict create]
+    foreach line [split $body \n] {
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] >= 5 && [string match -nocase x* [lindex $words 0]] && [lsearch -nocase $words npn13G2] >= 0
+            && [lindex $words 1] in {outp outn} && ![dict exists $bases [lindex $words 1]]} {
+            dict set bases [lindex $words 1] xvco.[lindex $words 2]
+        }
+    }
+    if {[dict size $bases] != 2} { error "the oscillator's pair has no device on each tank end" }
+    return $bases
+}
+
 # Node of the oscillator that sets the varactors' bias: the terminal of a varactor (an
 # rfmode=1 device) that is neither tank end
 proc model::tuning_node {} {
@@ -702,6 +718,8 @@ proc model::noise_deck {band vctrl nodes points f0} {
     append body "[spectral_plot]wrdata $dir/tuning_noise.txt inoise_spectrum\n"
     append body "noise v(common) vctrl dec $noise_points $noise_start $noise_stop 1\n"
     append body "[spectral_plot]write $dir/tail_noise.raw\n"
+    append body "noise v(common) vctrl lin 3 [format %.6e [expr {1.9 * $f0}]] [format %.6e [expr {2.1 * $f0}]] 1\n"
+    append body "[spectral_plot]write $dir/tail_noise_2f0.raw\n"
     append body ".endc\n"
     return $body
 }
@@ -884,6 +902,53 @@ proc model::device_density {table patterns} {
     return [list $density $devices]
 }
 
+# Amplitude of harmonic n of a periodic function sampled at evenly spread phases of its cycle
+proc model::harmonic {values n} {
+    set count [llength $values]
+    if {$count < 2 * $n + 1} { error "$count samples cannot resolve harmonic $n" }
+    measure::numbers "the samples" $values $count
+    set pi [expr {acos(-1)}]
+    set re 0.0
+    set im 0.0
+    set k 0
+    foreach value $values {
+        set x [expr {2.0 * $pi * $n * $k / $count}]
+        set re [expr {$re + $value * cos($x)}]
+        set im [expr {$im - $value * sin($x)}]
+        incr k
+    }
+    if {$n == 0} { return [expr {$re / $count}] }
+    return [expr {2.0 * hypot($re, $im) / $count}]
+}
+
+# Sensitivity of the phase to the tail current (rad per coulomb) at evenly spread phases of
+# the cycle, from the tank's sensitivity (rad/C at the kicks' phases) and the pair's base
+# difference (V at the bias points' phases): a tail current i reaches the tank ends as
+# i (1 + s) / 2 and i (1 - s) / 2, with s = tanh of the base difference over 2 VT, so its
+# differential part is a kick of i s / 2. The common-mode half is left out.
+proc model::tail_isf {phases sensitivity drive_phases drive temp {samples 256}} {
+    measure::numbers "the temperature" [list $temp]
+    if {[llength $drive] != [llength $drive_phases] || [llength $drive] < 2} { error "the base difference needs a value at each of two or more phases" }
+    set thermal [expr {1.380649e-23 * ($temp + 273.15) / 1.602176634e-19}]
+    set values {}
+    for {set k 0} {$k < $samples} {incr k} {
+        set x [expr {double($k) / $samples}]
+        set h [periodic_at $phases $sensitivity $x]
+        set v [periodic_at $drive_phases $drive $x]
+        lappend values [expr {$h * tanh($v / (2.0 * $thermal)) / 2.0}]
+    }
+    return $values
+}
+
+# Base difference of the pair, outp's device less outn's, at the kicked cycle's bias points
+proc model::pair_drive {kicked bases} {
+    set nodes [concat outp outn [tank_bases]]
+    set p_at [lsearch -exact $nodes [dict get $bases outp]]
+    set n_at [lsearch -exact $nodes [dict get $bases outn]]
+    if {$p_at < 2 || $n_at < 2} { error "the pair's bases are not among the tank's held nodes" }
+    return [lmap row [dict get $kicked points] { expr {[lindex $row $p_at] - [lindex $row $n_at]} }]
+}
+
 # Phase noise L(f) in dBc/Hz of a current noise density (A^2/Hz) that moves the frequency by gain (Hz/A)
 proc model::fm_level {gain density f} {
     measure::numbers "the gain, density and offset" [list $gain $density $f] 3
@@ -926,9 +991,19 @@ proc model::tail_push_point {times differential centre drive} {
     return [list [expr {($drive - $level) / $tail_push_ohm}] $frequency]
 }
 
+# Phase noise L(f) in dBc/Hz of a current noise density (A^2/Hz) near harmonic n of the
+# oscillator, through the sensitivity's harmonic c_n (rad/C): L = c_n^2 S / (4 (2 pi f)^2)
+proc model::harmonic_level {coefficient density f} {
+    measure::numbers "the coefficient, density and offset" [list $coefficient $density $f] 3
+    if {$density <= 0 || $f <= 0} { error "the density and the offset must be positive" }
+    set omega [expr {2.0 * acos(-1) * $f}]
+    return [expr {10.0 * log10($coefficient * $coefficient * $density / (4.0 * $omega * $omega))}]
+}
+
 # Frequency gain of the tail current from the push runs, and the tail's current noise from
-# the common mode of the held tank; with the FM level that they give
-proc model::tail_results {} {
+# the common mode of the held tank; with the FM level that they give. Near 2 f0 the tail's
+# noise is weighed by the second harmonic of its sensitivity from the kicks.
+proc model::tail_results {f0 kicked} {
     variable tail_push_drives
     variable tail_devices
     set dir [spice::dir]
@@ -954,7 +1029,20 @@ proc model::tail_results {} {
     set l1mhz [level_at $offsets $levels 1e6]
     puts stderr [format "bench: tail gain %.2f MHz/mA, noise %.3g A/rtHz at 1 MHz from %d devices, L(1 MHz) %.1f dBc/Hz" \
         [expr {$gain / 1e9}] [expr {sqrt([measure::value_at $offsets $density 1e6])}] [llength $devices] $l1mhz]
-    return [dict create hz_per_a $gain f_hz $offsets a2_per_hz $density l1mhz_dbc $l1mhz]
+
+    # Weigh the noise near 2 f0 by the second harmonic of the tail's sensitivity
+    set table [read_raw $dir/tail_noise_2f0.raw "Noise Spectral Density Curves"]
+    lassign [device_density $table $tail_devices] near
+    set density_2f0 [measure::value_at [dict get $table frequency] $near [expr {2.0 * $f0}]]
+    set isf [tail_isf [dict get $kicked phases] [dict get $kicked sensitivity] [dict get $kicked noise_phases] \
+        [pair_drive $kicked [pair_bases]] [spice::temp]]
+    set c0 [harmonic $isf 0]
+    set c2 [harmonic $isf 2]
+    set l2f0 [harmonic_level $c2 $density_2f0 1e6]
+    puts stderr [format "bench: tail sensitivity %.3g rad/pC mean (%.2f MHz/mA), %.3g rad/pC at 2 f0; noise %.3g A/rtHz at 2 f0, L(1 MHz) %.1f dBc/Hz" \
+        [expr {$c0 * 1e-12}] [expr {$c0 / (2.0 * acos(-1)) / 1e9}] [expr {$c2 * 1e-12}] [expr {sqrt($density_2f0)}] $l2f0]
+    return [dict create hz_per_a $gain f_hz $offsets a2_per_hz $density l1mhz_dbc $l1mhz \
+        a2_per_hz_2f0 $density_2f0 isf2_rad_per_c $c2 isf0_rad_per_c $c0 l2f0_dbc $l2f0]
 }
 
 # Kicks, bias points and .noise of the tank at one band and control voltage, one after the other
@@ -1239,7 +1327,7 @@ proc model::measure {} {
         set log [model::finish [model::tank_noise_start $band $vctrl $f0 $kicked]]
         set oscillator [model::tank_noise_results $log $kicked $f0 [dict get $middle kvco_hz_per_v]]
         model::finish [model::tail_push_start $band $vctrl]
-        set tail [model::tail_results]
+        set tail [model::tail_results $f0 $kicked]
         set dtc [model::dtc]
     } message]} {
         model::abandon $running $message
@@ -1259,7 +1347,7 @@ proc model::measure {} {
         [format "icp: mean of up and down at code %d with vctrl held at 0.60 V; step from code %d" $model::cp_code [expr {$model::cp_code + 1}]] \
         [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, weighted by the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
         [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is in tail_noise" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
-        [format "tail_noise: hz_per_a from two runs of %.0f ns of the tank with current led into the centre tap from %s V through %.0f kohm, frequency and current over %.0f to %.0f ns; a2_per_hz is .noise of the summed currents of the held tank (last bias point) from the devices %s; the tail's noise near 2 f0 is not included" \
+        [format "tail_noise: hz_per_a from two runs of %.0f ns of the tank with current led into the centre tap from %s V through %.0f kohm, frequency and current over %.0f to %.0f ns; a2_per_hz is .noise of the summed currents of the held tank (last bias point) from the devices %s; a2_per_hz_2f0 is the same at 2 f0 (from 1.9 to 2.1 f0), and isf2_rad_per_c the second harmonic of the tail's sensitivity, the tank's kicks times half the pair's steering tanh of the base difference over 2 VT at the bias points" \
             [expr {$model::tail_push_stop * 1e9}] [join $model::tail_push_drives " and "] [expr {$model::tail_push_ohm / 1e3}] \
             [expr {$model::tail_push_settle * 1e9}] [expr {$model::tail_push_stop * 1e9}] [join $model::tail_devices " "]] \
         [format "dtc: delays at the codes listed, step and INL from a least-squares line; pushing is the magnitude at code %d from a run at vdd - 10 mV; jitter_s is the rms of an edge's time and jitter_psd the density of the edge sequence up to fref/2, the part above folded in as white noise; both from the held comparator's output noise density (.noise at code 0, div high, ramp held at the trip through %g ohm, %.0f kHz to %.0f GHz) over the least slew of sense at vdd/2 in the delay run, and the ramp current's noise density weighted by span^2 sinc^2 over the longest ramp (div's edge to the trip of sense) and divided by the ramp current" \
@@ -1278,7 +1366,8 @@ proc model::measure {} {
         dtc [dict create codes [dict get $dtc codes] delays_s [dict get $dtc delays_s] step_s [dict get $dtc step_s] \
             inl_s [dict get $dtc inl_s] jitter_s [dict get $dtc jitter_s] pushing_s_per_v [dict get $dtc pushing_s_per_v] \
             jitter_psd [dict create f_hz [dict get $dtc psd_f_hz] s2_per_hz [dict get $dtc psd_s2_per_hz]]] \
-        tail_noise [dict create f_hz [dict get $tail f_hz] a2_per_hz [dict get $tail a2_per_hz] hz_per_a [dict get $tail hz_per_a]] \
+        tail_noise [dict create f_hz [dict get $tail f_hz] a2_per_hz [dict get $tail a2_per_hz] hz_per_a [dict get $tail hz_per_a] \
+            a2_per_hz_2f0 [dict get $tail a2_per_hz_2f0] isf2_rad_per_c [dict get $tail isf2_rad_per_c]] \
         kpush_hz_per_v [dict get $pushing kpush_hz_per_v] outbuf_pushing_s_per_v [dict get $pushing outbuf_pushing_s_per_v] \
         refbuf_delay_s [dict get $edges refbuf_delay_s] feedback_delay_s [dict get $dtc delay0_s] \
         netlist [file normalize [spice::env NETLIST]] notes $notes]
@@ -1300,6 +1389,7 @@ proc model::measure {} {
     lappend figures [list dtc_comparator_jitter_fs [expr {[dict get $dtc comparator_jitter_s] * 1e15}] "the DTC's .noise and delay run"]
     lappend figures [list tail_push_mhz_per_ma [expr {[dict get $tail hz_per_a] / 1e9}] "the tail push runs"]
     lappend figures [list tail_l1mhz_dbc [dict get $tail l1mhz_dbc] "the tail push runs and the tank's .noise"]
+    lappend figures [list tail_2f0_l1mhz_dbc [dict get $tail l2f0_dbc] "the kicks and the tank's .noise at 2 f0"]
     lappend figures [list feedback_delay_ps [expr {[dict get $dtc delay0_s] * 1e12}] "the DTC at code 0"]
     lappend figures [list refbuf_delay_ps [expr {[dict get $edges refbuf_delay_s] * 1e12}] "the reference path run"]
     lappend figures [list r1_kohm [expr {[dict get $filter r1_ohm] / 1e3}] "the filter's AC response"]
@@ -1352,7 +1442,7 @@ proc model::write_params {path params} {
         bands {dict {band {list int} f_low_hz {list num} f_mid_hz {list num} f_high_hz {list num}}} \
         dtc {dict {codes {list int} delays_s {list num} step_s num inl_s {list num} jitter_s num pushing_s_per_v num
             jitter_psd {dict {f_hz {list num} s2_per_hz {list num}}}}} \
-        tail_noise {dict {f_hz {list num} a2_per_hz {list num} hz_per_a num}} \
+        tail_noise {dict {f_hz {list num} a2_per_hz {list num} hz_per_a num a2_per_hz_2f0 num isf2_rad_per_c num}} \
         kpush_hz_per_v num outbuf_pushing_s_per_v num refbuf_delay_s num feedback_delay_s num \
         netlist str notes {list str}]]
     spice::write_file $path "[json $params $type]\n"

@@ -84,6 +84,30 @@ class Sources(unittest.TestCase):
         doubled = dict(self.params, tail_noise=tail_table(gain=-1e11))
         self.assertAlmostEqual(noise.spectra(doubled, channel, f)["tail"][0] / single, 4.0, places=9)
 
+    def test_tail_2f0_known_level(self):
+        # c2 6e11 rad/C and 1e-22 A^2/Hz near 2 f0 give L(50 MHz) = 10 log10(c2^2 i^2 / (4 w^2))
+        # = -160.4 dBc/Hz, where the loop no longer suppresses it
+        print("noise: 1e-22 A^2/Hz near 2 f0 through 6e11 rad/C is -160.4 dBc/Hz at 50 MHz")
+        channel = self.params["channels"][0]
+        params = dict(self.params, tail_noise=tail_table(density_2f0=1e-22, isf2=6e11))
+        parts = noise.spectra(params, channel, np.array([1e4, 5e7]))
+        self.assertAlmostEqual(10 * math.log10(parts["tail_2f0"][1] / 2), -160.4, delta=0.1)
+        self.assertLess(parts["tail_2f0"][0], 6e11 ** 2 * 1e-22 / (4 * (2 * math.pi * 1e4) ** 2) / 100)
+
+        # Doubling the coefficient quadruples it, and the table's own tail part is untouched
+        doubled = dict(self.params, tail_noise=tail_table(density_2f0=1e-22, isf2=1.2e12))
+        self.assertAlmostEqual(noise.spectra(doubled, channel, np.array([5e7]))["tail_2f0"][0] / parts["tail_2f0"][1],
+                               4.0, places=6)
+        self.assertEqual(parts["tail"][1], noise.spectra(self.params, channel, np.array([1e4, 5e7]))["tail"][1])
+
+    def test_tail_2f0_missing_fails(self):
+        print("noise: a tail table without its 2 f0 density or coefficient fails")
+        for key in ("a2_per_hz_2f0", "isf2_rad_per_c"):
+            table = tail_table()
+            del table[key]
+            with self.assertRaises(ValueError):
+                noise.spectra(dict(self.params, tail_noise=table), self.params["channels"][0], np.array([1e6]))
+
     def test_tail_missing_fails(self):
         print("noise: parameters without tail_noise fail")
         params = dict(self.params)

@@ -79,6 +79,15 @@ class ParamsFile(unittest.TestCase):
         broken["tail_noise"]["a2_per_hz"] = broken["tail_noise"]["a2_per_hz"][:-1]
         cases.append(broken)
         broken = copy.deepcopy(self.good)
+        del broken["tail_noise"]["a2_per_hz_2f0"]
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["tail_noise"]["isf2_rad_per_c"] = math.nan
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["tail_noise"]["a2_per_hz_2f0"] = -1e-22
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
         del broken["dtc"]["jitter_psd"]
         cases.append(broken)
         broken = copy.deepcopy(self.good)
