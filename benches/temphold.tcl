@@ -4,15 +4,16 @@ set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
 source [file join $here lib vco.tcl]
+source [file join $here lib dtc.tcl]
+source [file join $here lib model.tcl]
 source [file join $here lib temphold.tcl]
 
-spice::require_transistors {vco vcobuf presc cml2cmos outbuf bias}
+spice::require_transistors {vco vcobuf presc cml2cmos outbuf bias cp lpf dtc}
 
 set temperatures {-40 105}
 set channels {3.75e9 3.9375e9}
 set controls {0.35 0.475 0.60 0.725 0.85}
 set centre 0.60
-set icp 240e-6
 set fref 125e6
 
 # Time six cycles a point, which holds each frequency to about 0.4 MHz
@@ -72,6 +73,11 @@ foreach temp $temperatures {
     }
 }
 
+# Measure the pump, the filter and the DTC's delay at each temperature
+foreach temp $temperatures {
+    set parts($temp) [temphold::loop_parts $temp]
+}
+
 # Hold each chosen band at the other temperature
 set reached {}
 set bandwidths {}
@@ -85,9 +91,11 @@ foreach from $temperatures to [lreverse $temperatures] {
             set kvco [dict get $held kvco]
             set drift [expr {[temphold::frequency $curve($to,$band) [dict get $start vctrl]] - $target}]
             set n [expr {$target / $fref}]
-            set bandwidth [temphold::bandwidth $kvco $icp $n]
-            puts stderr [format "bench: %.4f GHz, band %d chosen at %g C (vctrl %.3f V), held at %g C: vctrl %.3f V, K %.1f MHz/V, drift %+.2f MHz, bandwidth %.3f MHz" \
-                [expr {$target / 1e9}] $band $from [dict get $start vctrl] $to $vctrl [expr {$kvco / 1e6}] [expr {$drift / 1e6}] $bandwidth]
+            set loop [temphold::bandwidth $kvco $n $band $parts($to)]
+            set bandwidth [dict get $loop bw_mhz]
+            puts stderr [format "bench: %.4f GHz, band %d chosen at %g C (vctrl %.3f V), held at %g C: vctrl %.3f V, K %.1f MHz/V, drift %+.2f MHz, pump code %d (%.1f uA), bandwidth %.3f MHz" \
+                [expr {$target / 1e9}] $band $from [dict get $start vctrl] $to $vctrl [expr {$kvco / 1e6}] [expr {$drift / 1e6}] \
+                [dict get $loop cp_code] [dict get $loop icp_ua] $bandwidth]
             lappend reached $vctrl
             lappend bandwidths $bandwidth
             lappend drifts [expr {abs($drift) / 1e6}]
@@ -98,6 +106,6 @@ foreach from $temperatures to [lreverse $temperatures] {
 # Print the figures
 spice::figure vctrl_min_v [tcl::mathfunc::min {*}$reached] "vctrl that holds the channel with the band chosen at the other end"
 spice::figure vctrl_max_v [tcl::mathfunc::max {*}$reached] "vctrl that holds the channel with the band chosen at the other end"
-spice::figure bw_min_mhz [tcl::mathfunc::min {*}$bandwidths] "model.loop at the operating points held, Icp 240 uA"
-spice::figure bw_max_mhz [tcl::mathfunc::max {*}$bandwidths] "model.loop at the operating points held, Icp 240 uA"
+spice::figure bw_min_mhz [tcl::mathfunc::min {*}$bandwidths] "model.loop at the operating points held, the pump at the band's code, filter and DTC delay measured at that temperature"
+spice::figure bw_max_mhz [tcl::mathfunc::max {*}$bandwidths] "model.loop at the operating points held, the pump at the band's code, filter and DTC delay measured at that temperature"
 spice::figure drift_mhz_max [tcl::mathfunc::max {*}$drifts] "frequency moved from -40 to 105 C or back, band and vctrl held"

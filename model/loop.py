@@ -8,6 +8,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from model import defaults
+from model import logic
 from model import params as paramfile
 
 TWO_PI = 2 * math.pi
@@ -134,17 +135,36 @@ def main(argv=None):
     parser.add_argument("--fref", type=float, default=defaults.FREF_HZ)
     parser.add_argument("--delay", type=float, default=2.0e-9,
                         help="feedback path delay, s")
+    parser.add_argument("--band", type=int,
+                        help="oscillator band: take the pump current at the logic's code for it")
+    parser.add_argument("--icp-code", type=int, default=logic.PUMP_RESET,
+                        help="pump code at which --icp was measured")
+    parser.add_argument("--icp-step", type=float,
+                        help="pump current a code, A (with --band)")
     args = parser.parse_args(argv)
     try:
-        loop = Loop(args.kvco, args.icp, args.n, args.r1, args.c1, args.c2,
+        icp = args.icp
+        code = None
+        if args.band is not None:
+            if not 0 <= args.band <= 31:
+                raise ValueError("loop: band must lie in 0 to 31")
+            if args.icp_step is None:
+                raise ValueError("loop: --band needs --icp-step")
+            code = logic.pump_code(logic.PUMP_RESET, args.band)
+            icp = paramfile.pump_current({"icp_a": args.icp, "icp_code": args.icp_code,
+                                          "icp_step_a": args.icp_step}, code)
+        loop = Loop(args.kvco, icp, args.n, args.r1, args.c1, args.c2,
                     args.fref, args.delay)
         bw = loop.bandwidth()
         pm = loop.phase_margin()
-    except ValueError as error:
+    except (ValueError, paramfile.ParamsError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"bw_mhz = {bw / 1e6:.4f}")
     print(f"pm_deg = {pm:.3f}")
+    if code is not None:
+        print(f"cp_code = {code}")
+        print(f"icp_ua = {icp * 1e6:.3f}")
     return 0
 
 

@@ -4,6 +4,8 @@ package require tcltest
 namespace import ::tcltest::*
 source [file join [file dirname [info script]] .. benches lib measure.tcl]
 source [file join [file dirname [info script]] .. benches lib vco.tcl]
+source [file join [file dirname [info script]] .. benches lib spice.tcl]
+source [file join [file dirname [info script]] .. benches lib model.tcl]
 source [file join [file dirname [info script]] .. benches lib temphold.tcl]
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
@@ -109,5 +111,39 @@ test temperature-asked {a log at the temperature asked for passes, another fails
 test temperature-none {a log with no analysis fails} -body {
     vco::check_temperature deck "no analysis here\n" 27
 } -returnCodes error -match glob -result {deck ran no analysis}
+
+# Loop parts and bandwidth
+
+test pump-results {240 uA up and down at the code and 255 uA at the next give a 15 uA step} -body {
+    set parts [temphold::pump_results "up_code = 2.4e-4\ndn_code = -2.4e-4\nup_above = 2.55e-4\ndn_above = -2.55e-4\n"]
+    list [near [dict get $parts icp_a] 240e-6 1e-12] [near [dict get $parts icp_step_a] 15e-6 1e-12]
+} -result {1 1}
+
+test pump-results-swapped {a pump whose up current flows the wrong way fails} -body {
+    temphold::pump_results "up_code = -2.4e-4\ndn_code = -2.4e-4\nup_above = 2.55e-4\ndn_above = -2.55e-4\n"
+} -returnCodes error -match glob -result {the pump sources*}
+
+test pump-results-missing {a log without the next code's currents fails} -body {
+    temphold::pump_results "up_code = 2.4e-4\ndn_code = -2.4e-4\n"
+} -returnCodes error -match glob -result {no value of up_above*}
+
+set parts {icp_a 240e-6 icp_step_a 15e-6 r1_ohm 4.5e3 c1_f 60e-12 c2_f 4e-12 delay_s 1.2e-9}
+
+test bandwidth-band-code {band 20 (code 17) from 240 uA and band 5 (code 13) from 300 uA both run the loop at 255 uA} -body {
+    set high [temphold::bandwidth 1e8 30.5 20 $parts]
+    set low [temphold::bandwidth 1e8 30.5 5 [dict replace $parts icp_a 300e-6]]
+    list [dict get $high cp_code] [dict get $low cp_code] [near [dict get $high icp_ua] 255.0 1e-3] \
+        [near [dict get $high bw_mhz] [dict get $low bw_mhz] 1e-4]
+} -result {17 13 1 1}
+
+test bandwidth-more-current {twice the pump current widens the loop} -body {
+    set base [dict get [temphold::bandwidth 1e8 30.5 20 $parts] bw_mhz]
+    set doubled [dict get [temphold::bandwidth 1e8 30.5 20 [dict replace $parts icp_a 480e-6 icp_step_a 30e-6]] bw_mhz]
+    expr {$doubled > 1.5 * $base}
+} -result 1
+
+test bandwidth-missing-part {parts without the filter's R1 fail} -body {
+    temphold::bandwidth 1e8 30.5 20 [dict remove $parts r1_ohm]
+} -returnCodes error -match glob -result {the loop's parts lack r1_ohm}
 
 cleanupTests

@@ -104,17 +104,104 @@ proc temphold::gain {curve vctrl} {
     return $slope
 }
 
-# Closed-loop bandwidth in MHz from the phase-domain model
-proc temphold::bandwidth {kvco icp n} {
+# Closed-loop bandwidth in MHz from the phase-domain model, with the loop's parts at the
+# temperature held (a dict of loop_parts) and the pump at the logic's code for the band;
+# returns the bandwidth, the code and its current
+proc temphold::bandwidth {kvco n band parts} {
     variable root
-    measure::numbers "the loop inputs" [list $kvco $icp $n] 3
+    measure::numbers "the loop inputs" [list $kvco $n $band] 3
+    foreach key {icp_a icp_step_a r1_ohm c1_f c2_f delay_s} {
+        if {![dict exists $parts $key]} { error "the loop's parts lack $key" }
+        measure::numbers "the loop's $key" [list [dict get $parts $key]]
+    }
     set path $root
     if {[info exists ::env(PYTHONPATH)] && $::env(PYTHONPATH) ne ""} { append path : $::env(PYTHONPATH) }
-    if {[catch {exec env PYTHONPATH=$path python3 -m model.loop --kvco $kvco --icp $icp --n $n 2>@1} output]} {
+    set arguments [list --kvco $kvco --n $n --band $band --icp [dict get $parts icp_a] --icp-code $model::cp_code \
+        --icp-step [dict get $parts icp_step_a] --r1 [dict get $parts r1_ohm] --c1 [dict get $parts c1_f] \
+        --c2 [dict get $parts c2_f] --delay [dict get $parts delay_s]]
+    if {[catch {exec env PYTHONPATH=$path python3 -m model.loop {*}$arguments 2>@1} output]} {
         error "python3 -m model.loop failed: $output"
     }
-    if {![regexp -line {^\s*bw_mhz\s*=\s*(\S+)\s*$} $output -> bw] || ![string is double -strict $bw] || $bw != $bw} {
-        error "python3 -m model.loop printed no bandwidth: $output"
+    set result [dict create]
+    foreach name {bw_mhz cp_code icp_ua} {
+        if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output -> value] || ![string is double -strict $value] || $value != $value} {
+            error "python3 -m model.loop printed no $name: $output"
+        }
+        dict set result $name $value
     }
-    return $bw
+    return $result
+}
+
+# Finish a deck run at temp, which may differ from the corner's
+proc temphold::finish {handle temp} {
+    set name [lindex $handle 0]
+    if {[catch {spice::finish $handle} log]} {
+        if {![regexp {ran at \S+ C, not at the corner's} $log]} { error $log }
+        set log [spice::read_file [lindex $handle 2]]
+    }
+    vco::check_temperature $name $log $temp
+    return $log
+}
+
+# Pump current at the model's code and the next, with vctrl held at the centre, at temp
+proc temphold::pump_deck {temp} {
+    set vdd [spice::vdd]
+    set code $model::cp_code
+    set body "Vdd vdd 0 {vdd}\n[model::bias_lines $code]\nRcp_en high cp_en 1k\nRpreset 0 preset 1k\n"
+    foreach name {up upb dn dnb} level {0 {{vdd}} 0 {{vdd}}} {
+        append body "V$name ${name}_drive 0 $level\nR$name ${name}_drive $name 1k\n"
+    }
+    append body "Xcp up upb dn dnb ibias_cp cp_en preset vpre vctrl vdd 0 cp\nVhold vctrl 0 $model::centre\n"
+    append body "* run at $temp C, not at the corner's temperature\n.temp $temp\n.control\n"
+    foreach {name up dn at} [list up_code 1 0 $code dn_code 0 1 $code up_above 1 0 [expr {$code + 1}] dn_above 0 1 [expr {$code + 1}]] {
+        append body "alter vup dc = [expr {$up ? $vdd : 0}]\nalter vupb dc = [expr {$up ? 0 : $vdd}]\n"
+        append body "alter vdn dc = [expr {$dn ? $vdd : 0}]\nalter vdnb dc = [expr {$dn ? 0 : $vdd}]\n"
+        for {set bit 4} {$bit >= 0} {incr bit -1} {
+            append body "alter vcode$bit dc = [expr {($at >> $bit) & 1 ? $vdd : 0}]\n"
+        }
+        append body "op\nlet $name = i(vhold)\nprint $name\n"
+    }
+    append body ".endc\n"
+    return $body
+}
+
+# Mean of up and down at the code, and the step to the next code, from the pump deck's log
+proc temphold::pump_results {log} {
+    set up [spice::value $log up_code]
+    set down [expr {-[spice::value $log dn_code]}]
+    set up_above [spice::value $log up_above]
+    set down_above [expr {-[spice::value $log dn_above]}]
+    if {$up <= 0 || $down <= 0} { error "the pump sources [format %.3g $up] A up and [format %.3g $down] A down" }
+    set icp [expr {($up + $down) / 2.0}]
+    set step [expr {($up_above + $down_above) / 2.0 - $icp}]
+    if {$step <= 0} { error "the pump current does not rise from code $model::cp_code to the next" }
+    return [dict create icp_a $icp icp_step_a $step]
+}
+
+# The loop's parts at temp: the pump's current and step, the filter with its loads, and
+# the DTC's delay at code 0, as the model bench measures them at its corner
+proc temphold::loop_parts {temp} {
+    set filter_hz 2e6
+    set log [finish [spice::start temphold_pump_$temp [pump_deck $temp]] $temp]
+    set parts [pump_results $log]
+    set body "[model::filter_deck $filter_hz]\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
+    set log [finish [spice::start temphold_filter_$temp $body] $temp]
+    set parts [dict merge $parts [model::filter_results $log $filter_hz]]
+
+    # DTC at code 0 after its warmup codes, without the detectors, as in the model bench
+    set codes [concat $dtc::warmup {0}]
+    set table [file join [spice::dir] temphold_dtc_$temp.dat]
+    set stop [expr {$dtc::start + [llength $codes] * $dtc::period}]
+    set body "[dtc::body $codes {{vdd}} 0]\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
+    append body ".option method=trap trtol=0.05\n.tran 1n [format %.6e $stop] 0 1n\n"
+    append body ".control\nrun\nwrdata $table v(div) v(fb)\n.endc\n"
+    finish [spice::start temphold_dtc_$temp $body] $temp
+    lassign [spice::read_table $table] times div fb
+    set delays [dtc::edge_delays $times $div $fb [expr {[spice::vdd] / 2.0}] [llength $codes] [llength $dtc::warmup] temphold_dtc_$temp]
+    dict set parts delay_s [expr {[lindex $delays 0] * 1e-12}]
+    puts stderr [format "bench: at %g C the pump gives %.2f uA at code %d, %.2f uA a code; R1 %.3f kohm, C1 %.3f pF, C2 %.3f pF; DTC %.1f ps at code 0" \
+        $temp [expr {[dict get $parts icp_a] * 1e6}] $model::cp_code [expr {[dict get $parts icp_step_a] * 1e6}] \
+        [expr {[dict get $parts r1_ohm] / 1e3}] [expr {[dict get $parts c1_f] * 1e12}] [expr {[dict get $parts c2_f] * 1e12}] \
+        [expr {[dict get $parts delay_s] * 1e12}]]
+    return $parts
 }

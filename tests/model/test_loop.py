@@ -109,6 +109,26 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(figures["bw_mhz"]), 1.8840, delta=0.001)
         self.assertAlmostEqual(float(figures["pm_deg"]), 76.79, delta=0.02)
 
+    def test_band_takes_its_pump_code(self):
+        # Band 20 takes code 17: 240 uA at code 16 plus one step of 15 uA is 255 uA,
+        # so the figures equal those of --icp 255e-6; band 5 takes code 13, 195 uA
+        print("loop: --band takes the current at the logic's code for the band")
+        common = ["--kvco", "1e8", "--n", "30", "--c2", "1e-18", "--fref", "1e15", "--delay", "0"]
+        for band, code, current in ((20, 17, 255e-6), (5, 13, 195e-6)):
+            status, text = self.run_main(common + ["--icp", "240e-6", "--icp-step", "15e-6", "--band", str(band)])
+            self.assertEqual(status, 0)
+            figures = dict(line.split(" = ") for line in text.strip().splitlines())
+            self.assertEqual(int(figures["cp_code"]), code)
+            self.assertAlmostEqual(float(figures["icp_ua"]), current * 1e6, places=3)
+            _, plain = self.run_main(common + ["--icp", str(current)])
+            self.assertEqual(figures["bw_mhz"], dict(line.split(" = ") for line in plain.strip().splitlines())["bw_mhz"])
+
+    def test_band_without_step_fails(self):
+        print("loop: --band without --icp-step, or outside 0 to 31, fails")
+        common = ["--kvco", "1e8", "--icp", "240e-6", "--n", "30"]
+        self.assertNotEqual(self.run_main(common + ["--band", "20"])[0], 0)
+        self.assertNotEqual(self.run_main(common + ["--band", "32", "--icp-step", "15e-6"])[0], 0)
+
     def test_bad_arguments_fail(self):
         print("loop: command line fails on a missing or negative argument")
         self.assertNotEqual(self.run_main(["--kvco", "1e8", "--icp", "240e-6"])[0], 0)
