@@ -193,7 +193,9 @@ proc temphold::loop_parts {temp} {
     set table [file join [spice::dir] temphold_dtc_$temp.dat]
     set stop [expr {$dtc::start + [llength $codes] * $dtc::period}]
     set body "[dtc::body $codes {{vdd}} 0]\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
-    append body ".option method=trap trtol=0.05\n.tran 1n [format %.6e $stop] 0 1n\n"
+    # Shunt every node by 1 Tohm: at ss and -40 C the bias block's operating point failed
+    # to converge without it (the delay moves by under 0.1 ps where both converge)
+    append body ".option method=trap trtol=0.05 rshunt=1e12\n.tran 1n [format %.6e $stop] 0 1n\n"
     append body ".control\nrun\nwrdata $table v(div) v(fb)\n.endc\n"
     finish [spice::start temphold_dtc_$temp $body] $temp
     lassign [spice::read_table $table] times div fb
