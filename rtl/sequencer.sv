@@ -112,7 +112,7 @@ module sequencer (
 
     // Carry the mean of the averaged blocks out of the start-up calibration,
     // since a single snapshot of g still holds the LMS's wander
-    assign g_carried = use_mean ? g_sum[22:8] : g;
+    assign g_carried = use_mean ? g_sum[MEAN_SHIFT +: 15] : g;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
