@@ -448,6 +448,19 @@ Loop bandwidth over 3 MHz at fast process with one pump code
 The model bench at fast process gave a loop bandwidth of 2.31 to 3.06 MHz, over the 3 MHz limit (bandwidth_high), and 1.69 MHz at slow process, 13 % over the 1.5 MHz limit. The pump code was one register value (16) for every band, while the oscillator gain at the operating point is highest at fast process (up to 130 MHz/V in band 12) and lowest at slow (75 MHz/V in band 22), and the pump current, R1 and C1 move with the corner as well. The per-band pump code of the architecture had not been built. The pump code cp_code is now the PUMP register (the base, 16) plus an offset by band quarter (-3 for bands 0 to 7, -2 for 8 to 15, +1 for 16 to 23 and +2 for 24 to 31), clamped to 0 to 31 and registered once on ref (rtl/pump_code.sv, mirrored in model/logic.py). The model then gives 1.72 to 2.69 MHz over all three corners. Band 12 is used at fast process by the highest-gain channel and at typical process by a low-gain one, so no table by band alone leaves more than about 15 % at both ends. Seen in the model bench at typ, slow and fast (params.json of build/hand/modelbench-model-typ5, modelbench-model-slow3 and modelbench-model-fast3), rerun through ``python3 -m model.run`` in build/hand/pumptable-model-typ, pumptable-model-slow and pumptable-model-fast.
 
 
+Channel change error from the carried g and the DTC's INL
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The worst change in the CI run of 73c9002 was 30.0 to 31.0078 (word 512) at every corner, 1.18 ppm at typ and 1.62 ppm at fast against 1.0 ppm. On that near-integer channel LMS updates g only across a wrap, so the g carried from the start-up calibration sets the error at the lock flag. Three parts add up there, measured with model/channel.py and model/logic.py on that run's params.json, on noiseless changes as the row takes them. First, model/spur.py handed the change the g at lock on 30.375 while Logic(g=...) takes g as calibrated on 30.414, so every change carried 0.13 % too much g (a design failure of the model: calibrate now returns the g that the logic carries out of its calibration channel, and fails when there is none; 1.176 to 0.847 ppm at typ, 1.616 to 0.800 ppm at fast). Second, the calibration ended on a single snapshot of g while the sign-data LMS wanders by about 32 LSB rms with the DTC's measured jitter, with a correlation time of about 300 reference cycles; over eight noise seeds the carried g spread by 0.23 % rms at typ, and each 0.1 % of g moves the error by 0.4 to 0.9 ppm. Third, the loop traces the DTC's INL (0.27 ps at typ, 0.43 ps at slow) at the 977 kHz wrap rate, which leaves +0.64, +0.35 and +0.77 ppm at the flag at typ, fast and slow with g exact. The flag does not rise early: the error has settled to its INL pattern about 400 cycles before it.
+
+Four attempts were made on the second part, each on the CI run's params.json after the fix of the first (typ / fast, and the worst of eight calibration seeds):
+
+* A finer step (1/8 code) for 4 blocks after calibration: 0.500 / 1.349 ppm, seeds up to 1.62 / 1.52 ppm. The smaller step slows the wander but does not average it. Not kept.
+* The finer step for 16 blocks, carrying the mean of the 256 snapshots: 0.811 / 0.821 ppm, seeds up to 0.72 / 0.89 ppm. Not kept, because the next did as well with one step size.
+* The mean of 16 blocks at the calibration step (kept): once g moves by less than 2 codes over a block, or after 32 blocks, the calibration runs 16 more blocks, sums the g of each lock window and carries the mean into the scaling to the next channel. 0.764 / 0.725 ppm and 0.440 ppm at slow; seeds up to 0.72 / 0.70 ppm and 1.29 ppm at slow (seeds 7 and 8, with g 14117 and 14124 against 14128 to 14136 for the other six). The logic bench's cold start now locks after 221 us instead of 72 us, and the sequencer gains 29 registers, a 23-bit adder and a 15-bit multiplexer.
+* One more good lock window before the flag: 0.234 / 0.147 ppm, seeds up to 0.83 / 0.81 ppm, lock time 15.42 to 16.01 us. The later flag only moves the 32-period window to another phase of word 512's residue pattern, away from the wrap's step, which is a property of one word. Not kept.
+
+Seen in the model bench with the kept change (signoff sim, DTC extracted layout): lock_error_ppm 0.764, 0.440 and 0.725 at typ, slow and fast, and in the logic bench (every case passing, RTL and model agreeing on the lock cycle).
+
 Phase-domain model
 ------------------
 These entries come from the phase-domain model in model/ and its tests, on the built-in typical parameter set unless a run names another.
@@ -522,6 +535,14 @@ window 30 ns after the kick, as the vcobuf bench does. It then reads
 1.8 MHz/V at typ (N.f 30.75) and the supply spur of every path -38.8 dBc
 (-38.7 dBc at slow, -39.6 dBc at fast). Seen in the model bench at typ in the
 sign-off run of bfdc67b (before) and in hand runs at each corner (after).
+
+Tail noise near twice the oscillator frequency
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pair steers the tail's current to the two ends of the tank as i (1 + s) / 2 and i (1 - s) / 2, with s the tanh of the pair's base difference over 2 VT, so its differential part is a kick of i s / 2, and noise near 2 f0 is mixed down by the second harmonic c2 of that sensitivity: L(f) = c2^2 S(2 f0) / (4 (2 pi f)^2). The model bench takes S(2 f0) from a .noise of the held tank's common-mode current at 1.9 to 2.1 f0 and c2 from the kicks at the 16 bias points, and the model adds the source tail_2f0. The tank's own sensitivity has a second harmonic 70 times smaller (8.3e9 against 6.1e11 rad/C at typ), so the kicks alone would miss it. c2 reads 0.610, 0.673 and 0.556 rad/pC at typ, slow and fast, L(1 MHz) -118.7, -117.3 and -120.0 dBc/Hz, and the source takes 0.078 of 1.563 ps, 0.097 of 2.061 ps and 0.064 of 1.141 ps of the fractional jitter. The common-mode half of the steering is left out; its low-frequency mean (2.06 MHz/mA at typ) differs from the push runs' 2.77 MHz/mA, which the low-frequency tail source keeps. Seen in the model bench at typ, slow and fast (signoff sim, DTC extracted layout).
+
+Temperature-hold bandwidth at the band's pump code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The temperature-hold bench's bandwidth rows took a nominal 240 uA and the model's typical filter and feedback delay (review finding D4). The bench now measures, at each temperature held, the pump at code 16 and its step to code 17, the filter's R1, C1 and loaded C2, and the DTC's delay at code 0, and each bandwidth takes the pump at the logic's code for its band. At ss and -40 C the DTC deck found no operating point (the bias block's npn); a 1 Tohm rshunt on that deck alone lets it converge and moves the delay at 105 C by 0.0002 ps. At fast the least bandwidth is now 1.578 MHz against 1.5 MHz (1.741 MHz with 240 uA): 3.75 GHz sits in band 2, whose code 13 gives 233 uA at 105 C. At slow the rows read 1.861 to 2.637 MHz. Seen in hand runs of the temphold bench at slow and fast (DTC schematic).
 
 Closed-loop bench
 -----------------

@@ -322,13 +322,13 @@ the work that drew the DTC.
    * - D3
      - The oscillator's tail-source noise enters the tank in common mode, which the differential kicks do not weigh.
      - medium
-     - The model bench measures the tail pushing and the tail's noise, and the model adds the source ``tail``. Its noise near twice the oscillator frequency is not weighed (``model-tail-noise`` in ``signoff/pending``).
-     - Bench ``model``: ``tail_push_mhz_per_ma``, ``tail_l1mhz_dbc`` at every corner; ``tests/model.test``.
+     - The model bench measures the tail pushing and the tail's noise, and the model adds the source ``tail``. Since the issue of the flow it also weighs the tail's noise near twice the oscillator frequency through the second harmonic of the tail's sensitivity (source ``tail_2f0``, 0.078 ps of 1.563 ps of fractional jitter at typ); the common-mode half of the pair's steering is left out.
+     - Bench ``model``: ``tail_push_mhz_per_ma``, ``tail_l1mhz_dbc``, ``tail_2f0_l1mhz_dbc`` at every corner; ``tests/model.test``.
    * - D4
      - The temperature-hold bench's bandwidth rows use a nominal Icp of 240 uA and the model's typical filter and feedback delay, not the corner's pump current at the band's code.
      - medium
-     - Not mended: the bench runs no pump. The rows say so in their text, and the model bench's bandwidth rows use the measured current and code at every corner.
-     - Rows ``temperature_hold_bandwidth_low`` and ``_high`` (text); bench ``model``: ``bw_min_mhz``, ``bw_max_mhz``.
+     - Mended in the issue of the flow: the bench measures the pump at code 16 and its step, the filter and the DTC's delay at code 0 at each temperature held, and each bandwidth takes the pump at the logic's code for its band, as the model bench's rows do. At fast the least bandwidth reads 1.578 MHz (3.75 GHz in band 2, code 13, held at 105 C).
+     - Bench ``temphold`` (``bw_min_mhz``, ``bw_max_mhz``); tests ``bandwidth-band-code`` and ``pump-results`` in ``tests/temphold.test``.
    * - D5
      - vbc_max is 0.424 V at typ and 0.521 V at fast, over the 0.4 V that the plan names at 1.14 V cold.
      - low

@@ -162,7 +162,7 @@ Write 0 to ``CONTROL`` before the first commit to skip the calibration.
      - 321 cycles
      - binary search of the trim
    * - calibrate
-     - 384 cycles, or until g settles
+     - 384 cycles on a channel change; at start-up until g settles, then 16 more blocks of 16 lock windows (about 150 us)
      - LMS on a mid-range fractional channel with lock windows running
    * - qualify
      - 3 good lock windows
@@ -320,10 +320,17 @@ about 20 ref cycles, and loaded into the fb domain before the loop closes. Over
 30.0 to 31.5 the constant 30.8 leaves at most 0.12 % of g, so a near-integer
 channel after a calibration elsewhere starts within that of its own g.
 
-The start-up calibration ends when g moves by less than 2 codes over 16 lock
-windows, when ``lms_fail`` is set, or after 32 such blocks. ``lms_fail`` is set,
-and stays set until reset, when g has sat at a rail for 256 consecutive
-updates. LMS pauses while the reference is missing.
+Once g moves by less than 2 codes over a block of 16 lock windows, or after
+32 blocks, the start-up calibration runs 16 more blocks at the same step and
+sums the g of every lock window. It then ends, and the mean of those 256
+values, rounded, is scaled to the next channel in place of the last snapshot.
+A single snapshot still holds the LMS's own wander, about 0.15 % of g with the
+DTC's measured jitter, which on a near-integer channel shows as up to 1 ppm at
+the lock flag. The averaging adds about 150 us to the start-up and 29
+registers to the sequencer. The calibration ends at once, without the mean,
+when ``lms_fail`` is set. ``lms_fail`` is set, and stays set until reset, when
+g has sat at a rail for 256 consecutive updates. LMS pauses while the
+reference is missing.
 
 Lock detection
 --------------
