@@ -3,7 +3,7 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check lock test cosim layout signoff pending plots tables clean
+.PHONY: check lock test cosim layout flow signoff pending plots tables clean
 
 # Run every test and every sign-off configuration
 check: test cosim pending signoff
@@ -35,6 +35,11 @@ build/layout/dtc.gds: layout/dtc.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dtc.tcl < /dev/null > magic.log 2>&1
 	@if grep -q "^Error" build/layout/magic.log || [ ! -s build/layout/dtc.gds ]; then \
 	    cat build/layout/magic.log; echo "layout: Magic failed"; rm -f build/layout/dtc.gds; exit 1; fi
+
+# Place and route the logic with the OpenROAD flow into build/flow (the flow bench of
+# signoff runs the same script afresh)
+flow:
+	NUM_CORES=2 tclsh flow/run.tcl
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

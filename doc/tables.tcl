@@ -120,7 +120,8 @@ proc tables::source {row netlist} {
     set dtc [expr {$bench in $drawn}]
     switch -glob -- $figure {
         model.* { return [expr {$dtc ? "model, DTC from its extracted layout" : "model"}] }
-        logic.* - flow.* { return logic }
+        logic.* { return logic }
+        flow.* { return "routed layout" }
         loop.step_error_pct { return [expr {$dtc ? "model against schematic, DTC extracted layout" : "model against schematic"}] }
         temphold.bw_* { return "model on schematic tuning" }
         dtc.* { if {$dtc} { return "extracted layout" } }
@@ -257,8 +258,8 @@ proc tables::integrator_rst {found extra} {
         append text "     - $source\n     - $bench\n"
     }
     foreach item $extra {
-        lassign $item label unit value source bench
-        append text "   * - $label\n     - $unit\n     - $value\n     - $value\n     - $value\n     - $source\n     - $bench\n"
+        lassign $item label unit typ slow fast source bench
+        append text "   * - $label\n     - $unit\n     - $typ\n     - $slow\n     - $fast\n     - $source\n     - $bench\n"
     }
     return "$text\n"
 }
@@ -342,7 +343,17 @@ proc tables::main {argv} {
     lappend cpu {*}$drawn_cpu
     splice [file join $root README.md] [markdown $lines $commit]
     set found [figures $folder]
-    set extra [list [list "DTC as drawn (signoff's area)" um2 [format %.0f [report_figure [file join $drawn report.json] dtc.area_um2]] "extracted layout" dtc]]
+    set area [format %.0f [report_figure [file join $drawn report.json] dtc.area_um2]]
+    set extra [list [list "DTC as drawn (signoff's area)" um2 $area $area $area "extracted layout" dtc]]
+    # The flow times the logic at the Liberty corners (1.08 V 125 C and 1.32 V -40 C), not the analog ones
+    set logic {}
+    foreach name {power_slow_mw power_fast_mw cells die_area_um2 cell_area_um2} {
+        lappend logic [format %.4g [figure_at $found flow.$name typ]]
+    }
+    lassign $logic power_slow power_fast cells die cell_area
+    lappend extra [list "Power, logic, at the Liberty corners (default activity)" mW - $power_slow $power_fast "routed layout" flow]
+    lappend extra [list "Logic: cells, and their area" "count, um2" "$cells, $cell_area" - - "routed layout" flow]
+    lappend extra [list "Logic: die area" um2 $die - - "routed layout" flow]
     splice [file join $root doc datasheet.rst] "[rst $lines $cpu $commit][integrator_rst $found $extra][figures_rst $found]"
     puts stderr "tables: wrote [llength $lines] rows and [llength $cpu] bench runs"
 }

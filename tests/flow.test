@@ -10,19 +10,23 @@ set bench [file join $here .. benches flow.tcl]
 proc case {name} { return [file join $::cases $name] }
 
 # Lay out a finished run under a scratch root: sources first, reports a minute later
-proc finished_run {root {slow slow.rpt} {fast fast_negative.rpt}} {
+# flow/run.tcl there is a stand-in that exits with the given status and writes nothing
+proc finished_run {root {slow slow.rpt} {fast fast_negative.rpt} {status 0}} {
     file delete -force $root
     set stage [file join ihp-sg13g2 pll_logic base]
     set work [file join $root build flow]
     foreach folder [list rtl flow [file join $work timing] [file join $work logs $stage] [file join $work reports $stage]] {
         file mkdir [file join $root $folder]
     }
-    set sources [list [file join $root rtl pll_logic.sv] [file join $root flow config.mk]]
-    foreach path $sources {
+    set sources [list [file join $root rtl pll_logic.sv] [file join $root flow config.mk] [file join $root flow run.tcl]]
+    foreach path [lrange $sources 0 1] {
         set channel [open $path w]
         puts $channel "// stand-in"
         close $channel
     }
+    set channel [open [file join $root flow run.tcl] w]
+    puts $channel "puts stderr {stand-in flow}\nexit $status"
+    close $channel
     set copies [list \
         $slow [file join $work timing slow.rpt] \
         $fast [file join $work timing fast.rpt] \
@@ -124,14 +128,22 @@ test figures-known {a finished run gives every figure in order, negative slack a
     flow::figures [finished_run $scratch]
 } -result {setup_slack_slow_ns 0.4261 hold_slack_slow_ns 0.2489 setup_slack_fast_ns -0.1375 hold_slack_fast_ns 0.0958 route_violations 0 cells 8448 registers 942 cell_area_um2 126480.0 core_area_um2 293707.8 die_area_um2 335090.5 utilisation_pct 43.1 power_slow_mw 13.3712 power_fast_mw 20.7964 flow_cpu_s 1834.5 flow_wall_s 1032.8 flow_cores 2}
 
-test bench-reads {the bench reads a finished run and prints name = number lines} -body {
+test bench-reads {the bench runs the flow, then reads its reports and prints name = number lines} -body {
     finished_run $scratch
     set env(ROOT) $scratch
     set output [exec tclsh $bench 2>@1]
     unset env(ROOT)
-    list [string match "*reading the finished reports*" $output] \
+    list [string match "*running the flow*stand-in flow*" $output] \
         [regexp -line -inline {^setup_slack_fast_ns = .*$} $output] [regexp -line -inline {^route_violations = .*$} $output]
 } -result {1 {{setup_slack_fast_ns = -0.1375}} {{route_violations = 0}}}
+
+test bench-flow-fails {the bench exits non-zero when the flow fails, though old reports are there} -body {
+    finished_run $scratch slow.rpt fast_negative.rpt 1
+    set env(ROOT) $scratch
+    set status [catch {exec tclsh $bench} output]
+    unset env(ROOT)
+    list $status [string match "*the flow failed*" $output] [regexp -line {^\w+ = } $output]
+} -result {1 1 0}
 
 test bench-garbled {the bench exits non-zero on a garbled report and prints no figure} -body {
     finished_run $scratch slow_garbled.rpt
