@@ -461,6 +461,22 @@ Four attempts were made on the second part, each on the CI run's params.json aft
 
 Seen in the model bench with the kept change (signoff sim, DTC extracted layout): lock_error_ppm 0.764, 0.440 and 0.725 at typ, slow and fast, and in the logic bench (every case passing, RTL and model agreeing on the lock cycle).
 
+Logic flow
+----------
+These entries come from the OpenROAD flow of the logic (flow/ and benches/flow.tcl).
+
+fcount's input budget failed the lock compare
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first SDC gave fcount_count half the reference period (4.0 ns) as its input delay and the window outputs the same 4.0 ns as the other ref outputs. After routing, the flow's final report had -0.31 ns at the slow corner, from fcount_count to lock.window_good through the count minus the P difference and the compare. Band search reads the count on the ref edge after the one that closes the window, so the budget is a round trip: the gate now gets 1.5 ns from the ref edge (output delay 6.5 ns) and the ripple counter 1.5 ns more to settle (input delay 3.0 ns). The same path then had +0.30 ns at slow. Seen in the first whole run of the flow, slow corner.
+
+Fill before routing blocked the antenna diodes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Fill was placed ahead of detailed routing, so that the router's check would cover it. The router's antenna repair then found two violations and added three sg13g2_antennanp diodes, which had no free site left, and detailed placement stopped with DPL-0036. The fill is now left to the flow's own step after routing. sg13g2_fill_1 and _2 hold only the Metal1 rails, which lie on the rows' own rails, so they cannot meet a route. Seen in the second whole run of the flow.
+
+Logic power far over its budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+OpenSTA's report_power with its default activity gives the routed logic 13.4 mW at the slow Liberty corner and 20.8 mW at the fast one, against the 2 mW that the plan's power budget gives the logic. At slow, 6.6 mW is the registers, mostly their clock pins, and 4.9 mW the clock trees: 942 registers on clocks of 125 and 154 MHz, so lower data activity would not change it much. The power row (50 mW) still holds with the analog blocks' 10 to 15 mW. Not mended: gating the clocks of the band search, trim and calibration registers outside their states is the way to bring it down. Seen in the flow's corner timing of the routed layout.
+
 Phase-domain model
 ------------------
 These entries come from the phase-domain model in model/ and its tests, on the built-in typical parameter set unless a run names another.

@@ -466,3 +466,53 @@ The reset test (``tb/reset_test.sv``) asserts reset before any clock edge, then
 runs ref, then fb, releases reset and reads every address. It counts the
 outputs of ``pll_logic`` that are x or z at each step and prints the largest
 count as ``reset_unknown``.
+
+Physical design
+---------------
+
+The logic is placed and routed by the stock OpenROAD flow scripts on the
+ihp-sg13g2 platform with the kit's sg13g2_stdcell library. Run ``make flow``:
+it calls the flow's make with ``flow/config.mk`` and keeps every result, log
+and report under ``build/flow``, then extracts the routed layout and times it
+at each Liberty corner in a session of its own (``flow/timing.tcl``). The
+flow bench, ``benches/flow.tcl``, runs the same script afresh at every
+sign-off run and prints the figures below from its reports, so no result is
+kept from one run to the next. A run takes about 30 to 50 CPU minutes on two
+threads, most of it in detailed routing.
+
+Yosys reads the RTL through its built-in slang frontend. The flow repairs
+timing at the slow and fast corners together, with 0.1 ns of hold margin, and
+repairs again after the clock tree with the SDC read afresh, so that the port
+budgets count from the registers' mean clock arrival of the built tree.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Constraint
+     - Reason
+   * - fb 6.5 ns, ref 8.0 ns, 0.2 ns setup and 0.05 ns hold uncertainty
+     - fb's period stays within the DTC's gain error of the reference period
+   * - 5 % derate, early and late, on cells and nets
+     - on-chip variation at both corners
+   * - ``p``, ``s``, ``code``: output delay 5.0 ns on fb
+     - 1.5 ns from fb to the outputs leaves the counter about 3 ns of setup
+   * - ``bbpd_q``: input delay 2.0 ns on fb
+     - the detector's flop changes just after the edge it judges
+   * - ``fcount_gate``, ``fcount_clear``: output delay 6.5 ns; ``fcount_count``: input delay 3.0 ns, on ref
+     - band search reads the count on the edge after the one that closes the window
+   * - bus inputs 3.0 ns, other ref outputs 4.0 ns
+     - the register bus and the quasi-static settings
+   * - synchroniser first stages and handshake data: ``set_max_delay`` of the capturing period, no hold check
+     - they cross between ref and fb, so they are bounded but never timed against an edge
+   * - ``rst_n``: ``set_max_delay`` 6.5 ns, no hold check
+     - the reset asserts at once and is released through ``reset_sync``
+
+The flow bench prints the worst setup and hold slack at each Liberty corner
+(slow_1p08V_125C and fast_1p32V_m40C), the router's violations, the cell
+count and areas, the power with OpenSTA's default activity and the flow's run
+time. The datasheet lists them from the sign-off run of record. The power
+(13.4 mW at slow and 20.8 mW at fast in the flow's own runs on the RTL before
+the start-up calibration's mean was added) is far over the plan's 2 mW for
+the logic, most of it the registers' clock pins and the clock trees, which
+clock gating would cut.
