@@ -88,7 +88,7 @@ XMU ibias_cml ibias_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=6.8e-13 as=6.8e
 XCCML ibias_cml vss cap_cmim w=30u l=30u  $ 1.35 pF holds the tails' gates against their drains
 
 * DTC driver current
-XMD ibias_dtc vg vdd vdd sg13_lv_pmos w=40u l=2u ng=32 ad=7.6e-12 as=7.975e-12 pd=5.216e-05 ps=5.526e-05  $ 32 units, 20 uA
+XMD ibias_dtc vg vdd vdd sg13_lv_pmos w=320u l=2u ng=256 ad=6.08e-11 as=6.38e-11 pd=0.0004173 ps=0.0004421  $ 256 units, 160 uA; the DTC mirrors it 1:1.75 for less noise
 
 * preset voltage
 XMR vref vg vdd vdd sg13_lv_pmos w=20u l=2u ng=16 ad=3.8e-12 as=4.175e-12 pd=2.608e-05 ps=2.918e-05  $ 10 uA

@@ -3,12 +3,16 @@
 .subckt dtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias fb vdd vss
 
 * bias mirror, 20 uA a finger of 1.4 um
+* The reference is eight fingers, so the ramp is a 1:1.75 copy of ibias. Against the 1:14 copy
+* of a 20 uA reference, the current noise of the reference and of XMB reaches the ramp with
+* an eighth of the power, which cut the ramp's share of the DTC jitter from 3.9 to 2.0 ps at
+* slow. The bias output's own gate noise is a fixed fraction of its current and stays.
 * XMS's gate stays on ibias, which XMB holds within a fraction of a ns. On a filtered copy of
 * ibias the tail's swing after each trip, whose length follows the code, moved the next
 * period's ramp current, so each delay depended on the code before it.
 * l=0.35u keeps the gate node fast, so the delay does not depend on how long div stays
 * low (checked from 3 to 5 ns).
-XMB ibias ibias vss vss sg13_lv_nmos w=1.4u l=0.35u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ takes the 20 uA of ibias_dtc
+XMB ibias ibias vss vss sg13_lv_nmos w=11.2u l=0.35u ng=8 ad=1.904p as=2.142p pd=16.64u ps=17.83u  $ takes the 160 uA of ibias_dtc
 XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 280 uA ramp current, fourteen fingers like XMB's
 
 * ramp current and its steering

@@ -505,9 +505,9 @@ device XSP sg13_lv_pmos 62.8 $core_y w 4 l 0.2 nf 2 guard 1 conn_gates 1 topc 1 
 device XMT sg13_lv_nmos 67.0 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
 device XMD sg13_lv_nmos 72.6 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
 device XSN sg13_lv_nmos 76.8 $core_y w 2 l 0.5 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70
-device XMB sg13_lv_nmos 81.0 $core_y w 1.4 l 0.35 nf 1 guard 1 topc 1 botc 1
-device XMS sg13_lv_nmos 84.8 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
-device XRS sg13_lv_nmos 98.4 $core_y w 1.0 l 7.0 nf 1 guard 1 topc 1 botc 1
+device XMB sg13_lv_nmos 81.0 $core_y w 1.4 l 0.35 nf 8 guard 1 conn_gates 1 topc 1 botc 1
+device XMS sg13_lv_nmos 90.9 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
+device XRS sg13_lv_nmos 104.5 $core_y w 1.0 l 7.0 nf 1 guard 1 topc 1 botc 1
 
 # Write the generated cells, so that their contacts can be read back
 writeall force
@@ -660,7 +660,7 @@ rect nsubdiffcont [expr {$tap_x1 + 0.07}] [expr {$k_low + 0.47}] [expr {$tap_x2 
 rect metal1 [expr {$tap_x1 - 0.03}] 3.56 [expr {$tap_x2 + 0.07}] [expr {$k_high - 0.4}]
 
 # Supply rails along the cell row, and the links of the vss and vdd tracks to them
-rect metal1 0.5 -0.22 104.0 0.22
+rect metal1 0.5 -0.22 110.1 0.22
 rect metal1 0.5 3.56 57.0 4.0
 set vss_link 1.0
 wire metal2 0.2 $vss_link [dict get $tracks shield] $vss_link [dict get $tracks vss]
