@@ -502,12 +502,29 @@ rect metal6 $sheet_left $sheet_bottom $sheet_right $sheet_top
 set core_y 1.0
 device XMP sg13_lv_pmos 58.0 $core_y w 4 l 0.13 nf 4 guard 1 conn_gates 1 topc 1 botc 1
 device XSP sg13_lv_pmos 62.8 $core_y w 4 l 0.2 nf 2 guard 1 conn_gates 1 topc 1 botc 1
-device XMT sg13_lv_nmos 67.0 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
+device XMT sg13_lv_nmos 67.0 $core_y w 3 l 0.35 nf 4 guard 1 conn_gates 1 topc 1 botc 1
 device XMD sg13_lv_nmos 72.6 $core_y w 3 l 0.35 nf 2 guard 1 conn_gates 1 topc 1 botc 1
 device XSN sg13_lv_nmos 76.8 $core_y w 2 l 0.5 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70
 device XMB sg13_lv_nmos 81.0 $core_y w 1.4 l 0.35 nf 8 guard 1 conn_gates 1 topc 1 botc 1
 device XMS sg13_lv_nmos 90.9 $core_y w 1.4 l 0.35 nf 14 guard 1 conn_gates 1 topc 1 botc 1
 device XRS sg13_lv_nmos 104.5 $core_y w 1.0 l 7.0 nf 1 guard 1 topc 1 botc 1
+
+# The cascode's bias sits in a second row above the core's tracks, its NMOS under the
+# filter capacitor, whose vss plate takes their guard rings
+set upper_y 14.6
+set x 58.6
+foreach {name kind params} {
+    XMF sg13_lv_nmos {w 8 l 8 nf 1 guard 1 topc 1 botc 1}
+    XMC sg13_lv_nmos {w 1.4 l 2 nf 1 guard 1 topc 1 botc 1 viasrc 70 viadrn 70}
+    XMV sg13_lv_nmos {w 1 l 0.35 nf 1 guard 1 topc 1 botc 1}
+    XMW sg13_lv_nmos {w 1 l 0.35 nf 1 guard 1 topc 1 botc 1}
+    XPD sg13_lv_pmos {w 2.5 l 1 nf 4 guard 1 conn_gates 1 topc 1 botc 1 viasrc 70 viadrn 70}
+    XPS sg13_lv_pmos {w 2.5 l 1 nf 4 guard 1 conn_gates 1 topc 1 botc 1 viasrc 70 viadrn 70}
+} {
+    device $name $kind $x $upper_y {*}$params
+    select cell $name
+    set x [expr {[lindex [box values] 2] + 1.4}]
+}
 
 # Write the generated cells, so that their contacts can be read back
 writeall force
@@ -515,7 +532,7 @@ writeall force
 # Analog core wiring
 # Each device's even and odd columns are joined by metal3 bars inside it. Metal4 risers and
 # metal2 gate risers take them up to the core's metal3 tracks above the devices.
-set core {ramp 7.6 sense 8.1 tail 8.6 vdd 9.1 ibias 9.6 sbias 10.1}
+set core {ramp 7.6 sense 8.1 tail 8.6 vdd 9.1 ibias 9.6 sbias 10.1 share 10.6 cascode 11.1 stack 11.6}
 foreach {net y} $core { dict set tracks $net $y }
 
 proc riser {layer net x y} {
@@ -538,6 +555,7 @@ proc ring_side {name side} {
         left   { return [lindex [lsort -real -index 0 $sides] 0] }
         right  { return [lindex [lsort -real -index 2 $sides] end] }
         bottom { return [lindex [lsort -real -index 1 $sides] 0] }
+        top    { return [lindex [lsort -real -index 3 $sides] end] }
     }
 }
 
@@ -557,29 +575,51 @@ proc ring_to_rail {name} {
     rect metal1 [expr {$x - 0.3}] 0.0 [expr {$x + 0.3}] [expr {$y1 + 0.1}]
 }
 
-# The gate's middle pad of the top row, as {x y}. The poly already joins the fingers. A lone
-# small pad of the bottom row is lengthened downwards over the guard ring, for metal2's area.
-proc gate_pad {name} {
-    set pads [gate_pads $name bottom]
+# The gate's middle pad of the row facing its track, as {x y}. The poly already joins the
+# fingers. A lone pad of the other row is lengthened over the guard ring, for metal2's area.
+proc gate_pad {name {side top}} {
+    set other [expr {$side eq "top" ? "bottom" : "top"}]
+    set pads [gate_pads $name $other]
     lassign [lindex $pads 0] x1 y1 x2 y2
     if {[llength $pads] == 1 && ($x2 - $x1) * ($y2 - $y1 + 0.09) < 0.144} {
-        rect metal2 $x1 [expr {$y1 - 0.6}] $x2 [expr {$y2 + 0.045}]
+        if {$other eq "bottom"} {
+            rect metal2 $x1 [expr {$y1 - 0.6}] $x2 [expr {$y2 + 0.045}]
+        } else {
+            rect metal2 $x1 [expr {$y1 - 0.045}] $x2 [expr {$y2 + 0.6}]
+        }
     }
-    set pads [gate_pads $name top]
+    set pads [gate_pads $name $side]
     lassign [lindex $pads [expr {[llength $pads] / 2}]] x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2.0}] $y1]
+    return [list [expr {($x1 + $x2) / 2.0}] [expr {$side eq "top" ? $y1 : $y2}]]
+}
+
+# Tie an NMOS guard ring up to the vss plate of the capacitor above it, from just outside the
+# top of its left side, clear of the bars and the gate. The vias keep clear of the ring's
+# contacts, which a via painted over them would replace.
+proc ring_to_plate {name} {
+    lassign [ring_side $name left] x1 y1 x2 y2
+    set x [expr {$x1 - 0.18}]
+    set y $y2
+    rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    stack 1 5 $x $y
 }
 
 # device, even columns' net, odd columns' net, gate net, ring net
 set core_devices {
     XMP ramp  vdd  div   vdd
     XSP sense vdd  ramp  vdd
-    XMT ramp  tail vdd   vss
+    XMT ramp  tail cascode vss
     XMD vdd   tail sense vss
     XSN sense vss  sbias vss
     XMB ibias vss  ibias vss
     XMS tail  vss  ibias vss
     XRS ibias sbias vdd  vss
+    XMF vss   vss  cascode vss
+    XMC share vss  ibias vss
+    XMV cascode stack cascode vss
+    XMW stack vss  stack vss
+    XPD share vdd  share vdd
+    XPS cascode vdd share vdd
 }
 foreach {name even odd gate ring} $core_devices {
     set cols [columns $name]
@@ -591,21 +631,40 @@ foreach {name even odd gate ring} $core_devices {
         set lo [expr {([lindex $cols 0 1] + [lindex $cols 0 2]) / 2.0}]
         set hi $lo
     }
+    set upper [expr {[lindex $cols 0 1] > $upper_y}]
     lassign [strap $name 0 $hi] ex1 ex2
     set odd_bar [strap $name 1 $lo]
     lassign $odd_bar ox1 ox2
-    riser metal4 $even $ex1 $hi
+    if {$even eq "vss"} {
+        # to the ring's left side, and through it up to the plate when the device is under one
+        set x [expr {[lindex [ring_side $name left] 0] - 0.18}]
+        rect metal1 [expr {$x - 0.2}] [expr {$hi - 0.2}] [expr {$x + 0.2}] [expr {$hi + 0.2}]
+        stack 1 [expr {$upper ? 5 : 3}] $x $hi
+        rect metal3 $x [expr {$hi - 0.1}] $ex1 [expr {$hi + 0.1}]
+    } else {
+        riser metal4 $even $ex1 $hi
+    }
     if {$odd eq "vss"} {
         to_ring $name $lo $ox2
     } else {
         riser metal4 $odd $ox2 $lo
         if {$odd eq $ring} { to_ring $name $lo $ox2 }
     }
-    if {$ring eq "vss"} { ring_to_rail $name }
-    lassign [gate_pad $name] gx gy
+    if {$ring eq "vss"} {
+        if {!$upper} {
+            ring_to_rail $name
+        } elseif {$even ne "vss"} {
+            ring_to_plate $name
+        }
+    }
+    lassign [gate_pad $name [expr {$upper ? "bottom" : "top"}]] gx gy
     if {$gate ne "div"} {
         set ty [dict get $tracks $gate]
-        rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.045}] [expr {$gx + 0.1}] [expr {$ty + 0.15}]
+        if {$upper} {
+            rect metal2 [expr {$gx - 0.1}] [expr {$ty - 0.15}] [expr {$gx + 0.1}] [expr {$gy + 0.045}]
+        } else {
+            rect metal2 [expr {$gx - 0.1}] [expr {$gy - 0.045}] [expr {$gx + 0.1}] [expr {$ty + 0.15}]
+        }
         rect via2 [expr {$gx - 0.1}] [expr {$ty - 0.1}] [expr {$gx + 0.1}] [expr {$ty + 0.1}]
         tap $gate $gx
     }
