@@ -28,13 +28,22 @@ XS1 z0 z1 s1 load vdd vss counter_bit
 
 * Set load at state 2, the only state with y2 and y0 low while div is low
 * and no load is running
-XF clk div y2 y0 load load vdd vss counter_loadff
+XF clk divq y2 y0 load load vdd vss counter_loadff
 
 * Retime div, high from the end of the load down to state 8
 * The boundary is a power of two, so no ripple of the counter ever shows a
 * false state across it; the slow ripple from 8 to 7 can only delay the fall.
 Xa low8 y4 y3 load vdd vss sg13g2_nor3_1
-XD clk low8 div vdd vss counter_divff
+XD clk low8 divq vdd vss counter_divff
+
+* Drive div through a static buffer
+* The flip-flop's output is dynamic while clk is low, and its pull-down is weak.
+* Loaded by the DTC's precharge gate (about 35 fF), div's fall stalled near
+* vdd/2 for a clk period at typ and its low level rose to 0.3 V at slow, so the
+* flip-flop now sees only the buffer and the load flip-flop. The buffer's input
+* of about 8 fF is near the 10 fF the flip-flop was sized for: with buf_4's
+* 3.5 fF the clock's feedthrough dipped the high level to 0.82 V at typ.
+Xdivbuf div divq vdd vss sg13g2_buf_8
 Xw1 div vss cparasitic c=3f
 
 * Retime mod for the next clk period
