@@ -3,17 +3,16 @@
 .subckt dtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias fb vdd vss
 
 * bias mirror, 20 uA a finger of 1.4 um
-* The reference is eight fingers, so the ramp is a 1:1.75 copy of ibias. Against the 1:14 copy
-* of a 20 uA reference, the current noise of the reference and of XMB reaches the ramp with
-* an eighth of the power, which cut the ramp's share of the DTC jitter from 3.9 to 2.0 ps at
-* slow. The bias output's own gate noise is a fixed fraction of its current and stays.
+* The reference is eight fingers, so the ramp is a 1:1.75 copy of ibias. The noise of the
+* bias output and of XMB reaches the ramp with an eighth of the power of the earlier 1:14
+* copy of 20 uA, which took the DTC's jitter at slow from 4.1 to 2.5 ps rms.
 * XMS's gate stays on ibias, which XMB holds within a fraction of a ns. On a filtered copy of
 * ibias the tail's swing after each trip, whose length follows the code, moved the next
 * period's ramp current, so each delay depended on the code before it.
 * l=0.35u keeps the gate node fast, so the delay does not depend on how long div stays
 * low (checked from 3 to 5 ns).
 XMB ibias ibias vss vss sg13_lv_nmos w=11.2u l=0.35u ng=8 ad=1.904p as=2.142p pd=16.64u ps=17.83u  $ takes the 160 uA of ibias_dtc
-XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 280 uA ramp current, fourteen fingers like XMB's
+XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 264 uA ramp current at typ, fourteen fingers like XMB's
 
 * cascode gate
 * XMT's gate sits two diode drops over vss instead of at vdd, so the tail under it, and with
@@ -31,13 +30,13 @@ XMF vss cascode vss vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u 
 * through XMD once the edge has left, so the mirror gate sees no kick when a ramp starts.
 XMT ramp cascode tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  $ wide, so the tail stays 0.33 to 0.36 V under a 0.9 V gate
 XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ takes the current after the edge; its gate rises to vdd, far above XMT's
-XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 40 mV below vdd at 280 uA
+XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 30 mV below vdd at 264 uA
 
 * comparator and output buffer
 * The PMOS trips a fixed voltage below vdd, where the ramp starts, but the delay still moves
 * with the supply. Each plate takes vdd times its capacitance off the ramp, so the step and
-* the range scale with vdd, and the tail under XMT follows vdd, which raises the ramp current
-* by about 0.04 % a mV. Together they give up to 1 ps/mV at code 0 at the slow corner.
+* the range scale with vdd. This gives 0.3 to 0.6 ps/mV at code 0 over the corners and
+* almost nothing at full scale, where no plate falls.
 * The PMOS's load is a constant current from the mirror, whose gate is filtered so that the
 * swing of sense does not reach the ramp current.
 XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
@@ -128,9 +127,9 @@ XK0 mid0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 
 * fixed load
 * Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled
-* the ramp is still about 0.15 V above the comparator's trip (0.135 V at slow on the
-* extracted layout, short of the 0.15 V aimed at). The ramp keeps falling while the plates
-* do, by up to 0.1 V at slow.
+* the ramp is still about 0.15 V above the comparator's trip (0.143 V at slow on the
+* extracted layout, short of the 0.15 V aimed at, and 0.164 V at typ and fast). The ramp
+* keeps falling while the plates do, by up to 0.1 V at slow.
 * The array's 21 dummy units, top plate to the ramp and bottom plate to vss, carry 174 fF
 * of it, and XCF the rest.
 XCF ramp vss cap_cmim w=14.86u l=14.86u  $ 342 fF, 516 fF with the dummies
