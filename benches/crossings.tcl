@@ -261,9 +261,11 @@ proc crossings::report {} {
     append text "four crossings of those ranges that the corners leave out. It was written by\n"
     append text "``benches/crossings.tcl`` from the runs of ``make crossings`` at commit $commit"
     if {$changed ne ""} { append text ", with changes not yet committed in [llength [split $changed \n]] files" }
-    append text ".\nEvery bench ran once at each crossing under ``signoff sim``, so the DTC is its\n"
-    append text "extracted layout (after ``make layout``) and every other block is its schematic, and signoff\n"
-    append text "judged every row that it printed. No mismatch sample was run (``--samples 0``).\n\n"
+    append text ".\nEvery bench ran once at each crossing under ``signoff sim``, and signoff judged every row\n"
+    append text "that it printed. The DTC is therefore its extracted layout (after ``make layout``) at every\n"
+    append text "crossing, and every other block is its schematic. The DTC's schematic, which steps by about\n"
+    append text "2 ps on its own (review finding E1), was not simulated here. No mismatch sample was run\n"
+    append text "(``--samples 0``).\n\n"
 
     append text "Crossings\n---------\n\n"
     append text "The first two crossings are the slow and fast corners of the locked limits moved by ``--at``.\n"
