@@ -265,7 +265,8 @@ proc crossings::report {} {
     append text "that it printed. The DTC is therefore its extracted layout (after ``make layout``) at every\n"
     append text "crossing, and every other block is its schematic. The DTC's schematic, which steps by about\n"
     append text "2 ps on its own (review finding E1), was not simulated here. No mismatch sample was run\n"
-    append text "(``--samples 0``).\n\n"
+    append text "(``--samples 0``). The ``dtc`` bench ran its default, shorter set of codes (``DTC_SWEEP``\n"
+    append text "unset), and the ``vco`` bench times four cycles a point, as in sign-off.\n\n"
 
     append text "Crossings\n---------\n\n"
     append text "The first two crossings are the slow and fast corners of the locked limits moved by ``--at``.\n"
