@@ -59,6 +59,14 @@ proc crossings::command {crossing bench out} {
     return $line
 }
 
+# Commit of the working tree, and the design files that differ from it
+proc crossings::describe {} {
+    set commit [string trim [exec git rev-parse --short HEAD]]
+    set changed [string trim [exec git status --porcelain --untracked-files=no -- blocks benches crossings signoff layout]]
+    if {$changed eq ""} { return $commit }
+    return "$commit, with changes not yet committed in [llength [split $changed \n]] files"
+}
+
 # Run every bench at every crossing, at most $slots ngspice runs at once
 proc crossings::run {} {
     variable crossings
@@ -68,6 +76,9 @@ proc crossings::run {} {
     variable folder
     variable root
     cd $root
+    file delete -force $folder
+    file mkdir $folder
+    spice::write_file [file join $folder commit.txt] "[describe]\n"
     set queue {}
     foreach bench $benches {
         foreach crossing [dict keys $crossings] { lappend queue [list $crossing $bench] }
@@ -91,6 +102,8 @@ proc crossings::run {} {
         set channel [open |[list env LOG=$log sh -c $script sh {*}$line] r]
         fconfigure $channel -blocking 0
         incr busy $weight
+        variable output
+        set output($channel) ""
         fileevent $channel readable [list crossings::finished $channel $crossing $bench $weight]
     }
     for {set waits 0} {$busy > 0 && $waits < $total} {incr waits} { vwait crossings::done }
@@ -98,13 +111,16 @@ proc crossings::run {} {
     return $failed
 }
 
-# Book a finished run
+# Book a finished run once its shell has printed the exit status and closed
 proc crossings::finished {channel crossing bench weight} {
     variable busy
     variable done
     variable failed
-    set status [string trim [read $channel]]
+    variable output
+    append output($channel) [read $channel]
     if {![eof $channel]} return
+    set status [string trim $output($channel)]
+    unset output($channel)
     catch {close $channel}
     incr busy -$weight
     if {$status ne "0"} { lappend failed "$bench at $crossing" }
@@ -230,8 +246,7 @@ proc crossings::report {} {
     variable folder
     variable page
     cd $root
-    set commit [string trim [exec git rev-parse --short HEAD]]
-    set changed [string trim [exec git status --porcelain --untracked-files=no -- blocks benches crossings signoff layout]]
+    set commit [string trim [spice::read_file [file join $folder commit.txt]]]
     set limits [limits]
     set names [dict keys $crossings]
 
@@ -259,9 +274,8 @@ proc crossings::report {} {
     append text "The sign-off corners move the transistors, the passives and the bipolars to the same side, at one\n"
     append text "supply and temperature each. This page holds every block's shortest bench, run once at the\n"
     append text "four crossings of those ranges that the corners leave out. It was written by\n"
-    append text "``benches/crossings.tcl`` from the runs of ``make crossings`` at commit $commit"
-    if {$changed ne ""} { append text ", with changes not yet committed in [llength [split $changed \n]] files" }
-    append text ".\nEvery bench ran once at each crossing under ``signoff sim``, and signoff judged every row\n"
+    append text "``benches/crossings.tcl`` from the runs of ``make crossings`` at commit $commit.\n"
+    append text "Every bench ran once at each crossing under ``signoff sim``, and signoff judged every row\n"
     append text "that it printed. The DTC is therefore its extracted layout (after ``make layout``) at every\n"
     append text "crossing, and every other block is its schematic. The DTC's schematic, which steps by about\n"
     append text "2 ps on its own (review finding E1), was not simulated here. No mismatch sample was run\n"
