@@ -314,7 +314,9 @@ proc crossings::report {} {
     append text "Each cell gives the figure as the bench printed it, with signoff's verdict where a row judges\n"
     append text "that figure. The limit's source is the specification (the locked limits), the project's\n"
     append text "sign-off configuration, or the plan's block requirements, which ``crossings/virga.toml`` holds\n"
-    append text "as project rows. A figure without a row is reported only.\n\n"
+    append text "as project rows. A figure without a row is reported only. The plan sets the collector\n"
+    append text "junction's 0.4 V (``vco_junction``) at 1.14 V cold, and the sign-off corners typ and fast\n"
+    append text "already read 0.52 and 0.42 V, so that row binds only at ``slow_cold`` and ``slow_bcs``.\n\n"
     foreach bench $benches {
         append text "$bench\n[string repeat ~ [string length $bench]]\n\n"
         set order {}
