@@ -3,7 +3,7 @@
 SHELL := bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check lock test cosim layout flow signoff pending plots tables clean
+.PHONY: check lock test cosim layout flow crossings signoff pending plots tables clean
 
 # Run every test and every sign-off configuration
 check: test cosim pending signoff
@@ -40,6 +40,11 @@ build/layout/dtc.gds: layout/dtc.tcl
 # signoff runs the same script afresh)
 flow:
 	NUM_CORES=2 tclsh flow/run.tcl
+
+# Run each block's shortest bench once at the crossing corners and write doc/crossings.rst
+# (outside CI; "tclsh benches/crossings.tcl report" rewrites the page from build/crossings)
+crossings: cosim layout
+	tclsh benches/crossings.tcl run
 
 signoff: cosim layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done

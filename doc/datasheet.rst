@@ -67,7 +67,7 @@ responses as a share of the initial step (row ``model_agreement``).
 Drawn DTC
 ---------
 
-The DTC is 107.2 by 59.4 um as drawn; signoff reads its area as 6371 um2 (``dtc.area_um2``). The fifteen
+The DTC is 113.3 by 59.4 um as drawn; signoff reads its area as 6733 um2 (``dtc.area_um2``) in the hand runs of its configuration since its larger ramp reference. The fifteen
 thermometer units sit in a common-centroid four-by-four array inside a ring of
 21 dummy units, whose top plates are the ramp and bottom plates vss, so that
 they also carry 174 fF of the fixed load. The binary bits sit left of the

@@ -328,6 +328,30 @@ NOR reference tracking temperature
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At 1.14 V, -40 C the NOR latch's emitters dipped to 0.094 V at tt and 0.098 V at ss against 0.15 V, and the converter's duty cycle was 41 and 39 % at tt (38 and 24 % at ss). The reference sat 0.4 of the swing under vdd at every temperature, which a high input needs at 105 C (about 4.6 thermal voltages of margin) but which gave 8 thermal voltages at -40 C, and the prescaler's output was then positive only 45 % of the time, which the converter followed. The reference now hangs 0.27 of vdd - VBE plus 0.12 of Q4's mean drop under vdd, from a new diode-connected npn13G2 (XQe) fed through XRe, with XRr3 at 4.7 kohm and XRr1 and XRr2 at 47 kohm. The shift is unchanged at 105 C (0.152 V) and falls from 0.168 to 0.115 V at -40 C. The converter now reads 48.2 and 48.9 % at tt cold and 48.7 and 51.0 % at ss cold (3.94 and 4.6 GHz), and 46.1 to 49.1 % at the three corners, and the NOR latch's emitters hold 0.142 and 0.140 V. The least tail is now latch 1's hold pair and latch 2's input pair (0.134 V at tt, 0.112 V at ss, 1.14 V, -40 C), whose bases are latch 1's slow outputs. They already dipped that far before the change, in the prescaler deck at 4.6 GHz. A first cut with 0.105 V of shift at -40 C gave 55.2 % at 4.6 GHz at ss cold and was not kept. Presc and cml2cmos draw 1.3 to 1.5 % more. Seen in the cml bench (schematic) at typ, slow, fast and at tt and ss, 1.14 V, -40 C, and in the vcobuf bench at typ (supply spur -57.07 dBc, as before). The change is not in the design yet: with it the divider bench at slow counted its first P 8 S 3 period differently (the counter's first load after the supply ramp), and the closed loop's ten-cycle run, which counts div cycles from start-up, has not been run with it at slow. The reference stays at 0.4 of the swing, and the two cases stay open.
 
+NOR reference from vdd - VBE, closed loop at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The reference of the NOR latch was hung again from vdd - VBE, unchanged from the entry above, and the closed loop was run at slow, which that entry had left unchecked. The ten-cycle transistor run counted every judged div cycle exactly, and the pump moved fb 73.9 ps toward ref against the pump-off run. But the run started 105.1 ps from lock against the bench's 50 ps, so the bench failed and gave no lock figures. The divider's start-up after the supply ramp now ends later (the first judged div edge at 24.1 ns against 19.1 ns), and the bench places ref at a fixed 38 ns, which assumes that fb's periods are steady by 35 ns. With the reference the prescaler meets its figures: at ss, 1.14 V, -40 C the least tail is 0.112 V (0.0976 V before) and cml2cmos gives 48.7 and 51.0 % at 3.94 and 4.6 GHz (38.4 and 23.9 % before); at typ, slow and fast 46 to 49 %, and the vcobuf bench's supply spur is unchanged (-57.07, -51.69 and -55.71 dBc). It also mends the divider's stall at ss, 1.14 V, -40 C (below). Not in the design: the loop bench must first place ref after the divider's start-up, not at a fixed time. Seen in the cml, vcobuf and loop benches (signoff sim, runs cml-vbe-*, vcobuf-vbe-*, loop-vbe-slow).
+
+Prescaler taps upset the loop's count at slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the reference from vdd - VBE the least tail is latch 1's hold pair and latch 2's input pair, whose bases follow latch 1's outputs, which reach only 0.96 V by the next clock crest at 4.6 GHz at ss, 1.14 V, -40 C. Both were given their bases from taps halfway down latch 1's loads (two 0.8 kohm rppd in series). The least tail rose to 0.138 V (the NOR pair's own emitter) and the duty cycle read 49.7 and 52.6 % there, but the loop's ten-cycle run at slow counted 58 periods for 30 in its first judged div cycle, because the counter missed a terminal pulse while the divider was still starting (review finding E3, the counter's dynamic div output then still in the design). Not kept. Seen in the cml, vcobuf and loop benches (cml-tap5-*, vcobuf-tap5-*, loop-slow).
+
+Four-emitter NOR pair slowed the prescaler's output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the taps, the NOR latch's input devices were given four emitters to lower the VBE at the clock crest. The tail rose only from 0.142 to 0.150 V, and the heavier bases and collectors stretched the prescaler's output, so cml2cmos read 54.4 and 65.8 % at 3.94 and 4.6 GHz at ss, 1.14 V, -40 C. Not kept. Seen in the cml bench (cml-nx4-sscold).
+
+Divider bench refused the first div period after the supply ramp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the taps, the divider bench at slow stopped on an interval of 59.686 oscillator periods, because the prescaler's first output periods after its start were 1.86 and 1.98 input periods before they settled at 2.00. Without the taps the first period is just as wrong but happens to be whole. The bench judges from 3 ns, before the prescaler's switch bias has settled at slow. Not mended: the divider bench should judge division only after the first div edge of a setting, as the loop bench does. Seen in the divider bench at slow (divider-tap5-slow, divider-base-slow).
+
+Pump amplifiers at the cold crossings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The first loop's review found the pump's amplifiers marginal at 1.14 V cold. With the rail-to-rail amplifiers of the pump, the pfdcp bench at ss, 1.14 V, -40 C gives 0.75 % DC mismatch, 0.39 and 0.17 % lone-pulse mismatch at vctrl 0.35 and 0.85 V and the dummy node within 156 mV; with bcs passives 0.74, 0.47 and 0.16 % and 171 mV, against 2 %. Neither input stage starves, so no change was made. Seen in the pfdcp bench (pfdcp-sscold, pfdcp-slowbcs) and in the crossing runs.
+
+Crossing runs at ss, 1.14 V, -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+make crossings (doc/crossings.rst, at a commit whose design is that of the CI run of 73c9002) found three cases that the three corners leave out. The dtc bench finds no operating point at ss, 1.14 V, -40 C with wcs or bcs passives ("Transient op failed, timestep too small" after gmin and source stepping, the bias block's rppd past its vmax), though the same bias block converges there in the cml, pfdcp and vco decks. The divider chain stops at ss, 1.14 V, -40 C: with S 1 the prescaler's clock stops after the first swallows and div rises twice in 34 ns, cml2cmos giving 23.9 % at 4.6 GHz; the reference from vdd - VBE makes it count 31 and 31 there. The tank's collector junction reaches 0.455 V forward at ss, 1.14 V, -40 C with bcs bipolars, against the plan's 0.4 V (0.29 V with wcs). None is mended yet; each is listed in signoff/pending. The DTC's larger reference, its cascode gate and the counter's buffer came after that run, and the crossings were not run again on them.
+
 Digital-to-time converter and measurement code
 ----------------------------------------------
 These entries come from the DTC's fixed load and comparator, and from the Tcl procs that measure the DTC and check the netlists (benches/lib).

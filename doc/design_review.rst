@@ -369,17 +369,17 @@ closed. Each finding below comes with the next work that builds something.
    * - E2
      - Bit 0 of the drawn DTC weighs about 2.3 LSB, the floor of its strays, so every odd code steps by about 0.55 ps at typ.
      - medium
-     - Open: a divider with larger caps, or the bit's plate track shielded over its whole length.
-     - Bench ``dtc`` on the extracted layout (``step_max_ps``).
+     - No change, after analysis in the issue of the flow: bit 0 weighs 1.4 LSB at typ and 1.7 to 2.2 LSB over the six samples, and the mismatch row's worst steps sit at the thermometer boundaries (768, 1024, 1280), where a two-unit group replaces XCu7 and the binary bits, so a larger bit 0 (about 8 um more cell width) would leave the row where it is (``dtc_step_mismatch`` in ``signoff/pending``).
+     - Bench ``dtc`` on the extracted layout (``step_max_ps``, six samples at typ).
    * - E3
      - With the drawn DTC the closed loop's divider miscounted (19 and 11 periods for 30): the DTC's 15.6 fF of wire on div loaded the counter's dynamic div output. Moving div's buffer beside XMP (5.4 fF) cured it; the cascode gate of XMT, taken out on an earlier suspicion, was not tried again.
      - high
-     - Open: give the counter a static buffer on div, so that its count does not hang on its load, and bring the cascode gate back, which halved the DTC's supply pushing.
+     - Mended in the issue of the flow: div leaves the counter through a kit buf_8 and the load flip-flop takes the flip-flop's own output, and the cascode gate of XMT is back in schematic and layout. At slow div stays under 0.004 V low and above 1.134 V high (0.305 and 0.980 V before) and every div cycle counts.
      - Bench ``loop``: count of oscillator periods in every div cycle, at every corner.
    * - E4
      - The supply spur of every path stays near -39 dBc (stretch -40 dBc), set by the DTC's pushing (0.5 to 1 ps/mV), since the cascode gate is out (E3).
      - low
-     - Open, with E3.
+     - Mended with E3: the pushing at code 0 is 0.60, 0.43 and 0.31 ps/mV at slow, typ and fast, and the supply spur of every path -41.9, -42.0 and -42.7 dBc in hand runs of the model bench on the extracted DTC.
      - Bench ``model``: ``supply_spur_all_dbc``; bench ``dtc``: ``pushing_ps_per_mv``.
    * - E5
      - ``layout/dtc.tcl`` has grown to about 720 lines, with general procs that read device geometry back from the written cells.
@@ -387,12 +387,12 @@ closed. Each finding below comes with the next work that builds something.
      - Open: the procs could be cut to the cases the DTC uses.
      - ``make layout``; ``signoff run signoff/dtc.toml`` (DRC, LVS).
    * - E6
-     - The drawn DTC leaves space unused right of the bias row and above the core (6371 um2 by signoff).
+     - The drawn DTC leaves space unused right of the bias row and above the core (6371 um2 by signoff, 6733 um2 since the larger ramp reference).
      - low
      - Open: the filter capacitor and the bias row could move under the fixed load.
      - ``dtc.area_um2`` in the drawn DTC's configuration.
    * - E7
      - On the extracted DTC the ramp's margin over the comparator's trip at code 0 is 0.135 V at slow (0.150 and 0.152 V at fast and typ), under the 0.15 V the fixed load was sized for, and the pushing at code 0 at slow is 1.01 ps/mV against the plan's 1 ps/mV.
      - medium
-     - Open: the fixed load was split into dummies and XCF for the schematic's margin; the drawn DTC needs its own (a larger XCF, or a smaller plate step).
+     - Eased, not closed, by the cascode gate (E3): the margin at code 0 is 0.143, 0.164 and 0.165 V at slow, typ and fast, still under 0.15 V at slow, and the pushing 0.60 ps/mV at slow.
      - Bench ``dtc`` on the extracted layout: ``ramp_margin_v``, ``pushing_ps_per_mv`` at every corner.

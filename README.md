@@ -105,10 +105,18 @@ the array with the plates' metal5 and a vss sheet below it, and the comparator
 and bias away from the plate drivers. Its own configuration,
 `signoff/dtc.toml`, holds it to the kit's DRC deck, LVS and the drawn step row.
 
-![The drawn DTC, 107.2 by 59.4 um](doc/plots/dtc_layout.png)
+![The drawn DTC, 113.3 by 59.4 um](doc/plots/dtc_layout.png)
 
-*The drawn DTC, 107.2 by 59.4 um, 6371 um² by signoff (`dtc.area_um2`), plotted
-from the GDS of `make layout` by `doc/plots/layout_plot.py`.*
+*The drawn DTC, plotted from the GDS of `make layout` by
+`doc/plots/layout_plot.py`; its area by signoff (`dtc.area_um2`) is in the
+datasheet's figures for integrators.*
+
+The logic is placed and routed by the kit's stock OpenROAD flow (`make flow`,
+or the `flow` bench of every sign-off run, which runs it afresh): `flow/run.tcl`
+calls the flow scripts with `flow/config.mk` and `flow/constraint.sdc`, then
+times the routed layout at the slow and fast Liberty corners one at a time with
+a 5 % derate (`flow/timing.tcl`). `doc/logic.rst` gives its constraints and
+their reasons.
 
 ## Sign-off
 
@@ -143,6 +151,8 @@ Two commands do all the set-up on a fresh machine:
 | `make lock` | runs the closed loop at the typical corner and prints its figures |
 | `make check` | runs the unit tests, builds the logic model, draws the DTC and runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the DTC in batch Magic into `build/layout/dtc.gds` |
+| `make flow` | places and routes the logic with the OpenROAD flow into `build/flow/` and times it at each Liberty corner |
+| `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI, about 100 CPU minutes) |
 | `make tables` | writes the README and `doc/datasheet.rst` tables from the last sign-off run in `build/` |
 | `make plots` | draws the tuning curves, phase noise by source and lock transient from the last sign-off run in `build/`, and the DTC's layout |
 
@@ -152,7 +162,8 @@ its decks and logs in `build/hand/`.
 
 The tools are those of the machine: ngspice 45 with the PDK's OSDI models,
 Icarus Verilog 13 (for `d_cosim` and the logic bench), Magic 8.3 (the layout),
-Tcl 8.6 and `signoff`, which runs KLayout and Netgen itself.
+Tcl 8.6, the OpenROAD flow scripts under `$FLOW_HOME` with OpenROAD and Yosys
+(the logic's flow), and `signoff`, which runs KLayout and Netgen itself.
 CI installs make and Tcl from Debian, and NumPy, SciPy (the model) and cocotb
 (the logic bench) from PyPI. The plots need gnuplot, and the layout plot the
 `klayout` module of `$PYTHON_EXE`; CI uses neither.
@@ -165,6 +176,8 @@ CI installs make and Tcl from Debian, and NumPy, SciPy (the model) and cocotb
 | `benches/` | Tcl benches that write ngspice decks; `benches/lib/` their shared procs; `benches/behavioural/` the behavioural loop |
 | `rtl/` | SystemVerilog of the logic, `pll_logic` at the top |
 | `layout/` | the Magic script that draws the DTC |
+| `flow/` | the logic's OpenROAD flow: its script, configuration, constraints and corner timing |
+| `crossings/` | the configuration of the crossing corners that `make crossings` runs |
 | `tb/` | the cocotb bench of the logic around the model's plant, and the reset test |
 | `model/` | the phase-domain model in NumPy and SciPy |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
