@@ -396,3 +396,66 @@ closed. Each finding below comes with the next work that builds something.
      - medium
      - Eased, not closed, by the cascode gate (E3): the margin at code 0 is 0.143, 0.164 and 0.165 V at slow, typ and fast, still under 0.15 V at slow, and the pushing 0.60 ps/mV at slow.
      - Bench ``dtc`` on the extracted layout: ``ramp_margin_v``, ``pushing_ps_per_mv`` at every corner.
+
+Review of the flow, the crossings and the DTC's repairs
+-------------------------------------------------------
+
+The flow's reports and constraints, the crossing page, the model bench's
+figures on the merged design at every corner, and the notes of the DTC's,
+prescaler's and calibration's changes were read before this issue closed.
+Each finding below comes with the next work that builds something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - F1
+     - The routed logic takes 13.4 mW at the slow Liberty corner and 20.8 mW at the fast one with OpenSTA's default activity, against the plan's 2 mW for the logic; most of it is the clock pins of 942 registers and the clock trees.
+     - medium
+     - Open: gate the clocks of the band search, trim and calibration registers outside their states. The power row (50 mW) holds with the analog blocks' 10 to 15 mW.
+     - Bench ``flow``: ``power_slow_mw``, ``power_fast_mw``; datasheet, figures for integrators.
+   * - F2
+     - With the cascode gate the delay of a DTC code depends on the code before by up to 0.2 ps, so the bench's composition error at slow is 0.415 ps (its check is 0.5 ps) and the largest step at slow 0.966 ps against the 1.0 ps row, at the boundary 767 to 768.
+     - medium
+     - Open: the tail jumps when XMD takes the current at the trip; a wider XMT or a tail held by XMD's own cascode would shorten it.
+     - Bench ``dtc`` at slow on the extracted layout (``step_max_ps``).
+   * - F3
+     - The crossing corners were run before the DTC's larger reference, its cascode gate and the counter's buffer, so the page does not cover them, and the DTC found no operating point at ss, 1.14 V, -40 C.
+     - medium
+     - Open: run ``make crossings`` again on the present design.
+     - ``doc/crossings.rst``; ``crossing-*`` rows of ``signoff/pending``.
+   * - F4
+     - The prescaler's reference from vdd - VBE meets the cold cases and mends the divider's stall at ss, 1.14 V, -40 C, but the loop bench then starts 105 ps from lock, because it places ref at a fixed 38 ns while the divider's start-up ends later.
+     - medium
+     - Open: place ref from the fb edge after the divider's start-up, then take the reference in and run the loop at every corner.
+     - Bench ``loop`` at slow; ``cml-presc-tail-cold``, ``cml-c2c-duty-cold``, ``crossing-divider-slow-cold``.
+   * - F5
+     - The temperature hold's least bandwidth at fast is 1.578 MHz against 1.5 MHz, since it takes the pump at the band's code (3.75 GHz in band 2, code 13, held at 105 C).
+     - low
+     - No change: the row is met; the per-band pump offset sets it.
+     - Bench ``temphold`` at fast (``bw_min_mhz``).
+   * - F6
+     - The DTC's longest delay at slow is 2157 ps against the 2.2 ns that the logic's timing allows it, and its INL at slow 1.05 ps against the plan's 0.8 ps.
+     - low
+     - No change: the flow's constraints keep their 6.5 ns on fb, and the INL enters the channel change error, which is met.
+     - Bench ``dtc`` at slow (``delay_max_ps``, ``inl_ps``).
+   * - F7
+     - The start-up calibration's mean adds about 150 us, so the logic bench's cold start locks after 221 us instead of 72 us; no row bounds the cold start.
+     - low
+     - No change: the logic bench's cases bound it at 400 us.
+     - Bench ``logic`` (case cold_start_fractional).
+   * - F8
+     - The bench decks of the model and pump benches hold their own stand-in for the DTC's bias input, which had to be resized by hand for the 160 uA reference.
+     - low
+     - Not mended: a stand-in shared with the DTC bench would follow the block.
+     - Benches ``model`` and ``pfdcp``.
+   * - F9
+     - The divider bench judges division from 3 ns, before the prescaler's switch bias settles at slow, and refuses a first period that is not whole.
+     - low
+     - Not mended: it should judge from the first div edge of each setting, as the loop bench does.
+     - Bench ``divider`` at slow (outside sign-off).
