@@ -87,7 +87,18 @@ schematic in these ways:
 * No MIM is under 1.15 um (the kit's least area) and every size is on the 5 nm
   grid; the thermometer units are 2.11 um, so their 0.2 to 0.4 % trim is gone.
 
-Schematic and extracted DTC at each corner. The schematic figures come from
+Two later changes to the DTC's ramp source are in the schematic and the layout
+alike. The ramp is a 1:1.75 copy of a 160 uA reference (it was a 1:14 copy of
+20 uA), which cut the DTC's random jitter from 3.2 to 2.1 ps rms per edge at
+typ, and the cascode gate of XMT sits at two diode drops over vss, which cut
+the pushing at code 0 from 0.74 to 0.43 ps/mV at typ. The range grows by 3 to
+10 % with it, and the delay of a code depends on the code before by up to
+0.2 ps, which sets the largest step at slow (see the design notes and review
+finding F2). The present figures at each corner are in the results below and
+in the ``dtc`` bench's table.
+
+Schematic and extracted DTC at each corner, as drawn before those two changes.
+The schematic figures come from
 hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit 6cb620b, whose
 DTC schematic is that of 73c9002, ``tclsh benches/run.tcl CORNER dtc``); the
 extracted figures from the CI sign-off run of commit 73c9002: range, step, INL
@@ -165,11 +176,17 @@ table of figures for integrators.
 Power
 -----
 
-``loop.power_mw`` is the supply power of the whole locked loop at typ, from the
-all-transistor run. The oscillator's own share is ``vco.power_mw``, and
-vcobuf's and outbuf's are ``vcobuf.vcobuf_power_mw`` and
-``vcobuf.outbuf_power_mw``. The logic is not included, because it is not
-synthesised yet.
+``loop.power_mw`` is the supply power of the analog blocks of the locked loop
+at each corner, from the all-transistor run, with the logic acting through
+``d_cosim``. The oscillator's own share is ``vco.power_mw``, and vcobuf's and
+outbuf's are ``vcobuf.vcobuf_power_mw`` and ``vcobuf.outbuf_power_mw``; the
+figures for integrators give the rest of the analog blocks as the loop's power
+less those three. The logic's power comes from the routed layout, timed by the
+flow at the slow and fast Liberty corners with OpenSTA's default activity
+(``flow.power_slow_mw``, ``flow.power_fast_mw``). It is far over the plan's
+2 mW for the logic (review finding F1), and the analog blocks and the logic
+together stay under the 50 mW of the ``power`` row, which judges the analog
+blocks' figure.
 
 Results
 -------
