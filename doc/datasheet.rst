@@ -32,6 +32,10 @@ Each figure names its source:
   and the model's rows read the drawn DTC; the other blocks are schematics.
   The drawn DTC's own configuration (``signoff/dtc.toml``) holds it to the
   kit's DRC deck, LVS and the row ``dtc_step_drawn``.
+* Routed layout: the logic placed and routed by the OpenROAD flow and timed
+  on its extracted layout at the slow and fast Liberty corners (bench
+  ``flow``, rows ``logic_setup_slow`` to ``logic_route``).
+* Logic: the RTL in Icarus around the model's plant (bench ``logic``).
 
 How the closed loop is run
 --------------------------
