@@ -362,19 +362,31 @@ proc model::pump_deck {} {
 }
 
 # Current, step and noise of the pump from the log of pump_deck and its tables
+# Up and down currents at the code, their mean and the step to the next code,
+# from a pump deck's log
+proc model::pump_currents {log} {
+    variable cp_code
+    set up [spice::value $log up_code]
+    set down [expr {-[spice::value $log dn_code]}]
+    set up_above [spice::value $log up_above]
+    set down_above [expr {-[spice::value $log dn_above]}]
+    if {$up <= 0 || $down <= 0} { error "the pump sources [format %.3g $up] A up and [format %.3g $down] A down" }
+    set icp [expr {($up + $down) / 2.0}]
+    set step [expr {($up_above + $down_above) / 2.0 - $icp}]
+    if {$step <= 0} { error "the pump current does not rise from code $cp_code to the next" }
+    return [dict create icp_a $icp icp_up_a $up icp_dn_a $down icp_step_a $step]
+}
+
 # on_fraction is the share of the reference period while both pairs are on.
 proc model::pump_results {log on_fraction} {
     variable cp_code
     set dir [spice::dir]
     if {![regexp {Using SPARSE} $log] || [regexp {Using KLU} $log]} { error "the pump's .noise did not run on the sparse solver" }
-    set icp_up [spice::value $log up_code]
-    set icp_dn [expr {-[spice::value $log dn_code]}]
-    set up_above [spice::value $log up_above]
-    set dn_above [expr {-[spice::value $log dn_above]}]
-    if {$icp_up <= 0 || $icp_dn <= 0} { error "the pump sources [format %.3g $icp_up] A up and [format %.3g $icp_dn] A down" }
-    set icp [expr {($icp_up + $icp_dn) / 2.0}]
-    set step [expr {($up_above + $dn_above) / 2.0 - $icp}]
-    if {$step <= 0} { error "the pump current does not rise from code $cp_code to the next" }
+    set currents [pump_currents $log]
+    set icp [dict get $currents icp_a]
+    set icp_up [dict get $currents icp_up_a]
+    set icp_dn [dict get $currents icp_dn_a]
+    set step [dict get $currents icp_step_a]
 
     # Check the straight line that the model takes through the per-band codes
     variable pump_table_codes

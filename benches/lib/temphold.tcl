@@ -167,15 +167,8 @@ proc temphold::pump_deck {temp} {
 
 # Mean of up and down at the code, and the step to the next code, from the pump deck's log
 proc temphold::pump_results {log} {
-    set up [spice::value $log up_code]
-    set down [expr {-[spice::value $log dn_code]}]
-    set up_above [spice::value $log up_above]
-    set down_above [expr {-[spice::value $log dn_above]}]
-    if {$up <= 0 || $down <= 0} { error "the pump sources [format %.3g $up] A up and [format %.3g $down] A down" }
-    set icp [expr {($up + $down) / 2.0}]
-    set step [expr {($up_above + $down_above) / 2.0 - $icp}]
-    if {$step <= 0} { error "the pump current does not rise from code $model::cp_code to the next" }
-    return [dict create icp_a $icp icp_step_a $step]
+    set currents [model::pump_currents $log]
+    return [dict create icp_a [dict get $currents icp_a] icp_step_a [dict get $currents icp_step_a]]
 }
 
 # The loop's parts at temp: the pump's current and step, the filter with its loads, and
