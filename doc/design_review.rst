@@ -415,9 +415,9 @@ Each finding below comes with the next work that builds something.
      - Fix, or the reason for none
      - Test or run
    * - F1
-     - The routed logic takes 13.4 mW at the slow Liberty corner and 20.8 mW at the fast one with OpenSTA's default activity, against the plan's 2 mW for the logic; most of it is the clock pins of 942 registers and the clock trees.
+     - The routed logic takes 13.4 mW at the slow Liberty corner and 20.8 mW at the fast one with OpenSTA's default activity on the RTL before the start-up calibration's mean, and 26.3 and 41.0 mW after it (combinational power from 2.0 to 12.4 mW at slow), against the plan's 2 mW for the logic. The default activity toggles every input and register, so the estimate is high for logic that calibrates only at start-up, but no workload activity was read in.
      - medium
-     - Open: gate the clocks of the band search, trim and calibration registers outside their states. The power row (50 mW) holds with the analog blocks' 10 to 15 mW.
+     - Open: read the logic bench's activity into the power report, hold the calibration's adder still outside its state, and gate the clocks of the band search, trim and calibration registers. The power row (50 mW at typ) judges the analog blocks (12.3 mW); with the logic's default-activity estimate between its slow and fast figures the sum stays under it at typ, but not at fast.
      - Bench ``flow``: ``power_slow_mw``, ``power_fast_mw``; datasheet, figures for integrators.
    * - F2
      - With the cascode gate the delay of a DTC code depends on the code before by up to 0.2 ps, so the bench's composition error at slow is 0.415 ps (its check is 0.5 ps) and the largest step at slow 0.966 ps against the 1.0 ps row, at the boundary 767 to 768.

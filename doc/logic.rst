@@ -512,7 +512,9 @@ The flow bench prints the worst setup and hold slack at each Liberty corner
 (slow_1p08V_125C and fast_1p32V_m40C), the router's violations, the cell
 count and areas, the power with OpenSTA's default activity and the flow's run
 time. The datasheet lists them from the sign-off run of record. The power
-(13.4 mW at slow and 20.8 mW at fast in the flow's own runs on the RTL before
-the start-up calibration's mean was added) is far over the plan's 2 mW for
-the logic, most of it the registers' clock pins and the clock trees, which
-clock gating would cut.
+with OpenSTA's default activity, which toggles every input and register, is
+far over the plan's 2 mW for the logic: 13.4 mW at slow and 20.8 mW at fast on
+the RTL before the start-up calibration's mean was added, and 26.3 and
+41.0 mW after it (a run of ``make flow``; the combinational part rose from 2.0
+to 12.4 mW at slow). No workload activity is read in yet, and clock gating and
+holding the calibration's adder still outside its state would cut it.
