@@ -352,6 +352,10 @@ Crossing runs at ss, 1.14 V, -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 make crossings (doc/crossings.rst, at a commit whose design is that of the CI run of 73c9002) found three cases that the three corners leave out. The dtc bench finds no operating point at ss, 1.14 V, -40 C with wcs or bcs passives ("Transient op failed, timestep too small" after gmin and source stepping, the bias block's rppd past its vmax), though the same bias block converges there in the cml, pfdcp and vco decks. The divider chain stops at ss, 1.14 V, -40 C: with S 1 the prescaler's clock stops after the first swallows and div rises twice in 34 ns, cml2cmos giving 23.9 % at 4.6 GHz; the reference from vdd - VBE makes it count 31 and 31 there. The tank's collector junction reaches 0.455 V forward at ss, 1.14 V, -40 C with bcs bipolars, against the plan's 0.4 V (0.29 V with wcs). None is mended yet; each is listed in signoff/pending. The DTC's larger reference, its cascode gate and the counter's buffer came after that run, and the crossings were not run again on them.
 
+DTC bench at ss, 1.14 V, -40 C with a shunt on every node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+On the present design (larger ramp reference, cascode gate) the dtc bench still finds no operating point at ss, 1.14 V, -40 C with bcs passives: dtc_elements stops at the bias block's npn, as in make crossings. A scratch copy of the bench with a 1 Tohm rshunt on every node (as the temperature-hold bench's DTC deck takes it) converged there: the 60 codes composed within 0.14 ps (code 1976 at 1652.9 ps, code 215 at 1296.0 ps), so the DTC itself works at that crossing. The trip deck's DC sweep of the ramp then stopped at the bias block's xq1 ("Timestep too small" at vramp 0), so the bench gave no range or step figure. Not taken into the bench, because the sign-off run of record had started; the row stays open. Seen in signoff sim crossings/virga.toml dtc --corner slow_bcs (scratch clone, 322 CPU s).
+
 Digital-to-time converter and measurement code
 ----------------------------------------------
 These entries come from the DTC's fixed load and comparator, and from the Tcl procs that measure the DTC and check the netlists (benches/lib).
