@@ -354,7 +354,7 @@ make crossings (doc/crossings.rst, at a commit whose design is that of the CI ru
 
 DTC bench at ss, 1.14 V, -40 C with a shunt on every node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-On the present design (larger ramp reference, cascode gate) the dtc bench still finds no operating point at ss, 1.14 V, -40 C with bcs passives: dtc_elements stops at the bias block's npn, as in make crossings. A scratch copy of the bench with a 1 Tohm rshunt on every node (as the temperature-hold bench's DTC deck takes it) converged there: the 60 codes composed within 0.14 ps (code 1976 at 1652.9 ps, code 215 at 1296.0 ps), so the DTC itself works at that crossing. The trip deck's DC sweep of the ramp then stopped at the bias block's xq1 ("Timestep too small" at vramp 0), so the bench gave no range or step figure. Not taken into the bench, because the sign-off run of record had started; the row stays open. Seen in signoff sim crossings/virga.toml dtc --corner slow_bcs (scratch clone, 322 CPU s).
+On the present design (larger ramp reference, cascode gate) the dtc bench still finds no operating point at ss, 1.14 V, -40 C with bcs passives: dtc_elements stops at the bias block's npn, as in make crossings. A scratch copy of the bench with a 1 Tohm rshunt on every node (as the temperature-hold bench's DTC deck takes it) converged there: the 60 codes composed within 0.14 ps (code 1976 at 1652.9 ps, code 215 at 1296.0 ps), so the DTC itself works at that crossing. The trip deck's DC sweep of the ramp then stopped at the bias block's xq1 ("Timestep too small" at vramp 0), so the bench gave no range or step figure. Not taken into the bench, because the sign-off run of record had started; the row stays open. Seen in signoff sim crossings/virga.toml dtc --corner slow_bcs (scratch clone; dtc_elements took 174.2 s of CPU).
 
 Digital-to-time converter and measurement code
 ----------------------------------------------
