@@ -356,6 +356,10 @@ DTC bench at ss, 1.14 V, -40 C with a shunt on every node
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 On the present design (larger ramp reference, cascode gate) the dtc bench still finds no operating point at ss, 1.14 V, -40 C with bcs passives: dtc_elements stops at the bias block's npn, as in make crossings. A scratch copy of the bench with a 1 Tohm rshunt on every node (as the temperature-hold bench's DTC deck takes it) converged there: the 60 codes composed within 0.14 ps (code 1976 at 1652.9 ps, code 215 at 1296.0 ps), so the DTC itself works at that crossing. The trip deck's DC sweep of the ramp then stopped at the bias block's xq1 ("Timestep too small" at vramp 0), so the bench gave no range or step figure. Not taken into the bench, because the sign-off run of record had started; the row stays open. Seen in signoff sim crossings/virga.toml dtc --corner slow_bcs (scratch clone; dtc_elements took 174.2 s of CPU).
 
+Collector junction at ss, 1.14 V, -40 C with bcs bipolars
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+make crossings read vbc_max_v 0.455 V there against the plan's 0.4 V. Each base is driven from the opposite collector through a capacitive divider of about 0.7 (XCCP 150 fF over XCBP 30 fF with Cbe and wiring), so a larger XCBP lowers the base's swing and the junction's forward bias. Three sizes were tried in a scratch clone, none kept: XCBP and XCBN at 5.5 um gave 0.437 V, at 7 um 0.409 V (start-up 5.1 against 4.3 ns), and at 8 um 0.390 V (start-up 6.2 ns), but at 8 um the oscillator did not start at the slow corner in the low bands (swing 0.08 V at band 0 to 2). The junction's forward bias and the start-up margin at slow pull the divider opposite ways, so the row needs another base bias (a DC level under the centre tap, or a PTAT share of the tail that falls at cold). Seen in signoff sim crossings/virga.toml vco --corner slow_bcs and signoff/virga.toml vco --corner slow (schematic, scratch clone).
+
 Digital-to-time converter and measurement code
 ----------------------------------------------
 These entries come from the DTC's fixed load and comparator, and from the Tcl procs that measure the DTC and check the netlists (benches/lib).
