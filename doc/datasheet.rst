@@ -188,9 +188,10 @@ figures for integrators give the rest of the analog blocks as the loop's power
 less those three. The logic's power comes from the routed layout, timed by the
 flow at the slow and fast Liberty corners with OpenSTA's default activity
 (``flow.power_slow_mw``, ``flow.power_fast_mw``). It is far over the plan's
-2 mW for the logic (review finding F1), and the analog blocks and the logic
-together stay under the 50 mW of the ``power`` row, which judges the analog
-blocks' figure.
+2 mW for the logic (review finding F1). The ``power`` row (50 mW at typ) judges
+the analog blocks' figure. The logic is not timed at typ, so the sum at typ is
+known to stay under 50 mW only if the logic takes under 37.7 mW there; at the
+fast corners the two estimates add to 55.9 mW.
 
 Results
 -------

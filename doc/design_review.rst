@@ -417,7 +417,7 @@ Each finding below comes with the next work that builds something.
    * - F1
      - The routed logic takes 13.4 mW at the slow Liberty corner and 20.8 mW at the fast one with OpenSTA's default activity on the RTL before the start-up calibration's mean, and 26.3 and 41.0 mW after it (combinational power from 2.0 to 12.4 mW at slow), against the plan's 2 mW for the logic. The default activity toggles every input and register, so the estimate is high for logic that calibrates only at start-up, but no workload activity was read in.
      - medium
-     - Open: read the logic bench's activity into the power report, hold the calibration's adder still outside its state, and gate the clocks of the band search, trim and calibration registers. The power row (50 mW at typ) judges the analog blocks (12.3 mW); with the logic's default-activity estimate between its slow and fast figures the sum stays under it at typ, but not at fast.
+     - Open: read the logic bench's activity into the power report, hold the calibration's adder still outside its state, and gate the clocks of the band search, trim and calibration registers. The power row (50 mW at typ) judges the analog blocks (12.3 mW at typ in the CI run of 7aa9198). The logic is not timed at typ; the sum stays under 50 mW there only if the logic takes under 37.7 mW, and at the fast corners it would not (14.9 plus 41.0 mW).
      - Bench ``flow``: ``power_slow_mw``, ``power_fast_mw``; datasheet, figures for integrators.
    * - F2
      - With the cascode gate the delay of a DTC code depends on the code before by up to 0.2 ps, so the bench's composition error at slow is 0.415 ps (its check is 0.5 ps) and the largest step at slow 0.966 ps against the 1.0 ps row, at the boundary 767 to 768.
@@ -435,10 +435,10 @@ Each finding below comes with the next work that builds something.
      - Open: place ref from the fb edge after the divider's start-up, then take the reference in and run the loop at every corner.
      - Bench ``loop`` at slow; ``cml-presc-tail-cold``, ``cml-c2c-duty-cold``, ``crossing-divider-slow-cold``.
    * - F5
-     - The temperature hold's least bandwidth at fast is 1.578 MHz against 1.5 MHz, since it takes the pump at the band's code (3.75 GHz in band 2, code 13, held at 105 C).
+     - Since the temperature hold takes the pump at the band's code, its least bandwidth is 1.506 MHz at typ and 1.579 MHz at fast against 1.5 MHz (CI run of 7aa9198; at fast 3.75 GHz sits in band 2, code 13, held at 105 C).
      - low
-     - No change: the row is met; the per-band pump offset sets it.
-     - Bench ``temphold`` at fast (``bw_min_mhz``).
+     - Open: the row is met with 0.4 % to spare at typ; the per-band pump offset sets it, and a larger offset for the lowest bands would widen it.
+     - Bench ``temphold`` at typ and fast (``bw_min_mhz``).
    * - F6
      - The DTC's longest delay at slow is 2157 ps against the 2.2 ns that the logic's timing allows it, and its INL at slow 1.05 ps against the plan's 0.8 ps.
      - low
