@@ -17,7 +17,7 @@ XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=3
 * cascode gate
 * XMT's gate sits two diode drops over vss instead of at vdd, so the tail under it, and with
 * it the ramp current, no longer follows the supply. The drops run at low current density,
-* where they stay within 0.89 to 0.92 V over the corners.
+* where they stay near 0.9 V (0.94 V at slow).
 XMC share ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ 6 to 9 uA share of ibias; l=2u, since its drain follows vdd
 XPD share share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ wide, so XPS still saturates with 0.2 V across it at slow
 XPS cascode share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ repeats XPD
@@ -28,7 +28,7 @@ XMF vss cascode vss vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u 
 * ramp current and its steering
 * The current never stops: it flows through the precharge device while div is low and
 * through XMD once the edge has left, so the mirror gate sees no kick when a ramp starts.
-XMT ramp cascode tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  $ wide, so the tail stays 0.33 to 0.36 V under a 0.9 V gate
+XMT ramp cascode tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  $ wide, so the tail stays 0.30 to 0.33 V under a 0.9 V gate
 XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ takes the current after the edge; its gate rises to vdd, far above XMT's
 XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 30 mV below vdd at 264 uA
 
