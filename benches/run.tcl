@@ -11,9 +11,11 @@ set corners {
     typ  {process tt vdd 1.2  temp 27  res typ cap typ hbt typ dio tt}
     slow {process ss vdd 1.14 temp 105 res wcs cap wcs hbt wcs dio ss}
     fast {process ff vdd 1.26 temp -40 res bcs cap bcs hbt bcs dio ff}
+    cold {process ss vdd 1.14 temp -40 res wcs cap wcs hbt wcs dio ss}
+    hot  {process ff vdd 1.14 temp 105 res bcs cap bcs hbt bcs dio ff}
 }
 if {![dict exists $corners $corner] || $bench eq ""} {
-    puts stderr "usage: tclsh benches/run.tcl typ|slow|fast BENCH \[RUN_FOLDER\]"
+    puts stderr "usage: tclsh benches/run.tcl typ|slow|fast|cold|hot BENCH \[RUN_FOLDER\]"
     exit 2
 }
 set c [dict get $corners $corner]
