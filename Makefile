@@ -8,8 +8,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 # Run every test and every sign-off configuration
 check: test cosim pending signoff
 
-# Run the closed loop at the typical corner and print its figures
-lock: cosim
+# Run the closed loop at the typical corner and print its figures; the loop
+# bench simulates the drawn DTC, so the layout is built first
+lock: cosim layout
 	signoff sim signoff/virga.toml loop --corner typ
 
 # Test the project's own measurement code and the model

@@ -33,13 +33,13 @@ test periods-read "period lines are kept without the bench prefix" -body {
     crossings::periods [case command_good.log]
 } -result {{P 15 S 0 gives periods of 58 30 30 oscillator cycles, against 30} {presc with mod 1 gives periods of 3 3 3 input cycles}}
 
-test command-cold "the cold crossing moves the slow corner's temperature" -body {
-    crossings::command slow_cold cml out/cml
-} -result {signoff sim crossings/virga.toml cml --corner slow --at temp=-40 --samples 0 -j 1 --out out/cml}
+test command-passive "a passive crossing is a corner of its own, with no --at" -body {
+    crossings::command slow_bcs cml out/cml
+} -result {signoff sim crossings/virga.toml cml --corner slow_bcs --samples 0 -j 1 --out out/cml}
 
-test command-hot "the hot crossing moves temperature and supply, each with its own --at" -body {
-    lrange [crossings::command fast_hot vco out/vco] 4 9
-} -result {--corner fast --at temp=105 --at vdd=1.14}
+test command-covered "the crossings that sign-off now covers are gone" -body {
+    crossings::command slow_cold cml out/cml
+} -returnCodes error -result {no crossing named slow_cold}
 
 test command-unknown "an unknown crossing fails" -body {
     crossings::command cold vco out
