@@ -165,9 +165,17 @@ test figure-rest "the other blocks' power is the loop's less the blocks listed" 
     tables::figure_at $found rest typ
 } -result 5.0
 
-test figure-missing "a figure the run lacks fails" -body {
-    tables::figure_at [dict create vco {power_mw {typ 2.5}}] vco.power_mw slow
-} -returnCodes error -result {the run has no figure vco.power_mw at slow}
+test figure-missing "a figure the run lacks at every corner fails" -body {
+    tables::figure_at [dict create vco {power_mw {typ 2.5}}] vco.swing_v slow
+} -returnCodes error -result {the run has no figure vco.swing_v at slow}
+
+test figure-not-run "a bench that printed nothing at a corner gives a dash there" -body {
+    tables::figure_at [dict create loop {power_mw {typ 12.0}} vco {power_mw {typ 2.5 hot 2.9}}] loop.power_mw hot
+} -result -
+
+test figure-missing-where-run "a figure missing at a corner where its bench printed others fails" -body {
+    tables::figure_at [dict create loop {power_mw {typ 12.0} count_errors {typ 0 hot 0}}] loop.power_mw hot
+} -returnCodes error -result {the run has no figure loop.power_mw at hot}
 
 test report-figure "a figure of report.json is read, a missing one fails" -setup {
     set path [makeFile {{"figures": {"dtc.area_um2": 6370.8, "dtc.wiring_fF": -1.5e2}}} report.json]
