@@ -89,6 +89,14 @@ set icp_up [pfdcp::at $sweep $up_ua 0.6]
 set icp_dn [pfdcp::at $sweep $dn_ua 0.6]
 set mismatch [pfdcp::mismatch_pct $up_ua $dn_ua]
 
+# Take the range of the pump current over the window's ends and centre
+set points {0.35 0.6 0.85}
+foreach point $points {
+    puts stderr [format "bench: pump at code 16, vctrl %.2f V: up %.2f uA, down %.2f uA" \
+        $point [pfdcp::at $sweep $up_ua $point] [pfdcp::at $sweep $dn_ua $point]]
+}
+lassign [pfdcp::current_range $sweep $up_ua $dn_ua $points] icp_min icp_max
+
 # Build the detector, pump and filter from the reference input, with fb set by the bench
 # The .ic starts the filter at the channel's control voltage and both state
 # cells of the detector idle. Left to the operating point, a cell can start
@@ -248,6 +256,8 @@ spice::figure kvco_mhz_per_v [expr {$kvco / 1e6}]
 spice::figure reset_pulse_ps [expr {[dict get $run overlap] * 1e12}]
 spice::figure icp_up_ua $icp_up
 spice::figure icp_dn_ua $icp_dn
+spice::figure icp_min_ua $icp_min "up and down at code 16, vctrl 0.35, 0.6 and 0.85 V"
+spice::figure icp_max_ua $icp_max "up and down at code 16, vctrl 0.35, 0.6 and 0.85 V"
 spice::figure icp_mismatch_pct $mismatch
 spice::figure mismatch_035_pct $held_mismatch(0.35)
 spice::figure mismatch_085_pct $held_mismatch(0.85)

@@ -117,6 +117,36 @@ test at-outside {a point outside the sweep fails} -body {
     pfdcp::at {0.35 0.85} {240 250} 0.9
 } -returnCodes error -match glob -result {*outside the sweep*}
 
+# Range of the pump current over the window
+
+test range-ends {the least current at 0.35 V on up and the greatest at 0.85 V on down} {
+    pfdcp::current_range {0.35 0.6 0.85} {203 211 213} {204 212 214.5} {0.35 0.6 0.85}
+} {203.0 214.5}
+
+test range-order {up and down swapped give the same range} {
+    pfdcp::current_range {0.35 0.6 0.85} {204 212 214.5} {203 211 213} {0.35 0.6 0.85}
+} {203.0 214.5}
+
+test range-between {a point between two sweep steps is interpolated} {
+    pfdcp::current_range {0.3 0.4} {200 210} {220 230} {0.35}
+} {205.0 225.0}
+
+test range-half-pump {a halved pump reads half} {
+    pfdcp::current_range {0.35 0.85} {120 124} {121 125} {0.35 0.85}
+} {120.0 125.0}
+
+test range-reversed {a current of the wrong sign fails} -body {
+    pfdcp::current_range {0.35 0.85} {203 213} {-204 -214} {0.35 0.85}
+} -returnCodes error -match glob -result {*not positive*}
+
+test range-garbled {a garbled current fails} -body {
+    pfdcp::current_range {0.35 0.85} {203 nan} {204 214} {0.35 0.85}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test range-short {a sweep shorter than its voltages fails} -body {
+    pfdcp::current_range {0.35 0.6 0.85} {203 213} {204 214} {0.35 0.85}
+} -returnCodes error -match glob -result {*differ in length*}
+
 # Feedback clock of the held-vctrl runs
 
 test pulse-train-points {two pulses of 2 ns with 100 ps edges} {

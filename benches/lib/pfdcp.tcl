@@ -98,6 +98,24 @@ proc pfdcp::at {xs ys x} {
     error "$x lies outside the sweep"
 }
 
+# Least and greatest of the up and down currents at each of the given control voltages
+proc pfdcp::current_range {sweep up down points} {
+    measure::numbers "the up currents" $up 2
+    measure::numbers "the down currents" $down 2
+    measure::numbers "the control voltages" $points 1
+    if {[llength $up] != [llength $sweep] || [llength $down] != [llength $sweep]} {
+        error "the pump sweeps and their control voltages differ in length"
+    }
+    set currents {}
+    foreach point $points {
+        lappend currents [at $sweep $up $point] [at $sweep $down $point]
+    }
+    foreach current $currents {
+        if {$current <= 0} { error "a pump current is not positive ($current)" }
+    }
+    return [list [tcl::mathfunc::min {*}$currents] [tcl::mathfunc::max {*}$currents]]
+}
+
 # PWL text of a clock with one rising edge at each of the given times
 # Each pulse rises and falls in rise seconds and stays high for high seconds.
 proc pfdcp::pulse_train {edges high rise level} {
