@@ -56,7 +56,7 @@ ALIGN = 3
 
 # Pump code by band quarter, added to the PUMP register
 PUMP_RESET = 16
-PUMP_OFFSETS = (-2, -1, 1, 2)
+PUMP_OFFSETS = (-1, -1, 0, -1)
 
 # Search phases, those of the lock windows and those of the gain scaling
 S_IDLE, S_SETTLING, S_COUNTING, S_COMPARING, S_JUDGING = range(5)

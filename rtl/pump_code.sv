@@ -16,10 +16,10 @@ module pump_code (
     // Offset by band quarter
     always_comb begin
         case (quarter)
-            2'd0:    offset = -7'sd2;
+            2'd0:    offset = -7'sd1;
             2'd1:    offset = -7'sd1;
-            2'd2:    offset = 7'sd1;
-            default: offset = 7'sd2;
+            2'd2:    offset = 7'sd0;
+            default: offset = -7'sd1;
         endcase
     end
 

@@ -129,12 +129,12 @@ test pump-results-missing {a log without the next code's currents fails} -body {
 
 set parts {icp_a 240e-6 icp_step_a 15e-6 r1_ohm 4.5e3 c1_f 60e-12 c2_f 4e-12 delay_s 1.2e-9}
 
-test bandwidth-band-code {band 20 (code 17) from 240 uA and band 5 (code 14) from 285 uA both run the loop at 255 uA} -body {
+test bandwidth-band-code {band 20 (code 16) from 240 uA and band 5 (code 15) from 255 uA both run the loop at 240 uA} -body {
     set high [temphold::bandwidth 1e8 30.5 20 $parts]
-    set low [temphold::bandwidth 1e8 30.5 5 [dict replace $parts icp_a 285e-6]]
-    list [dict get $high cp_code] [dict get $low cp_code] [near [dict get $high icp_ua] 255.0 1e-3] \
+    set low [temphold::bandwidth 1e8 30.5 5 [dict replace $parts icp_a 255e-6]]
+    list [dict get $high cp_code] [dict get $low cp_code] [near [dict get $high icp_ua] 240.0 1e-3] \
         [near [dict get $high bw_mhz] [dict get $low bw_mhz] 1e-4]
-} -result {17 14 1 1}
+} -result {16 15 1 1}
 
 test bandwidth-more-current {twice the pump current widens the loop} -body {
     set base [dict get [temphold::bandwidth 1e8 30.5 20 $parts] bw_mhz]

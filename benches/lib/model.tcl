@@ -41,7 +41,7 @@ namespace eval model {
 
     # Pump codes of the logic's per-band table at the reset base, and how far
     # the current may leave the straight line through code 16 there
-    variable pump_table_codes {14 15 17 18}
+    variable pump_table_codes {15}
     variable pump_linearity 0.02
     variable dtc_push_offset -0.01
 

@@ -110,11 +110,11 @@ class CommandLine(unittest.TestCase):
         self.assertAlmostEqual(float(figures["pm_deg"]), 76.79, delta=0.02)
 
     def test_band_takes_its_pump_code(self):
-        # Band 20 takes code 17: 240 uA at code 16 plus one step of 15 uA is 255 uA,
-        # so the figures equal those of --icp 255e-6; band 5 takes code 14, 210 uA
+        # Band 20 takes code 16, so its figures equal those of --icp 240e-6; band 5
+        # takes code 15, one step of 15 uA under 240 uA
         print("loop: --band takes the current at the logic's code for the band")
         common = ["--kvco", "1e8", "--n", "30", "--c2", "1e-18", "--fref", "1e15", "--delay", "0"]
-        for band, code, current in ((20, 17, 255e-6), (5, 14, 210e-6)):
+        for band, code, current in ((20, 16, 240e-6), (5, 15, 225e-6)):
             status, text = self.run_main(common + ["--icp", "240e-6", "--icp-step", "15e-6", "--band", str(band)])
             self.assertEqual(status, 0)
             figures = dict(line.split(" = ") for line in text.strip().splitlines())

@@ -16,18 +16,19 @@ QUIET = {"fb_edges": 0, "ref": 1, "bbpd_q": 0, "presc_edges": 0}
 class Table(unittest.TestCase):
 
     def test_offsets_by_quarter(self):
-        print("pump: bands 0-7 take -2, 8-15 -1, 16-23 +1, 24-31 +2")
-        for band, code in ((0, 14), (7, 14), (8, 15), (15, 15), (16, 17), (23, 17),
-                           (24, 18), (31, 18)):
+        print("pump: bands 0-15 take -1, 16-23 0, 24-31 -1")
+        for band, code in ((0, 15), (7, 15), (8, 15), (15, 15), (16, 16), (23, 16),
+                           (24, 15), (31, 15)):
             self.assertEqual(logic.pump_code(16, band), code, f"band {band}")
 
     def test_clamped(self):
-        print("pump: the code clamps to 0 and 31")
-        self.assertEqual(logic.pump_code(1, 0), 0)
-        self.assertEqual(logic.pump_code(1, 9), 0)
-        self.assertEqual(logic.pump_code(30, 31), 31)
+        print("pump: the code clamps to 0 and stays within 31")
+        self.assertEqual(logic.pump_code(0, 0), 0)
+        self.assertEqual(logic.pump_code(0, 9), 0)
+        self.assertEqual(logic.pump_code(0, 31), 0)
+        self.assertEqual(logic.pump_code(1, 31), 0)
         self.assertEqual(logic.pump_code(31, 20), 31)
-        self.assertEqual(logic.pump_code(0, 31), 2)
+        self.assertEqual(logic.pump_code(31, 31), 30)
 
 
 class Mirror(unittest.TestCase):
@@ -46,7 +47,7 @@ class Mirror(unittest.TestCase):
         mirror.band = 9
         self.assertEqual(mirror.cycle(QUIET)["cp_code"], 15)
         mirror.band = 20
-        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 17)
+        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 16)
 
     def test_register_is_the_base(self):
         print("pump: a write to PUMP moves the base code")
@@ -54,9 +55,9 @@ class Mirror(unittest.TestCase):
         self.run_cycles(mirror, 6)
         self.assertEqual(mirror.pump_base, 20)
         mirror.band = 27
-        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 22)
-        mirror.band = 3
-        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 18)
+        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 19)
+        mirror.band = 18
+        self.assertEqual(mirror.cycle(QUIET)["cp_code"], 20)
 
 
 class ChannelCurrent(unittest.TestCase):
@@ -67,20 +68,20 @@ class ChannelCurrent(unittest.TestCase):
         rows = [dict(base, band=band, nf=30 + 0.25 * i) for i, band in enumerate(bands)]
         return dict(params, channels=rows, icp_a=240e-6, icp_code=16, icp_step_a=10e-6)
 
-    def test_band_takes_one_step_more(self):
-        print("pump: a channel in band 20 runs at Icp + one step, band 3 at Icp - 2 steps")
+    def test_band_takes_one_step_less(self):
+        print("pump: a channel in band 20 runs at Icp, band 3 at Icp - one step")
         _, rows = loop.sweep(self.params([20, 3]))
-        self.assertAlmostEqual(rows[0]["icp_a"], 250e-6, delta=1e-12)
-        self.assertEqual(rows[0]["cp_code"], 17)
-        self.assertAlmostEqual(rows[1]["icp_a"], 220e-6, delta=1e-12)
-        self.assertEqual(rows[1]["cp_code"], 14)
+        self.assertAlmostEqual(rows[0]["icp_a"], 240e-6, delta=1e-12)
+        self.assertEqual(rows[0]["cp_code"], 16)
+        self.assertAlmostEqual(rows[1]["icp_a"], 230e-6, delta=1e-12)
+        self.assertEqual(rows[1]["cp_code"], 15)
 
     def test_bandwidth_uses_the_band_current(self):
         print("pump: the sweep's bandwidth is that of the band's current, in both orders")
-        params = self.params([26, 5])
+        params = self.params([20, 5])
         channels = params["channels"]
-        high = loop.channel_loop(params, dict(channels[0], icp_a=260e-6)).bandwidth() / 1e6
-        low = loop.channel_loop(params, dict(channels[1], icp_a=220e-6)).bandwidth() / 1e6
+        high = loop.channel_loop(params, dict(channels[0], icp_a=240e-6)).bandwidth() / 1e6
+        low = loop.channel_loop(params, dict(channels[1], icp_a=230e-6)).bandwidth() / 1e6
         self.assertNotAlmostEqual(high, low, places=2)
         for order in (channels, channels[::-1]):
             figures, _ = loop.sweep(dict(params, channels=order))
@@ -103,7 +104,7 @@ class ChannelCurrent(unittest.TestCase):
 
     def test_non_positive_current_fails(self):
         print("pump: a code whose current is not positive fails")
-        params = dict(self.params([0]), icp_step_a=150e-6)
+        params = dict(self.params([0]), icp_step_a=250e-6)
         with self.assertRaises(paramfile.ParamsError):
             loop.sweep(params)
 
@@ -115,9 +116,9 @@ class ChannelCurrent(unittest.TestCase):
             with open(path, "w") as handle:
                 json.dump(params, handle)
             loaded = paramfile.load(path)
-        self.assertEqual([row["cp_code"] for row in loaded["channels"]], [15, 17])
+        self.assertEqual([row["cp_code"] for row in loaded["channels"]], [15, 16])
         self.assertAlmostEqual(loaded["channels"][0]["icp_a"], 230e-6, delta=1e-12)
-        self.assertAlmostEqual(loaded["channels"][1]["icp_a"], 250e-6, delta=1e-12)
+        self.assertAlmostEqual(loaded["channels"][1]["icp_a"], 240e-6, delta=1e-12)
 
 
 class PlantPump(unittest.TestCase):
