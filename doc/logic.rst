@@ -198,9 +198,9 @@ count is nearer the target is kept, the lower on a tie.
 Pump code
 ---------
 
-The oscillator gain at the operating point is highest at fast process, and
-the process shows in the band that the channels land in: bands 2 to 12 at
-fast process, 12 to 21 at typical and 20 to 27 at slow. The pump code
+The oscillator gain at the operating point is highest at fast process and at
+-40 C, and the process shows in the band that the channels land in: bands 2
+to 12 at fast process, 12 to 21 at typical and 21 to 29 at slow. The pump code
 therefore follows the band, so that Icp times the gain, and with it the loop
 bandwidth, stays inside 1.5 to 3 MHz. ``cp_code`` is the ``PUMP`` register (the base code) plus an offset
 chosen by the quarter of the band in use (``band[4:3]``), clamped to 0 to 31,
@@ -217,56 +217,72 @@ for each channel's pump current.
      - Offset
      - Code with the base at 16
    * - 0 to 7
-     - -3
-     - 13
+     - -1
+     - 15
    * - 8 to 15
-     - -2
-     - 14
+     - -1
+     - 15
    * - 16 to 23
-     - +1
-     - 17
+     - 0
+     - 16
    * - 24 to 31
-     - +2
-     - 18
+     - -1
+     - 15
 
 The pump DAC is linear, so the model takes a channel's current as that at
 code 16 plus (code - 16) times the step that the model bench measures (about
-14 uA at typical process). The
-offsets were chosen from the model bench's tuning at typical, slow and fast
-process as it stood with the first cut of the oscillator (channels, bands and
-gains of each corner's ``params.json``). For every channel the bandwidth was
-computed with ``model.loop`` at offsets from -5 to +5, and of the tables with
-wide band ranges the one was kept that leaves the most margin at both ends
-together. Band 12 is used at fast process by the channel of the highest gain
-and at typical process by one of the lowest, so no table by band alone
-leaves more than about 15 % at both ends.
+14 uA at typical process). The offsets were chosen from the channels, bands
+and gains of the model bench's ``params.json`` at the five corners and from
+the operating points of the temperature-hold bench at the same corners. For
+each quarter every offset from -6 to +4 was tried with ``model.loop``, and
+the one was kept that leaves the most margin at both ends together, against
+1.5 to 3 MHz for the model's channels and 1.575 to 2.85 MHz (5 % inside the
+rows) for the temperature hold. A finer table by eighths of the band range
+gives no more margin, because the two ends that limit it lie in one band.
+Band 12 at typical process held at 105 C (70.7 MHz/V) and at fast process at
+-40 C (130 MHz/V) limits bands 8 to 15, and band 22 at slow process and at
+the cold corner (85.8 and 131 MHz/V) limits bands 16 to 23. The table is the
+same for bands 0 to 15 and 24 to 31 because the gains there ask for it, not
+by design.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
-   * - Process
-     - Bandwidth, one code
+   * - Corner
+     - Bandwidth, code 16 for every band
      - Bandwidth, per band
      - Phase margin, per band
-   * - typical
-     - 1.94 to 2.44 MHz
-     - 1.72 to 2.59 MHz
-     - 61.1 deg
+   * - typ
+     - 1.94 to 2.46 MHz
+     - 1.83 to 2.46 MHz
+     - 61.3 deg
    * - slow
-     - 1.69 to 2.13 MHz
-     - 1.79 to 2.39 MHz
-     - 61.6 deg
+     - 1.61 to 2.03 MHz
+     - 1.61 to 1.95 MHz
+     - 62.0 deg
    * - fast
-     - 2.31 to 3.06 MHz
-     - 1.92 to 2.69 MHz
-     - 59.9 deg
+     - 2.32 to 3.06 MHz
+     - 2.18 to 2.87 MHz
+     - 60.6 deg
+   * - cold
+     - 2.28 to 3.03 MHz
+     - 2.27 to 2.94 MHz
+     - 60.3 deg
+   * - hot
+     - 1.81 to 2.10 MHz
+     - 1.72 to 1.99 MHz
+     - 59.1 deg
 
-To re-derive the table after the oscillator changes, run the model bench at
-the three corners and repeat the search on their ``params.json``. Where the
-corners no longer share a band, a boundary can be placed between them and the
-margin grows. A base other than 16 moves every band by the same number of
-codes.
+The temperature hold then reads 1.597 to 2.537 MHz at typ, 1.663 to 2.249 MHz
+at slow and cold, 1.773 to 2.403 MHz at fast and 1.752 to 2.384 MHz at hot.
+The oscillator gain can fall by about 1.4 % (band 12 at typ, 105 C) or rise
+by about 2 % (band 22 at cold) before either end leaves these bounds.
+
+To re-derive the table after the oscillator changes, run the model bench and
+the temperature-hold bench at the five corners and repeat the search on
+their ``params.json`` and held points. A base other than 16 moves every band
+by the same number of codes.
 
 Trim
 ----
