@@ -672,3 +672,83 @@ The behavioural divider gave its kit inverter the divider's delay less the bridg
 Settling run's whole trajectory under a 100 ps maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
+
+Pump current rows and the temperature hold's margin
+---------------------------------------------------
+These entries come from the pump bench (benches/pfdcp.tcl), the temperature-hold bench and the per-band pump table, run at the five corners of the locked limits.
+
+Pump fault caught only by the model bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The planted fault pump_mirror_half halves Icp, and only the model bench's bandwidth_low row caught it, at about 500 CPU seconds a corner. The pump bench now prints the least and greatest of its up and down currents at code 16 at vctrl 0.35, 0.6 and 0.85 V (icp_min_ua, icp_max_ua), and the rows pump_current_low and pump_current_high hold them within 200 to 300 uA. With the filter, gains and per-band codes that the model bench measures at typ, the least bandwidth reaches 1.5 MHz with 201 uA at code 16 and the greatest reaches 3.0 MHz with 298 uA (the pump and its step scaled together). The same bounds at the other corners are 201 and 324 uA at slow, 189 and 297 uA at fast, 142 and 216 uA at cold and 237 and 415 uA at hot. The widest of these (142 to 415 uA) was not used, because the faulted pump at fast reads 135.5 uA at 0.35 V and 152 uA at 0.6 V, so it would be caught by 5 % at one point only. The fault now names pump_current_low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - icp_min_ua
+     - icp_max_ua
+     - icp_min_ua with the fault
+   * - typ
+     - 232.0
+     - 251.0
+     - 119.9
+   * - slow
+     - 206.1
+     - 218.6
+     - 107.1
+   * - fast
+     - 262.6
+     - 291.7
+     - 135.5
+   * - cold
+     - 203.2
+     - 214.5
+     - 104.4
+   * - hot
+     - 260.3
+     - 280.7
+     - 136.1
+
+The least current is always at 0.35 V, about 6 % under that at 0.6 V, so cold meets the 200 uA bound by only 1.6 %. Seen in the pump bench at the five corners (signoff sim, build/pump/pfdcp-CORNER) and, for the fault, in a scratch clone with the patch applied (build/pump/fault-pfdcp-CORNER).
+
+Temperature hold 0.4 % over its bandwidth row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the first table (offsets -3, -2, +1, +2 by band quarter) the temperature hold's least bandwidth was 1.506 MHz at typ (band 12, code 14, held at 105 C with 70.7 MHz/V) and 1.562 MHz at hot (band 2, code 13, held at 105 C), against the 1.575 MHz that 5 % of margin asks. The first attempt raised bands 0 to 15 by one code (-2, -1, +1, +2): the hold then read 1.597 MHz at typ and 1.657 MHz at hot, and the model 2.874 MHz at fast. Seen in the temperature-hold bench at typ, cold and hot and the model bench at typ, slow, fast and hot (signoff sim, runs copied to build/pump).
+
+Model bandwidth over 3 MHz at the cold corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at cold stops at the DTC deck ("Transient op failed, timestep too small", the open item crossing-dtc-slow-cold), so it was run in a scratch clone with a 1 Tohm rshunt on the DTC's delay and noise decks. There the oscillator gain reaches 131 and 138 MHz/V in bands 22 and 26, against 86 and 91 MHz/V at slow in the same bands, and the greatest bandwidth was 3.405 MHz with either table (bandwidth_high). The table by quarter is now -1, -1, 0, -1 (codes 15, 15, 16, 15), chosen by trying every offset from -6 to +4 for each quarter against the model's channels at the five corners and the temperature hold's points. A table by eighths gives no more margin, because band 12 sets both ends of bands 8 to 15 (typ at 105 C and fast at -40 C) and band 22 both ends of bands 16 to 23 (slow and cold). The results, recomputed with model.loop on the benches' own parameters, are listed below. The temperature-hold runs at typ (first attempt's table), slow, fast and hot (final table) print the same bandwidths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model bandwidth
+     - Model phase margin
+     - Temperature hold
+   * - typ
+     - 1.830 to 2.455 MHz
+     - 61.3 deg
+     - 1.597 to 2.537 MHz
+   * - slow
+     - 1.613 to 1.950 MHz
+     - 62.0 deg
+     - 1.663 to 2.249 MHz
+   * - fast
+     - 2.184 to 2.874 MHz
+     - 60.6 deg
+     - 1.773 to 2.403 MHz
+   * - cold
+     - 2.267 to 2.940 MHz
+     - 60.3 deg
+     - 1.663 to 2.249 MHz
+   * - hot
+     - 1.719 to 1.988 MHz
+     - 59.1 deg
+     - 1.752 to 2.384 MHz
+
+A uniform change of the oscillator gain of -1.4 % (band 12 at typ, 105 C) or +1.9 % (band 22 at cold) brings the first operating point to its bound. Seen in the model bench at typ, slow, fast and hot, the scratch model run at cold, and the temperature-hold bench at the five corners (signoff sim, build/pump).
+
+Pump amplifiers at the cold and hot corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pump bench meets every row at cold and hot without a change to blocks/cp.spice. At cold the pump gives 211.3 and 212.8 uA up and down at 0.6 V (203.2 uA at 0.35 V), 0.75 % DC mismatch, 0.39 and 0.17 % lone-pulse mismatch at 0.35 and 0.85 V, and the dummy node within 156 mV. At hot it gives 276.0 and 276.6 uA, 0.27 %, 1.18 and 0.45 %, and 214 mV. Seen in the pump bench at cold and hot (signoff sim, build/pump/pfdcp-cold and pfdcp-hot).
