@@ -717,7 +717,7 @@ With the first table (offsets -3, -2, +1, +2 by band quarter) the temperature ho
 
 Model bandwidth over 3 MHz at the cold corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The model bench at cold stops at the DTC deck ("Transient op failed, timestep too small", the open item crossing-dtc-slow-cold), so it was run in a scratch clone with a 1 Tohm rshunt on the DTC's delay and noise decks. There the oscillator gain reaches 131 and 138 MHz/V in bands 22 and 26, against 86 and 91 MHz/V at slow in the same bands, and the greatest bandwidth was 3.405 MHz with either table (bandwidth_high). The table by quarter is now -1, -1, 0, -1 (codes 15, 15, 16, 15), chosen by trying every offset from -6 to +4 for each quarter against the model's channels at the five corners and the temperature hold's points. A table by eighths gives no more margin, because band 12 sets both ends of bands 8 to 15 (typ at 105 C and fast at -40 C) and band 22 both ends of bands 16 to 23 (slow and cold). The model's figures below are recomputed with python3 -m model.run on the model bench's own params.json under the final table, and the temperature-hold bench was rerun at the five corners with it. At cold that run also gives lock_error_ppm 0.999 (0.969 with the first table) and supply_spur_all_dbc -36.3 dB (-35.0). At hot the jitter rows (2.82 ps) and lock_error_ppm (2.12 ppm, 1.60 with the first table) miss with either table.
+The model bench at cold stops at the DTC deck ("Transient op failed, timestep too small", the open item crossing-dtc-slow-cold), so it was run in a scratch clone with a 1 Tohm rshunt on the DTC's delay and noise decks. There the oscillator gain reaches 131 and 138 MHz/V in bands 22 and 26, against 86 and 91 MHz/V at slow in the same bands, and the greatest bandwidth was 3.405 MHz with either table (bandwidth_high). The table by quarter is now -1, -1, 0, -1 (codes 15, 15, 16, 15), chosen by trying every offset from -6 to +4 for each quarter against the model's channels at the five corners and the temperature hold's points. A table by eighths gives no more margin, because band 12 sets both ends of bands 8 to 15 (typ at 105 C and fast at -40 C) and band 22 both ends of bands 16 to 23 (slow and cold). The model's figures below are recomputed with python3 -m model.run on the model bench's own params.json under the final table, and the temperature-hold bench was rerun at the five corners with it. At cold that run also gives lock_error_ppm 0.999 (0.969 with the first table) and supply_spur_all_dbc -36.3 dBc (-35.0 dBc). At hot the jitter rows (2.82 ps) and lock_error_ppm (2.12 ppm, 1.60 with the first table) miss with either table.
 
 .. list-table::
    :header-rows: 1
