@@ -14,10 +14,13 @@ L1 a ma 0.333n
 L2 mb b 0.333n
 K1 L1 L2 0.5
 
-* Series loss for Q of 11 at 3.85 GHz
-* 2 pi 3.85 GHz 1 nH / 11 = 2.2 ohm, shared by the halves
-R1 ma ct 1.1
-R2 ct mb 1.1
+* Series loss for Q of 11 at 3.85 GHz and 27 C
+* 2 pi 3.85 GHz 1 nH / 11 = 2.2 ohm, shared by the halves. The coil is drawn
+* in TopMetal2, whose sheet resistance rises 3800 ppm/K (TC1RSTM2, SG13G2
+* Process Specification rev. 1.2, section 2.13), so Q is about 8.5 at 105 C
+* and 14.8 at -40 C.
+R1 ma ct 1.1 tc1=3.8e-3
+R2 ct mb 1.1 tc1=3.8e-3
 
 * Substrate capacitance
 C1 a vss 40f
