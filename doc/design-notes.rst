@@ -672,3 +672,114 @@ The behavioural divider gave its kit inverter the divider's delay less the bridg
 Settling run's whole trajectory under a 100 ps maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
+
+
+Tank current by band
+--------------------
+These entries come from the tank current code that the logic now drives by band (``vco_code``), the coil's temperature coefficient and the collector-junction row, in the vco bench at the five corners and in scratch runs of ``vco::measure`` with the code forced.
+
+Low bands did not start at 105 C with the coil's temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The coil's series resistances now rise 3800 ppm/K (TopMetal2), so Q falls from 11 at 27 C to about 8.5 at 105 C. At the slow corner with code 16, every point of bands 0 to 20 died (swing 0.07 to 0.10 V), and at code 22 bands 1 to 6 still died. Code 26 starts bands 0 to 11 with at least 0.155 V of swing, code 24 bands 8 to 11 and code 22 bands 12 to 15. The table therefore gives 26 to bands 0 to 7, 24 to 8 to 11, 22 to 12 to 15 and 20 above. Seen in scratch runs at slow with codes 16, 20, 22, 24, 26 and 31 (build/hand/explore2-slow, explore3-slow).
+
+Collector junction at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At -40 C the coil's Q is about 14.8, so the fast corner swings the pair hardest. With code 16 the junction reached 0.51 to 0.61 V forward in bands 0 to 12 against a VBE of 0.894 V, where it was 0.34 to 0.42 V without the coefficient. The channels use bands 3 to 12 there, and the table gives them codes 22 to 26 for the start at slow, so the junction reaches 0.754 V and its margin is 0.150 V against 0.3 V. No table by band alone meets both ends: the slow corner needs about code 25 in bands 0 to 11 to start, and the fast corner needs at most about code 15 in bands 3 to 12 for the margin, a ratio of about 1.6 that only the current's temperature slope can give. A trial in a scratch copy of the bias block put the whole oscillator DAC on a bus of 1.5 times the PTAT share less half the constant one, which raised the current 1.73 times from -40 to 105 C at typical process (1.27 times before). The varactors' gate taps, which copy the same current, then moved 80 mV (vgl) and 175 mV (vgh) over temperature at code 20, which the temperature hold cannot take, so it was not kept. Seen in the vco bench, fast (vbc_margin_v 0.150 V), and a scratch op sweep at typ. The row stays open. It needs a tank current whose slope follows the coil's loss with a varactor bias that does not copy it (a bias input of its own), or an amplitude loop.
+
+Upper bands stopped the transient at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With codes 18 and 20, single points of bands 24 to 28 at 0.35 V stopped in their first 50 ps ("Timestep too small" at the tank's npn13G2), where the pair swings about 1 V differential and its junction is 0.8 V forward. The same points run with a 4 ps step instead of 5 ps. The bench now runs a stopped point once more with a 4 ps step and names it, and a second stop is kept as a failure. Seen in the vco bench, fast (bands 25 and 27 at 0.35 V) and a scratch run at fast with a 4 ps step (build/hand/explore5-fast).
+
+Varactor taps followed the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The varactors' gate bias copies the tank's bias current, so it moves with the code: at typical process vgl read 0.597 V at code 16, 0.71 V at code 22 and 0.745 V at code 26. With the table's codes 20 to 26 the gain over the bands in use fell to 35 to 93 MHz/V at typ and the least overlap to 4.6 to 10.1 MHz over the five corners, against 60 to 101 MHz/V and 16.7 MHz at typ in the datasheet's run. XMG was cut from a twelfth to a sixteenth of the diode, so vgl sits at 0.594 V near code 21 (0.577 V at code 20, 0.672 V at code 26), and the bench then read 56 to 98 MHz/V and 10.9 MHz of overlap at typ. Seen in the vco bench at the five corners with XMG at 8 um and at 6 um, and scratch op sweeps at typ.
+
+Off current read against the bias at code 16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The start-up run checks that vco_en low stops the tank current, against a fixed 150 uA that assumed the bias's 100 uA at code 16. At code 26 the diode alone carries 164 uA at the slow corner, so the check failed though the tank was off. The limit is now twice the code's nominal current. Seen in the vco bench, slow.
+
+Oscillator at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the table above, XMG at a sixteenth of the diode and the coil's coefficient, every row of the vco and vcobuf benches is met at the five corners except the collector junction at fast. The supply spur's stretch row (-50 dBc) is missed at hot. Seen in ``signoff sim signoff/virga.toml vco --corner CORNER --samples 0`` and the same for vcobuf, schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Bands in use
+     - 13 to 21
+     - 21 to 29
+     - 3 to 12
+     - 21 to 28
+     - 3 to 12
+   * - ``f_low_ghz`` (at most 3.75)
+     - 3.512
+     - 3.341
+     - 3.693
+     - 3.357
+     - 3.690
+   * - ``f_high_ghz`` (at least 3.9375)
+     - 4.205
+     - 4.012
+     - 4.401
+     - 4.026
+     - 4.405
+   * - ``overlap_min_mhz`` (at least 1)
+     - 10.90
+     - 7.19
+     - 9.20
+     - 9.69
+     - 12.13
+   * - ``vbc_max_v``
+     - 0.454
+     - 0.272
+     - 0.754
+     - 0.563
+     - 0.484
+   * - ``vbe_on_v``
+     - 0.857
+     - 0.804
+     - 0.904
+     - 0.910
+     - 0.794
+   * - ``vbc_margin_v`` (at least 0.3)
+     - 0.404
+     - 0.533
+     - 0.150, missed
+     - 0.347
+     - 0.310
+   * - ``kvco_min_mhz_per_v`` to ``kvco_max_mhz_per_v``
+     - 55.9 to 97.9
+     - 59.3 to 94.2
+     - 53.2 to 73.7
+     - 54.7 to 91.9
+     - 48.9 to 87.0
+   * - ``power_mw``, greatest over the table
+     - 4.43
+     - 3.96
+     - 4.98
+     - 3.24
+     - 5.19
+   * - ``startup_ns``, band 0
+     - 4.2
+     - 18.2
+     - 2.6
+     - 5.3
+     - 3.5
+   * - ``k_mhz_per_v`` (vcobuf)
+     - 3.05
+     - 5.58
+     - 5.26
+     - 5.87
+     - 6.99
+   * - ``supply_spur_dbc`` (at most -40)
+     - -56.3
+     - -51.1
+     - -51.6
+     - -50.6
+     - -49.1
