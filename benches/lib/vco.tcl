@@ -186,10 +186,10 @@ proc vco::measure {pairs {name vco_points} {temp ""}} {
     variable retry_step
     set measured [session $pairs $name $temp]
 
-    # Retry once with a finer step the points whose transient stopped
+    # Run the stopped points once more with a finer step
     # Where the pair is driven deep into saturation (the upper bands at the fast
-    # corner), the VBIC model can stop the transient in its first 50 ps; the
-    # same point then runs with a finer step.
+    # corner), the VBIC model can stop a point's transient in its first 50 ps,
+    # and the same point runs with a 4 ps step.
     set stopped [lmap failure [dict get $measured failures] {
         if {![string match "the transient stopped*" [lindex $failure 2]]} continue
         lrange $failure 0 1
