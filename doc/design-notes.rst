@@ -684,7 +684,7 @@ The coil's series resistances now rise 3800 ppm/K (TopMetal2), so Q falls from 1
 
 Collector junction at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At -40 C the coil's Q is about 14.8, so the fast corner swings the pair hardest. With code 16 the junction reached 0.51 to 0.61 V forward in bands 0 to 12 against a VBE of 0.894 V, where it was 0.34 to 0.42 V without the coefficient. The channels use bands 3 to 12 there, and the table gives them codes 22 to 26 for the start at slow, so the junction reaches 0.754 V and its margin is 0.150 V against 0.3 V. No table by band alone meets both ends: the slow corner needs about code 25 in bands 0 to 11 to start, and the fast corner needs at most about code 15 in bands 3 to 12 for the margin, a ratio of about 1.6 that only the current's temperature slope can give. A trial in a scratch copy of the bias block put the whole oscillator DAC on a bus of 1.5 times the PTAT share less half the constant one, which raised the current 1.73 times from -40 to 105 C at typical process (1.27 times before). The varactors' gate taps, which copy the same current, then moved 80 mV (vgl) and 175 mV (vgh) over temperature at code 20, which the temperature hold cannot take, so it was not kept. Seen in the vco bench, fast (vbc_margin_v 0.150 V), and a scratch op sweep at typ. The row stays open. It needs a tank current whose slope follows the coil's loss with a varactor bias that does not copy it (a bias input of its own), or an amplitude loop.
+At -40 C the coil's Q is about 14.8, so the fast corner swings the pair hardest. With code 16 the junction reached 0.51 to 0.61 V forward in bands 0 to 12 against a VBE of 0.894 V, where it was 0.34 to 0.42 V without the coefficient. The channels use bands 3 to 12 there, and the table gives them codes 22 to 26 for the start at slow, so the junction reaches 0.754 V and its margin is 0.150 V against 0.3 V. No table by band alone meets both ends: the slow corner needs about code 25 in bands 0 to 11 to start, and the fast corner needs at most about code 15 in bands 3 to 12 for the margin, a ratio of about 1.6 that only the current's temperature slope can give. A trial in a scratch copy of the bias block put the whole oscillator DAC on a bus of 1.5 times the PTAT share less half the constant one, which raised the current 1.73 times from -40 to 105 C at typical process (1.27 times before). Even that slope leaves no common code: the slow corner still needed code 20 or more in bands 0 to 11 (code 18, 3.08 mA, left bands 2 and 4 dead), while the fast corner's margin over bands 3 to 12 was 0.34 V at code 16 and 0.27 V at code 18. The varactors' gate taps, which copy the same current, also moved 80 mV (vgl) and 175 mV (vgh) over temperature at code 20, which the temperature hold cannot take, so the trial was not kept. Seen in the vco bench, fast (vbc_margin_v 0.150 V), a scratch op sweep at typ and scratch runs at fast and slow on the trial bias (build/hand/sp-fast, sp-slow). The row stays open. It needs an amplitude loop on the tank current, or a slope of about twice the PTAT share less the constant one with a varactor bias that does not copy it (a bias input of its own).
 
 Upper bands stopped the transient at the fast corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
