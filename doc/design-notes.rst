@@ -698,6 +698,10 @@ Off current read against the bias at code 16
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The start-up run checks that vco_en low stops the tank current, against a fixed 150 uA that assumed the bias's 100 uA at code 16. At code 26 the diode alone carries 164 uA at the slow corner, so the check failed though the tank was off. The limit is now twice the code's nominal current. Seen in the vco bench, slow.
 
+Loop bandwidth at typ after the table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at typ, with each band at its code, met every row, but the least bandwidth fell to 1.59 MHz against 1.5 MHz (1.72 MHz in the datasheet's run), because the gain at the channels' operating points fell to 77 to 102.5 MHz/V (83.7 to 106 MHz/V before). The per-band pump table was not re-derived. Seen in ``signoff sim signoff/virga.toml model --corner typ --samples 0`` (341 s of CPU); the other corners were not run.
+
 Oscillator at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the table above, XMG at a sixteenth of the diode and the coil's coefficient, every row of the vco and vcobuf benches is met at the five corners except the collector junction at fast. The supply spur's stretch row (-50 dBc) is missed at hot. Seen in ``signoff sim signoff/virga.toml vco --corner CORNER --samples 0`` and the same for vcobuf, schematic.
