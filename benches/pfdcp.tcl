@@ -90,6 +90,7 @@ set mismatch [pfdcp::mismatch_pct $up_ua $dn_ua]
 # Reference, detector, pump and filter, with fb from a source through a kit buffer
 # Vprobe reads the pump current, and 100 fF stands for the varactor gates.
 proc front_end {fb_source} {
+    global tuning
     set body "Vdd vdd 0 {vdd}\n[bias_lines [dict get $tuning band]]\n"
     append body {
 * reference, 125 MHz from 50 ohm with 100 ps edges
