@@ -702,6 +702,10 @@ Loop bandwidth at typ after the table
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench at typ, with each band at its code, met every row, but the least bandwidth fell to 1.59 MHz against 1.5 MHz (1.72 MHz in the datasheet's run), because the gain at the channels' operating points fell to 77 to 102.5 MHz/V (83.7 to 106 MHz/V before). The per-band pump table was not re-derived. Seen in ``signoff sim signoff/virga.toml model --corner typ --samples 0`` (341 s of CPU); the other corners were not run.
 
+Temperature hold at typ with the coil's coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The temperature-hold bench at typ read a drift of 14.2 MHz (6.3 MHz in the datasheet's run), vctrl from 0.325 to 0.851 V and a least bandwidth of 1.36 MHz, so three of its four rows were missed. The same bench on the same commit with the coil's coefficient taken out read 5.7 MHz, vctrl from 0.459 to 0.731 V and 1.40 MHz. The coil's coefficient therefore adds about 8.5 MHz of drift, since the swing at -40 C is about twice that at 105 C and the tank's frequency moves with its swing. The lower bandwidth (1.40 against 1.51 MHz) comes from the lower gain at the operating points with the new codes. Neither is mended. Seen in ``signoff sim signoff/virga.toml temphold --corner typ --samples 0`` (201 s of CPU) and the same in a scratch worktree without ``tc1`` on the coil; the other corners were not run.
+
 Oscillator at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the table above, XMG at a sixteenth of the diode and the coil's coefficient, every row of the vco and vcobuf benches is met at the five corners except the collector junction at fast. The supply spur's stretch row (-50 dBc) is missed at hot. Seen in ``signoff sim signoff/virga.toml vco --corner CORNER --samples 0`` and the same for vcobuf, schematic.
