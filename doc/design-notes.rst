@@ -681,6 +681,43 @@ Pump fault caught only by the model bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The planted fault pump_mirror_half halves Icp, and only the model bench's bandwidth_low row caught it, at about 500 CPU seconds a corner. The pump bench now prints the least and greatest of its up and down currents at code 16 at vctrl 0.35, 0.6 and 0.85 V (icp_min_ua, icp_max_ua), and the rows pump_current_low and pump_current_high hold them within 200 to 300 uA. With the filter, gains and per-band codes that the model bench measures at typ, the least bandwidth reaches 1.5 MHz with 201 uA at code 16 and the greatest reaches 3.0 MHz with 298 uA (the pump and its step scaled together). The same bounds at the other corners are 201 and 324 uA at slow, 189 and 297 uA at fast, 142 and 216 uA at cold and 237 and 415 uA at hot. The widest of these (142 to 415 uA) was not used, because the faulted pump at fast reads 135.5 uA at 0.35 V and 152 uA at 0.6 V, so it would be caught by 5 % at one point only. The fault now names pump_current_low.
 
+
+Tank current by band
+--------------------
+These entries come from the tank current code that the logic now drives by band (``vco_code``), the coil's temperature coefficient and the collector-junction row, in the vco bench at the five corners and in scratch runs of ``vco::measure`` with the code forced.
+
+Low bands did not start at 105 C with the coil's temperature coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The coil's series resistances now rise 3800 ppm/K (TopMetal2), so Q falls from 11 at 27 C to about 8.5 at 105 C. At the slow corner with code 16, every point of bands 0 to 20 died (swing 0.07 to 0.10 V), and at code 22 bands 1 to 6 still died. Code 26 starts bands 0 to 11 with at least 0.155 V of swing, code 24 bands 8 to 11 and code 22 bands 12 to 15. The table therefore gives 26 to bands 0 to 7, 24 to 8 to 11, 22 to 12 to 15 and 20 above. Seen in scratch runs at slow with codes 16, 20, 22, 24, 26 and 31 (build/hand/explore2-slow, explore3-slow).
+
+Collector junction at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At -40 C the coil's Q is about 14.8, so the fast corner swings the pair hardest. With code 16 the junction reached 0.51 to 0.61 V forward in bands 0 to 12 against a VBE of 0.894 V, where it was 0.34 to 0.42 V without the coefficient. The channels use bands 3 to 12 there, and the table gives them codes 22 to 26 for the start at slow, so the junction reaches 0.754 V and its margin is 0.150 V against 0.3 V. No table by band alone meets both ends: the slow corner needs about code 25 in bands 0 to 11 to start, and the fast corner needs at most about code 15 in bands 3 to 12 for the margin, a ratio of about 1.6 that only the current's temperature slope can give. A trial in a scratch copy of the bias block put the whole oscillator DAC on a bus of 1.5 times the PTAT share less half the constant one, which raised the current 1.73 times from -40 to 105 C at typical process (1.27 times before). Even that slope leaves no common code: the slow corner still needed code 20 or more in bands 0 to 11 (code 18, 3.08 mA, left bands 2 and 4 dead), while the fast corner's margin over bands 3 to 12 was 0.34 V at code 16 and 0.27 V at code 18. The varactors' gate taps, which copy the same current, also moved 80 mV (vgl) and 175 mV (vgh) over temperature at code 20, which the temperature hold cannot take, so the trial was not kept. Seen in the vco bench, fast (vbc_margin_v 0.150 V), a scratch op sweep at typ and scratch runs at fast and slow on the trial bias (build/hand/sp-fast, sp-slow). The row stays open. It needs an amplitude loop on the tank current, or a slope of about twice the PTAT share less the constant one with a varactor bias that does not copy it (a bias input of its own).
+
+Upper bands stopped the transient at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With codes 18 and 20, single points of bands 24 to 28 at 0.35 V stopped in their first 50 ps ("Timestep too small" at the tank's npn13G2), where the pair swings about 1 V differential and its junction is 0.8 V forward. The same points run with a 4 ps step instead of 5 ps. The bench now runs a stopped point once more with a 4 ps step and names it, and a second stop is kept as a failure. Seen in the vco bench, fast (bands 25 and 27 at 0.35 V) and a scratch run at fast with a 4 ps step (build/hand/explore5-fast).
+
+Varactor taps followed the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The varactors' gate bias copies the tank's bias current, so it moves with the code: at typical process vgl read 0.597 V at code 16, 0.71 V at code 22 and 0.745 V at code 26. With the table's codes 20 to 26 the gain over the bands in use fell to 35 to 93 MHz/V at typ and the least overlap to 4.6 to 10.1 MHz over the five corners, against 60 to 101 MHz/V and 16.7 MHz at typ in the datasheet's run. XMG was cut from a twelfth to a sixteenth of the diode, so vgl sits at 0.594 V near code 21 (0.577 V at code 20, 0.672 V at code 26), and the bench then read 56 to 98 MHz/V and 10.9 MHz of overlap at typ. Seen in the vco bench at the five corners with XMG at 8 um and at 6 um, and scratch op sweeps at typ.
+
+Off current read against the bias at code 16
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The start-up run checks that vco_en low stops the tank current, against a fixed 150 uA that assumed the bias's 100 uA at code 16. At code 26 the diode alone carries 164 uA at the slow corner, so the check failed though the tank was off. The limit is now twice the code's nominal current. Seen in the vco bench, slow.
+
+Loop bandwidth at typ after the table
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The model bench at typ, with each band at its code, met every row, but the least bandwidth fell to 1.59 MHz against 1.5 MHz (1.72 MHz in the datasheet's run), because the gain at the channels' operating points fell to 77 to 102.5 MHz/V (83.7 to 106 MHz/V before). The per-band pump table was not re-derived. Seen in ``signoff sim signoff/virga.toml model --corner typ --samples 0`` (341 s of CPU); the other corners were not run.
+
+Temperature hold at typ with the coil's coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The temperature-hold bench at typ read a drift of 14.2 MHz (6.3 MHz in the datasheet's run), vctrl from 0.325 to 0.851 V and a least bandwidth of 1.36 MHz, so three of its four rows were missed. The same bench on the same commit with the coil's coefficient taken out read 5.7 MHz, vctrl from 0.459 to 0.731 V and 1.40 MHz. The coil's coefficient therefore adds about 8.5 MHz of drift, since the swing at -40 C is about twice that at 105 C and the tank's frequency moves with its swing. The lower bandwidth (1.40 against 1.51 MHz) comes from the lower gain at the operating points with the new codes. Neither is mended. Seen in ``signoff sim signoff/virga.toml temphold --corner typ --samples 0`` (201 s of CPU) and the same in a scratch worktree without ``tc1`` on the coil; the other corners were not run.
+
+Oscillator at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the table above, XMG at a sixteenth of the diode and the coil's coefficient, every row of the vco and vcobuf benches is met at the five corners except the collector junction at fast. The supply spur's stretch row (-50 dBc) is missed at hot. Seen in ``signoff sim signoff/virga.toml vco --corner CORNER --samples 0`` and the same for vcobuf, schematic.
+
 .. list-table::
    :header-rows: 1
 
@@ -752,3 +789,82 @@ A uniform change of the oscillator gain of -1.4 % (band 12 at typ, 105 C) or +1.
 Pump amplifiers at the cold and hot corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The pump bench meets every row at cold and hot without a change to blocks/cp.spice. At cold the pump gives 211.3 and 212.8 uA up and down at 0.6 V (203.2 uA at 0.35 V), 0.75 % DC mismatch, 0.39 and 0.17 % lone-pulse mismatch at 0.35 and 0.85 V, and the dummy node within 156 mV. At hot it gives 276.0 and 276.6 uA, 0.27 %, 1.18 and 0.45 %, and 214 mV. Seen in the pump bench at cold and hot (signoff sim, build/pump/pfdcp-cold and pfdcp-hot).
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - Bands in use
+     - 13 to 21
+     - 21 to 29
+     - 3 to 12
+     - 21 to 28
+     - 3 to 12
+   * - ``f_low_ghz`` (at most 3.75)
+     - 3.512
+     - 3.341
+     - 3.693
+     - 3.357
+     - 3.690
+   * - ``f_high_ghz`` (at least 3.9375)
+     - 4.205
+     - 4.012
+     - 4.401
+     - 4.026
+     - 4.405
+   * - ``overlap_min_mhz`` (at least 1)
+     - 10.90
+     - 7.19
+     - 9.20
+     - 9.69
+     - 12.13
+   * - ``vbc_max_v``
+     - 0.454
+     - 0.272
+     - 0.754
+     - 0.563
+     - 0.484
+   * - ``vbe_on_v``
+     - 0.857
+     - 0.804
+     - 0.904
+     - 0.910
+     - 0.794
+   * - ``vbc_margin_v`` (at least 0.3)
+     - 0.404
+     - 0.533
+     - 0.150, missed
+     - 0.347
+     - 0.310
+   * - ``kvco_min_mhz_per_v`` to ``kvco_max_mhz_per_v``
+     - 55.9 to 97.9
+     - 59.3 to 94.2
+     - 53.2 to 73.7
+     - 54.7 to 91.9
+     - 48.9 to 87.0
+   * - ``power_mw``, greatest over the table
+     - 4.43
+     - 3.96
+     - 4.98
+     - 3.24
+     - 5.19
+   * - ``startup_ns``, band 0
+     - 4.2
+     - 18.2
+     - 2.6
+     - 5.3
+     - 3.5
+   * - ``k_mhz_per_v`` (vcobuf)
+     - 3.05
+     - 5.58
+     - 5.26
+     - 5.87
+     - 6.99
+   * - ``supply_spur_dbc`` (at most -40)
+     - -56.3
+     - -51.1
+     - -51.6
+     - -50.6
+     - -49.1
