@@ -31,14 +31,20 @@ XMpm vbc pg vdd vdd sg13_lv_pmos w=8u l=0.5u ng=4 as=2.12p ad=1.52p ps=14.12u pd
 XMr vbc vbc vss vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ 150 uA a switch with no clock
 XCb vbc vss cap_cmim w=6u l=6u $ 55 fF
 
-* Bias the NOR reference 0.4 of the swing under vdd
-* Its pair then keeps its emitters about 25 mV higher than at mid swing, which
-* the latch needed at 1.14 V cold in an earlier cut. A third of the swing
-* distorted the output at the slow corner, and 0.28 of it made the latch
-* misread a high input there.
-XRr1 q4p vref vss rppd w=0.5u l=40u
-XRr2 q4n vref vss rppd w=0.5u l=40u
-XRr3 vdd vref vss rppd w=0.5u l=80u $ 42 kohm against the 10 kohm of the pair
+* Bias the NOR reference mostly from vdd - VBE
+* A high input must clear the reference by about the same number of thermal
+* voltages at every temperature, and vdd - VBE at 1.14 V is nearly
+* proportional to absolute temperature. vref therefore hangs 0.27 of
+* vdd - VBE plus 0.12 of the mean drop of Q4 under vdd: 0.152 V at 105 C, as
+* with the old 0.4 of the swing, and 0.115 V at -40 C, which raises the NOR
+* latch's emitters by about 50 mV there. A third of the swing at 105 C left
+* the reference pair conducting under a high input, and 0.105 V at -40 C
+* stretched the prescaler's output to 54 % at 4.6 GHz at ss.
+XRr1 q4p vref vss rppd w=0.5u l=89u $ 47 kohm
+XRr2 q4n vref vss rppd w=0.5u l=89u
+XRr3 vdd vref vss rppd w=0.5u l=9.1u $ 4.7 kohm
+XRe vref ve vss rppd w=0.5u l=20u $ 10.5 kohm
+XQe ve ve vss vss npn13G2 Nx=1 $ about 20 uA cold, 30 uA hot
 XCr vref vdd cap_cmim w=5u l=5u
 
 * Flip-flop 1
