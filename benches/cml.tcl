@@ -3,11 +3,12 @@
 set here [file dirname [info script]]
 source [file join $here lib spice.tcl]
 source [file join $here lib measure.tcl]
+source [file join $here lib vco.tcl]
+source [file join $here lib divider.tcl]
 
 set f_out 3.9375e9
 set f_presc 4.6e9
 set tank_cm 0.85
-set tank_amplitude 0.35
 set step 2e-12
 set settle 7e-9
 set span 5e-9
@@ -17,16 +18,43 @@ set divide_start 9e-9
 set mod_rise 12e-9
 set divide_stop 16e-9
 set least_tail 0.15
+# A hold pair regenerates while R I / 2 VT exceeds 1, and its regeneration time
+# constant is RC / (G - 1), so a loop gain of at least 2 at the tail's dip keeps
+# the hold phase as fast as the load's own RC.
+set least_gain 2.0
+# Forward base-collector bias of the CML pairs, held this far under VBE(T)
+set junction_room 0.3
 
 # Check the cells
-spice::require_transistors {bias vcobuf presc outbuf cml2cmos counter}
+spice::require_transistors {bias vco vcobuf presc outbuf cml2cmos counter}
 set vdd [spice::vdd]
+
+# Read the least tank swing of the channels' bands, which drives vcobuf
+set tank [divider::tank_swing]
+set tank_amplitude [format %.4f [expr {[dict get $tank swing] / 2.0}]]
 
 # Name the tail nodes: each is the drain of a block's tail current source
 set tails {
     vcobuf      {xvcobuf.tail}
     presc       {xpresc.x1.et xpresc.x1.eh xpresc.x2.et xpresc.x2.eh xpresc.x3.et xpresc.x3.eh xpresc.x4.et xpresc.x4.eh}
     outbuf      {xoutbuf.tail}
+}
+
+# Name the latches' pairs as {tail {collector devices} ...} and their loads
+# Each latch's clock switch XM1 feeds the input pair at et and XM2 the hold
+# pair at eh; the NOR latch's mod switch feeds its input b from et too.
+set latches {
+    x1 {out {pre_p pre_n} et {xqa xqb xqr} eh {xq3 xq4}}
+    x2 {out {xpresc.q2p xpresc.q2n} et {xq1 xq2} eh {xq3 xq4}}
+    x3 {out {xpresc.m3p xpresc.m3n} et {xq1 xq2} eh {xq3 xq4}}
+    x4 {out {xpresc.q4p xpresc.q4n} et {xq1 xq2} eh {xq3 xq4}}
+}
+proc collector {latch device} { return "@q.xpresc.$latch.$device.qnpn13g2\[ic\]" }
+
+# Name the CML pairs as {collector base emitter} of each device
+set pairs {
+    vcobuf {{osc_n xvcobuf.qp xvcobuf.tail} {osc_p xvcobuf.qn xvcobuf.tail}}
+    outbuf {{xoutbuf.cp xoutbuf.qp xoutbuf.tail} {xoutbuf.cn xoutbuf.qn xoutbuf.tail}}
 }
 
 # Write the blocks, their bias and their loads
@@ -91,6 +119,22 @@ proc cml_lines {freq mod_source} {
 set tail_nodes [concat {*}[dict values $tails]]
 set saved {v(osc_p) v(osc_n) v(pre_p) v(pre_n) v(pre_clk) v(clk_out) i(Vvcobuf) i(Voutbuf) i(Vpresc) i(Vc2c)}
 foreach node $tail_nodes { lappend saved "v($node)" }
+foreach {latch info} $latches {
+    foreach node [dict get $info out] {
+        if {"v($node)" ni $saved} { lappend saved "v($node)" }
+    }
+    foreach device [concat [dict get $info et] [dict get $info eh]] { lappend saved [collector $latch $device] }
+}
+lappend saved v(xpresc.x1.eb)
+set pair_nodes {}
+foreach {block devices} $pairs {
+    foreach device $devices {
+        foreach node $device {
+            if {"v($node)" ni $saved && "v($node)" ni $pair_nodes} { lappend pair_nodes "v($node)" }
+        }
+    }
+}
+set saved [concat $saved $pair_nodes]
 set handles {}
 foreach {name freq mod_source} [list \
     output $f_out "Vmod mod 0 0" \
@@ -122,6 +166,28 @@ proc least {times values from to} {
     return $low
 }
 
+# Least tail voltage in each period of freq while the pair carries at least floor,
+# as {voltage current} at that sample
+proc conducting_dips {times tail pair floor freq from to} {
+    set found {}
+    set period [expr {1.0 / $freq}]
+    set current_slot -1
+    foreach time $times voltage $tail current $pair {
+        if {$time < $from || $time > $to || $current < $floor} continue
+        set slot [expr {int(($time - $from) / $period)}]
+        if {$slot != $current_slot} {
+            if {$current_slot >= 0} { lappend found $best }
+            set current_slot $slot
+            set best [list $voltage $current]
+        } elseif {$voltage < [lindex $best 0]} {
+            set best [list $voltage $current]
+        }
+    }
+    if {$current_slot >= 0} { lappend found $best }
+    if {[llength $found] < 2} { error "a prescaler pair conducted in fewer than two periods from $from to $to" }
+    return $found
+}
+
 set output [columns [dict get $tables output] $saved]
 set prescaler [columns [dict get $tables prescaler] $saved]
 set from $settle
@@ -147,6 +213,81 @@ foreach {block nodes} $tails {
     if {$low < $least_tail} { incr failures }
     dict set tail_mean $block $mean
     dict set tail_least $block $low
+}
+
+# Judge each latch by its pairs' current and its hold pair's loop gain at the tail dips
+# A pair's tail dips lowest while the pair is off, as its emitters follow the
+# falling bases, and there the dip does no harm. The dip that matters is the
+# least tail voltage over each input period while the pair carries at least
+# half the latch's mean current. At that instant the bench reads the pair's
+# current, the sum of its collector currents, and the hold pair's loop gain
+# R I / 2 VT, with R from the mean load drop over the mean load current.
+set thermal [expr {1.380649e-23 * ([spice::temp] + 273.15) / 1.602176634e-19}]
+set least_current Inf
+set least_loop Inf
+set least_on_tail Inf
+foreach {latch info} $latches {
+    foreach deck [list $output $prescaler] freq [list $f_out $f_presc] {
+        set times [dict get $deck time]
+        lassign [dict get $info out] node_p node_n
+        set drops [lmap p [dict get $deck v($node_p)] n [dict get $deck v($node_n)] { expr {2.0 * $vdd - $p - $n} }]
+        set currents [lrepeat [llength $times] 0.0]
+        foreach device [concat [dict get $info et] [dict get $info eh]] {
+            set currents [lmap total $currents value [dict get $deck [collector $latch $device]] { expr {$total + $value} }]
+        }
+        set mean [measure::average $times $currents $from $to]
+        set load [expr {[measure::average $times $drops $from $to] / $mean}]
+        foreach tail {et eh} {
+            set pair [lrepeat [llength $times] 0.0]
+            foreach device [dict get $info $tail] {
+                set pair [lmap total $pair value [dict get $deck [collector $latch $device]] { expr {$total + $value} }]
+            }
+            foreach dip [conducting_dips $times [dict get $deck v(xpresc.$latch.$tail)] $pair [expr {0.5 * $mean}] $freq $from $to] {
+                lassign $dip voltage current
+                if {$voltage < $least_on_tail} {
+                    set least_on_tail $voltage
+                    set least_on_tail_at "$latch.$tail"
+                }
+                if {$current < $least_current} {
+                    set least_current $current
+                    set least_current_at "$latch.$tail"
+                }
+                if {$tail eq "eh"} {
+                    set gain [expr {$load * $current / (2.0 * $thermal)}]
+                    if {$gain < $least_loop} {
+                        set least_loop $gain
+                        set least_loop_at $latch
+                        set least_loop_load $load
+                    }
+                }
+            }
+        }
+    }
+}
+puts stderr [format "bench: presc tails dip to %.3f V while conducting (%s); pairs carry at least %.1f uA there (%s); hold loop gain at least %.2f (%s, %.0f ohm, VT %.2f mV)" \
+    $least_on_tail $least_on_tail_at [expr {$least_current * 1e6}] $least_current_at $least_loop $least_loop_at $least_loop_load [expr {$thermal * 1e3}]]
+
+# Measure the CML pairs' largest forward base-collector voltage and VBE there
+foreach {block devices} $pairs {
+    set worst -Inf
+    foreach deck [list $output $prescaler] {
+        set times [dict get $deck time]
+        foreach device $devices {
+            lassign $device c b e
+            set vbc [lmap base [dict get $deck v($b)] coll [dict get $deck v($c)] { expr {$base - $coll} }]
+            set vbe [lmap base [dict get $deck v($b)] emit [dict get $deck v($e)] { expr {$base - $emit} }]
+            foreach time $times value $vbc on $vbe {
+                if {$time < $from || $time > $to} continue
+                if {$value > $worst} {
+                    set worst $value
+                    set worst_vbe $on
+                }
+            }
+        }
+    }
+    dict set junction $block [list $worst $worst_vbe]
+    puts stderr [format "bench: %s pair's base-collector junction at most %.3f V forward, VBE there %.3f V, margin %.3f V" \
+        $block $worst $worst_vbe [expr {$worst_vbe - $junction_room - $worst}]]
 }
 
 # Count the prescaler's output periods in input periods
@@ -177,6 +318,21 @@ foreach ratio {2 3} from_time [list $divide_start [expr {$mod_rise + 1e-9}]] to_
     }
 }
 
+# Mean high time from rising and falling edges, 0 where fewer than two pulses are whole
+proc high_time {rises falls} {
+    set times {}
+    foreach rise $rises {
+        foreach fall $falls {
+            if {$fall > $rise} {
+                lappend times [expr {$fall - $rise}]
+                break
+            }
+        }
+    }
+    if {[llength $times] < 2} { return 0.0 }
+    return [measure::mean $times]
+}
+
 # Duty cycle of a deck's waveform at vdd/2 over a window
 proc duty {deck name from span} {
     set times [dict get $deck time]
@@ -205,6 +361,40 @@ spice::figure outbuf_duty_pct $out_duty "clk_out at vdd/2, 100 fF, [expr {$f_out
 foreach block {vcobuf presc cml2cmos outbuf} {
     spice::figure ${block}_power_mw [dict get $power $block] "mean supply current at [expr {$f_out / 1e9}] GHz"
 }
+
+# Measure the high time of presc and pre_clk in divide-by-3 cycles
+# Both are high for one input period in either mode, so a converter whose
+# edges differ in delay shortens or stretches this pulse by the difference.
+set times [dict get $prescaler time]
+set from3 [expr {$mod_rise + 1e-9}]
+set span3 [expr {$divide_stop - $from3}]
+set pre_high [high_time [measure::window [measure::crossings $times $pre 0 rise] $from3 $span3] \
+    [measure::window [measure::crossings $times $pre 0 fall] $from3 $span3]]
+set clk_high [high_time [measure::window [measure::crossings $times [dict get $prescaler v(pre_clk)] [expr {$vdd / 2}] rise] $from3 $span3] \
+    [measure::window [measure::crossings $times [dict get $prescaler v(pre_clk)] [expr {$vdd / 2}] fall] $from3 $span3]]
+puts stderr [format "bench: divide-by-3 pulse %.1f ps at presc, %.1f ps at pre_clk, for an input period of %.1f ps" \
+    [expr {$pre_high * 1e12}] [expr {$clk_high * 1e12}] [expr {1e12 / $f_presc}]]
+
+# Measure the drop across the NOR latch's mod switch while mod is high
+set drop -Inf
+foreach time $times eb [dict get $prescaler v(xpresc.x1.eb)] et [dict get $prescaler v(xpresc.x1.et)] {
+    if {$time >= $from3 && $time <= $divide_stop} { set drop [expr {max($drop, $eb - $et)}] }
+}
+puts stderr [format "bench: presc mod switch drops at most %.3f V with mod high" $drop]
+
+foreach block [dict keys $pairs] {
+    lassign [dict get $junction $block] vbc vbe
+    spice::figure ${block}_vbc_max_v $vbc "largest forward base-collector voltage of the pair, both decks"
+    spice::figure ${block}_vbe_v $vbe "VBE of that device at that instant, at [spice::temp] C"
+}
+set margins [lmap block [dict keys $pairs] { expr {[lindex [dict get $junction $block] 1] - $junction_room - [lindex [dict get $junction $block] 0]} }]
+spice::figure pair_junction_margin_v [tcl::mathfunc::min {*}$margins] "VBE(T) - $junction_room V less the largest Vbc, least of vcobuf and outbuf"
+spice::figure presc_tail_on_v $least_on_tail "least tail of a conducting prescaler pair, $least_on_tail_at"
+spice::figure presc_dip_current_ua [expr {$least_current * 1e6}] "least pair current at a conducting tail dip, $least_current_at"
+spice::figure presc_hold_gain $least_loop "least hold-pair R I / 2 VT at its conducting tail dip, $least_loop_at"
+spice::figure presc_mod_drop_v $drop "largest drop across the NOR latch's mod switch with mod high"
+spice::figure presc_pulse3_ps [expr {$pre_high * 1e12}] "presc high time in divide-by-3 cycles at [expr {$f_presc / 1e9}] GHz"
+spice::figure cml2cmos_pulse3_ps [expr {$clk_high * 1e12}] "pre_clk high time in divide-by-3 cycles at [expr {$f_presc / 1e9}] GHz"
 
 # Measure cml2cmos's duty cycle last, since a converter that stops toggling ends the bench
 spice::figure cml2cmos_duty_out_pct [duty $output v(pre_clk) $from $span] \
