@@ -1,11 +1,11 @@
 # Model bench: block figures at this corner, then the phase-domain model
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice measure vco dtc pfdcp model} {
+foreach library {spice measure vco dtc pfdcp divider model} {
     source [file join $here lib $library.tcl]
 }
 
-spice::require_transistors {refbuf pfd bbpd cp lpf bias vco vcobuf presc cml2cmos outbuf dtc}
+spice::require_transistors {refbuf pfd bbpd cp lpf bias vco vcobuf presc cml2cmos counter outbuf dtc}
 
 # Measure the blocks and write the parameter file
 set result [model::measure]

@@ -81,7 +81,7 @@ XR2 vdd qp vss rppd w=1u l=6u
 XQa qp a et vss npn13G2 Nx=2
 XQb qp b eb vss npn13G2 Nx=2
 XQr qn vref et vss npn13G2 Nx=2
-XMs eb mod et vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mod switch, under 0.1 V drop at the latch current
+XMs eb mod et vss sg13_lv_nmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ mod switch, 0.064 V drop at the clock crest cold, 0.093 V at 27 C and 0.104 V at 105 C
 XQ3 qn qp eh vss npn13G2 Nx=2
 XQ4 qp qn eh vss npn13G2 Nx=2
 XM1 et ck vss vss sg13_lv_nmos w=6u l=0.13u ng=3 as=1.44p ad=1.44p ps=9.44u pd=9.44u

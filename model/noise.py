@@ -6,6 +6,7 @@ import os
 import numpy as np
 
 from model import loop as loopmodel
+from model import params as paramsmodule
 
 TWO_PI = 2 * math.pi
 BOLTZMANN = 1.380649e-23
@@ -150,7 +151,7 @@ def spectra(params, channel, f, fractional=True):
     v2 = SUPPLY_DENSITY_V ** 2
     result["supply"] = v2 * (
         (params["kpush_hz_per_v"] / f) ** 2 * high
-        + (TWO_PI * f0 * params["dtc"]["pushing_s_per_v"]) ** 2 * low
+        + (TWO_PI * f0 * paramsmodule.feedback_pushing(params)) ** 2 * low
         + (TWO_PI * f0 * params["outbuf_pushing_s_per_v"]) ** 2)
     return result
 

@@ -7,7 +7,7 @@ from model import logic
 
 SCALARS = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
            "icp_step_a", "kpush_hz_per_v", "outbuf_pushing_s_per_v",
-           "refbuf_delay_s", "feedback_delay_s"]
+           "divider_pushing_s_per_v", "refbuf_delay_s", "feedback_delay_s"]
 PLANT_SCALARS = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
                  "refbuf_delay_s", "feedback_delay_s"]
 POSITIVE = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
@@ -125,6 +125,13 @@ def check(params, plant_only=False):
         if min(f) <= 0:
             raise ParamsError(f"{name}.f_hz: must be positive")
     return params
+
+
+def feedback_pushing(params):
+    """Delay pushing of the feedback path in s/V: the divider's and the DTC's
+    magnitudes added, since the DTC's sign is not kept."""
+    return (abs(finite(params["divider_pushing_s_per_v"], "divider_pushing_s_per_v"))
+            + abs(finite(params["dtc"]["pushing_s_per_v"], "dtc.pushing_s_per_v")))
 
 
 def pump_current(params, code):

@@ -6,6 +6,7 @@ import numpy as np
 
 from model import defaults
 from model import loop as loopmodel
+from model import params as paramsmodule
 from model.plant import Plant
 
 TWO_PI = 2 * math.pi
@@ -310,7 +311,8 @@ def supply_spurs(params, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
     """Sideband of each path under ripple_v peak at ripple_hz, per channel,
     and the worst sum in phase:
       oscillator  beta = K Vm / fm |1 / (1 + G)|
-      feedback    beta = 2 pi f0 p_fb Vm |G / (1 + G)|
+      feedback    beta = 2 pi f0 p_fb Vm |G / (1 + G)|, p_fb the divider's and
+                  the DTC's pushing
       outbuf      beta = 2 pi f0 p_out Vm"""
     worst = None
     for channel in params["channels"]:
@@ -319,7 +321,7 @@ def supply_spurs(params, ripple_v=RIPPLE_V, ripple_hz=RIPPLE_HZ):
         beta = {
             "oscillator": params["kpush_hz_per_v"] * ripple_v / ripple_hz
             * abs(loop.error_transfer(ripple_hz)),
-            "feedback": TWO_PI * f0 * params["dtc"]["pushing_s_per_v"] * ripple_v
+            "feedback": TWO_PI * f0 * paramsmodule.feedback_pushing(params) * ripple_v
             * abs(loop.jitter_transfer(ripple_hz)),
             "outbuf": TWO_PI * f0 * params["outbuf_pushing_s_per_v"] * ripple_v,
         }

@@ -1305,6 +1305,16 @@ proc model::dtc {} {
         slew_v_per_s $slew psd_f_hz $psd_f psd_s2_per_hz $psd]
 }
 
+# Delay pushing of the divider chain in s/V, by block and summed
+# vcobuf is driven with the least swing that the tuning runs read in the
+# bands of the channels.
+proc model::divider {channels} {
+    set bands [lmap channel $channels { dict get $channel band }]
+    set tank [divider::measured_swing [tcl::mathfunc::min {*}$bands] [tcl::mathfunc::max {*}$bands]]
+    set v_cml [timed model_divider_bias { divider::cml_bias }]
+    return [timed model_divider_push { divider::pushing [dict get $tank swing] "Vcml ibias_cml 0 $v_cml\n" model_divider_push }]
+}
+
 # Whole measurement
 
 # Every block measurement at this corner; returns a dict of params (the parameter
@@ -1341,6 +1351,7 @@ proc model::measure {} {
         model::finish [model::tail_push_start $band $vctrl]
         set tail [model::tail_results $f0 $kicked]
         set dtc [model::dtc]
+        set divider [model::divider $channels]
     } message]} {
         model::abandon $running $message
     }
@@ -1366,6 +1377,8 @@ proc model::measure {} {
             [lindex $model::dtc_codes 0] $model::dtc_hold_ohm [expr {$model::dtc_noise_start / 1e3}] [expr {$model::dtc_noise_stop / 1e9}]] \
         "kpush and outbuf pushing (magnitudes): 10 mV peak of 10 MHz ripple on every supply of the oscillator and its loads, the phase of vcobuf's output and outbuf's delay demodulated over one ripple period from 30 ns after the kick" \
         [format "filter: R1, C1 and C2 fitted to the AC response at %.0f MHz; C2 includes the pump's output and the oscillator's control input (%.3f pF for the filter alone)" [expr {$filter_hz / 1e6}] [expr {[dict get $filter c2_filter_f] * 1e12}]] \
+        [format "divider_pushing: delay pushing of presc, cml2cmos and counter summed, from div's edge with each block's supply %g mV up and down in turn (P %s, %.4g GHz), vcobuf driven with the least tank swing of the channels' bands" \
+            [expr {$divider::push_offset * 1e3}] [join $divider::push_setting " S "] [expr {$divider::push_freq / 1e9}]] \
         "refbuf_delay: 50 % of ref_in to 50 % of ref; feedback_delay: DTC delay from div to fb at code 0"]
     set params [dict create \
         corner [spice::corner] vdd [spice::vdd] temp [spice::temp] fref_hz $model::reference \
@@ -1381,6 +1394,7 @@ proc model::measure {} {
         tail_noise [dict create f_hz [dict get $tail f_hz] a2_per_hz [dict get $tail a2_per_hz] hz_per_a [dict get $tail hz_per_a] \
             a2_per_hz_2f0 [dict get $tail a2_per_hz_2f0] isf2_rad_per_c [dict get $tail isf2_rad_per_c]] \
         kpush_hz_per_v [dict get $pushing kpush_hz_per_v] outbuf_pushing_s_per_v [dict get $pushing outbuf_pushing_s_per_v] \
+        divider_pushing_s_per_v [dict get $divider sum] \
         refbuf_delay_s [dict get $edges refbuf_delay_s] feedback_delay_s [dict get $dtc delay0_s] \
         netlist [file normalize [spice::env NETLIST]] notes $notes]
 
@@ -1397,6 +1411,7 @@ proc model::measure {} {
     lappend figures [list dtc_step_ps [expr {[dict get $dtc step_s] * 1e12}] "the DTC runs"]
     lappend figures [list dtc_inl_ps [expr {[dict get $dtc inl_max_s] * 1e12}] "the DTC runs, codes $model::dtc_codes"]
     lappend figures [list dtc_pushing_ps_per_mv [expr {[dict get $dtc pushing_s_per_v] * 1e9}] "the DTC runs"]
+    lappend figures [list divider_pushing_ps_per_mv [expr {[dict get $divider sum] * 1e9}] "the divider's stepped-supply run"]
     lappend figures [list dtc_jitter_fs [expr {[dict get $dtc jitter_s] * 1e15}] "the DTC's .noise and delay run"]
     lappend figures [list dtc_comparator_jitter_fs [expr {[dict get $dtc comparator_jitter_s] * 1e15}] "the DTC's .noise and delay run"]
     lappend figures [list tail_push_mhz_per_ma [expr {[dict get $tail hz_per_a] / 1e9}] "the tail push runs"]
@@ -1455,7 +1470,7 @@ proc model::write_params {path params} {
         dtc {dict {codes {list int} delays_s {list num} step_s num inl_s {list num} jitter_s num pushing_s_per_v num
             jitter_psd {dict {f_hz {list num} s2_per_hz {list num}}}}} \
         tail_noise {dict {f_hz {list num} a2_per_hz {list num} hz_per_a num a2_per_hz_2f0 num isf2_rad_per_c num}} \
-        kpush_hz_per_v num outbuf_pushing_s_per_v num refbuf_delay_s num feedback_delay_s num \
+        kpush_hz_per_v num outbuf_pushing_s_per_v num divider_pushing_s_per_v num refbuf_delay_s num feedback_delay_s num \
         netlist str notes {list str}]]
     spice::write_file $path "[json $params $type]\n"
 }

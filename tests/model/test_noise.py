@@ -159,7 +159,8 @@ class Sources(unittest.TestCase):
         channel = self.params["channels"][0]
         f = noise.grid()
         doubled = dict(self.params, kpush_hz_per_v=2 * self.params["kpush_hz_per_v"],
-                       outbuf_pushing_s_per_v=2 * self.params["outbuf_pushing_s_per_v"])
+                       outbuf_pushing_s_per_v=2 * self.params["outbuf_pushing_s_per_v"],
+                       divider_pushing_s_per_v=2 * self.params["divider_pushing_s_per_v"])
         doubled["dtc"] = dict(self.params["dtc"],
                               pushing_s_per_v=2 * self.params["dtc"]["pushing_s_per_v"])
         single = noise.integrate(f, noise.spectra(self.params, channel, f)["supply"],

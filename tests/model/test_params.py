@@ -36,6 +36,18 @@ class ParamsFile(unittest.TestCase):
         params = paramfile.load(CASE)
         self.assertEqual(params["corner"], "typ")
 
+    def test_feedback_pushing(self):
+        print("params: the feedback path's pushing adds the divider's and the DTC's magnitudes")
+        case = copy.deepcopy(self.good)
+        case["divider_pushing_s_per_v"] = -0.4e-9
+        case["dtc"]["pushing_s_per_v"] = 0.3e-9
+        self.assertAlmostEqual(paramfile.feedback_pushing(case), 0.7e-9, delta=1e-18)
+        case["dtc"]["pushing_s_per_v"] = -0.3e-9
+        self.assertAlmostEqual(paramfile.feedback_pushing(case), 0.7e-9, delta=1e-18)
+        case["divider_pushing_s_per_v"] = "0.4n"
+        with self.assertRaises(paramfile.ParamsError):
+            paramfile.feedback_pushing(case)
+
     def test_missing_file(self):
         print("params: a missing file fails")
         with self.assertRaises(paramfile.ParamsError):
@@ -49,7 +61,7 @@ class ParamsFile(unittest.TestCase):
     def test_missing_and_non_finite_fields(self):
         print("params: a missing, NaN, infinite, text or negative field fails")
         cases = []
-        for key in ("icp_a", "c1_f", "kpush_hz_per_v", "feedback_delay_s"):
+        for key in ("icp_a", "c1_f", "kpush_hz_per_v", "divider_pushing_s_per_v", "feedback_delay_s"):
             broken = copy.deepcopy(self.good)
             del broken[key]
             cases.append(broken)
@@ -68,6 +80,9 @@ class ParamsFile(unittest.TestCase):
         cases.append(broken)
         broken = copy.deepcopy(self.good)
         broken["channels"] = []
+        cases.append(broken)
+        broken = copy.deepcopy(self.good)
+        broken["divider_pushing_s_per_v"] = math.nan
         cases.append(broken)
         broken = copy.deepcopy(self.good)
         del broken["tail_noise"]

@@ -32,7 +32,7 @@ class SupplySpur(unittest.TestCase):
     def test_negative_pushing(self):
         print("spur: a negative pushing gives the same sideband as a positive one")
         params = defaults.typical()
-        for key in ("kpush_hz_per_v", "outbuf_pushing_s_per_v"):
+        for key in ("kpush_hz_per_v", "outbuf_pushing_s_per_v", "divider_pushing_s_per_v"):
             flipped = dict(params, **{key: -params[key]})
             self.assertAlmostEqual(spur.supply_spurs(flipped)["all"],
                                    spur.supply_spurs(params)["all"], places=9)
@@ -41,13 +41,27 @@ class SupplySpur(unittest.TestCase):
         self.assertAlmostEqual(spur.supply_spurs(flipped)["feedback"],
                                spur.supply_spurs(params)["feedback"], places=9)
 
+    def test_divider_in_feedback(self):
+        print("spur: the divider's pushing enters the feedback path beside the DTC's")
+        params = defaults.typical()
+        alone = dict(params, divider_pushing_s_per_v=0.0)
+        alone["dtc"] = dict(params["dtc"], pushing_s_per_v=1e-9)
+        divider = dict(params, divider_pushing_s_per_v=1e-9)
+        divider["dtc"] = dict(params["dtc"], pushing_s_per_v=0.0)
+        self.assertAlmostEqual(spur.supply_spurs(alone)["feedback"],
+                               spur.supply_spurs(divider)["feedback"], places=9)
+        both = dict(params, divider_pushing_s_per_v=1e-9)
+        both["dtc"] = dict(params["dtc"], pushing_s_per_v=1e-9)
+        self.assertAlmostEqual(spur.supply_spurs(both)["feedback"] - spur.supply_spurs(alone)["feedback"],
+                               20 * math.log10(2), delta=0.01)
+
     def test_paths_add(self):
         print("spur: every path adds to at least the worst single path")
         params = defaults.typical()
         levels = spur.supply_spurs(params)
         single = max(levels["oscillator"], levels["feedback"], levels["outbuf"])
         self.assertGreaterEqual(levels["all"], single)
-        quiet = dict(params, outbuf_pushing_s_per_v=0.0)
+        quiet = dict(params, outbuf_pushing_s_per_v=0.0, divider_pushing_s_per_v=0.0)
         quiet["dtc"] = dict(params["dtc"], pushing_s_per_v=0.0)
         alone = spur.supply_spurs(quiet)
         channel = next(c for c in params["channels"] if c["nf"] == alone["nf"])
