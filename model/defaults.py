@@ -181,6 +181,8 @@ def typical():
         # outbuf 25.4 ps/V
         "kpush_hz_per_v": 6.2e6,
         "outbuf_pushing_s_per_v": 25.4e-12,
+        # presc, cml2cmos and counter summed (divider bench, typ)
+        "divider_pushing_s_per_v": -0.656e-12 / 1e-3,
         # refbuf and div-to-fb delays at code 0 (assumed, typical)
         "refbuf_delay_s": 1.7e-10, "feedback_delay_s": 2.0e-9,
         # refbuf added jitter, the architecture's budget (Blocks, refbuf)

@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set lib [file join [file dirname [info script]] .. benches lib]
-foreach library {spice measure vco model} { source [file join $lib $library.tcl] }
+foreach library {spice measure vco divider model} { source [file join $lib $library.tcl] }
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -295,5 +295,27 @@ test tail-isf-swapped-drive {a swapped base difference turns the sign, not the s
 test tail-isf-garbled {a base difference of the wrong length fails} -body {
     model::tail_isf {0.0 0.5} {1e12 -1e12} {0.0 0.5} {1} 27
 } -returnCodes error -match glob -result {*a value at each*}
+
+puts "model: divider pushing"
+
+test divider-least-swing-of-channels {the divider run takes the least swing of the channels' bands and the bias it read} {
+    array set vco::extra {20,0.6 {swing 0.21} 21,0.475 {swing 0.31} 22,0.6 {swing 0.29} 23,0.725 {swing 0.40}}
+    set called {}
+    rename divider::cml_bias divider::cml_bias_saved
+    rename divider::pushing divider::pushing_saved
+    proc divider::cml_bias {} { return 0.5123 }
+    proc divider::pushing {swing lines {name divider_push}} {
+        set ::called [list $swing $lines $name]
+        return [dict create presc -1e-11 cml2cmos -2e-10 counter -3e-10 sum -5.1e-10]
+    }
+    set channels {{nf 30.0 band 21} {nf 31.5 band 23}}
+    set result [model::divider $channels]
+    rename divider::cml_bias {}
+    rename divider::pushing {}
+    rename divider::cml_bias_saved divider::cml_bias
+    rename divider::pushing_saved divider::pushing
+    array unset vco::extra
+    list [dict get $result sum] $called
+} [list -5.1e-10 [list 0.29 "Vcml ibias_cml 0 0.5123\n" model_divider_push]]
 
 cleanupTests
