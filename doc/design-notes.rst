@@ -672,3 +672,150 @@ The behavioural divider gave its kit inverter the divider's delay less the bridg
 Settling run's whole trajectory under a 100 ps maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
+
+
+Divider chain at the cold corner
+--------------------------------
+These entries come from the prescaler's reference, cml2cmos and the cml and divider benches at the five corners of the locked limits (typ, slow, fast, cold and hot), with vcobuf driven by the tank's own swing.
+
+Prescaler reference from vdd - VBE taken in
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The NOR latch's reference now hangs from vdd - VBE as described in "NOR reference tracking temperature" (XQe, XRe 10.5 kohm, XRr3 4.7 kohm, XRr1 and XRr2 47 kohm). It was held back because the loop bench placed ref at a fixed time, which the loop bench's own work mends; the loop bench was not run here. With the reference the divider bench at cold counts every setting exactly (it stalled before, review finding G3). The cml and divider benches' figures at the five corners are in the table of "cml and divider figures at the five corners" below.
+
+Bench drive twice the tank's swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The cml and divider benches drove vcobuf with ideal sines of 0.35 and 0.4 V a side (review finding G6). Each bench now tunes the oscillator to both channel ends (3.75 and 3.9375 GHz) with vco::tune, measures every band between them that the tuning left out, and drives vcobuf with the least differential peak swing of those points (divider::tank_swing). The least swing is always in the lowest band of the channels at vctrl 0.475 V: 0.269 V at cold and 0.299 V at slow (band 21), 0.353 V at typ (band 12), 0.408 V at fast and 0.434 V at hot (band 2), so each side now swings 0.13 to 0.22 V. The tuning costs about 90 s of CPU a bench. The weaker clock made the prescaler's divide-by-3 pulse smaller (its positive peak about 0.16 V against 0.27 V negative at slow), which the next entry follows.
+
+cml2cmos lost the divide-by-3 pulse at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the tank's swing and the first converter, pre_clk's high time in divide-by-3 cycles was 124 ps for the prescaler's 211 ps at cold, and at slow pre_clk reached only 0.42 V in those cycles, so it gave no pulse. Node ob falls through two mirrors and rises through one. On an ideal 0.3 V pattern at 4.6 GHz the two edges differed by 44 ps at cold, 64 ps at slow, 14 ps at typ, 3 ps at fast and 6 ps at hot. Five attempts were made, first on that ideal pattern and then on the prescaler's outputs from the cml bench replayed into the converter (scratch decks, one corner at a time):
+
+- XP3 alone from 6 to 4 um: 5.25 um evened the edges at ss within 10 ps but left 14 to 22 ps the other way at typ, fast and hot, and 0.25 um moved the duty cycle at cold by 6 %, so no ratio holds every corner.
+- XN3 and XN4 from 1.5 to 8 um, and XP4 up to 2 times XP3: no better than the first cut, since ob's own drive sets most of the delay.
+- 15 to 30 kohm from da and db to vss, to keep the mirrors on: the pair's drains fell and every divide-by-3 pulse was lost at cold.
+- A mirror-image branch (oa) mixed with ob at the inverters: 56.3 % and a 124 ps pulse at cold, not kept.
+- A pair and diodes of twice the width and a tail resistor of half the value, with XP3 at 1.375 times its diode against 1.5 for XP4: kept.
+
+The replays showed the real cause: at ss the pair's drains sat at 0.26 V over a 0.155 V tail, so the pair was in triode and the converter too slow for a pulse of one input period. The kept converter gives 189 ps at cold and 209 to 224 ps at typ, fast and hot, but still no divide-by-3 pulse in the cml bench's prescaler deck at slow (pre_clk peaks under vdd/2 there), and its duty cycle at 4.6 GHz is 55.8 % at cold against 55 %. It draws 1.57 mW at cold, 2.21 mW at typ and 2.72 mW at fast in the cml bench, against 0.95 mW at cold before and 0.88 to 1.63 mW at the crossings, because of the lower tail resistor. Seen in the cml bench at the five corners (cml3-*) and in the divider bench (div-*).
+
+Latch tail judged by regeneration
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The prescaler's least tail (presc_tail) is read at any instant, and its dip falls while the pair is off, when its emitters follow the falling bases (in latch 2 at cold, 0.213 V with 5 to 14 uA in the hold pair). The cml bench now also reads each pair's least tail over every input period while the pair carries at least half the latch's mean current, and there the pair's current and the hold pair's loop gain R I / 2 VT, R being the latch's mean load drop over its mean load current (1.45 to 1.79 kohm in latch 1). The row presc_hold_gain asks for a gain of at least 2, which keeps the regeneration time constant RC / (G - 1) within the load's RC. At cold the conducting tail dips to 0.134 V in latch 1's hold pair with 113 uA and a gain of 4.9. presc_tail stays printed and still misses there (0.134 V against 0.15 V).
+
+Pair junctions against VBE(T) - 0.3 V
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The cml bench reads the largest forward base-collector voltage of the vcobuf and outbuf pairs over both decks, and VBE of that device at the same instant, which is at the pair's whole current and the corner's temperature. The row cml_pair_junction asks for VBE(T) - 0.3 V less that voltage to be at least 0. vcobuf keeps 0.19 to 0.29 V of margin. outbuf, whose collectors swing 0.6 V, keeps only 0.003 V at hot (Vbc 0.480 V, VBE 0.783 V), 0.024 V at fast and 0.040 V at cold. It meets the row at every corner, but with no room at hot.
+
+Mod switch drop at the clock crest
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+XMs's comment said under 0.1 V at the latch current. The cml bench reads the largest drop from eb to et while mod is high: 0.064 V at cold, 0.093 V at typ and slow, 0.097 V at fast and 0.104 V at hot, where the clock crest drives the most current. The comment now gives these figures.
+
+Divider delay pushing
+~~~~~~~~~~~~~~~~~~~~~
+The divider bench judged division from 3 ns, before the prescaler's switch bias settled at slow (review finding F9). It now drops the first div edge after the supply ramp, which the start-up places, and requires every later period to be whole, with at least two of them a setting. The first div edge fell between 6.1 ns (cold) and 20.0 ns (slow). The bench then runs the chain at P 8 S 0 and 3.85 GHz with the supply of presc, cml2cmos and counter in turn 5 mV up and then down for two div periods each, and reads each block's pushing from the div edge in the second period of each step, its phase taken against the oscillator's period. The model bench runs the same deck at its corner, with the least tank swing of its own tuning points in the channels' bands, and adds the magnitude of the summed pushing to the DTC's as the feedback path's pushing in the supply spur and the supply jitter. The typical set in model/defaults.py takes -0.656 ps/mV from the divider bench at typ. A negative pushing is an earlier div edge for a higher supply. The model bench itself was not run here, and its glue has a unit test with the runs stubbed.
+
+cml and divider figures at the five corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The figures come from ``signoff sim crossings/virga.toml cml --corner C --samples 0`` and likewise divider, on the schematic, with the design as committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - typ
+     - slow
+     - fast
+     - cold
+     - hot
+   * - tank_swing_v (least, differential peak)
+     - 0.353
+     - 0.299
+     - 0.408
+     - 0.269
+     - 0.434
+   * - presc_tail_least_v (0.15 V)
+     - 0.230
+     - 0.253
+     - 0.223
+     - **0.134**
+     - 0.246
+   * - presc_hold_gain (at least 2)
+     - 4.68
+     - 3.77
+     - 7.17
+     - 4.92
+     - 3.78
+   * - presc_dip_current_ua
+     - 149.8
+     - 137.2
+     - 198.5
+     - 112.7
+     - 167.0
+   * - pair_junction_margin_v (at least 0)
+     - 0.043
+     - 0.127
+     - 0.024
+     - 0.040
+     - 0.003
+   * - outbuf_vbc_max_v, outbuf_vbe_v
+     - 0.515, 0.858
+     - 0.365, 0.792
+     - 0.582, 0.906
+     - 0.577, 0.917
+     - 0.480, 0.783
+   * - presc_pulse3_ps, cml2cmos_pulse3_ps (217.4 ps input)
+     - 201, 209
+     - 194, **0**
+     - 204, 209
+     - 207, 189
+     - 206, 224
+   * - cml.cml2cmos_duty_pct (4.6 GHz in)
+     - 52.8
+     - 51.8
+     - 51.1
+     - **55.8**
+     - 53.9
+   * - cml.cml2cmos_duty_out_pct (3.9375 GHz in)
+     - 51.8
+     - 51.5
+     - 50.9
+     - 52.3
+     - 52.9
+   * - presc_mod_drop_v
+     - 0.093
+     - 0.093
+     - 0.097
+     - 0.064
+     - 0.104
+   * - divide_errors, presc_fmax_ghz
+     - 0, 6.0
+     - 0, 4.6
+     - 0, 8.8
+     - 0, 6.0
+     - 0, 7.4
+   * - divider.cml2cmos_duty_pct (P 15 S 0)
+     - 52.9
+     - 54.8
+     - 51.2
+     - **55.7**
+     - 53.7
+   * - pushing of presc, cml2cmos, counter (ps/mV)
+     - -0.045, -0.368, -0.243
+     - 0.033, -0.617, -0.324
+     - -0.063, -0.209, -0.175
+     - -0.052, -0.729, -0.444
+     - -0.037, -0.282, -0.192
+   * - sum_pushing_ps_per_mv
+     - -0.656
+     - -0.908
+     - -0.447
+     - -1.225
+     - -0.512
+   * - cml2cmos_power_mw (cml bench)
+     - 2.21
+     - 1.77
+     - 2.72
+     - 1.57
+     - 2.32
+
+The figures in bold miss. The divider counts every setting exactly at every corner, with swallows, where the cml bench's prescaler deck, which holds mod high for consecutive divide-by-3 cycles, loses pre_clk's pulse at slow. The cml bench took 2.3 to 3.4 CPU minutes a corner and the divider bench 6.2 to 9.5, against about 1.8 and 3.7 before, most of the rise being the tank's tuning and the divider's longer runs and pushing deck.
