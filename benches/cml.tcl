@@ -18,10 +18,6 @@ set divide_start 9e-9
 set mod_rise 12e-9
 set divide_stop 16e-9
 set least_tail 0.15
-# A hold pair regenerates while R I / 2 VT exceeds 1, and its regeneration time
-# constant is RC / (G - 1), so a loop gain of at least 2 at the tail's dip keeps
-# the hold phase as fast as the load's own RC.
-set least_gain 2.0
 # Forward base-collector bias of the CML pairs, held this far under VBE(T)
 set junction_room 0.3
 
@@ -40,9 +36,9 @@ set tails {
     outbuf      {xoutbuf.tail}
 }
 
-# Name the latches' pairs as {tail {collector devices} ...} and their loads
-# Each latch's clock switch XM1 feeds the input pair at et and XM2 the hold
-# pair at eh; the NOR latch's mod switch feeds its input b from et too.
+# Name each latch's outputs and the devices of its pairs at et and eh
+# Clock switch XM1 feeds the input pair at et and XM2 the hold pair at eh.
+# The NOR latch's input b reaches et through the mod switch.
 set latches {
     x1 {out {pre_p pre_n} et {xqa xqb xqr} eh {xq3 xq4}}
     x2 {out {xpresc.q2p xpresc.q2n} et {xq1 xq2} eh {xq3 xq4}}
