@@ -696,7 +696,7 @@ With the tank's swing and the first converter, pre_clk's high time in divide-by-
 - A mirror-image branch (oa) mixed with ob at the inverters: 56.3 % and a 124 ps pulse at cold, not kept.
 - A pair and diodes of twice the width and a tail resistor of half the value, with XP3 at 1.375 times its diode against 1.5 for XP4: kept.
 
-The replays showed the real cause: at ss the pair's drains sat at 0.26 V over a 0.155 V tail, so the pair was in triode and the converter too slow for a pulse of one input period. The kept converter gives 189 ps at cold and 209 to 224 ps at typ, fast and hot, but still no divide-by-3 pulse in the cml bench's prescaler deck at slow (pre_clk peaks under vdd/2 there), and its duty cycle at 4.6 GHz is 55.8 % at cold against 55 %. It draws 1.57 mW at cold, 2.21 mW at typ and 2.72 mW at fast in the cml bench, against 0.95 mW at cold before and 0.88 to 1.63 mW at the crossings, because of the lower tail resistor. Seen in the cml bench at the five corners (cml3-*) and in the divider bench (div-*).
+The replays showed the real cause: at ss the pair's drains sat at 0.26 V over a 0.155 V tail, so the pair was in triode and the converter too slow for a pulse of one input period. The kept converter gives 189 ps at cold and 209 to 224 ps at typ, fast and hot, but still no divide-by-3 pulse in the cml bench's prescaler deck at slow (pre_clk peaks under vdd/2 there), and its duty cycle at 4.6 GHz is 55.8 % at cold against 55 %. XP3 was not moved further: replays of the committed prescaler outputs with XP3 at 11.25 um gave 53.0 % at cold but 43.8 % at slow, and the slow corner already counts with the least margin. It draws 1.57 mW at cold, 2.21 mW at typ and 2.72 mW at fast in the cml bench, against 0.95 mW at cold before and 0.88 to 1.63 mW at the crossings, because of the lower tail resistor. Seen in the cml bench at the five corners (cml3-*) and in the divider bench (div-*).
 
 Latch tail judged by regeneration
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -819,3 +819,5 @@ The figures come from ``signoff sim crossings/virga.toml cml --corner C --sample
      - 2.32
 
 The figures in bold miss. The divider counts every setting exactly at every corner, with swallows, where the cml bench's prescaler deck, which holds mod high for consecutive divide-by-3 cycles, loses pre_clk's pulse at slow. The cml bench took 2.3 to 3.4 CPU minutes a corner and the divider bench 6.2 to 9.5, against about 1.8 and 3.7 before, most of the rise being the tank's tuning and the divider's longer runs and pushing deck.
+
+With the design as committed, the vcobuf bench (``signoff sim signoff/virga.toml vcobuf --corner C --samples 0``) reads a supply spur of -57.04, -51.65, -55.71, -56.77 and -54.28 dBc and K of 2.81, 5.23, 3.28, 2.90 and 3.86 MHz/V at typ, slow, fast, cold and hot, which meets both supply spur rows at every corner. The pfdcp bench at typ reads a reference spur of -89.22 dBc.
