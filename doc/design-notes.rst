@@ -712,7 +712,7 @@ XMs's comment said under 0.1 V at the latch current. The cml bench reads the lar
 
 Divider delay pushing
 ~~~~~~~~~~~~~~~~~~~~~
-The divider bench judged division from 3 ns, before the prescaler's switch bias settled at slow (review finding F9). It now drops the first div edge after the supply ramp, which the start-up places, and requires every later period to be whole, with at least two of them a setting. The first div edge fell between 6.1 ns (cold) and 20.0 ns (slow). The bench then runs the chain at P 8 S 0 and 3.85 GHz with the supply of presc, cml2cmos and counter in turn 5 mV up and then down for two div periods each, and reads each block's pushing from the div edge in the second period of each step, its phase taken against the oscillator's period. The model bench runs the same deck at its corner, with the least tank swing of its own tuning points in the channels' bands, and adds the magnitude of the summed pushing to the DTC's as the feedback path's pushing in the supply spur and the supply jitter. The typical set in model/defaults.py takes -0.656 ps/mV from the divider bench at typ. A negative pushing is an earlier div edge for a higher supply. The model bench itself was not run here, and its glue has a unit test with the runs stubbed.
+The divider bench judged division from 3 ns, before the prescaler's switch bias settled at slow (review finding F9). It now drops the first div edge after the supply ramp, which the start-up places, and requires every later period to be whole, with at least two of them a setting. The first div edge fell between 6.1 ns (cold) and 20.0 ns (slow). The bench then runs the chain at P 8 S 0 and 3.85 GHz with the supply of presc, cml2cmos and counter in turn 5 mV up and then down for two div periods each, and reads each block's pushing from the div edge in the second period of each step, its phase taken against the oscillator's period. The model bench runs the same deck at its corner, with the least tank swing of its own tuning points in the channels' bands, and adds the magnitude of the summed pushing to the DTC's as the feedback path's pushing in the supply spur and the supply jitter. The typical set in model/defaults.py takes -0.656 ps/mV from the divider bench at typ. A negative pushing is an earlier div edge for a higher supply. The model bench at typ (``signoff sim signoff/virga.toml model --corner typ --samples 0``) read -0.656 ps/mV for the divider against 0.442 ps/mV for the DTC, and its supply spur of every path then misses at -35.73 dBc against -40 dBc, where the same parameters without the divider give -42.01 dBc. The feedback path sets it (-37.02 dBc alone). The first converter pushes a little more (-0.684 ps/mV summed, cml2cmos -0.396 ps/mV, in a hand run of the same deck at typ), so the miss comes from counting the divider at all, not from the new converter. The divider's run adds 143 s of CPU to the model bench, which took 551 s at typ. Every other row of the model bench is met at typ. The model bench was run at typ only.
 
 cml and divider figures at the five corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
