@@ -116,14 +116,16 @@ XC0p mid0 bp_b0 cap_cmim w=1.15u l=1.15u
 XC0g mid0 vss cap_cmim w=10u l=10u
 
 * divider keepers
-* An off PMOS gives each divider node a DC level near vdd; its leakage is far too small to
-* move charge during a ramp.
-XK5 mid5 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XK4 mid4 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XK3 mid3 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XK2 mid2 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XK1 mid1 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-XK0 mid0 vdd vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Each PMOS holds its divider node at vdd while div is low and is off before the plates fall,
+* as XMP is. With the gate on vdd an off keeper was the node's only DC path, and at ss and
+* -40 C its leakage (about 20 fA) left the deck with no operating point. Note that with div
+* held high the divider nodes still have no DC path.
+XK5 mid5 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XK4 mid4 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XK3 mid3 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XK2 mid2 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XK1 mid1 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+XK0 mid0 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * fixed load
 * Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled

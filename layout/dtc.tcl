@@ -464,7 +464,7 @@ foreach {bit spec} $bits {
     }
     rect metal6 $mid_left [expr {$y - 0.82}] [expr {$land_x + 0.82}] [expr {$y + 0.82}]
 
-    # keeper: drain down to the landing, source and gate to the vdd tap on the right
+    # keeper: drain down to the landing, source to the vdd tap on the right, gate to div
     device XK$k sg13_lv_pmos 15.6 [expr {$y + 0.1}] w 0.15 l 0.13 nf 1 guard 0 topc 1 botc 1 viagate 0 viasrc 0
     dict set keepers $k $y
 }
@@ -693,9 +693,15 @@ foreach {net x top} [list ramp 56.0 $sheet_bottom sbias 61.0 14.6] {
     tap $net $x
 }
 
-# Keepers: drain down to the landing's metal5, source and gate to the vdd tap strip
+# Keepers: drain down to the landing's metal5, source to the vdd tap strip, gate to the div
+# spine between them
+# The gate is on div, not vdd, so that each divider node is held at vdd while div is low. With
+# the gate on vdd an off keeper was the node's only DC path, and at ss and -40 C its
+# leakage left the deck with no operating point.
 set tap_x1 17.63
 set tap_x2 17.93
+set spine_div 17.1
+set spine_top 0.0
 dict for {k y} $keepers {
     lassign [lindex [stacks XK$k] 0] dx1 dy1 dx2 dy2
     set dx [expr {($dx1 + $dx2) / 2.0}]
@@ -705,11 +711,31 @@ dict for {k y} $keepers {
     stack 2 5 $dx $y
     set sx [expr {$dx + 0.57}]
     rect metal1 [expr {$sx - 0.15}] [expr {$dy - 0.105}] [expr {$tap_x1 + 0.1}] [expr {$dy + 0.105}]
-    foreach pc [shapes XK$k polycont] {
-        lassign $pc px1 py1 px2 py2
-        rect metal1 $px1 $py1 [expr {$tap_x1 + 0.1}] $py2
-    }
+
+    # the upper gate contact reaches the spine; the lower one is only long enough for metal1's area
+    set contacts [lsort -real -index 1 [shapes XK$k polycont]]
+    lassign [lindex $contacts 0] px1 py1 px2 py2
+    rect metal1 $px1 $py1 [expr {$px1 + 0.7}] $py2
+    lassign [lindex $contacts end] px1 py1 px2 py2
+    set vy [expr {$py1 + 0.105}]
+    rect metal1 $px1 $py1 [expr {$spine_div + 0.145}] $py2
+    rect metal1 [expr {$spine_div - 0.145}] $py1 [expr {$spine_div + 0.145}] [expr {$py1 + 0.21}]
+    rect via1 [expr {$spine_div - 0.1}] [expr {$vy - 0.1}] [expr {$spine_div + 0.1}] [expr {$vy + 0.1}]
+    set spine_top [expr {max($spine_top, $vy)}]
 }
+
+# div on to the keepers' spine: along its own track between the cell row and the shield, and
+# up a metal4 riser across the plate tracks. A first run on metal3 beside bp_b0's track
+# coupled 4.4 fF between them, which moved bit 0.
+set spine_bottom 13.0
+set ty [dict get $tracks div]
+rect via3 [expr {$spine_div - 0.1}] [expr {$ty - 0.1}] [expr {$spine_div + 0.1}] [expr {$ty + 0.1}]
+wire metal4 0.2 $spine_div $ty $spine_div $spine_bottom
+via 3 $spine_div $spine_bottom
+rect via2 [expr {$spine_div - 0.1}] [expr {$spine_bottom - 0.1}] [expr {$spine_div + 0.1}] [expr {$spine_bottom + 0.1}]
+wire metal2 0.2 $spine_div $spine_bottom $spine_div $spine_top
+tap div $spine_div
+
 set k_rows [dict values $keepers]
 set k_low [expr {[tcl::mathfunc::min {*}$k_rows] - 0.2}]
 set k_high [expr {[tcl::mathfunc::max {*}$k_rows] + 1.6}]
