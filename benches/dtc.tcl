@@ -35,7 +35,7 @@ if {$full} {
 puts stderr "bench: measuring [llength $codes] codes"
 set nodes [concat {v(xdtc.ramp) v(xdtc.sense)} [lmap plate $dtc::plates { string cat "v(xdtc.$plate)" }]]
 set saved $nodes
-if {$full} { set saved {} }
+if {$full || $drawn} { set saved {} }
 set all [concat $dtc::warmup $codes]
 set columns [dtc::run $all dtc_elements 0 0 $saved]
 lassign $columns times div fb

@@ -208,6 +208,16 @@ test bench-load-small-shift {detectors that shift full scale 0.3 ps more than co
     list $status [regexp -line {^load_shift_ps = 9.15$} $output]
 } {0 1}
 
+puts "dtc: run length"
+
+test stop-after-last-code {a run of four codes stops as div falls after the fourth edge} {
+    format %.1f [expr {[dtc::stop_time 4] * 1e9}]
+} 30.0
+
+test stop-no-codes {a run of no codes, or of a count that is not a number, fails} -body {
+    list [catch {dtc::stop_time 0}] [catch {dtc::stop_time four}]
+} -result {1 1}
+
 test ramp-wiring-sum {the capacitors on ramp inside the dtc are summed, in either order and with suffixes} -body {
     set netlist ".subckt other ramp vss\nC1 ramp vss 9f\n.ends\n.subckt dtc div ramp vss\nCw1 ramp vss 1.5e-15\nCw2 mid0 RAMP 2f\nCw3 mid0 vss 7f\nC4 ramp x 500a\nXc ramp vss cap_cmim w=2u l=2u\n.ends\n"
     format %.3f [dtc::ramp_wiring_ff $netlist]

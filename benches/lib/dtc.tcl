@@ -5,8 +5,10 @@ namespace eval dtc {
     variable period 8e-9
     variable high 3e-9
     variable start 3e-9
-    # Each code is applied this long after the div edge it follows, with edges of this length
-    variable code_at 2.2e-9
+    # Each code is applied this long after the div edge it follows, with edges of this length.
+    # The logic changes the code only after fb's edge, so it comes after the longest trip
+    # (2.25 ns at cold, where 2.2 ns moved the loaded run's full-scale delay by 0.5 ps).
+    variable code_at 2.5e-9
     variable code_edge 80e-12
     # Periods run before the codes asked for, so the bias and the plates settle
     variable warmup {2047 0 1024}
@@ -77,15 +79,23 @@ proc dtc::body {codes supply {detectors 1}} {
     return $body
 }
 
+# End of a run of count codes: the fall of div after the last code, since the reset that
+# follows it holds no edge that a figure reads
+proc dtc::stop_time {count} {
+    variable period
+    variable high
+    variable start
+    if {![string is integer -strict $count] || $count < 1} { error "'$count' is not a count of codes" }
+    return [expr {$start + ($count - 1) * $period + $high}]
+}
+
 # Run a code sequence, one code a div period, and return the columns of time, div, fb and
 # the nodes asked for
 proc dtc::run {codes name {offset 0} {detectors 1} {nodes {}}} {
-    variable period
-    variable start
     foreach code $codes {
         if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
     }
-    set stop [expr {$start + [llength $codes] * $period}]
+    set stop [stop_time [llength $codes]]
     set table [file join [spice::dir] $name.dat]
     file delete -force $table
 
@@ -94,7 +104,10 @@ proc dtc::run {codes name {offset 0} {detectors 1} {nodes {}}} {
     set body [body $codes [supply $offset] $detectors]
     append body ".option method=trap trtol=0.05\n"
     append body ".tran 1n [format %.6e $stop] 0 1n\n"
+
+    # Keep only the columns that are written; storing every node took a tenth of the run
     set saved [concat {v(div) v(fb)} $nodes]
+    append body ".save [join $saved " "]\n"
     append body ".control\nrun\nrusage all\nwrdata $table [join $saved " "]\n.endc\n"
     set log [spice::run $name $body]
     puts stderr [format "bench: %s took %.1f s of CPU" $name [dict get [spice::run_cost $log] cpu_s]]
@@ -177,7 +190,7 @@ proc dtc::trip {{name dtc_trip}} {
     set body [body {0} [supply 0] 0]
     append body "* hold the ramp node and sweep it\n"
     append body "Vramp xdtc.ramp 0 dc 0\n"
-    append body ".dc Vramp 0 [spice::vdd] 1m\n"
+    append body ".dc Vramp 0 [spice::vdd] 1m\n.save v(xdtc.sense)\n"
     append body ".control\nrun\nwrdata $table v(xdtc.sense)\n.endc\n"
     spice::run $name $body
     lassign [spice::read_table $table] ramps senses
