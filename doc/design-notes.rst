@@ -672,3 +672,86 @@ The behavioural divider gave its kit inverter the divider's delay less the bridg
 Settling run's whole trajectory under a 100 ps maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
+
+
+DTC at the cold and hot corners
+-------------------------------
+These entries come from the dtc bench at the two new corners, cold (ss, 1.14 V, -40 C, wcs) and hot (ff, 1.14 V, 105 C, bcs), and from the bench's run time. Figures are from signoff sim of the dtc bench on the extracted DTC with ``--samples 0``, unless an entry says otherwise.
+
+Divider nodes with no DC path at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The dtc bench found no operating point at cold, with the bias block enabled or disabled, while the bias block alone converged there (va 0.784 V, core tail 0.384 V). The first deck of the bench (dtc_elements, schematic) was copied to a scratch folder as an operating point alone and bisected with 1 Tohm shunts. Shunts on the DTC's nodes let it converge and shunts on the other nodes did not. Within the DTC the six divider nodes of the binary bits (mid0 to mid5) were enough, and leaving out any one of them failed again. Each divider node meets only MIMs and its keeper, which was an off PMOS with its gate on vdd. At ss and -40 C that keeper leaks about 17 fA with 1.1 V across it (the node sat at 17 mV against the 1 Tohm shunt), so the node's only DC conductance was near 1e-14 S. The solver lost the node, and the NaN first showed at the bias block's npn.
+
+Each keeper's gate is now on div, so the keeper holds its divider node at vdd while div is low and turns off with XMP before the plates fall. The deck converges at cold. On the schematic at slow the binary weights above code 1024 moved by at most 0.05 ps against the old keepers. Note that with div held high the divider nodes still have no DC path, as in the model bench's DTC noise deck (div on vdd), which is expected to find no operating point at cold. Seen in scratch decks (bisection, and the weights in runs keep-old and keep-new) and the hand run dtc-cold1.
+
+Keeper gates' div run beside bp_b0's track
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the layout the keepers' gates meet a metal2 spine that runs between the keepers and the vdd tap strip. It was first fed by a metal3 run at y = 12.8 um from XMP's div riser, which ran 0.3 um from bp_b0's track for 35 um and coupled 4.4 fF between div and bp_b0. At slow the largest step rose from 0.966 ps (previous commit) to 1.092 ps, at the boundary 767 to 768, because the codes ending in 127 had lost 0.3 to 0.6 ps against the segment starts. The spine is now fed from div's own track under the cell row, by a metal4 riser across the plate tracks. div then couples 0.13 fF to bp_b0 and 0.1 fF to each divider node, and it carries about 13 fF more wire, most of it to vss and vdd. The largest step at slow was 0.869 ps with that layout and the codes applied at 2.2 ns.
+
+Code change before the longest trip at cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench applied each code 2.2 ns after div's edge. At cold the longest delay is 2.24 ns (2248 ps with the pfd and bbpd blocks), so the next code arrived during the last ramps, and the bench stopped on its own check: the pfd and bbpd blocks added 10.161 ps at code 0 and 10.684 ps at code 2047, because the measured full-scale delay without them had been cut short. The code is now applied at 2.5 ns, as the logic changes it only after fb's edge. This moves the largest step through the code-to-code memory: at slow it is 1.064 ps with 2.5 ns against 0.869 ps with 2.2 ns on the same layout, at codes 1952 and 2016, where the composition takes the binary weights on the line past base 1792. The row dtc_step at slow therefore misses by 0.064 ps. Note also that the longest delay at cold exceeds the 2.2 ns that the logic's timing assumes.
+
+The figures with the final layout and the code at 2.5 ns are:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - range_ps
+     - step_max_ps
+     - inl_ps
+     - delay0_ps
+     - delay_max_ps
+     - ramp_margin_v
+     - pushing_ps_per_mv
+   * - typ
+     - 534.33
+     - 0.923
+     - 0.785
+     - 1222.1
+     - 1756.2
+     - 0.155
+     - 0.414
+   * - slow
+     - 628.79
+     - 1.064
+     - 0.910
+     - 1517.1
+     - 2146.0
+     - 0.132
+     - 0.575
+   * - fast
+     - 447.74
+     - 0.512
+     - 0.497
+     - 951.4
+     - 1399.0
+     - 0.158
+     - 0.304
+   * - cold
+     - 596.70
+     - 0.739
+     - 0.895
+     - 1651.5
+     - 2248.2
+     - 0.212
+     - 0.913
+   * - hot
+     - 443.02
+     - 0.541
+     - 0.796
+     - 931.5
+     - 1374.7
+     - 0.069
+     - 0.307
+
+At hot the ramp starts only 0.069 V above the comparator's trip once the plates settle, against the 0.15 V aimed at, because the trip is 0.727 V there. No row holds it, and it was not mended. The pushing at cold (0.913 ps/mV at code 0) is about twice that at slow. At full scale, where no plate falls, it is -0.52 against -0.06 ps/mV, so the ramp current follows the supply at cold: the cascode gate sits at 1.076 V at -40 C, which leaves its PMOS pair 0.06 V.
+
+DTC bench run time
+~~~~~~~~~~~~~~~~~~
+At typ the bench took 188 s of CPU: dtc_elements 139 s (63 periods), dtc_loaded 24 s, the two pushing runs 19 s and the trip sweep 4 s. In dtc_elements 89 % of the analysis time is device evaluation, over 85,092 Newton iterations and 27,244 time points, 26 % of them rejected. About 40 % of a period's points fall in the reset after div falls (the ramp's precharge, sense's fall on XSN's 20 uA and fb's fall), 27 % around the trip and the code change, and 22 % around div's rise.
+
+Two things were simulated that no figure reads, and both are cut. ngspice stored every node at every point, which took about a tenth of the CPU of a ten-period scratch deck (16.5 against 14.8 s, the delays unchanged), so each deck now saves only the columns it writes. Each run also went on through the reset after its last code, about 10 % of the points of a four-period run, so it now stops as div falls. dtc_elements keeps its delays to the last digit. The four-period runs start with a shorter first step, since ngspice takes it from the run's length, and their delays move by up to 0.16 ps (the pushing figure from 0.420 to 0.417 ps/mV). At typ on the same extracted layout, run 15 minutes apart, the bench took 159 s against 188 s (dtc_elements 116 s, dtc_loaded 23 s, pushing 14 s, trip 4 s). On this shared machine the CPU time of one deck varied by 15 % between identical runs, and later runs of the bench under heavier load read 170 to 243 s over the corners.
+
+Two larger costs were left. The bias block's outputs that the DTC does not use (the pump and oscillator current DACs, the PTAT bus, the CML reference and the preset buffer) took 25 to 37 % of a ten-period scratch deck, and leaving them out moved every delay by 0.3 to 0.4 ps alike. They belong to the bias block, which the bench must simulate as transistors. trtol 1 instead of 0.05 cut 60 % of the CPU but moved the delays by 1.5 to 2.3 ps, unevenly across codes.
