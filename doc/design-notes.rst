@@ -690,7 +690,9 @@ In the layout the keepers' gates meet a metal2 spine that runs between the keepe
 
 Code change before the longest trip at cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The bench applied each code 2.2 ns after div's edge. At cold the longest delay is 2.24 ns (2248 ps with the pfd and bbpd blocks), so the next code arrived during the last ramps, and the bench stopped on its own check: the pfd and bbpd blocks added 10.161 ps at code 0 and 10.684 ps at code 2047, because the measured full-scale delay without them had been cut short. The code is now applied at 2.5 ns, as the logic changes it only after fb's edge. This moves the largest step through the code-to-code memory: at slow it is 1.064 ps with 2.5 ns against 0.869 ps with 2.2 ns on the same layout, at codes 1952 and 2016, where the composition takes the binary weights on the line past base 1792. The row dtc_step at slow therefore misses by 0.064 ps. Note also that the longest delay at cold exceeds the 2.2 ns that the logic's timing assumes.
+The bench applied each code 2.2 ns after div's edge. At cold the longest delay is 2.24 ns (2248 ps with the pfd and bbpd blocks), so the next code arrived during the last ramps, and the bench stopped on its own check: the pfd and bbpd blocks added 10.161 ps at code 0 and 10.684 ps at code 2047, because the measured full-scale delay without them had been cut short. The code is now applied at 2.5 ns, as the logic changes it only after fb's edge. This moves the largest step through the code-to-code memory: at slow it is 1.064 ps with 2.5 ns against 0.869 ps with 2.2 ns on the same layout, at codes 1952 and 2016, where the composition takes the binary weights on the line past base 1792. The row dtc_step at slow therefore misses by 0.064 ps, and so does dtc_step_drawn (1.0636 ps in signoff run of signoff/dtc.toml). Note also that the longest delay at cold exceeds the 2.2 ns that the logic's timing assumes.
+
+One attempt was made on the step at slow and not kept. Bit 5 reads heavy against bits 0 to 4 at base 1792 (the step from code 95 to 96 of a segment is 0.97 ps there, against one LSB of 0.31 ps), so XC5p was cut from 1.69 to 1.665 um. The step at 1952 and 2016 fell to 0.908 ps, but the boundary from 767 to 768, where the binary sum gives way to a unit, rose from 0.75 to 1.069 ps, so the largest step stayed at 1.07 ps (drawn DTC at slow, signoff sim of signoff/dtc.toml). Bit 5 and the binary sum pull the two steps opposite ways, and both move by 0.1 to 0.3 ps with the code before, so a trim of one cap cannot bring both under 1.0 ps.
 
 The figures with the final layout and the code at 2.5 ns are:
 
