@@ -756,6 +756,29 @@ Model bandwidth over 3 MHz at the cold corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench at cold stops at the DTC deck ("Transient op failed, timestep too small", the open item crossing-dtc-slow-cold), so it was run in a scratch clone with a 1 Tohm rshunt on the DTC's delay and noise decks. There the oscillator gain reaches 131 and 138 MHz/V in bands 22 and 26, against 86 and 91 MHz/V at slow in the same bands, and the greatest bandwidth was 3.405 MHz with either table (bandwidth_high). The table by quarter is now -1, -1, 0, -1 (codes 15, 15, 16, 15), chosen by trying every offset from -6 to +4 for each quarter against the model's channels at the five corners and the temperature hold's points. A table by eighths gives no more margin, because band 12 sets both ends of bands 8 to 15 (typ at 105 C and fast at -40 C) and band 22 both ends of bands 16 to 23 (slow and cold). The model's figures below are recomputed with python3 -m model.run on the model bench's own params.json under the final table, and the temperature-hold bench was rerun at the five corners with it. At cold that run also gives lock_error_ppm 0.999 (0.969 with the first table) and supply_spur_all_dbc -36.3 dBc (-35.0 dBc). At hot the jitter rows (2.82 ps) and lock_error_ppm (2.12 ppm, 1.60 with the first table) miss with either table.
 
+
+DTC at the cold and hot corners
+-------------------------------
+These entries come from the dtc bench at the two new corners, cold (ss, 1.14 V, -40 C, wcs) and hot (ff, 1.14 V, 105 C, bcs), and from the bench's run time. Figures are from signoff sim of the dtc bench on the extracted DTC with ``--samples 0``, unless an entry says otherwise.
+
+Divider nodes with no DC path at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The dtc bench found no operating point at cold, with the bias block enabled or disabled, while the bias block alone converged there (va 0.784 V, core tail 0.384 V). The first deck of the bench (dtc_elements, schematic) was copied to a scratch folder as an operating point alone and bisected with 1 Tohm shunts. Shunts on the DTC's nodes let it converge and shunts on the other nodes did not. Within the DTC the six divider nodes of the binary bits (mid0 to mid5) were enough, and leaving out any one of them failed again. Each divider node meets only MIMs and its keeper, which was an off PMOS with its gate on vdd. At ss and -40 C that keeper leaks about 17 fA with 1.1 V across it (the node sat at 17 mV against the 1 Tohm shunt), so the node's only DC conductance was near 1e-14 S. The solver lost the node, and the NaN first showed at the bias block's npn.
+
+Each keeper's gate is now on div, so the keeper holds its divider node at vdd while div is low and turns off with XMP before the plates fall. The deck converges at cold. On the schematic at slow the binary weights above code 1024 moved by at most 0.05 ps against the old keepers. Note that with div held high the divider nodes still have no DC path, as in the model bench's DTC noise deck (div on vdd), which is expected to find no operating point at cold. Seen in scratch decks (bisection, and the weights in runs keep-old and keep-new) and the hand run dtc-cold1.
+
+Keeper gates' div run beside bp_b0's track
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the layout the keepers' gates meet a metal2 spine that runs between the keepers and the vdd tap strip. It was first fed by a metal3 run at y = 12.8 um from XMP's div riser, which ran 0.3 um from bp_b0's track for 35 um and coupled 4.4 fF between div and bp_b0. At slow the largest step rose from 0.966 ps (previous commit) to 1.092 ps, at the boundary 767 to 768, because the codes ending in 127 had lost 0.3 to 0.6 ps against the segment starts. The spine is now fed from div's own track under the cell row, by a metal4 riser across the plate tracks. div then couples 0.13 fF to bp_b0 and 0.1 fF to each divider node, and it carries about 13 fF more wire, most of it to vss and vdd. The largest step at slow was 0.869 ps with that layout and the codes applied at 2.2 ns.
+
+Code change before the longest trip at cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench applied each code 2.2 ns after div's edge. At cold the longest delay is 2.24 ns (2248 ps with the pfd and bbpd blocks), so the next code arrived during the last ramps, and the bench stopped on its own check: the pfd and bbpd blocks added 10.161 ps at code 0 and 10.684 ps at code 2047, because the measured full-scale delay without them had been cut short. The code is now applied at 2.5 ns, as the logic changes it only after fb's edge. This moves the largest step through the code-to-code memory: at slow it is 1.064 ps with 2.5 ns against 0.869 ps with 2.2 ns on the same layout, at codes 1952 and 2016, where the composition takes the binary weights on the line past base 1792. The row dtc_step at slow therefore misses by 0.064 ps, and so does dtc_step_drawn (1.0636 ps in signoff run of signoff/dtc.toml). Note also that the longest delay at cold exceeds the 2.2 ns that the logic's timing assumes.
+
+One attempt was made on the step at slow and not kept. Bit 5 reads heavy against bits 0 to 4 at base 1792 (the step from code 95 to 96 of a segment is 0.97 ps there, against one LSB of 0.31 ps), so XC5p was cut from 1.69 to 1.665 um. The step at 1952 and 2016 fell to 0.908 ps, but the boundary from 767 to 768, where the binary sum gives way to a unit, rose from 0.75 to 1.069 ps, so the largest step stayed at 1.07 ps (drawn DTC at slow, signoff sim of signoff/dtc.toml). Bit 5 and the binary sum pull the two steps opposite ways, and both move by 0.1 to 0.3 ps with the code before, so a trim of one cap cannot bring both under 1.0 ps.
+
+The figures with the final layout and the code at 2.5 ns are:
+
 .. list-table::
    :header-rows: 1
 
@@ -1011,3 +1034,61 @@ The figures come from ``signoff sim crossings/virga.toml cml --corner C --sample
 The figures in bold miss. The divider counts every setting exactly at every corner, with swallows, where the cml bench's prescaler deck, which holds mod high for consecutive divide-by-3 cycles, loses pre_clk's pulse at slow. The cml bench took 2.3 to 3.4 CPU minutes a corner and the divider bench 6.2 to 9.5, against about 1.8 and 3.7 before, most of the rise being the tank's tuning and the divider's longer runs and pushing deck.
 
 With the design as committed, the vcobuf bench (``signoff sim signoff/virga.toml vcobuf --corner C --samples 0``) reads a supply spur of -57.04, -51.65, -55.71, -56.77 and -54.28 dBc and K of 2.81, 5.23, 3.28, 2.90 and 3.86 MHz/V at typ, slow, fast, cold and hot, which meets both supply spur rows at every corner. The pfdcp bench at typ reads a reference spur of -89.22 dBc.
+
+     - range_ps
+     - step_max_ps
+     - inl_ps
+     - delay0_ps
+     - delay_max_ps
+     - ramp_margin_v
+     - pushing_ps_per_mv
+   * - typ
+     - 534.33
+     - 0.923
+     - 0.785
+     - 1222.1
+     - 1756.2
+     - 0.155
+     - 0.414
+   * - slow
+     - 628.79
+     - 1.064
+     - 0.910
+     - 1517.1
+     - 2146.0
+     - 0.132
+     - 0.575
+   * - fast
+     - 447.74
+     - 0.512
+     - 0.497
+     - 951.4
+     - 1399.0
+     - 0.158
+     - 0.304
+   * - cold
+     - 596.70
+     - 0.739
+     - 0.895
+     - 1651.5
+     - 2248.2
+     - 0.212
+     - 0.913
+   * - hot
+     - 443.02
+     - 0.541
+     - 0.796
+     - 931.5
+     - 1374.7
+     - 0.069
+     - 0.307
+
+At hot the ramp starts only 0.069 V above the comparator's trip once the plates settle, against the 0.15 V aimed at, because the trip is 0.727 V there. No row holds it, and it was not mended. The pushing at cold (0.913 ps/mV at code 0) is about twice that at slow. At full scale, where no plate falls, it is -0.52 against -0.06 ps/mV, so the ramp current follows the supply at cold: the cascode gate sits at 1.076 V at -40 C, which leaves its PMOS pair 0.06 V.
+
+DTC bench run time
+~~~~~~~~~~~~~~~~~~
+At typ the bench took 188 s of CPU: dtc_elements 139 s (63 periods), dtc_loaded 24 s, the two pushing runs 19 s and the trip sweep 4 s. In dtc_elements 89 % of the analysis time is device evaluation, over 85,092 Newton iterations and 27,244 time points, 26 % of them rejected. About 40 % of a period's points fall in the reset after div falls (the ramp's precharge, sense's fall on XSN's 20 uA and fb's fall), 27 % around the trip and the code change, and 22 % around div's rise.
+
+Two things were simulated that no figure reads, and both are cut. ngspice stored every node at every point, which took about a tenth of the CPU of a ten-period scratch deck (16.5 against 14.8 s, the delays unchanged), so each deck now saves only the columns it writes. Each run also went on through the reset after its last code, about 10 % of the points of a four-period run, so it now stops as div falls. dtc_elements keeps its delays to the last digit. The four-period runs start with a shorter first step, since ngspice takes it from the run's length, and their delays move by up to 0.16 ps (the pushing figure from 0.420 to 0.417 ps/mV). At typ on the same extracted layout, run 15 minutes apart, the bench took 159 s against 188 s (dtc_elements 116 s, dtc_loaded 23 s, pushing 14 s, trip 4 s). On this shared machine the CPU time of one deck varied by 15 % between identical runs, and later runs of the bench under heavier load read 170 to 243 s over the corners.
+
+Two larger costs were left. The bias block's outputs that the DTC does not use (the pump and oscillator current DACs, the PTAT bus, the CML reference and the preset buffer) took 25 to 37 % of a ten-period scratch deck, and leaving them out moved every delay by 0.3 to 0.4 ps alike. They belong to the bias block, which the bench must simulate as transistors. trtol 1 instead of 0.05 cut 60 % of the CPU but moved the delays by 1.5 to 2.3 ps, unevenly across codes.
