@@ -748,6 +748,8 @@ The figures with the final layout and the code at 2.5 ns are:
      - 0.069
      - 0.307
 
+With six mismatch samples at typ the largest step reads 0.718, 0.553, 0.725, 0.606, 0.815 and 1.229 ps (0.545 to 1.068 ps before), and sample 6 again steps most at the boundary from 767 to 768, so dtc_step_mismatch still misses (signoff sim with ``--samples 6``, run one at a time).
+
 At hot the ramp starts only 0.069 V above the comparator's trip once the plates settle, against the 0.15 V aimed at, because the trip is 0.727 V there. No row holds it, and it was not mended. The pushing at cold (0.913 ps/mV at code 0) is about twice that at slow. At full scale, where no plate falls, it is -0.52 against -0.06 ps/mV, so the ramp current follows the supply at cold: the cascode gate sits at 1.076 V at -40 C, which leaves its PMOS pair 0.06 V.
 
 DTC bench run time
