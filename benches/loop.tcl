@@ -19,7 +19,6 @@ set target [loop::target]
 set tune [vco::tune $target]
 set band [dict get $tune band]
 set loop::cp_code [loop::pump_code $band]
-set loop::tank_band $band
 puts stderr "bench: band $band takes pump code $loop::cp_code"
 set points {}
 foreach v {0.35 0.475 0.6 0.725 0.85} { lappend points [list $band $v] }
