@@ -37,7 +37,7 @@ XC2n cp gn cap_cmim w=9u l=9u $ 120 fF against about 25 fF of gate
 XC2p cp gp cap_cmim w=10.5u l=10.5u $ 165 fF against about 35 fF of gate
 XR2n vbn gn vss rppd w=0.5u l=19u $ 10 kohm, high pass near 150 MHz
 XR2p vbp gp vss rppd w=0.5u l=19u
-XMn clk_out gn vss vss sg13_lv_nmos w=14.8u l=0.13u ng=20 as=3.1p ad=2.9p ps=25u pd=22.4u $ 20 times the diode, 1 mA at the crossing
+XMn clk_out gn vss vss sg13_lv_nmos w=14.8u l=0.13u ng=20 as=3.1p ad=2.9p ps=25u pd=22.4u $ 20 fingers against the diode's one, 21.1 times its current as simulated, 1 mA at the crossing
 XMp clk_out gp vdd vdd sg13_lv_pmos w=22.4u l=0.13u ng=20 as=4.6p ad=4.3p ps=33.5u pd=30u
 
 * Gate bias
