@@ -150,43 +150,196 @@ test divider-delay-short {a divider delay within the bridge's fails} -body {
     behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 10.0 -delay 126p -bridge 126p
 } -returnCodes error -match glob -result {*must exceed the bridge's*}
 
-# Decks of the two transistor runs, with the modulator's lines stood in for
-proc twin_decks {} {
+# Place ref on made-up edges: div at 0.5 and 17.4 ns, fb 1.2 ns after each
+proc place {now} {
+    set ::env(SIGNOFF_VDD) 1.2
+    return [loop::placement {0.5e-9 17.4e-9 25.3e-9} {1.7e-9 18.6e-9 26.5e-9} $now 171e-12]
+}
+
+test placement-steady-edge {ref leads the fb edge after the steady one by 40 ps, and the enable follows it by 1 ns} -body {
+    set placed [place 19e-9]
+    list [format %.3f [expr {[dict get $placed fb] * 1e9}]] [format %.3f [expr {[dict get $placed edge] * 1e9}]] \
+        [format %.3f [expr {[dict get $placed source] * 1e9}]] [format %.3f [expr {[dict get $placed enable] * 1e9}]]
+} -result {18.600 26.560 26.339 27.560}
+
+test placement-lead {the first compared ref edge comes at least 30 ns after the enable, and the run stops half a period after the tenth} -body {
+    set placed [place 19e-9]
+    set first [dict get $placed first]
+    set compared [expr {[dict get $placed edge] + $first * 8e-9}]
+    list $first [expr {$compared - [dict get $placed enable] >= 30e-9}] \
+        [format %.3f [expr {([dict get $placed stop] - [dict get $placed edge]) * 1e9}]]
+} -result {4 1 108.000}
+
+test placement-late-look {a look after the next fb edge places ref a period later} -body {
+    set placed [place 26.2e-9]
+    format %.3f [expr {[dict get $placed edge] * 1e9}]
+} -result {34.560}
+
+test placement-not-yet {no fb edge after the second div edge gives no placement} -body {
+    list [loop::placement {0.5e-9} {1.7e-9} 12e-9 171e-12] [loop::placement {0.5e-9 17.4e-9} {1.7e-9} 18e-9 171e-12]
+} -result {{} {}}
+
+# Make a sampled sine of frequency f from 0 to span in steps of dt
+proc sine {f span dt {phase 0.3}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k * $dt <= $span} {incr k} {
+        lappend times [expr {$k * $dt}]
+        lappend values [expr {sin(2 * acos(-1) * $f * $k * $dt + $phase)}]
+    }
+    return [list $times $values]
+}
+
+test tank-frequency {a 3.78125 GHz sine sampled every 5 ps reads within 1 ppm} -body {
+    lassign [sine 3.78125e9 12e-9 5e-12] times values
+    set measured [loop::tank_frequency $times $values 2e-9 10e-9]
+    list [expr {abs([measure::ppm [dict get $measured hz] 3.78125e9]) < 1.0}] [dict get $measured count] [expr {[dict get $measured se_hz] < 1e3}]
+} -result {1 30 1}
+
+test tank-frequency-short {a window of fewer than eight crossings fails} -body {
+    lassign [sine 3.78125e9 12e-9 5e-12] times values
+    loop::tank_frequency $times $values 2e-9 3e-9
+} -returnCodes error -match glob -result {*fewer than 8*}
+
+test line-fit {a line and its standard error from known points} -body {
+    lassign [loop::line_fit {0 1 2 3} {1.0 3.1 4.9 7.0}] a b se
+    list [format %.3f $a] [format %.3f $b] [format %.4f $se]
+} -result {1.030 1.980 0.0424}
+
+test line-fit-garbled {a point that is not a number fails} -body {
+    loop::line_fit {0 1 2 3} {1.0 x 4.9 7.0}
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test phase-at {the phase of a frequency ramp from 1 to 2 GHz over 10 ns} -body {
+    set phases [loop::phase_at {0 10e-9} {1.0 2.0} {0 5e-9 10e-9}]
+    lmap phase $phases { format %.4f $phase }
+} -result {0.0000 6.2500 15.0000}
+
+test phase-at-outside {a phase time past the samples fails} -body {
+    loop::phase_at {0 10e-9} {1.0 2.0} {0 11e-9}
+} -returnCodes error -match glob -result {*outside the samples*}
+
+# Frequency column in GHz of a loop 3 ppm fast with a ripple at the reference rate
+proc rippled {count} {
+    set times {}
+    set frequency {}
+    for {set k 0} {$k <= 16 * $count} {incr k} {
+        set t [expr {$k * 0.5e-9}]
+        lappend times $t
+        lappend frequency [expr {3.78125 * (1 + 3e-6) + 0.01 * sin(2 * acos(-1) * 125e6 * $t)}]
+    }
+    return [list $times $frequency]
+}
+
+test phase-frequency {a loop 3 ppm fast reads 3 ppm from its phase at the ref edges, with a small standard error} -body {
+    lassign [rippled 40] times frequency
+    set edges {}
+    for {set k 0} {$k <= 32} {incr k} { lappend edges [expr {1e-9 + $k * 8e-9}] }
+    set figures [loop::phase_frequency $times $frequency $edges 3.78125e9]
+    list [format %.3f [dict get $figures ppm]] [expr {[dict get $figures se_ppm] < 0.01}]
+} -result {3.000 1}
+
+test phase-frequency-garbled {a frequency sample that is not a number fails} -body {
+    lassign [rippled 40] times frequency
+    loop::phase_frequency $times [lreplace $frequency 10 10 nan] {1e-9 9e-9 17e-9 25e-9} 3.78125e9
+} -returnCodes error -match glob -result {*not a finite number*}
+
+# Edges of a judged window: ref every 8 ns from 4 ns, fb after each by the given errors
+proc judged {errors from {least 32}} {
+    set ::env(SIGNOFF_VDD) 1.2
+    set ref {}
+    set fb {}
+    foreach error $errors {
+        set edge [expr {4e-9 + [llength $ref] * 8e-9}]
+        lappend ref $edge
+        lappend fb [expr {$edge + $error}]
+    }
+    set times {}
+    set frequency {}
+    set ratio {}
+    for {set k 0} {$k <= 2 * [llength $ref] + 2} {incr k} {
+        lappend times [expr {$k * 4e-9}]
+        lappend frequency [loop::target]
+        lappend ratio [loop::ratio]
+    }
+    set frequency [lmap f $frequency { expr {$f / 1e9} }]
+    return [loop::judged_figures $times $ref $fb $frequency $ratio $from $least]
+}
+
+test judged-window-start {the judged window starts at the first ref edge after the settling test} -body {
+    set figures [judged [lrepeat 60 1e-12] 101e-9]
+    list [format %.0f [expr {[dict get $figures from] * 1e9}]] [dict get $figures cycles] [format %.3f [dict get $figures ppm]]
+} -result {108 46 0.000}
+
+test judged-window-worst-last {the largest |fb - ref| over the window, positive and last} -body {
+    set errors [lrepeat 60 1e-12]
+    lset errors 59 30e-12
+    lset errors 5 -80e-12
+    set figures [judged $errors 101e-9]
+    list [format %.1f [dict get $figures ps]] [format %.1f [dict get $figures signed_ps]]
+} -result {30.0 30.0}
+
+test judged-window-worst-negative {a negative worst error inside the window is judged by its size} -body {
+    set errors [lrepeat 60 1e-12]
+    lset errors 20 -45e-12
+    lset errors 40 20e-12
+    set figures [judged $errors 101e-9]
+    list [format %.1f [dict get $figures ps]] [format %.1f [dict get $figures signed_ps]]
+} -result {45.0 -45.0}
+
+test judged-window-short {a window of fewer than 32 cycles after the settling test fails} -body {
+    judged [lrepeat 40 1e-12] 101e-9
+} -returnCodes error -match glob -result {*fewer than 33*}
+
+test correction-drift {the correction is judged against the pre-roll's drift extrapolated over the compared cycles} -body {
+    # pre-roll 2 ppm slow: fb would fall behind by 0.016 ps a cycle
+    set target [loop::target]
+    set errors {}
+    for {set k 0} {$k < 14} {incr k} { lappend errors [expr {40e-12 - 2e-12 * $k}] }
+    set figures [loop::correction $errors 4 [expr {$target * (1 - 2e-6)}] 0.6 0.6003 0.6 0.6001]
+    list [format %.3f [dict get $figures drift]] [format %.3f [dict get $figures correction]] [format %.1f [expr {[dict get $figures start_error] * 1e12}]] \
+        [format %.2f [dict get $figures vctrl_move]] [format %.2f [dict get $figures start_ppm]]
+} -result {0.016 18.144 32.0 0.30 -2.00}
+
+test correction-early {fb early must move later, and vctrl down} -body {
+    set errors {}
+    for {set k 0} {$k < 14} {incr k} { lappend errors [expr {-40e-12 + 1e-12 * $k}] }
+    set figures [loop::correction $errors 4 [loop::target] 0.6 0.5998 0.6 0.5999]
+    list [format %.3f [dict get $figures correction]] [format %.2f [dict get $figures vctrl_move]] [format %.2f [dict get $figures mid_move]]
+} -result {9.000 0.20 0.10}
+
+test correction-off-frequency {a start more than 20 ppm off the channel fails} -body {
+    set errors {}
+    for {set k 0} {$k < 14} {incr k} { lappend errors [expr {40e-12 - 2e-12 * $k}] }
+    loop::require_correction [loop::correction $errors 4 [expr {[loop::target] * (1 + 25e-6)}] 0.6 0.6003 0.6 0.6001]
+} -returnCodes error -match glob -result {*25.0 ppm off the channel*}
+
+test correction-short {fewer compared errors than cycles fail} -body {
+    loop::correction [lrepeat 8 1e-12] 4 [loop::target] 0.6 0.6 0.6 0.6
+} -returnCodes error -match glob -result {*compared phase errors*}
+
+test solver-message {a run that reports too many iterations fails} -body {
+    loop::check_solver "condition met\ndoAnalyses: Too many iterations without convergence\n" loop_transistors
+} -returnCodes error -match glob -result {*Too many iterations*}
+
+test tank-ic {the follower's source moves with vctrl by its gain} -body {
+    set state [dict create tank_p 0.82 tank_n 0.78 vs 0.28 bp 0.79 vs_gain 0.75]
+    loop::tank_ic $state xpll.tank_p xpll.tank_n xpll.xvco. 0.62 0.60
+} -result {v(xpll.tank_p)=0.820000 v(xpll.tank_n)=0.780000 v(xpll.xvco.vs)=0.295000 v(xpll.xvco.bp)=0.790000}
+
+test transistor-deck {the transistor deck keeps trap, reltol, the 5 ps step and xtrtol, and starts the tank settled} -body {
     set ::env(SIGNOFF_DIR) /tmp/loop-test
     set ::env(SIGNOFF_VDD) 1.2
     rename logic::modulator_lines real_modulator_lines
     proc logic::modulator_lines {args} { return "* modulator" }
     try {
-        return [list [loop::transistor_deck twin 14 0.59 1139.0 1 171e-12] [loop::transistor_deck twin 14 0.59 1139.0 0 171e-12]]
+        set lines [split [loop::transistor_deck 14 0.59 1139.0 [dict create tank_p 0.82 tank_n 0.78 vs 0.28 vs_gain 0.75] 0.59] \n]
     } finally {
         rename logic::modulator_lines {}
         rename real_modulator_lines logic::modulator_lines
     }
-}
-
-test transistor-twins {the pump-on and pump-off decks differ only in the enable} -body {
-    lassign [twin_decks] on off
-    set differ {}
-    foreach a [split $on \n] b [split $off \n] { if {$a ne $b} { lappend differ $a $b } }
-    set differ
-} -result {{let enable = tref + 50p + 171e-12 + 1n} {let enable = 1}}
-
-test transistor-start-order {the start's waveforms are written at the first stop, before ref is placed} -body {
-    set lines [split [lindex [twin_decks] 0] \n]
-    set stops [lsearch -all -glob $lines "stop when time > *"]
-    set times [lmap index $stops { lindex [split [lindex $lines $index]] end }]
-    set written [lsearch -glob $lines "wrdata /tmp/loop-test/twin_start.txt *"]
-    set done [lsearch -glob $lines "wrdata /tmp/loop-test/twin_start.done *"]
-    set placed [lsearch -glob $lines "meas tran tfb *"]
-    lassign $stops first second
-    list [lmap time $times { format %.0f [expr {$time * 1e9}] }] [expr {$first < $written && $written < $done && $done < $second && $second < $placed}]
-} -result {{27 38} 1}
-
-test transistor-start-late {a start file written after ref is placed fails} -body {
-    set loop::divider_time 40e-9
-    twin_decks
-} -cleanup {
-    set loop::divider_time 27e-9
-} -returnCodes error -match glob -result {*before ref is placed*}
+    list [lsearch -inline -glob $lines ".option *"] [lindex [lsearch -inline -glob $lines ".tran *"] 1] [lindex [lsearch -inline -glob $lines ".tran *"] 3] \
+        [lsearch -inline -glob $lines ".ic v(xpll.tank_p)*"]
+} -result {{.option method=trap reltol=1e-3 xtrtol=7 acct} 5p 0 {.ic v(xpll.tank_p)=0.820000 v(xpll.tank_n)=0.780000 v(xpll.xvco.vs)=0.280000}}
 
 cleanupTests

@@ -6,7 +6,6 @@ namespace eval loop {
     variable reference 125e6
     variable window 32
     variable offset 0.8e-9
-    variable cycles 10
     variable trim 16
     variable code16 {1 0 0 0 0}
     variable pump_base 16
@@ -31,14 +30,43 @@ namespace eval loop {
     variable limit_ppm 5.0
     variable limit_ps 50.0
 
-    # Transistor runs: pump off until the oscillator has settled, then ten cycles.
-    # The start's waveforms are written at divider_time, after the second and
-    # third div edges, so that the settling run can start before ref is placed.
-    # fb's periods are steady from its edge near 35 ns, the first that start_time follows.
-    variable divider_time 27e-9
-    variable start_time 38e-9
+    # Transient options of every loop run. XSPICE elements would force trtol to 1,
+    # which set a 4.15 ps step and tripled the settling run's points, so xtrtol
+    # keeps the default of 7.
+    variable transient "method=trap reltol=1e-3 xtrtol=7"
+
+    # Judged window: it starts at the first ref edge after the settling test has
+    # passed, and grows by judged_step cycles while the frequency's standard
+    # error exceeds judged_se_ppm
+    variable judged_least 32
+    variable judged_step 16
+    variable judged_most 96
+    variable judged_se_ppm 0.5
+
+    # Tank started from its settled swing: the state is read from a run of the
+    # oscillator with its loads, at the instants where the coil current peaks
+    variable tank_settle 30e-9
+    variable tank_sample 8e-9
+    variable tank_nodes {bp bn vs gph gnh gpl gnl x0 x1 x2 x3 x4 y0 y1 y2 y3 y4}
+    variable tuning_points {0.35 0.475 0.6 0.725 0.85}
+    variable tuning_near 0.01
+    variable tuning_skip 2e-9
+    variable tuning_span 8e-9
+
+    # Transistor run: pump off while the divider starts, ref placed from the fb
+    # edge after the second div edge, the pump enabled 1 ns after ref's first
+    # edge and at least lead before the first of `cycles` compared edges
+    variable look_first 12e-9
+    variable look_every 2e-9
+    variable looks 30
+    variable steady_div_edges 2
     variable late 40e-12
+    variable lead 30e-9
+    variable cycles 10
     variable margin_ps 2.0
+    variable preroll_skip 2e-9
+    variable start_ppm_limit 20.0
+    variable drift_limit_ps 0.2
 
     # Wire loads between blocks, as in blocks/pll.spice
     variable wires {ref 10f fb 10f div 10f vctrl 30f up 5f upb 5f dn 5f dnb 5f}
@@ -94,6 +122,155 @@ proc loop::control_lines {} {
     }
     foreach k {4 3 2 1 0} level $trim_levels { lappend lines "Vtrim$k trim$k 0 $level" }
     return [join $lines \n]
+}
+
+# Oscillator run from a kick, long enough for its swing to settle
+proc loop::tank_settle_deck {name band vctrl} {
+    variable tank_nodes
+    variable tank_settle
+    variable transient
+    set saved [concat {v(outp) v(outn) v(xvco.xcoil.ma) v(xvco.xcoil.mb) v(xvco.vgh) v(xvco.vgl)} [lmap node $tank_nodes { string cat "v(xvco.$node)" }]]
+    return "[vco::deck_lines $band $vctrl]
+
+* Kick the tank from its common mode at the operating point
+.param loop_cm=0.75 loop_kick=0.017
+.ic v(outp)={loop_cm+loop_kick} v(outn)={loop_cm-loop_kick}
+.option [string map {xtrtol=7 {}} $transient]
+.save [join $saved]
+.control
+op
+let cm_start = (v(outp) + v(outn)) / 2 - 0.08
+set loop_cm = \$&cm_start
+let vgh_dc = v(xvco.vgh)
+set vgh_dc = \$&vgh_dc
+let vgl_dc = v(xvco.vgl)
+set vgl_dc = \$&vgl_dc
+let vs_low = v(xvco.vs)
+set vs_low = \$&vs_low
+alter vctrl dc = [expr {$vctrl + 0.02}]
+op
+let vs_high = v(xvco.vs)
+echo loop_bias \$vgh_dc \$vgl_dc \$vs_low \$&vs_high
+alterparam loop_cm = \$loop_cm
+reset
+tran 5p $tank_settle 0 5p
+rusage all
+wrdata [file join [spice::dir] $name.txt] [join $saved]
+.endc
+"
+}
+
+# Tank state at the coil current's peaks over the settle run's last tank_sample
+#
+# At a peak the coil's own voltage is zero, so the tank's ends differ by the
+# coil current times its 2.2 ohm: the operating point under .ic then carries
+# that current, and the run starts on the settled swing. The varactor gates
+# take their bias's operating point (vgh, vgl) in place of the run's, which
+# the kick's common-mode step has moved. vs_gain is the follower's gain from
+# vctrl to the varactor source at the operating point.
+proc loop::tank_state {path log} {
+    variable tank_nodes
+    variable tank_sample
+    if {![regexp -line {^loop_bias\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)} $log -> vgh_dc vgl_dc vs_low vs_high]} { error "the tank run printed no bias levels" }
+    set columns [spice::read_table $path]
+    lassign $columns times outp outn ma mb vgh vgl
+    set nodes [concat {tank_p tank_n} $tank_nodes]
+    set waves [concat [list $outp $outn] [lrange $columns 7 end]]
+    set coil [lmap a $outp b $outn c $ma d $mb { expr {($a - $b) - ($c - $d)} }]
+    set peaks [measure::crossings $times $coil 0.0 fall]
+    set peaks [lmap peak $peaks { if {$peak >= [lindex $times end] - $tank_sample} { set peak } else continue }]
+    if {[llength $peaks] < 4} { error "the tank run has [llength $peaks] coil current peaks in its last [expr {$tank_sample * 1e9}] ns" }
+    set state [dict create]
+    foreach node $nodes wave $waves {
+        dict set state $node [measure::mean [lmap peak $peaks { measure::value_at $times $wave $peak }]]
+    }
+    set vgh_shift [expr {$vgh_dc - [measure::mean [lmap peak $peaks { measure::value_at $times $vgh $peak }]]}]
+    set vgl_shift [expr {$vgl_dc - [measure::mean [lmap peak $peaks { measure::value_at $times $vgl $peak }]]}]
+    foreach node {gph gnh} { dict set state $node [expr {[dict get $state $node] + $vgh_shift}] }
+    foreach node {gpl gnl} { dict set state $node [expr {[dict get $state $node] + $vgl_shift}] }
+    dict set state vs_gain [expr {($vs_high - $vs_low) / 0.02}]
+    return $state
+}
+
+# .ic terms of a tank state for a run at vctrl: the follower's source moves with vctrl
+proc loop::tank_ic {state tank_p tank_n prefix vctrl state_vctrl} {
+    set terms [list "v($tank_p)=[format %.6f [dict get $state tank_p]]" "v($tank_n)=[format %.6f [dict get $state tank_n]]"]
+    dict for {node value} $state {
+        if {$node in {tank_p tank_n vs_gain}} continue
+        if {$node eq "vs"} { set value [expr {$value + [dict get $state vs_gain] * ($vctrl - $state_vctrl)}] }
+        lappend terms "v($prefix$node)=[format %.6f $value]"
+    }
+    return $terms
+}
+
+# Tuning points of the band from the settled tank state, each written to NAME_K.txt
+proc loop::tuning_deck {name band vctrls state state_vctrl} {
+    variable tuning_skip
+    variable tuning_span
+    variable transient
+    set ic [tank_ic $state outp outn xvco. 0 0]
+    set ic [lmap term $ic { if {[string match "v(xvco.vs)=*" $term]} { string cat "v(xvco.vs)=\{loop_vs\}" } else { set term } }]
+    set lines [list "[vco::deck_lines $band [lindex $vctrls 0]]" "" "* Start every point from the settled tank" \
+        ".param loop_vs=[dict get $state vs]" ".ic [join $ic]" ".option [string map {xtrtol=7 {}} $transient]" \
+        ".save v(outp) v(outn)" ".control"]
+    set k 0
+    foreach vctrl $vctrls {
+        lappend lines "alterparam loop_vs = [format %.6f [expr {[dict get $state vs] + [dict get $state vs_gain] * ($vctrl - $state_vctrl)}]]" reset \
+            "alter vctrl dc = $vctrl" "tran 5p [expr {$tuning_skip + $tuning_span}] 0 5p" \
+            "wrdata [file join [spice::dir] ${name}_$k.txt] v(outp)-v(outn)" "destroy all"
+        incr k
+    }
+    lappend lines "rusage all" ".endc"
+    return [join $lines \n]
+}
+
+# Frequency of a tank from its rising crossings between from and to, by a
+# least-squares line through their times, with the line's standard error
+proc loop::tank_frequency {times wave from to} {
+    set edges [measure::crossings $times $wave 0.0 rise]
+    set edges [lmap edge $edges { if {$edge >= $from && $edge <= $to} { set edge } else continue }]
+    if {[llength $edges] < 8} { error "the tank crosses zero [llength $edges] times from [expr {$from * 1e9}] to [expr {$to * 1e9}] ns, fewer than 8" }
+    set indices {}
+    for {set k 0} {$k < [llength $edges]} {incr k} { lappend indices $k }
+    lassign [line_fit $indices $edges] - period period_se
+    return [dict create hz [expr {1.0 / $period}] se_hz [expr {$period_se / $period ** 2}] count [llength $edges]]
+}
+
+# Least-squares line y = a + b x: returns a, b and the standard error of b
+proc loop::line_fit {xs ys} {
+    measure::numbers "the abscissae" $xs 3
+    measure::numbers "the ordinates" $ys 3
+    if {[llength $xs] != [llength $ys]} { error "the line fit has [llength $xs] abscissae and [llength $ys] ordinates" }
+    set n [llength $xs]
+    set x0 [measure::mean $xs]
+    set y0 [measure::mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x0) ** 2}]
+        set sxy [expr {$sxy + ($x - $x0) * ($y - $y0)}]
+    }
+    if {$sxx <= 0} { error "the line fit's abscissae are all equal" }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$y0 - $b * $x0}]
+    set residual 0.0
+    foreach x $xs y $ys { set residual [expr {$residual + ($y - $a - $b * $x) ** 2}] }
+    return [list $a $b [expr {sqrt($residual / ($n - 2) / $sxx)}]]
+}
+
+# Frequencies of the tuning points, keyed by vctrl, from their tables
+proc loop::tuning_values {name vctrls} {
+    variable tuning_skip
+    variable tuning_span
+    set table {}
+    set k 0
+    foreach vctrl $vctrls {
+        lassign [spice::read_table [file join [spice::dir] ${name}_$k.txt]] times wave
+        set measured [tank_frequency $times $wave $tuning_skip [expr {$tuning_skip + $tuning_span}]]
+        lappend table [list $vctrl [dict get $measured hz]]
+        incr k
+    }
+    return [lsort -real -index 0 $table]
 }
 
 # Short fit runs: pump current, the varactor follower's load and the filter as built
@@ -305,7 +482,9 @@ proc loop::settle_deck {name tuning vctrl g delay0 refbuf_delay divider_delay br
     variable code_nodes
     variable integer
     variable frac
-    set options [dict merge [list -least 1e-12 -maxstep $settle_maxstep -options "method=trap reltol=1e-3"] $args]
+    variable transient
+    variable judged_most
+    set options [dict merge [list -least 1e-12 -maxstep $settle_maxstep -options $transient] $args]
     set period [expr {1.0 / $reference}]
     set f_start [behavioural::table_frequency $tuning $vctrl]
 
@@ -352,7 +531,7 @@ Cvaractor vctrl 0 [format %.4g $varactor]
 .ic v(vctrl)=$vctrl v(xlpf.mid)=$vctrl
 .option [dict get $options -options] acct
 .save v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)
-.tran 10p $settle_limit 0 [dict get $options -maxstep]
+.tran 10p [expr {$settle_limit + ($judged_most + 2) * $period}] 0 [dict get $options -maxstep]
 "
 }
 
@@ -388,6 +567,76 @@ proc loop::lock_figures {errors ref_count fb_count ratios target_ratio} {
         before_ppm [dict get $before ppm] before_ps [dict get $before phase_ps] mean_ratio $mean \
         freq_error_ppm [expr {max(abs([dict get $last ppm]), abs([dict get $before ppm]))}] \
         phase_error_ps [expr {max(abs([dict get $last phase_ps]), abs([dict get $before phase_ps]))}]]
+}
+
+# Oscillator phase in cycles at each of the sorted times `at`, by the trapezoid
+# rule over a frequency column in GHz
+proc loop::phase_at {times frequency at} {
+    measure::numbers "the time column" $times 2
+    measure::numbers "the frequency column" $frequency 2
+    measure::numbers "the phase times" $at 1
+    if {[llength $times] != [llength $frequency]} { error "the time and frequency columns differ in length" }
+    if {[lindex $at 0] < [lindex $times 0] || [lindex $at end] > [lindex $times end]} { error "a phase time lies outside the samples" }
+    set phases {}
+    set phase 0.0
+    set k 0
+    set count [llength $times]
+    foreach t $at {
+        if {[llength $phases] && $t < $previous} { error "the phase times are not in order at $t" }
+        set previous $t
+        while {$k < $count - 1 && [lindex $times $k+1] <= $t} {
+            set phase [expr {$phase + 0.5e9 * ([lindex $frequency $k] + [lindex $frequency $k+1]) * ([lindex $times $k+1] - [lindex $times $k])}]
+            incr k
+        }
+        set t0 [lindex $times $k]
+        set f0 [lindex $frequency $k]
+        if {$t > $t0} {
+            set f1 [lindex $frequency $k+1]
+            set ft [expr {$f0 + ($f1 - $f0) * ($t - $t0) / ([lindex $times $k+1] - $t0)}]
+            lappend phases [expr {$phase + 0.5e9 * ($f0 + $ft) * ($t - $t0)}]
+        } else {
+            lappend phases $phase
+        }
+    }
+    return $phases
+}
+
+# Frequency error of a window from the oscillator's phase at its ref edges: the
+# least-squares slope of phase against time, with its standard error, in ppm of target
+proc loop::phase_frequency {times frequency edges target} {
+    measure::numbers "the window's ref edges" $edges 3
+    set phases [phase_at $times $frequency $edges]
+    set start [lindex $phases 0]
+    lassign [line_fit [lmap edge $edges { expr {$edge - [lindex $edges 0]} }] [lmap phase $phases { expr {$phase - $start} }]] - hz se_hz
+    return [dict create hz $hz ppm [measure::ppm $hz $target] se_ppm [expr {$se_hz / $target * 1e6}]]
+}
+
+# Lock figures over the judged window: the ref edges after `from`, which must number
+# at least `least` + 1, each with its fb edge, and the ratio held at each averaging N.f
+proc loop::judged_figures {times ref_edges fb_edges frequency ratio from least} {
+    variable reference
+    set edges [lmap edge $ref_edges { if {$edge > $from} { set edge } else continue }]
+    if {[llength $edges] < $least + 1} { error "the judged window has [llength $edges] ref edges, fewer than [expr {$least + 1}]" }
+    set errors [cycle_errors $edges $fb_edges]
+    set half [expr {0.5 / $reference}]
+    set fb_count [llength [measure::window $fb_edges [expr {[lindex $edges 0] - $half}] [expr {[lindex $edges end] - [lindex $edges 0] + 2 * $half}]]]
+    if {$fb_count != [llength $edges]} { error "the judged window has [llength $edges] ref edges and $fb_count fb edges" }
+    set ratios [lmap edge [lrange $edges 0 end-1] { measure::value_at $times $ratio $edge }]
+    set mean [measure::mean $ratios]
+    if {abs($mean - [ratio]) > 1e-6} { error "the held ratio averages [format %.6f $mean] over the judged window, not [format %.6f [ratio]]" }
+    set worst 0.0
+    foreach error $errors { if {abs($error) > abs($worst)} { set worst $error } }
+    set figures [phase_frequency $times $frequency $edges [target]]
+    return [dict create signed_ppm [dict get $figures ppm] ppm [expr {abs([dict get $figures ppm])}] se_ppm [dict get $figures se_ppm] \
+        hz [dict get $figures hz] signed_ps [expr {$worst * 1e12}] ps [expr {abs($worst) * 1e12}] \
+        from [lindex $edges 0] to [lindex $edges end] cycles [expr {[llength $edges] - 1}]]
+}
+
+# Fail on a solver message that the runs must not give
+proc loop::check_solver {text name} {
+    if {[regexp -line {^.*Too many iterations without convergence.*$} $text line]} {
+        error "ngspice reported '[string trim $line]' on $name"
+    }
 }
 
 # Settled when both windows sit within the settling limits
@@ -468,6 +717,11 @@ proc loop::check_times {} {
 # vectors, reads them, and resumes unless the loop has settled. The number of
 # checks is bounded by settle_limit.
 proc loop::settle {name body} {
+    variable reference
+    variable judged_least
+    variable judged_step
+    variable judged_most
+    variable judged_se_ppm
     set dir [spice::dir]
     set deck [file join $dir $name.sp]
     set log [file join $dir $name.log]
@@ -481,13 +735,13 @@ proc loop::settle {name body} {
     fconfigure $channel -buffering line
     set text ""
     set figures ""
-    set times [check_times]
-    foreach stop $times {
-        set last [expr {$stop == [lindex $times end]}]
-        set commands [list "delete all"]
-        if {!$last} { lappend commands "stop when time > $stop" }
-        lappend commands [expr {$figures eq "" ? "run" : "resume"}]
-        lappend commands "wrdata $table v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)" "echo loop_check_done"
+    set judged ""
+    set stops [check_times]
+    set period [expr {1.0 / $reference}]
+    for {set k 0} {$k < [llength $stops]} {incr k} {
+        set stop [lindex $stops $k]
+        set commands [list "delete all" "stop when time > $stop" [expr {$figures eq "" ? "run" : "resume"}] \
+            "wrdata $table v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)" "echo loop_check_done"]
         foreach command $commands { puts $channel $command }
         while {[gets $channel line] >= 0} {
             append text $line \n
@@ -498,16 +752,35 @@ proc loop::settle {name body} {
             spice::write_file $log $text
             error "ngspice stopped during $name (see $log)"
         }
-        if {[catch {spice::check_log $text $name [spice::temp]} message]} {
+        if {[catch {spice::check_log $text $name [spice::temp]; check_solver $text $name} message]} {
             catch {close $channel}
             spice::write_file $log $text
             error "$message (see $log)"
         }
-        set figures [settle_figures $table]
-        puts stderr [format "bench: %s at %.3f us: %.2f and %.2f ppm, %.1f and %.1f ps over the last two windows" $name \
-            [expr {[dict get $figures end] * 1e6}] [dict get $figures last_ppm] [dict get $figures before_ppm] \
-            [dict get $figures last_ps] [dict get $figures before_ps]]
-        if {$last || [settled $figures]} break
+        if {$judged eq ""} {
+            set figures [settle_figures $table]
+            puts stderr [format "bench: %s at %.3f us: %.2f and %.2f ppm, %.1f and %.1f ps over the last two windows" $name \
+                [expr {[dict get $figures end] * 1e6}] [dict get $figures last_ppm] [dict get $figures before_ppm] \
+                [dict get $figures last_ps] [dict get $figures before_ps]]
+            if {![settled $figures] && $k < [llength $stops] - 1} continue
+            # Settled, or out of checks: judge a fresh window from here
+            set judged_from [dict get $figures end]
+            dict set figures settled [settled $figures]
+            set cycles $judged_least
+        } else {
+            lassign [spice::read_table $table] times ref fb - - frequency ratio
+            set level [expr {[spice::vdd] / 2}]
+            set judged [judged_figures $times [measure::crossings $times $ref $level rise] [measure::crossings $times $fb $level rise] \
+                $frequency $ratio $judged_from $cycles]
+            puts stderr [format "bench: %s judged over %d cycles from %.3f us: %+.3f ppm, standard error %.3f ppm, largest |fb - ref| %.1f ps" \
+                $name [dict get $judged cycles] [expr {$judged_from * 1e6}] [dict get $judged signed_ppm] [dict get $judged se_ppm] [dict get $judged ps]]
+            if {[dict get $judged se_ppm] <= $judged_se_ppm || $cycles >= $judged_most} break
+            set cycles [expr {min($judged_most, $cycles + $judged_step)}]
+        }
+        # Stop half a period after the window's last ref edge, so that its fb edge is in
+        set judged 1
+        lset stops $k+1 [expr {$judged_from + ($cycles + 1.5) * $period}]
+        if {$k + 2 < [llength $stops]} { set stops [lrange $stops 0 $k+1] }
     }
     puts $channel "rusage all"
     puts $channel "quit"
@@ -516,39 +789,38 @@ proc loop::settle {name body} {
     spice::write_file $log $text
     puts stderr [format "bench: %s finished in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     spice::check_log $text $name [spice::temp]
+    check_solver $text $name
     if {$figures eq ""} { error "$name stopped before its first check (see $log)" }
+    if {[catch {dict exists $judged ppm} complete] || !$complete} { error "$name ended before its judged window was complete (see $log)" }
+    set figures [dict merge [settle_figures $table] [dict filter $figures key settled last_ppm before_ppm last_ps before_ps]]
+    dict set figures judged $judged
     return [list $figures $text]
 }
 
-# Ten cycles on transistors: the whole loop, the pump off until start_time
+# The whole loop on transistors, for loop::transistor_place to drive in ngspice's pipe mode
 #
-# At divider_time the run stops, writes the start's waveforms to NAME_start.txt
-# (then NAME_start.done) and resumes. At start_time it stops again, places ref
-# so that its next edge at the PFD leads fb's by `late`, and resumes; with
-# pump 1 the pump is enabled 1 ns after that first ref edge, with pump 0
-# never. Both forms share every time point up to the enable.
-proc loop::transistor_deck {name band vctrl g pump refbuf_delay} {
+# ref and the pump's enable are held low until they are placed. The tank and the
+# oscillator's slow nodes start from the settled state, vctrl and C1's node at vctrl.
+proc loop::transistor_deck {band vctrl g state state_vctrl} {
     variable reference
     variable p_nodes
     variable s_nodes
     variable code_nodes
     variable integer
     variable frac
-    variable divider_time
-    variable start_time
+    variable look_first
+    variable look_every
+    variable looks
+    variable lead
     variable cycles
-    variable late
-    if {$divider_time >= $start_time} { error "the start's waveforms must be written before ref is placed" }
+    variable transient
     set period [expr {1.0 / $reference}]
-    set stop [expr {$start_time + ($cycles + 1.5) * $period}]
+    set longest [expr {$look_first + $looks * $look_every + $lead + ($cycles + 4) * $period}]
     set band_levels [levels [lmap k {4 3 2 1 0} { expr {($band >> $k) & 1} }]]
     set high_time [expr {$period / 2 - 100e-12}]
     set bits [lmap node [concat $p_nodes $s_nodes] { string cat "v($node)" }]
     set saved [list v(xpll.ref) v(fb) v(vctrl) v(xpll.xlpf.mid) v(xpll.div) v(xpll.osc_p) v(xpll.osc_n) i(vdd) i(vdd_div) {*}$bits \
         v(xpll.tank_p) v(xpll.tank_n) v(xpll.pre_p) v(xpll.pre_n) v(xpll.pre_clk)]
-    set start_waves {v(xpll.tank_p)-v(xpll.tank_n) v(xpll.osc_p)-v(xpll.osc_n) v(xpll.pre_p)-v(xpll.pre_n) v(xpll.pre_clk) v(xpll.div)}
-    set written [list v(xpll.ref) v(fb) v(vctrl) v(xpll.xlpf.mid) v(xpll.div) v(xpll.osc_p)-v(xpll.osc_n) i(vdd)+i(vdd_div) {*}$bits]
-    set enable [expr {$pump ? "let enable = tref + 50p + $refbuf_delay + 1n" : "let enable = 1"}]
     return "* Supplies: the IP on vdd, the bench's logic glue on vdd_logic
 * The divider's supply comes up in the first half nanosecond, because its
 * TSPC stages have no defined operating point with the prescaler's mod loop closed.
@@ -583,92 +855,186 @@ Xbbpd_load bbpd_q_buffered bbpd_q vdd_logic 0 sg13g2_buf_1
 * Modulator
 [logic::modulator_lines fb $p_nodes $s_nodes $code_nodes $integer $frac $g 1 -vdd vdd_logic -cells 1]
 
-* Start the tank with a kick near its swing
-.ic v(vctrl)=$vctrl v(xpll.xlpf.mid)=$vctrl v(xpll.tank_p)=0.86 v(xpll.tank_n)=0.80
-.option method=trap reltol=1e-3 acct
+* Start the tank on its settled swing
+.ic v(vctrl)=$vctrl v(xpll.xlpf.mid)=$vctrl
+.ic [join [tank_ic $state xpll.tank_p xpll.tank_n xpll.xvco. $vctrl $state_vctrl]]
+.option $transient acct
 .save [join $saved]
-.control
-stop when time > $divider_time
-tran 5p $stop 0 5p
-wrdata [file join [spice::dir] ${name}_start.txt] [join $start_waves]
-let written = 1
-wrdata [file join [spice::dir] ${name}_start.done] written
-delete all
-stop when time > $start_time
-resume
-meas tran tfb when v(fb)=[expr {[spice::vdd] / 2.0}] rise=last
-let tref = tfb + $period - $late - 50p - $refbuf_delay
-while tref < [expr {$start_time + 0.5e-9}]
-  let tref = tref + $period
-end
-$enable
-echo loop_placed \$&tfb \$&tref \$&enable
-alter @vref\[pulse\] = \[ 0 [spice::vdd] \$&tref 100p 100p $high_time $period \]
-alter @vcp_en\[pulse\] = \[ 0 [spice::vdd] \$&enable 100p 100p 1 2 \]
-delete all
-resume
-rusage all
-wrdata [file join [spice::dir] $name.txt] [join $written]
-.endc
+.tran 5p [format %.4g $longest] 0 5p
 "
 }
 
-# Wait for a started run to write a file; a bounded count of one-second looks
-proc loop::wait_for {handle path looks} {
-    set process [lindex [pid [lindex $handle 1]] end]
-    for {set k 0} {$k < $looks} {incr k} {
-        if {[file exists $path]} { return }
-        if {![file exists /proc/$process]} { break }
-        after 1000
-    }
-    if {[file exists $path]} { return }
-    error "[lindex $handle 0] ended or ran on without writing [file tail $path] (see [lindex $handle 2])"
-}
-
-# Phase error at every placed ref edge of a transistor run, and vctrl and C1's
-# node averaged over its last reference period: table is ref fb vctrl mid ...
-proc loop::twin_figures {table} {
+# Where ref goes: its first edge at the PFD leads by `late` the fb edge after the
+# one that follows the steady_div_edges-th div edge, and comes at least 0.5 ns
+# after `now`. The pump is enabled 1 ns after that edge, and the first compared
+# ref edge is the first at least `lead` after the enable. Returns an empty list
+# while that fb edge has not come.
+proc loop::placement {div_edges fb_edges now refbuf_delay} {
     variable reference
+    variable steady_div_edges
+    variable late
+    variable lead
     variable cycles
     set period [expr {1.0 / $reference}]
+    if {[llength $div_edges] < $steady_div_edges} { return {} }
+    set div [lindex $div_edges $steady_div_edges-1]
+    set later [lmap edge $fb_edges { if {$edge > $div} { set edge } else continue }]
+    if {![llength $later]} { return {} }
+    set fb [lindex $later 0]
+    set edge [expr {$fb + $period - $late}]
+    for {set k 0} {$k < 100 && $edge - 50e-12 - $refbuf_delay < $now + 0.5e-9} {incr k} { set edge [expr {$edge + $period}] }
+    set enable [expr {$edge + 1e-9}]
+    set first [expr {int(ceil(($enable + $lead - $edge) / $period - 1e-9))}]
+    return [dict create fb $fb source [expr {$edge - 50e-12 - $refbuf_delay}] edge $edge enable $enable first $first \
+        stop [expr {$edge + ($first + $cycles - 0.5) * $period}]]
+}
+
+# Start the transistor deck in ngspice's pipe mode, its output going to NAME.log
+proc loop::transistor_start {name body} {
+    set dir [spice::dir]
+    set deck [file join $dir $name.sp]
+    set log [file join $dir $name.log]
+    spice::write_file $deck "* $name at [spice::corner]\n[spice::preamble]$body\n.end\n"
+    file delete -force $log
+    puts stderr "bench: running $name at [spice::corner] in steps"
+    set script {ngspice -p "$1" > "$2" 2>&1; status=$?; echo "cpu times of the shell and of ngspice:" >> "$2"; times >> "$2"; exit $status}
+    set channel [open |[list sh -c $script sh $deck $log] w]
+    fconfigure $channel -buffering line
+    return [list $name $channel $log [clock milliseconds]]
+}
+
+# Send commands and wait, by a bounded count of looks at the log, for the marker they echo
+proc loop::transistor_command {handle commands marker {looks 36000}} {
+    lassign $handle name channel log
+    foreach command $commands { puts $channel $command }
+    puts $channel "echo $marker"
+    set process [lindex [pid $channel] end]
+    for {set k 0} {$k < $looks} {incr k} {
+        if {[file exists $log]} {
+            set text [spice::read_file $log]
+            if {[regexp -line "^$marker\$" $text]} {
+                if {[catch {spice::check_log $text $name [spice::temp]; check_solver $text $name} message]} { error "$message (see $log)" }
+                return $text
+            }
+        }
+        if {![file exists /proc/$process]} { error "ngspice ended during $name (see $log)" }
+        after 100
+    }
+    error "$name did not echo $marker (see $log)"
+}
+
+# Run the transistor deck until fb is steady, write the start's waveforms to
+# NAME_start.txt, place ref and the enable, and let it run to its end
+proc loop::transistor_place {handle refbuf_delay} {
+    variable look_first
+    variable look_every
+    variable looks
+    variable reference
+    set name [lindex $handle 0]
+    set dir [spice::dir]
     set level [expr {[spice::vdd] / 2}]
-    lassign $table times ref fb vctrl mid
+    set period [expr {1.0 / $reference}]
+    set placed {}
+    for {set k 0} {$k < $looks && ![llength $placed]} {incr k} {
+        set now [expr {$look_first + $k * $look_every}]
+        set commands [list "delete all" "stop when time > $now" [expr {$k ? "resume" : "run"}] "wrdata [file join $dir ${name}_look.txt] v(fb) v(xpll.div)"]
+        transistor_command $handle $commands loop_look_$k
+        lassign [spice::read_table [file join $dir ${name}_look.txt]] times fb div
+        set now [lindex $times end]
+        set placed [placement [measure::crossings $times $div $level rise] [measure::crossings $times $fb $level rise] $now $refbuf_delay]
+    }
+    if {![llength $placed]} { error "$name: fb was not steady by [format %.0f [expr {$now * 1e9}]] ns" }
+    dict with placed {}
+    puts stderr [format "bench: %s: fb steady at %.3f ns, ref's first edge at %.3f ns, the pump enabled at %.3f ns, ten compared ref edges from %.3f ns" \
+        $name [expr {$fb * 1e9}] [expr {$edge * 1e9}] [expr {$enable * 1e9}] [expr {($edge + $first * $period) * 1e9}]]
+    set vdd [spice::vdd]
+    set start_waves {v(xpll.tank_p)-v(xpll.tank_n) v(xpll.osc_p)-v(xpll.osc_n) v(xpll.pre_p)-v(xpll.pre_n) v(xpll.pre_clk) v(xpll.div)}
+    transistor_command $handle [list "wrdata [file join $dir ${name}_start.txt] [join $start_waves]" \
+        [format "alter @vref\[pulse\] = \[ 0 %s %.6e 100p 100p %.6e %.6e \]" $vdd $source [expr {$period / 2 - 100e-12}] $period] \
+        [format "alter @vcp_en\[pulse\] = \[ 0 %s %.6e 100p 100p 1 2 \]" $vdd $enable]] loop_placed
+    return $placed
+}
+
+# Queue the rest of the run: to its stop, the table, the statistics and quit
+proc loop::transistor_end {handle stop} {
+    variable p_nodes
+    variable s_nodes
+    lassign $handle name channel
+    set bits [lmap node [concat $p_nodes $s_nodes] { string cat "v($node)" }]
+    set written [list v(xpll.ref) v(fb) v(vctrl) v(xpll.xlpf.mid) v(xpll.div) v(xpll.osc_p)-v(xpll.osc_n) i(vdd)+i(vdd_div) \
+        v(xpll.tank_p)-v(xpll.tank_n) {*}$bits]
+    foreach command [list "delete all" "stop when time > $stop" resume "wrdata [file join [spice::dir] $name.txt] [join $written]" \
+        "rusage all" "echo loop_run_done" quit] {
+        puts $channel $command
+    }
+}
+
+# Wait for the transistor run to end; return its log
+proc loop::transistor_finish {handle} {
+    lassign $handle name channel log started
+    set status [catch {close $channel} message]
+    set text [spice::read_file $log]
+    puts stderr [format "bench: %s finished in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
+    if {![regexp -line {^loop_run_done$} $text]} { error "$name did not reach its end: $message (see $log)" }
+    if {[catch {spice::check_log $text $name [spice::temp]; check_solver $text $name} message]} { error "$message (see $log)" }
+    return $text
+}
+
+# Phase error at every placed ref edge of the transistor run, vctrl and C1's node
+# averaged over the period before the first compared edge and the last, and the
+# oscillator's frequency over the pre-roll: table is ref fb vctrl mid div osc supply tank ...
+proc loop::transistor_figures {table placed} {
+    variable reference
+    variable cycles
+    variable preroll_skip
+    set period [expr {1.0 / $reference}]
+    set level [expr {[spice::vdd] / 2}]
+    lassign $table times ref fb vctrl mid - - - tank
     set ref_edges [measure::crossings $times $ref $level rise]
     set fb_edges [measure::crossings $times $fb $level rise]
     while {[llength $ref_edges] && [lindex $ref_edges end] + $period / 2 > [lindex $times end]} { set ref_edges [lrange $ref_edges 0 end-1] }
     set errors [cycle_errors $ref_edges $fb_edges]
-    if {[llength $errors] < $cycles} { error "the run has [llength $errors] placed ref edges, fewer than $cycles" }
-    set from [expr {[lindex $ref_edges end] - $period}]
-    set to [lindex $ref_edges end]
-    return [dict create errors $errors vctrl_end [measure::average $times $vctrl $from $to] mid_end [measure::average $times $mid $from $to]]
+    set first [dict get $placed first]
+    if {[llength $errors] < $first + $cycles} { error "the transistor run has [llength $errors] placed ref edges, fewer than [expr {$first + $cycles}]" }
+    set from [lindex $ref_edges $first]
+    set to [lindex $ref_edges [expr {$first + $cycles - 1}]]
+    set preroll [tank_frequency $times $tank $preroll_skip [dict get $placed enable]]
+    return [dict create errors $errors ref_edges $ref_edges \
+        vctrl_start [measure::average $times $vctrl [expr {$from - $period}] $from] vctrl_end [measure::average $times $vctrl [expr {$to - $period}] $to] \
+        mid_start [measure::average $times $mid [expr {$from - $period}] $from] mid_end [measure::average $times $mid [expr {$to - $period}] $to] \
+        preroll_hz [dict get $preroll hz] preroll_se_hz [dict get $preroll se_hz]]
 }
 
-# Correction of the pump-on run against the pump-off run from the same start,
-# in ps toward ref and in mV the right way (up for fb late)
-proc loop::correction {on off} {
-    set errors_on [dict get $on errors]
-    set errors_off [dict get $off errors]
-    set start_error [lindex $errors_on 0]
-    if {abs($start_error - [lindex $errors_off 0]) > 1e-12} {
-        error "the runs start [format %.2f [expr {($start_error - [lindex $errors_off 0]) * 1e12}]] ps apart, so they do not share their start"
-    }
+# Correction over the compared cycles against the pump-off drift that the
+# pre-roll's frequency gives, in ps toward ref and in mV the right way (up for fb late)
+proc loop::correction {errors first preroll_hz vctrl_start vctrl_end mid_start mid_end} {
+    variable cycles
+    variable reference
+    set compared [lrange $errors $first [expr {$first + $cycles - 1}]]
+    measure::numbers "the compared phase errors" $compared $cycles
+    measure::numbers "the pre-roll's frequency" [list $preroll_hz]
+    set start_error [lindex $compared 0]
     set sign [expr {$start_error > 0 ? 1 : -1}]
-    set n [expr {min([llength $errors_on], [llength $errors_off])}]
-    set difference [expr {[lindex $errors_on [expr {$n - 1}]] - [lindex $errors_off [expr {$n - 1}]]}]
-    return [dict create start_error $start_error cycles_compared $n \
-        correction [expr {-$sign * $difference * 1e12}] \
-        vctrl_move [expr {$sign * ([dict get $on vctrl_end] - [dict get $off vctrl_end]) * 1e3}] \
-        mid_move [expr {$sign * ([dict get $on mid_end] - [dict get $off mid_end]) * 1e3}] \
-        drift [expr {[measure::slope $errors_off] * 1e12}]]
+    set drift [expr {([target] / $preroll_hz - 1.0) / $reference}]
+    set expected [expr {$start_error + ($cycles - 1) * $drift}]
+    return [dict create placed_error [lindex $errors 0] start_error $start_error cycles_compared [llength $compared] \
+        start_ppm [measure::ppm $preroll_hz [target]] drift [expr {$drift * 1e12}] \
+        correction [expr {-$sign * ([lindex $compared end] - $expected) * 1e12}] \
+        vctrl_move [expr {$sign * ($vctrl_end - $vctrl_start) * 1e3}] \
+        mid_move [expr {$sign * ($mid_end - $mid_start) * 1e3}]]
 }
 
-# Fail unless the run started in lock and corrected the right way by the margin
+# Fail unless the run started in lock and on frequency and corrected the right way by the margin
 proc loop::require_correction {figures} {
     variable limit_ps
     variable margin_ps
+    variable start_ppm_limit
+    variable drift_limit_ps
     dict with figures {}
+    if {abs($start_ppm) > $start_ppm_limit} { error "the transistor loop started [format %+.1f $start_ppm] ppm off the channel, more than $start_ppm_limit ppm" }
+    if {abs($drift) > $drift_limit_ps} { error "the transistor loop would drift [format %+.3f $drift] ps a cycle with the pump off, more than $drift_limit_ps ps" }
     if {abs($start_error) > $limit_ps * 1e-12} { error "the transistor loop started [format %.1f [expr {$start_error * 1e12}]] ps from lock" }
-    if {$correction < $margin_ps} { error "the pump moved fb [format %.2f $correction] ps toward ref against the pump-off run, less than $margin_ps ps" }
+    if {$correction < $margin_ps} { error "the pump moved fb [format %.2f $correction] ps toward ref against the pump-off drift, less than $margin_ps ps" }
     if {$vctrl_move <= 0 || $mid_move <= 0} { error "vctrl or C1's node moved the wrong way: [format %+.3f $vctrl_move] and [format %+.3f $mid_move] mV" }
 }
 
