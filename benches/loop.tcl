@@ -70,7 +70,6 @@ puts stderr [format "bench: refbuf %.1f ps, the settling run's bridge and kit in
 set wall_fit [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Start the transistor run, and place ref once fb is steady
-set started [clock milliseconds]
 set transistors [loop::transistor_start loop_transistors [loop::transistor_deck $band $vctrl $g $state $guess]]
 if {[catch {
     set placed [loop::transistor_place $transistors $refbuf_delay_s]
@@ -95,8 +94,8 @@ if {$jobs >= 2} {
     set wall_settle [expr {([clock milliseconds] - $settle_started) / 1000.0}]
 }
 set log [loop::transistor_finish $transistors]
-set wall_transistors [expr {([clock milliseconds] - $started) / 1000.0}]
 set cpu_transistors [loop::cpu $log loop_transistors]
+set wall_transistors [dict get [spice::run_cost $log] analysis_s]
 set table [spice::read_table [file join [spice::dir] loop_transistors.txt]]
 lassign $table times ref fb vctrl_wave mid div osc supply tank
 set bits [lrange $table 9 end]

@@ -150,20 +150,20 @@ test divider-delay-short {a divider delay within the bridge's fails} -body {
     behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 10.0 -delay 126p -bridge 126p
 } -returnCodes error -match glob -result {*must exceed the bridge's*}
 
-# Place ref on made-up edges: div at 0.5 and 17.4 ns, fb 1.2 ns after each
+# Place ref on made-up edges: div from 0.5 ns, fb 1.2 ns after each
 proc place {now} {
     set ::env(SIGNOFF_VDD) 1.2
-    return [loop::placement {0.5e-9 17.4e-9 25.3e-9} {1.7e-9 18.6e-9 26.5e-9} $now 171e-12]
+    return [loop::placement {0.5e-9 17.4e-9 25.3e-9 33.2e-9 41.1e-9} {1.7e-9 18.6e-9 26.5e-9 34.6e-9 42.6e-9} $now 171e-12]
 }
 
 test placement-steady-edge {ref leads the fb edge after the steady one by 40 ps, and the enable follows it by 1 ns} -body {
-    set placed [place 19e-9]
+    set placed [place 35e-9]
     list [format %.3f [expr {[dict get $placed fb] * 1e9}]] [format %.3f [expr {[dict get $placed edge] * 1e9}]] \
         [format %.3f [expr {[dict get $placed source] * 1e9}]] [format %.3f [expr {[dict get $placed enable] * 1e9}]]
-} -result {18.600 26.560 26.339 27.560}
+} -result {34.600 42.560 42.339 43.560}
 
 test placement-lead {the first compared ref edge comes at least 30 ns after the enable, and the run stops half a period after the tenth} -body {
-    set placed [place 19e-9]
+    set placed [place 35e-9]
     set first [dict get $placed first]
     set compared [expr {[dict get $placed edge] + $first * 8e-9}]
     list $first [expr {$compared - [dict get $placed enable] >= 30e-9}] \
@@ -171,12 +171,13 @@ test placement-lead {the first compared ref edge comes at least 30 ns after the 
 } -result {4 1 108.000}
 
 test placement-late-look {a look after the next fb edge places ref a period later} -body {
-    set placed [place 26.2e-9]
+    set placed [place 42.3e-9]
     format %.3f [expr {[dict get $placed edge] * 1e9}]
-} -result {34.560}
+} -result {50.560}
 
-test placement-not-yet {no fb edge after the second div edge gives no placement} -body {
-    list [loop::placement {0.5e-9} {1.7e-9} 12e-9 171e-12] [loop::placement {0.5e-9 17.4e-9} {1.7e-9} 18e-9 171e-12]
+test placement-not-yet {no fb edge after the fourth div edge gives no placement} -body {
+    list [loop::placement {0.5e-9 17.4e-9 25.3e-9} {1.7e-9 18.6e-9 26.5e-9} 27e-9 171e-12] \
+        [loop::placement {0.5e-9 17.4e-9 25.3e-9 33.2e-9} {1.7e-9 18.6e-9 26.5e-9} 34e-9 171e-12]
 } -result {{} {}}
 
 # Make a sampled sine of frequency f from 0 to span in steps of dt
@@ -318,8 +319,27 @@ test correction-short {fewer compared errors than cycles fail} -body {
     loop::correction [lrepeat 8 1e-12] 4 [loop::target] 0.6 0.6 0.6 0.6
 } -returnCodes error -match glob -result {*compared phase errors*}
 
-test solver-message {a run that reports too many iterations fails} -body {
-    loop::check_solver "condition met\ndoAnalyses: Too many iterations without convergence\n" loop_transistors
+# Lines of a pipe-mode log: gmin stepping at the operating point or not, then two stops
+proc solver_log {stepping at} {
+    set lines {}
+    if {$stepping} { lappend lines "Note: Starting dynamic gmin stepping" "Note: Dynamic gmin stepping completed" }
+    lappend lines "Initial Transient Solution" "22: condition met: stop  when time > 1.2e-08"
+    lappend lines [expr {$at == 1 ? "doAnalyses: Too many iterations without convergence" : "doAnalyses: pause requested"}]
+    lappend lines "23: condition met: stop  when time > 1.4e-08"
+    lappend lines [expr {$at == 2 ? "doAnalyses: Too many iterations without convergence" : "doAnalyses: pause requested"}]
+    return [join $lines \n]
+}
+
+test solver-stale-note {the operating point's stale note at the first stop is named, not failed} -body {
+    list [loop::check_solver [solver_log 1 0] run] [string match "*stale note*" [loop::check_solver [solver_log 1 1] run]]
+} -result {{} 1}
+
+test solver-later-stop {the message at a later stop fails} -body {
+    loop::check_solver [solver_log 1 2] run
+} -returnCodes error -match glob -result {*Too many iterations*}
+
+test solver-no-stepping {the message without gmin stepping at the operating point fails} -body {
+    loop::check_solver [solver_log 0 1] run
 } -returnCodes error -match glob -result {*Too many iterations*}
 
 test tank-ic {the follower's source moves with vctrl by its gain} -body {
@@ -340,6 +360,6 @@ test transistor-deck {the transistor deck keeps trap, reltol, the 5 ps step and 
     }
     list [lsearch -inline -glob $lines ".option *"] [lindex [lsearch -inline -glob $lines ".tran *"] 1] [lindex [lsearch -inline -glob $lines ".tran *"] 3] \
         [lsearch -inline -glob $lines ".ic v(xpll.tank_p)*"]
-} -result {{.option method=trap reltol=1e-3 xtrtol=7 acct} 5p 0 {.ic v(xpll.tank_p)=0.820000 v(xpll.tank_n)=0.780000 v(xpll.xvco.vs)=0.280000}}
+} -result {{.option method=trap reltol=1e-3 xtrtol=5 acct} 5p 0 {.ic v(xpll.tank_p)=0.820000 v(xpll.tank_n)=0.780000 v(xpll.xvco.vs)=0.280000}}
 
 cleanupTests

@@ -31,9 +31,10 @@ namespace eval loop {
     variable limit_ps 50.0
 
     # Transient options of every loop run. XSPICE elements would force trtol to 1,
-    # which set a 4.15 ps step and tripled the settling run's points, so xtrtol
-    # keeps the default of 7.
-    variable transient "method=trap reltol=1e-3 xtrtol=7"
+    # which set a 4.15 ps step and four times the settling run's points. xtrtol=7,
+    # the default trtol, stopped the typ settling run at 183 ns with "Timestep too
+    # small" on ref_in, so 5 is used.
+    variable transient "method=trap reltol=1e-3 xtrtol=5"
 
     # Judged window: it starts at the first ref edge after the settling test has
     # passed, and grows by judged_step cycles while the frequency's standard
@@ -54,12 +55,16 @@ namespace eval loop {
     variable tuning_span 8e-9
 
     # Transistor run: pump off while the divider starts, ref placed from the fb
-    # edge after the second div edge, the pump enabled 1 ns after ref's first
-    # edge and at least lead before the first of `cycles` compared edges
-    variable look_first 12e-9
-    variable look_every 2e-9
+    # edge after the fourth div edge, the pump enabled 1 ns after ref's first
+    # edge and at least lead before the first of `cycles` compared edges. The
+    # first div edge comes from the divider's start-up, and the modulator's
+    # codes fall into their pattern two cycles later.
+    # A stop at exactly 30 ns stopped the typ run with "Timestep too small" in
+    # outbuf's npn13G2, so the looks fall off the round nanoseconds.
+    variable look_first 30.0037e-9
+    variable look_every 2.0011e-9
     variable looks 30
-    variable steady_div_edges 2
+    variable steady_div_edges 4
     variable late 40e-12
     variable lead 30e-9
     variable cycles 10
@@ -135,7 +140,7 @@ proc loop::tank_settle_deck {name band vctrl} {
 * Kick the tank from its common mode at the operating point
 .param loop_cm=0.75 loop_kick=0.017
 .ic v(outp)={loop_cm+loop_kick} v(outn)={loop_cm-loop_kick}
-.option [string map {xtrtol=7 {}} $transient]
+.option [regsub {\s*xtrtol=\S+} $transient {}]
 .save [join $saved]
 .control
 op
@@ -211,7 +216,7 @@ proc loop::tuning_deck {name band vctrls state state_vctrl} {
     set ic [tank_ic $state outp outn xvco. 0 0]
     set ic [lmap term $ic { if {[string match "v(xvco.vs)=*" $term]} { string cat "v(xvco.vs)=\{loop_vs\}" } else { set term } }]
     set lines [list "[vco::deck_lines $band [lindex $vctrls 0]]" "" "* Start every point from the settled tank" \
-        ".param loop_vs=[dict get $state vs]" ".ic [join $ic]" ".option [string map {xtrtol=7 {}} $transient]" \
+        ".param loop_vs=[dict get $state vs]" ".ic [join $ic]" ".option [regsub {\s*xtrtol=\S+} $transient {}]" \
         ".save v(outp) v(outn)" ".control"]
     set k 0
     foreach vctrl $vctrls {
@@ -632,11 +637,27 @@ proc loop::judged_figures {times ref_edges fb_edges frequency ratio from least} 
         from [lindex $edges 0] to [lindex $edges end] cycles [expr {[llength $edges] - 1}]]
 }
 
-# Fail on a solver message that the runs must not give
+# Fail on "Too many iterations without convergence" unless it is the stale note of the operating point
+#
+# ngspice keeps the last error text of a Newton failure outside the transient,
+# and its next report prints that text in place of its own. When the operating
+# point needs gmin stepping, the first pause of the transient (a stop) is
+# therefore reported as "Too many iterations without convergence", although the
+# transient converged. Only that case is accepted, and it is named in the
+# note returned; the message anywhere else fails the run.
 proc loop::check_solver {text name} {
-    if {[regexp -line {^.*Too many iterations without convergence.*$} $text line]} {
-        error "ngspice reported '[string trim $line]' on $name"
+    set lines [split $text \n]
+    set found [lsearch -all -regexp $lines {Too many iterations without convergence}]
+    if {![llength $found]} { return "" }
+    set stops [lsearch -all -regexp $lines {condition met: stop}]
+    set stepping [lsearch -regexp $lines {gmin stepping completed}]
+    set transient [lsearch -regexp $lines {Initial Transient Solution|condition met: stop}]
+    set stale [expr {[llength $found] == 1 && [llength $stops] && [lindex $found 0] == [lindex $stops 0] + 1 &&
+        $stepping >= 0 && $stepping < $transient && [regexp {^doAnalyses:} [lindex $lines [lindex $found 0]]]}]
+    if {!$stale} {
+        error "ngspice reported '[string trim [lindex $lines [lindex $found 0]]]' on $name"
     }
+    return "$name: the first stop was reported as 'Too many iterations without convergence', the operating point's gmin stepping's stale note, not a failure of the transient"
 }
 
 # Settled when both windows sit within the settling limits
@@ -789,7 +810,8 @@ proc loop::settle {name body} {
     spice::write_file $log $text
     puts stderr [format "bench: %s finished in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     spice::check_log $text $name [spice::temp]
-    check_solver $text $name
+    set note [check_solver $text $name]
+    if {$note ne ""} { puts stderr "bench: $note" }
     if {$figures eq ""} { error "$name stopped before its first check (see $log)" }
     if {[catch {dict exists $judged ppm} complete] || !$complete} { error "$name ended before its judged window was complete (see $log)" }
     set figures [dict merge [settle_figures $table] [dict filter $figures key settled last_ppm before_ppm last_ps before_ps]]
@@ -831,6 +853,12 @@ Vdd_logic vdd_logic 0 {vdd}
 * Reference from 50 ohm with 100 ps edges, held low until it is placed
 Vref ref_source 0 PULSE(0 {vdd} 1 100p 100p $high_time $period)
 Rref ref_source ref_in 50
+
+* Hold vctrl at its start until the pump is enabled. With ref held, the first
+* fb edge sets dn, and the disabled pump's switch takes about 14 mV off vctrl,
+* which would pull the pre-roll 240 ppm off the channel at typ.
+Vhold hold 0 PULSE({vdd} 0 1 100p 100p 1 2)
+Bhold vctrl 0 I=V(hold)/{vdd}*(V(vctrl)-$vctrl)/100
 
 * Controls: the pump's enable is placed with ref
 Ven en 0 {vdd}
@@ -897,7 +925,12 @@ proc loop::transistor_start {name body} {
     spice::write_file $deck "* $name at [spice::corner]\n[spice::preamble]$body\n.end\n"
     file delete -force $log
     puts stderr "bench: running $name at [spice::corner] in steps"
-    set script {ngspice -p "$1" > "$2" 2>&1; status=$?; echo "cpu times of the shell and of ngspice:" >> "$2"; times >> "$2"; exit $status}
+    # The shell passes a kill on to ngspice, which reads the shell's own input
+    set script {exec 3<&0
+ngspice -p "$1" <&3 > "$2" 2>&1 & child=$!
+trap 'kill $child 2>/dev/null; exit 143' TERM INT HUP
+wait $child; status=$?
+echo "cpu times of the shell and of ngspice:" >> "$2"; times >> "$2"; exit $status}
     set channel [open |[list sh -c $script sh $deck $log] w]
     fconfigure $channel -buffering line
     return [list $name $channel $log [clock milliseconds]]
@@ -951,7 +984,8 @@ proc loop::transistor_place {handle refbuf_delay} {
     set start_waves {v(xpll.tank_p)-v(xpll.tank_n) v(xpll.osc_p)-v(xpll.osc_n) v(xpll.pre_p)-v(xpll.pre_n) v(xpll.pre_clk) v(xpll.div)}
     transistor_command $handle [list "wrdata [file join $dir ${name}_start.txt] [join $start_waves]" \
         [format "alter @vref\[pulse\] = \[ 0 %s %.6e 100p 100p %.6e %.6e \]" $vdd $source [expr {$period / 2 - 100e-12}] $period] \
-        [format "alter @vcp_en\[pulse\] = \[ 0 %s %.6e 100p 100p 1 2 \]" $vdd $enable]] loop_placed
+        [format "alter @vcp_en\[pulse\] = \[ 0 %s %.6e 100p 100p 1 2 \]" $vdd $enable] \
+        [format "alter @vhold\[pulse\] = \[ %s 0 %.6e 100p 100p 1 2 \]" $vdd $enable]] loop_placed
     return $placed
 }
 
@@ -976,7 +1010,8 @@ proc loop::transistor_finish {handle} {
     set text [spice::read_file $log]
     puts stderr [format "bench: %s finished in %.1f s" $name [expr {([clock milliseconds] - $started) / 1000.0}]]
     if {![regexp -line {^loop_run_done$} $text]} { error "$name did not reach its end: $message (see $log)" }
-    if {[catch {spice::check_log $text $name [spice::temp]; check_solver $text $name} message]} { error "$message (see $log)" }
+    if {[catch {spice::check_log $text $name [spice::temp]; check_solver $text $name} note]} { error "$note (see $log)" }
+    if {$note ne ""} { puts stderr "bench: $note" }
     return $text
 }
 
