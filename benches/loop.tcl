@@ -125,7 +125,7 @@ dict with correction_figures {}
 puts stderr [format "bench: the pre-roll runs at %.6f GHz (standard error %.2f kHz), %+.2f ppm from the channel, so fb would drift %+.3f ps a cycle with the pump off" \
     [expr {[dict get $run_figures preroll_hz] / 1e9}] [expr {[dict get $run_figures preroll_se_hz] / 1e3}] $start_ppm $drift]
 puts stderr [format "bench: fb is %.1f ps from ref at its first edge and %.1f ps at the first compared one; over %d cycles the pump moves it %.2f ps toward ref, vctrl %+.3f mV and C1 %+.3f mV the right way" \
-    [expr {$placed_error * 1e12}] [expr {$start_error * 1e12}] $cycles_compared $correction $vctrl_move $mid_move]
+    [expr {$start_error * 1e12}] [expr {$compared_error * 1e12}] $cycles_compared $correction $vctrl_move $mid_move]
 
 # Supply power over the last five reference cycles
 set power [measure::power_mw [spice::vdd] [measure::average $times $supply [expr {[lindex $times end] - 5.0 / $loop::reference}] [lindex $times end]]]
@@ -192,7 +192,8 @@ spice::figure vctrl_move_mv $vctrl_move "the transistor run, over the compared c
 spice::figure c1_move_mv $mid_move "the transistor run, over the compared cycles"
 spice::figure drift_ps_per_cycle $drift "the transistor run's pre-roll, pump off"
 spice::figure start_ppm $start_ppm "the transistor run's pre-roll, from the tank's crossings"
-spice::figure start_error_ps [expr {$start_error * 1e12}] "the transistor run, first compared ref edge"
+spice::figure start_error_ps [expr {$start_error * 1e12}] "the transistor run, ref's first edge"
+spice::figure compared_error_ps [expr {$compared_error * 1e12}] "the transistor run, first compared ref edge"
 spice::figure band $band "the vco runs"
 spice::figure vctrl_v $vctrl "the tuning run"
 spice::figure kvco_hz_per_v $kvco "the tuning run"

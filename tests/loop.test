@@ -298,7 +298,7 @@ test correction-drift {the correction is judged against the pre-roll's drift ext
     set errors {}
     for {set k 0} {$k < 14} {incr k} { lappend errors [expr {40e-12 - 2e-12 * $k}] }
     set figures [loop::correction $errors 4 [expr {$target * (1 - 2e-6)}] 0.6 0.6003 0.6 0.6001]
-    list [format %.3f [dict get $figures drift]] [format %.3f [dict get $figures correction]] [format %.1f [expr {[dict get $figures start_error] * 1e12}]] \
+    list [format %.3f [dict get $figures drift]] [format %.3f [dict get $figures correction]] [format %.1f [expr {[dict get $figures compared_error] * 1e12}]] \
         [format %.2f [dict get $figures vctrl_move]] [format %.2f [dict get $figures start_ppm]]
 } -result {0.016 18.144 32.0 0.30 -2.00}
 
@@ -314,6 +314,20 @@ test correction-off-frequency {a start more than 20 ppm off the channel fails} -
     for {set k 0} {$k < 14} {incr k} { lappend errors [expr {40e-12 - 2e-12 * $k}] }
     loop::require_correction [loop::correction $errors 4 [expr {[loop::target] * (1 + 25e-6)}] 0.6 0.6003 0.6 0.6001]
 } -returnCodes error -match glob -result {*25.0 ppm off the channel*}
+
+test correction-start {the start in lock is judged at ref's first edge, not at the first compared one} -body {
+    set errors {}
+    for {set k 0} {$k < 14} {incr k} { lappend errors [expr {40e-12 + ($k < 4 ? 5e-12 * $k : 20e-12 - 2e-12 * ($k - 4))}] }
+    set figures [loop::correction $errors 4 [loop::target] 0.6 0.6003 0.6 0.6001]
+    loop::require_correction $figures
+    list [format %.1f [expr {[dict get $figures start_error] * 1e12}]] [format %.1f [expr {[dict get $figures compared_error] * 1e12}]]
+} -result {40.0 60.0}
+
+test correction-late-start {a start more than 50 ps from lock fails} -body {
+    set errors {}
+    for {set k 0} {$k < 14} {incr k} { lappend errors [expr {60e-12 - 2e-12 * $k}] }
+    loop::require_correction [loop::correction $errors 4 [loop::target] 0.6 0.6003 0.6 0.6001]
+} -returnCodes error -match glob -result {*started 60.0 ps from lock*}
 
 test correction-short {fewer compared errors than cycles fail} -body {
     loop::correction [lrepeat 8 1e-12] 4 [loop::target] 0.6 0.6 0.6 0.6

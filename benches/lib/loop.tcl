@@ -1041,18 +1041,19 @@ proc loop::transistor_figures {table placed} {
 }
 
 # Correction over the compared cycles against the pump-off drift that the
-# pre-roll's frequency gives, in ps toward ref and in mV the right way (up for fb late)
+# pre-roll's frequency gives, in ps toward ref and in mV the right way (up for fb
+# late). start_error is fb - ref at ref's first edge, before the pump is enabled.
 proc loop::correction {errors first preroll_hz vctrl_start vctrl_end mid_start mid_end} {
     variable cycles
     variable reference
     set compared [lrange $errors $first [expr {$first + $cycles - 1}]]
     measure::numbers "the compared phase errors" $compared $cycles
     measure::numbers "the pre-roll's frequency" [list $preroll_hz]
-    set start_error [lindex $compared 0]
-    set sign [expr {$start_error > 0 ? 1 : -1}]
+    set compared_error [lindex $compared 0]
+    set sign [expr {$compared_error > 0 ? 1 : -1}]
     set drift [expr {([target] / $preroll_hz - 1.0) / $reference}]
-    set expected [expr {$start_error + ($cycles - 1) * $drift}]
-    return [dict create placed_error [lindex $errors 0] start_error $start_error cycles_compared [llength $compared] \
+    set expected [expr {$compared_error + ($cycles - 1) * $drift}]
+    return [dict create start_error [lindex $errors 0] compared_error $compared_error cycles_compared [llength $compared] \
         start_ppm [measure::ppm $preroll_hz [target]] drift [expr {$drift * 1e12}] \
         correction [expr {-$sign * ([lindex $compared end] - $expected) * 1e12}] \
         vctrl_move [expr {$sign * ($vctrl_end - $vctrl_start) * 1e3}] \
