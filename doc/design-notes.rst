@@ -672,3 +672,57 @@ The behavioural divider gave its kit inverter the divider's delay less the bridg
 Settling run's whole trajectory under a 100 ps maximum step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The third attempt on the solver-options check ran the settling deck of the CI run of 73c9002 at typ, unchanged but for a 100 ps maximum step in place of 200 ps, to 2.47 us (the CI run stopped at 2.46 us), and compared fb - ref edge by edge over the 307 reference cycles with the bench's own loop::settle_figures. The two runs differ by up to 17.3 ps in the acquisition (cycle 43, where the phase error is -137.5 ps) and by up to 3.4 ps over the last 64 cycles. The figures of record agree within the rows' margins: freq_error_ppm 1.18 against 0.44 ppm (limit 5 ppm) and phase_error_ps 15.6 against 15.3 ps (limit 50 ps). The 100 ps run took 69840 accepted and 20831 rejected time points and 1015 s of analysis time. At reltol 1e-3 the loop's path through acquisition depends on the step pattern by more than 0.1 ps, because each edge of the transistor PFD and DTC is solved only to a few picoseconds and the loop carries each difference into the next cycles; converged runs (reltol 1e-5) agreed within 0.015 ps in the first 0.3 us but cost several times more. The check stays open with its three attempts (see signoff/pending). Seen in a hand run of the frozen settling deck (build of the CI run of 73c9002, run settle100, ngspice alone, one thread).
+
+Closed-loop bench cost and start
+--------------------------------
+The loop bench was cut from two ten-cycle transistor runs and a settling run under trtol 1 to one transistor run with a pump-off pre-roll and a settling run under xtrtol 5, with the tank started from its settled swing. The entries below give what failed on the way and the figures before and after.
+
+XSPICE forced trtol to 1 in every loop run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every loop deck holds XSPICE elements (the modulator, the behavioural oscillator), so ngspice lowered trtol to 1 and the transistor runs stepped at 4.15 ps at typ instead of their 5 ps largest step. The decks now set .option xtrtol, and ngspice prints "Override trtol" in place of "Reducing trtol". xtrtol=7, the default trtol, stopped the typ settling run at 183 ns with "Timestep too small" on ref_in, at the start of a falling ref edge, so 5 is used. Over the first 0.4 us of the same settling deck, xtrtol=5 took 5633 time points and 78 s of CPU, and xtrtol=3 took 7353 points and 96 s. The whole typ settling run took 17900 time points a microsecond against 34900 under trtol 1. Seen in the loop bench at typ (runs new-typ2, x5 and x3 under /work/h/loop/runs).
+
+Transistor runs started 186 to 339 ppm off the channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+There were two causes. The tuning table was timed 0.5 ns after a kick, before the swing and the varactor gates had settled, and a 100 ns run of the oscillator from that kick still drifted by 7 ppm every 5 ns, because the kick's common-mode step had charged the 6 pF varactor bias nodes (vgh, vgl), whose time constant is about 400 ns. The bench now settles the tank for 30 ns, reads the state at the coil current's peaks (where the forced tank difference under .ic carries the coil current), and starts the tuning points and the transistor run from it, with the varactor gates moved by the difference between the bias's operating point and the settle run's vgh and vgl, and the follower's source moved with vctrl by its gain (0.75 at typ). The near tuning points then held within 0.3 ppm from 3 to 10 ns. Second, with ref held low the first fb edge sets dn, and the disabled pump's switch took 14 mV off vctrl, which relaxed through R1 and C2 over about 22 ns and held the pre-roll 240 ppm slow. vctrl is now held at its start by a bench source of 100 ohm until the pump is enabled. At typ the pre-roll then ran 8.6 ppm slow against 186 ppm before, and the pump-off drift fell from 2.75 to 0.07 ps a cycle. Seen in the loop bench at typ (new-typ2 without the hold, new-typ4 with it).
+
+First fb edges out of the modulator's pattern
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+ref was first placed from the fb edge after the second div edge (18.65 ns at typ), but the first two DTC codes after the modulator's reset are equal, so the next fb edge came 64 ps early and the first placed error read -24.8 ps instead of +40 ps. The first div edge comes from the divider's start-up and the modulator's codes fall into their pattern two cycles later, so ref is now placed from the fb edge after the fourth div edge (34.65 ns at typ), found by stops every 2 ns from 30 ns. A stop at exactly 30 ns stopped the run with "Timestep too small" in outbuf's npn13G2, so the stops fall off the round nanoseconds (30.0037 ns and every 2.0011 ns). Seen in the loop bench at typ (new-typ2, new-typ3).
+
+Pump enabled 30 ns ahead
+~~~~~~~~~~~~~~~~~~~~~~~~
+The pump is enabled 1 ns after ref's first edge, so that the PFD has been cleared by a ref edge, and the first of the ten compared ref edges is the first at least 30 ns later (the fifth). Over those 30 ns the pump's enable moves fb later by about 15 ps at typ (40.2 ps at ref's first edge, 55.0 ps at the first compared one), so the start in lock is judged at ref's first edge, as before, and the correction over the ten compared cycles against the pre-roll's drift (40.9 ps at typ, vctrl +53.6 mV, C1 +3.75 mV). Seen in the loop bench at typ (new-typ4).
+
+Stale solver note at the first stop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Every transistor run printed "doAnalyses: Too many iterations without convergence" at its first stop. ngspice keeps the text of a Newton failure outside the transient (here a failed step of the gmin stepping that the operating point needs, after the kit's VBIC has reported NaN in its temperature limiting), and its next report prints that text in place of "pause requested". The transient itself converged: the later stops read "pause requested", and .option noopiter did not change it. The bench accepts the message only when it is the report of the first stop and the operating point used gmin stepping, prints that it was the stale note, and fails on it anywhere else. The settling run shows the same. Seen in the loop bench at typ (new-typ1).
+
+Lock figure measured on a fresh window
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling test stopped the run and reported the same two windows that had passed it, so freq_error_ppm could not exceed 2.5 ppm once the loop settled. The test now only decides where the judged window starts: the run goes on for at least 32 reference cycles from the first ref edge after the test passed, and for 16 more at a time, up to 96, while the standard error exceeds 0.5 ppm. freq_error_ppm is the least-squares slope of the behavioural oscillator's phase at the window's ref edges (the phase integrated from v(osc_frequency)), and freq_error_se_ppm its standard error from the fit's residuals. The residuals follow the loop's own ripple and are correlated, so the standard error is a guide, not a bound. phase_error_ps is the largest |fb - ref| over the same window. At typ the test passed at 2.46 us and the window from 2.468 us read -1.69 ppm with a standard error of 0.12 ppm and 11.2 ps, against 1.82 ppm and 16.1 ps from the two windows that ended the test in the run before the change. Seen in the loop bench at typ (new-typ4 and base-typ).
+
+Cost and figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The old bench was run once at typ on this machine (base-typ) and the new one at typ, slow and fast through signoff sim (sig-typ1, sig-slow2, sig-fast1), with --samples 0. CPU seconds are ngspice's process times. The old bench's CI run had taken 3200 s at typ and 4650 s at fast on a busier machine. The settling run gave 17900 time points a microsecond at typ against 34900, but the new bench still costs 28 to 39 CPU minutes a corner against the aim of 15. The transistor run is at least 150 ns long (fb reaches the modulator's pattern at 35 ns, then 8 ns to place ref, 31 ns of lead and ten cycles), and at its 5 ps step that alone takes 740 to 1000 s. The settling run must reach the settling test (2.5 to 3.4 us) and then the judged window.
+
+=========================  ========  ========  ========  ========
+Figure                     typ old   typ new   slow new  fast new
+=========================  ========  ========  ========  ========
+CPU, tuning (s)            35        96        109       111
+CPU, DTC and fits (s)      49        78        63        60
+CPU, transistor runs (s)   1246      739       787       998
+CPU, settling run (s)      1025      725       974       1112
+CPU, whole bench (s)       2390      1671      1978      2342
+Settling run points        81247     48668     54785     68160
+Start off the channel      186 ppm   -8.6 ppm  -4.0 ppm  +3.9 ppm
+Pump-off drift (ps/cycle)  2.75      0.069     0.032     -0.031
+Correction (ps)            53.4      40.9      41.5      41.4
+Test passed (us)           2.33      2.46      3.10      3.36
+freq_error_ppm             1.82      1.69      1.64      1.21
+freq_error_se_ppm                    0.12      0.17      0.46
+phase_error_ps             16.1      11.2      20.2      16.0
+step_error_pct             14.35     13.75     14.0      13.53
+power_mw                   12.33     12.32     10.27     14.89
+=========================  ========  ========  ========  ========
+
+The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1), so its wall time of 40 minutes is not the bench's. At typ the new bench took 28 minutes of wall time with the two runs side by side.
