@@ -725,4 +725,4 @@ step_error_pct             14.35     13.75     14.0      13.53
 power_mw                   12.33     12.32     10.27     14.89
 =========================  ========  ========  ========  ========
 
-The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1), so its wall time of 40 minutes is not the bench's. At typ the new bench took 28 minutes of wall time with the two runs side by side.
+The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1), so its wall time of 40 minutes is not the bench's. With the two runs side by side the new bench took 19 minutes of wall time at typ and 23 at slow, against 22 minutes for the old bench at typ.
