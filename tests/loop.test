@@ -356,6 +356,34 @@ test solver-no-stepping {the message without gmin stepping at the operating poin
     loop::check_solver [solver_log 0 1] run
 } -returnCodes error -match glob -result {*Too many iterations*}
 
+# Write a settle run's table: the tank at 3.78 GHz, the coil's own voltage a quarter period ahead
+proc tank_table {path} {
+    set w [expr {2 * acos(-1) * 3.78e9}]
+    set channel [open $path w]
+    for {set k 0} {$k <= 2000} {incr k} {
+        set t [expr {$k * 5e-12}]
+        set s [expr {sin($w * $t)}]
+        set c [expr {cos($w * $t)}]
+        set values [list [expr {0.8 + 0.18 * $s}] [expr {0.8 - 0.18 * $s}] [expr {0.8 + 0.18 * $s - 0.18 * $c}] [expr {0.8 - 0.18 * $s + 0.18 * $c}] 0.80 0.60]
+        foreach node $loop::tank_nodes { lappend values [expr {$node eq "gph" ? 0.80 + 0.05 * $s : 0.5}] }
+        puts $channel [join [lmap value $values { format "%.12e %.9f" $t $value }]]
+    }
+    close $channel
+}
+
+test tank-state {the state is read where the coil current peaks, with the gates moved to their bias's operating point} -body {
+    set path /tmp/loop-test-tank.txt
+    tank_table $path
+    set state [loop::tank_state $path "loop_bias 0.81 0.61 0.27 0.285\n"]
+    lmap key {tank_p tank_n gph gnh vs vs_gain} { format %.3f [dict get $state $key] }
+} -cleanup {
+    file delete -force /tmp/loop-test-tank.txt
+} -result {0.980 0.620 0.860 0.510 0.500 0.750}
+
+test tank-state-no-bias {a tank run that printed no bias levels fails} -body {
+    loop::tank_state /tmp/none.txt "loop_bias 0.81\n"
+} -returnCodes error -match glob -result {*no bias levels*}
+
 test tank-ic {the follower's source moves with vctrl by its gain} -body {
     set state [dict create tank_p 0.82 tank_n 0.78 vs 0.28 bp 0.79 vs_gain 0.75]
     loop::tank_ic $state xpll.tank_p xpll.tank_n xpll.xvco. 0.62 0.60
