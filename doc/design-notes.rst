@@ -679,7 +679,7 @@ The loop bench was cut from two ten-cycle transistor runs and a settling run und
 
 XSPICE forced trtol to 1 in every loop run
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Every loop deck holds XSPICE elements (the modulator, the behavioural oscillator), so ngspice lowered trtol to 1 and the transistor runs stepped at 4.15 ps at typ instead of their 5 ps largest step. The decks now set .option xtrtol, and ngspice prints "Override trtol" in place of "Reducing trtol". xtrtol=7, the default trtol, stopped the typ settling run at 183 ns with "Timestep too small" on ref_in, at the start of a falling ref edge, so 5 is used. Over the first 0.4 us of the same settling deck, xtrtol=5 took 5633 time points and 78 s of CPU, and xtrtol=3 took 7353 points and 96 s. The whole typ settling run took 17900 time points a microsecond against 34900 under trtol 1. Seen in the loop bench at typ (runs new-typ2, x5 and x3 under /work/h/loop/runs).
+Every loop deck holds XSPICE elements (the modulator, the behavioural oscillator), so ngspice lowered trtol to 1 and the transistor runs stepped at 4.15 ps at typ instead of their 5 ps largest step. The decks now set .option xtrtol, and ngspice prints "Override trtol" in place of "Reducing trtol". xtrtol=7, the default trtol, stopped the typ settling run at 183 ns with "Timestep too small" on ref_in, at the start of a falling ref edge, so 5 is used. Over the first 0.4 us of the same settling deck, xtrtol=5 took 5633 time points and 78 s of CPU, and xtrtol=3 took 7353 points and 96 s. The whole typ settling run took 17900 time points a microsecond against 34900 under trtol 1. A largest step of 400 ps in place of 200 ps, tried once on the same typ settling deck, passed the settling test at 2.20 us but stopped at 2.25 us with "Timestep too small" in the bias block's npn13G2, so the step stays at 200 ps (run m4-typ). Seen in the loop bench at typ (runs new-typ2, x5 and x3 under /work/h/loop/runs).
 
 Transistor runs started 186 to 339 ppm off the channel
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
