@@ -1219,6 +1219,11 @@ proc model::dtc_noise_start {} {
     if {[regsub -line {^Vclock .*$} $body "Vclock clock_in 0 {vdd}" body] != 1} { error "the DTC's deck lines hold no div clock" }
     append body "* ramp held through a small resistance, its current read by a sensor\n"
     append body "Vramp ramp_drive 0 dc $half ac 1\nRramp ramp_drive xdtc.ramp $dtc_hold_ohm\nHramp ramp_current 0 Vramp 1\n"
+    # Shunt every node by 1 Tohm. With div held high the keepers of the binary
+    # dividers are off, so at ss and -40 C those nodes have no DC path for the
+    # operating point; in the circuit they hold their charge for the ramp's few ns.
+    # 1 Tohm adds 1.6e-32 A^2/Hz, far under the devices' noise.
+    append body ".option rshunt=1e12\n"
     append body ".control\nset filetype=ascii\n"
     append body "dc vramp 0 [spice::vdd] 1m\nmeas dc trip when v(xdtc.sense)=$half fall=1\nalter vramp dc = \$&trip\nop\n"
     append body "let held_sense = v(xdtc.sense)\nlet held_current = -i(vramp)\nprint held_sense held_current\n"
