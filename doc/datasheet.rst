@@ -42,27 +42,43 @@ How the closed loop is run
 
 The whole transistor loop costs 13 to 16 s of CPU a nanosecond here, so a
 single 2 us transistor run would take 7 to 9 CPU hours a corner. The loop
-bench therefore uses two runs at every corner, side by side:
+bench therefore uses two runs at each of its four corners (typ, slow, fast and
+cold), side by side:
 
 * The settling run has a behavioural oscillator and dividers, fitted at the
   run's own corner (tuning around the operating point, the divider's delay
   traced in the transistor run, the refbuf delay and the varactor follower's
   load on vctrl from short fit runs). refbuf, pfd, bbpd, cp, lpf and bias are
   transistors, the dtc its extracted layout, and the modulator acts through
-  ``d_cosim``. It starts with
-  fb 0.8 ns behind ref on N.f = 30.25 and runs until both of its last two
-  32-cycle windows are within 2.5 ppm and 25 ps, tested every eight
-  reference cycles from 1.5 us, or 4 us. ``freq_error_ppm``
-  and ``phase_error_ps`` are the larger of the two windows. The ref and fb
-  edge counts must be equal over its second half, and the held ratio must
-  average N.f.
+  ``d_cosim``. It starts with fb 0.8 ns behind ref on N.f = 30.25. The
+  settling test (both of the last two 32-cycle windows within 2.5 ppm and
+  25 ps, tested every eight reference cycles from 1.5 us, at most 4 us) only
+  decides where the judged window starts: the run goes on for a fresh window
+  of at least 32 reference cycles from the first ref edge after the test has
+  passed, and 16 more at a time, up to 96, while the estimate's standard
+  error is over 0.5 ppm. ``freq_error_ppm`` is the least-squares slope of the
+  behavioural oscillator's own phase at the window's ref edges, printed with
+  its standard error (``freq_error_se_ppm``), and ``phase_error_ps`` is the
+  largest |fb - ref| over the same window. The ref and fb edge counts must be
+  equal over the run's second half, and the held ratio must average N.f.
 * The ten-cycle run has every block on transistors (``blocks/pll.spice``).
-  The pump stays off for 38 ns while the oscillator settles, then ref is
-  placed just ahead of fb's next edge and the run resumes for ten reference
-  cycles. Its twin keeps the pump off from the same time point. The run must
-  count 2P + S oscillator periods in every div cycle, and must move fb toward
-  ref, vctrl and C1's node the right way against its twin. ``power_mw`` comes
-  from this run.
+  The tank starts from its settled swing, read from a 30 ns run of the
+  oscillator alone, which also gives the tuning points that set vctrl, with
+  the same solver settings as the loop. The pump stays off until fb's periods
+  follow the modulator (the fb edge after the fourth div edge), and the bench
+  holds vctrl at its start through 100 ohm until then. ref is then placed
+  40 ps ahead of fb's next edge, the pump is enabled 1 ns after ref's first
+  edge, and ten reference cycles are compared from the first ref edge at least
+  30 ns later. The run must start within 20 ppm of the channel (from the
+  tank's crossings over the pre-roll), drift by at most 0.2 ps a cycle with
+  the pump off, count
+  2P + S oscillator periods in every div cycle, and move fb toward ref, and
+  vctrl and C1's node the right way, against the pre-roll's drift carried on.
+  ``power_mw`` comes from this run.
+
+Every loop deck sets ``.option xtrtol=5``, because the XSPICE elements would
+otherwise force trtol to 1 and take the transistor run's step under its
+5 ps limit.
 
 The model runs the settling run's start with the operating point of that run,
 and ``step_error_pct`` is the largest difference between the two phase-error

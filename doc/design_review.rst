@@ -459,3 +459,108 @@ Each finding below comes with the next work that builds something.
      - low
      - Not mended: it should judge from the first div edge of each setting, as the loop bench does.
      - Bench ``divider`` at slow (outside sign-off).
+
+Review of the logic, model, DTC layout and flow
+-----------------------------------------------
+
+The netlists of the oscillator path, divider, pump, detector and DTC, the
+loop, dtc, cml, divider and model benches with their logs from a clean-clone
+CI run, the model's code, the RTL and its cocotb bench, the flow's synthesis
+report, the crossing page and the open items were read for this review. It
+also ran the model's loop gain and jitter integration on known answers, the
+logic bench, the bias block and the DTC deck alone at ss, 1.14 V, -40 C, the
+pump's DC balance at two corners and the PFD's reset over six corners. Two of
+its cases became sign-off corners of the locked limits: ``cold`` (ss, 1.14 V,
+-40 C, wcs) and ``hot`` (ff, 1.14 V, 105 C, bcs). G1 to G8 come with the work
+on those corners; H1 to H4 wait for the DTC's redesign and J1 to J4 for the
+logic's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - G1
+     - The settling run stopped at the first check where both 32-cycle windows read at most 2.5 ppm and 25 ps and reported those same windows, so the lock row could fail only if nothing settled by 4 us.
+     - high
+     - Mended. The settling test only decides where the judged window starts; the run goes on for at least 32 fresh reference cycles (up to 96 while the standard error is over 0.5 ppm), and the frequency error is the slope of the behavioural oscillator's phase over that window, printed with its standard error.
+     - Bench ``loop`` at typ, slow, fast and cold (``freq_error_ppm``, ``freq_error_se_ppm``, ``judged_from_us``); ``tests/loop.test``.
+   * - G2
+     - The ten-cycle transistor runs started 186 to 339 ppm off the channel, the pump was enabled 1 ns before the first compared edge, and every run printed a solver message that the log check ignored.
+     - high
+     - Mended. The tank starts from its settled swing, and its tuning points are taken from it with the loop's own solver settings; vctrl is held at its start until the pump is enabled; the run starts within 20 ppm (8.6, 4.0 and 3.9 ppm at typ, slow and fast in the loop bench's own runs) with the pump-off drift at most 0.2 ps a cycle; the pump is enabled at least 30 ns before the first compared edge; the solver message is accepted only where it is the stale note of the operating point's gmin stepping, and named.
+     - Bench ``loop`` (``start_ppm``, ``drift_ps_per_cycle``, ``compared_error_ps``); design notes, Closed-loop bench cost and start.
+   * - G3
+     - At ss, 1.14 V, -40 C the divider chain stopped, since presc's output was positive 45 % of the time and cml2cmos's falling path was 45 ps slower than its rising one.
+     - high
+     - Mended. presc's reference hangs from vdd - VBE; cml2cmos's input pair and diodes are wider and XP3 weaker than XP4, which evens the two edges; the loop bench places ref from the fb edge after the divider's start-up. The divider counts every setting at the five corners. cml2cmos's duty cycle at cold is 55.8 % against 55 % (open item ``cml-c2c-duty-cold``).
+     - Benches ``divider`` and ``cml`` (``crossings/virga.toml``) at the five corners; bench ``loop`` at cold.
+   * - G4
+     - The DTC deck had no operating point at ss, 1.14 V, -40 C.
+     - high
+     - Mended. The six divider nodes of the binary bits had only off keepers (17 fA at -40 C); the keepers' gates are now on div, in the schematic and the layout. The model's DTC noise deck, which holds div high, shunts every node by 1 Tohm for its operating point.
+     - Bench ``dtc`` and ``signoff/dtc.toml`` at cold and hot; bench ``model`` at cold.
+   * - G5
+     - The tank current has no amplitude control and nothing in the RTL drives ``vco_code``; at ff, 1.14 V, 105 C the collector junction reads 0.567 V forward.
+     - high
+     - Open (``vco-code-by-band``). A code by band was built and taken out: the slow corner needs code 25 to start the low bands once the coil has its temperature coefficient, while the fast corner needs at most 15 in bands 3 to 12 for the junction's margin, and the higher codes cut the oscillator gain at fast and hot by a fifth (least bandwidth 1.38 and 1.34 MHz). An amplitude loop on the tank current is the route.
+     - Design notes, Tank current by band; bench ``vco`` at cold and hot (range and overlap met).
+   * - G6
+     - The cml and divider benches drove vcobuf with 0.35 to 0.4 V a side from ideal sines.
+     - medium
+     - Mended. Both drive vcobuf with the least tank swing of the channels' bands, measured at the corner (0.269 V at cold to 0.434 V at hot, differential peak).
+     - Benches ``cml`` and ``divider`` at the five corners.
+   * - G7
+     - Comments no longer matched: the tank mirror's junction claim and VDS range, outbuf's output device, the bias block's start-up, the PTAT share, and presc's mod switch drop.
+     - low
+     - Mended, each to its simulated figure.
+     - ``blocks/vco.spice``, ``outbuf.spice``, ``bias.spice``, ``presc.spice``.
+   * - G8
+     - On a fresh clone ``make lock`` stopped at once, since the loop bench needs the drawn DTC.
+     - medium
+     - Mended. The ``lock`` target builds the layout first.
+     - ``make lock`` on a fresh clone with an empty HOME.
+   * - H1
+     - The DTC's random jitter is 2.1 to 2.7 ps rms per edge at typ, slow and fast (4.3 ps at hot) against the plan's 150 fs, and sets the integrated jitter, which misses at hot (2.82 ps).
+     - high
+     - Open: the DTC's redesign for noise.
+     - Bench ``model`` (``dtc_jitter_fs``, ``jitter_frac_ps``); ``signoff/pending``.
+   * - H2
+     - Each 256 boundary of the DTC swaps three units, the binary sum is 0.9 LSB heavy, XCu7 has no centroid partner, and a code's delay depends on the code before by up to 0.2 ps.
+     - high
+     - Open: the DTC's redesign for matching. With each code applied after the longest trip at cold the largest step at slow is 1.064 ps.
+     - Bench ``dtc`` (``step_max_ps``), rows ``dtc_step``, ``dtc_step_mismatch``, ``dtc_step_drawn``.
+   * - H3
+     - The model reads the DTC from five codes and its fraction sweep misses the words beside simple fractions.
+     - medium
+     - Open: the whole code table and the widened sweep come with the DTC's redesign.
+     - Bench ``model`` (``frac_spur_dbc``).
+   * - H4
+     - The pump's flicker is weighted by its on-fraction, not its square, and the ramp's noise by code 2047's ramp.
+     - low
+     - Open, with H3.
+     - ``tests/model``.
+   * - J1
+     - The logic has 971 flip-flops and 8,839 cells and reads 26.3 to 41.0 mW with default activity.
+     - medium
+     - Open: the logic's reduction and a workload's activity.
+     - Bench ``flow``.
+   * - J2
+     - The settings word crosses to the fb domain as one multi-bit word through a two-flop synchroniser, on the edge that closes the loop.
+     - medium
+     - Open: a toggle handshake with its bench case.
+     - Bench ``logic``.
+   * - J3
+     - An LMS failure is cleared only by reset.
+     - low
+     - Open: a CONTROL write that re-arms calibration.
+     - Bench ``logic``.
+   * - J4
+     - ``near_integer_lms`` passes an LMS that never moves, ``detector_delay`` accepts 3 %, and the lock flag resolves about 1,000 ppm.
+     - low
+     - Open: tighter bounds and the model's settling margin per corner.
+     - Bench ``logic``; bench ``model`` (``lock_error_ppm``).
