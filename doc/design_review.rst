@@ -432,12 +432,12 @@ Each finding below comes with the next work that builds something.
    * - F4
      - The prescaler's reference from vdd - VBE meets the cold cases and mends the divider's stall at ss, 1.14 V, -40 C, but the loop bench then starts 105 ps from lock, because it places ref at a fixed 38 ns while the divider's start-up ends later.
      - medium
-     - Open: place ref from the fb edge after the divider's start-up, then take the reference in and run the loop at every corner.
+     - Mended with G3: the loop bench places ref from the fb edge after the fourth div edge, and the reference from vdd - VBE is in the design.
      - Bench ``loop`` at slow; ``cml-presc-tail-cold``, ``cml-c2c-duty-cold``, ``crossing-divider-slow-cold``.
    * - F5
      - Since the temperature hold takes the pump at the band's code, its least bandwidth is 1.506 MHz at typ and 1.579 MHz at fast against 1.5 MHz (CI run of 7aa9198; at fast 3.75 GHz sits in band 2, code 13, held at 105 C).
      - low
-     - Open: the row is met with 0.4 % to spare at typ; the per-band pump offset sets it, and a larger offset for the lowest bands would widen it.
+     - Mended: the pump table by band quarter (-1, -1, 0, -1) gives the temperature hold 1.597 to 2.537 MHz at typ and at least 5 % to spare at the five corners (temperature-hold bench, signoff sim at each corner).
      - Bench ``temphold`` at typ and fast (``bw_min_mhz``).
    * - F6
      - The DTC's longest delay at slow is 2157 ps against the 2.2 ns that the logic's timing allows it, and its INL at slow 1.05 ps against the plan's 0.8 ps.
@@ -457,7 +457,7 @@ Each finding below comes with the next work that builds something.
    * - F9
      - The divider bench judges division from 3 ns, before the prescaler's switch bias settles at slow, and refuses a first period that is not whole.
      - low
-     - Not mended: it should judge from the first div edge of each setting, as the loop bench does.
+     - Mended: the divider bench drops the first div edge after the supply ramp and judges every later period.
      - Bench ``divider`` at slow (outside sign-off).
 
 Review of the logic, model, DTC layout and flow
