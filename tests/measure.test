@@ -472,6 +472,24 @@ test slope-garbled {a garbled value fails} -body {
 # Report in the plain form that CI reads
 set passed $::tcltest::numTests(Passed)
 set failed $::tcltest::numTests(Failed)
+test line-fit "a line through known points, with its residues" -body {
+    lassign [measure::line_fit {0 1 2 3} {1.0 3.1 4.9 7.0}] a b residues
+    list [format %.3f $a] [format %.3f $b] [lmap r $residues { format %.3f $r }]
+} -result {1.030 1.980 {-0.030 0.090 -0.090 0.030}}
+
+test line-fit-both-orders "the fit does not depend on the points' order" -body {
+    lassign [measure::line_fit {3 2 1 0} {7.0 4.9 3.1 1.0}] a b
+    list [format %.3f $a] [format %.3f $b]
+} -result {1.030 1.980}
+
+test line-fit-lengths "abscissae and ordinates of other lengths fail" -body {
+    measure::line_fit {0 10 20} {1.0 2.0}
+} -returnCodes error -match glob -result {*differ in length*}
+
+test line-fit-equal "equal abscissae fail" -body {
+    measure::line_fit {1 1 1} {1.0 2.0 3.0}
+} -returnCodes error -match glob -result {*all equal*}
+
 cleanupTests
 puts "measure: $passed passed, $failed failed"
 exit [expr {$failed > 0}]

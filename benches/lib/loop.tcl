@@ -244,23 +244,13 @@ proc loop::tank_frequency {times wave from to} {
 # Least-squares line y = a + b x: returns a, b and the standard error of b
 proc loop::line_fit {xs ys} {
     measure::numbers "the abscissae" $xs 3
-    measure::numbers "the ordinates" $ys 3
-    if {[llength $xs] != [llength $ys]} { error "the line fit has [llength $xs] abscissae and [llength $ys] ordinates" }
-    set n [llength $xs]
+    lassign [measure::line_fit $xs $ys] a b residues
     set x0 [measure::mean $xs]
-    set y0 [measure::mean $ys]
     set sxx 0.0
-    set sxy 0.0
-    foreach x $xs y $ys {
-        set sxx [expr {$sxx + ($x - $x0) ** 2}]
-        set sxy [expr {$sxy + ($x - $x0) * ($y - $y0)}]
-    }
-    if {$sxx <= 0} { error "the line fit's abscissae are all equal" }
-    set b [expr {$sxy / $sxx}]
-    set a [expr {$y0 - $b * $x0}]
+    foreach x $xs { set sxx [expr {$sxx + ($x - $x0) ** 2}] }
     set residual 0.0
-    foreach x $xs y $ys { set residual [expr {$residual + ($y - $a - $b * $x) ** 2}] }
-    return [list $a $b [expr {sqrt($residual / ($n - 2) / $sxx)}]]
+    foreach r $residues { set residual [expr {$residual + $r ** 2}] }
+    return [list $a $b [expr {sqrt($residual / ([llength $xs] - 2) / $sxx)}]]
 }
 
 # Frequencies of the tuning points, keyed by vctrl, from their tables

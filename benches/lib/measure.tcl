@@ -391,3 +391,23 @@ proc measure::slope {values} {
     }
     return [expr {$top / $bottom}]
 }
+
+# Least-squares line y = a + b x through two or more points: returns a, b and
+# the residue at each point
+proc measure::line_fit {xs ys} {
+    numbers "the abscissae" $xs 2
+    numbers "the ordinates" $ys 2
+    if {[llength $xs] != [llength $ys]} { error "the line fit's [llength $xs] abscissae and [llength $ys] ordinates differ in length" }
+    set x0 [mean $xs]
+    set y0 [mean $ys]
+    set sxx 0.0
+    set sxy 0.0
+    foreach x $xs y $ys {
+        set sxx [expr {$sxx + ($x - $x0) ** 2}]
+        set sxy [expr {$sxy + ($x - $x0) * ($y - $y0)}]
+    }
+    if {$sxx <= 0} { error "the line fit's abscissae are all equal" }
+    set b [expr {$sxy / $sxx}]
+    set a [expr {$y0 - $b * $x0}]
+    return [list $a $b [lmap x $xs y $ys { expr {$y - $a - $b * $x} }]]
+}

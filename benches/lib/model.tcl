@@ -1129,22 +1129,7 @@ proc model::ripple_results {span} {
 
 # Least-squares line through delays at codes; returns gain, offset and the residue at each code
 proc model::line_fit {codes delays} {
-    measure::numbers "the codes" $codes 2
-    measure::numbers "the delays" $delays 2
-    if {[llength $codes] != [llength $delays]} { error "the codes and delays differ in length" }
-    set n [llength $codes]
-    set mx [measure::mean $codes]
-    set my [measure::mean $delays]
-    set top 0.0
-    set bottom 0.0
-    foreach x $codes y $delays {
-        set top [expr {$top + ($x - $mx) * ($y - $my)}]
-        set bottom [expr {$bottom + ($x - $mx) ** 2}]
-    }
-    if {$bottom == 0} { error "the codes are all the same" }
-    set gain [expr {$top / $bottom}]
-    set offset [expr {$my - $gain * $mx}]
-    set residues [lmap x $codes y $delays { expr {$y - $offset - $gain * $x} }]
+    lassign [measure::line_fit $codes $delays] offset gain residues
     return [list $gain $offset $residues]
 }
 
