@@ -725,6 +725,6 @@ step_error_pct             14.35     13.75     14.0      13.53
 power_mw                   12.33     12.32     10.27     14.89
 =========================  ========  ========  ========  ========
 
-The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1), so its wall time of 40 minutes is not the bench's. With the two runs side by side the new bench took 19 minutes of wall time at typ and 23 at slow, against 22 minutes for the old bench at typ.
+The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1) and took 39 minutes. With the two runs side by side the new bench took 19 minutes of wall time at typ, 23 at slow and 24 at fast (sig-fast2, 2108 s of CPU, the same figures), against 22 minutes for the old bench at typ.
 
 At cold the new bench settled the tank and measured its tuning (band 22, vctrl 0.6076 V, 119 MHz/V, in 117 s of CPU for vco_tune, loop_tank and loop_tuning) and then stopped in the DTC's gain run with "Transient op failed, timestep too small", the DTC having no operating point there. The transistor and settling runs were not reached. Seen in sig-cold1.
