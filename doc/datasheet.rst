@@ -69,7 +69,10 @@ cold), side by side:
   holds vctrl at its start through 100 ohm until then. ref is then placed
   40 ps ahead of fb's next edge, the pump is enabled 1 ns after ref's first
   edge, and ten reference cycles are compared from the first ref edge at least
-  30 ns later. The run must start within 20 ppm of the channel (from the
+  30 ns later. The start in lock (within 50 ps) is judged at ref's first
+  edge; the pump's enable moves fb about 15 ps later by the first compared
+  edge (55 ps at typ), which the correction then takes back. The run must
+  start within 20 ppm of the channel (from the
   tank's crossings over the pre-roll), drift by at most 0.2 ps a cycle with
   the pump off, count
   2P + S oscillator periods in every div cycle, and move fb toward ref, and
