@@ -37,6 +37,20 @@ Each figure names its source:
   ``flow``, rows ``logic_setup_slow`` to ``logic_route``).
 * Logic: the RTL in Icarus around the model's plant (bench ``logic``).
 
+Corners
+-------
+
+The locked limits hold five corners. typ is tt at 1.2 V and 27 C. slow (ss,
+1.14 V, 105 C, wcs passives and bipolars) and fast (ff, 1.26 V, -40 C, bcs)
+move every device to the same side. cold (ss, 1.14 V, -40 C, wcs) and hot
+(ff, 1.14 V, 105 C, bcs) are the crossings where the design has least margin:
+CML headroom, VBE at its highest and the divider's and DTC's speed at cold,
+the tank's current and its collector junction at hot. Every bench runs at the
+five corners but the loop bench, which runs at typ, slow, fast and cold, and
+the logic and flow benches, which have no analog corner. The passive
+crossings (ss with bcs, ff at 1.26 V and 105 C with wcs) are run outside CI
+by ``make crossings`` (``doc/crossings.rst``).
+
 How the closed loop is run
 --------------------------
 
@@ -166,10 +180,13 @@ Pump code
 ---------
 
 The pump current is set by a 5-bit code, 15 uA a step at typ. The logic adds a
-per-band offset to the pump register (``doc/logic.rst``), so that Icp times the
-oscillator gain stays within the bandwidth rows over the process corners. The
-loop and model benches use the band's code. The ``pfdcp`` bench measures the
-reference spur at code 16.
+per-band offset to the pump register by band quarter (-1, -1, 0 and -1,
+``doc/logic.rst``), so that Icp times the oscillator gain stays within the
+bandwidth rows over the corners and over the temperature hold. The loop and
+model benches use the band's code. The ``pfdcp`` bench measures the reference
+spur and the pump current at code 16; the project rows ``pump_current_low``
+and ``pump_current_high`` hold the current within 200 to 300 uA over vctrl
+0.35 to 0.85 V, the range in which the model's bandwidth rows hold at typ.
 
 Pushing figures for integrators
 -------------------------------
@@ -177,9 +194,11 @@ Pushing figures for integrators
 K is the frequency pushing of the oscillator with vcobuf, presc and outbuf
 attached, taken on vcobuf's output under 10 mV peak of 10 MHz ripple
 (``vcobuf.k_mhz_per_v``). The output buffer's delay pushing
-(``vcobuf.outbuf_pushing_ps_per_v``) and the feedback path's
-(``dtc.pushing_ps_per_mv``, the worst of codes 0, 1024 and 2047) do not enter
-the ``supply_spur`` row. The model adds all three to the supply spur of every
+(``vcobuf.outbuf_pushing_ps_per_v``) and the feedback path's (the DTC's
+``dtc.pushing_ps_per_mv``, the worst of codes 0, 1024 and 2047, and the
+divider's, presc, cml2cmos and counter together, which the model bench
+measures at its corner) do not enter the ``supply_spur`` row. The model adds
+them to the supply spur of every
 path (``model.supply_spur_all_dbc``, a stretch row) and to the jitter, with
 100 nV per root hertz assumed on the shared rail. Their figures at each corner
 are in the table of figures for integrators below, written by the same
