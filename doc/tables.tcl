@@ -230,6 +230,7 @@ namespace eval tables {
         {"Oscillator frequency pushing K, as the model takes it" model.kpush_mhz_per_v MHz/V schematic}
         {"Output buffer delay pushing" vcobuf.outbuf_pushing_ps_per_v ps/V schematic}
         {"Feedback path delay pushing (DTC, worst of codes 0, 1024, 2047)" dtc.pushing_ps_per_mv ps/mV "extracted layout"}
+        {"Feedback path delay pushing (divider: presc, cml2cmos and counter)" model.divider_pushing_ps_per_mv ps/mV schematic}
         {"Static phase error before trim" pfdcp.static_phase_ps ps schematic}
         {"Pump current at the band's code" model.icp_ua uA schematic}
         {"Power, whole locked loop (analog)" loop.power_mw mW "schematic, DTC extracted layout"}
