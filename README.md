@@ -31,9 +31,12 @@ the benches `vco`, `vcobuf`, `pfdcp`, `temphold` and `loop` come from the
 schematic (transistor) netlists, those of `dtc` from the DTC's extracted layout,
 and the loop and model benches also take the DTC's extracted layout; those of `model` come from the phase-domain model fed
 by block simulations at the same corner, and are estimates from simulated
-sensitivities and device noise where they are noise figures. The lock rows come
-from the loop bench's settling run (behavioural oscillator and dividers fitted
-at the corner, every other block on transistors); power comes from its
+sensitivities and device noise where they are noise figures. Every bench runs
+at the five corners of the locked limits (typ, slow, fast, cold and hot, see the
+datasheet's Corners), the loop bench at all but hot. The lock rows come from the
+loop bench's settling run (behavioural oscillator and dividers fitted at the
+corner, every other block on transistors), over a fresh window of at least 32
+reference cycles after its settling test has passed; power comes from its
 all-transistor run. The DTC is drawn, and every bench that uses it (`dtc`,
 `model`, `loop`) simulates its extracted layout (capacitance only); the other
 blocks are schematics. The logic's timing and routing rows come from the
@@ -172,7 +175,7 @@ Two commands do all the set-up on a fresh machine:
 | `make check` | runs the unit tests, builds the logic model, draws the DTC and runs `signoff run` on every configuration in `signoff/` |
 | `make layout` | draws the DTC in batch Magic into `build/layout/dtc.gds` |
 | `make flow` | places and routes the logic with the OpenROAD flow into `build/flow/` and times it at each Liberty corner |
-| `make crossings` | runs each block's shortest bench at the crossing corners and writes `doc/crossings.rst` (outside CI, about 100 CPU minutes) |
+| `make crossings` | runs each block's shortest bench at the two passive crossing corners and writes `doc/crossings.rst` (outside CI, about 50 CPU minutes) |
 | `make tables` | writes the README and `doc/datasheet.rst` tables from the last sign-off run in `build/` |
 | `make plots` | draws the tuning curves, phase noise by source and lock transient from the last sign-off run in `build/`, and the DTC's layout |
 
