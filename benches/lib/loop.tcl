@@ -1021,12 +1021,17 @@ proc loop::transistor_figures {table placed} {
     set errors [cycle_errors $ref_edges $fb_edges]
     set first [dict get $placed first]
     if {[llength $errors] < $first + $cycles} { error "the transistor run has [llength $errors] placed ref edges, fewer than [expr {$first + $cycles}]" }
-    set from [lindex $ref_edges $first]
     set to [lindex $ref_edges [expr {$first + $cycles - 1}]]
-    set preroll [tank_frequency $times $tank $preroll_skip [dict get $placed enable]]
+    set enable [dict get $placed enable]
+    set preroll [tank_frequency $times $tank $preroll_skip $enable]
+
+    # vctrl and C1's node are read against their pump-off values, the last
+    # period before the enable, as the pump-off twin gave them. The period
+    # before the first compared edge would carry the proportional path's share
+    # of a 50 ps error, which the correction itself takes away.
     return [dict create errors $errors ref_edges $ref_edges \
-        vctrl_start [measure::average $times $vctrl [expr {$from - $period}] $from] vctrl_end [measure::average $times $vctrl [expr {$to - $period}] $to] \
-        mid_start [measure::average $times $mid [expr {$from - $period}] $from] mid_end [measure::average $times $mid [expr {$to - $period}] $to] \
+        vctrl_start [measure::average $times $vctrl [expr {$enable - $period}] $enable] vctrl_end [measure::average $times $vctrl [expr {$to - $period}] $to] \
+        mid_start [measure::average $times $mid [expr {$enable - $period}] $enable] mid_end [measure::average $times $mid [expr {$to - $period}] $to] \
         preroll_hz [dict get $preroll hz] preroll_se_hz [dict get $preroll se_hz]]
 }
 
