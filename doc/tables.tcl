@@ -132,6 +132,14 @@ proc tables::source {row netlist} {
     return schematic
 }
 
+# Corners of a row (its own list, else every corner) at which the run gave no figure
+proc tables::missing_corners {row entries} {
+    variable corners
+    set wanted [expr {[llength [dict get $row corners]] ? [dict get $row corners] : $corners}]
+    set found [lmap entry $entries { lindex [lindex $entry 0] 0 }]
+    return [lmap corner $wanted { expr {$corner in $found ? [continue] : $corner} }]
+}
+
 # One line a row: name, limit, figures at each point, status, source, bench
 proc tables::table {rows values open {config virga}} {
     set lines {}
@@ -157,6 +165,8 @@ proc tables::table {rows values open {config virga}} {
         } else {
             set status unmet
         }
+        set missing [missing_corners $row $entries]
+        if {[llength $missing]} { set status "$status; no figure at [join $missing {, }]" }
         if {[dict get $row stretch] && $status ne "reported"} { set status "$status (stretch)" }
         lappend lines [list $name [limit $row] [format "%.4g at %s (%s)" $value $where $each] $status [source $row $netlist] $bench]
     }

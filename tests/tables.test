@@ -72,14 +72,14 @@ test table-status "met, unmet with its open reason, and a row with no figure" -b
     set values [tables::values "row,where,value,unit,netlist\nspur,typ,-50.1,dBc,configured\nspur,fast,-38.2,dBc,configured\nrange,slow,4.06,GHz,configured\n"]
     set open [tables::pending "virga:spec:spur   K is high at fast\n# comment\n"]
     lmap line [tables::table $rows $values $open] { lindex $line 3 }
-} -result {{unmet, open: K is high at fast} met {no figure}}
+} -result {{unmet, open: K is high at fast; no figure at slow, cold, hot} {met; no figure at typ, fast, cold, hot} {no figure}}
 
 test table-config "a row of another configuration takes its open reason under that name" -body {
     set rows [tables::rows $limits]
     set values [tables::values "row,where,value,unit,netlist\nspur,typ,-38.2,dBc,layout\n"]
     set open [tables::pending "virga:spec:spur   not this one\ndtc:spec:spur   drawn spur high\n"]
     lmap line [lrange [tables::table $rows $values $open dtc] 0 0] { list [lindex $line 3] [lindex $line 4] }
-} -result {{{unmet, open: drawn spur high} {extracted layout}}}
+} -result {{{unmet, open: drawn spur high; no figure at slow, fast, cold, hot} {extracted layout}}}
 
 test table-drawn "a bench that simulates the drawn DTC names its extracted layout" -body {
     set tables::drawn {dtc model loop}
@@ -168,6 +168,17 @@ test figure-rest "the other blocks' power is the loop's less the blocks listed" 
 test figure-missing "a figure the run lacks at every corner fails" -body {
     tables::figure_at [dict create vco {power_mw {typ 2.5}}] vco.swing_v slow
 } -returnCodes error -result {the run has no figure vco.swing_v at slow}
+
+test missing-corners "a row's corners without a figure are named, samples count for their corner" -body {
+    set row [dict create name lock figure loop.freq_error_ppm min "" max 5.0 unit ppm about "" stretch 0 corners {typ slow fast cold}]
+    list [tables::missing_corners $row {{typ 1.0 schematic} {slow 2.0 schematic} {cold 0.5 schematic}}] \
+        [tables::missing_corners [dict replace $row corners {}] {{typ 1.0 x} {{typ sample 1} 1.1 x} {slow 1 x} {fast 1 x} {cold 1 x} {hot 1 x}}]
+} -result {fast {}}
+
+test missing-in-status "a met row that lacks a corner says so" -body {
+    set row [dict create name lock figure loop.freq_error_ppm min "" max 5.0 unit ppm about "" stretch 0 corners {typ fast}]
+    lindex [lindex [tables::table [list $row] [dict create lock {{typ 1.0 schematic}}] {}] 0] 3
+} -result {met; no figure at fast}
 
 test figure-not-run "a bench that printed nothing at a corner gives a dash there" -body {
     tables::figure_at [dict create loop {power_mw {typ 12.0}} vco {power_mw {typ 2.5 hot 2.9}}] loop.power_mw hot
