@@ -1127,6 +1127,10 @@ Lock figure measured on a fresh window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The settling test stopped the run and reported the same two windows that had passed it, so freq_error_ppm could not exceed 2.5 ppm once the loop settled. The test now only decides where the judged window starts: the run goes on for at least 32 reference cycles from the first ref edge after the test passed, and for 16 more at a time, up to 96, while the standard error exceeds 0.5 ppm. freq_error_ppm is the least-squares slope of the behavioural oscillator's phase at the window's ref edges (the phase integrated from v(osc_frequency)), and freq_error_se_ppm its standard error from the fit's residuals. The residuals follow the loop's own ripple and are correlated, so the standard error is a guide, not a bound. phase_error_ps is the largest |fb - ref| over the same window. At typ the test passed at 2.46 us and the window from 2.468 us read -1.69 ppm with a standard error of 0.12 ppm and 11.2 ps, against 1.82 ppm and 16.1 ps from the two windows that ended the test in the run before the change. Seen in the loop bench at typ (new-typ4 and base-typ).
 
+vctrl read against the period before the first compared edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the CI run of 89f551c the loop bench failed at fast: fb moved 50.5 ps toward ref over the ten compared cycles (48.7 to -2.0 ps) and C1's node rose 4.6 mV, but vctrl read 2.5 mV lower at the end than in the period before the first compared edge. That period carried the proportional path's share of a 49 ps error (Icp R1 times the pulse's share of the period), which the correction itself took away, and the last period carried a small opposite pulse. The pump-off twin of the old bench had no such share. vctrl and C1's node are now read against the last period before the pump's enable, when the pump is off, as the twin gave them. Seen in the CI run of 89f551c (loop at fast); the typ, slow and cold runs of that CI run passed the old reading.
+
 Cost and figures before and after
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The old bench was run once at typ on this machine (base-typ) and the new one at typ, slow and fast through signoff sim (sig-typ1, sig-slow2, sig-fast1), with --samples 0. CPU seconds are ngspice's process times. The old bench's CI run had taken 3200 s at typ and 4650 s at fast on a busier machine. The settling run gave 17900 time points a microsecond at typ against 34900, but the new bench still costs 28 to 39 CPU minutes a corner against the aim of 15. The transistor run is at least 150 ns long (fb reaches the modulator's pattern at 35 ns, then 8 ns to place ref, 31 ns of lead and ten cycles), and at its 5 ps step that alone takes 740 to 1000 s. The settling run must reach the settling test (2.5 to 3.4 us) and then the judged window.
