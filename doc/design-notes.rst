@@ -1127,6 +1127,10 @@ Lock figure measured on a fresh window
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The settling test stopped the run and reported the same two windows that had passed it, so freq_error_ppm could not exceed 2.5 ppm once the loop settled. The test now only decides where the judged window starts: the run goes on for at least 32 reference cycles from the first ref edge after the test passed, and for 16 more at a time, up to 96, while the standard error exceeds 0.5 ppm. freq_error_ppm is the least-squares slope of the behavioural oscillator's phase at the window's ref edges (the phase integrated from v(osc_frequency)), and freq_error_se_ppm its standard error from the fit's residuals. The residuals follow the loop's own ripple and are correlated, so the standard error is a guide, not a bound. phase_error_ps is the largest |fb - ref| over the same window. At typ the test passed at 2.46 us and the window from 2.468 us read -1.69 ppm with a standard error of 0.12 ppm and 11.2 ps, against 1.82 ppm and 16.1 ps from the two windows that ended the test in the run before the change. Seen in the loop bench at typ (new-typ4 and base-typ).
 
+Sign-off at five corners within the budget
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The CI run of 2ca98d8 took 270 CPU minutes of bench runs at the five corners, samples and faults included, and 44 minutes of wall time (the loop 102 CPU minutes over four corners, 24 to 28 a corner and about 20 minutes of wall time each; the model 40; the dtc bench, its fault and the drawn DTC's configuration 52; the flow 25 and 18 minutes of wall time). The CI run of 7aa9198 had taken 382 CPU minutes at three corners, the loop 186 of them. The cuts are those of the loop bench above, the dtc bench's saved columns and stop, and the pump fault on the pump bench (4.3 CPU minutes at five corners against about 40 on the model bench). The margin is about 10 %, and a machine shared with other simulations charges each process more.
+
 vctrl read against the period before the first compared edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the CI run of 89f551c the loop bench failed at fast: fb moved 50.5 ps toward ref over the ten compared cycles (48.7 to -2.0 ps) and C1's node rose 4.6 mV, but vctrl read 2.5 mV lower at the end than in the period before the first compared edge. That period carried the proportional path's share of a 49 ps error (Icp R1 times the pulse's share of the period), which the correction itself took away, and the last period carried a small opposite pulse. The pump-off twin of the old bench had no such share. vctrl and C1's node are now read against the last period before the pump's enable, when the pump is off, as the twin gave them. Seen in the CI run of 89f551c (loop at fast); the typ, slow and cold runs of that CI run passed the old reading.

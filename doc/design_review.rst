@@ -472,7 +472,8 @@ logic bench, the bias block and the DTC deck alone at ss, 1.14 V, -40 C, the
 pump's DC balance at two corners and the PFD's reset over six corners. Two of
 its cases became sign-off corners of the locked limits: ``cold`` (ss, 1.14 V,
 -40 C, wcs) and ``hot`` (ff, 1.14 V, 105 C, bcs). G1 to G8 come with the work
-on those corners; H1 to H4 wait for the DTC's redesign and J1 to J4 for the
+on those corners, and the comments found not to match their circuits are
+mended with G3 and G5; H1 to H4 wait for the DTC's redesign and J1 to J4 for the
 logic's.
 
 .. list-table::
@@ -488,17 +489,17 @@ logic's.
      - The settling run stopped at the first check where both 32-cycle windows read at most 2.5 ppm and 25 ps and reported those same windows, so the lock row could fail only if nothing settled by 4 us.
      - high
      - Mended. The settling test only decides where the judged window starts; the run goes on for at least 32 fresh reference cycles (up to 96 while the standard error is over 0.5 ppm), and the frequency error is the slope of the behavioural oscillator's phase over that window, printed with its standard error.
-     - Bench ``loop`` at typ, slow, fast and cold (``freq_error_ppm``, ``freq_error_se_ppm``, ``judged_from_us``); ``tests/loop.test``.
+     - Bench ``loop`` at typ, slow, fast and cold (``freq_error_ppm`` 0.67, 0.62, 0.73 and 0.65 ppm with standard errors of 0.03 to 0.44 ppm in the CI run of 2ca98d8; ``judged_from_us``); ``tests/loop.test``.
    * - G2
      - The ten-cycle transistor runs started 186 to 339 ppm off the channel, the pump was enabled 1 ns before the first compared edge, and every run printed a solver message that the log check ignored.
      - high
-     - Mended. The tank starts from its settled swing, and its tuning points are taken from it with the loop's own solver settings; vctrl is held at its start until the pump is enabled; the run starts within 20 ppm (8.6, 4.0 and 3.9 ppm at typ, slow and fast in the loop bench's own runs) with the pump-off drift at most 0.2 ps a cycle; the pump is enabled at least 30 ns before the first compared edge; the solver message is accepted only where it is the stale note of the operating point's gmin stepping, and named.
+     - Mended. The tank starts from its settled swing, and its tuning points are taken from it with the loop's own solver settings; vctrl is held at its start until the pump is enabled; the run starts within 20 ppm (-8.6, -4.0, +4.3 and -3.2 ppm at typ, slow, fast and cold in the CI run of 2ca98d8) with the pump-off drift at most 0.2 ps a cycle (0.07 ps at most there); the pump is enabled at least 30 ns before the first compared edge; the solver message is accepted only where it is the stale note of the operating point's gmin stepping, and named.
      - Bench ``loop`` (``start_ppm``, ``drift_ps_per_cycle``, ``compared_error_ps``); design notes, Closed-loop bench cost and start.
    * - G3
      - At ss, 1.14 V, -40 C the divider chain stopped, since presc's output was positive 45 % of the time and cml2cmos's falling path was 45 ps slower than its rising one.
      - high
      - Mended. presc's reference hangs from vdd - VBE; cml2cmos's input pair and diodes are wider and XP3 weaker than XP4, which evens the two edges; the loop bench places ref from the fb edge after the divider's start-up. The divider counts every setting at the five corners. cml2cmos's duty cycle at cold is 55.8 % against 55 % (open item ``cml-c2c-duty-cold``).
-     - Benches ``divider`` and ``cml`` (``crossings/virga.toml``) at the five corners; bench ``loop`` at cold.
+     - Benches ``divider`` and ``cml`` (``crossings/virga.toml``) at the five corners; bench ``loop`` at cold. presc's mod switch comment gives the drop the cml bench reads at the clock crest (0.064 to 0.104 V).
    * - G4
      - The DTC deck had no operating point at ss, 1.14 V, -40 C.
      - high
@@ -508,17 +509,17 @@ logic's.
      - The tank current has no amplitude control and nothing in the RTL drives ``vco_code``; at ff, 1.14 V, 105 C the collector junction reads 0.567 V forward.
      - high
      - Open (``vco-code-by-band``). A code by band was built and taken out: the slow corner needs code 25 to start the low bands once the coil has its temperature coefficient, while the fast corner needs at most 15 in bands 3 to 12 for the junction's margin, and the higher codes cut the oscillator gain at fast and hot by a fifth (least bandwidth 1.38 and 1.34 MHz). An amplitude loop on the tank current is the route.
-     - Design notes, Tank current by band; bench ``vco`` at cold and hot (range and overlap met).
+     - Design notes, Tank current by band; bench ``vco`` at cold and hot (range and overlap met). The comments that no longer matched (the tank mirror's junction claim and VDS range, the PTAT share, the bias block's start-up, outbuf's output device) now give the simulated figures.
    * - G6
      - The cml and divider benches drove vcobuf with 0.35 to 0.4 V a side from ideal sines.
      - medium
      - Mended. Both drive vcobuf with the least tank swing of the channels' bands, measured at the corner (0.269 V at cold to 0.434 V at hot, differential peak).
      - Benches ``cml`` and ``divider`` at the five corners.
    * - G7
-     - Comments no longer matched: the tank mirror's junction claim and VDS range, outbuf's output device, the bias block's start-up, the PTAT share, and presc's mod switch drop.
-     - low
-     - Mended, each to its simulated figure.
-     - ``blocks/vco.spice``, ``outbuf.spice``, ``bias.spice``, ``presc.spice``.
+     - The sign-off took 382 CPU minutes against 300, the loop bench 186 of them, the XSPICE elements forcing trtol to 1; with two more corners it would have passed 550.
+     - medium
+     - Mended: one transistor run with a pump-off pre-roll in place of the twin, xtrtol 5, a settled tank, the dtc bench's saved columns and stop, and the pump fault on the pump bench. The CI run of 2ca98d8 took 270 CPU minutes and 44 minutes of wall time at the five corners, samples and faults included; no bench took over 30 minutes of wall time (the loop about 20 a corner, the flow 18).
+     - The datasheet's CPU table (CI run of 2ca98d8); design notes, Sign-off at five corners within the budget.
    * - G8
      - On a fresh clone ``make lock`` stopped at once, since the loop bench needs the drawn DTC.
      - medium
