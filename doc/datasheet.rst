@@ -131,8 +131,12 @@ typ, and the cascode gate of XMT sits at two diode drops over vss, which cut
 the pushing at code 0 from 0.74 to 0.43 ps/mV at typ. The range grows by 3 to
 10 % with it, and the delay of a code depends on the code before by up to
 0.2 ps, which sets the largest step at slow (see the design notes and review
-finding F2). The present figures at each corner are in the results below and
-in the ``dtc`` bench's table.
+finding F2). The keepers of the binary dividers take their gates from div, so
+that each divider node has a DC path while div is low; with their gates on vdd
+the nodes had none at ss and -40 C and the DTC no operating point. The bench
+applies each code 2.5 ns after div, after the longest trip at cold (2.25 ns).
+The present figures at each corner are in the results below and in the
+``dtc`` bench's table.
 
 Schematic and extracted DTC at each corner, as drawn before those two changes.
 The schematic figures come from
