@@ -11,7 +11,7 @@ XMD ibias ibias vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113
 XRF ibias pg vss rppd w=0.5u l=19u $ 10 kohm
 XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 30 pF of gate, pole near 0.5 MHz
 XMEN pg vco_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ holds pg within 20 mV of vdd against the filter resistor
-XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.1 mA into the centre tap at 27 C, 1.9 mA cold; the collector junction still reaches 0.52 V forward at typ and 0.57 V at ff, 1.14 V, 105 C
+XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.1 mA into the centre tap at 27 C, 1.9 mA cold; the collector junction still reaches 0.42 V forward at typ and 0.57 V at ff, 1.14 V, 105 C (vco bench, vbc_max_v)
 
 * Tank
 * Each base is driven from the opposite collector through a capacitive divider
