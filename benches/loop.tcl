@@ -26,6 +26,7 @@ set tune [vco::tune $target]
 set band [dict get $tune band]
 set guess [dict get $tune vctrl]
 set loop::cp_code [loop::pump_code $band]
+set loop::tank_band $band
 puts stderr "bench: band $band takes pump code $loop::cp_code"
 
 # Settle the tank at the first vctrl and read its state

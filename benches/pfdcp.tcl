@@ -24,22 +24,15 @@ set kvco [dict get $tuning kvco_hz_per_v]
 set vctrl [format %.4f [dict get $tuning vctrl]]
 if {!($kvco > 0)} { error "the oscillator gain is not positive: $kvco" }
 
-# Bias the pump from the bias block at code 16, and load its other outputs with their receivers' diodes
-proc bias_lines {} {
-    return {
-* bias at code 16 through a driver's impedance
-Vhigh high 0 {vdd}
-Rcode4 high cp_code4 1k
-Rcode3 0 cp_code3 1k
-Rcode2 0 cp_code2 1k
-Rcode1 0 cp_code1 1k
-Rcode0 0 cp_code0 1k
-Rvcode4 high vco_code4 1k
-Rvcode3 0 vco_code3 1k
-Rvcode2 0 vco_code2 1k
-Rvcode1 0 vco_code1 1k
-Rvcode0 0 vco_code0 1k
-Ren high en 1k
+# Bias the pump from the bias block at code 16 and the tank code of the band, and load its other outputs with their receivers' diodes
+proc bias_lines {band} {
+    set tank_code [vco::code $band]
+    set lines "* pump at code 16 and the band's tank code through a driver's impedance\nVhigh high 0 {vdd}\n"
+    append lines "Rcode4 high cp_code4 1k\nRcode3 0 cp_code3 1k\nRcode2 0 cp_code2 1k\nRcode1 0 cp_code1 1k\nRcode0 0 cp_code0 1k\n"
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        append lines "Rvcode$bit [expr {($tank_code >> $bit) & 1 ? "high" : 0}] vco_code$bit 1k\n"
+    }
+    append lines {Ren high en 1k
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
 + en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
 XMvco_rx ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
@@ -50,11 +43,12 @@ Xwire_cml ibias_cml 0 cparasitic c=20f
 Rcp_en high cp_en 1k
 Rpreset 0 preset 1k
 }
+    return $lines
 }
 
 # Sweep the pump currents over the control window, each switch pair held by a driver
 puts stderr "bench: pump currents from 0.35 to 0.85 V"
-set body "Vdd vdd 0 {vdd}\n[bias_lines]\n"
+set body "Vdd vdd 0 {vdd}\n[bias_lines [dict get $tuning band]]\n"
 append body {
 * switch inputs
 Vup up_drive 0 0
@@ -104,7 +98,8 @@ lassign [pfdcp::current_range $sweep $up_ua $dn_ua $points] icp_min icp_max
 # Reference, detector, pump and filter, with fb from a source through a kit buffer
 # Vprobe reads the pump current, and 100 fF stands for the varactor gates.
 proc front_end {fb_source} {
-    set body "Vdd vdd 0 {vdd}\n[bias_lines]\n"
+    global tuning
+    set body "Vdd vdd 0 {vdd}\n[bias_lines [dict get $tuning band]]\n"
     append body {
 * reference, 125 MHz from 50 ohm with 100 ps edges
 Vref ref_src 0 pulse(0 {vdd} 1n 100p 100p 3.9n 8n)

@@ -92,7 +92,6 @@ set bands [dict create]
 set f_low Inf
 set f_high 0
 set supply 0
-set vbc_max -Inf
 set ct_max -Inf
 set ct_min Inf
 for {set band 0} {$band < 32} {incr band} {
@@ -104,7 +103,6 @@ for {set band 0} {$band < 32} {incr band} {
 foreach key [array names vco::extra] {
     set point $vco::extra($key)
     set supply [expr {max($supply, [dict get $point supply])}]
-    set vbc_max [expr {max($vbc_max, [dict get $point vbc])}]
     set ct_max [expr {max($ct_max, [dict get $point ct])}]
     set ct_min [expr {min($ct_min, [dict get $point ct])}]
 }
@@ -127,11 +125,26 @@ for {set band 0} {$band < 31} {incr band} {
     if {$step <= 0} { puts stderr "bench: band $next is not above band $band" }
 }
 
+# Judge the collector junction over the bands in use
+# Each band's largest forward base-collector voltage over its five points is
+# set against the on-voltage of the tank's own device at that band's current.
+set junction [dict create]
+foreach band $used {
+    set worst -Inf
+    foreach vctrl $controls { set worst [expr {max($worst, [dict get $vco::extra($band,$vctrl) vbc])}] }
+    dict set junction $band $worst
+}
+set on [vco::on_voltages $used]
+set margin [vco::junction_margin $junction $on]
+dict for {band vbc} $junction {
+    puts stderr [format "bench: band %d, code %d: vbc %.3f V, on-voltage %.3f V" $band [vco::code $band] $vbc [dict get $on $band]]
+}
+
 # Start from a 1 mV kick at the lowest band
 # The lowest band has the least loop gain, so it starts last: about 15 ns
-# at the slow corner. The run ends
-# with vco_en low, which must stop the tank current; the bias block's 100 uA
-# still flows in the diode then.
+# at the slow corner. The run ends with vco_en low, which must stop the tank
+# current; the bias block's 6.25 uA a code step still flows in the diode then,
+# so the limit is twice that.
 set lines [vco::deck_lines 0 0.35]
 append lines "\n.ic v(outp)=0.8505 v(outn)=0.8495\n.option method=trap\n.save v(outp) v(outn) i(vddvco)\n.control\n"
 append lines "tran 5e-12 24e-9\nlet vd = v(outp) - v(outn)\n"
@@ -148,8 +161,9 @@ set rises [measure::crossings $times $values [expr {0.9 * $settled}] rise]
 if {![llength $rises]} { error "band 0 never reaches 90 % of its swing" }
 set startup [lindex $rises 0]
 set off_current [spice::value $log off_current]
-if {$off_current > 150e-6} {
-    error "the oscillator still draws [format %.0f [expr {$off_current * 1e6}]] uA with vco_en low"
+set off_limit [expr {2 * 6.25e-6 * [vco::code 0]}]
+if {$off_current > $off_limit} {
+    error [format "the oscillator still draws %.0f uA with vco_en low, over %.0f uA" [expr {$off_current * 1e6}] [expr {$off_limit * 1e6}]]
 }
 
 # Print the figures
@@ -160,7 +174,9 @@ spice::figure kvco_min_mhz_per_v [expr {$kvco_min / 1e6}] "slopes between adjace
 spice::figure kvco_max_mhz_per_v [expr {$kvco_max / 1e6}] "slopes between adjacent control points, bands [join $used {, }]"
 spice::figure step_max_mhz [expr {$step_max / 1e6}] "band steps, mean of both ends"
 spice::figure power_mw [measure::power_mw [spice::vdd] $supply] "the oscillator's own supply, the greatest over the table"
-spice::figure vbc_max_v $vbc_max "largest forward collector-junction voltage of the tank pair over the table"
+spice::figure vbc_max_v [dict get $margin vbc_max] "largest forward collector-junction voltage of the tank pair, bands [join $used {, }]"
+spice::figure vbe_on_v [dict get $margin vbe_on] "least VBE of a tank device at its DC current, bands [join $used {, }]"
+spice::figure vbc_margin_v [dict get $margin margin] "vbe_on_v less vbc_max_v"
 spice::figure ct_v $ct_max "highest mean centre-tap voltage over the table"
 spice::figure ct_min_v $ct_min "lowest mean centre-tap voltage over the table"
 spice::figure startup_ns [expr {$startup * 1e9}] "a 1 mV kick to 90 % of the settled swing"

@@ -27,8 +27,8 @@ XM4 vg amp vdd vdd sg13_lv_pmos w=7.5u l=2u ng=6 ad=1.425e-12 as=1.8e-12 pd=9.78
 XM5 tail vn vss vss sg13_lv_nmos w=6u l=2u ng=12 ad=1.14e-12 as=1.29e-12 pd=1.056e-05 ps=1.216e-05  $ 7 uA slews the 5 pF of PMOS gates on vg
 
 * start-up
-* While va is low, kick pulls vg down. XMS1's gate and XMS3's source are en_b,
-* so the kick idles while disabled.
+* While va is low, kick pulls vg down through XMS3. The gate of XMS1 and the
+* source of XMS3 are on en_b, so both idle while disabled.
 XMS1 kick en_b vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06  $ weak pull-up, under 1 uA
 XMS2 kick va vss vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ releases kick near va = 0.4 V
 XMS3 vg kick en_b vss sg13_lv_nmos w=1u l=0.5u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
@@ -59,8 +59,10 @@ XMSC4 ibias_cp cp_code4_b cp4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6
 * XQP repeats XQ1 at the same VBE, so its collector carries dvbe/R0, about
 * 3.4 uA at 27 C and in proportion to absolute temperature. Half of the
 * oscillator's current follows it, which raises the tank pair's gain hot,
-* where a constant current leaves too little. It also raises the swing hot,
-* and with it the collector junction's forward voltage where VBE is lowest.
+* where a constant current leaves too little. It does not hold the swing:
+* the current rises about 27 % from -40 to 105 C, but the coil's loss rises
+* faster, so at one code and band the swing at -40 C is about twice that at
+* 105 C (ss process).
 XQP cpt va vss vss npn13G2 Nx=1
 XMP1 cpt cpt vdd vdd sg13_lv_pmos w=7.5u l=2u ng=6 ad=1.425e-12 as=1.8e-12 pd=9.78e-06 ps=1.288e-05  $ 6 units, the collector about 0.5 V under vdd
 XMP2 vnp cpt vdd vdd sg13_lv_pmos w=15u l=2u ng=12 ad=2.85e-12 as=3.225e-12 pd=1.956e-05 ps=2.266e-05  $ 12 units, 6.8 uA at 27 C

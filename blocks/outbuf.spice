@@ -29,7 +29,8 @@ XRLn vdd cn vss rppd w=2u l=3.4u
 
 * Output stage
 * Each gate of the push-pull pair is AC coupled to the CML output and biased
-* by a diode at 1/20 of its size: the NMOS from vss and the PMOS from vdd.
+* by a diode of its own type: the NMOS from vss (1/21 of its size) and the
+* PMOS from vdd (1/20 of its size).
 * Neither drive current then depends on vdd, so 0.4 V of gate swing switches
 * 100 fF. Each device idles near 1 mA, so that current flows through both
 * devices at rest and around each crossing.

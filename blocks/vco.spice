@@ -3,15 +3,16 @@
 .subckt vco vctrl band4 band3 band2 band1 band0 ibias vco_en outp outn vdd vss
 
 * Bias mirror, 1:21
-* The bias block sinks 100 uA at 27 C from the diode, half of it in
-* proportion to absolute temperature. L = 2 um keeps the source's
-* output conductance, and with it the supply pushing, low at the 0.25 V
-* (cold) to 0.49 V of VDS that vdd leaves above the centre tap's VBE.
+* The bias block sinks 6.25 uA a step of vco_code at 27 C from the diode,
+* 125 to 162.5 uA over the logic's codes, half of it in proportion to absolute
+* temperature. L = 2 um keeps the source's output conductance, and with it the
+* supply pushing, low at the 0.30 to 0.55 V of VDS that vdd leaves above the
+* centre tap over the corners (0.30 V at the slow and cold corners).
 XMD ibias ibias vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRF ibias pg vss rppd w=0.5u l=19u $ 10 kohm
 XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 30 pF of gate, pole near 0.5 MHz
 XMEN pg vco_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ holds pg within 20 mV of vdd against the filter resistor
-XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.1 mA into the centre tap at 27 C, 1.9 mA cold; the collector junction still reaches 0.42 V forward at typ and 0.57 V at ff, 1.14 V, 105 C (vco bench, vbc_max_v)
+XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.6 to 3.4 mA into the centre tap at 27 C over codes 20 to 26
 
 * Tank
 * Each base is driven from the opposite collector through a capacitive divider
@@ -20,7 +21,7 @@ XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u 
 * take their DC from the centre tap through resistors, so the tank's DC point
 * is one VBE above vss and the current source alone sets the current.
 Xcoil outp outn ct vss coil
-XQ1 outp bp vss vss npn13G2 Nx=2 $ 1.05 mA mean at 27 C
+XQ1 outp bp vss vss npn13G2 Nx=2 $ 1.3 to 1.7 mA mean at 27 C
 XQ2 outn bn vss vss npn13G2 Nx=2
 XCCP outn bp cap_cmim w=10u l=10u $ 150 fF coupling
 XCCN outp bn cap_cmim w=10u l=10u
@@ -41,12 +42,14 @@ XCS vs vss cap_cmim w=20u l=20u $ 0.6 pF returns the tank's even harmonics
 
 * Varactor gate bias
 * The gates take a copy of the bias current through rppd and a diode, a
-* voltage that holds with temperature, not the tank's VBE. Two taps 0.2 V
+* voltage that holds with temperature, not the tank's VBE. It follows the
+* code, though, by about 15 mV a step, so the taps sit where the text below
+* puts them near code 21 and each band's curve moves with its own code. Two taps 0.2 V
 * apart bias the two halves of each varactor, so their turn-overs sit either
 * side of vctrl = 0.6 V and the gain stays near 100 MHz/V over 0.45 to 0.75 V.
 * The filter poles near 0.4 MHz keep the PMOS's supply ripple and the
 * resistors' noise off the gates.
-XMG vgh pg vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 8.3 uA, a twelfth of the diode
+XMG vgh pg vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u $ a sixteenth of the diode, 8.3 uA near code 21
 XRGA vgh vgl vss rppd w=0.5u l=46u $ 24 kohm, 0.2 V between the taps
 XRGB vgl vgd vss rppd w=0.5u l=78u $ 41 kohm puts vgl near 0.59 V and vgh near 0.79 V
 XMGD vgd vgd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u $ its falling VGS cancels the rise of the half-PTAT current in the resistors

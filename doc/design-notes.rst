@@ -684,11 +684,7 @@ The planted fault pump_mirror_half halves Icp, and only the model bench's bandwi
 
 Tank current by band
 --------------------
-These entries come from a tank current code driven by the logic from the band (``vco_code``), the coil's temperature coefficient and a collector-junction row, in the vco bench at the five corners and in scratch runs of ``vco::measure`` with the code forced. None of it is in the design: the oscillator, the coil, the logic and the benches are as before (code 16 in every band, the coil without a temperature coefficient), for the reasons in the last entry.
-
-Not taken in
-~~~~~~~~~~~~
-With the table below merged beside the pump table of the temperature hold, the model bench (``signoff sim signoff/virga.toml model --corner C --samples 0``) read a least bandwidth of 1.375 MHz at fast and 1.338 MHz at hot against 1.5 MHz, with the oscillator gain at its operating points down to 56.5 and 55.9 MHz/V (about 75 MHz/V with code 16), because codes 24 to 26 swing the low bands harder and the varactors average more of their curve. The temperature hold at typ missed three of its rows with the coil's coefficient, with either table. A code that follows the band alone cannot give the slow corner its start in bands 0 to 11 and the fast corner its junction margin in bands 3 to 12, so the change waits for an amplitude loop on the tank current (or a current slope of about twice the PTAT share with a varactor bias of its own), and the open items ``vco-code-by-band`` and ``coil-temperature`` hold it.
+These entries come from the tank current code that the logic now drives by band (``vco_code``), the coil's temperature coefficient and the collector-junction row, in the vco bench at the five corners and in scratch runs of ``vco::measure`` with the code forced.
 
 Low bands did not start at 105 C with the coil's temperature coefficient
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

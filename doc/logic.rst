@@ -53,6 +53,9 @@ Ports
    * - ``cp_code``
      - 5
      - pump current code, the ``PUMP`` register plus the offset of the band in use
+   * - ``vco_code``
+     - 5
+     - tank current code of the band in use, 6.25 uA a step at 27 C into the oscillator's 1:21 mirror
    * - ``trim``
      - 5
      - delay trim of the detector's ref input, about 1.5 ps a step
@@ -284,6 +287,46 @@ the temperature-hold bench at the five corners and repeat the search on
 their ``params.json`` and held points. A base other than 16 moves every band
 by the same number of codes.
 
+Tank current code
+-----------------
+
+The tank's parallel loss is highest in the low bands, where every band switch
+is on, and falls about 2.6 times to band 31. The coil's loss also rises with
+temperature, so the low bands need the most current to start at the slow
+corner (ss, 105 C), while the channels land there in bands 21 to 29. At the
+fast and hot corners the channels use bands 3 to 12, and at typical process
+bands 13 to 21. ``vco_code`` therefore falls
+in steps as the band rises. It is registered once on ref from the band
+register, so it follows a new band one ref cycle later, as ``cp_code`` does,
+and it reads 26 out of reset, the code of band 0. ``rtl/tank_code.sv`` holds
+the table and ``model/logic.py`` (``VCO_STEPS`` and ``vco_code()``) its
+mirror, from which every oscillator bench takes the code of the band it runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Bands
+     - ``vco_code``
+     - Bias current at 27 C
+   * - 0 to 7
+     - 26
+     - 162.5 uA
+   * - 8 to 11
+     - 24
+     - 150 uA
+   * - 12 to 15
+     - 22
+     - 137.5 uA
+   * - 16 to 31
+     - 20
+     - 125 uA
+
+Note that the varactors' gate bias is a copy of the same bias current, so
+each step of the code also moves the varactors' bias by about 15 mV, and with
+it the band's tuning curve. The vco bench measures every band at its own
+code.
+
 Trim
 ----
 
@@ -438,6 +481,10 @@ another share a cold start, and the bench makes five.
    * - cold_start_integer
      - 30.0 is flagged locked from reset, and the mean frequency over the next
        256 cycles is within 1 ppm
+   * - tank_code
+     - through the band search of that cold start, ``vco_code`` equals the
+       mirror's code for the band of the period before, and takes at least
+       two values
    * - channel_changes
      - 30.0 to 31.5 and back, twice, with the integer written first and the
        fraction first: the channel in use and the lock do not move between the

@@ -58,6 +58,12 @@ ALIGN = 3
 PUMP_RESET = 16
 PUMP_OFFSETS = (-1, -1, 0, -1)
 
+# Tank current code by band: (first band, code), the bands rising
+# The low bands have every band switch on, so the tank's loss is highest there
+# and they need the most current to start at the slow corner. The code is in
+# steps of 6.25 uA at 27 C into the oscillator's 1:21 mirror.
+VCO_STEPS = ((0, 26), (8, 24), (12, 22), (16, 20))
+
 # Search phases, those of the lock windows and those of the gain scaling
 S_IDLE, S_SETTLING, S_COUNTING, S_COMPARING, S_JUDGING = range(5)
 G_IDLE, G_SUBTRACTING, G_SIZING, G_MULTIPLYING, G_DIVIDING, G_LIMITING, G_LOADING = range(7)
@@ -72,6 +78,18 @@ def pump_code(base, band):
     """The pump code for a band: base plus the offset of the band's
     quarter (band bits 4:3), clamped to 0..31."""
     return min(max(int(base) + PUMP_OFFSETS[(int(band) >> 3) & 3], 0), 31)
+
+
+def vco_code(band):
+    """The oscillator's current code for a band (0..31), from VCO_STEPS."""
+    band = int(band)
+    if band < 0 or band > 31:
+        raise ValueError(f"band must be 0 to 31, not {band}")
+    code = VCO_STEPS[0][1]
+    for first, step_code in VCO_STEPS:
+        if band >= first:
+            code = step_code
+    return code
 
 
 class Logic:
@@ -105,6 +123,9 @@ class Logic:
 
         # pump_code
         self.cp_code = PUMP_RESET
+
+        # tank_code
+        self.vco_code = vco_code(0)
 
         # sequencer
         self.state = RESET
@@ -325,7 +346,7 @@ class Logic:
         """The plant's inputs and the flags, as the logic drives them now."""
         return {
             "band": self.band, "p": self.p, "s": self.s, "code": self.code, "trim": self.trim,
-            "cp_code": self.cp_code, "closed": bool(self.closed()), "preset": bool(self.preset()),
+            "cp_code": self.cp_code, "vco_code": self.vco_code, "closed": bool(self.closed()), "preset": bool(self.preset()),
             "dtc_en": bool(self.dtc_en()), "locked": self.locked(), "lms_fail": self.fail_snapshot,
             "status": self.status(), "state": self.state, "g": self.g,
             "fcount_gate": self.fcount_gate(), "fcount_clear": self.fcount_clear(),
@@ -364,6 +385,7 @@ class Logic:
             self.lock_edge(new)
             self.scale_edge(new)
             new["cp_code"] = pump_code(self.pump_base, self.band)
+            new["vco_code"] = vco_code(self.band)
             new["sign_meta"] = self.bbpd_pin
             new["sign"] = self.sign_meta
             new["alive_meta"] = 1 if self.quiet < 4 else 0

@@ -24,6 +24,7 @@ module pll_logic (
     output logic        preset,
     output logic        cp_en,
     output logic [4:0]  cp_code,
+    output logic [4:0]  vco_code,
     output logic [4:0]  trim,
     output logic [4:0]  p,
     output logic [1:0]  s,
@@ -120,6 +121,11 @@ module pll_logic (
     // Pump code from the base and the band in use
     pump_code pump (
         .clk(clk_ref), .rst_n(ref_rst_n), .base(pump_base), .quarter(band[4:3]), .cp_code(cp_code)
+    );
+
+    // Tank current from the band in use
+    tank_code tank (
+        .clk(clk_ref), .rst_n(ref_rst_n), .band(band), .vco_code(vco_code)
     );
 
     sequencer sequencing (

@@ -23,6 +23,7 @@ module logic_tb (
     logic        preset;
     logic        cp_en;
     logic [4:0]  cp_code;
+    logic [4:0]  vco_code;
     logic [4:0]  trim;
     logic [4:0]  p;
     logic [1:0]  s;
@@ -37,12 +38,12 @@ module logic_tb (
         .bbpd_q(bbpd_q), .fcount_count(fcount),
         .fcount_gate(fcount_gate), .fcount_clear(fcount_clear),
         .bias_en(bias_en), .vco_en(vco_en), .band(band), .preset(preset),
-        .cp_en(cp_en), .cp_code(cp_code), .trim(trim),
+        .cp_en(cp_en), .cp_code(cp_code), .vco_code(vco_code), .trim(trim),
         .p(p), .s(s), .code(code), .dtc_en(dtc_en),
         .locked(locked), .lms_fail(lms_fail)
     );
 
-    assign observed = {20'd0, dut.state, dut.sequencing.lock_lost, vco_en, bias_en,
+    assign observed = {15'd0, vco_code, dut.state, dut.sequencing.lock_lost, vco_en, bias_en,
                        lms_fail, locked, dtc_en, preset, cp_en, cp_code, trim, band,
                        code, s, p};
 

@@ -23,6 +23,7 @@ module reset_test;
     logic        preset;
     logic        cp_en;
     logic [4:0]  cp_code;
+    logic [4:0]  vco_code;
     logic [4:0]  trim;
     logic [4:0]  p;
     logic [1:0]  s;
@@ -31,22 +32,22 @@ module reset_test;
     logic        locked;
     logic        lms_fail;
 
-    logic [74:0] outputs;
+    logic [79:0] outputs;
     int          unknown;
     int          worst;
 
     pll_logic dut (.*);
 
     assign outputs = {rdata, fcount_gate, fcount_clear, bias_en, vco_en, band, preset, cp_en,
-                      cp_code, trim, p, s, code, dtc_en, locked, lms_fail};
+                      cp_code, vco_code, trim, p, s, code, dtc_en, locked, lms_fail};
 
     always #4.0 clk_ref = ~clk_ref;
     always #3.25 if (fb_running) clk_fb = ~clk_fb;
 
     // Count the output bits that are x or z
-    function automatic int count_unknown(logic [74:0] value);
+    function automatic int count_unknown(logic [79:0] value);
         int total = 0;
-        for (int i = 0; i < 75; i++)
+        for (int i = 0; i < 80; i++)
             if (value[i] !== 1'b0 && value[i] !== 1'b1)
                 total++;
         return total;

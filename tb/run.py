@@ -13,7 +13,7 @@ HERE = os.path.join(ROOT, "tb")
 SOURCES = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(HERE, "logic_tb.sv")]
 
 # Every case the bench prints; one that never prints counts as failed
-CASES = ["cold_start_integer", "channel_changes", "refused_pair", "s1_counting",
+CASES = ["cold_start_integer", "tank_code", "channel_changes", "refused_pair", "s1_counting",
          "cold_start_fractional", "trim_drift", "noise_half", "noise_budget", "offset_5mhz",
          "offset_3mhz", "reference_stop", "phase_rail", "near_integer_lms", "calibration_failure", "detector_delay",
          "model_agreement"]

@@ -11,7 +11,7 @@ from cocotb.types import Logic as LogicBit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.logic import Logic, LOCKED, STATE_NAMES  # noqa: E402
+from model.logic import Logic, LOCKED, STATE_NAMES, vco_code  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 FREF_HZ = 125e6
@@ -29,7 +29,7 @@ REFUSED_BIT = 1 << 2
 FIELDS = {"p": (0, 5), "s": (5, 2), "code": (7, 11), "band": (18, 5), "trim": (23, 5),
           "cp_code": (28, 5), "closed": (33, 1), "preset": (34, 1), "dtc_en": (35, 1),
           "locked": (36, 1), "lms_fail": (37, 1), "bias_en": (38, 1), "vco_en": (39, 1),
-          "lock_lost": (40, 1), "state": (41, 4)}
+          "lock_lost": (40, 1), "state": (41, 4), "vco_code": (45, 5)}
 PLANT_INPUTS = ("band", "p", "s", "code", "trim", "cp_code", "closed", "preset", "dtc_en")
 
 # Results shared between cases, and the log of verdicts
@@ -208,11 +208,24 @@ async def integer_session(dut):
     """Cold start on 30.0, channel changes, a refused pair, S = 1 counting."""
     bench = Bench(dut)
 
-    # Cold start on an integer channel
+    # Cold start on an integer channel, tracing the band search
+    bench.keep_trace = True
     taken = await cold_start(bench, 30, 0)
+    bench.keep_trace = False
     error = await bench.frequency_error_ppm(30.0) if taken is not None else float("nan")
     report("cold_start_integer", taken is not None and abs(error) < LOCK_ERROR_PPM,
            f"30.0 locked after {taken} cycles, band {bench.drive['band']}, error {error:.3f} ppm")
+
+    # Check that the tank code follows the band one period later
+    drives = [drive for _, drive in bench.trace]
+    bench.trace = []
+    misses = [index for index in range(1, len(drives))
+              if drives[index]["vco_code"] != vco_code(drives[index - 1]["band"])]
+    bands = sorted({drive["band"] for drive in drives})
+    codes = sorted({drive["vco_code"] for drive in drives})
+    report("tank_code", taken is not None and not misses and len(codes) >= 2,
+           f"{len(drives)} periods, bands {bands}, codes {codes}, {len(misses)} periods off the mirror's table"
+           + (f" (first at period {misses[0]})" if misses else ""))
 
     # Channel changes over the whole range, both directions, both write orders
     results = []

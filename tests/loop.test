@@ -2,7 +2,7 @@
 
 package require tcltest
 namespace import ::tcltest::*
-foreach library {spice measure logic behavioural loop} {
+foreach library {spice measure logic behavioural vco loop} {
     source [file join [file dirname [info script]] .. benches lib $library.tcl]
 }
 

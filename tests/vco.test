@@ -64,6 +64,98 @@ test band-levels-range {band 32 fails} -body {
     vco::band_levels 32
 } -returnCodes error -match glob -result {band must be an integer*}
 
+test code-levels {code 26 is 11010, MSB first} {
+    vco::code_levels 26 1
+} {4 1 3 1 2 0 1 1 0 0}
+
+test code-levels-range {a code of 32 fails} -body {
+    vco::code_levels 32
+} -returnCodes error -match glob -result {the tank current code must be*}
+
+test code-mirror {the mirror's code for each band is a whole code, falling or level with the band} {
+    set codes [lmap band {0 7 8 11 12 15 16 31} { vco::code $band }]
+    set falling 1
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] { if {$b > $a} { set falling 0 } }
+    list [llength $codes] $falling
+} {8 1}
+
+test code-garbled {a band that is not a whole number fails} -body {
+    vco::code 3.5
+} -returnCodes error -match glob -result {band must be an integer*}
+
+# Retry of stopped points
+
+proc with_sessions {replies script} {
+    rename vco::session real_session
+    set ::replies $replies
+    set ::asked {}
+    proc vco::session {pairs name temp} {
+        lappend ::asked [list $pairs $vco::step]
+        set reply [lindex $::replies 0]
+        set ::replies [lrange $::replies 1 end]
+        return $reply
+    }
+    try { uplevel 1 $script } finally {
+        rename vco::session {}
+        rename real_session vco::session
+    }
+}
+
+test retry-stopped {a stopped point is run again with the finer step and merged} {
+    with_sessions [list \
+        [dict create frequencies {16,0.35 3.9e9} failures {{24 0.35 {the transient stopped at 0.050 ns of 1.798 ns}}}] \
+        [dict create frequencies {24,0.35 4.17e9} failures {}]] {
+        set result [vco::measure {{16 0.35} {24 0.35}} deck]
+    }
+    list [dict get $result frequencies] [dict get $result failures] $::asked $vco::step
+} {{16,0.35 3.9e9 24,0.35 4.17e9} {} {{{{16 0.35} {24 0.35}} 5e-12} {{{24 0.35}} 4e-12}} 5e-12}
+
+test retry-dead {a point that did not run is not retried, and a second stop is kept} {
+    with_sessions [list \
+        [dict create frequencies {} failures {{0 0.35 {the oscillator did not run (swing 0.080 V)}} {24 0.35 {the transient stopped at 0.050 ns of 1.8 ns}}}] \
+        [dict create frequencies {} failures {{24 0.35 {the transient stopped at 0.040 ns of 1.8 ns}}}]] {
+        set result [vco::measure {{0 0.35} {24 0.35}} deck]
+    }
+    list [lmap failure [dict get $result failures] { lrange $failure 0 1 }] [llength $::asked]
+} {{{0 0.35} {24 0.35}} 2}
+
+# Collector junction over the bands in use
+
+test junction-known {the margin is the least on-voltage less the largest junction voltage} {
+    set result [vco::junction_margin [dict create 3 0.41 4 0.45 5 0.43] [dict create 3 0.80 4 0.79 5 0.78]]
+    list [dict get $result vbc_max] [dict get $result vbe_on] [format %.2f [dict get $result margin]]
+} {0.45 0.78 0.33}
+
+test junction-orders {the worst is found whatever the order of the bands} {
+    set a [vco::junction_margin [dict create 5 0.43 4 0.45 3 0.41] [dict create 5 0.78 3 0.80 4 0.79]]
+    set b [vco::junction_margin [dict create 4 0.45 3 0.41 5 0.43] [dict create 4 0.79 5 0.78 3 0.80]]
+    expr {[dict get $a margin] == [dict get $b margin] && abs([dict get $a margin] - 0.33) < 1e-9}
+} 1
+
+test junction-negative {a junction reverse-biased at its worst still counts as the largest} {
+    dict get [vco::junction_margin [dict create 3 -0.05 4 -0.02] [dict create 3 0.80 4 0.80]] vbc_max
+} -0.02
+
+test junction-missing {a band without an on-voltage fails} -body {
+    vco::junction_margin [dict create 3 0.41 4 0.45] [dict create 3 0.80]
+} -returnCodes error -match glob -result {band 4 has no on-voltage}
+
+test junction-garbled {a junction voltage that is not a number fails} -body {
+    vco::junction_margin [dict create 3 nan] [dict create 3 0.80]
+} -returnCodes error -match glob -result {*not a finite number*}
+
+test on-collect {on-voltages are read by band} {
+    vco::on_collect "x\nvco_on 22 0.804376\nvco_on 23 0.80512\n" {22 23}
+} {22 0.804376 23 0.80512}
+
+test on-collect-missing {a band whose on-voltage was not printed fails} -body {
+    vco::on_collect "vco_on 22 0.804376\n" {22 23}
+} -returnCodes error -match glob -result {no on-voltage was printed for band 23}
+
+test on-collect-garbled {an on-voltage outside 0.3 to 1.2 V fails} -body {
+    vco::on_collect "vco_on 22 5.2e-13\n" {22}
+} -returnCodes error -match glob -result {band 22 gave an on-voltage of*}
+
 # Points of a session's log
 
 set good_point "vco_point 16 0.6 6.0e-10 1.9e-09 0.30 -0.0024 0.25 0.81 0.29 2.2e-09 2.2e-09"

@@ -7,9 +7,9 @@ namespace eval loop {
     variable window 32
     variable offset 0.8e-9
     variable trim 16
-    variable code16 {1 0 0 0 0}
     variable pump_base 16
     variable cp_code 16
+    variable tank_band 16
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
     variable p_nodes {p4 p3 p2 p1 p0}
     variable s_nodes {s1 s0}
@@ -117,12 +117,14 @@ proc loop::pump_code {band} {
 # Static control sources shared by the decks
 proc loop::control_lines {} {
     variable trim
-    variable code16
     variable cp_code
+    variable tank_band
     set trim_levels [levels [lmap k {4 3 2 1 0} { expr {($trim >> $k) & 1} }]]
     set cp_levels [levels [lmap k {4 3 2 1 0} { expr {($cp_code >> $k) & 1} }]]
+    set tank_code [vco::code $tank_band]
+    set tank_levels [levels [lmap k {4 3 2 1 0} { expr {($tank_code >> $k) & 1} }]]
     set lines {}
-    foreach k {4 3 2 1 0} cp_level $cp_levels level [levels $code16] {
+    foreach k {4 3 2 1 0} cp_level $cp_levels level $tank_levels {
         lappend lines "Vcp_code$k cp_code$k 0 $cp_level" "Vvco_code$k vco_code$k 0 $level"
     }
     foreach k {4 3 2 1 0} level $trim_levels { lappend lines "Vtrim$k trim$k 0 $level" }

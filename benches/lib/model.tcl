@@ -301,13 +301,14 @@ proc model::tuning {} {
 
 # Pump
 
-# Bias block at a pump code, each bit from its own source, and its other outputs loaded
-proc model::bias_lines {code} {
+# Bias block at a pump code and the tank code of a band, each bit from its own source, and its other outputs loaded
+proc model::bias_lines {code {band 0}} {
+    set tank_code [vco::code $band]
     set lines "Vhigh high 0 {vdd}\n"
     for {set bit 4} {$bit >= 0} {incr bit -1} {
         set level [expr {($code >> $bit) & 1 ? "{vdd}" : 0}]
         append lines "Vcode$bit code${bit}_drive 0 $level\nRcode$bit code${bit}_drive cp_code$bit 1k\n"
-        append lines "Rvcode$bit [expr {$bit == 4 ? "high" : 0}] vco_code$bit 1k\n"
+        append lines "Rvcode$bit [expr {($tank_code >> $bit) & 1 ? "high" : 0}] vco_code$bit 1k\n"
     }
     append lines {Ren high en 1k
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
@@ -465,7 +466,7 @@ proc model::edges_results {} {
 proc model::filter_deck {frequency} {
     variable cp_code
     variable centre
-    set body "Vdd vdd 0 {vdd}\n[bias_lines $cp_code]\nRcp_en high cp_en 1k\nRpreset 0 preset 1k\n"
+    set body "Vdd vdd 0 {vdd}\n[bias_lines $cp_code 0]\nRcp_en high cp_en 1k\nRpreset 0 preset 1k\n"
     append body "Vac vctrl 0 dc $centre ac 1\nXlpf vctrl 0 lpf\n"
     append body "Vac_loaded loaded 0 dc $centre ac 1\nXlpf_loaded loaded 0 lpf\n"
     append body {

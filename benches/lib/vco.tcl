@@ -14,6 +14,31 @@ namespace eval vco {
     variable step 5e-12
     variable first_guess_hz 3.3e9
     variable first_swing 0.55
+    variable retry_step 4e-12
+    variable root [file normalize [file join [file dirname [info script]] .. ..]]
+}
+
+# Tank current code that the logic drives for a band, from its bit-true mirror
+proc vco::code {band} {
+    variable root
+    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
+        error "band must be an integer from 0 to 31, not '$band'"
+    }
+    set code [exec python3 -c "import sys; sys.path.insert(0, '$root'); from model.logic import vco_code; print(vco_code($band))"]
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} { error "the logic's tank current table gave '$code' for band $band" }
+    return $code
+}
+
+# Code sources as 0 or vdd, MSB first in the name order vco_code4 ... vco_code0
+proc vco::code_levels {code {high {{vdd}}}} {
+    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
+        error "the tank current code must be an integer from 0 to 31, not '$code'"
+    }
+    set levels {}
+    for {set bit 4} {$bit >= 0} {incr bit -1} {
+        lappend levels $bit [expr {($code >> $bit) & 1 ? $high : 0}]
+    }
+    return $levels
 }
 
 # Band sources as 0 or vdd, MSB first in the name order band4 ... band0
@@ -30,7 +55,9 @@ proc vco::band_levels {band {high {{vdd}}}} {
 
 # Lines of the oscillator under test with its real loads, supplies included
 # The oscillator has a supply source of its own, Vddvco, so its power can be
-# read. The band sources are Vband4 ... Vband0 and the control source Vctrl.
+# read. The band sources are Vband4 ... Vband0, the tank current code sources
+# Vvco_code4 ... Vvco_code0 (the logic's code for the band) and the control
+# source Vctrl.
 proc vco::deck_lines {band vctrl} {
     if {![string is double -strict $vctrl] || $vctrl < 0 || $vctrl > 1.3} {
         error "vctrl must be a voltage from 0 to 1.3 V, not '$vctrl'"
@@ -55,9 +82,13 @@ proc vco::deck_lines {band vctrl} {
         "Ven vco_en_drive 0 {vdd}" \
         "Ren vco_en_drive vco_en 1k" \
         "" \
-        "* bias at code 16, with the pump and DTC currents sunk at a diode's voltage" \
-        "Vcode_high code_high 0 {vdd}" \
-        "Xbias code_high 0 0 0 0 code_high 0 0 0 0 code_high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias" \
+        "* bias with the pump at code 16 and the band's tank code, the pump and DTC currents sunk at a diode's voltage" \
+        "Vcode_high code_high 0 {vdd}"
+    foreach {bit level} [code_levels [code $band]] {
+        lappend lines "Vvco_code$bit vco_code${bit}_drive 0 $level" "Rvco_code$bit vco_code${bit}_drive vco_code$bit 1k"
+    }
+    lappend lines \
+        "Xbias code_high 0 0 0 0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 code_high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias" \
         "Vsink_cp ibias_cp 0 0.6" \
         "Vsink_dtc ibias_dtc 0 0.6" \
         "Cvpre vpre 0 1p" \
@@ -88,6 +119,9 @@ proc vco::point_lines {band vctrl} {
     set lines [list "echo vco_begin $band $vctrl" "alterparam vco_cm = \$cm_next" "alterparam vco_kick = \$kick_next" reset]
     foreach {bit level} [band_levels $band [spice::vdd]] {
         lappend lines "alter vband$bit dc = $level"
+    }
+    foreach {bit level} [code_levels [code $band] [spice::vdd]] {
+        lappend lines "alter vvco_code$bit dc = $level"
     }
     lappend lines \
         "alter vctrl dc = $vctrl" \
@@ -148,6 +182,46 @@ proc vco::point_lines {band vctrl} {
 # swing and the junction voltage are read over the last two timed cycles,
 # after what is left of the kick has died away.
 proc vco::measure {pairs {name vco_points} {temp ""}} {
+    variable step
+    variable retry_step
+    set measured [session $pairs $name $temp]
+
+    # Run the stopped points once more with a finer step
+    # Where the pair is driven deep into saturation (the upper bands at the fast
+    # corner), the VBIC model can stop a point's transient in its first 50 ps,
+    # and the same point runs with a 4 ps step.
+    set stopped [lmap failure [dict get $measured failures] {
+        if {![string match "the transient stopped*" [lindex $failure 2]]} continue
+        lrange $failure 0 1
+    }]
+    if {![llength $stopped]} { return [report $measured] }
+    puts stderr "bench: [llength $stopped] point(s) stopped early, run again with a [expr {$retry_step * 1e12}] ps step: [join [lmap pair $stopped { join $pair { at } }] {, }]"
+    set coarse $step
+    set step $retry_step
+    try {
+        set again [session $stopped ${name}_retry $temp]
+    } finally {
+        set step $coarse
+    }
+    set failures [lmap failure [dict get $measured failures] {
+        if {[lrange $failure 0 1] in $stopped} continue
+        set failure
+    }]
+    lappend failures {*}[dict get $again failures]
+    return [report [dict create frequencies [dict merge [dict get $measured frequencies] [dict get $again frequencies]] failures $failures]]
+}
+
+# Print the failed points of a measured dict and pass it on
+proc vco::report {measured} {
+    foreach failure [dict get $measured failures] {
+        lassign $failure band vctrl reason
+        puts stderr "bench: band $band, vctrl $vctrl V failed: $reason"
+    }
+    return $measured
+}
+
+# One ngspice session of {band vctrl} pairs, as measure returns them
+proc vco::session {pairs name temp} {
     variable kick_ratio
     variable cycles
     variable first_guess_hz
@@ -247,10 +321,63 @@ proc vco::collect {name log pairs {session_error ""}} {
         }
         if {$errors ne ""} { append reason " ($errors)" }
         lappend failures [list {*}$pair $reason]
-        puts stderr "bench: band [lindex $pair 0], vctrl [lindex $pair 1] V failed: $reason"
     }
     if {$session_error ne "" && ![llength $failures]} { error $session_error }
     return [dict create frequencies $result failures $failures]
+}
+
+# On-voltage of the tank's own device at its DC current, for each band
+# The DC point splits the tail evenly, so the base of XQ1 sits at the VBE of
+# one device at half the band's tank current and the corner's temperature. The
+# result is a dict keyed by band, in V.
+proc vco::on_voltages {bands {name vco_on}} {
+    if {![llength $bands]} { error "no bands to measure" }
+    set body "[deck_lines [lindex $bands 0] 0.6]\n.save v(xvco.bp)\n.control\n"
+    foreach band $bands {
+        foreach {bit level} [band_levels $band [spice::vdd]] { append body "alter vband$bit dc = $level\n" }
+        foreach {bit level} [code_levels [code $band] [spice::vdd]] { append body "alter vvco_code$bit dc = $level\n" }
+        append body "op\nlet vbe_on = v(xvco.bp)\necho vco_on $band \$&vbe_on\ndestroy all\n"
+    }
+    append body ".endc\n"
+    set log [spice::run $name $body]
+    return [on_collect $log $bands]
+}
+
+# On-voltages of a log in the order of bands; a missing or garbled one fails
+proc vco::on_collect {log bands} {
+    set found [dict create]
+    foreach line [split $log \n] {
+        if {[regexp {^vco_on\s+(\S+)\s+(\S+)} $line -> band value]} { dict set found $band $value }
+    }
+    set result [dict create]
+    foreach band $bands {
+        if {![dict exists $found $band]} { error "no on-voltage was printed for band $band" }
+        set value [dict get $found $band]
+        if {![string is double -strict $value] || $value < 0.3 || $value > 1.2} {
+            error "band $band gave an on-voltage of '$value', not one from 0.3 to 1.2 V"
+        }
+        dict set result $band $value
+    }
+    return $result
+}
+
+# Collector-junction figures over the bands in use
+# junction holds each band's largest forward base-collector voltage over its
+# points and on its on-voltage, both dicts keyed by band. The result is the
+# largest junction voltage, the least on-voltage and their difference, so the
+# margin never reads better than that of the worst band.
+proc vco::junction_margin {junction on} {
+    if {![dict size $junction]} { error "no band's junction voltage to judge" }
+    set vbc_max -Inf
+    set on_min Inf
+    dict for {band vbc} $junction {
+        if {![dict exists $on $band]} { error "band $band has no on-voltage" }
+        set vbe [dict get $on $band]
+        measure::numbers "band $band's junction and on-voltages" [list $vbc $vbe] 2
+        set vbc_max [expr {max($vbc_max, $vbc)}]
+        set on_min [expr {min($on_min, $vbe)}]
+    }
+    return [dict create vbc_max $vbc_max vbe_on $on_min margin [expr {$on_min - $vbc_max}]]
 }
 
 # Check that every analysis of a log ran at the temperature asked for
