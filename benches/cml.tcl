@@ -64,10 +64,11 @@ proc cml_lines {freq mod_source} {
         "Vdd_div_ramp vdd_div 0 PWL(0 0 0.05n 0 0.25n {vdd})"
         ""
         "Vhigh high 0 {vdd}"
-        "Xbias high 0 0 0 0 high 0 0 0 0 high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias"
+        "Xbias high 0 0 0 0 high 0 0 0 0 high ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias"
         "Vsink_cp ibias_cp 0 0.6"
         "Vsink_dtc ibias_dtc 0 0.6"
         "Vsource_vco ibias_vco 0 {vdd-0.6}"
+        "Vsource_var ibias_var 0 {vdd-0.6}"
         "Cvpre vpre 0 1p"
         ""
     }

@@ -34,8 +34,9 @@ proc bias_lines {band} {
     }
     append lines {Ren high en 1k
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias
 XMvco_rx ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+XMvar_rx ibias_var ibias_var vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u
 XMdtc_rx ibias_dtc ibias_dtc 0 0 sg13_lv_nmos w=11.2u l=0.35u ng=8 ad=1.904p as=2.142p pd=16.64u ps=17.83u
 Xwire_cml ibias_cml 0 cparasitic c=20f
 

@@ -19,11 +19,12 @@ set fref 125e6
 # Time six cycles a point, which holds each frequency to about 0.4 MHz
 set vco::cycles 6
 
-# Guess the band of each channel from the extreme bands
+# Guess the band of each channel from bands 16 and 31
+# Band 16 runs at every corner, where the lowest bands can stop at the slow one.
 foreach temp $temperatures {
-    set ends [vco::frequencies [list [list 0 $centre] [list 31 $centre]] temphold_ends_$temp $temp]
+    set ends [vco::frequencies [list [list 16 $centre] [list 31 $centre]] temphold_ends_$temp $temp]
     foreach target $channels {
-        set guess($temp,$target) [temphold::guess [dict get $ends 0,$centre] [dict get $ends 31,$centre] $target]
+        set guess($temp,$target) [temphold::guess [dict get $ends 16,$centre] [dict get $ends 31,$centre] $target 16]
     }
 }
 

@@ -1,6 +1,6 @@
 * bias
 .subckt bias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1
-+ vco_code0 en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd vss
++ vco_code0 en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd vss
 
 * enable
 xen en_b en vdd vss sg13g2_inv_1
@@ -57,12 +57,11 @@ XMSC4 ibias_cp cp_code4_b cp4 vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6
 
 * PTAT gate bus for the oscillator
 * XQP repeats XQ1 at the same VBE, so its collector carries dvbe/R0, about
-* 3.4 uA at 27 C and in proportion to absolute temperature. Half of the
-* oscillator's current follows it, which raises the tank pair's gain hot,
-* where a constant current leaves too little. It does not hold the swing:
-* the current rises about 27 % from -40 to 105 C, but the coil's loss rises
-* faster, so at one code and band the swing at -40 C is about twice that at
-* 105 C (ss process).
+* 3.4 uA at 27 C and in proportion to absolute temperature, 1.62 times from
+* -40 to 105 C. The whole oscillator current follows it: the coil's loss
+* rises with temperature and the tank starts hardest at 105 C and ss, while
+* at -40 C and ff, where the coil's Q is highest, less current keeps the
+* collector junction further from its on-voltage.
 XQP cpt va vss vss npn13G2 Nx=1
 XMP1 cpt cpt vdd vdd sg13_lv_pmos w=7.5u l=2u ng=6 ad=1.425e-12 as=1.8e-12 pd=9.78e-06 ps=1.288e-05  $ 6 units, the collector about 0.5 V under vdd
 XMP2 vnp cpt vdd vdd sg13_lv_pmos w=15u l=2u ng=12 ad=2.85e-12 as=3.225e-12 pd=1.956e-05 ps=2.266e-05  $ 12 units, 6.8 uA at 27 C
@@ -70,21 +69,23 @@ XMNP vnp vnp vss vss sg13_lv_nmos w=6u l=2u ng=12 ad=1.14e-12 as=1.29e-12 pd=1.0
 XMoffp2 cpt en vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06  $ parks cpt at vdd while en is low
 
 * oscillator current DAC
-XMV0C vc0 vn vss vss sg13_lv_nmos w=2.5u l=2u ng=5 ad=4.75e-13 as=6.25e-13 pd=4.4e-06 ps=6e-06  $ 5 units on the constant bus and 5 on the PTAT one, 6.25 uA at 27 C
-XMV0P vc0 vnp vss vss sg13_lv_nmos w=2.5u l=2u ng=5 ad=4.75e-13 as=6.25e-13 pd=4.4e-06 ps=6e-06
-XMV1C vc1 vn vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.1e-12 pd=8.8e-06 ps=1.04e-05
-XMV1P vc1 vnp vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.1e-12 pd=8.8e-06 ps=1.04e-05
-XMV2C vc2 vn vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.05e-12 pd=1.76e-05 ps=1.92e-05
-XMV2P vc2 vnp vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.05e-12 pd=1.76e-05 ps=1.92e-05
-XMV3C vc3 vn vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=3.95e-12 pd=3.52e-05 ps=3.68e-05
-XMV3P vc3 vnp vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=3.95e-12 pd=3.52e-05 ps=3.68e-05
-XMV4C vc4 vn vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.75e-12 pd=7.04e-05 ps=7.2e-05
-XMV4P vc4 vnp vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.75e-12 pd=7.04e-05 ps=7.2e-05
+XMV0 vc0 vnp vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.25e-12 pd=8.8e-06 ps=1.2e-05  $ 10 units on the PTAT bus, 6.25 uA at 27 C
+XMV1 vc1 vnp vss vss sg13_lv_nmos w=10u l=2u ng=20 ad=1.9e-12 as=2.2e-12 pd=1.76e-05 ps=2.08e-05
+XMV2 vc2 vnp vss vss sg13_lv_nmos w=20u l=2u ng=40 ad=3.8e-12 as=4.1e-12 pd=3.52e-05 ps=3.84e-05
+XMV3 vc3 vnp vss vss sg13_lv_nmos w=40u l=2u ng=80 ad=7.6e-12 as=7.9e-12 pd=7.04e-05 ps=7.36e-05
+XMV4 vc4 vnp vss vss sg13_lv_nmos w=80u l=2u ng=160 ad=1.52e-11 as=1.55e-11 pd=0.0001408 ps=0.000144
 XMSV0 ibias_vco vco_code0 vc0 vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=1.7e-13 as=1.7e-13 pd=1.68e-06 ps=1.68e-06  $ switches drop under 10 mV
 XMSV1 ibias_vco vco_code1 vc1 vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=3.4e-13 as=3.4e-13 pd=2.68e-06 ps=2.68e-06
 XMSV2 ibias_vco vco_code2 vc2 vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=6.8e-13 as=6.8e-13 pd=4.68e-06 ps=4.68e-06
 XMSV3 ibias_vco vco_code3 vc3 vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36e-12 as=1.36e-12 pd=8.68e-06 ps=8.68e-06
 XMSV4 ibias_vco vco_code4 vc4 vss sg13_lv_nmos w=8u l=0.13u ng=1 ad=2.72e-12 as=2.72e-12 pd=1.668e-05 ps=1.668e-05
+
+* varactor tap current
+* The oscillator's varactor taps take ten constant units of their own, which
+* follow neither vco_code nor temperature. The taps then fall with the
+* diode's VGS as the die warms, which offsets most of the tank's own drift
+* (the coil's series loss pulls its frequency down hot).
+XMVA ibias_var vn vss vss sg13_lv_nmos w=5u l=2u ng=10 ad=9.5e-13 as=1.25e-12 pd=8.8e-06 ps=1.2e-05  $ 6.25 uA
 
 * CML tail reference
 XMCML ibias_cml vg vdd vdd sg13_lv_pmos w=97.5u l=2u ng=78 ad=1.852e-11 as=1.89e-11 pd=0.0001271 ps=0.0001302  $ 50 uA, two fingers short of 80 for its higher vds

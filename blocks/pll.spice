@@ -17,7 +17,7 @@ Xcp up upb dn dnb ibias_cp cp_en preset vpre vctrl vdd vss cp
 Xlpf vctrl vss lpf
 
 * oscillator and buffers
-Xvco vctrl band4 band3 band2 band1 band0 ibias_vco vco_en tank_p tank_n vdd vss vco
+Xvco vctrl band4 band3 band2 band1 band0 ibias_vco ibias_var vco_en tank_p tank_n vdd vss vco
 Xvcobuf tank_p tank_n ibias_cml osc_p osc_n vdd vss vcobuf
 Xoutbuf osc_p osc_n ibias_cml clk_out vdd vss outbuf
 
@@ -46,5 +46,5 @@ Xw_div div vss cparasitic c=10f
 
 * bias
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd vss bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd vss bias
 .ends

@@ -1,18 +1,18 @@
 * LC oscillator
 
-.subckt vco vctrl band4 band3 band2 band1 band0 ibias vco_en outp outn vdd vss
+.subckt vco vctrl band4 band3 band2 band1 band0 ibias ivar vco_en outp outn vdd vss
 
 * Bias mirror, 1:21
 * The bias block sinks 6.25 uA a step of vco_code at 27 C from the diode,
-* 125 to 162.5 uA over the logic's codes, half of it in proportion to absolute
-* temperature. L = 2 um keeps the source's output conductance, and with it the
+* 94 to 144 uA over the logic's codes (15 to 23), in proportion to
+* absolute temperature. L = 2 um keeps the source's output conductance, and with it the
 * supply pushing, low at the 0.30 to 0.55 V of VDS that vdd leaves above the
 * centre tap over the corners (0.30 V at the slow and cold corners).
 XMD ibias ibias vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRF ibias pg vss rppd w=0.5u l=19u $ 10 kohm
 XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 30 pF of gate, pole near 0.5 MHz
 XMEN pg vco_en vdd vdd sg13_lv_pmos w=10u l=0.13u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u $ holds pg within 20 mV of vdd against the filter resistor
-XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.6 to 3.4 mA into the centre tap at 27 C over codes 20 to 26
+XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u pd=2208u $ 2.0 to 3.0 mA into the centre tap at 27 C over codes 15 to 23
 
 * Tank
 * Each base is driven from the opposite collector through a capacitive divider
@@ -21,7 +21,7 @@ XMT ct pg vdd vdd sg13_lv_pmos w=2016u l=2u ng=504 as=383.9p ad=383.1p ps=2214u 
 * take their DC from the centre tap through resistors, so the tank's DC point
 * is one VBE above vss and the current source alone sets the current.
 Xcoil outp outn ct vss coil
-XQ1 outp bp vss vss npn13G2 Nx=2 $ 1.3 to 1.7 mA mean at 27 C
+XQ1 outp bp vss vss npn13G2 Nx=2 $ 1.0 to 1.5 mA mean at 27 C
 XQ2 outn bn vss vss npn13G2 Nx=2
 XCCP outn bp cap_cmim w=10u l=10u $ 150 fF coupling
 XCCN outp bn cap_cmim w=10u l=10u
@@ -41,18 +41,24 @@ XRS vs vss vss rppd w=0.5u l=57u $ 30 kohm, 10 uA at vs = 0.3 V
 XCS vs vss cap_cmim w=20u l=20u $ 0.6 pF returns the tank's even harmonics
 
 * Varactor gate bias
-* The gates take a copy of the bias current through rppd and a diode, a
-* voltage that holds with temperature, not the tank's VBE. It follows the
-* code, though, by about 15 mV a step, so the taps sit where the text below
-* puts them near code 21 and each band's curve moves with its own code. Two taps 0.2 V
+* The gates take a constant current of the bias block through rppd and a
+* diode. It is not a copy of the tank's, which follows vco_code and
+* temperature and would move each band's curve with its code. The taps fall
+* with the diode's VGS as the die warms, which lowers the varactors'
+* capacitance hot and offsets most of the drift that the coil's series loss
+* brings (the tank's frequency falls as that loss rises). Two taps 0.2 V
 * apart bias the two halves of each varactor, so their turn-overs sit either
 * side of vctrl = 0.6 V and the gain stays near 100 MHz/V over 0.45 to 0.75 V.
+* The taps sit 0.05 V higher than that centring asks, so the search point
+* (0.6 V) lies on the lower half of the plateau: a band chosen cold needs a
+* higher vctrl hot, where the gain falls off sooner.
 * The filter poles near 0.4 MHz keep the PMOS's supply ripple and the
 * resistors' noise off the gates.
-XMG vgh pg vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u $ a sixteenth of the diode, 8.3 uA near code 21
+XMVD ivar ivar vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u $ 6.25 uA, the density of XMD at code 16
+XMG vgh ivar vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 8.3 uA, four thirds of the diode
 XRGA vgh vgl vss rppd w=0.5u l=46u $ 24 kohm, 0.2 V between the taps
-XRGB vgl vgd vss rppd w=0.5u l=78u $ 41 kohm puts vgl near 0.59 V and vgh near 0.79 V
-XMGD vgd vgd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u $ its falling VGS cancels the rise of the half-PTAT current in the resistors
+XRGB vgl vgd vss rppd w=0.5u l=89.4u $ 47 kohm puts vgl near 0.63 V and vgh near 0.82 V at 27 C, 0.58 and 0.77 V at 105 C
+XMGD vgd vgd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u $ its VGS falls as the die warms, and the taps with it
 XCGH vgh vss cap_cmim w=63u l=63u $ 6 pF
 XCGL vgl vss cap_cmim w=63u l=63u
 XRGPH vgh gph vss rppd w=0.5u l=19u $ 10 kohm, a thirtieth of the tank's loss after the coupling ratio

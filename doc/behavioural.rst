@@ -46,7 +46,7 @@ Blocks
      - a 1 V/ns ramp from div's threshold, fb set where it passes
        delay0 + step code, cleared with div
    * - ``behavioural::bias``
-     - ``cp_code4 ... vco_code0 en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd vss``
+     - ``cp_code4 ... vco_code0 en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd vss``
      - vpre 0.6
      - the plan's currents from the codes, one unit NMOS for ibias_cml
 

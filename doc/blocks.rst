@@ -43,8 +43,13 @@ Bias currents
      - a diode-connected ``sg13_lv_nmos`` in ``cp``
    * - ``ibias_vco``
      - bias sinks it from the oscillator
-     - 100 uA, 6.25 uA a code step; the oscillator mirrors it 1:32 (3.2 mA)
+     - 100 uA, 6.25 uA a code step at 27 C, in proportion to absolute
+       temperature; the oscillator mirrors it 1:21 (2.1 mA)
      - a diode-connected ``sg13_lv_pmos`` in ``vco``, RC-filtered to its source
+   * - ``ibias_var``
+     - bias sinks it from the oscillator
+     - 6.25 uA, fixed; the oscillator mirrors it 4:3 into its varactor taps
+     - a diode-connected ``sg13_lv_pmos`` in ``vco``
    * - ``ibias_cml``
      - a gate voltage, shared by ``vcobuf``, ``presc`` and ``outbuf``
      - set by a diode-connected unit ``sg13_lv_nmos w=2u l=0.5u ng=1`` that
@@ -98,7 +103,7 @@ Ports
    * - lpf
      - ``vctrl vss``
    * - vco
-     - ``vctrl band4 band3 band2 band1 band0 ibias vco_en outp outn vdd vss``
+     - ``vctrl band4 band3 band2 band1 band0 ibias ivar vco_en outp outn vdd vss``
    * - coil
      - ``a b ct vss``
    * - vcobuf
@@ -117,4 +122,4 @@ Ports
      - ``inp inn ibias clk_out vdd vss``
    * - bias
      - ``cp_code4 ... cp_code0 vco_code4 ... vco_code0 en ibias_cp ibias_vco
-       ibias_cml ibias_dtc vpre vdd vss``
+       ibias_var ibias_cml ibias_dtc vpre vdd vss``

@@ -682,42 +682,6 @@ Pump fault caught only by the model bench
 The planted fault pump_mirror_half halves Icp, and only the model bench's bandwidth_low row caught it, at about 500 CPU seconds a corner. The pump bench now prints the least and greatest of its up and down currents at code 16 at vctrl 0.35, 0.6 and 0.85 V (icp_min_ua, icp_max_ua), and the rows pump_current_low and pump_current_high hold them within 200 to 300 uA. With the filter, gains and per-band codes that the model bench measures at typ, the least bandwidth reaches 1.5 MHz with 201 uA at code 16 and the greatest reaches 3.0 MHz with 298 uA (the pump and its step scaled together). The same bounds at the other corners are 201 and 324 uA at slow, 189 and 297 uA at fast, 142 and 216 uA at cold and 237 and 415 uA at hot. The widest of these (142 to 415 uA) was not used, because the faulted pump at fast reads 135.5 uA at 0.35 V and 152 uA at 0.6 V, so it would be caught by 5 % at one point only. The fault now names pump_current_low.
 
 
-Tank current by band
---------------------
-These entries come from the tank current code that the logic now drives by band (``vco_code``), the coil's temperature coefficient and the collector-junction row, in the vco bench at the five corners and in scratch runs of ``vco::measure`` with the code forced.
-
-Low bands did not start at 105 C with the coil's temperature coefficient
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The coil's series resistances now rise 3800 ppm/K (TopMetal2), so Q falls from 11 at 27 C to about 8.5 at 105 C. At the slow corner with code 16, every point of bands 0 to 20 died (swing 0.07 to 0.10 V), and at code 22 bands 1 to 6 still died. Code 26 starts bands 0 to 11 with at least 0.155 V of swing, code 24 bands 8 to 11 and code 22 bands 12 to 15. The table therefore gives 26 to bands 0 to 7, 24 to 8 to 11, 22 to 12 to 15 and 20 above. Seen in scratch runs at slow with codes 16, 20, 22, 24, 26 and 31 (build/hand/explore2-slow, explore3-slow).
-
-Collector junction at the fast corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-At -40 C the coil's Q is about 14.8, so the fast corner swings the pair hardest. With code 16 the junction reached 0.51 to 0.61 V forward in bands 0 to 12 against a VBE of 0.894 V, where it was 0.34 to 0.42 V without the coefficient. The channels use bands 3 to 12 there, and the table gives them codes 22 to 26 for the start at slow, so the junction reaches 0.754 V and its margin is 0.150 V against 0.3 V. No table by band alone meets both ends: the slow corner needs about code 25 in bands 0 to 11 to start, and the fast corner needs at most about code 15 in bands 3 to 12 for the margin, a ratio of about 1.6 that only the current's temperature slope can give. A trial in a scratch copy of the bias block put the whole oscillator DAC on a bus of 1.5 times the PTAT share less half the constant one, which raised the current 1.73 times from -40 to 105 C at typical process (1.27 times before). Even that slope leaves no common code: the slow corner still needed code 20 or more in bands 0 to 11 (code 18, 3.08 mA, left bands 2 and 4 dead), while the fast corner's margin over bands 3 to 12 was 0.34 V at code 16 and 0.27 V at code 18. The varactors' gate taps, which copy the same current, also moved 80 mV (vgl) and 175 mV (vgh) over temperature at code 20, which the temperature hold cannot take, so the trial was not kept. Seen in the vco bench, fast (vbc_margin_v 0.150 V), a scratch op sweep at typ and scratch runs at fast and slow on the trial bias (build/hand/sp-fast, sp-slow). The row stays open. It needs an amplitude loop on the tank current, or a slope of about twice the PTAT share less the constant one with a varactor bias that does not copy it (a bias input of its own).
-
-Upper bands stopped the transient at the fast corner
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With codes 18 and 20, single points of bands 24 to 28 at 0.35 V stopped in their first 50 ps ("Timestep too small" at the tank's npn13G2), where the pair swings about 1 V differential and its junction is 0.8 V forward. The same points run with a 4 ps step instead of 5 ps. The bench now runs a stopped point once more with a 4 ps step and names it, and a second stop is kept as a failure. Seen in the vco bench, fast (bands 25 and 27 at 0.35 V) and a scratch run at fast with a 4 ps step (build/hand/explore5-fast).
-
-Varactor taps followed the code
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The varactors' gate bias copies the tank's bias current, so it moves with the code: at typical process vgl read 0.597 V at code 16, 0.71 V at code 22 and 0.745 V at code 26. With the table's codes 20 to 26 the gain over the bands in use fell to 35 to 93 MHz/V at typ and the least overlap to 4.6 to 10.1 MHz over the five corners, against 60 to 101 MHz/V and 16.7 MHz at typ in the datasheet's run. XMG was cut from a twelfth to a sixteenth of the diode, so vgl sits at 0.594 V near code 21 (0.577 V at code 20, 0.672 V at code 26), and the bench then read 56 to 98 MHz/V and 10.9 MHz of overlap at typ. Seen in the vco bench at the five corners with XMG at 8 um and at 6 um, and scratch op sweeps at typ.
-
-Off current read against the bias at code 16
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The start-up run checks that vco_en low stops the tank current, against a fixed 150 uA that assumed the bias's 100 uA at code 16. At code 26 the diode alone carries 164 uA at the slow corner, so the check failed though the tank was off. The limit is now twice the code's nominal current. Seen in the vco bench, slow.
-
-Loop bandwidth at typ after the table
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The model bench at typ, with each band at its code, met every row, but the least bandwidth fell to 1.59 MHz against 1.5 MHz (1.72 MHz in the datasheet's run), because the gain at the channels' operating points fell to 77 to 102.5 MHz/V (83.7 to 106 MHz/V before). The per-band pump table was not re-derived. Seen in ``signoff sim signoff/virga.toml model --corner typ --samples 0`` (341 s of CPU); the other corners were not run.
-
-Temperature hold at typ with the coil's coefficient
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The temperature-hold bench at typ read a drift of 14.2 MHz (6.3 MHz in the datasheet's run), vctrl from 0.325 to 0.851 V and a least bandwidth of 1.36 MHz, so three of its four rows were missed. The same bench on the same commit with the coil's coefficient taken out read 5.7 MHz, vctrl from 0.459 to 0.731 V and 1.40 MHz. The coil's coefficient therefore adds about 8.5 MHz of drift, since the swing at -40 C is about twice that at 105 C and the tank's frequency moves with its swing. The lower bandwidth (1.40 against 1.51 MHz) comes from the lower gain at the operating points with the new codes. Neither is mended. Seen in ``signoff sim signoff/virga.toml temphold --corner typ --samples 0`` (201 s of CPU) and the same in a scratch worktree without ``tc1`` on the coil; the other corners were not run.
-
-Oscillator at the five corners
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the table above, XMG at a sixteenth of the diode and the coil's coefficient, every row of the vco and vcobuf benches is met at the five corners except the collector junction at fast. The supply spur's stretch row (-50 dBc) is missed at hot. Seen in ``signoff sim signoff/virga.toml vco --corner CORNER --samples 0`` and the same for vcobuf, schematic.
-
 .. list-table::
    :header-rows: 1
 
@@ -756,6 +720,81 @@ Model bandwidth over 3 MHz at the cold corner
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The model bench at cold stops at the DTC deck ("Transient op failed, timestep too small", the open item crossing-dtc-slow-cold), so it was run in a scratch clone with a 1 Tohm rshunt on the DTC's delay and noise decks. There the oscillator gain reaches 131 and 138 MHz/V in bands 22 and 26, against 86 and 91 MHz/V at slow in the same bands, and the greatest bandwidth was 3.405 MHz with either table (bandwidth_high). The table by quarter is now -1, -1, 0, -1 (codes 15, 15, 16, 15), chosen by trying every offset from -6 to +4 for each quarter against the model's channels at the five corners and the temperature hold's points. A table by eighths gives no more margin, because band 12 sets both ends of bands 8 to 15 (typ at 105 C and fast at -40 C) and band 22 both ends of bands 16 to 23 (slow and cold). The model's figures below are recomputed with python3 -m model.run on the model bench's own params.json under the final table, and the temperature-hold bench was rerun at the five corners with it. At cold that run also gives lock_error_ppm 0.999 (0.969 with the first table) and supply_spur_all_dbc -36.3 dBc (-35.0 dBc). At hot the jitter rows (2.82 ps) and lock_error_ppm (2.12 ppm, 1.60 with the first table) miss with either table.
 
+
+Tank current by band
+--------------------
+The logic drives the tank current code from the band (``vco_code``, ``rtl/tank_code.sv``), the coil's series resistances carry TopMetal2's temperature coefficient, and the vco bench judges the collector junction over the bands in use (``collector_junction_margin``). These entries come from the vco, temphold and model benches (``signoff sim signoff/virga.toml BENCH --corner C --samples 0``, schematic) and from scratch runs of ``vco::measure`` with the code forced (build/explore).
+
+First table, not kept
+~~~~~~~~~~~~~~~~~~~~~
+The first table gave the low bands the most current (26 in bands 0 to 7 down to 20 from band 16), so that the slow corner's low bands start. The fast corner's junction then reached 0.754 V forward against a VBE of 0.894 V (margin 0.150 V), the oscillator gain at fast and hot fell by a fifth (least bandwidth 1.38 and 1.34 MHz), and it was taken out again. Its runs are described in the entries below that name codes 20 to 26.
+
+Swing by corner at one code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At one code the tank's swing varies about fourfold over the corners. At code 16 band 20 swings 0.43 V differential at cold and under 0.1 V at slow (the tank does not run there), and bands 0 to 12 at fast swing 0.60 to 0.70 V with the junction at 0.53 to 0.60 V forward. The corners that swing least (slow and cold, wcs capacitors) use bands 19 to 29, those that swing most (fast and hot, bcs) bands 1 to 12, and typical process bands 11 to 21, so the band stands in for the corner. Seen in scratch runs at the five corners with codes 13 to 31 forced over every band at 0.6 V and over five control points (build/explore).
+
+Table by band
+~~~~~~~~~~~~~
+The table gives code 15 to bands 0 to 12, 17 to band 13, band + 5 to bands 14 to 16, 22 to bands 17 to 24 and 21 above. Code 15 leaves the fast corner's junction 0.365 V short of its on-voltage over bands 2 to 12 (code 16 had left 0.29 V in band 12 with the tank current half PTAT), and code 22 gives the slow corner at least 0.349 V of differential swing over bands 21 to 29. Bands 25 and up take 21 because the cold corner's band 28 came within 0.299 V at code 22. At the slow corner bands 0 to 13 do not run at their code; the band search never tries them there, because band 16, its first trial, counts too low, and the vco bench sets such bands aside only where they lie below band 16 and below every band in use (``vco::below_reach``). The band register now resets to band 16, so the tank starts where it runs at every corner, and the start-up run kicks band 16. The margins over the bands in use read 0.332, 0.471, 0.365, 0.361 and 0.436 V at typ, slow, fast, cold and hot against 0.3 V, and 0.446 and 0.427 V at the crossings slow_bcs and fast_wcs (vco bench, signoff sim). At slow_bcs the junction still reaches 0.439 V forward against the plan's 0.4 V at 1.14 V cold (open item ``crossing-vco-junction-cold``).
+
+Varactor taps followed the code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The varactors' gate taps copied the tank's bias current, so with codes 15 to 23 each band's curve moved with its code, and the least gain between control points fell to 15 MHz/V at typ and 14 MHz/V at hot (band 12 flat above 0.725 V). The taps now take a current of their own from the bias block (``ibias_var``, ten units), and the gain over the bands in use reads 55 to 97 MHz/V at the five corners. Seen in the vco bench at typ and hot before and after.
+
+Upper bands stopped the transient at the fast corner
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With code 23, band 21 at 0.35 V stopped in its first 50 ps at fast ("Timestep too small" at the tank's npn13G2) with a 5 ps and with a 4 ps step. The bench now runs a stopped point at 4 ps and then at 2.5 ps, and a third stop is a failure.
+
+Temperature hold with the coil's coefficient
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The coil's series loss pulls the tank's frequency down as it rises, so with the coefficient the held frequency drifted 16.9 MHz at typ and vctrl reached 0.337 and 0.873 V (rows 0.35 and 0.85 V). The attempts, each in the temperature-hold bench at typ and slow and the model bench at slow:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Drift at typ, slow (MHz)
+     - vctrl at typ, slow (V)
+     - Least bandwidth, hold and model at slow (MHz)
+   * - taps on a half-PTAT current, tank current half PTAT
+     - 16.9, not run
+     - 0.337 to 0.873, not run
+     - 1.528 (typ), not run
+   * - tank current wholly PTAT
+     - 15.4, not run
+     - 0.341 to 0.858, not run
+     - 1.544 (typ), not run
+   * - taps on a constant current
+     - 5.8, 7.6
+     - 0.443 to 0.757, 0.474 to 0.897
+     - 1.009, 1.057
+   * - as above, taps 0.35 V apart
+     - 8.6, 10.0
+     - 0.381 to 0.838, 0.428 to 0.939
+     - 1.192, not run
+   * - taps on 30 % PTAT current
+     - 11.6, 12.3
+     - 0.428 to 0.822, 0.457 to 0.922
+     - 1.262, 1.632
+   * - constant current, taps 0.05 V higher (kept)
+     - 3.6, 5.6
+     - 0.506 to 0.733, 0.525 to 0.591
+     - 1.662, 1.688
+
+A constant tap current lets the taps fall with the diode's VGS as the die warms (vgl 0.669, 0.628 and 0.576 V at -40, 27 and 105 C, typ), which offsets most of the drift, but at 105 C it also moves each curve's flat top below the window, so a band chosen cold and held hot needed 0.897 V at 42.6 MHz/V. Raising both taps by 0.05 V puts the search point (0.6 V) on the lower half of the plateau, where the hold then has gain to spare both ways. The same bias point also drifts less (3.6 against 5.8 MHz at typ), since the varactors' capacitance moves less with temperature there. The tank current is wholly PTAT, 1.62 times from -40 to 105 C, which gives the slow corner its start with one code less.
+
+Gain read across a seam of the curve
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The temperature-hold bench read 276.6 MHz/V, and so a bandwidth of 6.17 MHz, for band 21 held at 0.537 V at slow. The held point lay on the seam midway between two control points, where the piecewise curve's two parabolas meet with a step in slope, and the gain was a difference across that seam. ``temphold::gain`` now takes the slope on the one piece that serves the point (84 MHz/V there), and a test on that measured curve guards it.
+
+
+Supply pushing at slow with more tank current
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The oscillator's supply pushing with its loads rose from 5.2 to 8.1 MHz/V at slow, so the supply spur reads -47.9 dBc there against the stretch row's -50 dBc (the binding row's -40 dBc is met). At 105 C the channel's band 25 now takes code 21, wholly PTAT, about 1.5 times the current of code 16 with the half-PTAT bus, and the tank source's output conductance grows with it at the 0.31 V of VDS that 1.14 V leaves. A longer, wider copy for the varactor taps (XMVD and XMG at 4 um) read 7.98 MHz/V, so the taps are not the path. Seen in the vcobuf bench at slow (signoff sim) and the same in a scratch copy with the longer tap mirror. The stretch row is listed in ``signoff/pending``.
+
+Log line split by a stderr note
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The vco bench failed at fast with "vco_on ran at -4 C, not at the corner's -40 C": ngspice's stdout was fully buffered into the log while its stderr was not, and "Note: Starting dynamic gmin stepping" landed inside the line "Doing analysis at TEMP = -40.000000". ngspice now runs under ``stdbuf -oL``, so every line reaches the log whole and the temperature check stays strict.
 
 DTC at the cold and hot corners
 -------------------------------

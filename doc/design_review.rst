@@ -508,8 +508,8 @@ logic's.
    * - G5
      - The tank current has no amplitude control and nothing in the RTL drives ``vco_code``; at ff, 1.14 V, 105 C the collector junction reads 0.567 V forward.
      - high
-     - Open (``vco-code-by-band``). A code by band was built and taken out: the slow corner needs code 25 to start the low bands once the coil has its temperature coefficient, while the fast corner needs at most 15 in bands 3 to 12 for the junction's margin, and the higher codes cut the oscillator gain at fast and hot by a fifth (least bandwidth 1.38 and 1.34 MHz). An amplitude loop on the tank current is the route.
-     - Design notes, Tank current by band; bench ``vco`` at cold and hot (range and overlap met). The comments that no longer matched (the tank mirror's junction claim and VDS range, the PTAT share, the bias block's start-up, outbuf's output device) now give the simulated figures.
+     - Mended: the logic drives ``vco_code`` by band (15 in bands 0 to 12, rising to 22 in bands 17 to 24, 21 above), since the corners that swing most use the low bands; the tank current is wholly PTAT, the varactor taps have a constant current of their own (``ibias_var``) and sit 0.05 V higher, and the coil carries TopMetal2's coefficient. The junction row (VBE(T) - 0.3 V over the bands in use) reads 0.332, 0.471, 0.361 and 0.436 V at typ, slow, cold and hot in the vco bench; the temperature hold meets its rows at typ and slow with the coefficient. A first table that gave the low bands the most current was taken out (fast margin 0.150 V).
+     - Row ``collector_junction_margin`` (bench ``vco``, five corners); cocotb case ``tank_code``; tests/model/test_tank_code.py; design notes, Tank current by band.
    * - G6
      - The cml and divider benches drove vcobuf with 0.35 to 0.4 V a side from ideal sines.
      - medium

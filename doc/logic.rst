@@ -290,16 +290,24 @@ by the same number of codes.
 Tank current code
 -----------------
 
-The tank's parallel loss is highest in the low bands, where every band switch
-is on, and falls about 2.6 times to band 31. The coil's loss also rises with
-temperature, so the low bands need the most current to start at the slow
-corner (ss, 105 C), while the channels land there in bands 21 to 29. At the
-fast and hot corners the channels use bands 3 to 12, and at typical process
-bands 13 to 21. ``vco_code`` therefore falls
-in steps as the band rises. It is registered once on ref from the band
-register, so it follows a new band one ref cycle later, as ``cp_code`` does,
-and it reads 26 out of reset, the code of band 0. ``rtl/tank_code.sv`` holds
-the table and ``model/logic.py`` (``VCO_STEPS`` and ``vco_code()``) its
+The tank's swing at one current varies about fourfold over the corners: the
+coil's loss rises with temperature, the band switches lose more at slow
+process, and the parallel loss falls about 2.6 times from band 0 to band 31.
+The capacitors move with the same corners, so the band that a channel lands in
+tells the corner apart. At the fast and hot corners the channels use bands 1
+to 12, at typical process bands 11 to 21, and at the slow and cold corners
+bands 19 to 29. ``vco_code`` therefore takes the least current in the low
+bands, which keeps the collector junction 0.3 V short of its on-voltage at
+the fast corner (-40 C, where the coil's Q is highest), and the most in bands
+17 to 24, where the slow corner (105 C) needs it to start. Bands 13 to 17
+rise by one or two codes a band, so the last trials of the band search, which
+lie next to each other, change the tank current little.
+
+The code is registered once on ref from the band register, so it follows a
+new band one ref cycle later, as ``cp_code`` does. The band register resets
+to band 16, the search's first trial, so the tank starts in a band that runs
+at every corner, and ``vco_code`` reads 21 out of reset. ``rtl/tank_code.sv``
+holds the table and ``model/logic.py`` (``VCO_STEPS`` and ``vco_code()``) its
 mirror, from which every oscillator bench takes the code of the band it runs.
 
 .. list-table::
@@ -309,23 +317,36 @@ mirror, from which every oscillator bench takes the code of the band it runs.
    * - Bands
      - ``vco_code``
      - Bias current at 27 C
-   * - 0 to 7
-     - 26
-     - 162.5 uA
-   * - 8 to 11
-     - 24
-     - 150 uA
-   * - 12 to 15
+   * - 0 to 12
+     - 15
+     - 93.75 uA
+   * - 13
+     - 17
+     - 106.25 uA
+   * - 14 to 16
+     - band + 5
+     - 118.75 to 131.25 uA
+   * - 17 to 24
      - 22
      - 137.5 uA
-   * - 16 to 31
-     - 20
-     - 125 uA
+   * - 25 to 31
+     - 21
+     - 131.25 uA
 
-Note that the varactors' gate bias is a copy of the same bias current, so
-each step of the code also moves the varactors' bias by about 15 mV, and with
-it the band's tuning curve. The vco bench measures every band at its own
+At the slow corner bands 0 to 12 do not run at code 15. The search never
+tries them there: band 16, its first trial, counts too low, and every later
+trial lies above it. The varactors' gate bias has its own current from the
+bias block (``ibias_var``), so a band's tuning curve does not move with its
 code.
+
+The tank current settles through the oscillator's bias filter (about 0.3 us)
+after each change of code, while a trial of the search waits eight ref
+cycles before it counts. A step of one code moves the frequency by about
+2 MHz at typical process, and most of that offset decays within the 2 us
+count of a fine trial, so such a trial is estimated to count about 0.3 MHz off
+for each code of change, against band steps near 20 MHz. This is an estimate
+from the filter's time constant, not a simulation: the model's plant takes a
+new code at once, and no transistor run covers a whole search.
 
 Trim
 ----

@@ -59,10 +59,14 @@ PUMP_RESET = 16
 PUMP_OFFSETS = (-1, -1, 0, -1)
 
 # Tank current code by band: (first band, code), the bands rising
-# The low bands have every band switch on, so the tank's loss is highest there
-# and they need the most current to start at the slow corner. The code is in
-# steps of 6.25 uA at 27 C into the oscillator's 1:21 mirror.
-VCO_STEPS = ((0, 26), (8, 24), (12, 22), (16, 20))
+# The channels land in bands 1 to 12 at the fast and hot corners, 11 to 21 at
+# typical process and 19 to 29 at the slow and cold corners, so the band
+# stands in for the corner: the low bands take the least current, for the
+# collector junction at -40 C and ff, and bands 17 to 24 the most, for the
+# start at 105 C and ss. Bands 13 to 17 rise by one or two codes a band, so
+# the last steps of the search change the current little. The code is in steps
+# of 6.25 uA at 27 C into the oscillator's 1:21 mirror.
+VCO_STEPS = ((0, 15), (13, 17), (14, 19), (15, 20), (16, 21), (17, 22), (25, 21))
 
 # Search phases, those of the lock windows and those of the gain scaling
 S_IDLE, S_SETTLING, S_COUNTING, S_COMPARING, S_JUDGING = range(5)
@@ -150,7 +154,7 @@ class Logic:
         self.s_phase = S_IDLE
         self.s_timer = 0
         self.s_step = 0
-        self.band = 0
+        self.band = 16
         self.s_result = 0
         self.s_gate = 0
         self.s_clear = 0

@@ -53,7 +53,7 @@ module band_search (
             phase       <= IDLE;
             timer       <= '0;
             step        <= '0;
-            band        <= '0;
+            band        <= 5'b10000;    // the first trial, where the tank runs at every corner
             result      <= '0;
             gate        <= 1'b0;
             clear       <= 1'b0;

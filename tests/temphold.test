@@ -87,6 +87,13 @@ test solve-measured {a measured curve that steepens fourfold gives a vctrl betwe
     list [expr {[dict get $found vctrl] > 0.725 && [dict get $found vctrl] < 0.85}] [near [temphold::frequency $curve [dict get $found vctrl]] 3937.5e6 1e3]
 } {1 1}
 
+test gain-at-seam {the slope midway between two points lies between the chords either side} {
+    # The measured curve of band 21 at 105 C (slow): pieces meet at 0.5375 V
+    set curve {{0.35 3.73590e9} {0.475 3.74490e9} {0.60 3.75540e9} {0.725 3.76425e9} {0.85 3.76980e9}}
+    set slope [temphold::gain $curve 0.5375]
+    list [expr {$slope > 70e6 && $slope < 84e6 + 1e6}] [expr {$slope < 100e6}]
+} {1 1}
+
 test solve-falling {a falling curve fails} -body {
     temphold::solve {{0.35 3.9e9} {0.6 3.8e9} {0.85 3.7e9}} 3.8e9
 } -returnCodes error -match glob -result {the curve does not rise*}

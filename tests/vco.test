@@ -72,12 +72,13 @@ test code-levels-range {a code of 32 fails} -body {
     vco::code_levels 32
 } -returnCodes error -match glob -result {the tank current code must be*}
 
-test code-mirror {the mirror's code for each band is a whole code, falling or level with the band} {
-    set codes [lmap band {0 7 8 11 12 15 16 31} { vco::code $band }]
-    set falling 1
-    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] { if {$b > $a} { set falling 0 } }
-    list [llength $codes] $falling
-} {8 1}
+test code-mirror {the mirror's code for each band is a whole code, neighbours at most two codes apart} {
+    set codes {}
+    for {set band 0} {$band < 32} {incr band} { lappend codes [vco::code $band] }
+    set close 1
+    foreach a [lrange $codes 0 end-1] b [lrange $codes 1 end] { if {abs($b - $a) > 2} { set close 0 } }
+    list [llength $codes] $close [expr {[tcl::mathfunc::min {*}$codes] >= 0 && [tcl::mathfunc::max {*}$codes] <= 31}]
+} {32 1 1}
 
 test code-garbled {a band that is not a whole number fails} -body {
     vco::code 3.5
@@ -110,14 +111,41 @@ test retry-stopped {a stopped point is run again with the finer step and merged}
     list [dict get $result frequencies] [dict get $result failures] $::asked $vco::step
 } {{16,0.35 3.9e9 24,0.35 4.17e9} {} {{{{16 0.35} {24 0.35}} 5e-12} {{{24 0.35}} 4e-12}} 5e-12}
 
-test retry-dead {a point that did not run is not retried, and a second stop is kept} {
+test retry-dead {a point that did not run is not retried, and a third stop is kept} {
     with_sessions [list \
         [dict create frequencies {} failures {{0 0.35 {the oscillator did not run (swing 0.080 V)}} {24 0.35 {the transient stopped at 0.050 ns of 1.8 ns}}}] \
-        [dict create frequencies {} failures {{24 0.35 {the transient stopped at 0.040 ns of 1.8 ns}}}]] {
+        [dict create frequencies {} failures {{24 0.35 {the transient stopped at 0.040 ns of 1.8 ns}}}] \
+        [dict create frequencies {} failures {{24 0.35 {the transient stopped at 0.030 ns of 1.8 ns}}}]] {
         set result [vco::measure {{0 0.35} {24 0.35}} deck]
     }
-    list [lmap failure [dict get $result failures] { lrange $failure 0 1 }] [llength $::asked]
-} {{{0 0.35} {24 0.35}} 2}
+    list [lmap failure [dict get $result failures] { lrange $failure 0 1 }] [lmap ask $::asked { lindex $ask 1 }]
+} {{{0 0.35} {24 0.35}} {5e-12 4e-12 2.5e-12}}
+
+# Bands below the search's reach
+
+test reach-slow {low bands that stop under band 16 and under the bands in use are set aside} {
+    set failures [lmap band {0 5 13} { list $band 0.35 "the oscillator did not run (swing 0.06 V)" }]
+    lassign [vco::below_reach $failures {21 22 23}] first kept
+    list $first $kept
+} {14 {}}
+
+test reach-band-16 {a stopped band at 16 or above is kept as a failure} {
+    set failures [list [list 3 0.35 "the oscillator did not run (swing 0.06 V)"] [list 17 0.85 "the oscillator did not run (swing 0.07 V)"]]
+    lassign [vco::below_reach $failures {21 22}] first kept
+    list $first [llength $kept]
+} {0 2}
+
+test reach-in-use {a stopped band above the lowest band in use is kept} {
+    set failures [list [list 12 0.35 "the oscillator did not run (swing 0.06 V)"]]
+    lassign [vco::below_reach $failures {10 11 12}] first kept
+    list $first [llength $kept]
+} {0 1}
+
+test reach-stop-kept {a transient that stopped is never set aside} {
+    set failures [list [list 2 0.35 "the oscillator did not run (swing 0.06 V)"] [list 24 0.35 "the transient stopped at 0.050 ns of 1.8 ns"]]
+    lassign [vco::below_reach $failures {21}] first kept
+    list $first $kept
+} {3 {{24 0.35 {the transient stopped at 0.050 ns of 1.8 ns}}}}
 
 # Collector junction over the bands in use
 

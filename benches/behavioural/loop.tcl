@@ -70,13 +70,14 @@ Rvco_code2 vco_code2 0 1k
 Rvco_code1 vco_code1 0 1k
 Rvco_code0 vco_code0 0 1k
 Rvco_bias vdd ibias_vco 4k
+Rvar_bias vdd ibias_var 100k
 
 * Loop
 Xrefbuf ref_in ref vdd 0 refbuf_behav
 Xpfd ref fb up upb dn dnb vdd 0 pfd_behav
 Xcp up upb dn dnb ibias_cp cp_en preset vpre vctrl vdd 0 cp_behav
 Xlpf vctrl 0 lpf_behav
-Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias_behav
+Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias_behav
 [behavioural::oscillator_divider_lines vctrl $p_nodes $s_nodes div $tuning $initial_phase -delay $divider_delay -cells $cells]
 Xdtc div [join $code_nodes] ibias_dtc fb vdd 0 dtc_behav
 [logic::modulator_lines fb $p_nodes $s_nodes $code_nodes $integer $frac $g $dtc_en -delay $logic_delay -cells $cells]

@@ -156,9 +156,10 @@ proc behavioural::bias {{name bias_behav} {vpre 0.6}} {
     }
     set enable [level en]
     set headroom [step {V(vdd,vss)-0.1-V(ibias_cp,vss)} 0.02]
-    set lines [list ".subckt $name cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd vss" \
+    set lines [list ".subckt $name cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd vss" \
         "Bcp vdd ibias_cp I=1.875e-6*([join $cp_code +])*$enable*$headroom" \
         "Bvco ibias_vco vss I=6.25e-6*([join $vco_code +])*$enable*[step {V(ibias_vco,vss)-0.1} 0.02]" \
+        "Bvar ibias_var vss I=6.25e-6*$enable*[step {V(ibias_var,vss)-0.1} 0.02]" \
         "Bcml vdd ibias_cml I=50e-6*$enable" \
         "Xcml ibias_cml ibias_cml vss vss sg13_lv_nmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u" \
         "Bdtc vdd ibias_dtc I=160e-6*$enable*[step {V(vdd,vss)-0.1-V(ibias_dtc,vss)} 0.02]" \

@@ -93,8 +93,8 @@ proc divider::least_point {points} {
 proc divider::cml_bias {} {
     set vdd [spice::vdd]
     set body "Vdd vdd 0 {vdd}\nVhigh high 0 {vdd}\n"
-    append body "Xbias high 0 0 0 0 high 0 0 0 0 high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias\n"
-    append body "Vsink_cp ibias_cp 0 0.6\nVsink_dtc ibias_dtc 0 0.6\nVsource_vco ibias_vco 0 [expr {$vdd - 0.6}]\nCvpre vpre 0 1p\n"
+    append body "Xbias high 0 0 0 0 high 0 0 0 0 high ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias\n"
+    append body "Vsink_cp ibias_cp 0 0.6\nVsink_dtc ibias_dtc 0 0.6\nVsource_vco ibias_vco 0 [expr {$vdd - 0.6}]\nVsource_var ibias_var 0 [expr {$vdd - 0.6}]\nCvpre vpre 0 1p\n"
     append body "Xunits ibias_cml 0 cparasitic c=20f\n"
     append body ".op\n.control\nrun\nlet vcml = v(ibias_cml)\nprint vcml\n.endc\n"
     set log [spice::run bias_op $body]

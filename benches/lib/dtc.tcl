@@ -42,7 +42,7 @@ proc dtc::body {codes supply {detectors 1}} {
 
     set body "Vdd vdd 0 $supply\n"
     append body "* bias at its default codes, enabled\n"
-    append body "Xbias vdd 0 0 0 0 vdd 0 0 0 0 vdd nc_cp nc_vco nc_cml ibias_dtc nc_pre vdd 0 bias\n"
+    append body "Xbias vdd 0 0 0 0 vdd 0 0 0 0 vdd nc_cp nc_vco nc_var nc_cml ibias_dtc nc_pre vdd 0 bias\n"
     append body "Vclock clock_in 0 pulse(0 $supply $start 50p 50p [format %.4e [expr {$high - 50e-12}]] $period)\n"
     append body "Xclock div clock_in vdd 0 sg13g2_buf_2\n"
 

@@ -282,7 +282,7 @@ Vpreset preset 0 0
 [control_lines]
 [join [lmap k {4 3 2 1 0} level $band_levels { string cat "Vband$k band$k 0 $level" }] \n]
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias
 Vsink_cml ibias_cml 0 0.6
 Vsink_dtc ibias_dtc 0 0.6
 
@@ -295,7 +295,7 @@ Xcp up upb dn dnb ibias_cp cp_en preset vpre pump vdd 0 cp
 Vpump pump 0 $vctrl
 
 * Oscillator with its control input driven for the AC run
-Xvco vctrl_vco band4 band3 band2 band1 band0 ibias_vco vco_en tank_p tank_n vdd 0 vco
+Xvco vctrl_vco band4 band3 band2 band1 band0 ibias_vco ibias_var vco_en tank_p tank_n vdd 0 vco
 Vvco vctrl_vco 0 DC $vctrl AC 1
 
 * Filter alone
@@ -370,10 +370,11 @@ Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 [control_lines]
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias
 Vsink_cp ibias_cp 0 0.6
 Vsink_cml ibias_cml 0 0.6
 Rvco_stand_in vdd ibias_vco 6k
+Rvar_stand_in vdd ibias_var 100k
 
 * Reference from 50 ohm with 100 ps edges into refbuf, loaded by pfd and bbpd
 Vref ref_source 0 PULSE(0 {vdd} 1n 100p 100p [expr {$period / 2 - 100e-12}] $period)
@@ -514,8 +515,9 @@ Xcp up upb dn dnb ibias_cp cp_en preset vpre vctrl vdd 0 cp
 Xlpf vctrl 0 lpf
 Xdtc div [join $code_nodes] ibias_dtc fb vdd 0 dtc
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias
 Rvco_stand_in vdd ibias_vco 6k
+Rvar_stand_in vdd ibias_var 100k
 [wire_lines {ref fb div vctrl up upb dn dnb}]
 
 * Behavioural oscillator and dividers, fitted at this corner, with the varactor follower's load

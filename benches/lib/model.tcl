@@ -223,8 +223,10 @@ proc model::tuning {} {
 
     # Measure three anchors across the bank at the centre
     # The end bands are left out because the channels never use them, and a band
-    # whose tank does not start fails the whole session.
-    set anchors {4 16 28}
+    # whose tank does not start fails the whole session. The low bands can stop
+    # at the slow corner, so the lowest anchor is band 16 and a channel below
+    # it is guessed beyond the anchors.
+    set anchors {16 22 28}
     set measured [timed model_tune_anchors { vco::frequencies [lmap band $anchors { list $band $centre }] model_tune_anchors }]
     set at_centre [dict create]
     foreach band $anchors { dict set at_centre $band [dict get $measured $band,$centre] }
@@ -312,9 +314,10 @@ proc model::bias_lines {code {band 0}} {
     }
     append lines {Ren high en 1k
 Xbias cp_code4 cp_code3 cp_code2 cp_code1 cp_code0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0
-+ en ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias
++ en ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias
 * the oscillator's and the DTC's bias inputs
 XMvco_rx ibias_vco ibias_vco vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
+XMvar_rx ibias_var ibias_var vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u
 XMdtc_rx ibias_dtc ibias_dtc 0 0 sg13_lv_nmos w=11.2u l=0.35u ng=8 ad=1.904p as=2.142p pd=16.64u ps=17.83u
 Xwire_cml ibias_cml 0 cparasitic c=20f
 }
@@ -474,7 +477,7 @@ proc model::filter_deck {frequency} {
 Vsw_low sw_low 0 0
 Vsw_high sw_high 0 {vdd}
 Xcp sw_low sw_high sw_low sw_high ibias_cp cp_en preset vpre loaded vdd 0 cp
-Xvco loaded 0 0 0 0 0 ibias_vco vco_en outp outn vdd 0 vco
+Xvco loaded 0 0 0 0 0 ibias_vco ibias_var vco_en outp outn vdd 0 vco
 Rvco_en high vco_en 1k
 .control
 }

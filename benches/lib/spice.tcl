@@ -128,7 +128,9 @@ proc spice::start {name body} {
 
     # Append the shell's process times to the log, because ngspice's own analysis time is
     # elapsed time and grows with the machine's load. The shell passes a kill on to ngspice.
-    set script {ngspice -b "$1" > "$2" 2>&1 & child=$!
+    # ngspice's output is line-buffered, since a fully buffered stdout let a stderr note
+    # land inside a line ("TEMP = -4Note: Starting dynamic gmin stepping").
+    set script {stdbuf -oL ngspice -b "$1" > "$2" 2>&1 & child=$!
 trap 'kill $child 2>/dev/null; exit 143' TERM INT HUP
 wait $child; status=$?
 echo "cpu times of the shell and of ngspice:" >> "$2"; times >> "$2"; exit $status}

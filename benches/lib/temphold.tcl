@@ -7,10 +7,10 @@ namespace eval temphold {
 }
 
 # Band guessed for a target from bands 0 and 31, since 1/f^2 falls linearly with the code
-proc temphold::guess {f0 f31 target} {
+proc temphold::guess {f0 f31 target {low 0}} {
     measure::numbers "the guess inputs" [list $f0 $f31 $target] 3
-    if {$f0 <= 0 || $f31 <= $f0 || $target <= 0} { error "band 31 must run above band 0, and the target must be positive" }
-    set guess [expr {31.0 * (1.0 / $f0**2 - 1.0 / $target**2) / (1.0 / $f0**2 - 1.0 / $f31**2)}]
+    if {$f0 <= 0 || $f31 <= $f0 || $target <= 0} { error "band 31 must run above band $low, and the target must be positive" }
+    set guess [expr {$low + (31.0 - $low) * (1.0 / $f0**2 - 1.0 / $target**2) / (1.0 / $f0**2 - 1.0 / $f31**2)}]
     return [expr {min(31, max(0, int(round($guess))))}]
 }
 
@@ -98,8 +98,18 @@ proc temphold::solve {curve target} {
 }
 
 # Local slope in Hz/V, which must be positive
+# The slope is taken on the one piece that serves vctrl: pieces meet midway
+# between points with a step in slope, and a difference across that seam
+# read 276 MHz/V where either piece gives about 84.
 proc temphold::gain {curve vctrl} {
-    set slope [expr {([frequency $curve [expr {$vctrl + 1e-3}]] - [frequency $curve [expr {$vctrl - 1e-3}]]) / 2e-3}]
+    lassign [segment $curve $vctrl] kind points
+    set pieces [lsort -real -index 0 $points]
+    if {$kind eq "line"} {
+        lassign $pieces p0 p1
+        set slope [expr {([lindex $p1 1] - [lindex $p0 1]) / ([lindex $p1 0] - [lindex $p0 0])}]
+    } else {
+        set slope [expr {([vco::parabola $pieces [expr {$vctrl + 1e-3}]] - [vco::parabola $pieces [expr {$vctrl - 1e-3}]]) / 2e-3}]
+    }
     if {$slope <= 0} { error "the oscillator gain is not positive near vctrl [format %.3f $vctrl] V" }
     return $slope
 }

@@ -14,7 +14,7 @@ namespace eval vco {
     variable step 5e-12
     variable first_guess_hz 3.3e9
     variable first_swing 0.55
-    variable retry_step 4e-12
+    variable retry_steps {4e-12 2.5e-12}
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
@@ -88,13 +88,13 @@ proc vco::deck_lines {band vctrl} {
         lappend lines "Vvco_code$bit vco_code${bit}_drive 0 $level" "Rvco_code$bit vco_code${bit}_drive vco_code$bit 1k"
     }
     lappend lines \
-        "Xbias code_high 0 0 0 0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 code_high ibias_cp ibias_vco ibias_cml ibias_dtc vpre vdd 0 bias" \
+        "Xbias code_high 0 0 0 0 vco_code4 vco_code3 vco_code2 vco_code1 vco_code0 code_high ibias_cp ibias_vco ibias_var ibias_cml ibias_dtc vpre vdd 0 bias" \
         "Vsink_cp ibias_cp 0 0.6" \
         "Vsink_dtc ibias_dtc 0 0.6" \
         "Cvpre vpre 0 1p" \
         "" \
         "* oscillator and its loads" \
-        "Xvco vctrl band4 band3 band2 band1 band0 ibias_vco vco_en outp outn vdd_vco 0 vco" \
+        "Xvco vctrl band4 band3 band2 band1 band0 ibias_vco ibias_var vco_en outp outn vdd_vco 0 vco" \
         "Xvcobuf outp outn ibias_cml osc_p osc_n vdd 0 vcobuf" \
         "Xpresc osc_p osc_n 0 ibias_cml pre_p pre_n vdd_div 0 presc" \
         "Xwire_pre_p pre_p 0 cparasitic c=10f" \
@@ -183,32 +183,37 @@ proc vco::point_lines {band vctrl} {
 # after what is left of the kick has died away.
 proc vco::measure {pairs {name vco_points} {temp ""}} {
     variable step
-    variable retry_step
+    variable retry_steps
     set measured [session $pairs $name $temp]
 
-    # Run the stopped points once more with a finer step
+    # Run the stopped points again with finer steps
     # Where the pair is driven deep into saturation (the upper bands at the fast
     # corner), the VBIC model can stop a point's transient in its first 50 ps,
-    # and the same point runs with a 4 ps step.
-    set stopped [lmap failure [dict get $measured failures] {
-        if {![string match "the transient stopped*" [lindex $failure 2]]} continue
-        lrange $failure 0 1
-    }]
-    if {![llength $stopped]} { return [report $measured] }
-    puts stderr "bench: [llength $stopped] point(s) stopped early, run again with a [expr {$retry_step * 1e12}] ps step: [join [lmap pair $stopped { join $pair { at } }] {, }]"
-    set coarse $step
-    set step $retry_step
-    try {
-        set again [session $stopped ${name}_retry $temp]
-    } finally {
-        set step $coarse
+    # and the same point runs with a finer step.
+    set round 0
+    foreach retry_step $retry_steps {
+        set stopped [lmap failure [dict get $measured failures] {
+            if {![string match "the transient stopped*" [lindex $failure 2]]} continue
+            lrange $failure 0 1
+        }]
+        if {![llength $stopped]} break
+        incr round
+        puts stderr "bench: [llength $stopped] point(s) stopped early, run again with a [expr {$retry_step * 1e12}] ps step: [join [lmap pair $stopped { join $pair { at } }] {, }]"
+        set coarse $step
+        set step $retry_step
+        try {
+            set again [session $stopped ${name}_retry$round $temp]
+        } finally {
+            set step $coarse
+        }
+        set failures [lmap failure [dict get $measured failures] {
+            if {[lrange $failure 0 1] in $stopped} continue
+            set failure
+        }]
+        lappend failures {*}[dict get $again failures]
+        set measured [dict create frequencies [dict merge [dict get $measured frequencies] [dict get $again frequencies]] failures $failures]
     }
-    set failures [lmap failure [dict get $measured failures] {
-        if {[lrange $failure 0 1] in $stopped} continue
-        set failure
-    }]
-    lappend failures {*}[dict get $again failures]
-    return [report [dict create frequencies [dict merge [dict get $measured frequencies] [dict get $again frequencies]] failures $failures]]
+    return [report $measured]
 }
 
 # Print the failed points of a measured dict and pass it on
@@ -326,6 +331,24 @@ proc vco::collect {name log pairs {session_error ""}} {
     return [dict create frequencies $result failures $failures]
 }
 
+# Bands that stop below the search's reach, and the failures left
+# A band that does not run is set aside only where it and every band under it
+# lie below band 16 (the search's first trial) and below every band in use. The
+# result is the lowest band from which the table is judged, and the failures
+# that still count.
+proc vco::below_reach {failures used} {
+    set dead [lsort -unique -integer [lmap failure $failures {
+        if {![string match "the oscillator did not run*" [lindex $failure 2]]} continue
+        lindex $failure 0
+    }]]
+    if {![llength $dead]} { return [list 0 $failures] }
+    set highest [lindex $dead end]
+    set lowest_used [expr {[llength $used] ? [tcl::mathfunc::min {*}$used] : -1}]
+    if {$highest >= 16 || $highest >= $lowest_used} { return [list 0 $failures] }
+    set kept [lmap failure $failures { if {[lindex $failure 0] <= $highest} continue; set failure }]
+    return [list [expr {$highest + 1}] $kept]
+}
+
 # On-voltage of the tank's own device at its DC current, for each band
 # The DC point splits the tail evenly, so the base of XQ1 sits at the VBE of
 # one device at half the band's tank current and the corner's temperature. The
@@ -425,11 +448,12 @@ proc vco::tune {target_hz} {
     set high 0.725
     puts stderr "bench: tuning the oscillator to [format %.6g $target_hz] Hz"
 
-    # Guess the band from the ends, since 1/f^2 grows linearly as band caps switch in
-    set ends [frequencies [list [list 0 $centre] [list 31 $centre]] vco_tune_ends]
-    set f0 [dict get $ends 0,$centre]
+    # Guess the band from bands 16 and 31, since 1/f^2 grows linearly as band caps switch in
+    # Band 16 runs at every corner, where the lowest bands can stop at the slow one.
+    set ends [frequencies [list [list 16 $centre] [list 31 $centre]] vco_tune_ends]
+    set f16 [dict get $ends 16,$centre]
     set f31 [dict get $ends 31,$centre]
-    set guess [expr {31.0 * (1.0 / $f0**2 - 1.0 / $target_hz**2) / (1.0 / $f0**2 - 1.0 / $f31**2)}]
+    set guess [expr {16 + 15.0 * (1.0 / $f16**2 - 1.0 / $target_hz**2) / (1.0 / $f16**2 - 1.0 / $f31**2)}]
     set guess [expr {min(31, max(0, int(round($guess))))}]
 
     # Measure the guess around the centre and its neighbours at the centre

@@ -166,14 +166,14 @@ the 300 that CI allows (the loop 102, the model 40, the DTC's runs 52, the flow
 25). The margin is about 10 %, and other work on the machine raises each
 process's CPU time. The datasheet lists each bench run's CPU time.
 
-`signoff/pending` also lists what is not built: the tank current set by band
-(`vco-code-by-band`, tried and taken out, since a code by band alone cannot
-give the slow corner its start and the fast corner its junction margin), the
-coil's temperature coefficient, and the crossing and design-bench cases
-(the tank's junction at the ss bcs crossing, the prescaler's tail and
-cml2cmos's duty cycle at cold). A release (`signoff run --release`) is not cut:
-several open rows have fewer than three recorded attempts. The design notes
-record each attempt with its figures.
+The tank current follows the band from the logic (`vco_code`), since the
+corners that swing the tank hardest use the low bands, and the coil carries
+its metal's temperature coefficient; the collector junction is judged over
+the bands in use at every corner. `signoff/pending` lists the crossing and
+design-bench cases (the tank's junction against the plan's 0.4 V at the ss bcs
+crossing, the prescaler's tail and cml2cmos's duty cycle at cold). A release
+(`signoff run --release`) is not cut: several open rows have fewer than three
+recorded attempts. The design notes record each attempt with its figures.
 
 The regulated oscillator supply that the specification names as later work is
 not built.
