@@ -70,8 +70,27 @@ puts stderr [format "bench: pump %.1f uA up, %.1f uA dn; varactor load %.1f fF; 
 puts stderr [format "bench: refbuf %.1f ps, the settling run's bridge and kit inverter on div %.1f ps" [expr {$refbuf_delay_s * 1e12}] [expr {$bridge_delay_s * 1e12}]]
 set wall_fit [expr {([clock milliseconds] - $started) / 1000.0}]
 
+# Read the transistor deck's own frequency at vctrl
+# Both decks integrate the tank with the trapezoidal rule at a 5 ps maximum
+# step, which sets its frequency about 1100 ppm under the true one. The
+# transistor deck cuts more of its steps at div's and the modulator's events,
+# and at -40 C that put its start 59 to 67 ppm above the channel. A 10 ns run
+# of the same deck from the settled tank, ref held, gives the ratio by which
+# the tuning table is scaled to place the transistor run's vctrl.
+set started [clock milliseconds]
+set dry_log [spice::run loop_dry [loop::dry_deck loop_dry $band $vctrl $g $state $guess]]
+loop::check_solver $dry_log loop_dry
+lassign [spice::read_table [file join [spice::dir] loop_dry.txt]] dry_times dry_wave
+set dry [loop::tank_frequency $dry_times $dry_wave $loop::dry_skip $loop::dry_run]
+set run [loop::run_vctrl $tuning $vctrl [dict get $dry hz] $target]
+set vctrl_run [dict get $run vctrl]
+set cpu_fit [expr {$cpu_fit + [log_cpu loop_dry]}]
+puts stderr [format "bench: the transistor deck runs %+.1f ppm from the tuning table at %.5f V (%d crossings), so its run starts at %.5f V" \
+    [expr {([dict get $run ratio] - 1.0) * 1e6}] $vctrl [dict get $dry count] $vctrl_run]
+set wall_fit [expr {$wall_fit + ([clock milliseconds] - $started) / 1000.0}]
+
 # Start the transistor run, and place ref once fb is steady
-set transistors [loop::transistor_start loop_transistors [loop::transistor_deck $band $vctrl $g $state $guess]]
+set transistors [loop::transistor_start loop_transistors [loop::transistor_deck $band $vctrl_run $g $state $guess]]
 if {[catch {
     set placed [loop::transistor_place $transistors $refbuf_delay_s]
     loop::transistor_end $transistors [dict get $placed stop]
@@ -197,6 +216,8 @@ spice::figure start_error_ps [expr {$start_error * 1e12}] "the transistor run, r
 spice::figure compared_error_ps [expr {$compared_error * 1e12}] "the transistor run, first compared ref edge"
 spice::figure band $band "the vco runs"
 spice::figure vctrl_v $vctrl "the tuning run"
+spice::figure dry_offset_ppm [expr {([dict get $run ratio] - 1.0) * 1e6}] "the transistor deck's tank against the tuning table at vctrl_v, a 10 ns run"
+spice::figure vctrl_run_v $vctrl_run "the transistor run's start"
 spice::figure kvco_hz_per_v $kvco "the tuning run"
 spice::figure g_codes $g "the dtc run"
 spice::figure icp_a $icp_a "the fit runs"
@@ -205,7 +226,7 @@ spice::figure refbuf_delay_ps [expr {$refbuf_delay_s * 1e12}] "the fit runs"
 spice::figure bridge_delay_ps [expr {$bridge_delay_s * 1e12}] "the fit runs"
 spice::figure divider_delay_ps [expr {$divider_delay_s * 1e12}] "the transistor run's start"
 spice::figure cpu_tuning_s $cpu_tuning "the vco, tank and tuning runs"
-spice::figure cpu_fit_s $cpu_fit "the dtc and fit runs"
+spice::figure cpu_fit_s $cpu_fit "the dtc, fit and dry runs"
 spice::figure cpu_settle_s $cpu_settle "the settling run"
 spice::figure settle_points [dict get $settle_cost points] "the settling run"
 spice::figure cpu_transistors_s $cpu_transistors "the transistor run"

@@ -796,6 +796,10 @@ Log line split by a stderr note
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The vco bench failed at fast with "vco_on ran at -4 C, not at the corner's -40 C": ngspice's stdout was fully buffered into the log while its stderr was not, and "Note: Starting dynamic gmin stepping" landed inside the line "Doing analysis at TEMP = -40.000000". ngspice now runs under ``stdbuf -oL``, so every line reaches the log whole and the temperature check stays strict.
 
+Transistor runs 59 to 67 ppm off at -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the tank code by band the loop bench's transistor runs started +59.1 ppm (fast) and +66.7 ppm (cold) off the channel, against 20 ppm, while typ and slow started within -5 ppm. The DC operating points of the tuning deck and the transistor deck agree (vgh, vgl and the tank gate within 0.1 mV at fast), and a longer tank run before the tuning (60 against 30 ns) left the state unchanged. The cause is numerical: the trapezoidal rule at a 5 ps maximum step sets the simulated tank about 1170 ppm under its step-free frequency (3.780837, 3.784183 and 3.785114 GHz at 5, 2.5 and 1 ps in the same tuning point at fast), and the transistor deck cuts 42 % of its steps below 4.9 ps at div's and the modulator's events, so its warping is about 74 ppm smaller (1100 against 1174 ppm by the mean of (w h)^2 / 12 over the steps of each run). A 10 ns run of the transistor deck itself, from the settled tank with ref held, now reads its frequency at vctrl, and the transistor run starts where the tuning table, scaled by that ratio, meets the channel. It costs one short run a corner, counted with the fits. Seen in the loop bench at fast and cold, scratch runs of the tuning point at three maximum steps, and a 14 ns scratch run of the transistor deck at fast.
+
 DTC at the cold and hot corners
 -------------------------------
 These entries come from the dtc bench at the two new corners, cold (ss, 1.14 V, -40 C, wcs) and hot (ff, 1.14 V, 105 C, bcs), and from the bench's run time. Figures are from signoff sim of the dtc bench on the extracted DTC with ``--samples 0``, unless an entry says otherwise.

@@ -404,4 +404,28 @@ test transistor-deck {the transistor deck keeps trap, reltol, the 5 ps step and 
         [lsearch -inline -glob $lines ".ic v(xpll.tank_p)*"]
 } -result {{.option method=trap reltol=1e-3 xtrtol=5 acct} 5p 0 {.ic v(xpll.tank_p)=0.820000 v(xpll.tank_n)=0.780000 v(xpll.xvco.vs)=0.280000}}
 
+# Dry run of the transistor deck
+
+test dry-lines {a deck is cut to the dry run and writes its tank} -setup {
+    set ::env(SIGNOFF_DIR) /tmp/virga_dry
+} -body {
+    set body [loop::dry_lines "Vdd vdd 0 1.2\n.save v(fb) v(vctrl)\n.tran 5p 2.3e-07 0 5p\n" loop_dry]
+    list [regexp -line {^\.tran 5p 1e-08 0 5p$} $body] [regexp -line {^\.save v\(xpll.tank_p\) v\(xpll.tank_n\)$} $body] \
+        [regexp {wrdata /tmp/virga_dry/loop_dry.txt v\(xpll.tank_p\)-v\(xpll.tank_n\)} $body]
+} -result {1 1 1}
+
+test dry-lines-two-tran {a deck with two .tran lines fails} -setup {
+    set ::env(SIGNOFF_DIR) /tmp/virga_dry
+} -body {
+    loop::dry_lines ".save v(fb)\n.tran 5p 1n\n.tran 5p 2n\n" loop_dry
+} -returnCodes error -match glob -result {*2 .tran lines*}
+
+test run-vctrl-scaled {a deck 60 ppm fast moves the start down by 60 ppm over the gain} {
+    set table {{0.6 3.78e9} {0.7 3.79e9}}
+    set target 3.785e9
+    set dry [expr {3.785e9 * (1 + 60e-6)}]
+    set run [loop::run_vctrl $table 0.65 $dry $target]
+    list [format %.1f [expr {([dict get $run ratio] - 1) * 1e6}]] [format %.6f [expr {0.65 - [dict get $run vctrl]}]]
+} {60.0 0.002271}
+
 cleanupTests

@@ -54,6 +54,11 @@ namespace eval loop {
     variable tuning_skip 2e-9
     variable tuning_span 8e-9
 
+    # Short run of the transistor deck that reads its own tank frequency,
+    # judged after the first dry_skip
+    variable dry_run 10e-9
+    variable dry_skip 4e-9
+
     # Transistor run: pump off while the divider starts, ref placed from the fb
     # edge after the fourth div edge, the pump enabled 1 ns after ref's first
     # edge and at least lead before the first of `cycles` compared edges. The
@@ -884,6 +889,34 @@ Xbbpd_load bbpd_q_buffered bbpd_q vdd_logic 0 sg13g2_buf_1
 .save [join $saved]
 .tran 5p [format %.4g $longest] 0 5p
 "
+}
+
+# The transistor deck for a short run from the settled tank with ref held: the
+# tank's differential voltage over dry_run, written to NAME.txt
+proc loop::dry_deck {name band vctrl g state state_vctrl} {
+    variable dry_run
+    return [dry_lines [transistor_deck $band $vctrl $g $state $state_vctrl] $name]
+}
+
+# A transistor deck's text cut to dry_run and its tank written to NAME.txt
+proc loop::dry_lines {body name} {
+    variable dry_run
+    foreach card {tran save} {
+        set count [regexp -all -line "^\\.$card " $body]
+        if {$count != 1} { error "the transistor deck holds $count .$card lines, not one" }
+    }
+    regsub -line {^\.tran .*$} $body ".tran 5p [format %.4g $dry_run] 0 5p" body
+    regsub -line {^\.save .*$} $body {.save v(xpll.tank_p) v(xpll.tank_n)} body
+    append body ".control\nrun\nwrdata [file join [spice::dir] $name.txt] v(xpll.tank_p)-v(xpll.tank_n)\nrusage all\n.endc\n"
+    return $body
+}
+
+# vctrl for the transistor run: where the tuning table, scaled by the
+# transistor deck's own frequency against the table's at vctrl, meets target
+proc loop::run_vctrl {tuning vctrl dry_hz target} {
+    measure::numbers "the dry run's inputs" [list $vctrl $dry_hz $target] 3
+    set ratio [expr {$dry_hz / [behavioural::table_frequency $tuning $vctrl]}]
+    return [dict create ratio $ratio vctrl [behavioural::table_vctrl $tuning [expr {$target / $ratio}]]]
 }
 
 # Where ref goes: its first edge at the PFD leads by `late` the fb edge after the
