@@ -3,9 +3,9 @@
 * L is 1 nH differential, so the tank needs 4.1 to 2.9 pF a side for 3.5 to
 * 4.2 GHz. The band bank and varactors give the 1.2 pF of range, and a fixed
 * MIM of 2.5 pF a side with the pair, the buffer and the wiring gives the
-* rest. A larger coil would raise the 270 ohm parallel loss, but at code 20
-* the top band already swings 0.35 V a side at the cold corner, where Q is
-* about 15 and the collector junction comes within 0.35 V of VBE.
+* rest. A larger coil would raise the 270 ohm parallel loss, but at its code
+* band 28 already swings 0.32 V a side at the cold corner, where Q is about 15
+* and the collector junction comes within 0.36 V of its on-voltage.
 .subckt coil a b ct vss
 
 * Two coupled halves

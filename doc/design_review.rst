@@ -565,3 +565,44 @@ logic's.
      - low
      - Open: tighter bounds and the model's settling margin per corner.
      - Bench ``logic``; bench ``model`` (``lock_error_ppm``).
+
+Review of the tank current by band
+----------------------------------
+
+The oscillator, coil and bias netlists, ``rtl/tank_code.sv`` and its mirror,
+the band search's reset, and the logs of the vco, vcobuf, temphold, model and
+loop benches at the five corners (signoff sim on the code of this change) were
+read for this review, with the vco bench at the two crossings. It also ran one
+tuning point at three maximum steps and a short transistor deck at fast. The
+loop bench's start offset at -40 C that this turned up is mended with the
+work; K1 to K4 are open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - K1
+     - Every transistor tank run carries the trapezoidal rule's warping, about 1170 ppm (4.4 MHz) under the step-free frequency at the 5 ps maximum step, so the tuning tables, the range rows and the band overlap read that low.
+     - low
+     - Open: the range rows keep 59 and 74 MHz of margin at fast and slow, which holds it; a step-free correction or a finer step for the tables would remove it.
+     - Scratch runs of one tuning point at 5, 2.5 and 1 ps (design notes, Transistor runs 59 to 67 ppm off at -40 C).
+   * - K2
+     - The code by band stands in for the corner only while the capacitors' corner tracks the transistors' and the temperature. At ss with bcs capacitors at 105 C, which no corner or crossing has, the channels would land in bands 1 to 12 at code 15, where the slow corner's tank does not run with wcs capacitors; that case was not simulated.
+     - high
+     - Open: an amplitude detector that sets the code at start-up is the route that covers it; the crossings run ss with bcs only at -40 C.
+     - None yet.
+   * - K3
+     - The band search counts a trial eight ref cycles after a change of ``vco_code``, while the tank current settles through a 0.3 us filter; the effect is an estimate from the filter, and the model's plant takes a new code at once.
+     - medium
+     - Open: a settling run across the table's steps, or a longer wait after a change of code.
+     - None yet (the logic page, section Tank current code, gives the estimate).
+   * - K4
+     - The oscillator's supply pushing at slow rose from 5.2 to 8.1 MHz/V with the tank current that the coil's coefficient asks hot.
+     - low
+     - Open (stretch row ``supply_spur_stretch``, -47.9 dBc at slow): a longer tank source or a regulated oscillator supply.
+     - Bench ``vcobuf`` at slow.
