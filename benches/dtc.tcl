@@ -71,14 +71,24 @@ if {$drawn} {
     exit 0
 }
 
-# Measure codes 0 and 2047 with fb on the pfd and bbpd blocks
-# Two periods settle the run, which leaves up to about 0.2 ps of the start in each delay.
-set loaded_columns [dtc::run {2047 0 0 2047} dtc_loaded 0 1]
-set loaded [dtc::edge_delays {*}[lrange $loaded_columns 0 2] $level 4 2 dtc_loaded]
-set shifts [lmap code {0 2047} delay $loaded { expr {$delay - [lindex $delays $code]} }]
+# Measure codes 0 and 2047 with fb on the pfd and bbpd blocks, and without
+# The shift is taken against a twin run without the blocks, in the same code
+# order, since a code's delay hangs on the code before, and each code's delay
+# is the mean of its last two periods. Single edges against the sweep's
+# delays moved the shift at code 0 by 0.5 to 0.8 ps at cold with changes to
+# the bias block that leave the DTC's current alone.
+set order {2047 0 0 0 2047 2047 2047}
+set kept [dict create 0 {2 3} 2047 {5 6}]
+foreach run_name {dtc_loaded dtc_unloaded} detectors {1 0} {
+    set run_columns [dtc::run $order $run_name 0 $detectors]
+    set run_delays [dtc::edge_delays {*}[lrange $run_columns 0 2] $level [llength $order] 0 $run_name]
+    set means($run_name) [lmap code {0 2047} { measure::mean [lmap k [dict get $kept $code] { lindex $run_delays $k }] }]
+}
+set loaded $means(dtc_loaded)
+set shifts [lmap delay $loaded alone $means(dtc_unloaded) { expr {$delay - $alone} }]
 puts stderr [format "bench: the pfd and bbpd blocks add %.3f ps at code 0 and %.3f ps at code 2047" {*}$shifts]
 if {abs([lindex $shifts 1] - [lindex $shifts 0]) > 0.5} {
-    error "the pfd and bbpd blocks change the DTC's range by [expr {[lindex $shifts 1] - [lindex $shifts 0]}] ps"
+    error [format "the pfd and bbpd blocks change the DTC's range by %.3f ps" [expr {[lindex $shifts 1] - [lindex $shifts 0]}]]
 }
 set shift [measure::mean $shifts]
 

@@ -857,6 +857,10 @@ Pump amplifiers at the cold and hot corners
 The pump bench meets every row at cold and hot without a change to blocks/cp.spice. At cold the pump gives 211.3 and 212.8 uA up and down at 0.6 V (203.2 uA at 0.35 V), 0.75 % DC mismatch, 0.39 and 0.17 % lone-pulse mismatch at 0.35 and 0.85 V, and the dummy node within 156 mV. At hot it gives 276.0 and 276.6 uA, 0.27 %, 1.18 and 0.45 %, and 214 mV. Seen in the pump bench at cold and hot (signoff sim, build/pump/pfdcp-cold and pfdcp-hot).
 
 
+Detector load check at cold moved with the bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The CI run of 6971e5a stopped the dtc bench at cold: "the pfd and bbpd blocks change the DTC's range by 0.554 ps" against its 0.5 ps check, where the commit before read 0.05 ps. The decks differ only in the bias block (the tank DAC moved to the PTAT bus and the tap current added), which leaves the DTC's current alone, and three scratch variants of the bias block read 0.52, 0.81 ps and a composition error of 0.725 ps at cold. The check compared single edges of a loaded run with the sweep's delays, taken after other codes, and a code's delay hangs on the code before. The bench now runs the loaded sequence twice, with and without the blocks, in the same order (2047, three times 0, three times 2047), and compares the means of each code's last two periods. Seen in the dtc bench at cold (signoff sim) on this commit, the commit before and the three variants.
+
 Divider chain at the cold corner
 --------------------------------
 These entries come from the prescaler's reference, cml2cmos and the cml and divider benches at the five corners of the locked limits (typ, slow, fast, cold and hot), with vcobuf driven by the tank's own swing.

@@ -26,9 +26,15 @@ foreach run $runs {
     puts stderr "tuning_plot: reading $path"
     set channel [open $path r]
     set bands [dict create]
+    set failed 0
     while {[gets $channel line] >= 0} {
         if {[string match #* $line] || [string trim $line] eq ""} continue
         lassign [regexp -all -inline {\S+} $line] band vctrl frequency
+        # Leave out the points that the bench wrote as failed, and count them
+        if {$frequency eq "failed" && [string is integer -strict $band]} {
+            incr failed
+            continue
+        }
         if {![string is integer -strict $band] || ![string is double -strict $vctrl] || ![string is double -strict $frequency]} {
             error "$path: cannot read '$line'"
         }
@@ -44,7 +50,8 @@ foreach run $runs {
         puts $out "\n"
         incr index
     }
-    lappend panels [list $corner $first [expr {$index - 1}]]
+    if {$failed} { puts stderr "tuning_plot: $failed failed points at $corner left out" }
+    lappend panels [list $corner $first [expr {$index - 1}] $failed]
 }
 close $out
 
@@ -60,8 +67,9 @@ set ylabel 'frequency (GHz)'
 set xrange \[0.3:0.9\]
 unset key"
 foreach panel $panels {
-    lassign $panel corner first last
-    puts $out "set title '$corner'
+    lassign $panel corner first last failed
+    set title [expr {$failed ? "$corner ($failed points that do not run left out)" : $corner}]
+    puts $out "set title '$title'
 plot for \[i=$first:$last\] '$data' index i using 1:2 with linespoints pt 7 ps 0.3 lw 1 lc rgb '#3060a0', 3.75 with lines lc rgb '#c03030' dt 2, 3.9375 with lines lc rgb '#c03030' dt 2"
 }
 puts $out "unset multiplot"
