@@ -29,29 +29,23 @@ proc vco::code {band} {
     return $code
 }
 
-# Code sources as 0 or vdd, MSB first in the name order vco_code4 ... vco_code0
-proc vco::code_levels {code {high {{vdd}}}} {
-    if {![string is integer -strict $code] || $code < 0 || $code > 31} {
-        error "the tank current code must be an integer from 0 to 31, not '$code'"
+# Sources of a 5-bit input as 0 or high, MSB first: a list of bit and level
+proc vco::levels {value high what} {
+    if {![string is integer -strict $value] || $value < 0 || $value > 31} {
+        error "$what must be an integer from 0 to 31, not '$value'"
     }
     set levels {}
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend levels $bit [expr {($code >> $bit) & 1 ? $high : 0}]
+        lappend levels $bit [expr {($value >> $bit) & 1 ? $high : 0}]
     }
     return $levels
 }
 
-# Band sources as 0 or vdd, MSB first in the name order band4 ... band0
-proc vco::band_levels {band {high {{vdd}}}} {
-    if {![string is integer -strict $band] || $band < 0 || $band > 31} {
-        error "band must be an integer from 0 to 31, not '$band'"
-    }
-    set levels {}
-    for {set bit 4} {$bit >= 0} {incr bit -1} {
-        lappend levels $bit [expr {($band >> $bit) & 1 ? $high : 0}]
-    }
-    return $levels
-}
+# Code sources, in the name order vco_code4 ... vco_code0
+proc vco::code_levels {code {high {{vdd}}}} { return [levels $code $high "the tank current code"] }
+
+# Band sources, in the name order band4 ... band0
+proc vco::band_levels {band {high {{vdd}}}} { return [levels $band $high band] }
 
 # Lines of the oscillator under test with its real loads, supplies included
 # The oscillator has a supply source of its own, Vddvco, so its power can be
