@@ -72,7 +72,7 @@ set wall_fit [expr {([clock milliseconds] - $started) / 1000.0}]
 
 # Read the transistor deck's own frequency at vctrl
 # Both decks integrate the tank with the trapezoidal rule at a 5 ps maximum
-# step, which sets its frequency about 1100 ppm under the true one. The
+# step, which sets its frequency 1100 to 1170 ppm under the true one. The
 # transistor deck cuts more of its steps at div's and the modulator's events,
 # and at -40 C that put its start 59 to 67 ppm above the channel. A 10 ns run
 # of the same deck from the settled tank, ref held, gives the ratio by which

@@ -6,8 +6,8 @@
 * The bias block sinks 6.25 uA a step of vco_code at 27 C from the diode,
 * 94 to 144 uA over the logic's codes (15 to 23), in proportion to
 * absolute temperature. L = 2 um keeps the source's output conductance, and with it the
-* supply pushing, low at the 0.30 to 0.55 V of VDS that vdd leaves above the
-* centre tap over the corners (0.30 V at the slow and cold corners).
+* supply pushing, low at the 0.28 to 0.48 V of VDS that vdd leaves above the
+* centre tap over the corners (0.28 V at cold, 0.31 V at slow).
 XMD ibias ibias vdd vdd sg13_lv_pmos w=96u l=2u ng=24 as=19.44p ad=18.24p ps=113.7u pd=105.1u
 XRF ibias pg vss rppd w=0.5u l=19u $ 10 kohm
 XCF pg vdd cap_cmim w=26u l=26u $ 1 pF beside about 30 pF of gate, pole near 0.5 MHz

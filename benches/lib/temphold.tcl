@@ -6,7 +6,7 @@ namespace eval temphold {
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
 }
 
-# Band guessed for a target from bands 0 and 31, since 1/f^2 falls linearly with the code
+# Band guessed for a target from band low (0 unless given) and band 31, since 1/f^2 falls linearly with the code
 proc temphold::guess {f0 f31 target {low 0}} {
     measure::numbers "the guess inputs" [list $f0 $f31 $target] 3
     if {$f0 <= 0 || $f31 <= $f0 || $target <= 0} { error "band 31 must run above band $low, and the target must be positive" }
