@@ -613,6 +613,18 @@ Temperature-hold bandwidth at the band's pump code
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The temperature-hold bench's bandwidth rows took a nominal 240 uA and the model's typical filter and feedback delay (review finding D4). The bench now measures, at each temperature held, the pump at code 16 and its step to code 17, the filter's R1, C1 and loaded C2, and the DTC's delay at code 0, and each bandwidth takes the pump at the logic's code for its band. At ss and -40 C the DTC deck found no operating point (the bias block's npn); a 1 Tohm rshunt on that deck alone lets it converge and moves the delay at 105 C by 0.0002 ps. At fast the least bandwidth is now 1.578 MHz against 1.5 MHz (1.741 MHz with 240 uA): 3.75 GHz sits in band 2, whose code 13 gives 233 uA at 105 C. At slow the rows read 1.861 to 2.637 MHz. Seen in hand runs of the temphold bench at slow and fast (DTC schematic).
 
+DTC joined from five codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench measured the DTC at codes 0, 512, 1024, 1536 and 2047, and the plant joined them by straight lines, so the 0.6 ps steps at the 128-code units never reached the fractional spur, and the sweep held no word beside a simple fraction, where the m residues of a pattern drift slowly through the codes and fold that code-periodic error into the loop's band. The bench now composes all 2048 delays as the dtc bench does, from 57 codes in one transient, the plant looks each code up and fails on a table that lacks one, and the sweep adds the words 8 either side of k/m for m = 2, 3, 4, 5 and 8. At typ frac_spur_dbc went from -58.7 to -55.5 dBc with the table alone and to -52.2 dBc with the wider sweep (N.f 30.50012), dtc_inl_ps from 0.265 to 0.673 ps, and lock_error_ppm from 0.64 to 0.98 ppm, because the loop now traces the table's own INL after a near-integer change. The DTC run takes 90 s more of ngspice and the sweep 31 s more. Seen in the model bench at typ (signoff sim, schematic, against the run of f744563).
+
+Pump flicker and ramp noise weighted as white
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The pump's noise with both pairs on was weighted by the on-fraction d (0.022 at typ). That holds for its white part, but its flicker, slow against the period and switched on for d of each, scales with d^2, so the flicker was 16.6 dB too large. The ramp current's noise was weighted by code 2047's ramp (1599 ps), while with LMS converged the fractional channels spread their codes evenly over 0 to one oscillator period over the step (codes 0 to 1022, ramps of 1065 to 1332 ps at typ). The bench now splits each pump .noise into its devices' flicker generators and the rest, weighting them by d^2 and d, and averages span^2 sinc^2 over the used codes' ramps. At typ the pump's share of jitter_frac_ps went from 0.428 to 0.261 ps, dtc_jitter_fs from 2091 to 1830 fs and jitter_frac_ps from 1.345 to 1.101 ps. Seen in the same runs.
+
+DTC ramp noise read at the comparator's trip
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The bench read the ramp current's noise with the ramp held at the comparator's trip through 10 ohm. Two things that are not the ramp current came in with it: the resistor's own 4kT/R, which is the bench's and not the circuit's, and the comparator's output noise, which at the trip comes back to the held ramp through the input PMOS's gate-drain capacitance and was then counted a second time, after the comparator's own term. At hot that second path made up most of the 3.9 ps read as ramp current. The resistor is now noiseless (noisy=0) and the ramp current is read with the ramp held 0.15 V above the trip, where the ramp runs with the comparator off. On the old DTC schematic the ramp part then reads 1.41 ps at hot and 1.63 ps at typ, against 3.88 and 1.69 ps. Seen in scratch .noise decks of the model bench's DTC deck at typ and hot, with each device's share printed.
+
 Closed-loop bench
 -----------------
 These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tcl), its settling run and its ten-cycle transistor runs.

@@ -14,6 +14,7 @@ POSITIVE = ["fref_hz", "r1_ohm", "c1_f", "c2_f", "icp_a", "icp_code",
             "icp_step_a"]
 CHANNEL_KEYS = ["nf", "f_hz", "band", "vctrl_v", "kvco_hz_per_v"]
 DTC_KEYS = ["step_s", "jitter_s", "pushing_s_per_v"]
+DTC_CODES = 2048
 
 
 class ParamsError(ValueError):
@@ -90,6 +91,9 @@ def check(params, plant_only=False):
         raise ParamsError("dtc: missing")
     codes = series(dtc, "codes", "dtc")
     series(dtc, "delays_s", "dtc", len(codes))
+    if sorted(codes) != list(range(DTC_CODES)):
+        raise ParamsError(f"dtc.codes: not every code 0 to {DTC_CODES - 1} once "
+                          f"({len(codes)} codes)")
     for key in DTC_KEYS:
         if key not in dtc:
             raise ParamsError(f"dtc.{key}: missing")

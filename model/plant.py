@@ -115,11 +115,9 @@ class Plant:
             raise ParamsError(f"icp_step_a: must be positive and finite ({self.icp_step!r})")
         self.path_delay = p["feedback_delay_s"] - p["refbuf_delay_s"]
         dtc = p["dtc"]
-        # Interpolate the codes measured onto all 2048, from code 0
-        codes = np.asarray(dtc["codes"], dtype=float)
-        delays = np.asarray(dtc["delays_s"], dtype=float)
-        order = np.argsort(codes)
-        self.dtc_delay = np.interp(np.arange(2048), codes[order], delays[order])
+        # Look up each code's own delay, from code 0
+        self.dtc_delay = np.empty(len(dtc["codes"]))
+        self.dtc_delay[np.asarray(dtc["codes"], dtype=int)] = dtc["delays_s"]
         self.dtc_delay -= self.dtc_delay[0]
         self.dtc_jitter = float(dtc["jitter_s"])
         self.rng = np.random.default_rng(seed)

@@ -15,9 +15,34 @@ RIPPLE_HZ = 10e6
 
 # Fraction sweep: words that are multiples of 8, so every pattern repeats
 # within the 8192-cycle record and each tone falls on an FFT bin
-FRACTION_WORDS = [32768, 16384, 49152, 8192, 57344, 4096, 2048, 1024, 512,
-                  8, 64512, 65024, 65528, 19664, 45880, 26216, 39320, 6552,
-                  58984]
+SPREAD_WORDS = [32768, 16384, 49152, 8192, 57344, 4096, 2048, 1024, 512,
+                8, 64512, 65024, 65528, 19664, 45880, 26216, 39320, 6552,
+                58984]
+SIMPLE_DENOMINATORS = [2, 3, 4, 5, 8]
+BESIDE_OFFSET = 8
+
+
+def beside_words(denominators=SIMPLE_DENOMINATORS, offset=BESIDE_OFFSET):
+    """Words offset either side of k/m of the 16-bit word (k = 1 to m - 1),
+    each from the multiple of 8 nearest k 65536 / m, in order of m and k
+    and without repeats. Near k/m the m residues of a pattern drift slowly
+    through the codes, so the DTC's code-periodic nonlinearity folds to a
+    tone inside the loop's band. The words stay multiples of 8, so their
+    patterns stay coherent in the record."""
+    if offset % 8:
+        raise ValueError(f"spur: an offset of {offset} leaves the multiples of 8")
+    words = []
+    for m in denominators:
+        for k in range(1, m):
+            centre = 8 * round(k * 65536 / m / 8)
+            for word in (centre - offset, centre + offset):
+                if 0 < word < 65536 and word not in words:
+                    words.append(word)
+    return words
+
+
+# Sweep the spread words, then the words beside simple fractions
+FRACTION_WORDS = SPREAD_WORDS + [word for word in beside_words() if word not in SPREAD_WORDS]
 UPPER_WORDS = [8, 512, 1024, 4096, 16384, 32768]
 RECORD = 8192
 SETTLE = 8192

@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set lib [file join [file dirname [info script]] .. benches lib]
-foreach library {spice measure vco divider model} { source [file join $lib $library.tcl] }
+foreach library {spice measure vco dtc divider model} { source [file join $lib $library.tcl] }
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -32,6 +32,37 @@ proc kicked_sine {f shift_at shift count step} {
         lappend values [expr {sin(2 * $pi * $f * ($t - $delay))}]
     }
     return [list $times $values]
+}
+
+# Make the columns of a DTC run: div rises at the start of each period and fb the
+# delay (ps) of each code later, both with 50 ps edges and 2 ns high, and a column
+# of zeros for each node asked for
+proc dtc_columns {delays nodes} {
+    set vdd [spice::vdd]
+    set times {0.0}
+    set div {0.0}
+    set fb {0.0}
+    set k 0
+    foreach delay $delays {
+        set start [expr {$dtc::start + $k * $dtc::period}]
+        set edges [list $start [expr {$start + $delay * 1e-12}]]
+        set points {}
+        foreach edge $edges which {div fb} {
+            foreach t [list [expr {$edge - 25e-12}] [expr {$edge + 25e-12}] [expr {$edge + 2e-9 - 25e-12}] [expr {$edge + 2e-9 + 25e-12}]] \
+                level [list 0.0 $vdd $vdd 0.0] { lappend points [list $t $which $level] }
+        }
+        foreach point [lsort -real -index 0 $points] {
+            lassign $point t which level
+            set other [expr {$which eq "div" ? "fb" : "div"}]
+            lappend times $t
+            lappend $which $level
+            lappend $other [lindex [set $other] end]
+        }
+        incr k
+    }
+    set columns [list $times $div $fb]
+    foreach node $nodes { lappend columns [lrepeat [llength $times] 0.0] }
+    return $columns
 }
 
 test filter-typical {R1, C1 and C2 come back from the response of the drawn filter} -body {
@@ -192,6 +223,99 @@ test edge-spectrum {3 uV/rtHz over 3 V/ns, and 10 pA/rtHz over 1 ns of a 100 uA 
 test edge-spectrum-no-slew {a slew of zero fails} -body {
     model::edge_spectrum {1e4} {1e-12} 0 {1e-22} 100e-6 1e-9
 } -returnCodes error -match glob -result {*must be positive*}
+
+test edge-spectrum-spans {the ramp's weight is span^2 averaged over the spans, in either order} -body {
+    # 1 and 2 ns average to 2.5e-18 s^2 where the longest alone gives 4e-18 and the mean span 2.25e-18
+    set rising [model::edge_spectrum {1e4} {0.0} 3e9 {1e-22} 100e-6 {1e-9 2e-9}]
+    set falling [model::edge_spectrum {1e4} {0.0} 3e9 {1e-22} 100e-6 {2e-9 1e-9}]
+    list [near [lindex $rising 0] 2.5e-32 1e-36] [near [lindex $falling 0] 2.5e-32 1e-36]
+} -result {1 1}
+
+test ramp-weights {span^2 sinc^2 of one span, its null at 1/span, and the mean over two} -body {
+    set one [model::ramp_weights {1e4 5e8 1e9} {1e-9}]
+    set two [model::ramp_weights {1e4 5e8} {1e-9 2e-9}]
+    # at 500 MHz: 1 ns gives (1e-9 sin(pi/2) / (pi/2))^2, 2 ns its null
+    set half [expr {(1e-9 / (acos(-1) / 2)) ** 2}]
+    list [near [lindex $one 0] 1e-18 1e-24] [near [lindex $one 1] $half 1e-24] [expr {[lindex $one 2] < 1e-48}] \
+        [near [lindex $two 0] 2.5e-18 1e-23] [near [lindex $two 1] [expr {$half / 2}] 1e-24]
+} -result {1 1 1 1 1}
+
+test ramp-weights-garbled {no span, or a span that is not positive, fails} -body {
+    list [catch {model::ramp_weights {1e4} {}} one] [catch {model::ramp_weights {1e4} {1e-9 -1e-9}} two] $one $two
+} -match glob -result {1 1 {*at least one span*} {*not positive*}}
+
+test used-spans {codes 0 to one period over the step, each span(0) + code step} -body {
+    # 267 ps over 0.25 ps a code: codes 0 to 1068
+    set spans [model::used_spans 1e-9 0.25e-12 267e-12]
+    set clipped [model::used_spans 1e-9 0.1e-12 267e-12]
+    list [llength $spans] [near [lindex $spans 0] 1e-9 1e-18] [near [lindex $spans end] 1.267e-9 1e-18] \
+        [near [lindex $spans 400] 1.1e-9 1e-18] [llength $clipped]
+} -result {1069 1 1 1 2048}
+
+test used-spans-garbled {a step of zero fails} -body {
+    model::used_spans 1e-9 0.0 267e-12
+} -returnCodes error -match glob -result {*must be positive*}
+
+test noise-parts {flicker generators add in power and the white part is the rest} -body {
+    set table [dict create frequency {1e4 1e6} inoise_spectrum {1 1} onoise_spectrum [list [expr {sqrt(2.6e-21)}] [expr {sqrt(1.01e-22)}]] \
+        onoise_n.xcp.xm1.nsg13_lv_nmos {5e-11 1e-11} onoise_n.xcp.xm1.nsg13_lv_nmos_flicker {3e-11 1e-12} \
+        onoise_n.xcp.xm1.nsg13_lv_nmos_flicker#2 {4e-11 0.0} onoise_n.xcp.xm1.nsg13_lv_nmos_idid {1e-11 1e-11} \
+        onoise_q.xbias.xq1.qnpn13g2_1overfbe {0.0 0.0}]
+    set parts [model::noise_parts $table]
+    list [near [lindex [dict get $parts flicker] 0] 2.5e-21 1e-30] [near [lindex [dict get $parts white] 0] 1e-22 1e-30] \
+        [near [lindex [dict get $parts flicker] 1] 1e-24 1e-33] [near [lindex [dict get $parts white] 1] 1e-22 1e-30] \
+        [dict get $parts f_hz]
+} -result {1 1 1 1 {1e4 1e6}}
+
+test noise-parts-no-flicker {a table without flicker generators, or without its output, fails} -body {
+    set plain [dict create frequency {1e4} onoise_spectrum {1e-11} onoise_r.xcp.r1_thermal {1e-11}]
+    set headless [dict create frequency {1e4} onoise_n.xcp.xm1.nsg13_lv_nmos_flicker {1e-11}]
+    list [catch {model::noise_parts $plain} one] [catch {model::noise_parts $headless} two] $one $two
+} -match glob -result {1 1 {*no flicker generator*} {*no onoise_spectrum*}}
+
+test switched-density {white scales with the on-fraction and flicker with its square, not the other way} -body {
+    set density [model::switched_density {1e-22 1e-20} {1e-20 1e-22} 0.02]
+    list [near [lindex $density 0] 6e-24 1e-30] [near [lindex $density 1] 2.0004e-22 1e-28]
+} -result {1 1}
+
+test switched-density-garbled {a fraction outside 0 to 1, or parts of unequal length, fail} -body {
+    list [catch {model::switched_density {1e-22} {1e-20} 1.5} one] [catch {model::switched_density {1e-22 1e-22} {1e-20} 0.02} two] $one $two
+} -match glob -result {1 1 {*not within 0 to 1*} {*differ in length*}}
+
+test dtc-table {every code of a DTC with a 0.6 ps step at each 128 codes, the pushing code's own period left out} -setup {
+    set saved_vdd [expr {[info exists ::env(SIGNOFF_VDD)] ? $::env(SIGNOFF_VDD) : ""}]
+    set ::env(SIGNOFF_VDD) 1.2
+    rename dtc::run dtc::run_saved
+    # The law: 1000 ps + 0.25 ps a code + 0.6 ps a segment; the pushing code's own period
+    # reads 5 ps late, as a code after another predecessor might
+    proc dtc::run {codes name {offset 0} {detectors 1} {nodes {}}} {
+        set ::dtc_run_codes $codes
+        set delays {}
+        set k 0
+        foreach code $codes {
+            set late [expr {$k == [llength $dtc::warmup] ? 5.0 : 0.0}]
+            lappend delays [expr {1000.0 + 0.25 * $code + 0.6 * ($code / 128) + $late}]
+            incr k
+        }
+        return [dtc_columns $delays $nodes]
+    }
+    rename model::timed model::timed_saved
+    proc model::timed {name script} { uplevel 1 $script }
+} -body {
+    set table [model::dtc_table {v(xdtc.sense) v(xdtc.ramp)}]
+    set delays [dict get $table table_ps]
+    set codes [dict get $table codes]
+    list [llength $delays] [near [lindex $delays 0] 1000.0 1e-6] [near [lindex $delays 127] 1031.75 1e-6] \
+        [near [lindex $delays 128] 1032.6 1e-6] [near [lindex $delays 2047] [expr {1000.0 + 0.25 * 2047 + 0.6 * 15}] 1e-6] \
+        [lindex $codes 0] [near [lindex [dict get $table delays_ps] 0] 1005.0 1e-6] \
+        [expr {[llength $::dtc_run_codes] == [llength $dtc::warmup] + [llength $codes]}] [llength [dict get $table columns]]
+} -cleanup {
+    rename dtc::run {}
+    rename dtc::run_saved dtc::run
+    rename model::timed {}
+    rename model::timed_saved model::timed
+    if {$saved_vdd eq ""} { unset ::env(SIGNOFF_VDD) } else { set ::env(SIGNOFF_VDD) $saved_vdd }
+} -result {2048 1 1 1 1 0 1 1 5}
 
 test sequence-spectrum {white density to 1 GHz folds its part above 62.5 MHz into the band at 125 MHz} -body {
     set frequencies {}

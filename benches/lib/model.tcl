@@ -35,9 +35,9 @@ namespace eval model {
     variable ripple_settle 30e-9
     variable ripple_step 5e-12
 
-    # DTC codes for the gain and INL fit; the first is also the code of the pushing
-    # run, so that both runs reach it from the same code. Code 0 pushes most.
-    variable dtc_codes {0 1024 512 1536 2047}
+    # DTC code of the pushing run. The table's run takes it first after the warmup, as
+    # the pushing run does, so that both reach it from the same code. Code 0 pushes most.
+    variable dtc_push_code 0
 
     # Pump codes of the logic's per-band table at the reset base, and how far
     # the current may leave the straight line through code 16 there
@@ -48,6 +48,11 @@ namespace eval model {
     # DTC noise: div held high and the ramp held at the comparator's trip through a small
     # resistance, which carries the ramp current and its noise; the sweep of the integration
     variable dtc_hold_ohm 10
+    # The ramp current's noise is read with the ramp held this far above the trip, where it
+    # runs with the comparator off. Held at the trip, the comparator's output noise came back
+    # through its input's gate-drain capacitance and was counted a second time as ramp current
+    # (3.9 against 1.4 ps at hot).
+    variable dtc_ramp_above 0.15
     variable dtc_noise_points 10
     variable dtc_noise_start 10e3
     variable dtc_noise_stop 100e9
@@ -358,8 +363,8 @@ proc model::pump_deck {} {
     foreach {name on} {pump_on 1 pump_off 0} {
         foreach source {vup vdn} { append body "alter $source dc = [expr {$on ? $vdd : 0}]\n" }
         foreach source {vupb vdnb} { append body "alter $source dc = [expr {$on ? 0 : $vdd}]\n" }
-        append body "noise v(sense) vinput dec $noise_points $noise_start $noise_stop\n"
-        append body "[spectral_plot]wrdata $dir/$name.txt onoise_spectrum\n"
+        append body "noise v(sense) vinput dec $noise_points $noise_start $noise_stop 1\n"
+        append body "[spectral_plot]write $dir/$name.raw\n"
     }
     append body ".endc\n"
     return $body
@@ -379,6 +384,42 @@ proc model::pump_currents {log} {
     set step [expr {($up_above + $down_above) / 2.0 - $icp}]
     if {$step <= 0} { error "the pump current does not rise from code $cp_code to the next" }
     return [dict create icp_a $icp icp_up_a $up icp_dn_a $down icp_step_a $step]
+}
+
+# White and flicker parts (A^2/Hz) of a .noise table's output density: the flicker part
+# sums every flicker generator in power, the white part is the rest
+proc model::noise_parts {table} {
+    foreach name {frequency onoise_spectrum} {
+        if {![dict exists $table $name]} { error "the noise table has no $name column" }
+    }
+    set frequencies [dict get $table frequency]
+    set count [llength $frequencies]
+    set flicker [lrepeat $count 0.0]
+    set generators 0
+    dict for {name values} $table {
+        if {![string match *flicker* $name] && ![string match *1overf* $name]} continue
+        if {[llength $values] != $count} { error "$name has [llength $values] points, not $count" }
+        incr generators
+        set index 0
+        foreach value $values {
+            lset flicker $index [expr {[lindex $flicker $index] + $value * $value}]
+            incr index
+        }
+    }
+    if {!$generators} { error "the noise table holds no flicker generator" }
+    set total [lmap value [dict get $table onoise_spectrum] { expr {$value * $value} }]
+    if {[llength $total] != $count} { error "the noise table's output has [llength $total] points, not $count" }
+    return [dict create f_hz $frequencies white [lmap a $total b $flicker { expr {max(0.0, $a - $b)} }] flicker $flicker]
+}
+
+# Density of a current that flows for a fraction of each reference period: its white part
+# scales with the fraction, and its flicker, slow against the period and switched on for the
+# fraction of each, with the square of the fraction
+proc model::switched_density {white flicker fraction} {
+    measure::numbers "the fraction" [list $fraction]
+    if {$fraction < 0 || $fraction > 1} { error "the fraction $fraction of the period is not within 0 to 1" }
+    if {[llength $white] != [llength $flicker]} { error "the white and flicker parts differ in length" }
+    return [lmap a $white b $flicker { expr {$a * $fraction + $b * $fraction * $fraction} }]
 }
 
 # on_fraction is the share of the reference period while both pairs are on.
@@ -406,13 +447,18 @@ proc model::pump_results {log on_fraction} {
         error [format "the pump current departs %.1f %% from the line through code %d over codes %s" [expr {100 * $worst}] $cp_code $pump_table_codes]
     }
     if {$on_fraction <= 0 || $on_fraction >= 0.5} { error "the on-time fraction $on_fraction is not a reset pulse" }
-    lassign [spice::read_table $dir/pump_on.txt] frequencies on
-    lassign [spice::read_table $dir/pump_off.txt] frequencies_off off
-    if {[llength $frequencies] != [llength $frequencies_off]} { error "the pump's noise tables differ in length" }
-    set density {}
-    foreach a $on b $off {
-        lappend density [expr {$a * $a * $on_fraction + $b * $b * (1.0 - $on_fraction)}]
-    }
+    set on [noise_parts [read_raw $dir/pump_on.raw "Noise Spectral Density Curves"]]
+    set off [noise_parts [read_raw $dir/pump_off.raw "Noise Spectral Density Curves"]]
+    set frequencies [dict get $on f_hz]
+    if {$frequencies ne [dict get $off f_hz]} { error "the pump's two noise tables have different frequencies" }
+    set density [lmap a [switched_density [dict get $on white] [dict get $on flicker] $on_fraction] \
+        b [switched_density [dict get $off white] [dict get $off flicker] [expr {1.0 - $on_fraction}]] { expr {$a + $b} }]
+    set flat [lmap a [dict get $on white] b [dict get $on flicker] c [dict get $off white] d [dict get $off flicker] {
+        expr {($a + $b) * $on_fraction + ($c + $d) * (1.0 - $on_fraction)}
+    }]
+    puts stderr [format "bench: pump noise %.3g A^2/Hz at %.0f kHz and %.3g at %.0f MHz with the flicker weighted by the on-fraction %.4f squared (%.3g and %.3g by the on-fraction)" \
+        [lindex $density 0] [expr {[lindex $frequencies 0] / 1e3}] [lindex $density end] [expr {[lindex $frequencies end] / 1e6}] \
+        $on_fraction [lindex $flat 0] [lindex $flat end]]
     puts stderr [format "bench: pump %.2f uA up, %.2f uA down at code %d, step %.2f uA" \
         [expr {$icp_up * 1e6}] [expr {$icp_dn * 1e6}] $cp_code [expr {$step * 1e6}]]
     return [dict create icp_a $icp icp_up_a $icp_up icp_dn_a $icp_dn icp_step_a $step f_hz $frequencies a2_per_hz $density]
@@ -1165,21 +1211,42 @@ proc model::log_integral {frequencies densities} {
     return $total
 }
 
+# Mean of span^2 sinc^2(pi f span) over the spans at each frequency: the weight of a ramp
+# current's noise density in the square of the charge that it adds over a ramp of span seconds
+proc model::ramp_weights {frequencies spans} {
+    if {![llength $spans]} { error "the ramp weights need at least one span" }
+    measure::numbers "the spans" $spans [llength $spans]
+    foreach span $spans {
+        if {$span <= 0} { error "a ramp's span of $span s is not positive" }
+    }
+    set pi [expr {acos(-1)}]
+    set count [llength $spans]
+    set result {}
+    foreach f $frequencies {
+        if {![string is double -strict $f] || $f <= 0} { error "the frequency '$f' is not positive" }
+        set sum 0.0
+        foreach span $spans {
+            set x [expr {$pi * $f * $span}]
+            set sum [expr {$sum + ($span * sin($x) / $x) ** 2}]
+        }
+        lappend result [expr {$sum / $count}]
+    }
+    return $result
+}
+
 # Density (s^2/Hz) of an edge's time from the comparator's output noise (V^2/Hz) over its
-# slew, and from the ramp current's noise (A^2/Hz) integrated over a ramp of span seconds,
-# span^2 sinc^2(pi f span), over the ramp current
-proc model::edge_spectrum {frequencies sense_densities slew ramp_densities current span} {
-    measure::numbers "the slew, current and span" [list $slew $current $span] 3
-    if {$slew <= 0 || $current <= 0 || $span <= 0} { error "the slew, the ramp current and the span must be positive" }
+# slew, and from the ramp current's noise (A^2/Hz) integrated over each ramp's span (a list
+# of seconds, its weights span^2 sinc^2(pi f span) averaged over the list), over the ramp current
+proc model::edge_spectrum {frequencies sense_densities slew ramp_densities current spans} {
+    measure::numbers "the slew and current" [list $slew $current] 2
+    if {$slew <= 0 || $current <= 0} { error "the slew and the ramp current must be positive" }
     if {[llength $frequencies] != [llength $sense_densities] || [llength $frequencies] != [llength $ramp_densities]} {
         error "the frequencies and densities differ in length"
     }
-    set pi [expr {acos(-1)}]
     set result {}
-    foreach f $frequencies sense $sense_densities ramp $ramp_densities {
-        if {$f <= 0 || $sense < 0 || $ramp < 0} { error "a frequency or a density is not positive" }
-        set x [expr {$pi * $f * $span}]
-        lappend result [expr {$sense / ($slew * $slew) + $ramp * ($span * sin($x) / $x / $current) ** 2}]
+    foreach weight [ramp_weights $frequencies $spans] sense $sense_densities ramp $ramp_densities {
+        if {$sense < 0 || $ramp < 0} { error "a noise density is negative" }
+        lappend result [expr {$sense / ($slew * $slew) + $ramp * $weight / ($current * $current)}]
     }
     return $result
 }
@@ -1199,6 +1266,7 @@ proc model::sequence_spectrum {frequencies densities rate} {
 # comparator's output and of the ramp current; returns the started deck
 proc model::dtc_noise_start {} {
     variable dtc_hold_ohm
+    variable dtc_ramp_above
     variable dtc_noise_points
     variable dtc_noise_start
     variable dtc_noise_stop
@@ -1206,20 +1274,31 @@ proc model::dtc_noise_start {} {
     set half [expr {[spice::vdd] / 2.0}]
     set body [dtc::body {0} [dtc::supply 0] 0]
     if {[regsub -line {^Vclock .*$} $body "Vclock clock_in 0 {vdd}" body] != 1} { error "the DTC's deck lines hold no div clock" }
-    append body "* ramp held through a small resistance, its current read by a sensor\n"
-    append body "Vramp ramp_drive 0 dc $half ac 1\nRramp ramp_drive xdtc.ramp $dtc_hold_ohm\nHramp ramp_current 0 Vramp 1\n"
+
+    # Hold the ramp through a small noiseless resistance and read its current with a sensor.
+    # The resistance is the bench's, not the circuit's, so its noise stays out.
+    append body "* ramp held through a small noiseless resistance, its current read by a sensor\n"
+    append body "Vramp ramp_drive 0 dc $half ac 1\nRramp ramp_drive xdtc.ramp $dtc_hold_ohm noisy=0\nHramp ramp_current 0 Vramp 1\n"
     # Shunt every node by 1 Tohm. With div held high the keepers of the binary
     # dividers are off, so at ss and -40 C those nodes have no DC path for the
     # operating point; in the circuit they hold their charge for the ramp's few ns.
     # 1 Tohm adds 1.6e-32 A^2/Hz, far under the devices' noise.
     append body ".option rshunt=1e12\n"
     append body ".control\nset filetype=ascii\n"
-    append body "dc vramp 0 [spice::vdd] 1m\nmeas dc trip when v(xdtc.sense)=$half fall=1\nalter vramp dc = \$&trip\nop\n"
-    append body "let held_sense = v(xdtc.sense)\nlet held_current = -i(vramp)\nprint held_sense held_current\n"
-    foreach {name output} {sense v(xdtc.sense) ramp v(ramp_current)} {
-        append body "noise $output vramp dec $dtc_noise_points $dtc_noise_start $dtc_noise_stop\n"
-        append body "[spectral_plot]wrdata $dir/dtc_${name}_noise.txt onoise_spectrum\n"
-    }
+    append body "dc vramp 0 [spice::vdd] 1m\nmeas dc trip when v(xdtc.sense)=$half fall=1\n"
+    append body "let above = trip + $dtc_ramp_above\nset ramp_above = \"\$&above\"\n"
+
+    # Comparator at its trip
+    append body "alter vramp dc = \$&trip\nop\n"
+    append body "let held_sense = v(xdtc.sense)\nprint held_sense\n"
+    append body "noise v(xdtc.sense) vramp dec $dtc_noise_points $dtc_noise_start $dtc_noise_stop\n"
+    append body "[spectral_plot]wrdata $dir/dtc_sense_noise.txt onoise_spectrum\n"
+
+    # Ramp current above the trip, with the comparator off
+    append body "alter vramp dc = \$ramp_above\nop\n"
+    append body "let ramp_level = v(xdtc.ramp)\nlet ramp_sense = v(xdtc.sense)\nlet held_current = -i(vramp)\nprint ramp_level ramp_sense held_current\n"
+    append body "noise v(ramp_current) vramp dec $dtc_noise_points $dtc_noise_start $dtc_noise_stop\n"
+    append body "[spectral_plot]wrdata $dir/dtc_ramp_noise.txt onoise_spectrum\n"
     append body ".endc\n"
     return [spice::start model_dtc_noise $body]
 }
@@ -1232,6 +1311,8 @@ proc model::dtc_noise_results {log} {
     if {abs($held - $half) > 0.05} { error [format "the comparator's output sits at %.3f V, not at its trip %.3f V" $held $half] }
     set current [spice::value $log held_current]
     if {$current <= 0} { error "the held ramp takes [format %.3g $current] A" }
+    set off [spice::value $log ramp_sense]
+    if {$off > 0.1 * [spice::vdd]} { error [format "with the ramp above the trip the comparator's output sits at %.3f V, not off" $off] }
     set dir [spice::dir]
     lassign [spice::read_table $dir/dtc_sense_noise.txt] frequencies sense
     lassign [spice::read_table $dir/dtc_ramp_noise.txt] ramp_frequencies ramp
@@ -1240,41 +1321,86 @@ proc model::dtc_noise_results {log} {
         ramp_a2_per_hz [lmap a $ramp { expr {$a * $a} }]]
 }
 
-# Delays of the fit codes, the gain and INL, the delay pushing at the first code and the random jitter
+# Whole code table of the DTC, composed from measured codes as the dtc bench composes it
+# Only this proc calls the dtc bench's choice of codes and its composition, so a change
+# there is met here. The run takes the pushing code first after the warmup, then the codes
+# that the composition needs, and saves the nodes asked for. Returns a dict: codes (in run
+# order), delays_ps (one a code run), table_ps (all 2048 codes) and the run's columns.
+proc model::dtc_table {nodes} {
+    variable dtc_push_code
+    set codes [concat $dtc_push_code [dtc::element_codes {}]]
+    set all [concat $dtc::warmup $codes]
+    set columns [timed model_dtc { dtc::run $all model_dtc 0 0 $nodes }]
+    set half [expr {[spice::vdd] / 2.0}]
+    set delays [dtc::edge_delays {*}[lrange $columns 0 2] $half [llength $all] [llength $dtc::warmup] model_dtc]
+
+    # Compose from the element codes alone, leaving out the pushing code's own period
+    set at [dict create]
+    foreach code [lrange $codes 1 end] delay [lrange $delays 1 end] { dict lappend at $code $delay }
+    set table [dtc::compose $at]
+    if {[llength $table] != 2048} { error "the composition gave [llength $table] delays, not 2048" }
+    return [dict create codes $codes delays_ps $delays table_ps $table columns $columns]
+}
+
+# Spans of the ramps of the codes that a fractional channel uses: codes 0 to one period of
+# the oscillator over the step (at most 2047), each span(0) + code step
+proc model::used_spans {span0 step period} {
+    measure::numbers "the span, step and period" [list $span0 $step $period] 3
+    if {$span0 <= 0 || $step <= 0 || $period <= 0} { error "the span at code 0, the step and the period must be positive" }
+    set top [expr {min(2047, int(round($period / $step)))}]
+    set spans {}
+    for {set code 0} {$code <= $top} {incr code} { lappend spans [expr {$span0 + $code * $step}] }
+    return $spans
+}
+
+# Delays of every code, the gain and INL, the delay pushing at the pushing code and the random jitter
 # The pushing is the magnitude of the change from a run with vdd lowered by 10 mV. The jitter
-# takes the least slew of sense over the codes, and the longest ramp, from div's edge, which
-# turns the precharge off, to the trip of sense.
-proc model::dtc {} {
-    variable dtc_codes
+# takes the least slew of sense over the codes run and the ramps, from div's edge, which turns
+# the precharge off, to the trip of sense, of the codes that the fractional channels use with
+# LMS converged: 0 to one period of the slowest channel over the step, spread evenly.
+proc model::dtc {channels} {
+    variable dtc_push_code
     variable dtc_push_offset
     variable reference
-    set all [concat $dtc::warmup $dtc_codes]
     set half [expr {[spice::vdd] / 2.0}]
-    lassign [timed model_dtc { dtc::run $all model_dtc 0 0 {v(xdtc.sense) v(xdtc.ramp)} }] times div fb sense ramp
-    set delays_ps [dtc::edge_delays $times $div $fb $half [llength $all] [llength $dtc::warmup] model_dtc]
-    set delays [lmap delay $delays_ps { expr {$delay * 1e-12} }]
-    lassign [line_fit $dtc_codes $delays] step offset inl
+    set table [dtc_table {v(xdtc.sense) v(xdtc.ramp)}]
+    set codes [dict get $table codes]
+    set measured [dict get $table delays_ps]
+    lassign [dict get $table columns] times div fb sense ramp
+
+    # Fit the gain and INL over all 2048 codes
+    set delays [lmap delay [dict get $table table_ps] { expr {$delay * 1e-12} }]
+    set every {}
+    for {set code 0} {$code < 2048} {incr code} { lappend every $code }
+    lassign [line_fit $every $delays] step offset inl
     if {$step <= 0} { error "the DTC delay does not grow with the code" }
-    set shifted [lindex [timed model_dtc_supply { dtc::delays [lrange $dtc_codes 0 0] model_dtc_supply $dtc_push_offset 0 }] 0]
-    set pushing [expr {abs(([lindex $delays_ps 0] - $shifted) * 1e-12 / $dtc_push_offset)}]
     set worst 0.0
     foreach residue $inl { set worst [expr {max($worst, abs($residue))}] }
-    set delay0 [lindex $delays [lsearch -exact $dtc_codes 0]]
-    puts stderr [format "bench: DTC %.1f ps at code 0, %.4f ps a code, INL %.3f ps over %d codes, pushing %.3f ps/mV" \
-        [expr {$delay0 * 1e12}] [expr {$step * 1e12}] [expr {$worst * 1e12}] [llength $dtc_codes] [expr {$pushing * 1e9}]]
+    set delay0 [lindex $delays 0]
+
+    # Compare the pushing code with its twin at vdd - 10 mV
+    set shifted [lindex [timed model_dtc_supply { dtc::delays [list $dtc_push_code] model_dtc_supply $dtc_push_offset 0 }] 0]
+    set pushing [expr {abs(([lindex $measured 0] - $shifted) * 1e-12 / $dtc_push_offset)}]
+    puts stderr [format "bench: DTC %.1f ps at code 0, %.4f ps a code, INL %.3f ps and largest step %.3f ps over 2048 codes composed from %d codes run, pushing %.3f ps/mV" \
+        [expr {$delay0 * 1e12}] [expr {$step * 1e12}] [expr {$worst * 1e12}] \
+        [measure::dtc_step_max_ps [dict get $table table_ps]] [llength $codes] [expr {$pushing * 1e9}]]
 
     # Read the slew of sense, the ramp's slope where sense crosses its trip, and the ramp's length
     set crossings [lrange [measure::crossings $times $sense $half rise] [llength $dtc::warmup] end]
     set starts [lrange [measure::crossings $times $div $half rise] [llength $dtc::warmup] end]
-    if {[llength $crossings] != [llength $dtc_codes] || [llength $starts] != [llength $dtc_codes]} {
-        error "sense rose [llength $crossings] times and div [llength $starts] times for [llength $dtc_codes] codes"
+    if {[llength $crossings] != [llength $codes] || [llength $starts] != [llength $codes]} {
+        error "sense rose [llength $crossings] times and div [llength $starts] times for [llength $codes] codes"
     }
     set slews [lmap t $crossings { slope_at $times $sense $t }]
     set slopes [lmap t $crossings { slope_at $times $ramp $t }]
     set spans [lmap start $starts t $crossings { expr {$t - $start} }]
     set slew [tcl::mathfunc::min {*}$slews]
-    set span [tcl::mathfunc::max {*}$spans]
     if {[tcl::mathfunc::min {*}$spans] <= 0} { error "sense trips before div rises" }
+
+    # Spread the ramps over the codes of one period of the slowest channel
+    set span0 [measure::mean [lmap code $codes span $spans { expr {$code == 0 ? $span : [continue]} }]]
+    set period [expr {1.0 / [tcl::mathfunc::min {*}[lmap channel $channels { dict get $channel f_hz }]]}]
+    set used [used_spans $span0 $step $period]
 
     # Combine the held comparator's noise with the ramp's, as a density and as an rms per edge
     set noise [dtc_noise_results [model::finish [dtc_noise_start]]]
@@ -1283,20 +1409,21 @@ proc model::dtc {} {
     set ramp_noise [dict get $noise ramp_a2_per_hz]
     set current [dict get $noise current_a]
     set zeros [lrepeat [llength $frequencies] 0.0]
-    set comparator [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $sense_noise $slew $zeros $current $span]])}]
-    set ramp_part [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $zeros $slew $ramp_noise $current $span]])}]
-    set density [edge_spectrum $frequencies $sense_noise $slew $ramp_noise $current $span]
+    set comparator [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $sense_noise $slew $zeros $current $used]])}]
+    set ramp_part [expr {sqrt([log_integral $frequencies [edge_spectrum $frequencies $zeros $slew $ramp_noise $current $used]])}]
+    set density [edge_spectrum $frequencies $sense_noise $slew $ramp_noise $current $used]
     set jitter [expr {sqrt([log_integral $frequencies $density])}]
     lassign [sequence_spectrum $frequencies $density $reference] psd_f psd
-    puts stderr [format "bench: DTC sense slews %.2f to %.2f V/ns with the ramp at %.3f to %.3f V/ns; ramp %.1f uA over %.0f ps" \
+    puts stderr [format "bench: DTC sense slews %.2f to %.2f V/ns with the ramp at %.3f to %.3f V/ns; ramp %.1f uA over %.0f to %.0f ps (codes 0 to %d, one period of %.5f GHz)" \
         [expr {$slew * 1e-9}] [expr {[tcl::mathfunc::max {*}$slews] * 1e-9}] [expr {[tcl::mathfunc::min {*}$slopes] * 1e-9}] \
-        [expr {[tcl::mathfunc::max {*}$slopes] * 1e-9}] [expr {$current * 1e6}] [expr {$span * 1e12}]]
+        [expr {[tcl::mathfunc::max {*}$slopes] * 1e-9}] [expr {$current * 1e6}] [expr {[lindex $used 0] * 1e12}] \
+        [expr {[lindex $used end] * 1e12}] [expr {[llength $used] - 1}] [expr {1e-9 / $period}]]
     puts stderr [format "bench: DTC jitter %.1f fs rms: comparator %.1f fs, ramp current %.1f fs; edge density %.3g s^2/Hz at %.0f kHz, %.3g at %.0f MHz" \
         [expr {$jitter * 1e15}] [expr {$comparator * 1e15}] [expr {$ramp_part * 1e15}] \
         [lindex $psd 0] [expr {[lindex $psd_f 0] / 1e3}] [lindex $psd end] [expr {[lindex $psd_f end] / 1e6}]]
-    return [dict create codes $dtc_codes delays_s $delays step_s $step inl_s $inl inl_max_s $worst \
+    return [dict create codes $every delays_s $delays step_s $step inl_s $inl inl_max_s $worst \
         delay0_s $delay0 pushing_s_per_v $pushing jitter_s $jitter comparator_jitter_s $comparator ramp_jitter_s $ramp_part \
-        slew_v_per_s $slew psd_f_hz $psd_f psd_s2_per_hz $psd]
+        slew_v_per_s $slew psd_f_hz $psd_f psd_s2_per_hz $psd used_codes [expr {[llength $used] - 1}] run_codes [llength $codes]]
 }
 
 # Delay pushing of the divider chain in s/V, by block and summed
@@ -1344,7 +1471,7 @@ proc model::measure {} {
         set oscillator [model::tank_noise_results $log $kicked $f0 [dict get $middle kvco_hz_per_v]]
         model::finish [model::tail_push_start $band $vctrl]
         set tail [model::tail_results $f0 $kicked]
-        set dtc [model::dtc]
+        set dtc [model::dtc $channels]
         set divider [model::divider $channels]
     } message]} {
         model::abandon $running $message
@@ -1362,13 +1489,13 @@ proc model::measure {} {
         "channels: band nearest the target at 0.60 V from vco runs at 0.60 V (anchors 4, 16 and 28, the 1/f^2 guesses and their neighbours), then each band used at 0.35 and 0.85 V and at 0.475 or 0.725 V on its channels' side; vctrl and K from the parabola through the three points nearest the solution" \
         "bands: f_mid at 0.60 V for the bands measured there, f_low and f_high at 0.35 and 0.85 V for the bands that the channels use, null elsewhere" \
         [format "icp: mean of up and down at code %d with vctrl held at 0.60 V; step from code %d" $model::cp_code [expr {$model::cp_code + 1}]] \
-        [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, weighted by the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
+        [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, during the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle; in each state the white part (the output less its devices' flicker generators) is weighted by the state's share of the cycle and the flicker part by the square of the share" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
         [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is in tail_noise" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
         [format "tail_noise: hz_per_a from two runs of %.0f ns of the tank with current led into the centre tap from %s V through %.0f kohm, frequency and current over %.0f to %.0f ns; a2_per_hz is .noise of the summed currents of the held tank (last bias point) from the devices %s; a2_per_hz_2f0 is the same at 2 f0 (from 1.9 to 2.1 f0), and isf2_rad_per_c the second harmonic of the tail's sensitivity, the tank's kicks times half the pair's steering tanh of the base difference over 2 VT at the bias points" \
             [expr {$model::tail_push_stop * 1e9}] [join $model::tail_push_drives " and "] [expr {$model::tail_push_ohm / 1e3}] \
             [expr {$model::tail_push_settle * 1e9}] [expr {$model::tail_push_stop * 1e9}] [join $model::tail_devices " "]] \
-        [format "dtc: delays at the codes listed, step and INL from a least-squares line; pushing is the magnitude at code %d from a run at vdd - 10 mV; jitter_s is the rms of an edge's time and jitter_psd the density of the edge sequence up to fref/2, the part above folded in as white noise; both from the held comparator's output noise density (.noise at code 0, div high, ramp held at the trip through %g ohm, %.0f kHz to %.0f GHz) over the least slew of sense at vdd/2 in the delay run, and the ramp current's noise density weighted by span^2 sinc^2 over the longest ramp (div's edge to the trip of sense) and divided by the ramp current" \
-            [lindex $model::dtc_codes 0] $model::dtc_hold_ohm [expr {$model::dtc_noise_start / 1e3}] [expr {$model::dtc_noise_stop / 1e9}]] \
+        [format "dtc: delays of all 2048 codes composed as the dtc bench composes them from %d codes run in one transient (segment ends and binary weights), step and INL from a least-squares line through them; pushing is the magnitude at code %d from a run at vdd - 10 mV against the same code at the start of the table's run; jitter_s is the rms of an edge's time and jitter_psd the density of the edge sequence up to fref/2, the part above folded in as white noise; both from the held comparator's output noise density (.noise at code 0, div high, ramp held at the trip through %g ohm without its noise, %.0f kHz to %.0f GHz) over the least slew of sense at vdd/2 in the table's run, and the ramp current's noise density (.noise with the ramp held %.2f V above the trip, the comparator off) divided by the ramp current and weighted by span^2 sinc^2 averaged over the ramps (div's edge to the trip of sense) of codes 0 to %d, the codes of one period of the slowest channel that LMS spreads evenly, span(code) = span(0) + code step" \
+            [dict get $dtc run_codes] $model::dtc_push_code $model::dtc_hold_ohm [expr {$model::dtc_noise_start / 1e3}] [expr {$model::dtc_noise_stop / 1e9}] $model::dtc_ramp_above [dict get $dtc used_codes]] \
         "kpush and outbuf pushing (magnitudes): 10 mV peak of 10 MHz ripple on every supply of the oscillator and its loads, the phase of vcobuf's output and outbuf's delay demodulated over one ripple period from 30 ns after the kick" \
         [format "filter: R1, C1 and C2 fitted to the AC response at %.0f MHz; C2 includes the pump's output and the oscillator's control input (%.3f pF for the filter alone)" [expr {$filter_hz / 1e6}] [expr {[dict get $filter c2_filter_f] * 1e12}]] \
         [format "divider_pushing: delay pushing of presc, cml2cmos and counter summed, from div's edge with each block's supply %g mV up and down in turn (P %s, %.4g GHz), vcobuf driven with the least tank swing of the channels' bands" \
@@ -1402,8 +1529,8 @@ proc model::measure {} {
     lappend figures [list kvco_max_mhz_per_v [expr {[tcl::mathfunc::max {*}$gains] / 1e6}] "the channels' operating points"]
     lappend figures [list kpush_mhz_per_v [expr {[dict get $pushing kpush_hz_per_v] / 1e6}] "the ripple run"]
     lappend figures [list outbuf_pushing_ps_per_v [expr {[dict get $pushing outbuf_pushing_s_per_v] * 1e12}] "the ripple run"]
-    lappend figures [list dtc_step_ps [expr {[dict get $dtc step_s] * 1e12}] "the DTC runs"]
-    lappend figures [list dtc_inl_ps [expr {[dict get $dtc inl_max_s] * 1e12}] "the DTC runs, codes $model::dtc_codes"]
+    lappend figures [list dtc_step_ps [expr {[dict get $dtc step_s] * 1e12}] "the DTC's table of all 2048 codes"]
+    lappend figures [list dtc_inl_ps [expr {[dict get $dtc inl_max_s] * 1e12}] "the DTC's table of all 2048 codes"]
     lappend figures [list dtc_pushing_ps_per_mv [expr {[dict get $dtc pushing_s_per_v] * 1e9}] "the DTC runs"]
     lappend figures [list divider_pushing_ps_per_mv [expr {[dict get $divider sum] * 1e9}] "the divider's stepped-supply run"]
     lappend figures [list dtc_jitter_fs [expr {[dict get $dtc jitter_s] * 1e15}] "the DTC's .noise and delay run"]

@@ -119,6 +119,31 @@ class ParamsFile(unittest.TestCase):
             with self.assertRaises(paramfile.ParamsError):
                 paramfile.load(self.write(json.dumps(broken)))
 
+    def test_dtc_table_holds_every_code(self):
+        print("params: a DTC table in any order loads; a missing, repeated or fractional code fails")
+        shuffled = copy.deepcopy(self.good)
+        order = list(range(2047, -1, -1))
+        shuffled["dtc"]["codes"] = [self.good["dtc"]["codes"][i] for i in order]
+        shuffled["dtc"]["delays_s"] = [self.good["dtc"]["delays_s"][i] for i in order]
+        paramfile.load(self.write(json.dumps(shuffled)))
+        cases = []
+        for change in ("missing", "repeated", "fraction", "sparse"):
+            broken = copy.deepcopy(self.good)
+            codes, delays = broken["dtc"]["codes"], broken["dtc"]["delays_s"]
+            if change == "missing":
+                del codes[700], delays[700]
+            elif change == "repeated":
+                codes[700] = 701
+            elif change == "fraction":
+                codes[700] = 700.5
+            else:
+                broken["dtc"]["codes"] = [0, 512, 1024, 1536, 2047]
+                broken["dtc"]["delays_s"] = [delays[c] for c in broken["dtc"]["codes"]]
+            cases.append(broken)
+        for broken in cases:
+            with self.assertRaises(paramfile.ParamsError):
+                paramfile.load(self.write(json.dumps(broken)))
+
     def test_run_fails_on_bad_input(self):
         print("params: model.run exits non-zero on a missing or garbled file")
         for path in (os.path.join(self.folder.name, "none.json"), self.write("not json")):

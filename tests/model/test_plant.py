@@ -172,5 +172,36 @@ class ClosedLoop(unittest.TestCase):
         self.assertAlmostEqual(delays[1], 2 * delays[0], delta=0.05)
 
 
+class DtcTable(unittest.TestCase):
+
+    def table(self, order):
+        """The typical set with a 0.6 ps step at each 128-code boundary, its
+        codes given in order."""
+        params = defaults.typical()
+        codes = np.arange(2048)
+        delays = 1e-9 + codes * 0.25e-12 + 0.6e-12 * (codes // 128)
+        params["dtc"] = dict(params["dtc"], codes=[int(c) for c in order],
+                             delays_s=[float(delays[c]) for c in order])
+        return params, delays
+
+    def test_each_code_its_own_delay(self):
+        print("plant: each code takes its own delay, in either order of the table")
+        for order in (np.arange(2048), np.arange(2047, -1, -1)):
+            params, delays = self.table(order)
+            plant = Plant(params)
+            for code in (0, 1, 127, 128, 129, 1000, 2047):
+                self.assertAlmostEqual(plant._code_delay(code), delays[code] - delays[0], delta=1e-18)
+            # The boundary's step is the table's, not a line across it
+            self.assertAlmostEqual(plant._code_delay(128) - plant._code_delay(127), 0.85e-12, delta=1e-18)
+
+    def test_sparse_table_fails(self):
+        print("plant: a DTC table of five codes fails")
+        params, delays = self.table(np.arange(2048))
+        codes = [0, 512, 1024, 1536, 2047]
+        params["dtc"] = dict(params["dtc"], codes=codes, delays_s=[float(delays[c]) for c in codes])
+        with self.assertRaises(ValueError):
+            Plant(params)
+
+
 if __name__ == "__main__":
     unittest.main()

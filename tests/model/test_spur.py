@@ -125,6 +125,57 @@ class FractionalSpur(unittest.TestCase):
             spur.spectrum_spur(record)
 
 
+class FractionWords(unittest.TestCase):
+
+    def test_words_beside_thirds(self):
+        # 65536 / 3 = 21845.3, whose nearest multiple of 8 is 21848
+        print("spur: the words beside 1/3 and 2/3 are 21840, 21856, 43680 and 43696")
+        self.assertEqual(spur.beside_words([3]), [21840, 21856, 43680, 43696])
+        self.assertEqual(spur.beside_words([2, 4]), [32760, 32776, 16376, 16392, 49144, 49160])
+
+    def test_sweep_holds_every_word_beside(self):
+        print("spur: the sweep holds both words beside every k/m, m = 2, 3, 4, 5 and 8, once each")
+        words = spur.FRACTION_WORDS
+        self.assertEqual(len(words), len(set(words)))
+        self.assertEqual(len(words), 19 + 26)
+        for m in (2, 3, 4, 5, 8):
+            for k in range(1, m):
+                centre = k * 65536 / m
+                below = [w for w in words if -12 <= w - centre < 0]
+                above = [w for w in words if 0 < w - centre <= 12]
+                self.assertTrue(below and above, f"{k}/{m}")
+        self.assertTrue(all(word % 8 == 0 for word in words))
+        channels = spur.sweep_channels()
+        self.assertIn((30, 21856), channels)
+        self.assertIn((30, 57352), channels)
+        for word in words:
+            spur.pattern_bins(word)
+
+    def test_offset_off_the_grid_fails(self):
+        print("spur: an offset that leaves the multiples of 8 fails")
+        with self.assertRaises(ValueError):
+            spur.beside_words([3], offset=4)
+
+    def test_segment_steps_fold_beside_a_third(self):
+        # With 0.6 ps at each 128-code boundary the tone beside 1/3 read
+        # -53.6 dBc; a straight table leaves -63.0 dBc (noiseless, ideal g)
+        print("spur: a 0.6 ps step at each 128 codes folds to a tone beside 1/3, 9 dB over a straight table")
+        levels = []
+        for jump in (0.6e-12, 0.0):
+            params = defaults.typical()
+            codes = np.arange(2048)
+            step = 0.25e-12
+            delays = 1e-9 + codes * (step - jump / 128) + jump * (codes // 128)
+            params["dtc"] = dict(params["dtc"], codes=codes.tolist(), delays_s=delays.tolist(),
+                                 step_s=step)
+            f_hz = (30 + 21856 / 65536) * params["fref_hz"]
+            run = spur.new_run(params, 30, 21856, spur.ideal_g(params, f_hz))
+            run.lock(0.0)
+            levels.append(spur.spectrum_spur(run.run(spur.RECORD))[0])
+        self.assertAlmostEqual(levels[0], -53.6, delta=1.5)
+        self.assertGreater(levels[0] - levels[1], 7.0)
+
+
 class ModulatorMirror(unittest.TestCase):
 
     def test_mean_ratio_and_code(self):
