@@ -424,6 +424,26 @@ The mismatch row sits at the thermometer boundaries
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The worst mismatch sample of the CI run of 73c9002 (typ sample 5, 1.376 ps) is not bit 0's step. Its delay table steps by 0.52 to 1.38 ps at every even thermometer boundary (256, 512, ... 1792, where a two-unit group replaces XCu7 and the 127 binary codes) and by -0.48 to 0.09 ps at the odd ones, so in that sample one group exceeds two XCu7 by about 4 LSB: XCu7 reads 1.7 % light against the mean unit, where the kit's MIM mismatch gives 0.47 % for a 2.11 um unit. Bit 0 weighs 1.4 LSB at typ and 1.7 to 2.2 LSB over the six samples; bringing it to 1 LSB would take a ground cap of 14 to 18 um (its direct stray to the ramp already weighs 0.6 LSB) and leave the row where it is, so it was not changed. With the larger reference and the cascode gate the six samples read 0.545 to 1.068 ps (sample 6, at code 768, where the cascode gate's memory adds 0.4 ps at typ). Seen in the dtc bench on the extracted DTC at typ with six samples (signoff sim --samples 6).
 
+DTC redesign for noise and matching
+-----------------------------------
+These entries come from the DTC's redesign for a random jitter of at most 0.5 ps rms per edge, a true thermometer and a code memory under 0.1 ps. Each step was measured on the schematic DTC in the model bench's DTC decks (delay run, comparator .noise at the trip, ramp-current .noise 0.15 V above the trip, see DTC ramp noise read at the comparator's trip) and in the dtc bench, by hand runs at typ and hot, and at the five corners for the last steps. Jitter figures are comparator and ramp parts over code 2047's ramp. The old DTC reads 1.00 and 1.63 ps at typ, 1.24 and 1.41 ps at hot, 1.47 and 1.98 ps at slow and 1.07 and 2.00 ps at cold.
+
+Ramp source filtered and degenerated
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Nine tenths of the old ramp part was the bias block's output device, the core behind it and XMB, all mirrored 1.75 times. A first step took the ramp to 400 uA (2.5 times ibias_dtc), degenerated XMB and XMS by NMOS in triode and put XMS's gate behind a PMOS-in-triode resistor and a 20 by 20 um MOS capacitor. The ramp part fell to 0.44 ps at typ and 0.37 ps at hot. The degeneration's gates on vdd doubled the delay pushing (0.50 to 0.78 ps/mV), and the five-code INL rose from 0.26 to 0.45 ps at typ and 1.16 ps at hot, the first sign of the memory below. Seen in hand runs x1-typ and x1-hot.
+
+Biased comparator load held the codes before
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+A wider comparator (XSP 32 to 64 um, its current-source load XSN at 80 to 320 uA) took the comparator part from 0.80 to 0.42 ps at typ, but the dtc bench's composition then missed its checking codes by 15 to 51 ps. XSN's gate sat behind a filter (sbias, or the ramp's own filter node), and every swing of sense, 0 to vdd, went into that node through XSN's gate-drain capacitance and stayed for tens of periods, so the comparator's load and the ramp current followed the codes before. A cascode on XSN (sense swings its drain from 0 to 0.27 V) still moved the filter node by 7 mV an edge, and a composition error of 1.1 to 1.6 ps was left. The load is now XSN alone, an NMOS in triode with its gate on vdd, a resistance with no bias node: the composition error fell to 0.014 ps at typ, a code's repeats agree within 0.02 ps, and the pushing fell to 0.10 ps/mV. The cascode between XMS and the steering pair that had been added against the same memory was then taken out again (composition 0.032 ps without it). Seen in hand runs c1 to c8, v2, v2a to v2c, v3a and v3c at typ and hot (dtc bench and the model's DTC decks).
+
+Range at hot and the ramp's margin
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At 400 uA the old capacitors gave 265 ps of range at hot, under the 320 ps row. Every unit and bit was scaled for about 1.27 times the capacitance (a unit is now two halves of 1.68 um), which gave 342 ps at hot, but the ramp then started only 0.103 V above the comparator's trip at hot (0.15 V wanted), since the trip sat at 0.72 V on 1.14 V. Two drops of 6 um (XMV, XMW) lower the cascode gate and the tail, and a 4 um load lowers the trip to 0.65 V at hot: the margin is 0.30, 0.24, 0.34, 0.35 and 0.18 V and the range 435, 509, 369, 494 and 350 ps at typ, slow, fast, cold and hot. Seen in hand runs f1 and g1 to g3 of the dtc bench.
+
+Jitter left at slow and cold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With those sizes the comparator and ramp parts read 0.49 and 0.63 ps at typ, 0.68 and 0.73 ps at slow, 0.35 and 0.52 ps at fast, 0.56 and 0.78 ps at cold and 0.45 and 0.48 ps at hot, two to three times under the old DTC but over 0.5 ps a edge at every corner but fast. The ramp part is XMS's own channel noise and the filter's kT/C (and the MOS capacitor's gate current); the ramp current is lowest and the ramp longest at slow and cold (340 uA, 1.7 to 1.9 ns, 0.27 V/ns), where the bias block's current and the MIM's capacitance both move the same way. A filter resistor five times longer took the slow ramp part from 0.73 to 0.65 ps, a 28 um capacitor to 0.63 ps, and a narrower XMS (30 um) to 0.71 ps. Seen in hand runs h1, h3 and h4 at slow, cold and hot.
+
 DTC layout
 ----------
 These entries come from drawing the DTC in Magic (layout/dtc.tcl) and from its extracted netlist.

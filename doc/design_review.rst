@@ -538,13 +538,13 @@ logic's.
    * - H3
      - The model reads the DTC from five codes and its fraction sweep misses the words beside simple fractions.
      - medium
-     - Open: the whole code table and the widened sweep come with the DTC's redesign.
-     - Bench ``model`` (``frac_spur_dbc``).
+     - Mended. The model bench composes all 2048 delays from the codes the dtc bench's composition needs, in one transient, and the plant looks each code up and fails on a table that lacks one; the sweep adds the words 8 either side of k/m for m = 2, 3, 4, 5 and 8. On the old DTC at typ the worst spur went from -58.7 to -55.5 dBc with the table and to -52.2 dBc with the wider sweep, and the INL over all codes reads 0.673 ps against 0.265 ps from five.
+     - Bench ``model`` (``frac_spur_dbc``, ``dtc_inl_ps``); ``tests/model`` (a table with a step every 128 codes reads -53.6 dBc beside 1/3 against -63.0 dBc for a straight one); ``tests/model.test``.
    * - H4
      - The pump's flicker is weighted by its on-fraction, not its square, and the ramp's noise by code 2047's ramp.
      - low
-     - Open, with H3.
-     - ``tests/model``.
+     - Mended. Each pump .noise is split into its devices' flicker generators and the rest, weighted by d^2 and d; the ramp's weighting is averaged over the ramps of codes 0 to one oscillator period over the step. The ramp current's noise is read 0.15 V above the trip with a noiseless holding resistor, since at the trip the comparator's output noise came back through its gate-drain capacitance and was counted twice (3.9 against 1.4 ps at hot).
+     - ``tests/model.test`` (switched density, ramp weights, used spans); bench ``model``; design notes, DTC ramp noise read at the comparator's trip.
    * - J1
      - The logic has 971 flip-flops and 8,839 cells and reads 26.3 to 41.0 mW with default activity.
      - medium

@@ -12,8 +12,21 @@ namespace eval dtc {
     variable code_edge 80e-12
     # Periods run before the codes asked for, so the bias and the plates settle
     variable warmup {2047 0 1024}
-    # Code at which the binary weights are measured, in the middle of the range
-    variable weight_bases {256 1024 1792}
+    # Code run before every measured code, so that no measured delay hangs on the code before
+    # it. The middle code keeps the distance to the loop's own previous codes least.
+    variable predecessor 1024
+    # Starts of the segments whose binary weights are measured
+    # Segment 15 alone, so that it is composed from its own codes. The units of the thermometer
+    # are equal, so the bits see the same load in every segment. On the extracted DTC the
+    # weights fitted in segments 0 and 15 differed only by the reads' scatter, and with both
+    # bases the check in segment 2 missed by up to 0.14 ps more.
+    variable weight_bases {1920}
+    # Segment ends that are measured; the other segments take their span on the line through these
+    # On the extracted DTC at slow the middle segments' spans stood 0.1 to 0.35 ps above the line
+    # through segments 0 and 15, so segment 8's end is measured too.
+    variable segment_ends {127 1151 2047}
+    # Codes whose delay is measured after each of these codes for the memory figure
+    variable memory_codes {1024 2047 0}
     # The ref edge leads div's by this much, so it reaches the pfd and bbpd before fb at every
     # code and corner, and both detectors reset every period as in the loop
     variable ref_lead 0.3e-9
@@ -123,8 +136,8 @@ proc dtc::run {codes name {offset 0} {detectors 1} {nodes {}}} {
 # The run fails when fb rises more or less often than div, which a glitch would cause.
 proc dtc::edge_delays {times div fb level count skip name} {
     variable period
-    set ins [measure::crossings $times $div $level rise]
-    set outs [measure::crossings $times $fb $level rise]
+    set ins [rises $times $div $level]
+    set outs [rises $times $fb $level]
     if {[llength $ins] != $count} { error "$name: div rose [llength $ins] times, not $count" }
     if {[llength $outs] != $count} { error "$name: fb rose [llength $outs] times for $count div edges" }
     set result {}
@@ -132,6 +145,48 @@ proc dtc::edge_delays {times div fb level count skip name} {
         set delay [expr {($out - $in) * 1e12}]
         if {$delay <= 0 || $delay >= $period * 0.5e12} { error "$name: fb at $out does not follow div at $in" }
         lappend result $delay
+    }
+    return $result
+}
+
+# Times at which a waveform rises through level, read on the cubic through the two samples on
+# either side of each crossing, or on the straight line where those four do not rise steadily
+# ngspice leaves about 16 ps between the samples on div's edge, where the straight line read
+# the same edge up to 0.2 ps apart from one period to the next; the cubic reads it within 0.05 ps.
+proc dtc::rises {times values level} {
+    measure::numbers "the samples" $values 2
+    measure::numbers "the times" $times 2
+    if {[llength $times] != [llength $values]} { error "[llength $times] times and [llength $values] samples differ in length" }
+    set count [llength $values]
+    set result {}
+    for {set i 0} {$i < $count - 1} {incr i} {
+        set a [lindex $values $i]
+        set b [lindex $values $i+1]
+        if {!($a < $level && $b >= $level)} continue
+        set steady [expr {$i >= 1 && $i + 2 < $count}]
+        if {$steady} {
+            set ts [lrange $times $i-1 $i+2]
+            set vs [lrange $values $i-1 $i+2]
+            foreach low [lrange $vs 0 2] high [lrange $vs 1 3] {
+                if {$high <= $low} { set steady 0 }
+            }
+        }
+        if {!$steady} {
+            set start [lindex $times $i]
+            lappend result [expr {$start + ($level - $a) * ([lindex $times $i+1] - $start) / ($b - $a)}]
+            continue
+        }
+
+        # Lagrange form of time against voltage
+        set time 0.0
+        for {set j 0} {$j < 4} {incr j} {
+            set weight 1.0
+            for {set k 0} {$k < 4} {incr k} {
+                if {$k != $j} { set weight [expr {$weight * ($level - [lindex $vs $k]) / ([lindex $vs $j] - [lindex $vs $k])}] }
+            }
+            set time [expr {$time + $weight * [lindex $ts $j]}]
+        }
+        lappend result $time
     }
     return $result
 }
@@ -198,70 +253,106 @@ proc dtc::trip {{name dtc_trip}} {
 }
 
 # Delays of all 2048 codes from the measured elements
-# at: dict code -> delays (a list, repeats allowed) holding codes 128m and 128m + 127 for
-# every m and, above each base of weight_bases, the base and the base plus each bit. Each
-# 128-code segment takes the measured delays at its ends and spreads the span in proportion
-# to the binary weights. The weights are fitted above each base and taken for each segment
-# on the straight line through the two nearest bases' segments, because in the drawn DTC the
-# plates that are switched in move the binary bits' weights a little.
+# at: dict code -> delays (a list, repeats allowed) holding the start 128m of every segment, the
+# codes of segment_ends and, above each base of weight_bases, each bit alone. Each 128-code
+# segment runs from its measured start over its span, spread in proportion to the binary weights.
+# A segment takes its span from its measured end where there is one, and otherwise from the line
+# through the spans of the nearest segments with a measured end. This holds because the
+# thermometer's units are equal and the binary part changes only smoothly with the segment.
+# The weights are fitted above each base, and with more than one base taken for each segment
+# on the straight line through the two nearest bases' segments.
 proc dtc::compose {at} {
     variable weight_bases
+    variable segment_ends
     if {[catch {dict size $at}]} { error "the measured delays are not a dictionary of codes" }
     dict for {code delays} $at {
         if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
         measure::numbers "code $code" $delays
     }
     set needed {}
-    for {set m 0} {$m < 16} {incr m} { lappend needed [expr {128 * $m}] [expr {128 * $m + 127}] }
+    for {set m 0} {$m < 16} {incr m} { lappend needed [expr {128 * $m}] }
+    lappend needed {*}$segment_ends
     foreach base $weight_bases {
         for {set bit 0} {$bit < 7} {incr bit} { lappend needed [expr {$base + (1 << $bit)}] }
     }
     foreach code $needed {
         if {![dict exists $at $code]} { error "the measured delays lack code $code" }
     }
+
+    # Measured spans, by segment
+    set spans [dict create]
+    for {set m 0} {$m < 16} {incr m} {
+        set end [expr {128 * $m + 127}]
+        if {![dict exists $at $end]} continue
+        dict set spans $m [expr {[measure::mean [dict get $at $end]] - [measure::mean [dict get $at [expr {128 * $m}]]]}]
+    }
+    set measured [lsort -integer [dict keys $spans]]
+
     set fitted [lmap base $weight_bases { binary_weights $at $base }]
     set segments [lmap base $weight_bases { expr {$base / 128} }]
     set delays {}
     for {set m 0} {$m < 16} {incr m} {
         # the two bases around the segment, or the last two past either end
-        set k 1
-        while {$k < [llength $segments] - 1 && $m > [lindex $segments $k]} { incr k }
-        set m_a [lindex $segments $k-1]
-        set m_b [lindex $segments $k]
-        set t [expr {double($m - $m_a) / ($m_b - $m_a)}]
-        set weights [lmap a [lindex $fitted $k-1] b [lindex $fitted $k] { expr {$a + $t * ($b - $a)} }]
+        set weights [lindex $fitted 0]
+        if {[llength $segments] > 1} {
+            set k 1
+            while {$k < [llength $segments] - 1 && $m > [lindex $segments $k]} { incr k }
+            set m_a [lindex $segments $k-1]
+            set m_b [lindex $segments $k]
+            set t [expr {double($m - $m_a) / ($m_b - $m_a)}]
+            set weights [lmap a [lindex $fitted $k-1] b [lindex $fitted $k] { expr {$a + $t * ($b - $a)} }]
+        }
         set total [tcl::mathop::+ {*}$weights]
         if {$total <= 0} { error "the binary weights do not add up to a positive delay" }
         set low [measure::mean [dict get $at [expr {128 * $m}]]]
-        set high [measure::mean [dict get $at [expr {128 * $m + 127}]]]
+        set span [span_at $spans $measured $m]
         for {set l 0} {$l < 128} {incr l} {
             set part 0.0
             for {set bit 0} {$bit < 7} {incr bit} {
                 if {($l >> $bit) & 1} { set part [expr {$part + [lindex $weights $bit]}] }
             }
-            lappend delays [expr {$low + ($high - $low) * $part / $total}]
+            lappend delays [expr {$low + $span * $part / $total}]
         }
     }
     return $delays
 }
 
-# Weights of the seven binary bits, fitted to every delay measured from a base (by default
-# the first of weight_bases) up to the base + 127 as an offset plus the weights of the bits
-# that are set
+# Span of segment m: its own where measured, else on the line through the two nearest
+# measured segments around it, or the last two past either end
+proc dtc::span_at {spans measured m} {
+    if {[dict exists $spans $m]} { return [dict get $spans $m] }
+    if {[llength $measured] == 1} { return [dict get $spans [lindex $measured 0]] }
+    set k 1
+    while {$k < [llength $measured] - 1 && $m > [lindex $measured $k]} { incr k }
+    set m_a [lindex $measured $k-1]
+    set m_b [lindex $measured $k]
+    set a [dict get $spans $m_a]
+    set b [dict get $spans $m_b]
+    return [expr {$a + ($b - $a) * double($m - $m_a) / ($m_b - $m_a)}]
+}
+
+# Weights of the seven binary bits above a base (by default the first of weight_bases), fitted
+# as an offset plus the weights of the bits that are set
+# The fit takes the base, each bit alone and the segment's end. Other codes of the segment are
+# left out, so that a checking code stays a check.
 proc dtc::binary_weights {at {base ""}} {
     variable weight_bases
     if {$base eq ""} { set base [lindex $weight_bases 0] }
     set rows {}
     set values {}
-    dict for {code delays} $at {
-        set l [expr {$code - $base}]
-        if {$l < 0 || $l > 127} continue
+    foreach l {0 1 2 4 8 16 32 64 127} {
+        set code [expr {$base + $l}]
+        if {![dict exists $at $code]} continue
         set row [list 1.0]
         for {set bit 0} {$bit < 7} {incr bit} { lappend row [expr {($l >> $bit) & 1 ? 1.0 : 0.0}] }
-        foreach delay $delays { lappend rows $row; lappend values $delay }
+        foreach delay [dict get $at $code] { lappend rows $row; lappend values $delay }
     }
-    # Normal equations of the 8 unknowns
-    set n 8
+    return [lrange [least_squares $rows $values] 1 end]
+}
+
+# Least-squares solution of rows times the unknowns equal to values, by the normal equations
+proc dtc::least_squares {rows values} {
+    set n [llength [lindex $rows 0]]
     set a [lrepeat $n [lrepeat $n 0.0]]
     set b [lrepeat $n 0.0]
     foreach row $rows value $values {
@@ -272,22 +363,215 @@ proc dtc::binary_weights {at {base ""}} {
             }
         }
     }
-    return [lrange [measure::solve $a $b] 1 end]
+    return [measure::solve $a $b]
 }
 
-
-# Codes that compose needs, with checking codes, in a fixed shuffled order
-# Above each base each bit goes alone. A base is measured twice, as it also starts a segment,
-# so each fit has nine delays for its eight unknowns.
+# Codes that compose needs, each once in a fixed shuffled order, after the checking codes
+# The checks go first, into the periods where the run still settles, so that the composing
+# codes sit later and the checks see the worst of it.
 proc dtc::element_codes {checks} {
     variable weight_bases
-    set codes $weight_bases
-    for {set m 0} {$m < 16} {incr m} { lappend codes [expr {128 * $m}] [expr {128 * $m + 127}] }
+    variable segment_ends
+    set codes {}
+    for {set m 0} {$m < 16} {incr m} { lappend codes [expr {128 * $m}] }
+    lappend codes {*}$segment_ends
     foreach base $weight_bases {
         for {set bit 0} {$bit < 7} {incr bit} { lappend codes [expr {$base + (1 << $bit)}] }
     }
-    set codes [concat $codes $checks]
-    return [shuffle $codes 7]
+    set unique {}
+    foreach code $codes {
+        if {$code ni $unique && $code ni $checks} { lappend unique $code }
+    }
+    return [concat $checks [shuffle $unique 7]]
+}
+
+# Codes of a run: the warmup and settle more periods of the predecessor, then each code after
+# the predecessor, and the predecessor to end
+# The codes of memory_codes that are asked for go last, in that order. With memory set, code 0
+# is followed by 0 2047 2047 0, so that each memory code also comes after 0 and after 2047.
+proc dtc::sequence {codes {memory 0} {settle 0}} {
+    variable warmup
+    variable predecessor
+    variable memory_codes
+    if {[lindex $warmup end] != $predecessor} { error "the warmup does not end with the predecessor $predecessor" }
+    if {![llength $codes]} { error "a run needs at least one code" }
+    foreach code $codes {
+        if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
+    }
+    set late [lmap code $memory_codes { expr {$code in $codes ? $code : [continue]} }]
+    if {$memory && [llength $late] != [llength $memory_codes]} { error "the memory figure needs codes [join $memory_codes {, }]" }
+    set order [concat [lmap code $codes { expr {$code in $memory_codes ? [continue] : $code} }] $late]
+
+    if {![string is integer -strict $settle] || $settle < 0} { error "'$settle' is not a count of periods" }
+
+    # The warmup's last period is the first code's predecessor
+    set result [concat $warmup [lrepeat $settle $predecessor]]
+    set start [llength $result]
+    foreach code $order {
+        if {[llength $result] > $start} { lappend result $predecessor }
+        lappend result $code
+    }
+    if {$memory} { lappend result 0 2047 2047 0 }
+    lappend result $predecessor
+    return $result
+}
+
+# Delays with the run's settling drift taken out, as the predecessor's own periods show it
+# codes and delays go alike, one a period, from the run's first period. The predecessor's
+# delays are fitted as a constant, a decay exp(-period/tau) with tau the best of taus, and a
+# straight line in the code before them where the run allows, and every delay loses the
+# fitted decay. After the warmup the delays still fall by 0.3 ps (typ) to 0.9 ps (slow) over
+# about ten periods, with the comparator load's filtered bias, so the first codes of a run
+# would read high. The fit
+# takes the predecessor's own memory apart from the drift, and it averages their scatter
+# (0.02 ps), which a correction from the two periods either side of a code would pass on.
+proc dtc::corrected {codes delays {taus {1 1.5 2 3 4 6 8 12 16}}} {
+    variable predecessor
+    if {[llength $codes] != [llength $delays]} { error "[llength $codes] codes and [llength $delays] delays differ in length" }
+    measure::numbers "the delays" $delays
+    set markers {}
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        if {[lindex $codes $i] == $predecessor} { lappend markers $i }
+    }
+    if {[llength $markers] < 4} { error "the run holds [llength $markers] periods of the predecessor $predecessor after its first period, not at least 4" }
+
+    # Fit the memory only over many codes before, spread over the range
+    # In a short run the predecessor follows the warmup's 0 once and otherwise a few close
+    # codes, so the memory could not be told from the decay and took the fit away.
+    set befores [lmap i $markers { lindex $codes $i-1 }]
+    set spread [expr {[tcl::mathfunc::max {*}$befores] - [tcl::mathfunc::min {*}$befores]}]
+    set memory [expr {[llength $markers] >= 8 && $spread >= 1024}]
+
+    # Least squares of the constant, the decay's size and the memory, for each tau
+    set best ""
+    foreach tau $taus {
+        set rows {}
+        set values {}
+        foreach i $markers {
+            set row [list 1.0 [expr {exp(-$i / double($tau))}]]
+            if {$memory} { lappend row [expr {[lindex $codes $i-1] / 2047.0}] }
+            lappend rows $row
+            lappend values [lindex $delays $i]
+        }
+        if {[catch {least_squares $rows $values} fit]} continue
+        set residue 0.0
+        foreach row $rows value $values {
+            set model 0.0
+            foreach x $row c $fit { set model [expr {$model + $x * $c}] }
+            set residue [expr {$residue + ($value - $model) ** 2}]
+        }
+        if {$best eq "" || $residue < [lindex $best 0]} { set best [list $residue $tau [lindex $fit 1]] }
+    }
+    if {$best eq ""} { error "the predecessor's periods do not fit a decay" }
+    lassign $best - tau size
+    set result {}
+    set i 0
+    foreach delay $delays {
+        lappend result [expr {$delay - $size * exp(-$i / double($tau))}]
+        incr i
+    }
+    return $result
+}
+
+# Delays of a run by code and by the code before: dict code -> predecessor -> delays
+# The first period has no code before it in the list and is left out.
+proc dtc::pairs {codes delays} {
+    if {[llength $codes] != [llength $delays]} { error "[llength $codes] codes and [llength $delays] delays differ in length" }
+    measure::numbers "the delays" $delays
+    set result [dict create]
+    for {set i 1} {$i < [llength $codes]} {incr i} {
+        set code [lindex $codes $i]
+        if {![string is integer -strict $code] || $code < 0 || $code > 2047} { error "'$code' is not an 11-bit code" }
+        dict update result $code found {
+            dict lappend found [lindex $codes $i-1] [lindex $delays $i]
+        }
+    }
+    return $result
+}
+
+# Delays of each code measured after one code before: dict code -> delays
+proc dtc::after {pairs before} {
+    set result [dict create]
+    dict for {code found} $pairs {
+        if {[dict exists $found $before]} { dict set result $code [dict get $found $before] }
+    }
+    return $result
+}
+
+# Code memory in ps: the largest change of a code's mean delay with the code before, over the
+# codes given, each after every one of the predecessors given
+proc dtc::memory {pairs codes predecessors} {
+    if {[llength $predecessors] < 2} { error "the memory needs at least two codes before" }
+    set largest 0.0
+    foreach code $codes {
+        set means {}
+        foreach before $predecessors {
+            if {![dict exists $pairs $code $before]} { error "the delays lack code $code after code $before" }
+            lappend means [measure::mean [dict get $pairs $code $before]]
+        }
+        set largest [expr {max($largest, [tcl::mathfunc::max {*}$means] - [tcl::mathfunc::min {*}$means])}]
+    }
+    return $largest
+}
+
+# Change in ps of a code's delay from code 0 to code 2047 before it, on the least-squares line
+# through every delay of the code against the code before, and the count of delays
+proc dtc::memory_slope {pairs code} {
+    if {![dict exists $pairs $code]} { error "the delays lack code $code" }
+    set befores {}
+    set values {}
+    dict for {before delays} [dict get $pairs $code] {
+        foreach delay $delays { lappend befores [expr {$before / 2047.0}]; lappend values $delay }
+    }
+    if {[llength [lsort -unique $befores]] < 2} { error "code $code follows fewer than two codes" }
+    return [list [lindex [measure::line_fit $befores $values] 1] [llength $values]]
+}
+
+# Upper codes of the count largest steps between adjacent codes, largest first; of equal
+# steps the lower code comes first
+proc dtc::worst_steps {delays count} {
+    measure::numbers "the DTC delays" $delays 2
+    if {![string is integer -strict $count] || $count < 1} { error "'$count' is not a count of steps" }
+    set steps {}
+    for {set k 1} {$k < [llength $delays]} {incr k} {
+        lappend steps [list $k [expr {abs([lindex $delays $k] - [lindex $delays $k-1])}]]
+    }
+    return [lmap step [lrange [lsort -real -decreasing -index 1 $steps] 0 $count-1] { lindex $step 0 }]
+}
+
+# Largest step between adjacent codes as a magnitude, and its upper code, with each measured
+# step in place of the composed one
+# measured: dict upper code -> step in ps from the code below, both codes from one run
+proc dtc::largest_step {delays measured} {
+    measure::numbers "the DTC delays" $delays 2
+    if {[catch {dict size $measured}]} { error "the measured steps are not a dictionary of codes" }
+    dict for {code step} $measured {
+        if {![string is integer -strict $code] || $code < 1 || $code >= [llength $delays]} { error "'$code' is not the upper code of a step" }
+        measure::numbers "the step into code $code" [list $step]
+    }
+    set largest -1.0
+    set at 0
+    for {set k 1} {$k < [llength $delays]} {incr k} {
+        if {[dict exists $measured $k]} {
+            set step [expr {abs([dict get $measured $k])}]
+        } else {
+            set step [expr {abs([lindex $delays $k] - [lindex $delays $k-1])}]
+        }
+        if {$step > $largest} { set largest $step; set at $k }
+    }
+    return [list $largest $at]
+}
+
+# Upper code of the boundary step into a segment that is still to be measured, or nothing
+# That is the step the figure rests on, when it is composed, into a multiple of 128, and more
+# than margin ps above every measured step.
+proc dtc::boundary_to_measure {delays measured {margin 0.05}} {
+    lassign [largest_step $delays $measured] step code
+    if {[dict exists $measured $code] || $code % 128 != 0} { return {} }
+    set largest 0.0
+    dict for {- value} $measured { set largest [expr {max($largest, abs($value))}] }
+    if {$step <= $largest + $margin} { return {} }
+    return $code
 }
 
 # Fixed pseudo-random order (a linear congruential generator with a given seed)
