@@ -2,47 +2,37 @@
 
 .subckt dtc div code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 ibias fb vdd vss
 
-* bias mirror, 20 uA a finger of 1.4 um
-* The reference is eight fingers, so the ramp is a 1:1.75 copy of ibias. The noise of the
-* bias output and of XMB reaches the ramp with an eighth of the power of the earlier 1:14
-* copy of 20 uA, which took the DTC's jitter at slow from 4.1 to 2.5 ps rms.
-* XMS's gate stays on ibias, which XMB holds within a fraction of a ns. On a filtered copy of
-* ibias the tail's swing after each trip, whose length follows the code, moved the next
-* period's ramp current, so each delay depended on the code before it.
-* l=0.35u keeps the gate node fast, so the delay does not depend on how long div stays
-* low (checked from 3 to 5 ns).
-XMB ibias ibias vss vss sg13_lv_nmos w=11.2u l=0.35u ng=8 ad=1.904p as=2.142p pd=16.64u ps=17.83u  $ takes the 160 uA of ibias_dtc
-XMS tail ibias vss vss sg13_lv_nmos w=19.6u l=0.35u ng=14 ad=3.57p as=3.33p pd=31.2u ps=29.12u  $ 264 uA ramp current at typ, fourteen fingers like XMB's
+* ramp source
+* The ramp integrates its current's noise over the whole ramp, so the source is a long
+* device at a high overdrive whose gate sits behind a low-pass filter: the noise of the bias
+* block and of the diode XMB stops at the filter, and what is left is XMS's own noise and the
+* filter's kT/C. XMS's drain swings little, so its kicks into the filter node are small.
+XMB ibias ibias vss vss sg13_lv_nmos w=24u l=2u ng=8  $ takes the 160 uA of ibias_dtc
+XRF ibias vss mirror vdd sg13_lv_pmos w=1u l=4u ng=1  $ filter resistance, a PMOS in triode with its gate on vss
+XCM vss mirror vss vss sg13_lv_nmos w=20u l=20u ng=1  $ about 5 pF, so kT/C stays near 30 uV
+XMS tail mirror vss vss sg13_lv_nmos w=60u l=2u ng=20  $ 400 uA ramp current, 2.5 times ibias from the same fingers
 
 * cascode gate
-* XMT's gate sits two diode drops over vss instead of at vdd, so the tail under it, and with
-* it the ramp current, no longer follows the supply. The drops run at low current density,
-* where they stay near 0.9 V (0.94 V at slow).
-XMC share ibias vss vss sg13_lv_nmos w=1.4u l=2u ng=1 ad=0.476p as=0.476p pd=4.16u ps=4.16u  $ 6 to 9 uA share of ibias; l=2u, since its drain follows vdd
-XPD share share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ wide, so XPS still saturates with 0.2 V across it at slow
-XPS cascode share vdd vdd sg13_lv_pmos w=10u l=1u ng=4 ad=1.275p as=1.7p pd=11.02u ps=13.36u  $ repeats XPD
-XMV cascode cascode stack vss sg13_lv_nmos w=1u l=0.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ about 0.45 V a drop at this density
-XMW stack stack vss vss sg13_lv_nmos w=1u l=0.35u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ repeats XMV
-XMF vss cascode vss vss sg13_lv_nmos w=8u l=8u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u  $ 0.75 pF holds the gate within 4 mV as the ramp falls
+XMC share ibias vss vss sg13_lv_nmos w=12u l=2u ng=4  $ a fourth of ibias into the gate's stack
+XPD share share vdd vdd sg13_lv_pmos w=10u l=1u ng=4
+XPS cascode share vdd vdd sg13_lv_pmos w=10u l=1u ng=4  $ repeats XPD
+XMV cascode cascode stack vss sg13_lv_nmos w=6u l=1u ng=2
+XMW stack stack vss vss sg13_lv_nmos w=6u l=1u ng=2
+XMF vss cascode vss vss sg13_lv_nmos w=8u l=8u ng=1  $ 0.75 pF holds the gate as the ramp falls
 
 * ramp current and its steering
 * The current never stops: it flows through the precharge device while div is low and
-* through XMD once the edge has left, so the mirror gate sees no kick when a ramp starts.
-XMT ramp cascode tail vss sg13_lv_nmos w=12u l=0.35u ng=4 ad=2.04p as=3.06p pd=13.36u ps=20.04u  $ wide, so the tail stays 0.30 to 0.33 V under a 0.9 V gate
-XMD vdd sense tail vss sg13_lv_nmos w=6u l=0.35u ng=2 ad=1.02p as=2.04p pd=6.68u ps=13.36u  $ takes the current after the edge; its gate rises to vdd, far above XMT's
-XMP ramp div vdd vdd sg13_lv_pmos w=16u l=0.13u ng=4 ad=2.72p as=4.08p pd=17.36u ps=26.04u  $ holds ramp about 30 mV below vdd at 264 uA
+* through XMD once the edge has left, so the filter node sees no kick when a ramp starts.
+XMT ramp cascode tail vss sg13_lv_nmos w=24u l=0.35u ng=8  $ wide, so the tail stays under the trip
+XMD vdd sense tail vss sg13_lv_nmos w=12u l=0.35u ng=4  $ takes the current after the edge
+XMP ramp div vdd vdd sg13_lv_pmos w=24u l=0.13u ng=6  $ holds ramp about 30 mV below vdd at 400 uA
 
 * comparator and output buffer
-* The PMOS trips a fixed voltage below vdd, where the ramp starts, but the delay still moves
-* with the supply. Each plate takes vdd times its capacitance off the ramp, so the step and
-* the range scale with vdd. This gives 0.3 to 0.6 ps/mV at code 0 over the corners and
-* almost nothing at full scale, where no plate falls.
-* The PMOS's load is a constant current from the mirror, whose gate is filtered so that the
-* swing of sense does not reach the ramp current.
-XSP sense ramp vdd vdd sg13_lv_pmos w=8u l=0.2u ng=2 ad=1.36p as=2.72p pd=8.68u ps=17.36u
-XSN sense sbias vss vss sg13_lv_nmos w=2u l=0.5u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u  $ 20 uA load, tripped by the ramp at 0.63 to 0.76 V
-XRS ibias vdd sbias vss sg13_lv_nmos w=1u l=7u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u  $ 53 kohm in triode at typ, 37 to 100 kohm over corners and supply
-XCS sbias vss cap_cmim w=20u l=20u  $ 600 fF, 20 to 60 ns with XRS
+* The load is a resistance, an NMOS in triode with its gate on vdd, not a current source:
+* a biased load's gate took the swing of sense through its gate-drain capacitance and held
+* it for several periods, so each delay hung on the codes before it.
+XSP sense ramp vdd vdd sg13_lv_pmos w=48u l=0.2u ng=12  $ wide for gm, so its noise over the ramp's slope is small
+XSN sense vdd vss vss sg13_lv_nmos w=4u l=1u ng=2
 xinv1 senseb sense vdd vss sg13g2_inv_1
 xinv2 fb senseb vdd vss sg13g2_inv_2
 
@@ -52,15 +42,50 @@ xinv2 fb senseb vdd vss sg13g2_inv_2
 * comparator with the same slope at every code. With div high the plates stay low, so a
 * code change cannot reach the ramp node.
 xdel divd div vdd vss sg13g2_buf_4  $ plates fall after XMP is off
-xbg1 bp_g1 divd code10 code9 code8 vdd vss sg13g2_nor4_2
-xbg2 bp_g2 divd code10 code9 vdd vss sg13g2_nor3_2
-xbg3 bp_g3 code9 code8 code10 vdd divd vdd vss sg13g2_a221oi_1
-xbg4 bp_g4 divd code10 vdd vss sg13g2_nor2_2
-xbg5 bp_g5 code10 code9 code10 code8 divd vdd vss sg13g2_a221oi_1
-xbg6 bp_g6 code10 code9 divd vdd vss sg13g2_a21oi_2
-xand7 all7b code10 code9 code8 vdd vss sg13g2_nand3_1
-xbg7 bp_g7 divd all7b vdd vss sg13g2_nor2b_2
-xbu7 bp_u7 divd code7 vdd vss sg13g2_nor2_1
+
+* thermometer decode of code10 to code7
+* Unit k is switched in when code10 to code7 reach k. The decode is static between
+* edges, so only the drivers below set when a plate falls.
+xt1 t1 code10 code9 code8 code7 vdd vss sg13g2_or4_1
+xt2 t2 code10 code9 code8 vdd vss sg13g2_or3_1
+xcd c87 code8 code7 vdd vss sg13g2_and2_1
+xt3 t3 code10 code9 c87 vdd vss sg13g2_or3_1
+xt4 t4 code10 code9 vdd vss sg13g2_or2_1
+xco o87 code8 code7 vdd vss sg13g2_or2_1
+xt5 t5 code9 o87 code10 vdd vss sg13g2_a21o_1
+xt6 t6 code9 code8 code10 vdd vss sg13g2_a21o_1
+xbcd a987 code9 code8 code7 vdd vss sg13g2_and3_1
+xt7 t7 code10 a987 vdd vss sg13g2_or2_1
+xobc o987 code9 code8 code7 vdd vss sg13g2_or3_1
+xt9 t9 code10 o987 vdd vss sg13g2_and2_1
+xob o98 code9 code8 vdd vss sg13g2_or2_1
+xt10 t10 code10 o98 vdd vss sg13g2_and2_1
+xobd o9c87 code9 c87 vdd vss sg13g2_or2_1
+xt11 t11 code10 o9c87 vdd vss sg13g2_and2_1
+xt12 t12 code10 code9 vdd vss sg13g2_and2_1
+xt13 t13 code10 code9 o87 vdd vss sg13g2_and3_1
+xt14 t14 code10 code9 code8 vdd vss sg13g2_and3_1
+xt15 t15 code10 code9 code8 code7 vdd vss sg13g2_and4_1
+
+* unit drivers, one cell each
+* Unit 8 takes code10 itself as its decode.
+xbu1 bp_u1 divd t1 vdd vss sg13g2_nor2_1
+xbu2 bp_u2 divd t2 vdd vss sg13g2_nor2_1
+xbu3 bp_u3 divd t3 vdd vss sg13g2_nor2_1
+xbu4 bp_u4 divd t4 vdd vss sg13g2_nor2_1
+xbu5 bp_u5 divd t5 vdd vss sg13g2_nor2_1
+xbu6 bp_u6 divd t6 vdd vss sg13g2_nor2_1
+xbu7 bp_u7 divd t7 vdd vss sg13g2_nor2_1
+xbu8 bp_u8 divd code10 vdd vss sg13g2_nor2_1
+xbu9 bp_u9 divd t9 vdd vss sg13g2_nor2_1
+xbu10 bp_u10 divd t10 vdd vss sg13g2_nor2_1
+xbu11 bp_u11 divd t11 vdd vss sg13g2_nor2_1
+xbu12 bp_u12 divd t12 vdd vss sg13g2_nor2_1
+xbu13 bp_u13 divd t13 vdd vss sg13g2_nor2_1
+xbu14 bp_u14 divd t14 vdd vss sg13g2_nor2_1
+xbu15 bp_u15 divd t15 vdd vss sg13g2_nor2_1
+
+* binary drivers
 xbb6 bp_b6 divd code6 vdd vss sg13g2_nor2_1
 xbb5 bp_b5 divd code5 vdd vss sg13g2_nor2_1
 xbb4 bp_b4 divd code4 vdd vss sg13g2_nor2_1
@@ -69,57 +94,69 @@ xbb2 bp_b2 divd code2 vdd vss sg13g2_nor2_1
 xbb1 bp_b1 divd code1 vdd vss sg13g2_nor2_1
 xbb0 bp_b0 divd code0 vdd vss sg13g2_nor2_1
 
-* thermometer units of 7 fF, 128 LSB each
-* code10 to code8 switch seven groups of two units as a thermometer, code7 one unit, so an
-* MSB step never swaps more than three units. Every unit is 2.11 um, the kit generator's
-* 10 nm grid, so the 0.2 to 0.4 % trim of groups 3, 5 and 7 is gone.
-XCg1a ramp bp_g1 cap_cmim w=2.11u l=2.11u
-XCg1b ramp bp_g1 cap_cmim w=2.11u l=2.11u
-XCg2a ramp bp_g2 cap_cmim w=2.11u l=2.11u
-XCg2b ramp bp_g2 cap_cmim w=2.11u l=2.11u
-XCg3a ramp bp_g3 cap_cmim w=2.11u l=2.11u
-XCg3b ramp bp_g3 cap_cmim w=2.11u l=2.11u
-XCg4a ramp bp_g4 cap_cmim w=2.11u l=2.11u
-XCg4b ramp bp_g4 cap_cmim w=2.11u l=2.11u
-XCg5a ramp bp_g5 cap_cmim w=2.11u l=2.11u
-XCg5b ramp bp_g5 cap_cmim w=2.11u l=2.11u
-XCg6a ramp bp_g6 cap_cmim w=2.11u l=2.11u
-XCg6b ramp bp_g6 cap_cmim w=2.11u l=2.11u
-XCg7a ramp bp_g7 cap_cmim w=2.11u l=2.11u
-XCg7b ramp bp_g7 cap_cmim w=2.11u l=2.11u
-XCu7 ramp bp_u7 cap_cmim w=2.11u l=2.11u
+* thermometer units of 128 LSB
+* Each unit is two halves of 64 LSB, drawn point-symmetric about the array's centre. Every
+* half is 1.68 um on the kit generator's grid.
+XCu1a ramp bp_u1 cap_cmim w=1.68u l=1.68u
+XCu1b ramp bp_u1 cap_cmim w=1.68u l=1.68u
+XCu2a ramp bp_u2 cap_cmim w=1.68u l=1.68u
+XCu2b ramp bp_u2 cap_cmim w=1.68u l=1.68u
+XCu3a ramp bp_u3 cap_cmim w=1.68u l=1.68u
+XCu3b ramp bp_u3 cap_cmim w=1.68u l=1.68u
+XCu4a ramp bp_u4 cap_cmim w=1.68u l=1.68u
+XCu4b ramp bp_u4 cap_cmim w=1.68u l=1.68u
+XCu5a ramp bp_u5 cap_cmim w=1.68u l=1.68u
+XCu5b ramp bp_u5 cap_cmim w=1.68u l=1.68u
+XCu6a ramp bp_u6 cap_cmim w=1.68u l=1.68u
+XCu6b ramp bp_u6 cap_cmim w=1.68u l=1.68u
+XCu7a ramp bp_u7 cap_cmim w=1.68u l=1.68u
+XCu7b ramp bp_u7 cap_cmim w=1.68u l=1.68u
+XCu8a ramp bp_u8 cap_cmim w=1.68u l=1.68u
+XCu8b ramp bp_u8 cap_cmim w=1.68u l=1.68u
+XCu9a ramp bp_u9 cap_cmim w=1.68u l=1.68u
+XCu9b ramp bp_u9 cap_cmim w=1.68u l=1.68u
+XCu10a ramp bp_u10 cap_cmim w=1.68u l=1.68u
+XCu10b ramp bp_u10 cap_cmim w=1.68u l=1.68u
+XCu11a ramp bp_u11 cap_cmim w=1.68u l=1.68u
+XCu11b ramp bp_u11 cap_cmim w=1.68u l=1.68u
+XCu12a ramp bp_u12 cap_cmim w=1.68u l=1.68u
+XCu12b ramp bp_u12 cap_cmim w=1.68u l=1.68u
+XCu13a ramp bp_u13 cap_cmim w=1.68u l=1.68u
+XCu13b ramp bp_u13 cap_cmim w=1.68u l=1.68u
+XCu14a ramp bp_u14 cap_cmim w=1.68u l=1.68u
+XCu14b ramp bp_u14 cap_cmim w=1.68u l=1.68u
+XCu15a ramp bp_u15 cap_cmim w=1.68u l=1.68u
+XCu15b ramp bp_u15 cap_cmim w=1.68u l=1.68u
 
 * binary bits
-* Below 64 LSB the coupling is smaller than the smallest cap_cmim, so each bit couples
-* through a capacitive divider. The sizes were trimmed on the extracted layout at typ, whose
-* strays add to each divider; without them this netlist's bits are light and its largest
-* step is about 2 ps, so the netlist serves as the layout's LVS reference.
-* Sizes are on the layout's 5 nm grid, and no MIM is under 1.15 um, the least square with
-* the kit's minimum area of 1.3 um2.
-XC6 ramp bp_b6 cap_cmim w=1.455u l=1.455u  $ 64 LSB
-XC5s ramp mid5 cap_cmim w=1.475u l=1.475u  $ 32 LSB, two in series
-XC5p mid5 bp_b5 cap_cmim w=1.69u l=1.69u
-XC4s ramp mid4 cap_cmim w=1.275u l=1.275u  $ 16 LSB
-XC4p mid4 bp_b4 cap_cmim w=1.275u l=1.275u
-XC4g mid4 vss cap_cmim w=1.245u l=1.245u
+* Bit 6 is one half unit. Below 64 LSB the coupling is smaller than the smallest cap_cmim,
+* so each bit couples through a capacitive divider. The sizes were trimmed on the extracted
+* layout, whose strays add to each divider: on this netlist alone bit 5 is 2.3 LSB heavy
+* and bits 0 to 3 are light, so the netlist serves as the layout's LVS reference. Sizes are
+* on the layout's 5 nm grid (10 nm from 2 um up, the kit generator's), and no MIM is under
+* 1.15 um, the least square with the kit's minimum area of 1.3 um2.
+XC6 ramp bp_b6 cap_cmim w=1.68u l=1.68u  $ 64 LSB, a half unit
+XC5s ramp mid5 cap_cmim w=1.765u l=1.765u  $ 32 LSB, two in series
+XC5p mid5 bp_b5 cap_cmim w=1.77u l=1.77u
+XC4s ramp mid4 cap_cmim w=1.405u l=1.405u  $ 16 LSB
+XC4p mid4 bp_b4 cap_cmim w=1.405u l=1.405u
+XC4g mid4 vss cap_cmim w=1.16u l=1.16u
 XC3s ramp mid3 cap_cmim w=1.15u l=1.15u  $ 8 LSB
 XC3p mid3 bp_b3 cap_cmim w=1.15u l=1.15u
-XC3g mid3 vss cap_cmim w=2.32u l=2.32u
+XC3g mid3 vss cap_cmim w=1.72u l=1.72u
 XC2s ramp mid2 cap_cmim w=1.15u l=1.15u  $ 4 LSB
 XC2p mid2 bp_b2 cap_cmim w=1.15u l=1.15u
-XC2g mid2 vss cap_cmim w=4.05u l=4.05u
+XC2g mid2 vss cap_cmim w=3.27u l=3.27u
 XC1s ramp mid1 cap_cmim w=1.15u l=1.15u  $ 2 LSB
 XC1p mid1 bp_b1 cap_cmim w=1.15u l=1.15u
-XC1g mid1 vss cap_cmim w=6.09u l=6.09u
-XC0s ramp mid0 cap_cmim w=1.15u l=1.15u  $ 1 LSB by design, about 2.3 LSB on the layout with its strays
+XC1g mid1 vss cap_cmim w=5.01u l=5.01u
+XC0s ramp mid0 cap_cmim w=1.15u l=1.15u  $ 1 LSB
 XC0p mid0 bp_b0 cap_cmim w=1.15u l=1.15u
-XC0g mid0 vss cap_cmim w=10u l=10u
+XC0g mid0 vss cap_cmim w=7.29u l=7.29u
 
 * divider keepers
 * Each PMOS holds its divider node at vdd while div is low and is off before the plates fall,
-* as XMP is. With the gate on vdd an off keeper was the node's only DC path, and at ss and
-* -40 C its leakage (about 20 fA) left the deck with no operating point. Note that with div
-* held high the divider nodes still have no DC path.
+* as XMP is.
 XK5 mid5 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XK4 mid4 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 XK3 mid3 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
@@ -128,32 +165,42 @@ XK1 mid1 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.
 XK0 mid0 div vdd vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * fixed load
-* Keeps the plate step at code 0 to about 0.2 V, so that when the last plate has settled
-* the ramp is still about 0.15 V above the comparator's trip (0.143 V at slow on the
-* extracted layout, short of the 0.15 V aimed at, and 0.164 V at typ and fast). The ramp
-* keeps falling while the plates do, by up to 0.1 V at slow.
-* The array's 21 dummy units, top plate to the ramp and bottom plate to vss, carry 174 fF
-* of it, and XCF the rest.
-XCF ramp vss cap_cmim w=14.86u l=14.86u  $ 342 fF, 516 fF with the dummies
-XCD1 ramp vss cap_cmim w=2.11u l=2.11u
-XCD2 ramp vss cap_cmim w=2.11u l=2.11u
-XCD3 ramp vss cap_cmim w=2.11u l=2.11u
-XCD4 ramp vss cap_cmim w=2.11u l=2.11u
-XCD5 ramp vss cap_cmim w=2.11u l=2.11u
-XCD6 ramp vss cap_cmim w=2.11u l=2.11u
-XCD7 ramp vss cap_cmim w=2.11u l=2.11u
-XCD8 ramp vss cap_cmim w=2.11u l=2.11u
-XCD9 ramp vss cap_cmim w=2.11u l=2.11u
-XCD10 ramp vss cap_cmim w=2.11u l=2.11u
-XCD11 ramp vss cap_cmim w=2.11u l=2.11u
-XCD12 ramp vss cap_cmim w=2.11u l=2.11u
-XCD13 ramp vss cap_cmim w=2.11u l=2.11u
-XCD14 ramp vss cap_cmim w=2.11u l=2.11u
-XCD15 ramp vss cap_cmim w=2.11u l=2.11u
-XCD16 ramp vss cap_cmim w=2.11u l=2.11u
-XCD17 ramp vss cap_cmim w=2.11u l=2.11u
-XCD18 ramp vss cap_cmim w=2.11u l=2.11u
-XCD19 ramp vss cap_cmim w=2.11u l=2.11u
-XCD20 ramp vss cap_cmim w=2.11u l=2.11u
-XCD21 ramp vss cap_cmim w=2.11u l=2.11u
+* Keeps the plate step at code 0 to about 0.3 V, so that the ramp still starts about 0.17 V
+* above the comparator's trip once the last plate has settled. The array's dummy halves, top
+* plate to the ramp and bottom plate to vss, carry part of it, and XCF the rest. The 8 by 8
+* array holds 33 of them: its ring and five of the inner places.
+XCF ramp vss cap_cmim w=18.12u l=18.12u  $ one half unit less than 18.2 um, for the 33rd dummy
+XCD1 ramp vss cap_cmim w=1.68u l=1.68u
+XCD2 ramp vss cap_cmim w=1.68u l=1.68u
+XCD3 ramp vss cap_cmim w=1.68u l=1.68u
+XCD4 ramp vss cap_cmim w=1.68u l=1.68u
+XCD5 ramp vss cap_cmim w=1.68u l=1.68u
+XCD6 ramp vss cap_cmim w=1.68u l=1.68u
+XCD7 ramp vss cap_cmim w=1.68u l=1.68u
+XCD8 ramp vss cap_cmim w=1.68u l=1.68u
+XCD9 ramp vss cap_cmim w=1.68u l=1.68u
+XCD10 ramp vss cap_cmim w=1.68u l=1.68u
+XCD11 ramp vss cap_cmim w=1.68u l=1.68u
+XCD12 ramp vss cap_cmim w=1.68u l=1.68u
+XCD13 ramp vss cap_cmim w=1.68u l=1.68u
+XCD14 ramp vss cap_cmim w=1.68u l=1.68u
+XCD15 ramp vss cap_cmim w=1.68u l=1.68u
+XCD16 ramp vss cap_cmim w=1.68u l=1.68u
+XCD17 ramp vss cap_cmim w=1.68u l=1.68u
+XCD18 ramp vss cap_cmim w=1.68u l=1.68u
+XCD19 ramp vss cap_cmim w=1.68u l=1.68u
+XCD20 ramp vss cap_cmim w=1.68u l=1.68u
+XCD21 ramp vss cap_cmim w=1.68u l=1.68u
+XCD22 ramp vss cap_cmim w=1.68u l=1.68u
+XCD23 ramp vss cap_cmim w=1.68u l=1.68u
+XCD24 ramp vss cap_cmim w=1.68u l=1.68u
+XCD25 ramp vss cap_cmim w=1.68u l=1.68u
+XCD26 ramp vss cap_cmim w=1.68u l=1.68u
+XCD27 ramp vss cap_cmim w=1.68u l=1.68u
+XCD28 ramp vss cap_cmim w=1.68u l=1.68u
+XCD29 ramp vss cap_cmim w=1.68u l=1.68u
+XCD30 ramp vss cap_cmim w=1.68u l=1.68u
+XCD31 ramp vss cap_cmim w=1.68u l=1.68u
+XCD32 ramp vss cap_cmim w=1.68u l=1.68u
+XCD33 ramp vss cap_cmim w=1.68u l=1.68u
 .ends dtc

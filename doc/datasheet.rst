@@ -104,81 +104,36 @@ responses as a share of the initial step (row ``model_agreement``).
 Drawn DTC
 ---------
 
-The DTC is 113.3 by 59.4 um as drawn; signoff reads its area as 6733 um2 (``dtc.area_um2``, CI sign-off run of 7aa9198). The fifteen
-thermometer units sit in a common-centroid four-by-four array inside a ring of
-21 dummy units, whose top plates are the ramp and bottom plates vss, so that
-they also carry 174 fF of the fixed load. The binary bits sit left of the
-array, the ramp's TopMetal1 covers the array and the fixed load, and a vss
-sheet of metal5 lies between it and the plate tracks. The layout changed the
-schematic in these ways:
+The DTC is 111.1 by 52.9 um as drawn (``dtc.area_um2`` 5875 um2 by signoff).
+The ramp is a constant current of 400 uA (2.5 times ibias_dtc) from a long
+device, XMS, whose gate sits behind a PMOS-in-triode resistor and a 20 by
+20 um MOS capacitor, so that the bias block's noise and the diode's stop at the
+filter. The comparator is a wide PMOS with a resistive load, an NMOS in triode
+with its gate on vdd; a current-source load held the swing of its output on a
+filtered gate and made each delay follow the codes before. Code10 to code7
+drive a true thermometer of fifteen equal units of 128 LSB through a static
+decoder, each unit on its own sg13g2_nor2_1, and code6 to code0 drive the
+binary bits, bit 6 a half unit and bits 5 to 0 capacitive dividers.
 
-* The binary dividers were trimmed on the extracted netlist, because their
-  couplings of tens of aF are of the size of the layout's strays (bit 0's g
-  cap from 7.08 to 10 um, bit 1's from 4.9 to 6.09 um, bit 2's from 3.23 to
-  4.05 um, bit 3's from 1.96 to 2.32 um, bit 5's p cap from 1.505 to 1.69 um
-  and bit 6 from 1.475 to 1.455 um). The schematic alone, without the strays,
-  therefore has the larger steps of the table below; it is kept as the LVS
-  reference.
-* The filter resistor is an NMOS in triode (53 kohm at typ), because Magic
-  writes no rppd that LVS recognises.
-* No MIM is under 1.15 um (the kit's least area) and every size is on the 5 nm
-  grid; the thermometer units are 2.11 um, so their 0.2 to 0.4 % trim is gone.
+Every unit is two halves of 1.68 um, and the halves of a unit, with bit 6,
+sit point-symmetric about the centre of an eight-by-eight array of half units
+at a 3.1 um pitch. The ring and five inner places are 33 dummy halves whose
+top plates are the ramp and bottom plates vss, part of the fixed load with
+XCF. The binary bits sit beside the array, bit 0 in the lowest row so that no
+other lane runs under its divider node. The ramp's TopMetal1 covers the array
+and a vss sheet of metal5 lies between it and the plate tracks; the filter
+node ``mirror`` runs between vss and vdd shields, since the filter holds any
+charge coupled into it for longer than a code sweep.
 
-Two later changes to the DTC's ramp source are in the schematic and the layout
-alike. The ramp is a 1:1.75 copy of a 160 uA reference (it was a 1:14 copy of
-20 uA), which cut the DTC's random jitter from 3.2 to 2.1 ps rms per edge at
-typ, and the cascode gate of XMT sits at two diode drops over vss, which cut
-the pushing at code 0 from 0.74 to 0.43 ps/mV at typ. The range grows by 3 to
-10 % with it, and the delay of a code depends on the code before by up to
-0.2 ps, which sets the largest step at slow (see the design notes and review
-finding F2). The keepers of the binary dividers take their gates from div, so
-that each divider node has a DC path while div is low; with their gates on vdd
-the nodes had none at ss and -40 C and the DTC no operating point. The bench
-applies each code 2.5 ns after div, after the longest trip at cold (2.25 ns).
+The binary dividers were trimmed on the extracted netlist (bit 5's s and p
+caps 1.765 and 1.77 um, the g caps of bits 4 to 0 1.16, 1.72, 3.27, 5.01 and
+7.29 um), and the schematic takes the drawn sizes, so the schematic alone has
+larger steps (bit 5 about 2.3 LSB heavy, bits 0 to 3 light); it is kept as
+the LVS reference. The filter and load resistors are MOS in triode, because
+Magic writes no rppd that LVS recognises, and no MIM is under 1.15 um.
+
 The present figures at each corner are in the results below and in the
 ``dtc`` bench's table.
-
-Schematic and extracted DTC at each corner, as drawn before those two changes.
-The schematic figures come from
-hand runs of the ``dtc`` bench on ``blocks/dtc.spice`` (commit 6cb620b, whose
-DTC schematic is that of 73c9002, ``tclsh benches/run.tcl CORNER dtc``); the
-extracted figures from the CI sign-off run of commit 73c9002: range, step, INL
-and wiring from the drawn DTC's configuration (``signoff/dtc.toml``), pushing
-and margin from the ``dtc`` bench of ``signoff/virga.toml``. INL is the largest deviation from the least-squares line
-through the 2048 delays.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Figure
-     - Schematic typ / slow / fast
-     - Extracted typ / slow / fast
-   * - Range (ps)
-     - 475.5 / 579.4 / 384.3
-     - 501.7 / 608.4 / 407.6
-   * - Largest step (ps)
-     - 1.91 / 2.39 / 1.45
-     - 0.57 / 0.70 / 0.49
-   * - INL after a gain fit (ps)
-     - 1.28 / 1.63 / 0.96
-     - 0.66 / 0.75 / 0.56
-   * - Delay pushing, worst of codes 0, 1024, 2047 (ps/mV)
-     - 0.699 / 0.937 / 0.499
-     - 0.743 / 1.012 / 0.537
-   * - Ramp margin over the comparator's trip at code 0 (V)
-     - 0.164 / 0.149 / 0.162
-     - 0.152 / 0.135 / 0.150
-   * - Wiring capacitance on the ramp (fF)
-     - 0 (no estimate is kept)
-     - 40.5
-
-The ramp's 40 fF of wiring lengthens every delay by about 5 % and the range
-with it, and the pushing at code 0 with the range (1.01 ps/mV at slow, just
-over the plan's 1 ps/mV budget, which no row holds). The margin of the ramp
-over the comparator's trip at code 0 is 0.135 V at slow, under the 0.15 V the
-plates were sized for, so the comparator can start to move while the last
-plates settle there (see the review of the drawn DTC). The steps and INL of
-the extracted DTC are those of the trimmed dividers.
 
 Pump code
 ---------

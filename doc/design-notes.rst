@@ -442,7 +442,7 @@ At 400 uA the old capacitors gave 265 ps of range at hot, under the 320 ps row. 
 
 Jitter left at slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With those sizes the comparator and ramp parts read 0.49 and 0.63 ps at typ, 0.68 and 0.73 ps at slow, 0.35 and 0.52 ps at fast, 0.56 and 0.78 ps at cold and 0.45 and 0.48 ps at hot, two to three times under the old DTC but over 0.5 ps a edge at every corner but fast. The ramp part is XMS's own channel noise and the filter's kT/C (and the MOS capacitor's gate current); the ramp current is lowest and the ramp longest at slow and cold (340 uA, 1.7 to 1.9 ns, 0.27 V/ns), where the bias block's current and the MIM's capacitance both move the same way. A filter resistor five times longer took the slow ramp part from 0.73 to 0.65 ps, a 28 um capacitor to 0.63 ps, and a narrower XMS (30 um) to 0.71 ps. Seen in hand runs h1, h3 and h4 at slow, cold and hot.
+With those sizes the comparator and ramp parts read 0.49 and 0.63 ps at typ, 0.68 and 0.73 ps at slow, 0.35 and 0.52 ps at fast, 0.56 and 0.78 ps at cold and 0.45 and 0.48 ps at hot, two to three times under the old DTC but over 0.5 ps an edge at every corner but fast. The ramp part is XMS's own channel noise and the filter's kT/C (and the MOS capacitor's gate current); the ramp current is lowest and the ramp longest at slow and cold (340 uA, 1.7 to 1.9 ns, 0.27 V/ns), where the bias block's current and the MIM's capacitance both move the same way. A filter resistor five times longer took the slow ramp part from 0.73 to 0.65 ps, a 28 um capacitor to 0.63 ps, and a narrower XMS (30 um) to 0.71 ps. Seen in hand runs h1, h3 and h4 at slow, cold and hot.
 
 DTC layout
 ----------
@@ -475,6 +475,14 @@ With the drawn DTC in the loop, the ten-cycle transistor run at typ counted 19 a
 Composed delays missed the measured ones at fast
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The bench composes every code from the segment ends and the binary weights fitted at one base (1024). On the extracted netlist at fast the composition missed a checking code by 0.76 ps (code 1976), against the bench's 0.5 ps. Part of it was the filtered ramp mirror's memory of the code before (see Ramp mirror carries the bias noise), and part the binary weights, which the plates switched in move a little. The weights are now fitted at three bases (256, 1024 and 1792) and taken on the straight line between the two nearest for each segment, which costs 14 more codes a run. Seen in the drawn DTC's bench at fast (signoff run of the dtc configuration).
+
+Redrawn DTC's wiring coupled into the ramp's filter node
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the first layout of the redesigned DTC the wires of sense and of the cascode gate passed the links of ``mirror``, XMS's filtered gate, with 7.8 and 15.3 fF of coupling. The filter holds any charge put there for longer than the bench's whole code sweep, so the composition missed a checking code by 0.56 ps at typ and the largest step reached 1.08 ps at cold. The links and tracks of ``mirror`` now run between vss and vdd shields and XCF's vss plate is widened over XCM, which leaves 0.14 and 0.17 fF, and the composition error is 0.03 to 0.27 ps. Seen in signoff sim of signoff/dtc.toml at typ and cold on scratch copies of the layout.
+
+Estimated strays refused in the drawn DTC's schematic
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The binary dividers were trimmed on the extracted netlist, and the schematic takes the drawn sizes. Written as the kit's wire loads (cparasitic) on the divider nodes and plates, the extraction's strays would let the schematic meet the step row on its own, but signoff's LVS of a drawn block refuses a schematic that holds ideal elements, and most of the strays that weigh are couplings (divider node to ramp, plate to divider node), which a load to vss cannot stand for. The schematic stays the LVS reference: on its own bit 5 is about 2.3 LSB heavy and bits 0 to 3 are light. Seen in signoff run signoff/dtc.toml --only drc,lvs with the loads added, in a scratch copy.
 
 Logic
 -----

@@ -33,7 +33,7 @@ namespace eval dtc {
     # bbpd trim bits, trim4 first: the middle code
     variable trim {1 0 0 0 0}
     # Bottom plates of the units and bits, all of which fall at code 0
-    variable plates {bp_g1 bp_g2 bp_g3 bp_g4 bp_g5 bp_g6 bp_g7 bp_u7 bp_b6 bp_b5 bp_b4 bp_b3 bp_b2 bp_b1 bp_b0}
+    variable plates {bp_u1 bp_u2 bp_u3 bp_u4 bp_u5 bp_u6 bp_u7 bp_u8 bp_u9 bp_u10 bp_u11 bp_u12 bp_u13 bp_u14 bp_u15 bp_b6 bp_b5 bp_b4 bp_b3 bp_b2 bp_b1 bp_b0}
 }
 
 # Supply expression for a deck: the corner's vdd, shifted by offset volts

@@ -532,7 +532,11 @@ Cvaractor vctrl 0 [format %.4g $varactor]
 * Modulator
 [logic::modulator_lines fb $p_nodes $s_nodes $code_nodes $integer $frac $g 1 -vdd vdd_logic -cells 1]
 
+* Shunt every node by 1 Tohm. The behavioural divider may hold div high at the operating
+* point, which turns the keepers of the DTC's binary dividers off, and at ss and -40 C
+* those nodes then have no DC path; in the loop they hold their charge for a ramp.
 .ic v(vctrl)=$vctrl v(xlpf.mid)=$vctrl
+.option rshunt=1e12
 .option [dict get $options -options] acct
 .save v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)
 .tran 10p [expr {$settle_limit + ($judged_most + 2) * $period}] 0 [dict get $options -maxstep]

@@ -1323,28 +1323,27 @@ proc model::dtc_noise_results {log} {
 
 # Whole code table of the DTC, composed from measured codes as the dtc bench composes it
 # Only this proc calls the dtc bench's choice of codes and its composition, so a change
-# there is met here. The run is the dtc bench's sequence, each code after the predecessor,
-# with the pushing code put first after the warmup, as the pushing run has it, and the
-# predecessor once more after it. The table is composed from the sequence's codes alone,
-# their settling drift taken out as the dtc bench does. Returns a dict: codes (in run order
-# after the warmup), delays_ps (as read, one a code run), table_ps (all 2048 codes) and the
+# there is met here. The run takes the pushing code first after the warmup, as the pushing
+# run does, then the codes that the composition needs, one after the other. The dtc bench
+# runs each after a fixed predecessor and takes the run's settling out; the DTC's delay moves
+# by about 0.1 ps with the code before (the dtc bench's memory_ps), under its read scatter, so
+# the model's run leaves the predecessor's periods out and saves half its periods. Returns a
+# dict: codes (in run order), delays_ps (one a code run), table_ps (all 2048 codes) and the
 # run's columns.
 proc model::dtc_table {nodes} {
     variable dtc_push_code
-    set sequence [dtc::sequence [dtc::element_codes {}]]
-    set warm [llength $dtc::warmup]
-    set all [concat [lrange $sequence 0 $warm-1] $dtc_push_code $dtc::predecessor [lrange $sequence $warm end]]
+    set codes [concat $dtc_push_code [dtc::element_codes {}]]
+    set all [concat $dtc::warmup $codes]
     set columns [timed model_dtc { dtc::run $all model_dtc 0 0 $nodes }]
     set half [expr {[spice::vdd] / 2.0}]
-    set delays [dtc::edge_delays {*}[lrange $columns 0 2] $half [llength $all] 0 model_dtc]
-    set corrected [dtc::corrected $all $delays]
+    set delays [dtc::edge_delays {*}[lrange $columns 0 2] $half [llength $all] [llength $dtc::warmup] model_dtc]
 
-    # Compose from the sequence alone, leaving out the pushing code's own period
-    set skip [expr {$warm + 1}]
-    set at [dtc::after [dtc::pairs [lrange $all $skip end] [lrange $corrected $skip end]] $dtc::predecessor]
+    # Compose from the element codes alone, leaving out the pushing code's own period
+    set at [dict create]
+    foreach code [lrange $codes 1 end] delay [lrange $delays 1 end] { dict lappend at $code $delay }
     set table [dtc::compose $at]
     if {[llength $table] != 2048} { error "the composition gave [llength $table] delays, not 2048" }
-    return [dict create codes [lrange $all $warm end] delays_ps [lrange $delays $warm end] table_ps $table columns $columns]
+    return [dict create codes $codes delays_ps $delays table_ps $table columns $columns]
 }
 
 # Spans of the ramps of the codes that a fractional channel uses: codes 0 to one period of

@@ -108,13 +108,14 @@ Figures from the sign-off run of commit 18bfd5f (`make check` in CI), written by
 The DTC is the one block drawn so far, because its matching sets the fractional
 spur. `layout/dtc.tcl` draws it in batch Magic from the kit's device generators
 and standard cells (`make layout`, into `build/layout/`): the fifteen
-thermometer units in a common-centroid array inside a ring of dummies that also
-serve as fixed load, the binary dividers beside it, the ramp on TopMetal1 over
-the array with the plates' metal5 and a vss sheet below it, and the comparator
-and bias away from the plate drivers. Its own configuration,
-`signoff/dtc.toml`, holds it to the kit's DRC deck, LVS and the drawn step row.
+thermometer units as point-symmetric pairs of half units in an eight-by-eight
+array whose ring of dummies also serves as fixed load, the binary dividers
+beside it, the ramp on TopMetal1 over the array with the plates' metal5 and a
+vss sheet below it, and the ramp source's filter node between shields. Its own
+configuration, `signoff/dtc.toml`, holds it to the kit's DRC deck, LVS and the
+drawn step row.
 
-![The drawn DTC, 113.3 by 59.4 um](doc/plots/dtc_layout.png)
+![The drawn DTC, 111.1 by 52.9 um](doc/plots/dtc_layout.png)
 
 *The drawn DTC, plotted from the GDS of `make layout` by
 `doc/plots/layout_plot.py`; its area by signoff (`dtc.area_um2`) is in the
