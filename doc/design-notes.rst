@@ -643,7 +643,7 @@ The temperature-hold bench's bandwidth rows took a nominal 240 uA and the model'
 
 DTC joined from five codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
-The bench measured the DTC at codes 0, 512, 1024, 1536 and 2047, and the plant joined them by straight lines, so the 0.6 ps steps at the 128-code units never reached the fractional spur, and the sweep held no word beside a simple fraction, where the m residues of a pattern drift slowly through the codes and fold that code-periodic error into the loop's band. The bench now composes all 2048 delays as the dtc bench does, from 57 codes in one transient, the plant looks each code up and fails on a table that lacks one, and the sweep adds the words 8 either side of k/m for m = 2, 3, 4, 5 and 8. At typ frac_spur_dbc went from -58.7 to -55.5 dBc with the table alone and to -52.2 dBc with the wider sweep (N.f 30.50012), dtc_inl_ps from 0.265 to 0.673 ps, and lock_error_ppm from 0.64 to 0.98 ppm, because the loop now traces the table's own INL after a near-integer change. The DTC run takes 90 s more of ngspice and the sweep 31 s more. Seen in the model bench at typ (signoff sim, schematic, against the run of f744563).
+The bench measured the DTC at codes 0, 512, 1024, 1536 and 2047, and the plant joined them by straight lines, so the 0.6 ps steps at the 128-code units never reached the fractional spur, and the sweep held no word beside a simple fraction, where the m residues of a pattern drift slowly through the codes and fold that code-periodic error into the loop's band. The bench now composes all 2048 delays as the dtc bench does, from the codes its composition needs in one transient (57 codes then, 28 once the dtc bench ran each code after a fixed predecessor; the model's run leaves the predecessor's periods out, since the redesigned DTC's delay moves by about 0.1 ps with the code before), the plant looks each code up and fails on a table that lacks one, and the sweep adds the words 8 either side of k/m for m = 2, 3, 4, 5 and 8. At typ frac_spur_dbc went from -58.7 to -55.5 dBc with the table alone and to -52.2 dBc with the wider sweep (N.f 30.50012), dtc_inl_ps from 0.265 to 0.673 ps, and lock_error_ppm from 0.64 to 0.98 ppm, because the loop now traces the table's own INL after a near-integer change. The DTC run takes 90 s more of ngspice and the sweep 31 s more. Seen in the model bench at typ (signoff sim, schematic, against the run of f744563).
 
 Pump flicker and ramp noise weighted as white
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -656,6 +656,14 @@ The bench read the ramp current's noise with the ramp held at the comparator's t
 Closed-loop bench
 -----------------
 These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tcl), its settling run and its ten-cycle transistor runs.
+
+First ref edge unpaired at cold with the redesigned DTC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. With 1.74 ns of DTC delay at code 0 at cold the placed div edge fell within the first nanosecond, while the operating point held div high and fb with it, so fb's first rise came a period late and the run stopped on a ref edge with no fb edge within half a period. ref now starts one reference period later (10 ns), so the placed edge comes after div has left its operating point. Seen in the loop bench at cold in a CI run of this change (loop_settle.txt: fb at 1.14 V from 0 to 6 ns).
+
+Settling run found no operating point at cold with the redesigned DTC
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run's transient operating point failed at ss, 1.14 V, -40 C (timestep too small, named on the bias core's npn) once the redesigned DTC went in. A 1 Tohm shunt on the DTC's filter node did not help; shunts on the six divider nodes of the binary bits did. The behavioural divider may hold div high at the operating point, which turns those nodes' keepers off, the same case as review finding G4. The settling deck now shunts every node by 1 Tohm (rshunt), as the model's DTC noise deck does; in the loop the nodes hold their charge for a ramp. Seen in scratch copies of the settling deck of signoff sim loop at cold.
 
 Settling run stopped before it settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -473,8 +473,8 @@ pump's DC balance at two corners and the PFD's reset over six corners. Two of
 its cases became sign-off corners of the locked limits: ``cold`` (ss, 1.14 V,
 -40 C, wcs) and ``hot`` (ff, 1.14 V, 105 C, bcs). G1 to G8 come with the work
 on those corners, and the comments found not to match their circuits are
-mended with G3 and G5; H1 to H4 wait for the DTC's redesign and J1 to J4 for the
-logic's.
+mended with G3 and G5; H1 to H4 come with the DTC's redesign and J1 to J4 with
+the logic's.
 
 .. list-table::
    :header-rows: 1
@@ -528,13 +528,13 @@ logic's.
    * - H1
      - The DTC's random jitter is 2.1 to 2.7 ps rms per edge at typ, slow and fast (4.3 ps at hot) against the plan's 150 fs, and sets the integrated jitter, which misses at hot (2.82 ps).
      - high
-     - Open: the DTC's redesign for noise.
-     - Bench ``model`` (``dtc_jitter_fs``, ``jitter_frac_ps``); ``signoff/pending``.
+     - Partly mended. The ramp is 400 uA from a long device whose gate sits behind a PMOS-in-triode resistor and a 5 pF MOS capacitor, and the comparator is a wide PMOS with a resistive load; the ramp's noise is read 0.15 V above the trip (H4). The DTC's jitter reads 708, 878, 561, 856 and 587 fs at typ, slow, fast, cold and hot against 500 fs (open item ``dtc_jitter``), and ``jitter_frac_ps`` 0.53, 0.65, 0.46, 0.69 and 0.48 ps, under 1 ps at every corner (row ``jitter_fractional_design``).
+     - Bench ``model`` (``dtc_jitter_fs``, ``jitter_frac_ps``); rows ``dtc_jitter``, ``jitter_fractional_design``; design notes, DTC redesign for noise and matching.
    * - H2
      - Each 256 boundary of the DTC swaps three units, the binary sum is 0.9 LSB heavy, XCu7 has no centroid partner, and a code's delay depends on the code before by up to 0.2 ps.
      - high
-     - Open: the DTC's redesign for matching. With each code applied after the longest trip at cold the largest step at slow is 1.064 ps.
-     - Bench ``dtc`` (``step_max_ps``), rows ``dtc_step``, ``dtc_step_mismatch``, ``dtc_step_drawn``.
+     - Mended. Fifteen equal units on a static decoder, each on its own nor2 driver, each of two halves point-symmetric about the array's centre; the binary dividers trimmed on the extracted netlist to about 127 LSB. The memory came from the comparator's biased load, whose filtered gate held the swing of sense; with a resistive load the composition error is 0.02 to 0.1 ps. The largest step on the drawn DTC reads 0.30 to 0.68 ps over the corners and 0.30 to 0.56 ps over the six mismatch samples at typ; ``memory_ps`` reads 0.114 ps at cold, where a single read scatters by 0.05 to 0.1 ps, so no row holds it yet.
+     - Bench ``dtc`` (``step_max_ps``, ``memory_ps``), rows ``dtc_step``, ``dtc_step_mismatch``, ``dtc_step_drawn``.
    * - H3
      - The model reads the DTC from five codes and its fraction sweep misses the words beside simple fractions.
      - medium
@@ -606,3 +606,53 @@ work; K1 to K4 are open.
      - low
      - Open (stretch row ``supply_spur_stretch``, -47.9 dBc at slow): a longer tank source or a regulated oscillator supply.
      - Bench ``vcobuf`` at slow.
+
+Review of the DTC's redesign
+----------------------------
+
+The redesigned DTC netlist and layout script, the extracted netlist's couplings
+on the filter node, the dtc bench's new procs and their tests, the model bench's
+DTC table and noise decks, and the logs of the dtc bench at cold and with six
+mismatch samples, the model bench at the five corners and the settling deck at
+cold (signoff sim on the code of this change) were read for this review. M1 to
+M6 are open and come with the next work that builds something.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - M1
+     - The DTC's random jitter is still 561 to 878 fs per edge against 500 fs, half of it XMS's own channel noise and its gate filter's kT/C, half the comparator; the ramp current is least and the ramp longest at slow and cold, where the bias block's current and the MIM capacitance move the same way and the range reaches 525 ps against the 350 ps at hot that sets the capacitors.
+     - medium
+     - Open: a ramp current that tracks the MIM capacitance (or a trim of it) would shorten the ramp at slow and cold by about a third; a larger filter capacitor and a longer filter resistor gain about 10 % each.
+     - Bench ``model`` (``dtc_jitter_fs``); open item ``dtc_jitter``.
+   * - M2
+     - ``memory_ps`` reads 0.114 ps at cold, but a single delay read scatters by 0.05 to 0.1 ps on the extracted DTC at trtol=0.05, so the figure cannot tell 0.1 ps from 0.2 ps, and no row holds it.
+     - medium
+     - Open: read each memory pair over several periods, or from a run at a finer tolerance, before a row holds it.
+     - Bench ``dtc`` (``memory_ps``).
+   * - M3
+     - The filter resistor XRF is a PMOS in triode whose gate-source voltage is the diode's, about 0.55 to 0.65 V, near its threshold at ss and -40 C, where it reaches many megohms; no bench checks how long the ramp current takes to settle after the bias block is enabled.
+     - medium
+     - Open: a start-up run from the bias enable at cold, and a resistor that stays in strong inversion (a gate below vss is not available, so a longer NMOS with its gate on vdd or a pair).
+     - None yet.
+   * - M4
+     - The channel change error reads 1.47 ppm at fast against 1.0 ppm with the redesigned DTC's whole table, where it read 0.68 ppm with the old DTC's five codes; the lock flag rises while the loop still settles.
+     - medium
+     - Open: with the logic's lock detector (review finding J4).
+     - Bench ``model`` at fast (``lock_error_ppm``); open item ``channel_change_error``.
+   * - M5
+     - The DTC's longest delay at cold is 2265 ps, past the 2.2 ns of review finding F6; the code is applied 2.5 ns after div in the benches, and the logic's constraint on fb (6.5 ns) still leaves the code's path room, but with 0.24 ns to spare at the bench's code time.
+     - low
+     - Open: move the code time or shorten the fixed part of the ramp at cold.
+     - Bench ``dtc`` at cold (``delay_max_ps``).
+   * - M6
+     - The model's DTC table is composed without the dtc bench's fixed predecessor and settling correction, so a DTC with more code memory would read differently in the two benches.
+     - low
+     - Open: the model's run takes the dtc bench's sequence if the memory grows; today the composition agrees within 0.1 ps.
+     - Bench ``model`` (``dtc_inl_ps``) against bench ``dtc`` (``inl_ps``).
