@@ -659,7 +659,7 @@ These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tc
 
 First ref edge unpaired at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. With 1.74 ns of DTC delay at code 0 at cold the placed div edge fell within the first nanosecond, while the operating point held div high and fb with it, so fb's first rise came a period late and the run stopped on a ref edge with no fb edge within half a period. ref now starts one reference period later (10 ns), so the placed edge comes after div has left its operating point. Seen in the loop bench at cold in a CI run of this change (loop_settle.txt: fb at 1.14 V from 0 to 6 ns).
+The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. At cold, with 1.74 ns of DTC delay at code 0, fb sat at 1.14 V from the operating point until 6 ns, so div's first placed rise (about 1 ns) gave no fb rise, fb's first rise came a period late, and the run stopped on a ref edge with no fb edge within half a period. Starting ref a period later does not serve: the behavioural divider needs its first edge within half its first count. Why fb is high at the operating point with the redesigned DTC is not found yet, so the lock rows at cold are open (signoff/pending). Seen in the loop bench at cold in CI runs of this change (loop_settle.txt), and in one with ref a period later (stopped on the divider's first count at every corner).
 
 Settling run found no operating point at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

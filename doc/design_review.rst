@@ -528,12 +528,12 @@ the logic's.
    * - H1
      - The DTC's random jitter is 2.1 to 2.7 ps rms per edge at typ, slow and fast (4.3 ps at hot) against the plan's 150 fs, and sets the integrated jitter, which misses at hot (2.82 ps).
      - high
-     - Partly mended. The ramp is 400 uA from a long device whose gate sits behind a PMOS-in-triode resistor and a 5 pF MOS capacitor, and the comparator is a wide PMOS with a resistive load; the ramp's noise is read 0.15 V above the trip (H4). The DTC's jitter reads 708, 878, 561, 856 and 587 fs at typ, slow, fast, cold and hot against 500 fs (open item ``dtc_jitter``), and ``jitter_frac_ps`` 0.53, 0.65, 0.46, 0.69 and 0.48 ps, under 1 ps at every corner (row ``jitter_fractional_design``).
+     - Partly mended. The ramp is 400 uA from a long device whose gate sits behind a PMOS-in-triode resistor and a 5 pF MOS capacitor, and the comparator is a wide PMOS with a resistive load; the ramp's noise is read 0.15 V above the trip (H4). In the CI run of 97e3556 the DTC's jitter reads 707, 880, 560, 855 and 587 fs at typ, slow, fast, cold and hot against 500 fs (open item ``dtc_jitter``), and ``jitter_frac_ps`` 0.53, 0.65, 0.46, 0.69 and 0.48 ps, under 1 ps at every corner (row ``jitter_fractional_design``).
      - Bench ``model`` (``dtc_jitter_fs``, ``jitter_frac_ps``); rows ``dtc_jitter``, ``jitter_fractional_design``; design notes, DTC redesign for noise and matching.
    * - H2
      - Each 256 boundary of the DTC swaps three units, the binary sum is 0.9 LSB heavy, XCu7 has no centroid partner, and a code's delay depends on the code before by up to 0.2 ps.
      - high
-     - Mended. Fifteen equal units on a static decoder, each on its own nor2 driver, each of two halves point-symmetric about the array's centre; the binary dividers trimmed on the extracted netlist to about 127 LSB. The memory came from the comparator's biased load, whose filtered gate held the swing of sense; with a resistive load the composition error is 0.02 to 0.1 ps. The largest step on the drawn DTC reads 0.30 to 0.68 ps over the corners and 0.30 to 0.56 ps over the six mismatch samples at typ; ``memory_ps`` reads 0.114 ps at cold, where a single read scatters by 0.05 to 0.1 ps, so no row holds it yet.
+     - Mended. Fifteen equal units on a static decoder, each on its own nor2 driver, each of two halves point-symmetric about the array's centre; the binary dividers trimmed on the extracted netlist to about 127 LSB. The memory came from the comparator's biased load, whose filtered gate held the swing of sense; with a resistive load the composition error is 0.02 to 0.1 ps. The largest step on the drawn DTC reads 0.30 to 0.42 ps over the corners in the CI run of 97e3556 and 0.30 to 0.56 ps over the six mismatch samples at typ in a hand run; ``memory_ps`` reads 0.114 ps at cold, where a single read scatters by 0.05 to 0.1 ps, so no row holds it yet.
      - Bench ``dtc`` (``step_max_ps``, ``memory_ps``), rows ``dtc_step``, ``dtc_step_mismatch``, ``dtc_step_drawn``.
    * - H3
      - The model reads the DTC from five codes and its fraction sweep misses the words beside simple fractions.
@@ -614,8 +614,8 @@ The redesigned DTC netlist and layout script, the extracted netlist's couplings
 on the filter node, the dtc bench's new procs and their tests, the model bench's
 DTC table and noise decks, and the logs of the dtc bench at cold and with six
 mismatch samples, the model bench at the five corners and the settling deck at
-cold (signoff sim on the code of this change) were read for this review. M1 to
-M6 are open and come with the next work that builds something.
+cold (signoff sim on the code of this change, and the CI run of 97e3556) were
+read for this review. M1 to M8 are open and come with the next work that builds something.
 
 .. list-table::
    :header-rows: 1
@@ -656,3 +656,13 @@ M6 are open and come with the next work that builds something.
      - low
      - Open: the model's run takes the dtc bench's sequence if the memory grows; today the composition agrees within 0.1 ps.
      - Bench ``model`` (``dtc_inl_ps``) against bench ``dtc`` (``inl_ps``).
+   * - M7
+     - In the settling run at cold fb sits at 1.14 V from the operating point until div's first fall, so the first placed div edge gives no fb rise and the run stops on a ref edge with no fb edge; the lock rows and model agreement have no figure at cold. Starting ref a period later is refused by the behavioural divider's first count.
+     - high
+     - Open (``signoff/pending``): find why the redesigned DTC's output is high at the settling deck's operating point (the divider's bridge, the shunt, or the DTC's state with div at its start), or let the run pair edges from the first fb rise.
+     - Bench ``loop`` at cold (CI run of 97e3556, loop_settle.txt).
+   * - M8
+     - The sign-off is over its 300 CPU minutes: the redesigned DTC's decoder and wiring cost about a fifth more a DTC period, and the loop's settling run (about 38 CPU minutes a corner), the dtc bench and the model bench all pay it.
+     - medium
+     - Open (``ci-cpu-budget``): the thermometer decode in the logic, which would leave the DTC's transient only the drivers, and a lighter settling deck.
+     - The datasheet's CPU table of the next CI run.

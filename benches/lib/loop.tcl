@@ -492,11 +492,7 @@ proc loop::settle_deck {name tuning vctrl g delay0 refbuf_delay divider_delay br
     set f_start [behavioural::table_frequency $tuning $vctrl]
 
     # Place the oscillator so that fb's first edge trails ref's by offset at the PFD
-    # ref starts one period late, so that the divider's first placed edge comes after the
-    # operating point: at cold, with 1.74 ns of DTC delay at code 0, the placed div edge fell
-    # within the first nanosecond, while the operating point held div high and fb with it,
-    # and the first ref edge found no fb edge to pair with.
-    set ref_start [expr {2e-9 + 1.0 / $reference}]
+    set ref_start 2e-9
     set ref_edge [expr {$ref_start + 50e-12 + $refbuf_delay}]
     set osc_edge [expr {$ref_edge + $offset - $delay0 - $divider_delay}]
     set initial_phase [expr {$osc_edge * $f_start}]

@@ -137,38 +137,37 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is on the list of open items, `signoff/pending`, which CI prints.
 
 The locked limits have five corners: typ, slow and fast, and the crossings
-cold (ss, 1.14 V, -40 C) and hot (ff, 1.14 V, 105 C). The last sign-off run,
-of commit 18bfd5f (CI from a clean clone in a `mktemp` folder with capitals and an
-empty HOME, exit 0, 46 minutes of wall time), ended SIGNOFF OPEN for the drawn
-DTC's configuration (DRC, LVS and its layout fault pass; `dtc_step_drawn` misses
-at slow) and SIGNOFF OPEN for `virga`, every failing item being on the open
-list. What is met at every corner: the range, overlap and supply spur rows,
-the tank's collector-junction margin, bandwidth and phase margin, the
-reference and fractional spurs, channel change time, the DTC's range, the pump
-current rows, the temperature hold with 5 % to spare, the DTC's step under
-mismatch (0.87 ps at typ sample 6), and the lock rows and model agreement at
-typ, slow, fast and cold (the loop counts every div cycle at each). The
-logic's flow meets its five rows. What is not met:
+cold (ss, 1.14 V, -40 C) and hot (ff, 1.14 V, 105 C). The results table above
+is from the CI run of 18bfd5f, before the DTC's redesign, and is not yet
+written again. The CI run of 97e3556, the redesigned DTC (from a clean clone in
+a `mktemp` folder with capitals and an empty HOME), ended SIGNOFF PASS for the
+drawn DTC's configuration (DRC, LVS, `dtc_step_drawn` and its layout fault)
+and was stopped during the `virga` run after the loop bench failed at cold,
+with every other bench of `virga` run but the planted faults. Its figures: the
+DTC's largest step 0.30 to 0.42 ps over the corners and at most 0.40 ps over
+the two mismatch samples it had read (0.56 ps over six in a hand run), the
+integrated jitter 0.46 to 0.69 ps (under 1 ps at every corner, the design's
+own row), the DTC's random jitter 560 to 880 fs per edge, the lock rows and
+model agreement met at typ, slow and fast, the flow's five rows and the
+temperature hold met. What is not met:
 
-* `dtc_step`: 1.016 ps at slow against 1.0 ps, since the bench applies each
-  code after the longest trip at cold and a code's delay depends on the code
-  before; with it the DTC's planted fault cannot show its catch, so it is open
-  too.
-* `jitter_fractional` and `jitter_integer`: 2.86 ps at hot, where the DTC's
-  random jitter sets them; `channel_change_error`: 2.05 ppm at hot. Both are
-  met at the other four corners.
-* The stretch rows of the fractional jitter, of the oscillator's supply spur
-  at slow (-47.9 dBc against -50) and of the supply spur of every path.
+* The lock rows and model agreement at cold: the settling run stops on a first
+  ref edge with no fb edge, since fb stays high from the operating point.
+* `dtc_jitter`, the design's own row of 500 fs for the DTC's random jitter per
+  edge, two to five times under the DTC it replaced.
+* `channel_change_error`: 1.17 ppm at fast against 1.0 ppm; met at the other
+  four corners (0.99 ppm at typ).
+* The stretch rows of the oscillator's supply spur at slow (-47.9 dBc against
+  -50) and of the supply spur of every path.
 
-The loop bench runs one transistor run with a pump-off pre-roll, a tank
-started from its settled swing and `xtrtol`, and a 10 ns run of the same deck
-that places its vctrl, so its transistor runs start within 20 ppm of the
-channel. It took 24 to 31 CPU minutes a corner in the CI run of 18bfd5f, and
-the whole run took 285 CPU minutes of bench runs at five corners, samples and
-faults included, and 46 minutes of wall time, within the 300 CPU minutes and
-60 minutes that CI allows (the loop 111, the DTC's runs 58, the model 35, the
-flow 27). The margin is about 5 %, and other work on the machine raises each
-process's CPU time. The datasheet lists each bench run's CPU time.
+The redesigned DTC carries a static thermometer decoder and more wiring, and
+its transient costs about a fifth more a period, which every bench that holds
+it pays, the loop's settling run most: in that run the benches before the loop
+at cold, the faults and the drawn DTC's configuration took 293 CPU minutes
+(the loop 114 at three corners, the DTC's runs 54, the model 46, the flow 28),
+so the whole sign-off is over the 300 CPU minutes that the project allows (open
+item `ci-cpu-budget`). The datasheet's CPU table is from the CI run of
+18bfd5f.
 
 The tank current follows the band from the logic (`vco_code`), since the
 corners that swing the tank hardest use the low bands, and the coil carries
