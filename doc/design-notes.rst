@@ -516,6 +516,10 @@ Lock error of a noiseless channel change from g and the trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 Runs of model/channel.py without noise read 2.2 ppm on 31.5 and 17 to 21 ppm on 31.0078 over the 32 periods before the lock flag. There were three causes. First, g swung 60 LSB with the 64-cycle toggle of the trim, because (r - 1/2) has a mean on short residue patterns (-1/4 at f = 1/2) and the floor of the shifted step added its own bias. Second, the residues did not start from zero after the search, so their mean was not the one assumed. Third, g was carried across the range unscaled, up to 3.6 % off, and a near-integer channel never corrects it before lock. The residue is now centred on its own mean (1/2 less half the lowest set bit of the fraction), the size of the step is rounded half down, the step is 1/4 as large once lock is qualified, a zero fraction clears the accumulator, and g is scaled by N.f(before)/N.f(new) at each new channel (gain_scale). Words 1024 and 64512 now count as near-integer. After the fix, model.logic with the plant (a script in build/hand/logic, noiseless, 32-cycle means right after the flag) gives 31.5 within 0.01 ppm, 30.25 to 31.25 at 0.00 ppm, 31.0 to 30.75 within 0.52 ppm, 31.5 to 30.9844 within 0.39 ppm, and 30.0 to 31.0078 at 0.5 to 1.5 ppm. The last is the INL of the DTC (the built-in 0.6 ps bow and 0.15 ps segments) traced by the loop at the 1 MHz wrap rate. With a linear DTC the same change reads within 0.62 ppm.
 
+Reference watchdog tripped with fb on ref's edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With fb's rising edge placed at the plant's own phase about ref's, within a picosecond and from both sides, the logic never locked: on 30.5 from reset the watchdog tripped 55 times in 400 us and the sequencer went back to the preset each time, so the start-up calibration never ran and g stayed at 0x4000; with ``CONTROL`` at 0, 30.5, 31.5 and 30.414 tripped it 51 to 54 times each. The beat toggled on ref's rising edge, and the fb domain took it on fb's, so each sample fell before or after the toggle by the sign of the phase, and where that sign held or changed from edge to edge the samples repeated for four edges. The bench had not shown it because it placed fb 1 ns after ref in every period. The beat now toggles on ref's falling edge, as the lock window's request already did: 30.5 locks 224 us after reset with g 9092 against 9123 for one period, and the three uncalibrated channels lock after 1814 cycles. The other cases lock on the same cycles as before. Seen in the logic bench, cases aligned_calibration and aligned_uncalibrated.
+
 Testbench took the detector output at the end of its delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the detector-delay case g calibrated to +33 %. The testbench assigned the value of bbpd_q when the delay ended, so delays over 3 ns took the sign of the next period (the same misalignment as review finding R7). tb/logic_tb.sv now takes the value at the fb edge with an intra-assignment delay. Only the testbench was changed, because the RTL was right. Seen in the logic bench, case detector_delay.

@@ -666,3 +666,21 @@ read for this review. M1 to M8 are open and come with the next work that builds 
      - medium
      - Open (``ci-cpu-budget``): the thermometer decode in the logic, which would leave the DTC's transient only the drivers, and a lighter settling deck.
      - The datasheet's CPU table of the next CI run.
+
+Finding after the DTC's redesign
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run
+   * - N1
+     - The reference beat toggled on ref's rising edge, which the locked fb edge meets from either side; the watchdog tripped, so 30.5 and 31.5 never locked.
+     - high
+     - The beat toggles on ref's falling edge.
+     - Bench ``logic``, aligned cases; fault ``ref_beat_rising``.

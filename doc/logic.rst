@@ -458,9 +458,19 @@ registers, and toggles an acknowledge, which the ref domain synchronises
 before it reads the holding registers. The scaled g crosses the other way in
 the same manner: the ref domain sets it, then toggles a load that the fb domain
 synchronises before it takes the value. ``bbpd_q`` enters the ref domain through
-a two-flop synchroniser for the trim and the sign mean. A toggle of the ref
-domain, synchronised into the fb domain, tells the fb domain that the
-reference is running.
+a two-flop synchroniser for the trim and the sign mean.
+
+The fb domain watches the reference through a beat, a flop that toggles on
+every falling edge of ref. The fb domain synchronises the beat and takes the
+reference as lost after four fb edges without a change. The beat is launched
+on the falling edge for the same reason as the request: in lock fb's rising
+edge meets ref's within picoseconds and from either side, so a beat launched
+on the rising edge would be taken before or after its toggle by the sign of
+the phase, and repeated samples would report a running reference as stopped.
+Launched on the falling edge, it changes half a period from every fb edge
+whatever the phase of fb to ref. The reference loss drops ``locked`` at once,
+pauses the LMS, and crosses back to the ref domain through a two-flop
+synchroniser, where it restarts the sequence from the preset.
 
 Modulator
 ---------
@@ -490,8 +500,10 @@ N``, and exits non-zero when a tool is missing or a result cannot be read. The
 bench closes the RTL around the plant of ``model/plant.py`` with its built-in
 typical parameters, one plant period per reference period. It places the fb
 edge 1 ns after the ref edge and sets ``bbpd_q`` 0.5 ns after it, and counts
-``fcount`` per period while the gate is high. Cases that follow on from one
-another share a cold start, and the bench makes five.
+``fcount`` per period while the gate is high. The two aligned cases place the
+fb edge at the plant's own phase about the ref edge instead, as the locked
+loop presents it. Cases that follow on from one another share a cold start,
+and the bench makes nine.
 
 .. list-table::
    :header-rows: 1
@@ -545,6 +557,16 @@ another share a cold start, and the bench makes five.
    * - model_agreement
      - ``model.logic`` on its own plant chooses the same band, flags lock on the
        same cycle and holds the same g there as the RTL's cold start on 30.73
+   * - aligned_calibration
+     - fb's rising edge is placed at the plant's phase about ref's, to the
+       picosecond and from both sides, in place of 1 ns after it. From reset
+       with the calibration enabled, 30.5 locks within 400 us with the
+       reference watchdog never tripping, g within 3 % of one oscillator
+       period and under 1 ppm
+   * - aligned_uncalibrated
+     - fb placed the same way, with ``CONTROL`` at 0: 30.5, 31.5 and 30.414
+       each lock from reset within 400 us with the watchdog never tripping, and
+       hold lock for 50 us with under 1 ppm over the next 50 us
 
 The reset test (``tb/reset_test.sv``) asserts reset before any clock edge, then
 runs ref, then fb, releases reset and reads every address. It counts the

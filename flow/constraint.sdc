@@ -62,9 +62,11 @@ set_false_path -hold -from [get_ports rst_n]
 
 # Crossings from ref to fb. The settings change only while the loop is open
 # and reach fb through two-flop synchronisers, and g_scaled is held while its
-# load toggle crosses. None is a synchronous path, so none is timed against
-# the ref edge or checked for hold. Each keeps a bound of one fb period, so
-# that placement cannot stretch it past what the synchroniser allows.
+# load toggle crosses. The window request and the reference beat leave on
+# ref's falling edge, half a period from the locked fb edge. None is a
+# synchronous path, so none is timed against the ref edge or checked for
+# hold. Each keeps a bound of one fb period, so that placement cannot stretch
+# it past what the synchroniser allows.
 set ref_to_fb_sync [get_pins {settings_synchroniser.meta*/D load_synchroniser.meta*/D
                               counts.request_synchroniser.meta*/D counts.beat_synchroniser.meta*/D}]
 set_max_delay 6.5 -ignore_clock_latency -from [get_clocks ref] -to $ref_to_fb_sync

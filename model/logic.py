@@ -394,13 +394,13 @@ class Logic:
             new["sign"] = self.sign_meta
             new["alive_meta"] = 1 if self.quiet < 4 else 0
             new["alive_sync"] = self.alive_meta
-            new["ref_beat"] = 1 - self.ref_beat
             self.__dict__.update(new)
         self.ref_reset = [1, self.ref_reset[0]]
 
     def ref_fall(self):
         if self.ref_reset[1]:
             self.request = self.request_posedge
+            self.ref_beat = 1 - self.ref_beat
 
     # Register block
     def regs_edge(self, new, bus):

@@ -190,7 +190,11 @@ module pll_logic (
     assign modulator_integer = preset ? {active_integer[5:1], 1'b0} : active_integer;
     assign modulator_frac    = preset ? 16'd0 : active_frac;
 
-    always_ff @(posedge clk_ref or negedge ref_rst_n) begin
+    // Toggle the reference beat on the falling edge: in lock fb's rising edge
+    // coincides with ref's, so a beat launched there would be taken before or
+    // after its toggle by the sign of the phase, and the watchdog would see
+    // a stopped reference
+    always_ff @(negedge clk_ref or negedge ref_rst_n) begin
         if (!ref_rst_n)
             ref_beat <= 1'b0;
         else

@@ -4,7 +4,8 @@
 
 module logic_tb (
     input  logic        rst_n,
-    input  logic [31:0] stimulus,   // tick, bbpd delay (ps), presc edges, bbpd_q, fb edges, ref
+    input  logic [31:0] stimulus,   // tick, aligned, bbpd delay (ps), presc edges, bbpd_q, fb edges, ref
+    input  logic [15:0] fb_phase,   // fb's rising edge after ref's, ps, when aligned
     input  logic [21:0] bus,        // wr, addr, wdata
     output logic [63:0] observed,
     output logic [15:0] rdata
@@ -49,8 +50,11 @@ module logic_tb (
 
     // Play one reference period from each new stimulus: a second fb edge
     // at 1.5 ns, ref rising at 4 ns (the plant's reference edge), fb at
-    // 5 ns, bbpd_q after its delay, ref falling at 7.9 ns, fcount at 7.95 ns
+    // 5 ns, bbpd_q after its delay, ref falling at 7.9 ns, fcount at 7.95 ns.
+    // With the aligned bit set, fb rises at 4 ns plus fb_phase instead, as the
+    // locked loop brings it onto ref's edge from either side.
     real bbpd_delay;
+    real fb_time;
 
     always @(negedge rst_n) begin
         fcount = '0;
@@ -59,26 +63,31 @@ module logic_tb (
 
     always @(stimulus[31]) begin
         bbpd_delay = stimulus[29:17] / 1000.0;
-        if (stimulus[2:1] == 2'd2) begin
-            #1.5 clk_fb = 1'b1;
-            #1.0 clk_fb = 1'b0;
-            #1.5;
-        end else begin
-            #4.0;
-        end
-        if (stimulus[0])
-            clk_ref = 1'b1;
-        #1.0;
-        if (stimulus[2:1] != 2'd0) begin
-            clk_fb = 1'b1;
-            // Take bbpd_q's value now: a delay past 3 ns ends after the
-            // next stimulus has been written
-            bbpd_q <= #(bbpd_delay) stimulus[3];
-            fork
-                #1.0 clk_fb = 1'b0;
-            join_none
-        end
-        #2.9 clk_ref = 1'b0;
+        fb_time = stimulus[30] ? 4.0 + $signed(fb_phase) / 1000.0 : 5.0;
+        fork
+            begin
+                if (stimulus[2:1] == 2'd2) begin
+                    #1.5 clk_fb = 1'b1;
+                    #1.0 clk_fb = 1'b0;
+                end
+            end
+            begin
+                #4.0;
+                if (stimulus[0])
+                    clk_ref = 1'b1;
+            end
+            begin
+                #(fb_time);
+                if (stimulus[2:1] != 2'd0) begin
+                    clk_fb = 1'b1;
+                    // Take bbpd_q's value now: a delay past 3 ns ends after
+                    // the next stimulus has been written
+                    bbpd_q <= #(bbpd_delay) stimulus[3];
+                    #1.0 clk_fb = 1'b0;
+                end
+            end
+        join_none
+        #7.9 clk_ref = 1'b0;
         #0.05;
         if (fcount_clear)
             fcount = '0;

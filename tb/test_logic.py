@@ -11,18 +11,19 @@ from cocotb.types import Logic as LogicBit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.logic import Logic, LOCKED, STATE_NAMES, vco_code  # noqa: E402
+from model.logic import Logic, LOCKED, PRESET, STATE_NAMES, vco_code  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 FREF_HZ = 125e6
 US = 125                      # reference cycles a microsecond
 CHANNEL_CHANGE_US = 20
 LOCK_ERROR_PPM = 1.0
+ALIGNED_LIMIT_PS = 1000       # reach of fb's edge about ref's in the aligned mode
 COLD_START_US = 400
 SEED = 7
 RELEASE_CYCLES = 4
 
-INTEGER, FRACTION, COMMIT, STATUS = 1, 2, 3, 4
+CONTROL, INTEGER, FRACTION, COMMIT, STATUS = 0, 1, 2, 3, 4
 REFUSED_BIT = 1 << 2
 
 # Fields of the bench's observed word
@@ -67,10 +68,13 @@ class Bench:
         self.drive = None
         self.trace = []
         self.keep_trace = False
+        self.aligned = False
+        self.phases_ps = []
 
     async def reset(self):
         self.dut.bus.value = 0
         self.dut.stimulus.value = 0
+        self.dut.fb_phase.value = 0
         self.dut.rst_n.value = 0
         await Timer(40, unit="ns")
         self.dut.rst_n.value = 1
@@ -136,8 +140,17 @@ class Bench:
                 delay = self.rng.randint(*self.delay_range)
             self.tick ^= 1
             fb_edges = min(int(obs["fb_edges"]), 2)
-            self.dut.stimulus.value = ((self.tick << 31) | (delay << 17) | (min(obs["presc_edges"], 8191) << 4)
-                                       | (int(obs["bbpd_q"]) << 3) | (fb_edges << 1) | int(bool(obs["ref"])))
+
+            # Place fb's edge at the plant's phase about ref's, to the picosecond
+            if self.aligned:
+                phase = int(round(obs["fb_minus_ref_ps"]))
+                phase = max(-ALIGNED_LIMIT_PS, min(ALIGNED_LIMIT_PS, phase))
+                self.dut.fb_phase.value = phase & 0xFFFF
+                if fb_edges and obs["ref"]:
+                    self.phases_ps.append(phase)
+            self.dut.stimulus.value = ((self.tick << 31) | (int(self.aligned) << 30) | (delay << 17)
+                                       | (min(obs["presc_edges"], 8191) << 4) | (int(obs["bbpd_q"]) << 3)
+                                       | (fb_edges << 1) | int(bool(obs["ref"])))
             await Timer(8, unit="ns")
             self.cycle += 1
             self.drive = self.read()
@@ -167,6 +180,22 @@ class Bench:
             if not self.drive["locked"] or (self.drive["lock_lost"] and not lost_before):
                 return taken
         return None
+
+    async def start_watched(self, limit):
+        """Step until locked; returns the cycles taken (or None), the watchdog's trips and the presets entered."""
+        trips = presets = 0
+        alive = self.internal("ref_alive")
+        state = self.drive["state"]
+        for taken in range(1, limit + 1):
+            await self.step()
+            now = self.internal("ref_alive")
+            trips += alive and not now
+            alive = now
+            presets += self.drive["state"] == PRESET and state != PRESET
+            state = self.drive["state"]
+            if self.drive["locked"]:
+                return taken, trips, presets
+        return None, trips, presets
 
     def loss_cause(self):
         """The lock window's verdict that a loss came from."""
@@ -415,3 +444,47 @@ async def model_agreement(dut):
            and g == drive["g"],
            f"band RTL {band}, model {drive['band']}; lock cycle RTL {lock_cycle}, model {model_lock}; "
            f"g at lock RTL {g}, model {drive['g']}")
+
+
+@cocotb.test()
+async def aligned_session(dut):
+    """fb's edge on ref's, from either side: the start-up calibration, then 30.5, 31.5 and 30.414 uncalibrated."""
+    bench = Bench(dut)
+    bench.aligned = True
+    nf = 30.5
+
+    # From reset with the calibration enabled, as the chip starts
+    await bench.reset()
+    bench.change_channel(30, 0x8000)
+    taken, trips, presets = await bench.start_watched(COLD_START_US * US)
+    near = [phase for phase in bench.phases_ps if abs(phase) <= 20]
+    signs = (sum(phase < 0 for phase in near), sum(phase == 0 for phase in near), sum(phase > 0 for phase in near))
+    error = await bench.frequency_error_ppm(nf) if taken is not None else float("nan")
+    ideal = (1 / (nf * FREF_HZ)) / bench.plant.params["dtc"]["step_s"] * 16
+    g_error = (bench.g() - ideal) / ideal * 100
+    report("aligned_calibration", taken is not None and trips == 0 and abs(error) < LOCK_ERROR_PPM
+           and abs(g_error) < 3.0 and signs[0] > 0 and signs[2] > 0,
+           f"30.5 from reset locked after {taken} cycles "
+           f"({taken / US if taken is not None else float('nan'):.1f} us), the reference watchdog tripped "
+           f"{trips} times, {presets} presets entered, "
+           f"state {STATE_NAMES[bench.drive['state']]}, g {bench.g()} against {ideal:.0f} ({g_error:+.2f} %), "
+           f"error {error:.3f} ppm; of the fb edges within 20 ps of ref, {signs[0]} before it, {signs[1]} "
+           f"on the same picosecond and {signs[2]} after it")
+
+    # Without the calibration, each channel from reset
+    results = []
+    details = []
+    for integer_part, frac in ((30, 0x8000), (31, 0x8000), (30, 0x6A09)):
+        bench.phases_ps = []
+        await bench.reset()
+        bench.write(CONTROL, 0)
+        bench.change_channel(integer_part, frac)
+        taken, trips, presets = await bench.start_watched(COLD_START_US * US)
+        nf = integer_part + frac / 65536
+        drop = await bench.hold_lock(50 * US) if taken is not None else 0
+        error = await bench.frequency_error_ppm(nf, 50 * US) if taken is not None and drop is None else float("nan")
+        results.append(taken is not None and trips == 0 and drop is None and abs(error) < LOCK_ERROR_PPM)
+        details.append(f"{nf:.4f} locked after {taken} cycles, watchdog trips {trips}, presets {presets}, "
+                       f"held 50 us {drop is None}, error {error:.3f} ppm")
+        print(f"bench: aligned, calibration off: {details[-1]}", flush=True)
+    report("aligned_uncalibrated", all(results), f"{sum(results)} of {len(results)}: " + "; ".join(details))
