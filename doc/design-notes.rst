@@ -518,7 +518,7 @@ Runs of model/channel.py without noise read 2.2 ppm on 31.5 and 17 to 21 ppm on 
 
 Reference watchdog tripped with fb on ref's edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With fb's rising edge placed at the plant's own phase about ref's, within a picosecond and from both sides, the logic never locked: on 30.5 from reset the watchdog tripped 55 times in 400 us and the sequencer went back to the preset each time, so the start-up calibration never ran and g stayed at 0x4000; with ``CONTROL`` at 0, 30.5, 31.5 and 30.414 tripped it 51 to 54 times each. The beat toggled on ref's rising edge, and the fb domain took it on fb's, so each sample fell before or after the toggle by the sign of the phase, and where that sign held or changed from edge to edge the samples repeated for four edges. The bench had not shown it because it placed fb 1 ns after ref in every period. The beat now toggles on ref's falling edge, as the lock window's request already did: 30.5 locks 224 us after reset with g 9092 against 9123 for one period, and the three uncalibrated channels lock after 1814 cycles. The other cases lock on the same cycles as before. Seen in the logic bench, cases aligned_calibration and aligned_uncalibrated.
+With fb's rising edge placed at the plant's own phase about ref's, within a picosecond and from both sides, the logic never locked: on 30.5 from reset the watchdog tripped 55 times in 400 us and the sequencer went back to the preset each time, so the start-up calibration never ran and g stayed at 0x4000; with ``CONTROL`` at 0, 30.5, 31.5 and 30.414 tripped it 51 to 54 times each. The beat toggled on ref's rising edge, and the fb domain took it on fb's, so each sample fell before or after the toggle by the sign of the phase, and where that sign held or changed from edge to edge the samples repeated for four edges. The bench had not shown it because it placed fb 1 ns after ref in every period. The beat now toggles on ref's falling edge, as the lock window's request already did: 30.5 locks 224 us after reset with g 9092 against 9123 for one period, and the three uncalibrated channels lock after 1814 cycles. The other cases lock on the same cycles as before. Seen in the logic bench, cases aligned_calibration and aligned_uncalibrated. The flow bench on the repaired RTL (signoff sim of the flow bench) met its rows: setup slack 0.352 and 1.029 ns and hold slack 0.250 and 0.078 ns at the slow and fast Liberty corners, with no routing violations.
 
 Testbench took the detector output at the end of its delay
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
