@@ -444,6 +444,10 @@ Jitter left at slow and cold
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With those sizes the comparator and ramp parts read 0.49 and 0.63 ps at typ, 0.68 and 0.73 ps at slow, 0.35 and 0.52 ps at fast, 0.56 and 0.78 ps at cold and 0.45 and 0.48 ps at hot, two to three times under the old DTC but over 0.5 ps an edge at every corner but fast. The ramp part is XMS's own channel noise and the filter's kT/C (and the MOS capacitor's gate current); the ramp current is lowest and the ramp longest at slow and cold (340 uA, 1.7 to 1.9 ns, 0.27 V/ns), where the bias block's current and the MIM's capacitance both move the same way. A filter resistor five times longer took the slow ramp part from 0.73 to 0.65 ps, a 28 um capacitor to 0.63 ps, and a narrower XMS (30 um) to 0.71 ps. Seen in hand runs h1, h3 and h4 at slow, cold and hot.
 
+Ramp source slow to start after the bias enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The filter resistor XRF is a PMOS in triode whose gate-source voltage is only the diode's, so it is near its threshold and its resistance reaches many megohms, and the filter node charges slowly from zero when the bias block is enabled. A scratch deck of the bias block and the DTC's schematic (div held low, the bias enabled at 10 ns, 400 us of transient; not a project bench) read the filter node 0.09 V at 1 us, 0.13 V at 2 us and 0.26 V at 10 us against 0.533 V settled at cold, within 10 mV after 54 us and within 1 mV after 67 us; at typ within 1 mV after 35 us. The ramp device is below its threshold for the first tens of microseconds, while the sequencer leaves its bias wait after 1 us. Not mended yet: the route is a filter resistor that stays in strong inversion at ss and -40 C, or a start-up path past it, each weighed against the filter's corner, which keeps the bias block's noise out of the ramp (review finding M3).
+
 DTC layout
 ----------
 These entries come from drawing the DTC in Magic (layout/dtc.tcl) and from its extracted netlist.

@@ -639,8 +639,8 @@ read for this review. M1 to M8 are open and come with the next work that builds 
    * - M3
      - The filter resistor XRF is a PMOS in triode whose gate-source voltage is the diode's, about 0.55 to 0.65 V, near its threshold at ss and -40 C, where it reaches many megohms; no bench checks how long the ramp current takes to settle after the bias block is enabled.
      - medium
-     - Open: a start-up run from the bias enable at cold, and a resistor that stays in strong inversion (a gate below vss is not available, so a longer NMOS with its gate on vdd or a pair).
-     - None yet.
+     - Open. A scratch deck of the bias block and the DTC's schematic (div held low, the bias enabled at 10 ns; not a project bench) read the filter node 0.13 V at 2 us against 0.533 V settled at cold, within 1 mV only after 67 us (35 us at typ), so the ramp device sits below its threshold through the band search and the first lock windows. Route: a filter resistor that stays in strong inversion, or a start-up path past it.
+     - None in a bench yet (the scratch deck above).
    * - M4
      - The channel change error reads 1.47 ppm at fast against 1.0 ppm with the redesigned DTC's whole table, where it read 0.68 ppm with the old DTC's five codes; the lock flag rises while the loop still settles.
      - medium
