@@ -394,16 +394,27 @@ rising one. Such a jump comes once per 524 us at a fraction of 1/65536, so lock
 is flagged without waiting for one.
 
 g is one oscillator period in DTC codes, so it scales as 1 / N.f. At the start
-of each preset, g (as of the last lock window) is scaled from the channel it
-was last set up for to the new one, as g - g dN / 30.8 by a shift-and-add over
-about 20 ref cycles, and loaded into the fb domain before the loop closes. Over
-30.0 to 31.5 the constant 30.8 leaves at most 0.12 % of g, so a near-integer
-channel after a calibration elsewhere starts within that of its own g.
+of each preset, g is scaled from its base channel to the new one as
+g - g dN / N.f(new), rounded to the nearest sixteenth of a code, by a
+shift-and-add multiply and a restoring division over 33 ref cycles, and loaded
+into the fb domain before the loop closes. After a start-up calibration the g
+scaled is always the calibration's mean and its base the calibration channel,
+so every channel starts from the calibration's own estimate. The g of the last
+lock window is not carried on, for two reasons. It still holds the LMS's
+wander, and on a fraction with few residues the LMS fits g to the DTC's delays
+at those codes alone. 31.5 uses codes 0 and g/2 only, and there the DTC's INL
+at fast process leaves g 0.21 % short of the line through a period's codes,
+which read 1.17 ppm at the lock flag of the change from 31.5 to 30.98 (word
+64512). Without a calibration (``CONTROL`` at 0, or ``lms_fail``), g as of the
+last lock window is scaled from the channel it was last set up for. The LMS follows a drift of
+the DTC's gain on the channel in use, but a new channel starts from the
+calibration's g, so a near-integer channel sees any drift since the start-up
+until its wraps correct it.
 
 Once g moves by less than 2 codes over a block of 16 lock windows, or after
 32 blocks, the start-up calibration runs 16 more blocks at the same step and
 sums the g of every lock window. It then ends, and the mean of those 256
-values, rounded, is scaled to the next channel in place of the last snapshot.
+values, rounded, is held as the g that every later channel is scaled from.
 A single snapshot still holds the LMS's own wander, about 0.15 % of g with the
 DTC's measured jitter, which on a near-integer channel shows as up to 1 ppm at
 the lock flag. The averaging adds about 150 us to the start-up and 29

@@ -48,6 +48,7 @@ SIGN_BLOCK = 1024
 
 # LMS
 G_START = 0x4000
+QUOTIENT_BITS = 12
 G_MAX = 32767
 MU_SHIFT = 13
 MU_FINE = 15
@@ -70,7 +71,7 @@ VCO_STEPS = ((0, 15), (13, 17), (14, 19), (15, 20), (16, 21), (17, 22), (25, 21)
 
 # Search phases, those of the lock windows and those of the gain scaling
 S_IDLE, S_SETTLING, S_COUNTING, S_COMPARING, S_JUDGING = range(5)
-G_IDLE, G_SUBTRACTING, G_SIZING, G_MULTIPLYING, G_DIVIDING, G_LIMITING, G_LOADING = range(7)
+G_IDLE, G_SUBTRACTING, G_SIZING, G_MULTIPLYING, G_ROUNDING, G_DIVIDING, G_LIMITING, G_LOADING = range(8)
 W_IDLE, W_CLEARING, W_OPEN, W_WAITING, W_JUDGING = range(5)
 
 
@@ -102,8 +103,9 @@ class Logic:
     integer_part and frac are written and committed before the first cycle,
     so the sequence runs from reset to lock on that channel. With g given,
     the start-up calibration is skipped, as after one already made: g is
-    taken as calibrated on the calibration channel (30 + 0x6A09/65536) and
-    is scaled from there to each channel, as the RTL scales it."""
+    taken as the calibration's mean on the calibration channel (30 +
+    0x6A09/65536) and is scaled from there to each channel, as the RTL
+    scales it."""
 
     def __init__(self, integer_part=30, frac=0, g=None, lms_enable=True, cp_code=PUMP_RESET, start=True):
         self.writes = []
@@ -145,7 +147,7 @@ class Logic:
         self.averaging = 0
         self.mean_blocks = 0
         self.g_sum = 0
-        self.use_mean = 0
+        self.mean_held = 0
         self.search_start = 0
         self.trim_search = 0
         self.lock_lost = 0
@@ -175,6 +177,7 @@ class Logic:
         self.sc_product = 0
         self.sc_steps = 0
         self.correction = 0
+        self.remainder = 0
         self.g_scaled = G_START
         self.g_load = 0
 
@@ -266,6 +269,8 @@ class Logic:
             self.g = int(g)
             self.g_snapshot = int(g)
             self.g_scaled = int(g)
+            self.g_sum = int(g) << MEAN_SHIFT
+            self.mean_held = 1
             self.calibrated = 1
         if not lms_enable:
             self.write(CONTROL, 0)
@@ -312,8 +317,9 @@ class Logic:
 
     def g_carried(self):
         """The g that gain_scale takes at a new preset: the mean over the
-        last blocks right after the start-up calibration, else the snapshot."""
-        return (self.g_sum >> MEAN_SHIFT) & G_MAX if self.use_mean else self.g_snapshot
+        last blocks of the start-up calibration once there is one, else the
+        snapshot."""
+        return (self.g_sum >> MEAN_SHIFT) & G_MAX if self.mean_held else self.g_snapshot
 
     def lms_run(self):
         return 1 if self.lms_enable and self.fractional() and self.state >= CALIBRATE else 0
@@ -430,7 +436,6 @@ class Logic:
     def sequencer_edge(self, new):
         new["search_start"] = 0
         new["trim_search"] = 0
-        new["use_mean"] = 0
         if self.commit:
             new["pending"] = 1
         if self.timer != 0:
@@ -508,7 +513,7 @@ class Logic:
                         change = abs(self.g_snapshot - self.g_mark)
                         finished = self.averaging and self.mean_blocks == MEAN_BLOCKS - 1
                         if self.fail_snapshot or finished:
-                            new["use_mean"] = 1 if finished and not self.fail_snapshot else 0
+                            new["mean_held"] = 1 if finished and not self.fail_snapshot else 0
                             new["averaging"] = 0
                             new["calibrating"] = 0
                             new["calibrated"] = 1
@@ -642,9 +647,11 @@ class Logic:
     def trim_track(self):
         return 1 if self.state >= CALIBRATE else 0
 
-    # Gain carried to a new channel: g N.f(before) / N.f(new), 1 / N.f(new) as 1/32 + 1/1024 + 1/4096
+    # Gain carried to a new channel: g N.f(base) / N.f(new) = g - g dN / N.f(new), dividing exactly
     def scale_edge(self, new):
         if self.new_preset():
+            if self.mean_held:
+                new["ratio_before"] = ratio_word(CAL_INTEGER, CAL_FRAC)
             new["ratio_target"] = ratio_word(*self.active())
             new["g_before"] = self.g_carried()
             new["g_shift"] = self.g_carried()
@@ -666,13 +673,26 @@ class Logic:
             new["addend"] = (self.addend << 1) & 0xFFFFFFFF
             new["g_shift"] = self.g_shift >> 1
             if self.sc_steps == 0:
-                new["sc_phase"] = G_DIVIDING
+                new["sc_phase"] = G_ROUNDING
             else:
                 new["sc_steps"] = self.sc_steps - 1
+        elif phase == G_ROUNDING:
+            rounded = self.sc_product + (self.ratio_target >> 1)
+            new["remainder"] = rounded >> QUOTIENT_BITS
+            new["g_shift"] = rounded & ((1 << QUOTIENT_BITS) - 1)
+            new["correction"] = 0
+            new["sc_steps"] = QUOTIENT_BITS - 1
+            new["sc_phase"] = G_DIVIDING
         elif phase == G_DIVIDING:
-            product = self.sc_product
-            new["correction"] = (((product >> 5) + (product >> 10) + (product >> 12)) & 0xFFFFFFFF) >> 16
-            new["sc_phase"] = G_LIMITING
+            partial = (self.remainder << 1) | ((self.g_shift >> (QUOTIENT_BITS - 1)) & 1)
+            bit = 1 if partial >= self.ratio_target else 0
+            new["remainder"] = partial - self.ratio_target if bit else partial & 0x3FFFFF
+            new["correction"] = ((self.correction << 1) | bit) & 0xFFF
+            new["g_shift"] = (self.g_shift << 1) & G_MAX
+            if self.sc_steps == 0:
+                new["sc_phase"] = G_LIMITING
+            else:
+                new["sc_steps"] = self.sc_steps - 1
         elif phase == G_LIMITING:
             if self.rising:
                 new["g_scaled"] = 0 if self.correction > self.g_before else self.g_before - self.correction

@@ -72,6 +72,7 @@ module pll_logic (
     logic        sequence_locked;
     logic [14:0] g_snapshot;
     logic [14:0] g_carried;
+    logic        mean_held;
     logic        fail_snapshot;
     logic        sign;
     logic        request;
@@ -140,7 +141,7 @@ module pll_logic (
         .trim_track(trim_track), .windows_run(windows_run), .lms_run(lms_run), .lms_fine(lms_fine),
         .near_integer(near_integer), .active_integer(active_integer), .active_frac(active_frac),
         .locked(sequence_locked), .calibrated(calibrated), .lock_lost(lock_lost),
-        .new_preset(new_preset), .g_carried(g_carried)
+        .new_preset(new_preset), .g_carried(g_carried), .mean_held(mean_held)
     );
 
     band_search search (
@@ -151,7 +152,7 @@ module pll_logic (
 
     // Carry g to each new channel
     gain_scale scale (
-        .clk(clk_ref), .rst_n(ref_rst_n), .start(new_preset),
+        .clk(clk_ref), .rst_n(ref_rst_n), .start(new_preset), .from_calibration(mean_held),
         .channel_integer(active_integer), .channel_frac(active_frac), .g(g_carried),
         .g_scaled(g_scaled), .load(g_load)
     );

@@ -38,7 +38,8 @@ module sequencer (
     output logic        calibrated,
     output logic        lock_lost,
     output logic        new_preset,     // first cycle of each preset
-    output logic [14:0] g_carried       // g for gain_scale at that preset
+    output logic [14:0] g_carried,      // g for gain_scale at that preset
+    output logic        mean_held       // g_carried is the start-up calibration's mean
 );
 
     localparam logic [3:0] RESET     = 4'd0;
@@ -85,7 +86,6 @@ module sequencer (
     logic        averaging;
     logic [3:0]  mean_blocks;
     logic [22:0] g_sum;
-    logic        use_mean;
     logic        averaged;
     logic        fractional;
     logic        lms_channel;
@@ -110,9 +110,11 @@ module sequencer (
     assign new_preset  = (state == PRESET) && (timer == 9'(PRESET_CYCLES - 1));
     assign averaged    = averaging && (mean_blocks == 4'(MEAN_BLOCKS - 1));
 
-    // Carry the mean of the averaged blocks out of the start-up calibration,
-    // since a single snapshot of g still holds the LMS's wander
-    assign g_carried = use_mean ? g_sum[MEAN_SHIFT +: 15] : g;
+    // Carry the mean of the averaged blocks out of the start-up calibration
+    // to every later channel. A snapshot of g still holds the LMS's wander,
+    // and on a fraction with few residues (31.5 uses codes 0 and g/2 alone)
+    // the LMS fits g to the DTC's delay at those codes, not to the whole range.
+    assign g_carried = mean_held ? g_sum[MEAN_SHIFT +: 15] : g;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,14 +131,13 @@ module sequencer (
             averaging    <= 1'b0;
             mean_blocks  <= '0;
             g_sum        <= '0;
-            use_mean     <= 1'b0;
+            mean_held    <= 1'b0;
             search_start <= 1'b0;
             trim_search  <= 1'b0;
             lock_lost    <= 1'b0;
         end else begin
             search_start <= 1'b0;
             trim_search  <= 1'b0;
-            use_mean     <= 1'b0;
             if (commit)
                 pending <= 1'b1;
             if (timer != 0)
@@ -232,7 +233,7 @@ module sequencer (
                                     g_mark  <= g;
                                     if (lms_fail || averaged) begin
                                         // End the calibration with the mean, or at once on a failure
-                                        use_mean    <= averaged && !lms_fail;
+                                        mean_held   <= averaged && !lms_fail;
                                         averaging   <= 1'b0;
                                         calibrating <= 1'b0;
                                         calibrated  <= 1'b1;

@@ -43,16 +43,17 @@ class Mean(unittest.TestCase):
         self.assertEqual(taken, len(still) + len(wander))
         self.assertEqual(unit.state, logic.PRESET)
         self.assertEqual(unit.calibrated, 1)
-        self.assertEqual(unit.use_mean, 1)
+        self.assertEqual(unit.mean_held, 1)
         self.assertEqual(unit.g_carried(), 16050)
 
-        # The mean is carried for the preset's first cycle only
+        # The mean stays the carried g after the preset, whatever the snapshot
         new = {}
         unit.window_done = 0
+        unit.g_snapshot = 16300
         unit.sequencer_edge(new)
         unit.__dict__.update(new)
-        self.assertEqual(unit.use_mean, 0)
-        self.assertEqual(unit.g_carried(), unit.g_snapshot)
+        self.assertEqual(unit.mean_held, 1)
+        self.assertEqual(unit.g_carried(), 16050)
 
     def test_mean_rounds_half_up(self):
         print("calibration: a mean of 16000.5 carries 16001, 16000.4 carries 16000")
@@ -87,7 +88,7 @@ class Mean(unittest.TestCase):
         unit = calibrating_logic()
         taken = run_windows(unit, [16000] * (3 * logic.CAL_WINDOWS), fail_at=2 * logic.CAL_WINDOWS - 1)
         self.assertEqual(taken, 2 * logic.CAL_WINDOWS)
-        self.assertEqual(unit.use_mean, 0)
+        self.assertEqual(unit.mean_held, 0)
         self.assertEqual(unit.g_carried(), 16000)
 
     def test_scaling_takes_the_mean(self):
