@@ -550,6 +550,14 @@ Channel change error at fast from the g fitted on 31.5
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the redesigned DTC the model bench read 1.166 ppm at fast against 1.0 ppm, on the change from 31.5 to 30.98 (word 64512), and 0.990, 0.647 ppm at typ and slow (review finding M4). The loop itself had settled about 480 cycles before the flag: from there the 32-period error swung with the 64-cycle wrap pattern of word 64512, by about 1.5 ppm either way at first and 0.8 ppm 1000 cycles after the flag, while the wrap updates moved g from 21281 to 21315. The carried g was 21281 against 21333 for the line through one period's codes (0.24 % short). Forcing g at the change gave -1.22 ppm at the flag with 21280, -0.26 ppm with 21330 and +0.03 ppm with 21350. Two things set the carried g. First, the logic carried the snapshot of the last channel, and on 31.5 the residue is only 0 or 1/2, so the LMS fits g to the DTC's delay at code g/2 alone, 0.21 % under the line at fast (the INL of the first unit). Second, the constant 1/30.8 of gain_scale erred by up to 0.08 % of g (30.0 to 31.0078 read 0.744 ppm with it and 0.511 ppm exact, g scaled from the calibration in both). gain_scale now divides by N.f(new) exactly (a restoring division of 12 steps, 33 ref cycles a scaling in place of 20), and after a start-up calibration every channel is scaled from the calibration's mean on the calibration channel, never from a snapshot. The quiet changes then read 0.511, 0.703 and 0.181 ppm at fast, typ and slow (model/channel.py on the params.json of runs lf-fast0, lf-typ0 and lf-slow0 in build/, the model bench at those corners). These are still the DTC's INL traced at the wrap rate: over the 128 periods before the flag the 32-period error spans -0.82 to +0.80 ppm at typ and -0.89 to +0.84 ppm at slow on the two near-integer changes, so the figure at the flag rests on where the flag falls in the pattern. The logic bench passes every case.
 
+DTC codes started one unit up, not kept
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+At typ, fast and slow the DTC's first unit (codes 0 to 127, the binary part alone) lies 0.15 to 0.22 ps under the line through the others, and the INL over a quarter of a period's codes, which sets the 32-period error on word 512, reads 0.34, 0.27 and 0.46 ps. A modulator that adds 128 to every code of a fractional channel (a parameter riding on the rounding constant, so no added logic) brings that to 0.25, 0.16 and 0.33 ps there. The quiet changes at the flag then read 0.214, 0.450 and 0.320 ppm at typ, fast and slow, and the 32-period error over the 128 periods before the flag stays within 0.37, 0.45 and 0.62 ppm in place of 0.82, 0.63 and 0.89 ppm. At cold and hot the first unit does not stand out: there the INL is mostly a pattern inside each unit (the upper half of the binary part about 0.2 ps low at cold), and the flag read 0.698 ppm at cold against 0.349 ppm without the offset, with 0.86 against 0.69 ppm over the 128 periods before it. The worst corner stays at 0.70 ppm either way, so the offset was taken out (params.json of runs lf-cold0 and lf-hot0 in build/, the model bench at those corners).
+
+Slip case passed on where the lock flag fell
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The case offset_3mhz holds the oscillator 3 MHz off from the lock flag and asks that the cycle-slip rule flag the loss, the count being under its threshold. The trial of the DTC code offset above, which moves every fb edge of 30.73 by 59 ps in the bench's plant, made it fail: the count rule flagged the loss alone after 1.16 us, with a window of 962 against 960. The count asks for 2 in 992 (about 8 MHz), but where the window's edges fall among the prescaler's edges adds up to about 1.4 counts, and 3 MHz adds 0.78. Started 0 to 126 cycles after the flag in steps of 2, the loop held 3 MHz off was caught by the count alone from 18 of the 64 starts on the logic of 07e46aa, and from none at 2 MHz (model.logic on the bench's own sequence, in a script outside the project). The case now holds the loop 2 MHz off (offset_2mhz), which the slip rule flags in 7.6 us. Only the testbench was changed.
+
 Logic flow
 ----------
 These entries come from the OpenROAD flow of the logic (flow/ and benches/flow.tcl).

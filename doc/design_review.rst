@@ -190,7 +190,7 @@ the revision. Each finding was checked by following its numbers.
      - Lock detection missed a loop 4 to 8 MHz off: under the count threshold, with the sign mean near zero and the trim away from its rails.
      - high
      - Loss of lock on any cycle slip: each 64-cycle window must hold exactly 64 fb edges, counted in the fb domain and returned by handshake.
-     - Logic bench cases ``offset_5mhz`` (loss flagged by the count error) and ``offset_3mhz`` (flagged by the slip rule).
+     - Logic bench cases ``offset_5mhz`` (loss flagged by the count error) and ``offset_2mhz`` (flagged by the slip rule).
    * - A4
      - The settling run's frequency check passed by construction (the held P and S give N.f), accepted a steady ramp in the window before, and a run that never settled passed by ending.
      - medium

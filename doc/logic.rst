@@ -449,8 +449,12 @@ that it covers the same counts as the gate.
      - more than 972 of 1024 detector samples on one side (a sign mean above
        0.9) while the trim sits at 0 or 31
 
-The cycle slip catches a loop held 4 to 8 MHz off, which the count threshold of
-about 8 MHz and the sign mean both miss.
+The count error asks for 2 counts in 992, about 8 MHz, but where the window's
+edges fall among the prescaler's edges adds up to about 1.4 counts of its own,
+so a loop held 2.5 to 3 MHz off is caught by the count at some alignments and
+not at others. The cycle slip catches a loop held a few MHz off under the
+count threshold, which the sign mean misses while the trim is away from its
+rails.
 
 Clock-domain crossings
 ----------------------
@@ -547,8 +551,8 @@ and the bench makes nine.
      - no loss of lock in 1 ms with the plant's noise at half and at its budget
    * - offset_5mhz
      - the oscillator held 5 MHz off after lock: loss is flagged within 200 us
-   * - offset_3mhz
-     - the same 3 MHz off, under the count threshold: the cycle-slip rule flags
+   * - offset_2mhz
+     - the same 2 MHz off, under the count threshold: the cycle-slip rule flags
        the loss within 200 us
    * - reference_stop
      - the reference stops for 20 us: ``locked`` drops within 16 cycles, and
