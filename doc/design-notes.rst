@@ -548,7 +548,7 @@ Seen in the model bench with the kept change (signoff sim, DTC extracted layout)
 
 Channel change error at fast from the g fitted on 31.5
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-With the redesigned DTC the model bench read 1.166 ppm at fast against 1.0 ppm, on the change from 31.5 to 30.98 (word 64512), and 0.990, 0.647 ppm at typ and slow (review finding M4). The loop itself had settled about 480 cycles before the flag: from there the 32-period error swung with the 64-cycle wrap pattern of word 64512, by about 1.5 ppm either way at first and 0.8 ppm 1000 cycles after the flag, while the wrap updates moved g from 21281 to 21315. The carried g was 21281 against 21333 for the line through one period's codes (0.24 % short). Forcing g at the change gave -1.22 ppm at the flag with 21280, -0.26 ppm with 21330 and +0.03 ppm with 21350. Two things set the carried g. First, the logic carried the snapshot of the last channel, and on 31.5 the residue is only 0 or 1/2, so the LMS fits g to the DTC's delay at code g/2 alone, 0.21 % under the line at fast (the INL of the first unit). Second, the constant 1/30.8 of gain_scale erred by up to 0.08 % of g (30.0 to 31.0078 read 0.744 ppm with it and 0.511 ppm exact, g scaled from the calibration in both). gain_scale now divides by N.f(new) exactly (a restoring division of 12 steps, 33 ref cycles a scaling in place of 20), and after a start-up calibration every channel is scaled from the calibration's mean on the calibration channel, never from a snapshot. The quiet changes then read 0.511, 0.703 and 0.181 ppm at fast, typ and slow (model/channel.py on the params.json of runs lf-fast0, lf-typ0 and lf-slow0 in build/, the model bench at those corners). These are still the DTC's INL traced at the wrap rate: over the 128 periods before the flag the 32-period error spans -0.82 to +0.80 ppm at typ and -0.89 to +0.84 ppm at slow on the two near-integer changes, so the figure at the flag rests on where the flag falls in the pattern. The logic bench passes every case.
+With the redesigned DTC the model bench read 1.166 ppm at fast against 1.0 ppm, on the change from 31.5 to 30.98 (word 64512), and 0.990, 0.647 ppm at typ and slow (review finding M4). The loop itself had settled about 480 cycles before the flag: from there the 32-period error swung with the 64-cycle wrap pattern of word 64512, by about 1.5 ppm either way at first and 0.8 ppm 1000 cycles after the flag, while the wrap updates moved g from 21281 to 21315. The carried g was 21281 against 21333 for the line through one period's codes (0.24 % short). Forcing g at the change gave -1.22 ppm at the flag with 21280, -0.26 ppm with 21330 and +0.03 ppm with 21350. Two things set the carried g. First, the logic carried the snapshot of the last channel, and on 31.5 the residue is only 0 or 1/2, so the LMS fits g to the DTC's delay at code g/2 alone, 0.21 % under the line at fast (the INL of the first unit). Second, the constant 1/30.8 of gain_scale erred by up to 0.08 % of g (30.0 to 31.0078 read 0.744 ppm with it and 0.511 ppm exact, g scaled from the calibration in both). gain_scale now divides by N.f(new) exactly (a restoring division of 12 steps, 33 ref cycles a scaling in place of 20), and after a start-up calibration every channel is scaled from the calibration's mean on the calibration channel, never from a snapshot. The quiet changes then read 0.511, 0.703 and 0.181 ppm at fast, typ and slow (model/channel.py on the params.json of runs lf-fast0, lf-typ0 and lf-slow0 in build/, the model bench at those corners). These are still the DTC's INL traced at the wrap rate: over the 128 periods before the flag the 32-period error spans -0.82 to +0.80 ppm at typ and -0.89 to +0.84 ppm at slow on the two near-integer changes, so the figure at the flag rests on where the flag falls in the pattern. The logic bench passes every case. Seen in the model bench at the five corners with the change (signoff sim, runs lf-typ1, lf-slow1, lf-fast1, lf-cold1 and lf-hot1 in build/): lock_error_ppm 0.703, 0.181, 0.511, 0.349 and 0.366 at typ, slow, fast, cold and hot (worst changes 30.0 to 31.0078 at typ, fast and hot, 31.5 to 30.98 at slow and cold), lock_time_us 15.42 at each. The flow meets its timing and routing rows with the division in place (0.390 and 1.021 ns of setup and 0.238 and 0.099 ns of hold slack at the slow and fast Liberty corners, no routing violations, 999 registers and 8832 cells; signoff sim, run lf-flow1).
 
 DTC codes started one unit up, not kept
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -644,8 +644,8 @@ read for this review. M1 to M8 are open and come with the next work that builds 
    * - M4
      - The channel change error reads 1.47 ppm at fast against 1.0 ppm with the redesigned DTC's whole table, where it read 0.68 ppm with the old DTC's five codes; the lock flag rises while the loop still settles.
      - medium
-     - Open: with the logic's lock detector (review finding J4).
-     - Bench ``model`` at fast (``lock_error_ppm``); open item ``channel_change_error``.
+     - Mended. The loop had settled about 480 cycles before the flag; the error came from the g carried to word 64512, 0.24 % short at fast. The logic carried the snapshot of 31.5, whose two residues let the LMS fit g to the DTC's delay at code g/2 alone, and gain_scale's constant 1/30.8 erred by up to 0.08 %. gain_scale now divides by N.f(new) exactly and scales every channel from the start-up calibration's mean. ``lock_error_ppm`` reads 0.703, 0.181, 0.511, 0.349 and 0.366 ppm at typ, slow, fast, cold and hot, ``lock_time_us`` 15.42 us. What remains is the DTC's INL traced at the wrap rate: over the 128 periods before the flag the 32-period error reaches 0.63 to 0.89 ppm by corner, so part of the margin rests on where the flag falls. A code offset past the DTC's first unit was tried and not kept (design notes).
+     - Bench ``model`` at the five corners (``lock_error_ppm``, signoff sim runs lf-CORNER1); bench ``logic``, case ``channel_changes`` (the carried g against the mirror's); ``tests/model/test_gain_scale.py``.
    * - M5
      - The DTC's longest delay at cold is 2265 ps, past the 2.2 ns of review finding F6; the code is applied 2.5 ns after div in the benches, and the logic's constraint on fb (6.5 ns) still leaves the code's path room, but with 0.24 ns to spare at the bench's code time.
      - low

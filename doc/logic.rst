@@ -536,7 +536,8 @@ and the bench makes nine.
    * - channel_changes
      - 30.0 to 31.5 and back, twice, with the integer written first and the
        fraction first: the channel in use and the lock do not move between the
-       writes, and each change locks within 20 us with under 1 ppm
+       writes, each change locks within 20 us with under 1 ppm, and the g
+       scaled from the calibration's mean equals the mirror's
    * - refused_pair
      - 31.75 is refused: status shows it, the channel and the lock hold
    * - s1_counting

@@ -11,7 +11,7 @@ from cocotb.types import Logic as LogicBit
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from model.logic import Logic, LOCKED, PRESET, STATE_NAMES, vco_code  # noqa: E402
+from model.logic import Logic, LOCKED, MEAN_SHIFT, PRESET, PRESET_CYCLES, STATE_NAMES, vco_code  # noqa: E402
 from model.plant import Plant  # noqa: E402
 
 FREF_HZ = 125e6
@@ -203,6 +203,23 @@ class Bench:
         return " and ".join(causes) if causes else "none"
 
 
+def mirror_scaled(g_mean, integer_part, frac):
+    """The g that the mirror's gain_scale carries from the calibration's mean to a channel."""
+    logic = Logic(start=False)
+    logic.channel_integer, logic.channel_frac = integer_part, frac
+    logic.state, logic.timer = PRESET, PRESET_CYCLES - 1
+    logic.mean_held, logic.g_sum = 1, g_mean << MEAN_SHIFT
+    load = logic.g_load
+    for _ in range(64):
+        new = {}
+        logic.scale_edge(new)
+        logic.__dict__.update(new)
+        logic.timer = 0
+        if logic.g_load != load:
+            return logic.g_scaled
+    return None
+
+
 async def cold_start(bench, integer_part, frac):
     await bench.reset()
     bench.change_channel(integer_part, frac)
@@ -256,20 +273,27 @@ async def integer_session(dut):
            f"{len(drives)} periods, bands {bands}, codes {codes}, {len(misses)} periods off the mirror's table"
            + (f" (first at period {misses[0]})" if misses else ""))
 
-    # Channel changes over the whole range, both directions, both write orders
+    # Channel changes over the whole range, both directions, both write orders; each carries
+    # the calibration's mean, scaled as the mirror scales it
     results = []
+    carried = []
     for integer_part, frac, fraction_first in ((31, 0x8000, False), (30, 0, True),
                                                (31, 0x8000, True), (30, 0, False)):
         taken, error, kept = await channel_change(bench, integer_part, frac, fraction_first)
         nf = integer_part + frac / 65536
-        ok = taken is not None and taken <= CHANNEL_CHANGE_US * US and abs(error) < LOCK_ERROR_PPM and kept
+        g_mean = bench.internal("sequencing.g_carried")
+        same = (bench.internal("sequencing.mean_held") == 1
+                and bench.internal("scale.g_scaled") == mirror_scaled(g_mean, integer_part, frac))
+        carried.append(same)
+        ok = (taken is not None and taken <= CHANNEL_CHANGE_US * US and abs(error) < LOCK_ERROR_PPM and kept
+              and same)
         results.append(ok)
         order = "fraction first" if fraction_first else "integer first"
         time_us = taken / US if taken is not None else float("nan")
         print(f"bench: to {nf:.4f}, {order}: lock in {time_us:.2f} us, error {error:.3f} ppm, "
               f"old channel kept until commit {kept}", flush=True)
     report("channel_changes", all(results), f"{sum(results)} of {len(results)} within {CHANNEL_CHANGE_US} us "
-           f"and {LOCK_ERROR_PPM} ppm, no channel before the commit")
+           f"and {LOCK_ERROR_PPM} ppm, no channel before the commit, {sum(carried)} carrying the mirror's g")
 
     # A refused pair keeps the old channel and the lock
     old = (bench.internal("channel_integer"), bench.internal("channel_frac"))
