@@ -554,6 +554,10 @@ DTC codes started one unit up, not kept
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 At typ, fast and slow the DTC's first unit (codes 0 to 127, the binary part alone) lies 0.15 to 0.22 ps under the line through the others, and the INL over a quarter of a period's codes, which sets the 32-period error on word 512, reads 0.34, 0.27 and 0.46 ps. A modulator that adds 128 to every code of a fractional channel (a parameter riding on the rounding constant, so no added logic) brings that to 0.25, 0.16 and 0.33 ps there. The quiet changes at the flag then read 0.214, 0.450 and 0.320 ppm at typ, fast and slow, and the 32-period error over the 128 periods before the flag stays within 0.37, 0.45 and 0.62 ppm in place of 0.82, 0.63 and 0.89 ppm. At cold and hot the first unit does not stand out: there the INL is mostly a pattern inside each unit (the upper half of the binary part about 0.2 ps low at cold), and the flag read 0.698 ppm at cold against 0.349 ppm without the offset, with 0.86 against 0.69 ppm over the 128 periods before it. The worst corner stays at 0.70 ppm either way, so the offset was taken out (params.json of runs lf-cold0 and lf-hot0 in build/, the model bench at those corners).
 
+INL correction by residue, studied and not built
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Before building an INL correction into the logic, its best case was tried in model.logic with the correction taken from the table itself, without an LMS: the code of each fb edge was moved by the INL's mean over its residue's bin (16 or 32 bins), or by a piecewise-linear fit of the INL over the residue (4 or 8 segments, its line left to g). The steps at the bins' edges are traced like the INL they replace: over the 128 periods before the flag the bins left 0.87 and 0.67 ppm at typ, 0.61 and 0.45 ppm at slow and 0.97 and 0.71 ppm at cold (16 and 32 bins), against 0.82, 0.89 and 0.69 ppm without a correction. The piecewise-linear fit left 0.50 to 0.59 ppm at typ, 0.40 to 0.46 ppm at fast and 0.55 to 0.61 ppm at slow, but 0.52 and 0.94 ppm at cold and no change at hot (0.82 ppm), where the INL lies mostly inside each unit and above the loop's bandwidth. A calibrated version would do no better than this, for a multiplier and an LMS per breakpoint in the fb domain, so none was built (params.json of runs lf-CORNER0 in build/).
+
 Slip case passed on where the lock flag fell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The case offset_3mhz holds the oscillator 3 MHz off from the lock flag and asks that the cycle-slip rule flag the loss, the count being under its threshold. The trial of the DTC code offset above, which moves every fb edge of 30.73 by 59 ps in the bench's plant, made it fail: the count rule flagged the loss alone after 1.16 us, with a window of 962 against 960. The count asks for 2 in 992 (about 8 MHz), but where the window's edges fall among the prescaler's edges adds up to about 1.4 counts, and 3 MHz adds 0.78. Started 0 to 126 cycles after the flag in steps of 2, the loop held 3 MHz off was caught by the count alone from 18 of the 64 starts on the logic of 07e46aa, and from none at 2 MHz (model.logic on the bench's own sequence, in a script outside the project). The case now holds the loop 2 MHz off (offset_2mhz), which the slip rule flags in 7.6 us. Only the testbench was changed.
