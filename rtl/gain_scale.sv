@@ -5,7 +5,7 @@
 // g is one oscillator period in DTC codes, so it scales as 1 / N.f. At each
 // new channel g is scaled from its base channel, exactly as
 // g N.f(base) / N.f(new) = g - g dN / N.f(new), by a shift-and-add multiply
-// and a restoring division over about 32 cycles. The base is the calibration
+// and a restoring division over 33 cycles. The base is the calibration
 // channel while the start-up calibration's mean is carried, else the channel
 // that g was last set up for.
 module gain_scale (
