@@ -564,7 +564,7 @@ Before building an INL correction into the logic, its best case was tried in mod
 
 Slip case passed on where the lock flag fell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The case offset_3mhz holds the oscillator 3 MHz off from the lock flag and asks that the cycle-slip rule flag the loss, the count being under its threshold. The trial of the DTC code offset above, which moves every fb edge of 30.73 by 59 ps in the bench's plant, made it fail: the count rule flagged the loss alone after 1.16 us, with a window of 962 against 960. The count asks for 2 in 992 (about 8 MHz), but where the window's edges fall among the prescaler's edges adds up to about 1.4 counts, and 3 MHz adds 0.78. Started 0 to 126 cycles after the flag in steps of 2, the loop held 3 MHz off was caught by the count alone from 18 of the 64 starts on the logic of 07e46aa, and from none at 2 MHz (model.logic on the bench's own sequence, in a script outside the project). The case now holds the loop 2 MHz off (offset_2mhz), which the slip rule flags in 7.6 us. Only the testbench was changed.
+The case offset_3mhz holds the oscillator 3 MHz off from the lock flag and asks that the cycle-slip rule flag the loss, the count being under its threshold. The trial of the DTC code offset above, which moves every fb edge of 30.73 by 59 ps in the bench's plant, made it fail: the count rule flagged the loss alone after 1.16 us, with a window of 962 against 960. The count asks for 2 in 992 (about 8 MHz), but where the window's edges fall among the prescaler's edges adds up to about 1.4 counts, and 3 MHz adds 0.78. Started 0 to 126 cycles after the flag in steps of 2, the loop held 3 MHz off was caught by the count alone from 18 of the 64 starts on the logic of 07e46aa, and from none at 2 MHz (model.logic on the bench's own sequence, in a script outside the project). The case stays, and a second case holds the loop 2 MHz off (offset_2mhz), which the slip rule flags in 7.6 us whatever the alignment. Only the testbench was changed.
 
 Logic flow
 ----------

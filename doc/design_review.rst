@@ -190,7 +190,7 @@ the revision. Each finding was checked by following its numbers.
      - Lock detection missed a loop 4 to 8 MHz off: under the count threshold, with the sign mean near zero and the trim away from its rails.
      - high
      - Loss of lock on any cycle slip: each 64-cycle window must hold exactly 64 fb edges, counted in the fb domain and returned by handshake.
-     - Logic bench cases ``offset_5mhz`` (loss flagged by the count error) and ``offset_2mhz`` (flagged by the slip rule).
+     - Logic bench cases ``offset_5mhz`` (loss flagged by the count error), ``offset_3mhz`` and ``offset_2mhz`` (flagged by the slip rule).
    * - A4
      - The settling run's frequency check passed by construction (the held P and S give N.f), accepted a steady ramp in the window before, and a run that never settled passed by ending.
      - medium
@@ -667,8 +667,8 @@ read for this review. M1 to M8 are open and come with the next work that builds 
      - Open (``ci-cpu-budget``): the thermometer decode in the logic, which would leave the DTC's transient only the drivers, and a lighter settling deck.
      - The datasheet's CPU table of the next CI run.
 
-Finding after the DTC's redesign
---------------------------------
+Findings after the DTC's redesign
+---------------------------------
 
 .. list-table::
    :header-rows: 1
@@ -684,3 +684,8 @@ Finding after the DTC's redesign
      - high
      - The beat toggles on ref's falling edge.
      - Bench ``logic``, aligned cases; fault ``ref_beat_rising``.
+   * - N2
+     - A new channel starts from the start-up calibration's g, so a drift of the DTC's gain with temperature since start-up reaches a near-integer channel until its wraps correct it; the old DTC's range moved 5 % between cold and slow in the CI run of 18bfd5f.
+     - low
+     - Open: carry the last window's g where its residues spread over the period, or scale the calibration's g by the drift that the LMS has seen since.
+     - None yet.

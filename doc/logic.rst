@@ -552,9 +552,13 @@ and the bench makes nine.
      - no loss of lock in 1 ms with the plant's noise at half and at its budget
    * - offset_5mhz
      - the oscillator held 5 MHz off after lock: loss is flagged within 200 us
+   * - offset_3mhz
+     - the same 3 MHz off, under the count threshold: the cycle-slip rule flags
+       the loss within 200 us (at about a quarter of the window's alignments
+       with the prescaler's edges the count flags it first, so the case
+       depends on where the lock flag fell)
    * - offset_2mhz
-     - the same 2 MHz off, under the count threshold: the cycle-slip rule flags
-       the loss within 200 us
+     - the same 2 MHz off: the cycle-slip rule flags the loss within 200 us
    * - reference_stop
      - the reference stops for 20 us: ``locked`` drops within 16 cycles, and
        the loop relocks within 100 us of its return with under 1 ppm

@@ -15,7 +15,7 @@ SOURCES = sorted(glob.glob(os.path.join(ROOT, "rtl", "*.sv"))) + [os.path.join(H
 # Every case the bench prints; one that never prints counts as failed
 CASES = ["cold_start_integer", "tank_code", "channel_changes", "refused_pair", "s1_counting",
          "cold_start_fractional", "trim_drift", "noise_half", "noise_budget", "offset_5mhz",
-         "offset_2mhz", "reference_stop", "phase_rail", "near_integer_lms", "calibration_failure", "detector_delay",
+         "offset_3mhz", "offset_2mhz", "reference_stop", "phase_rail", "near_integer_lms", "calibration_failure", "detector_delay",
          "model_agreement", "aligned_calibration", "aligned_uncalibrated"]
 
 

@@ -361,9 +361,11 @@ async def fractional_session(dut):
                + ("" if drop is None else f", lost after {drop / US:.1f} us"))
     bench.plant.noise_scale = 0.0
 
-    # The loop held 5 MHz off after lock, then 2 MHz, under the count threshold at any alignment of
-    # the window with the prescaler's edges (3 MHz reaches it at about a quarter of the alignments)
-    for name, offset, need_slip in (("offset_5mhz", 5e6, False), ("offset_2mhz", 2e6, True)):
+    # The loop held 5 MHz off after lock, then 3 and 2 MHz, under the count threshold. At 3 MHz the
+    # count reaches it at about a quarter of the window's alignments with the prescaler's edges,
+    # at 2 MHz at none, so only the 2 MHz case is independent of where the flag fell.
+    for name, offset, need_slip in (("offset_5mhz", 5e6, False), ("offset_3mhz", 3e6, True),
+                                    ("offset_2mhz", 2e6, True)):
         await bench.run_until(lambda: bench.drive["locked"], 100 * US)
         locked_before = bool(bench.drive["locked"])
         bench.plant.offset_hz = offset
