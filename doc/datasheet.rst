@@ -64,9 +64,13 @@ cold), side by side:
   traced in the transistor run, the refbuf delay and the varactor follower's
   load on vctrl from short fit runs). refbuf, pfd, bbpd, cp, lpf and bias are
   transistors, the dtc its extracted layout, and the modulator acts through
-  ``d_cosim``. It starts with fb 0.8 ns behind ref on N.f = 30.25. The
-  settling test (both of the last two 32-cycle windows within 2.5 ppm and
-  25 ps, tested every eight reference cycles from 1.5 us, at most 4 us) only
+  ``d_cosim``. It starts with fb 0.8 ns behind ref on N.f = 30.25, and ref
+  starts so that the first div edge comes at 0.3 of the divider's first
+  count: an edge within the first eighth is taken by ``d_osc`` at the
+  operating point, which would start div high and the DTC's ramp
+  discharged. The settling test (both of the last two 32-cycle windows
+  within 2.5 ppm and 25 ps, tested every eight reference cycles from 1.5 us,
+  at most 4 us) only
   decides where the judged window starts: the run goes on for a fresh window
   of at least 32 reference cycles from the first ref edge after the test has
   passed, and 16 more at a time, up to 96, while the estimate's standard

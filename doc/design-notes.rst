@@ -663,11 +663,11 @@ These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tc
 
 First ref edge unpaired at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. At cold, with 1.74 ns of DTC delay at code 0, fb sat at 1.14 V from the operating point until 6 ns, so div's first placed rise (about 1 ns) gave no fb rise, fb's first rise came a period late, and the run stopped on a ref edge with no fb edge within half a period. Starting ref a period later does not serve: the behavioural divider needs its first edge within half its first count. Why fb is high at the operating point with the redesigned DTC is not found yet, so the lock rows at cold are open (signoff/pending). Seen in the loop bench at cold in CI runs of this change (loop_settle.txt), and in one with ref a period later (stopped on the divider's first count at every corner).
+The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. At cold, with 1.74 ns of DTC delay at code 0, fb sat at 1.14 V from the operating point until 6 ns, so div's first placed rise (about 1 ns) gave no fb rise, fb's first rise came a period late, and the run stopped on a ref edge with no fb edge within half a period. Starting ref a period later does not serve: the behavioural divider needs its first edge within half its first count. Why fb is high at the operating point with the redesigned DTC is not found yet, so the lock rows at cold are open (signoff/pending). Seen in the loop bench at cold in CI runs of this change (loop_settle.txt), and in one with ref a period later (stopped on the divider's first count at every corner). The cause was found later in the behavioural divider (see First div edge taken at the operating point, below).
 
 Settling run found no operating point at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run's transient operating point failed at ss, 1.14 V, -40 C (timestep too small, named on the bias core's npn) once the redesigned DTC went in. A 1 Tohm shunt on the DTC's filter node did not help; shunts on the six divider nodes of the binary bits did. The behavioural divider may hold div high at the operating point, which turns those nodes' keepers off, the same case as review finding G4. The settling deck now shunts every node by 1 Tohm (rshunt), as the model's DTC noise deck does; in the loop the nodes hold their charge for a ramp. Seen in scratch copies of the settling deck of signoff sim loop at cold.
+The settling run's transient operating point failed at ss, 1.14 V, -40 C (timestep too small, named on the bias core's npn) once the redesigned DTC went in. A 1 Tohm shunt on the DTC's filter node did not help; shunts on the six divider nodes of the binary bits did. The behavioural divider may hold div high at the operating point, which turns those nodes' keepers off, the same case as review finding G4. The settling deck now shunts every node by 1 Tohm (rshunt), as the model's DTC noise deck does; in the loop the nodes hold their charge for a ramp. Seen in scratch copies of the settling deck of signoff sim loop at cold. The shunt was taken out again once div starts low (see First div edge taken at the operating point, below).
 
 Settling run stopped before it settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1257,3 +1257,9 @@ power_mw                   12.33     12.32     10.27     14.89
 The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1) and took 39 minutes. With the two runs side by side the new bench took 19 minutes of wall time at typ, 23 at slow and 24 at fast (sig-fast2, 2108 s of CPU, the same figures), against 22 minutes for the old bench at typ.
 
 At cold the new bench settled the tank and measured its tuning (band 22, vctrl 0.6076 V, 119 MHz/V, in 117 s of CPU for vco_tune, loop_tank and loop_tuning) and then stopped in the DTC's gain run with "Transient op failed, timestep too small", the DTC having no operating point there. The transistor and settling runs were not reached. Seen in sig-cold1.
+
+First div edge taken at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run's divider is a d_osc at f(vctrl) / (2P + S) whose init_phase places its first rising edge at a share of the first count (30 periods). ngspice's d_osc posts a transition that is due within the last quarter of its half period at once, and at the operating point that drops its delay, so a first edge placed within the first eighth of the count is already high at the operating point. A d_osc alone, driven from a constant, starts high with its first edge at 0.124 of its period and low at 0.126. With ref started at 2 ns, the first edge came at 0.158 of the count at typ (1.256 ns) but at 0.121 at cold (0.959 ns), because the DTC's 1.74 ns at code 0 and the bigger refbuf delay move it earlier there. At cold div therefore sat at 1.14 V from the operating point, the DTC's ramp sat discharged at 0.367 V and fb high, as the DTC is with div high, and the first placed div edge made no fb edge. The redesigned DTC only brought the edge under the limit. A probe of the cold settling deck's operating point read div 1.14 V, fb 1.14 V and the ramp 0.367 V before the change, and div 0 V, fb 0 V and the ramp 1.104 V after it.
+
+The bench now starts ref so that the first div edge comes at 0.3 of the first count (2.38 ns; ref starts at 3.42 ns at cold), and the behavioural divider refuses a first edge within the first eighth (tests divider-first-eighth and settle-start-* in tests/loop.test). With div low at the operating point the keepers hold the DTC's divider nodes, and the cold operating point converges without the 1 Tohm shunt of every node, which is taken out. At cold the settling run then pairs every ref edge with its fb edge (fb 0.795 ns behind ref at the first edge), passes the settling test at 2.72 us and gives freq_error_ppm 1.15 (standard error 0.47), phase_error_ps 20.2 and step_error_pct 14.36, with power_mw 11.36, count_errors 0 and a correction of 41.9 ps in the transistor run. The bench took 1960 s of CPU there (tuning 85 s, fits 116 s, transistor run 872 s, settling run 864 s to 2.98 us). Seen in scratch copies of the settling deck of the cold run (build/lc-cold0), a d_osc deck alone, and the loop bench at cold (signoff sim, build/lc-cold1).

@@ -659,8 +659,8 @@ read for this review. M1 to M8 are open and come with the next work that builds 
    * - M7
      - In the settling run at cold fb sits at 1.14 V from the operating point until div's first fall, so the first placed div edge gives no fb rise and the run stops on a ref edge with no fb edge; the lock rows and model agreement have no figure at cold. Starting ref a period later is refused by the behavioural divider's first count.
      - high
-     - Open (``signoff/pending``): find why the redesigned DTC's output is high at the settling deck's operating point (the divider's bridge, the shunt, or the DTC's state with div at its start), or let the run pair edges from the first fb rise.
-     - Bench ``loop`` at cold (CI run of 97e3556, loop_settle.txt).
+     - Mended. The behavioural divider's d_osc took its first edge at the operating point, because ref's start at 2 ns put that edge at 0.121 of the first count at cold, within the last quarter of d_osc's half period; div started high, the DTC's ramp discharged and fb high. ref now starts so that the edge comes at 0.3 of the count, the divider refuses one within the first eighth, and the settling deck's 1 Tohm shunt is taken out.
+     - Bench ``loop`` at cold (signoff sim, build/lc-cold1: freq_error_ppm 1.15, phase_error_ps 20.2, step_error_pct 14.36); ``tests/loop.test`` (divider-first-eighth, settle-start-*); design notes, First div edge taken at the operating point.
    * - M8
      - The sign-off is over its 300 CPU minutes: the redesigned DTC's decoder and wiring cost about a fifth more a DTC period, and the loop's settling run (about 38 CPU minutes a corner), the dtc bench and the model bench all pay it.
      - medium

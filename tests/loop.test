@@ -150,6 +150,19 @@ test divider-delay-short {a divider delay within the bridge's fails} -body {
     behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 10.0 -delay 126p -bridge 126p
 } -returnCodes error -match glob -result {*must exceed the bridge's*}
 
+test divider-first-eighth {a first div edge within the first eighth of the count fails, since d_osc would take it at the operating point} -body {
+    behavioural::divided_oscillator_lines vctrl {p4 p3 p2 p1 p0} {s1 s0} div {{0.5 3.7e9} {0.7 3.9e9}} 3.6 -delay 440p -bridge 126p
+} -returnCodes error -match glob -result {*0.120 of the first count would be taken at the operating point*}
+
+test settle-start-cold {the first div edge comes at 0.3 of the first count, and ref starts so that fb trails it by 0.8 ns} -body {
+    set start [loop::settle_start 3.78125e9 1740.4e-12 224.2e-12 374.8e-12]
+    list [format %.4f [expr {[dict get $start ref_start] * 1e9}]] [format %.6f [dict get $start initial_phase]]
+} -result {3.4212 9.000000}
+
+test settle-start-early {a start that would put ref before 0.5 ns fails} -body {
+    loop::settle_start 3.78125e9 1e-12 1.2e-9 1e-12
+} -returnCodes error -match glob -result {*before 0.5 ns*}
+
 # Place ref on made-up edges: div from 0.5 ns, fb 1.2 ns after each
 proc place {now} {
     set ::env(SIGNOFF_VDD) 1.2

@@ -324,6 +324,11 @@ proc behavioural::divided_oscillator_lines {vctrl_node p_nodes s_nodes div_node 
     set table [lsort -real -index 0 $tuning_table]
     set first [expr {$initial_phase / double(${-first_ratio})}]
     if {$first <= 0 || $first >= 0.5} { error "the first div edge must come within half the first count" }
+
+    # Refuse a first edge in the first eighth of the count. d_osc posts a
+    # transition that is due within the last quarter of its half period at once,
+    # and at the operating point that drops its delay, so div would start high.
+    if {$first <= 0.125} { error "the first div edge at [format %.3f $first] of the first count would be taken at the operating point: it must come after an eighth of the count" }
     set phase [expr {360.0 * (0.5 - $first)}]
 
     # Hold the ratio's bits at each div edge, starting from the first count's

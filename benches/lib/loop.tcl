@@ -6,6 +6,13 @@ namespace eval loop {
     variable reference 125e6
     variable window 32
     variable offset 0.8e-9
+
+    # The settling run's first div edge, as a share of the divider's first count
+    # (2P + S out of reset). At cold, ref started at 2 ns put it at 0.121 of the
+    # count, where d_osc takes it at the operating point: div started high, the
+    # DTC's ramp discharged and fb high, so the first placed div edge gave no fb edge.
+    variable first_edge 0.3
+    variable first_ratio 30
     variable trim 16
     variable pump_base 16
     variable cp_code 16
@@ -471,13 +478,29 @@ proc loop::divider_delay {path} {
     return [measure::mean $delays]
 }
 
+# Start of the settling run: the first div edge at first_edge of the divider's
+# first count after t = 0, and ref started so that fb's first edge trails ref's by
+# offset at the PFD. Returns ref_start and initial_phase (oscillator periods from
+# t = 0 to that div edge's oscillator edge).
+proc loop::settle_start {f_start delay0 refbuf_delay divider_delay} {
+    variable offset
+    variable first_edge
+    variable first_ratio
+    measure::numbers "the settling run's start" [list $f_start $delay0 $refbuf_delay $divider_delay] 4
+    set osc_edge [expr {$first_edge * $first_ratio / $f_start}]
+    set ref_edge [expr {$osc_edge + $divider_delay + $delay0 - $offset}]
+    set ref_start [expr {$ref_edge - 50e-12 - $refbuf_delay}]
+    if {$ref_start < 0.5e-9} { error "ref would start at [format %.3f [expr {$ref_start * 1e9}]] ns, before 0.5 ns" }
+    return [dict create ref_start $ref_start initial_phase [expr {$osc_edge * $f_start}]]
+}
+
 # Settling run: behavioural oscillator and dividers, every other block transistors
 #
 # Options: -least (the oscillator's XSPICE delays), -maxstep, -options (the
 # .option line), so that the run can be compared with an older form of itself.
 proc loop::settle_deck {name tuning vctrl g delay0 refbuf_delay divider_delay bridge_delay varactor args} {
     variable reference
-    variable offset
+    variable first_ratio
     variable settle_limit
     variable settle_maxstep
     variable p_nodes
@@ -490,12 +513,9 @@ proc loop::settle_deck {name tuning vctrl g delay0 refbuf_delay divider_delay br
     set options [dict merge [list -least 1e-12 -maxstep $settle_maxstep -options $transient] $args]
     set period [expr {1.0 / $reference}]
     set f_start [behavioural::table_frequency $tuning $vctrl]
-
-    # Place the oscillator so that fb's first edge trails ref's by offset at the PFD
-    set ref_start 2e-9
-    set ref_edge [expr {$ref_start + 50e-12 + $refbuf_delay}]
-    set osc_edge [expr {$ref_edge + $offset - $delay0 - $divider_delay}]
-    set initial_phase [expr {$osc_edge * $f_start}]
+    set start [settle_start $f_start $delay0 $refbuf_delay $divider_delay]
+    set ref_start [dict get $start ref_start]
+    set initial_phase [dict get $start initial_phase]
 
     return "* Supplies: the IP on vdd, the bench's logic glue on vdd_logic
 Vdd vdd 0 {vdd}
@@ -526,17 +546,13 @@ Rvar_stand_in vdd ibias_var 100k
 [wire_lines {ref fb div vctrl up upb dn dnb}]
 
 * Behavioural oscillator and dividers, fitted at this corner, with the varactor follower's load
-[behavioural::divided_oscillator_lines vctrl $p_nodes $s_nodes div $tuning $initial_phase -vdd vdd_logic -cells 1 -delay $divider_delay -bridge $bridge_delay -least [dict get $options -least]]
+[behavioural::divided_oscillator_lines vctrl $p_nodes $s_nodes div $tuning $initial_phase -first_ratio $first_ratio -vdd vdd_logic -cells 1 -delay $divider_delay -bridge $bridge_delay -least [dict get $options -least]]
 Cvaractor vctrl 0 [format %.4g $varactor]
 
 * Modulator
 [logic::modulator_lines fb $p_nodes $s_nodes $code_nodes $integer $frac $g 1 -vdd vdd_logic -cells 1]
 
-* Shunt every node by 1 Tohm. The behavioural divider may hold div high at the operating
-* point, which turns the keepers of the DTC's binary dividers off, and at ss and -40 C
-* those nodes then have no DC path; in the loop they hold their charge for a ramp.
 .ic v(vctrl)=$vctrl v(xlpf.mid)=$vctrl
-.option rshunt=1e12
 .option [dict get $options -options] acct
 .save v(ref) v(fb) v(vctrl) v(xlpf.mid) v(osc_frequency) v(osc_ratio)
 .tran 10p [expr {$settle_limit + ($judged_most + 2) * $period}] 0 [dict get $options -maxstep]
