@@ -1263,3 +1263,7 @@ First div edge taken at the operating point
 The settling run's divider is a d_osc at f(vctrl) / (2P + S) whose init_phase places its first rising edge at a share of the first count (30 periods). ngspice's d_osc posts a transition that is due within the last quarter of its half period at once, and at the operating point that drops its delay, so a first edge placed within the first eighth of the count is already high at the operating point. A d_osc alone, driven from a constant, starts high with its first edge at 0.124 of its period and low at 0.126. With ref started at 2 ns, the first edge came at 0.158 of the count at typ (1.256 ns) but at 0.121 at cold (0.959 ns), because the DTC's 1.74 ns at code 0 and the bigger refbuf delay move it earlier there. At cold div therefore sat at 1.14 V from the operating point, the DTC's ramp sat discharged at 0.367 V and fb high, as the DTC is with div high, and the first placed div edge made no fb edge. The redesigned DTC only brought the edge under the limit. A probe of the cold settling deck's operating point read div 1.14 V, fb 1.14 V and the ramp 0.367 V before the change, and div 0 V, fb 0 V and the ramp 1.104 V after it.
 
 The bench now starts ref so that the first div edge comes at 0.3 of the first count (2.38 ns; ref starts at 3.42 ns at cold), and the behavioural divider refuses a first edge within the first eighth (tests divider-first-eighth and settle-start-* in tests/loop.test). With div low at the operating point the keepers hold the DTC's divider nodes, and the cold operating point converges without the 1 Tohm shunt of every node, which is taken out. At cold the settling run then pairs every ref edge with its fb edge (fb 0.795 ns behind ref at the first edge), passes the settling test at 2.72 us and gives freq_error_ppm 1.15 (standard error 0.47), phase_error_ps 20.2 and step_error_pct 14.36, with power_mw 11.36, count_errors 0 and a correction of 41.9 ps in the transistor run. The bench took 1960 s of CPU there (tuning 85 s, fits 116 s, transistor run 872 s, settling run 864 s to 2.98 us). Seen in scratch copies of the settling deck of the cold run (build/lc-cold0), a d_osc deck alone, and the loop bench at cold (signoff sim, build/lc-cold1).
+
+Lock figure at slow caught a wander of the locked loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the new start, the slow run passed its settling test at 2.97 us (0.23 and -0.94 ppm), and its judged window from 2.979 to 3.235 us read freq_error_ppm 9.69 (standard error 0.48, so the window did not grow) and phase_error_ps 24.7, against the 5 ppm row. At 3.06 us the four-cycle pattern of fb - ref changed shape (about -15, -19.9, -20.8 and -20.4 ps before, -22.4, -19.8, -20.1 and -24.7 ps after, with the ratios 30, 31, 30, 30), C1's node fell by 0.25 mV over the window and the oscillator ran about 10 ppm slow, which is 2.5 ps of phase over 32 cycles. The same 32-cycle wander of several ppm is seen at typ and sets when the settling test passes. The run is deterministic, so it repeats; the CI run of 97e3556 met the row at slow with the old start, whose window fell elsewhere. The lock row is open again at slow (signoff/pending). The cause of the pattern's change (the DTC's delay moves by a few picoseconds with where ref falls against fb, seen at typ as 1276 to 1283 ps at code 0 over the run) is not found. There step_error_pct read 13.36, power_mw 12.78 and the correction 35.3 ps. Seen in the loop bench at slow (signoff sim, build/lc-slow1).
