@@ -70,15 +70,18 @@ cold), side by side:
   operating point, which would start div high and the DTC's ramp
   discharged. The settling test (both of the last two 32-cycle windows
   within 2.5 ppm and 25 ps, tested every eight reference cycles from 1.5 us,
-  at most 4 us) only
-  decides where the judged window starts: the run goes on for a fresh window
-  of at least 32 reference cycles from the first ref edge after the test has
-  passed, and 16 more at a time, up to 96, while the estimate's standard
-  error is over 0.5 ppm. ``freq_error_ppm`` is the least-squares slope of the
+  at most 4 us) only decides where the judged window starts: the run goes on
+  for a fresh window of at least 32 reference cycles from the first ref edge
+  after the test has passed, and 16 more at a time, up to 96, while the
+  estimate's standard error is over 0.5 ppm. ``freq_error_ppm`` is the least-squares slope of the
   behavioural oscillator's own phase at the window's ref edges, printed with
   its standard error (``freq_error_se_ppm``), and ``phase_error_ps`` is the
   largest |fb - ref| over the same window. The ref and fb edge counts must be
   equal over the run's second half, and the held ratio must average N.f.
+  Once locked, the 32-cycle frequency of the loop wanders by several ppm, so
+  the test passes anywhere from about 2 to 3.6 us at typ, and the run's
+  length and CPU time change by about a quarter with small changes of the
+  design or the solver's steps.
 * The ten-cycle run has every block on transistors (``blocks/pll.spice``).
   The tank starts from its settled swing, read from a 30 ns run of the
   oscillator alone, which also gives the tuning points that set vctrl, with
