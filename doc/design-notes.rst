@@ -1268,6 +1268,8 @@ Lock figure at slow caught a wander of the locked loop
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 With the new start, the slow run passed its settling test at 2.97 us (0.23 and -0.94 ppm), and its judged window from 2.979 to 3.235 us read freq_error_ppm 9.69 (standard error 0.48, so the window did not grow) and phase_error_ps 24.7, against the 5 ppm row. At 3.06 us the four-cycle pattern of fb - ref changed shape (about -15, -19.9, -20.8 and -20.4 ps before, -22.4, -19.8, -20.1 and -24.7 ps after, with the ratios 30, 31, 30, 30), C1's node fell by 0.25 mV over the window and the oscillator ran about 10 ppm slow, which is 2.5 ps of phase over 32 cycles. The same 32-cycle wander of several ppm is seen at typ and sets when the settling test passes. The run is deterministic, so it repeats; the CI run of 97e3556 met the row at slow with the old start, whose window fell elsewhere. The lock row is open again at slow (signoff/pending). The cause of the pattern's change (the DTC's delay moves by a few picoseconds with where ref falls against fb, seen at typ as 1276 to 1283 ps at code 0 over the run) is not found. There step_error_pct read 13.36, power_mw 12.78 and the correction 35.3 ps. Seen in the loop bench at slow (signoff sim, build/lc-slow1).
 
+The same settling deck with a 100 ps largest step in place of 200 ps passed its test at 3.17 us and read freq_error_ppm 1.52 (standard error 0.06), phase_error_ps 21.2 and step_error_pct 13.47, in 782 s of CPU to 3.43 us (228 s a microsecond against 232). Its oscillator phase held within 1.4 ppm over every 32-cycle window from 2.9 to 3.4 us, where the 200 ps run ran 3.9 and 8.6 ppm slow from 3.16 us. So the excursion, and with it the lock figure at slow, follows the solver's step pattern by about 8 ppm, as the loop's path through acquisition did in the solver-options check. Seen in a scratch run of the lc-slow1 settling deck through loop::settle (runs/settle/m100-slow).
+
 Loop bench's CPU against the budget, routes measured
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The aim was at most 22 CPU minutes a corner (review finding M8). On this machine, with the new start, the bench took 1758 s at typ (tuning 67 s, fits 101 s, transistor run 610 s, settling run 940 s to 3.82 us) and 1960 s at cold (85, 116, 872 and 864 s), 1575 s at slow and 1634 s at fast. Two parts set the cost. The transistor run is bound by its 5 ps largest step (30527 points for 151 ns at typ), and its length is set by the divider's start (the fb period after the fourth div edge is the first in the modulator's pattern: 7.934, 8.066, then 8.001 ns at typ and cold) and by review finding G2's 30 ns lead and ten compared cycles. The settling run costs 230 to 250 CPU seconds a microsecond and runs until its test passes, which happened at 3.10 us with the old start, 3.55 us with the new one and 2.02 us with xtrtol 7 on the same typ deck, so the bench's CPU at one corner moves by about a quarter from run to run. Once in lock the 32-cycle frequency of the oscillator's own phase wanders by about 4 ppm, and the test's fb - ref slope also carries the modulator's period-4 pattern: over the locked part of the typ run it averages +1.0, -3.1, -2.0 and +2.4 ppm by the window's alignment, and the checks every eight cycles keep one alignment. At cold, 1072 s of transistor run, tuning and fits leave 248 s for a 22-minute corner, about 1 us of settling run, so no route below reaches the aim there, and none was taken.
@@ -1278,7 +1280,7 @@ Each route was measured on the typ settling deck (build/lc-typ0 or lc-typ1), a s
 * A largest step of 300 or 400 ps: 74.7 and 72.3 against 75.8 s over 0.25 us (-1.4 and -4.6 %), and 400 ps had stopped a whole run with "Timestep too small" before. Not taken.
 * xtrtol 7 in the settling run: 11 % fewer time points a microsecond (29208 against 32837 to 2.28 us), freq_error_ppm 0.96 (standard error 0.11), phase_error_ps 18.8 and step_error_pct 11.82 against 0.54 (0.33), 16.2 and 12.92, but fb - ref moved by up to 29.3 ps in the acquisition (cycle 51), 13.2 ps at the first edge and 10.6 ps after cycle 200, more than the 17.3 ps of the solver-options check. Not taken.
 * C1 started 40 mV under vctrl: the overshoot fell from -126 to -69 ps, but the tail at 1.03 us only from 15.9 to 11.6 ps off its final value, about 0.16 us sooner, and the model would need the same start. Not taken.
-* A start nearer lock: step_error_pct's largest difference is 108.8 ps at cycle 2 of an 825 ps step, where the RTL's second code after reset is zero and model.spur's mirror of the modulator gives the pattern's code, so a step under about 600 ps would miss the 20 % row. The model's plant puts the test's pass at 2.38, 2.06, 1.87 and 1.74 us for starts of 815, 200, 100 and 50 ps. Not taken.
+* A start nearer lock: step_error_pct's largest difference is 108.8 ps at cycle 2 of an 825 ps step, where the run falls about 60 ps a cycle faster than the model for two cycles. The modulator's first codes after reset would do that (the RTL gives zero as the second code, and model.spur's mirror gives the pattern's code), which was not checked further. A fixed difference of that size would take a step under about 600 ps past the 20 % row. The model's plant puts the test's pass at 2.38, 2.06, 1.87 and 1.74 us for starts of 815, 200, 100 and 50 ps. Not taken.
 * A shorter judged window: its standard error is 0.27 to 0.47 ppm over 32 cycles, so 16 cycles would exceed 0.5 ppm and the window would grow back to 32. No saving.
 * The DTC's filter node does not drift (0.50475 to 0.50478 V over 1.6 us), so the settling tail is the loop's own.
 * The bbpd left out of the settling run, whose output no figure reads there: 589 s to 3.11 us, 189 CPU seconds a microsecond against 246 (-23 %), freq_error_ppm 0.38 (standard error 0.09), phase_error_ps 11.7 and step_error_pct 14.42. It is a block of the IP on ref and fb, and leaving it out moved the locked fb - ref by 1.8 ps (mean -8.4 against -10.2 ps) and phase_error_ps by 4.5 ps, so it was not taken.
