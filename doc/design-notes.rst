@@ -683,11 +683,11 @@ These entries come from the loop bench (benches/loop.tcl and benches/lib/loop.tc
 
 First ref edge unpaired at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. At cold, with 1.74 ns of DTC delay at code 0, fb sat at 1.14 V from the operating point until 6 ns, so div's first placed rise (about 1 ns) gave no fb rise, fb's first rise came a period late, and the run stopped on a ref edge with no fb edge within half a period. Starting ref a period later does not serve: the behavioural divider needs its first edge within half its first count. Why fb is high at the operating point with the redesigned DTC is not found yet, so the lock rows at cold are open (signoff/pending). Seen in the loop bench at cold in CI runs of this change (loop_settle.txt), and in one with ref a period later (stopped on the divider's first count at every corner).
+The settling run places the divided oscillator so that fb's first edge trails ref's first by 0.8 ns. At cold, with 1.74 ns of DTC delay at code 0, fb sat at 1.14 V from the operating point until 6 ns, so div's first placed rise (about 1 ns) gave no fb rise, fb's first rise came a period late, and the run stopped on a ref edge with no fb edge within half a period. Starting ref a period later does not serve: the behavioural divider needs its first edge within half its first count. Why fb is high at the operating point with the redesigned DTC is not found yet, so the lock rows at cold are open (signoff/pending). Seen in the loop bench at cold in CI runs of this change (loop_settle.txt), and in one with ref a period later (stopped on the divider's first count at every corner). The cause was found later in the behavioural divider (see First div edge taken at the operating point, below).
 
 Settling run found no operating point at cold with the redesigned DTC
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-The settling run's transient operating point failed at ss, 1.14 V, -40 C (timestep too small, named on the bias core's npn) once the redesigned DTC went in. A 1 Tohm shunt on the DTC's filter node did not help; shunts on the six divider nodes of the binary bits did. The behavioural divider may hold div high at the operating point, which turns those nodes' keepers off, the same case as review finding G4. The settling deck now shunts every node by 1 Tohm (rshunt), as the model's DTC noise deck does; in the loop the nodes hold their charge for a ramp. Seen in scratch copies of the settling deck of signoff sim loop at cold.
+The settling run's transient operating point failed at ss, 1.14 V, -40 C (timestep too small, named on the bias core's npn) once the redesigned DTC went in. A 1 Tohm shunt on the DTC's filter node did not help; shunts on the six divider nodes of the binary bits did. The behavioural divider may hold div high at the operating point, which turns those nodes' keepers off, the same case as review finding G4. The settling deck now shunts every node by 1 Tohm (rshunt), as the model's DTC noise deck does; in the loop the nodes hold their charge for a ramp. Seen in scratch copies of the settling deck of signoff sim loop at cold. The shunt was taken out again once div starts low (see First div edge taken at the operating point, below).
 
 Settling run stopped before it settled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -1277,3 +1277,33 @@ power_mw                   12.33     12.32     10.27     14.89
 The old start figure is the CI run's, and the old lock figures come from the two windows that ended the settling test. The new run at fast ran its transistor and settling runs one after the other (LOOP_JOBS=1) and took 39 minutes. With the two runs side by side the new bench took 19 minutes of wall time at typ, 23 at slow and 24 at fast (sig-fast2, 2108 s of CPU, the same figures), against 22 minutes for the old bench at typ.
 
 At cold the new bench settled the tank and measured its tuning (band 22, vctrl 0.6076 V, 119 MHz/V, in 117 s of CPU for vco_tune, loop_tank and loop_tuning) and then stopped in the DTC's gain run with "Transient op failed, timestep too small", the DTC having no operating point there. The transistor and settling runs were not reached. Seen in sig-cold1.
+
+First div edge taken at the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The settling run's divider is a d_osc at f(vctrl) / (2P + S) whose init_phase places its first rising edge at a share of the first count (30 periods). ngspice's d_osc posts a transition that is due within the last quarter of its half period at once, and at the operating point that drops its delay, so a first edge placed within the first eighth of the count is already high at the operating point. A d_osc alone, driven from a constant, starts high with its first edge at 0.124 of its period and low at 0.126. With ref started at 2 ns, the first edge came at 0.158 of the count at typ (1.256 ns) but at 0.121 at cold (0.959 ns), because the DTC's 1.74 ns at code 0 and the bigger refbuf delay move it earlier there. At cold div therefore sat at 1.14 V from the operating point, the DTC's ramp sat discharged at 0.367 V and fb high, as the DTC is with div high, and the first placed div edge made no fb edge. The redesigned DTC only brought the edge under the limit. A probe of the cold settling deck's operating point read div 1.14 V, fb 1.14 V and the ramp 0.367 V before the change, and div 0 V, fb 0 V and the ramp 1.104 V after it.
+
+The bench now starts ref so that the first div edge comes at 0.3 of the first count (2.38 ns; ref starts at 3.42 ns at cold), and the behavioural divider refuses a first edge within the first eighth (tests divider-first-eighth and settle-start-* in tests/loop.test). With div low at the operating point the keepers hold the DTC's divider nodes, and the cold operating point converges without the 1 Tohm shunt of every node, which is taken out. At cold the settling run then pairs every ref edge with its fb edge (fb 0.795 ns behind ref at the first edge), passes the settling test at 2.72 us and gives freq_error_ppm 1.15 (standard error 0.47), phase_error_ps 20.2 and step_error_pct 14.36, with power_mw 11.36, count_errors 0 and a correction of 41.9 ps in the transistor run. The bench took 1960 s of CPU there (tuning 85 s, fits 116 s, transistor run 872 s, settling run 864 s to 2.98 us). Seen in scratch copies of the settling deck of the cold run (build/lc-cold0), a d_osc deck alone, and the loop bench at cold (signoff sim, build/lc-cold1).
+
+Lock figure at slow caught a wander of the locked loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+With the new start, the slow run passed its settling test at 2.97 us (0.23 and -0.94 ppm), and its judged window from 2.979 to 3.235 us read freq_error_ppm 9.69 (standard error 0.48, so the window did not grow) and phase_error_ps 24.7, against the 5 ppm row. At 3.06 us the four-cycle pattern of fb - ref changed shape (about -15, -19.9, -20.8 and -20.4 ps before, -22.4, -19.8, -20.1 and -24.7 ps after, with the ratios 30, 31, 30, 30), C1's node fell by 0.25 mV over the window and the oscillator ran about 10 ppm slow, which is 2.5 ps of phase over 32 cycles. The same 32-cycle wander of several ppm is seen at typ and sets when the settling test passes. The run is deterministic, so it repeats; the CI run of 97e3556 met the row at slow with the old start, whose window fell elsewhere. The lock row is open again at slow (signoff/pending). The cause of the pattern's change (the DTC's delay moves by a few picoseconds with where ref falls against fb, seen at typ as 1276 to 1283 ps at code 0 over the run) is not found. There step_error_pct read 13.36, power_mw 12.78 and the correction 35.3 ps. Seen in the loop bench at slow (signoff sim, build/lc-slow1).
+
+The same settling deck with a 100 ps largest step in place of 200 ps passed its test at 3.17 us and read freq_error_ppm 1.52 (standard error 0.06), phase_error_ps 21.2 and step_error_pct 13.47, in 782 s of CPU to 3.43 us (228 s a microsecond against 232). Its oscillator phase held within 1.4 ppm over every 32-cycle window from 2.9 to 3.4 us, where the 200 ps run ran 3.9 and 8.6 ppm slow from 3.16 us. So the excursion, and with it the lock figure at slow, follows the solver's step pattern by about 8 ppm, as the loop's path through acquisition did in the solver-options check. Seen in a scratch run of the lc-slow1 settling deck through loop::settle (runs/settle/m100-slow).
+
+Loop bench's CPU against the budget, routes measured
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The aim was at most 22 CPU minutes a corner (review finding M8). On this machine, with the new start, the bench took 1758 s at typ (tuning 67 s, fits 101 s, transistor run 610 s, settling run 940 s to 3.82 us) and 1960 s at cold (85, 116, 872 and 864 s), 1575 s at slow and 1634 s at fast. Two parts set the cost. The transistor run is bound by its 5 ps largest step (30527 points for 151 ns at typ), and its length is set by the divider's start (the fb period after the fourth div edge is the first in the modulator's pattern: 7.934, 8.066, then 8.001 ns at typ and cold) and by review finding G2's 30 ns lead and ten compared cycles. The settling run costs 230 to 250 CPU seconds a microsecond and runs until its test passes, which happened at 3.10 us with the old start, 3.55 us with the new one and 2.02 us with xtrtol 7 on the same typ deck, so the bench's CPU at one corner moves by about a quarter from run to run. Once in lock the 32-cycle frequency of the oscillator's own phase wanders by about 4 ppm, and the test's fb - ref slope also carries the modulator's period-4 pattern: over the locked part of the typ run it averages +1.0, -3.1, -2.0 and +2.4 ppm by the window's alignment, and the checks every eight cycles keep one alignment. At cold, 1072 s of transistor run, tuning and fits leave 248 s for a 22-minute corner, about 1 us of settling run, so no route below reaches the aim there, and none was taken.
+
+Each route was measured on the typ settling deck (build/lc-typ0 or lc-typ1), a scratch copy run by ngspice alone or through loop::settle (runs under /work/h/loopcold/runs):
+
+* The bench's glue (the kit inverters on p and s, which only the behavioural divider reads, and the buffer on bbpd_q): 72.1 against 71.9 s over the first 0.25 us, and fb - ref moved by up to 12.5 ps. No saving.
+* A largest step of 300 or 400 ps: 74.7 and 72.3 against 75.8 s over 0.25 us (-1.4 and -4.6 %), and 400 ps had stopped a whole run with "Timestep too small" before. Not taken.
+* xtrtol 7 in the settling run: 11 % fewer time points a microsecond (29208 against 32837 to 2.28 us), freq_error_ppm 0.96 (standard error 0.11), phase_error_ps 18.8 and step_error_pct 11.82 against 0.54 (0.33), 16.2 and 12.92, but fb - ref moved by up to 29.3 ps in the acquisition (cycle 51), 13.2 ps at the first edge and 10.6 ps after cycle 200, more than the 17.3 ps of the solver-options check. Not taken.
+* C1 started 40 mV under vctrl: the overshoot fell from -126 to -69 ps, but the tail at 1.03 us only from 15.9 to 11.6 ps off its final value, about 0.16 us sooner, and the model would need the same start. Not taken.
+* A start nearer lock: step_error_pct's largest difference is 108.8 ps at cycle 2 of an 825 ps step, where the run falls about 60 ps a cycle faster than the model for two cycles. The modulator's first codes after reset would do that (the RTL gives zero as the second code, and model.spur's mirror gives the pattern's code), which was not checked further. A fixed difference of that size would take a step under about 600 ps past the 20 % row. The model's plant puts the test's pass at 2.38, 2.06, 1.87 and 1.74 us for starts of 815, 200, 100 and 50 ps. Not taken.
+* A shorter judged window: its standard error is 0.27 to 0.47 ppm over 32 cycles, so 16 cycles would exceed 0.5 ppm and the window would grow back to 32. No saving.
+* The DTC's filter node does not drift (0.50475 to 0.50478 V over 1.6 us), so the settling tail is the loop's own.
+* The bbpd left out of the settling run, whose output no figure reads there: 589 s to 3.11 us, 189 CPU seconds a microsecond against 246 (-23 %), freq_error_ppm 0.38 (standard error 0.09), phase_error_ps 11.7 and step_error_pct 14.42. It is a block of the IP on ref and fb, and leaving it out moved the locked fb - ref by 1.8 ps (mean -8.4 against -10.2 ps) and phase_error_ps by 4.5 ps, so it was not taken.
+* fcount left out of the transistor deck (its output is gated off in the loop runs): the 10 ns dry run found no operating point without it ("Timestep too small" at the tank's npn), so its share was not measured.
+
+The open item ci-cpu-budget keeps these figures. What would reach the aim lies outside this bench's own choices: fewer devices a time point (the DTC's thermometer decode in the logic, or the bbpd left out of the settling run with the owner's consent) and a settling test that does not wait on the locked loop's wander.
