@@ -1290,6 +1290,8 @@ With the new start, the slow run passed its settling test at 2.97 us (0.23 and -
 
 The same settling deck with a 100 ps largest step in place of 200 ps passed its test at 3.17 us and read freq_error_ppm 1.52 (standard error 0.06), phase_error_ps 21.2 and step_error_pct 13.47, in 782 s of CPU to 3.43 us (228 s a microsecond against 232). Its oscillator phase held within 1.4 ppm over every 32-cycle window from 2.9 to 3.4 us, where the 200 ps run ran 3.9 and 8.6 ppm slow from 3.16 us. So the excursion, and with it the lock figure at slow, follows the solver's step pattern by about 8 ppm, as the loop's path through acquisition did in the solver-options check. Seen in a scratch run of the lc-slow1 settling deck through loop::settle (runs/settle/m100-slow).
 
+The whole bench was then run with the settling run's largest step at 100 ps at the four corners. typ, slow and fast passed: freq_error_ppm 0.82, 1.52 and 1.32, phase_error_ps 13.5, 21.2 and 18.5, step_error_pct 14.96, 13.47 and 12.79, in 1502, 1568 and 1527 s of CPU, less than at 200 ps because the settling test passed sooner. At cold the settling run stopped at 0.496 us with "Timestep too small" (trouble with node ref_in, 0.54 ns after a falling ref edge), so the step stays at 200 ps, every corner gives its figures, and the lock row at slow stays open. Seen in the loop bench at each corner (signoff sim, build/w-loop-typ, -slow, -fast and -cold).
+
 Loop bench's CPU against the budget, routes measured
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 The aim was at most 22 CPU minutes a corner (review finding M8). On this machine, with the new start, the bench took 1758 s at typ (tuning 67 s, fits 101 s, transistor run 610 s, settling run 940 s to 3.82 us) and 1960 s at cold (85, 116, 872 and 864 s), 1575 s at slow and 1634 s at fast. Two parts set the cost. The transistor run is bound by its 5 ps largest step (30527 points for 151 ns at typ), and its length is set by the divider's start (the fb period after the fourth div edge is the first in the modulator's pattern: 7.934, 8.066, then 8.001 ns at typ and cold) and by review finding G2's 30 ns lead and ten compared cycles. The settling run costs 230 to 250 CPU seconds a microsecond and runs until its test passes, which happened at 3.10 us with the old start, 3.55 us with the new one and 2.02 us with xtrtol 7 on the same typ deck, so the bench's CPU at one corner moves by about a quarter from run to run. Once in lock the 32-cycle frequency of the oscillator's own phase wanders by about 4 ppm, and the test's fb - ref slope also carries the modulator's period-4 pattern: over the locked part of the typ run it averages +1.0, -3.1, -2.0 and +2.4 ppm by the window's alignment, and the checks every eight cycles keep one alignment. At cold, 1072 s of transistor run, tuning and fits leave 248 s for a 22-minute corner, about 1 us of settling run, so no route below reaches the aim there, and none was taken.

@@ -615,7 +615,8 @@ on the filter node, the dtc bench's new procs and their tests, the model bench's
 DTC table and noise decks, and the logs of the dtc bench at cold and with six
 mismatch samples, the model bench at the five corners and the settling deck at
 cold (signoff sim on the code of this change, and the CI run of 97e3556) were
-read for this review. M1 to M8 are open and come with the next work that builds something.
+read for this review. M4 and M7 were mended with the repair of the reference
+watchdog; the others stay open, each with its reason and route in its row.
 
 .. list-table::
    :header-rows: 1
@@ -664,11 +665,15 @@ read for this review. M1 to M8 are open and come with the next work that builds 
    * - M8
      - The sign-off is over its 300 CPU minutes: the redesigned DTC's decoder and wiring cost about a fifth more a DTC period, and the loop's settling run (about 38 CPU minutes a corner), the dtc bench and the model bench all pay it.
      - medium
-     - Open (``ci-cpu-budget``): the loop bench takes 1575 to 1960 CPU seconds a corner on the helper's machine against 1320. The transistor run is bound by its 5 ps step and the settling run waits on a test that the locked loop's wander passes late (2.0 to 3.6 us at typ on the same deck). The routes within the bench were measured and none taken: the glue, a longer step, xtrtol 7, C1 started low, a start nearer lock and a shorter judged window save little or move fb - ref by more than the solver's own 17 ps; leaving the bbpd out of the settling run saves 23 % but moves phase_error_ps by 4.5 ps and needs the owner's word. The thermometer decode in the logic remains.
+     - Open (``ci-cpu-budget``): the loop bench takes 1575 to 1960 CPU seconds a corner in signoff sim runs on the development machine against 1320. The transistor run is bound by its 5 ps step and the settling run waits on a test that the locked loop's wander passes late (2.0 to 3.6 us at typ on the same deck). The routes within the bench were measured and none taken: the glue, a longer step, xtrtol 7, C1 started low, a start nearer lock and a shorter judged window save little or move fb - ref by more than the solver's own 17 ps; leaving the bbpd out of the settling run saves 23 % but moves phase_error_ps by 4.5 ps and needs the owner's word. The thermometer decode in the logic remains.
      - Bench ``loop`` at the four corners (signoff sim of d017da4, build/lc-*1); design notes, Loop bench's CPU against the budget.
 
 Findings after the DTC's redesign
 ---------------------------------
+
+The logic bench's cases with fb placed at the plant's own phase about ref, and
+the gain scaling of the channel-change repair with its model bench runs, were
+read for these findings.
 
 .. list-table::
    :header-rows: 1
