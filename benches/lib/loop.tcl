@@ -8,9 +8,9 @@ namespace eval loop {
     variable offset 0.8e-9
 
     # The settling run's first div edge, as a share of the divider's first count
-    # (2P + S out of reset). At cold, ref started at 2 ns put it at 0.121 of the
-    # count, where d_osc takes it at the operating point: div started high, the
-    # DTC's ramp discharged and fb high, so the first placed div edge gave no fb edge.
+    # (2P + S out of reset). d_osc takes an edge early in the count at the
+    # operating point, which starts div high, the DTC's ramp discharged and fb
+    # high, so the first placed div edge would give no fb edge.
     variable first_edge 0.3
     variable first_ratio 30
     variable trim 16
