@@ -101,6 +101,8 @@ proc vco::deck_lines {band vctrl} {
 }
 
 # Control lines that set one point, run it and echo its crossing times
+# The crossing times are echoed from the end of the settling time, since the
+# six digits of an echo would round an absolute time after a long settle.
 # The control variables cm_next, kick_next and f_next carry the common mode,
 # kick and frequency of one point to the next, since vectors die with their
 # plot. A point that does not run passes on those of the last one that did,
@@ -148,7 +150,9 @@ proc vco::point_lines {band vctrl} {
         "meas tran ct_v avg v(xvco.ct) from=$settle to=\$t_stop" \
         "let vs_v = 0" \
         "meas tran vs_v avg v(xvco.vs) from=$settle to=\$t_stop" \
-        "echo vco_point $band $vctrl \$&t_first \$&t_last \$&swing \$&supply \$&vbc_max \$&ct_v \$&vs_v \$t_reached \$t_stop" \
+        "let t_first_late = t_first - $settle" \
+        "let t_last_late = t_last - $settle" \
+        "echo vco_point $band $vctrl \$&t_first_late \$&t_last_late \$&swing \$&supply \$&vbc_max \$&ct_v \$&vs_v \$t_reached \$t_stop" \
         "if t_last > t_first" \
         "  if swing > 0.1" \
         "    let f_calc = $cycles / (t_last - t_first)" \
