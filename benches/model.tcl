@@ -1,11 +1,14 @@
 # Model bench: block figures at this corner, then the phase-domain model
 
 set here [file dirname [file normalize [info script]]]
-foreach library {spice measure vco dtc pfdcp divider model} {
+foreach library {spice measure vco dtc pfdcp divider model temphold} {
     source [file join $here lib $library.tcl]
 }
 
 spice::require_transistors {refbuf pfd bbpd cp lpf bias vco vcobuf presc cml2cmos counter outbuf dtc}
+
+# Read every tuning point once the varactor gates have settled
+set vco::settle $model::settle
 
 # Measure the blocks and write the parameter file
 set result [model::measure]

@@ -106,21 +106,29 @@ def channel_loop(params, channel):
 
 
 def sweep(params):
-    """Bandwidth and phase margin over the channels of params, each at the
-    pump current of its band's code; returns the figures and the rows."""
+    """Bandwidth and phase margin over the channels and share edges of
+    params, each at the pump current of its band's code; returns the
+    figures and the rows. The range's figures take the edges with the
+    channels, and the edge_ figures the edges alone, where params has any."""
     params = paramfile.band_pumps(params)
     rows = []
-    for channel in params["channels"]:
-        loop = channel_loop(params, channel)
-        rows.append({"nf": channel["nf"], "band": channel["band"],
-                     "cp_code": channel.get("cp_code"), "icp_a": loop.icp,
-                     "kvco_hz_per_v": channel["kvco_hz_per_v"],
-                     "crossover_hz": loop.crossover(),
-                     "bw_hz": loop.bandwidth(), "pm_deg": loop.phase_margin(),
-                     "peaking_db": loop.peaking_db()})
+    for group in ("channels", "edges"):
+        for channel in params.get(group, []):
+            loop = channel_loop(params, channel)
+            rows.append({"group": group, "nf": channel["nf"], "band": channel["band"],
+                         "cp_code": channel.get("cp_code"), "icp_a": loop.icp,
+                         "kvco_hz_per_v": channel["kvco_hz_per_v"],
+                         "crossover_hz": loop.crossover(),
+                         "bw_hz": loop.bandwidth(), "pm_deg": loop.phase_margin(),
+                         "peaking_db": loop.peaking_db()})
     figures = {"bw_min_mhz": min(r["bw_hz"] for r in rows) / 1e6,
                "bw_max_mhz": max(r["bw_hz"] for r in rows) / 1e6,
                "pm_min_deg": min(r["pm_deg"] for r in rows)}
+    edges = [r for r in rows if r["group"] == "edges"]
+    if edges:
+        figures.update({"edge_bw_min_mhz": min(r["bw_hz"] for r in edges) / 1e6,
+                        "edge_bw_max_mhz": max(r["bw_hz"] for r in edges) / 1e6,
+                        "edge_pm_min_deg": min(r["pm_deg"] for r in edges)})
     return figures, rows
 
 

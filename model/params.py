@@ -51,19 +51,23 @@ def check(params, plant_only=False):
         if key in params and finite(params[key], key) <= 0:
             raise ParamsError(f"{key}: must be positive")
 
-    # Channels
+    # Channels, and the share edges where given
     rows = params.get("channels")
     if not isinstance(rows, list) or not rows:
         raise ParamsError("channels: missing or empty")
-    for i, row in enumerate(rows):
-        for key in CHANNEL_KEYS:
-            if not isinstance(row, dict) or key not in row:
-                raise ParamsError(f"channels[{i}].{key}: missing")
-            finite(row[key], f"channels[{i}].{key}")
-        if row["kvco_hz_per_v"] <= 0:
-            raise ParamsError(f"channels[{i}].kvco_hz_per_v: must be positive")
-        if "icp_a" in row and finite(row["icp_a"], f"channels[{i}].icp_a") <= 0:
-            raise ParamsError(f"channels[{i}].icp_a: must be positive")
+    edges = params.get("edges", [])
+    if not isinstance(edges, list):
+        raise ParamsError("edges: not a list")
+    for name, group in (("channels", rows), ("edges", edges)):
+        for i, row in enumerate(group):
+            for key in CHANNEL_KEYS:
+                if not isinstance(row, dict) or key not in row:
+                    raise ParamsError(f"{name}[{i}].{key}: missing")
+                finite(row[key], f"{name}[{i}].{key}")
+            if row["kvco_hz_per_v"] <= 0:
+                raise ParamsError(f"{name}[{i}].kvco_hz_per_v: must be positive")
+            if "icp_a" in row and finite(row["icp_a"], f"{name}[{i}].icp_a") <= 0:
+                raise ParamsError(f"{name}[{i}].icp_a: must be positive")
 
     # Bands used by the channels
     bands = params.get("bands")
@@ -78,7 +82,7 @@ def check(params, plant_only=False):
         for index, value in enumerate(bands[key]):
             if value is not None:
                 finite(value, f"bands.{key}[{index}]")
-    for row in rows:
+    for row in rows + edges:
         if row["band"] not in bands["band"]:
             raise ParamsError(f"bands: band {row['band']} of a channel missing")
         index = bands["band"].index(row["band"])
@@ -148,19 +152,24 @@ def pump_current(params, code):
 
 
 def band_pumps(params, base=logic.PUMP_RESET):
-    """A copy of params whose channels carry the pump code that the logic
-    gives their band from the base code, and its current (cp_code, icp_a).
-    A channel that carries its own icp_a keeps it."""
-    rows = []
-    for row in params["channels"]:
-        if "icp_a" not in row:
-            code = logic.pump_code(base, row["band"])
-            current = pump_current(params, code)
-            if not math.isfinite(current) or current <= 0:
-                raise ParamsError(f"band {row['band']}: pump code {code} gives {current!r} A")
-            row = dict(row, cp_code=code, icp_a=current)
-        rows.append(row)
-    return dict(params, channels=rows)
+    """A copy of params whose channels and edges carry the pump code that
+    the logic gives their band from the base code, and its current (cp_code,
+    icp_a). A channel that carries its own icp_a keeps it."""
+    result = dict(params)
+    for name in ("channels", "edges"):
+        if name not in params:
+            continue
+        rows = []
+        for row in params[name]:
+            if "icp_a" not in row:
+                code = logic.pump_code(base, row["band"])
+                current = pump_current(params, code)
+                if not math.isfinite(current) or current <= 0:
+                    raise ParamsError(f"band {row['band']}: pump code {code} gives {current!r} A")
+                row = dict(row, cp_code=code, icp_a=current)
+            rows.append(row)
+        result[name] = rows
+    return result
 
 
 def load(path):

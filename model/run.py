@@ -7,7 +7,8 @@ import sys
 from model import area, channel, loop, noise, spur
 from model import params as paramfile
 
-FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "jitter_frac_ps",
+FIGURES = ["bw_min_mhz", "bw_max_mhz", "pm_min_deg", "edge_bw_min_mhz",
+           "edge_bw_max_mhz", "edge_pm_min_deg", "jitter_frac_ps",
            "jitter_int_ps", "frac_spur_dbc", "supply_spur_all_dbc",
            "lock_time_us", "lock_error_ppm", "area_mm2"]
 
@@ -17,7 +18,12 @@ def report(message):
 
 
 def loop_figures(params, folder):
-    return loop.sweep(params)[0]
+    figures, rows = loop.sweep(params)
+    for row in rows:
+        report(f"model: {row['group'][:-1]} N.f {row['nf']}, band {row['band']}, code {row['cp_code']}: "
+               f"K {row['kvco_hz_per_v'] / 1e6:.1f} MHz/V, bandwidth {row['bw_hz'] / 1e6:.3f} MHz, "
+               f"margin {row['pm_deg']:.1f} deg")
+    return figures
 
 
 def jitter_figures(params, folder):

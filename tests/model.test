@@ -3,7 +3,7 @@
 package require tcltest
 namespace import ::tcltest::*
 set lib [file join [file dirname [info script]] .. benches lib]
-foreach library {spice measure vco dtc divider model} { source [file join $lib $library.tcl] }
+foreach library {spice measure vco dtc divider model temphold} { source [file join $lib $library.tcl] }
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
@@ -153,7 +153,7 @@ test nearest-bands {each target takes the nearest band, in either order, and ask
     list [model::nearest_bands $centre {3.82e9 3.851e9}] [model::nearest_bands [dict create 22 3.85e9 21 3.825e9 20 3.80e9] {3.851e9 3.82e9}]
 } -result {{{21 22} 23} {{22 21} 23}}
 
-test tuning-known-bank {band, vctrl and K of every channel from a known tuning law} -setup {
+test tuning-known-bank {band, vctrl and K of every channel and share edge from a known tuning law} -setup {
     # Replace the oscillator runs by f = 3.5 GHz + 15 MHz band + 100 MHz/V x + 40 MHz/V^2 x^2, x = vctrl - 0.6 V
     rename vco::frequencies vco::frequencies_saved
     proc vco::frequencies {pairs {name points}} {
@@ -170,14 +170,17 @@ test tuning-known-bank {band, vctrl and K of every channel from a known tuning l
     set tuning [model::tuning]
     set first [lindex [dict get $tuning channels] 0]
     set last [lindex [dict get $tuning channels] end]
+    set edge [lindex [dict get $tuning edges] 0]
     list [llength [dict get $tuning channels]] [dict get $first band] [near [dict get $first vctrl_v] 0.548958 1e-5] \
-        [near [dict get $first kvco_hz_per_v] 95.9166e6 1e3] [dict get $last band] [near [dict get $last vctrl_v] 0.624755 1e-5]
+        [near [dict get $first kvco_hz_per_v] 95.9166e6 1e3] [dict get $last band] [near [dict get $last vctrl_v] 0.624755 1e-5] \
+        [llength [dict get $tuning edges]] [dict get $edge band] [dict get $edge kind] [near [dict get $edge vctrl_v] 0.677587 1e-5] \
+        [near [dict get $edge kvco_hz_per_v] 106.207e6 1e3]
 } -cleanup {
     rename vco::frequencies {}
     rename vco::frequencies_saved vco::frequencies
     rename model::timed {}
     rename model::timed_saved model::timed
-} -result {7 17 1 1 29 1}
+} -result {7 17 1 1 29 1 24 17 top 1 1}
 
 test level-at {log interpolation between table points} -body {
     model::level_at {1e5 1e6 1e7} {-90 -110 -130} 3.1622776601683795e5

@@ -57,6 +57,44 @@ test neighbours-edges {band 0 and band 31 have one neighbour} {
     list [temphold::neighbours 0] [temphold::neighbours 31] [temphold::neighbours 12]
 } {{0 1} {30 31} {11 12 13}}
 
+# Edges of the bands' shares
+
+test share-points-edges {two neighbours 24 MHz apart share the channels half a count either side of their midpoint} {
+    set points [temphold::share_points {20 3.800e9 21 3.824e9} 3.75e9 3.9375e9]
+    lmap point $points { list [dict get $point band] [dict get $point kind] [format %.4f [expr {[dict get $point f_hz] / 1e9}]] }
+} {{20 end 3.7500} {21 end 3.9375} {20 top 3.8125} {21 bottom 3.8115}}
+
+test share-points-ends {the range's ends take the bands band search may keep, and an edge's channel outside the range is left out} {
+    set points [temphold::share_points {19 3.7378e9 20 3.7620e9 21 3.7860e9} 3.75e9 3.78e9]
+    lmap point $points { list [dict get $point band] [dict get $point kind] [format %.4f [expr {[dict get $point f_hz] / 1e9}]] }
+} {{19 end 3.7500} {20 end 3.7500} {21 end 3.7800} {19 top 3.7504} {20 top 3.7745} {21 bottom 3.7735}}
+
+test share-points-falling {a band that runs below the one under it fails} -body {
+    temphold::share_points {20 3.824e9 21 3.800e9} 3.75e9 3.9375e9
+} -returnCodes error -match glob -result {band 21 runs below band 20*}
+
+test missing-bands-fill {every band between the ends' nearest and one beyond each is asked for} {
+    temphold::missing_bands {20 3.74e9 24 3.84e9 25 3.86e9 28 3.94e9} 3.75e9 3.9375e9
+} {19 21 22 23 26 27 29}
+
+test missing-bands-none {a table across the range with both outer neighbours asks for nothing} {
+    temphold::missing_bands {9 3.70e9 10 3.75e9 11 3.80e9 12 3.85e9 13 3.90e9 14 3.94e9 15 3.99e9} 3.75e9 3.9375e9
+} {}
+
+# Supplies
+
+test supplies-cover {the five corners cover 1.14 and 1.26 V once for each process} {
+    list [temphold::supplies typ] [temphold::supplies slow] [temphold::supplies cold] [temphold::supplies fast] [temphold::supplies hot]
+} {{1.14 1.26} 1.14 1.26 1.26 1.14}
+
+test header-at {the header's vdd line is replaced and the rest kept} {
+    temphold::header_at "* cold\n.temp -40\n.param vdd=1.14\n" 1.26
+} "* cold\n.temp -40\n.param vdd=1.26\n"
+
+test header-at-none {a header without a vdd line fails} -body {
+    temphold::header_at "* cold\n.temp -40\n" 1.26
+} -returnCodes error -result {the corner's header sets vdd 0 times, not once}
+
 # Solving a curve
 
 test solve-line {a straight curve gives the exact vctrl and its slope} {

@@ -8,6 +8,13 @@ namespace eval model {
     variable centre 0.6
     variable cp_code 16
 
+    # Settling time of each tuning point
+    # Each varactor gate sits on its tap through 10 kohm and about 1 pF, and the
+    # swing moves its mean when a point starts. A point read 12 ns after the kick
+    # lies within 0.16 MHz of its frequency after 400 ns at slow and cold, where
+    # one read at once lay up to 0.6 MHz off.
+    variable settle 12e-9
+
     # Charge kicks for the impulse sensitivity: kicks, whole cycles between them,
     # cycles of phase that they sweep, charge, width of each triangle, the tank's
     # start-up before the first, and the bias points of the cycle for .noise
@@ -217,60 +224,78 @@ proc model::solve_control {points target} {
     return [list $vctrl $slope]
 }
 
-# Band, control voltage and gain of every channel, and the tuning points of the bands used
-# Returns a dict: channels (list of dicts nf f_hz band vctrl_v kvco_hz_per_v), centre
-# (band -> frequency at the centre voltage) and curves (band -> list of {vctrl frequency}).
+# Band, control voltage and gain of every channel and share edge, and the tuning points of the bands used
+# Returns a dict: channels and edges (lists of dicts nf f_hz band vctrl_v
+# kvco_hz_per_v, edges with kind top or bottom too), centre (band -> frequency
+# at the centre voltage) and curves (band -> list of {vctrl frequency}). The
+# edges are the channels at the top and bottom of each band's share across the
+# range, where band search leaves the lock point furthest from the centre.
 proc model::tuning {} {
     variable controls
     variable centre
+    variable settle
+    variable reference
     set targets [targets]
     set frequencies [lmap pair $targets { lindex $pair 1 }]
+    set low [tcl::mathfunc::min {*}$frequencies]
+    set high [tcl::mathfunc::max {*}$frequencies]
 
-    # Measure three anchors across the bank at the centre
+    # Measure three anchors across the bank at the centre, read at once for a guess
     # The end bands are left out because the channels never use them, and a band
     # whose tank does not start fails the whole session. The low bands can stop
     # at the slow corner, so the lowest anchor is band 16 and a channel below
     # it is guessed beyond the anchors.
     set anchors {16 22 28}
+    set vco::settle 0.5e-9
     set measured [timed model_tune_anchors { vco::frequencies [lmap band $anchors { list $band $centre }] model_tune_anchors }]
-    set at_centre [dict create]
-    foreach band $anchors { dict set at_centre $band [dict get $measured $band,$centre] }
+    set vco::settle $settle
+    set guide [dict create]
+    foreach band $anchors { dict set guide $band [dict get $measured $band,$centre] }
 
     # Guess each channel's band from 1/f^2, which grows about linearly as bank capacitance
     # switches in, between the two anchors around the target
     set wanted {}
     foreach target $frequencies {
-        lassign $anchors low high
-        if {$target > [dict get $at_centre $high]} { lassign [lrange $anchors 1 2] low high }
-        set a [expr {1.0 / [dict get $at_centre $low]**2}]
-        set b [expr {1.0 / [dict get $at_centre $high]**2}]
-        set guess [expr {$low + ($high - $low) * ($a - 1.0 / $target**2) / ($a - $b)}]
+        lassign $anchors first last
+        if {$target > [dict get $guide $last]} { lassign [lrange $anchors 1 2] first last }
+        set a [expr {1.0 / [dict get $guide $first]**2}]
+        set b [expr {1.0 / [dict get $guide $last]**2}]
+        set guess [expr {$first + ($last - $first) * ($a - 1.0 / $target**2) / ($a - $b)}]
         set guess [expr {min(31, max(0, int(round($guess))))}]
         foreach band [list [expr {$guess - 1}] $guess [expr {$guess + 1}]] {
-            if {$band >= 0 && $band <= 31 && ![dict exists $at_centre $band] && $band ni $wanted} { lappend wanted $band }
+            if {$band >= 0 && $band <= 31 && $band ni $wanted} { lappend wanted $band }
         }
     }
 
-    # Measure the guesses at the centre until every chosen band has both neighbours
-    for {set round 0} {[llength $wanted] && $round < 4} {incr round} {
+    # Measure the bands at the centre until every band across the range has both neighbours
+    set at_centre [dict create]
+    for {set round 0} {[llength $wanted] && $round < 6} {incr round} {
         set pairs [lmap band [lsort -integer $wanted] { list $band $centre }]
         set measured [timed model_tune_centre$round { vco::frequencies $pairs model_tune_centre$round }]
         foreach band $wanted { dict set at_centre $band [dict get $measured $band,$centre] }
         lassign [nearest_bands $at_centre $frequencies] chosen wanted
+        foreach band [temphold::missing_bands $at_centre $low $high] {
+            if {$band ni $wanted} { lappend wanted $band }
+        }
     }
     if {[llength $wanted]} { error "band search did not settle on bands with measured neighbours" }
     puts stderr "bench: channels fall in bands [join $chosen { }]"
 
-    # Measure each chosen band at the window's ends and midway to the side where its channels
-    # lie. A band's centre point is kept from the runs above, which agree with a later session
-    # within 0.3 MHz, except for the anchors: each of those followed a distant band.
-    set bands [lsort -integer -unique $chosen]
+    # Take the share edges inside the range
+    set edges [lmap point [temphold::share_points $at_centre $low $high] {
+        if {[dict get $point kind] eq "end"} continue
+        set point
+    }]
+
+    # Measure each band in use at the window's ends and midway to each side where its points lie
+    set bands [lsort -integer -unique [concat $chosen [lmap point $edges { dict get $point band }]]]
+    set sides [dict create]
+    foreach target $frequencies band $chosen { dict lappend sides $band $target }
+    foreach point $edges { dict lappend sides [dict get $point band] [dict get $point f_hz] }
     set pairs {}
     foreach band $bands {
         set points [list [lindex $controls 0] [lindex $controls end]]
-        if {$band in $anchors} { lappend points $centre }
-        foreach target $frequencies other $chosen {
-            if {$other != $band} continue
+        foreach target [dict get $sides $band] {
             set side [expr {$target < [dict get $at_centre $band] ? [lindex $controls 1] : [lindex $controls end-1]}]
             if {$side ni $points} { lappend points $side }
         }
@@ -283,27 +308,34 @@ proc model::tuning {} {
         dict lappend curves $band [list $vctrl [dict get $measured $band,$vctrl]]
     }
     foreach band $bands {
-        if {$band in $anchors} {
-            dict set at_centre $band [dict get $measured $band,$centre]
-        } else {
-            dict lappend curves $band [list $centre [dict get $at_centre $band]]
-        }
+        dict lappend curves $band [list $centre [dict get $at_centre $band]]
         dict set curves $band [lsort -real -index 0 [dict get $curves $band]]
     }
 
-    # Solve each channel
+    # Solve each channel and each edge
     set channels {}
     foreach pair $targets band $chosen {
         lassign $pair ratio target
-        lassign [solve_control [dict get $curves $band] $target] vctrl kvco
-        if {$vctrl < 0.35 || $vctrl > 0.85} {
-            error [format "N.f %s needs vctrl %.3f V in band %d, outside 0.35 to 0.85 V" $ratio $vctrl $band]
-        }
-        puts stderr [format "bench: N.f %-6s %.5f GHz, band %2d, vctrl %.4f V, gain %.1f MHz/V" \
-            $ratio [expr {$target / 1e9}] $band $vctrl [expr {$kvco / 1e6}]]
-        lappend channels [dict create nf $ratio f_hz $target band $band vctrl_v $vctrl kvco_hz_per_v $kvco]
+        lappend channels [solved [dict get $curves $band] $ratio $target $band "N.f $ratio"]
     }
-    return [dict create channels $channels centre $at_centre curves $curves]
+    set solved_edges {}
+    foreach point $edges {
+        dict with point {}
+        set ratio [format %.6f [expr {$f_hz / $reference}]]
+        lappend solved_edges [dict merge [solved [dict get $curves $band] $ratio $f_hz $band "$kind of band $band" 0] [dict create kind $kind]]
+    }
+    return [dict create channels $channels edges $solved_edges centre $at_centre curves $curves]
+}
+
+# One operating point solved on its band's curve, as a dict nf f_hz band vctrl_v kvco_hz_per_v
+proc model::solved {curve ratio target band label {strict 1}} {
+    lassign [solve_control $curve $target] vctrl kvco
+    if {$strict && ($vctrl < 0.35 || $vctrl > 0.85)} {
+        error [format "%s (%.5f GHz) needs vctrl %.3f V in band %d, outside 0.35 to 0.85 V" $label [expr {$target / 1e9}] $vctrl $band]
+    }
+    puts stderr [format "bench: %-16s %.5f GHz, band %2d, vctrl %.4f V, gain %.1f MHz/V" \
+        $label [expr {$target / 1e9}] $band $vctrl [expr {$kvco / 1e6}]]
+    return [dict create nf $ratio f_hz $target band $band vctrl_v $vctrl kvco_hz_per_v $kvco]
 }
 
 # Pump
@@ -1455,9 +1487,10 @@ proc model::measure {} {
     set log [model::finish [spice::start model_filter [model::filter_deck $filter_hz]]]
     set filter [model::filter_results $log $filter_hz]
 
-    # Find the band, control voltage and gain of every channel
+    # Find the band, control voltage and gain of every channel and share edge
     set tuning [model::tuning]
     set channels [dict get $tuning channels]
+    set share_edges [dict get $tuning edges]
     set middle [lindex $channels [expr {[llength $channels] / 2}]]
     set band [dict get $middle band]
     set vctrl [format %.4f [dict get $middle vctrl_v]]
@@ -1490,8 +1523,9 @@ proc model::measure {} {
     # Gather the parameters and say how each was measured
     set notes [list \
         "measured at [spice::corner] ([spice::vdd] V, [spice::temp] C) on the schematic netlist" \
-        "channels: band nearest the target at 0.60 V from vco runs at 0.60 V (anchors 4, 16 and 28, the 1/f^2 guesses and their neighbours), then each band used at 0.35 and 0.85 V and at 0.475 or 0.725 V on its channels' side; vctrl and K from the parabola through the three points nearest the solution" \
-        "bands: f_mid at 0.60 V for the bands measured there, f_low and f_high at 0.35 and 0.85 V for the bands that the channels use, null elsewhere" \
+        [format "channels: band nearest the target at 0.60 V from vco runs at 0.60 V (every band across the range and one beyond each end, found from anchors 16, 22 and 28 read at once and the 1/f^2 guesses), then each band used at 0.35 and 0.85 V and at 0.475 or 0.725 V on the side of each of its points; vctrl and K from the parabola through the three points nearest the solution; every point read %.0f ns after the kick, when the varactor gates have taken up the swing" [expr {$model::settle * 1e9}]] \
+        "edges: the channels half a final count of band search (0.5 MHz) either side of the midpoint of two neighbouring bands at 0.60 V, inside the range, each in the band that band search keeps for it there (top of the lower band's share, bottom of the upper's), solved as the channels" \
+        "bands: f_mid at 0.60 V for the bands measured there, f_low and f_high at 0.35 and 0.85 V for the bands that the channels and edges use, null elsewhere" \
         [format "icp: mean of up and down at code %d with vctrl held at 0.60 V; step from code %d" $model::cp_code [expr {$model::cp_code + 1}]] \
         [format "pump_noise: .noise of the current into vctrl held at 0.60 V, bias block included, with both pairs on, during the on-time %.1f ps of %.0f ns (reset pulse with ref on both detector inputs), plus the off-state noise for the rest of the cycle; in each state the white part (the output less its devices' flicker generators) is weighted by the state's share of the cycle and the flicker part by the square of the share" [expr {[dict get $edges on_time_s] * 1e12}] [expr {1e9 / $model::reference}]] \
         [format "vco_noise: N.f %s, band %d, vctrl %s V; impulse sensitivity from %d kicks of %.0f fC into the tank in one transient, .noise of the tank's differential current at %d bias points of the cycle (tank ends and the pair's bases held), white part at f0 and flicker generators weighted coherently over the cycle, plus the varactor bias node's noise referred to vctrl times K as FM; the tail source's common-mode noise is in tail_noise" [dict get $middle nf] $band $vctrl $model::kicks [expr {$model::kick_charge * 1e15}] $model::noise_phases] \
@@ -1512,6 +1546,7 @@ proc model::measure {} {
         pump_noise [dict create f_hz [dict get $pump f_hz] a2_per_hz [dict get $pump a2_per_hz]] \
         vco_noise [dict create f_hz [dict get $oscillator f_hz] dbc_per_hz [dict get $oscillator dbc_per_hz]] \
         channels $channels \
+        edges $share_edges \
         bands [model::band_table $tuning] \
         dtc [dict create codes [dict get $dtc codes] delays_s [dict get $dtc delays_s] step_s [dict get $dtc step_s] \
             inl_s [dict get $dtc inl_s] jitter_s [dict get $dtc jitter_s] pushing_s_per_v [dict get $dtc pushing_s_per_v] \
@@ -1531,6 +1566,9 @@ proc model::measure {} {
     lappend figures [list icp_step_ua [expr {[dict get $pump icp_step_a] * 1e6}] "the pump at the next code"]
     lappend figures [list kvco_min_mhz_per_v [expr {[tcl::mathfunc::min {*}$gains] / 1e6}] "the channels' operating points"]
     lappend figures [list kvco_max_mhz_per_v [expr {[tcl::mathfunc::max {*}$gains] / 1e6}] "the channels' operating points"]
+    set places [lmap edge $share_edges { dict get $edge vctrl_v }]
+    lappend figures [list edge_vctrl_min_v [tcl::mathfunc::min {*}$places] "the share edges' operating points"]
+    lappend figures [list edge_vctrl_max_v [tcl::mathfunc::max {*}$places] "the share edges' operating points"]
     lappend figures [list kpush_mhz_per_v [expr {[dict get $pushing kpush_hz_per_v] / 1e6}] "the ripple run"]
     lappend figures [list outbuf_pushing_ps_per_v [expr {[dict get $pushing outbuf_pushing_s_per_v] * 1e12}] "the ripple run"]
     lappend figures [list dtc_step_ps [expr {[dict get $dtc step_s] * 1e12}] "the DTC's table of all 2048 codes"]
@@ -1591,6 +1629,7 @@ proc model::write_params {path params} {
         pump_noise {dict {f_hz {list num} a2_per_hz {list num}}} \
         vco_noise {dict {f_hz {list num} dbc_per_hz {list num}}} \
         channels [list list $channel] \
+        edges [list list {dict {nf num f_hz num band int vctrl_v num kvco_hz_per_v num kind str}}] \
         bands {dict {band {list int} f_low_hz {list num} f_mid_hz {list num} f_high_hz {list num}}} \
         dtc {dict {codes {list int} delays_s {list num} step_s num inl_s {list num} jitter_s num pushing_s_per_v num
             jitter_psd {dict {f_hz {list num} s2_per_hz {list num}}}}} \

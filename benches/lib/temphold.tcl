@@ -4,6 +4,87 @@ namespace eval temphold {
     # One final count of band search at W = 256, in Hz
     variable count_hz 1e6
     variable root [file normalize [file join [file dirname [info script]] .. ..]]
+
+    # Supplies that each sign-off corner's run covers with its own process and passives
+    # The five runs cover tt, ss and ff at 1.14 and 1.26 V once each; a corner
+    # not in the table covers its own supply.
+    variable coverage {typ {1.14 1.26} slow 1.14 cold 1.26 fast 1.26 hot 1.14}
+}
+
+# Supplies in V that the run at a corner covers
+proc temphold::supplies {corner} {
+    variable coverage
+    if {[dict exists $coverage $corner]} { return [dict get $coverage $corner] }
+    return [list [spice::vdd]]
+}
+
+# Header text of a corner at another supply: the .param vdd line replaced
+proc temphold::header_at {text supply} {
+    measure::numbers "the supply" [list $supply] 1
+    set count [regsub -all -line {^\.param[ \t]+vdd[ \t]*=[ \t]*\S+[ \t]*$} $text ".param vdd=$supply" text]
+    if {$count != 1} { error "the corner's header sets vdd $count times, not once" }
+    return $text
+}
+
+# Run a script in the caller's scope with every deck at another supply
+# The script's decks read a header whose vdd is the supply, and spice::vdd
+# returns it, so the band, code and enable levels follow.
+proc temphold::at_supply {supply script} {
+    set saved [list $::env(SIGNOFF_HEADER) $::env(SIGNOFF_VDD)]
+    set path [file join [spice::dir] header_$supply.spice]
+    spice::write_file $path [header_at [spice::read_file [spice::env HEADER]] $supply]
+    set ::env(SIGNOFF_HEADER) $path
+    set ::env(SIGNOFF_VDD) $supply
+    try {
+        uplevel 1 $script
+    } finally {
+        lassign $saved ::env(SIGNOFF_HEADER) ::env(SIGNOFF_VDD)
+    }
+}
+
+# Channels that band search places at the edges of the bands' shares, and the range's ends
+# centres: band -> frequency at the search point. Each pair of neighbouring
+# bands shares the channels at the midpoint of their centres: band search keeps
+# the lower band up to half a final count above it (the top of that band's
+# share) and the upper band from half a count below it (the bottom of its
+# share). Each end of the range takes every band that band search may keep
+# for it. The result is a list of dicts: f_hz, band and kind (top, bottom or end).
+proc temphold::share_points {centres low high} {
+    variable count_hz
+    measure::numbers "the range" [list $low $high] 2
+    if {$high <= $low} { error "the range's top must lie above its bottom" }
+    set points {}
+    foreach target [list $low $high] {
+        foreach band [chosen $centres $target] { lappend points [dict create f_hz $target band $band kind end] }
+    }
+    foreach band [lsort -integer [dict keys $centres]] {
+        set next [expr {$band + 1}]
+        if {![dict exists $centres $next]} continue
+        set lower [dict get $centres $band]
+        set upper [dict get $centres $next]
+        if {$upper <= $lower} { error "band $next runs below band $band at the search point" }
+        set middle [expr {($lower + $upper) / 2.0}]
+        set top [expr {$middle + $count_hz / 2.0}]
+        set bottom [expr {$middle - $count_hz / 2.0}]
+        if {$top >= $low && $top <= $high} { lappend points [dict create f_hz $top band $band kind top] }
+        if {$bottom >= $low && $bottom <= $high} { lappend points [dict create f_hz $bottom band $next kind bottom] }
+    }
+    return $points
+}
+
+# Bands to measure at the search point before the shares across a range are known
+# centres: band -> frequency measured so far. The result names the bands still
+# missing: every band between the nearest bands of the range's ends, and one
+# beyond each of those, so every edge inside the range and each end have both
+# neighbours measured.
+proc temphold::missing_bands {centres low high} {
+    set first [nearest $centres $low]
+    set last [nearest $centres $high]
+    set wanted {}
+    for {set band [expr {max(0, min($first, $last) - 1)}]} {$band <= min(31, max($first, $last) + 1)} {incr band} {
+        if {![dict exists $centres $band]} { lappend wanted $band }
+    }
+    return $wanted
 }
 
 # Band guessed for a target from band low (0 unless given) and band 31, since 1/f^2 falls linearly with the code
@@ -116,7 +197,7 @@ proc temphold::gain {curve vctrl} {
 
 # Closed-loop bandwidth in MHz from the phase-domain model, with the loop's parts at the
 # temperature held (a dict of loop_parts) and the pump at the logic's code for the band;
-# returns the bandwidth, the code and its current
+# returns the bandwidth, the phase margin, the code and its current
 proc temphold::bandwidth {kvco n band parts} {
     variable root
     measure::numbers "the loop inputs" [list $kvco $n $band] 3
@@ -133,7 +214,7 @@ proc temphold::bandwidth {kvco n band parts} {
         error "python3 -m model.loop failed: $output"
     }
     set result [dict create]
-    foreach name {bw_mhz cp_code icp_ua} {
+    foreach name {bw_mhz pm_deg cp_code icp_ua} {
         if {![regexp -line "^\\s*$name\\s*=\\s*(\\S+)\\s*\$" $output -> value] || ![string is double -strict $value] || $value != $value} {
             error "python3 -m model.loop printed no $name: $output"
         }
@@ -183,29 +264,30 @@ proc temphold::pump_results {log} {
 
 # The loop's parts at temp: the pump's current and step, the filter with its loads, and
 # the DTC's delay at code 0, as the model bench measures them at its corner
-proc temphold::loop_parts {temp} {
+proc temphold::loop_parts {temp {tag ""}} {
     set filter_hz 2e6
-    set log [finish [spice::start temphold_pump_$temp [pump_deck $temp]] $temp]
+    set tag [string cat $tag $temp]
+    set log [finish [spice::start temphold_pump_$tag [pump_deck $temp]] $temp]
     set parts [pump_results $log]
     set body "[model::filter_deck $filter_hz]\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
-    set log [finish [spice::start temphold_filter_$temp $body] $temp]
+    set log [finish [spice::start temphold_filter_$tag $body] $temp]
     set parts [dict merge $parts [model::filter_results $log $filter_hz]]
 
     # DTC at code 0 after its warmup codes, without the detectors, as in the model bench
     set codes [concat $dtc::warmup {0}]
-    set table [file join [spice::dir] temphold_dtc_$temp.dat]
+    set table [file join [spice::dir] temphold_dtc_$tag.dat]
     set stop [expr {$dtc::start + [llength $codes] * $dtc::period}]
     set body "[dtc::body $codes {{vdd}} 0]\n* run at $temp C, not at the corner's temperature\n.temp $temp\n"
     # Shunt every node by 1 Tohm: at ss and -40 C the bias block's operating point failed
     # to converge without it (the delay moves by under 0.1 ps where both converge)
     append body ".option method=trap trtol=0.05 rshunt=1e12\n.tran 1n [format %.6e $stop] 0 1n\n"
     append body ".control\nrun\nwrdata $table v(div) v(fb)\n.endc\n"
-    finish [spice::start temphold_dtc_$temp $body] $temp
+    finish [spice::start temphold_dtc_$tag $body] $temp
     lassign [spice::read_table $table] times div fb
-    set delays [dtc::edge_delays $times $div $fb [expr {[spice::vdd] / 2.0}] [llength $codes] [llength $dtc::warmup] temphold_dtc_$temp]
+    set delays [dtc::edge_delays $times $div $fb [expr {[spice::vdd] / 2.0}] [llength $codes] [llength $dtc::warmup] temphold_dtc_$tag]
     dict set parts delay_s [expr {[lindex $delays 0] * 1e-12}]
-    puts stderr [format "bench: at %g C the pump gives %.2f uA at code %d, %.2f uA a code; R1 %.3f kohm, C1 %.3f pF, C2 %.3f pF; DTC %.1f ps at code 0" \
-        $temp [expr {[dict get $parts icp_a] * 1e6}] $model::cp_code [expr {[dict get $parts icp_step_a] * 1e6}] \
+    puts stderr [format "bench: at %s V and %g C the pump gives %.2f uA at code %d, %.2f uA a code; R1 %.3f kohm, C1 %.3f pF, C2 %.3f pF; DTC %.1f ps at code 0" \
+        [spice::vdd] $temp [expr {[dict get $parts icp_a] * 1e6}] $model::cp_code [expr {[dict get $parts icp_step_a] * 1e6}] \
         [expr {[dict get $parts r1_ohm] / 1e3}] [expr {[dict get $parts c1_f] * 1e12}] [expr {[dict get $parts c2_f] * 1e12}] \
         [expr {[dict get $parts delay_s] * 1e12}]]
     return $parts

@@ -88,6 +88,18 @@ class ChannelCurrent(unittest.TestCase):
             self.assertAlmostEqual(figures["bw_max_mhz"], max(high, low), places=9)
             self.assertAlmostEqual(figures["bw_min_mhz"], min(high, low), places=9)
 
+    def test_edges_join_the_range(self):
+        print("pump: share edges count in the range's figures and alone in the edge figures")
+        params = self.params([20])
+        edge = dict(params["channels"][0], band=20, kvco_hz_per_v=0.5 * params["channels"][0]["kvco_hz_per_v"], kind="top")
+        figures, rows = loop.sweep(dict(params, edges=[edge]))
+        alone, _ = loop.sweep(params)
+        self.assertEqual([row["group"] for row in rows], ["channels", "edges"])
+        self.assertLess(figures["edge_bw_min_mhz"], alone["bw_min_mhz"])
+        self.assertAlmostEqual(figures["bw_min_mhz"], figures["edge_bw_min_mhz"], places=9)
+        self.assertAlmostEqual(figures["bw_max_mhz"], alone["bw_max_mhz"], places=9)
+        self.assertNotIn("edge_bw_min_mhz", alone)
+
     def test_own_current_kept(self):
         print("pump: a channel's own icp_a is kept")
         params = self.params([20])
