@@ -29,8 +29,8 @@ XCBP bp vss cap_cmim w=4.5u l=4.5u $ 30 fF, with Cbe and the wiring about 0.7 of
 XCBN bn vss cap_cmim w=4.5u l=4.5u
 XRBP ct bp vss rppd w=0.5u l=5.7u $ 3 kohm, ten times the divider's reactance
 XRBN ct bn vss rppd w=0.5u l=5.7u
-XCXP outp vss cap_cmim w=41u l=41u $ 2.5 pF sets band 16 near 3.82 GHz
-XCXN outn vss cap_cmim w=41u l=41u
+XCXP outp vss cap_cmim w=40.6u l=40.6u $ 2.45 pF sets band 16 near 3.82 GHz beside the three-tap varactors
+XCXN outn vss cap_cmim w=40.6u l=40.6u
 
 * Varactor source
 * The follower shifts vctrl down by 0.22 to 0.40 V over the control window
@@ -46,36 +46,47 @@ XCS vs vss cap_cmim w=20u l=20u $ 0.6 pF returns the tank's even harmonics
 * temperature and would move each band's curve with its code. The taps fall
 * with the diode's VGS as the die warms, which lowers the varactors'
 * capacitance hot and offsets most of the drift that the coil's series loss
-* brings (the tank's frequency falls as that loss rises). Two taps 0.2 V
-* apart bias the two halves of each varactor, so their turn-overs sit either
-* side of vctrl = 0.6 V and the gain stays near 100 MHz/V over 0.45 to 0.75 V.
-* The taps sit 0.05 V higher than that centring asks, so the search point
-* (0.6 V) lies on the lower half of the plateau: a band chosen cold needs a
-* higher vctrl hot, where the gain falls off sooner.
+* brings (the tank's frequency falls as that loss rises). Three taps 0.2 V
+* apart bias three parts of each varactor, so their turn-overs are spread
+* over the whole control window: a channel at the edge of a band's share
+* locks about 0.15 V from the search point (0.6 V), and a band chosen at one
+* end of -40 to 105 C and held at the other moves it about 0.07 V further.
+* Two taps left a plateau of about 0.3 V, and the gain fell to 46 MHz/V at
+* 0.84 V hot and to 42 MHz/V at 0.39 V cold.
 * The filter poles near 0.4 MHz keep the PMOS's supply ripple and the
 * resistors' noise off the gates.
 XMVD ivar ivar vdd vdd sg13_lv_pmos w=6u l=2u ng=2 as=1.28p ad=0.71p ps=8.88u pd=4.38u $ 6.25 uA, the density of XMD at code 16
-XMG vgh ivar vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 8.3 uA, four thirds of the diode
-XRGA vgh vgl vss rppd w=0.5u l=46u $ 24 kohm, 0.2 V between the taps
-XRGB vgl vgd vss rppd w=0.5u l=89.4u $ 47 kohm puts vgl near 0.63 V and vgh near 0.82 V at 27 C, 0.58 and 0.77 V at 105 C
+XMG vgh ivar vdd vdd sg13_lv_pmos w=8u l=2u ng=2 as=1.7p ad=0.95p ps=11.36u pd=5.76u $ 8.3 uA, four thirds of the diode; 0.22 V of VDS left at ss 1.14 V -40 C
+XRGA vgh vgm vss rppd w=0.5u l=48.4u $ 25 kohm, 0.2 V between the taps
+XRGB vgm vgl vss rppd w=0.5u l=51.9u $ 27 kohm
+XRGC vgl vgd vss rppd w=0.5u l=49.6u $ 26 kohm puts vgl near 0.53 V cold and 0.43 V hot at ss, vgh near 0.92 and 0.84 V
 XMGD vgd vgd vss vss sg13_lv_nmos w=20u l=1u ng=4 as=3.4p ad=3.4p ps=22u pd=22u $ its VGS falls as the die warms, and the taps with it
 XCGH vgh vss cap_cmim w=63u l=63u $ 6 pF
+XCGM vgm vss cap_cmim w=63u l=63u
 XCGL vgl vss cap_cmim w=63u l=63u
-XRGPH vgh gph vss rppd w=0.5u l=19u $ 10 kohm, a thirtieth of the tank's loss after the coupling ratio
-XRGNH vgh gnh vss rppd w=0.5u l=19u
-XRGPL vgl gpl vss rppd w=0.5u l=19u
-XRGNL vgl gnl vss rppd w=0.5u l=19u
+XRGPH vgh gph vss rppd w=0.5u l=16.5u $ 8.7 kohm with 1.04 pF, a gate time constant near 10 ns as before
+XRGNH vgh gnh vss rppd w=0.5u l=16.5u
+XRGPM vgm gpm vss rppd w=0.5u l=24.7u $ 13 kohm with the middle part's 0.69 pF
+XRGNM vgm gnm vss rppd w=0.5u l=24.7u
+XRGPL vgl gpl vss rppd w=0.5u l=16.5u
+XRGNL vgl gnl vss rppd w=0.5u l=16.5u
 
 * Varactors
-* The 0.9 pF coupling caps keep about 0.7 of each half's swing of capacitance.
-XCVPH outp gph cap_cmim w=24.5u l=24.5u $ 0.9 pF
-XCVNH outn gnh cap_cmim w=24.5u l=24.5u
-XCVPL outp gpl cap_cmim w=24.5u l=24.5u
-XCVNL outn gnl cap_cmim w=24.5u l=24.5u
-XV1H vs gph vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u $ 26 um a half sets the plateau near 100 MHz/V
-XV2H vs gnh vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
-XV1L vs gpl vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
-XV2L vs gnl vs vss sg13_lv_nmos w=26u l=0.25u ng=13 rfmode=1 as=5.2p ad=4.94p ps=32.9u pd=30.9u
+* The coupling caps keep about 0.7 of each part's swing of capacitance. The
+* middle part is two thirds of the outer ones, since the outer turn-overs
+* overlap the middle of the window.
+XCVPH outp gph cap_cmim w=26.3u l=26.3u $ 1.04 pF
+XCVNH outn gnh cap_cmim w=26.3u l=26.3u
+XCVPM outp gpm cap_cmim w=21.5u l=21.5u $ 0.69 pF
+XCVNM outn gnm cap_cmim w=21.5u l=21.5u
+XCVPL outp gpl cap_cmim w=26.3u l=26.3u
+XCVNL outn gnl cap_cmim w=26.3u l=26.3u
+XV1H vs gph vs vss sg13_lv_nmos w=30u l=0.25u ng=15 rfmode=1 as=6p ad=5.7p ps=37.9u pd=35.7u $ 30 um an outer part, 20 um the middle: the settled gain stays within about 65 to 120 MHz/V over 0.35 to 0.85 V
+XV2H vs gnh vs vss sg13_lv_nmos w=30u l=0.25u ng=15 rfmode=1 as=6p ad=5.7p ps=37.9u pd=35.7u
+XV1M vs gpm vs vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1 as=4.2p ad=3.8p ps=26.6u pd=23.8u
+XV2M vs gnm vs vss sg13_lv_nmos w=20u l=0.25u ng=10 rfmode=1 as=4.2p ad=3.8p ps=26.6u pd=23.8u
+XV1L vs gpl vs vss sg13_lv_nmos w=30u l=0.25u ng=15 rfmode=1 as=6p ad=5.7p ps=37.9u pd=35.7u
+XV2L vs gnl vs vss sg13_lv_nmos w=30u l=0.25u ng=15 rfmode=1 as=6p ad=5.7p ps=37.9u pd=35.7u
 
 * Band bank
 * A cap pair is switched in while its bit is low, so the frequency rises with
@@ -129,6 +140,8 @@ Xw7 gph vss cparasitic c=3f
 Xw8 gnh vss cparasitic c=3f
 Xw9 gpl vss cparasitic c=3f
 Xw10 gnl vss cparasitic c=3f
+Xw11 gpm vss cparasitic c=3f
+Xw12 gnm vss cparasitic c=3f
 Xw5 bp vss cparasitic c=5f
 Xw6 bn vss cparasitic c=5f
 .ends vco

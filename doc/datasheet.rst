@@ -19,7 +19,9 @@ Each figure names its source:
   ``temphold`` and ``loop``, for every block but the DTC).
 * Model: the phase-domain model of ``model/``, whose parameters the ``model``
   bench measures on the same netlists at the same corner (tuning and gain at
-  the operating point of seven channels from N.f = 30.0 to 31.5, pump current
+  the operating point of seven channels from N.f = 30.0 to 31.5 and of the
+  channels at the top and bottom of every band's share, each tuning point read
+  12 ns after the tank is kicked, when the varactor gates have settled, pump current
   and noise, oscillator noise from the impulse sensitivity function and
   ``.noise``, the DTC's transfer and pushing, the supply pushing K and the
   filter as built). Bandwidth, phase margin, jitter, spurs, channel change and
@@ -148,11 +150,29 @@ Pump code
 The pump current is set by a 5-bit code, 15 uA a step at typ. The logic adds a
 per-band offset to the pump register by band quarter (-1, -1, 0 and -1,
 ``doc/logic.rst``), so that Icp times the oscillator gain stays within the
-bandwidth rows over the corners and over the temperature hold. The loop and
+bandwidth rows over the corners and over the temperature hold (next section). The loop and
 model benches use the band's code. The ``pfdcp`` bench measures the reference
 spur and the pump current at code 16; the project rows ``pump_current_low``
 and ``pump_current_high`` hold the current within 200 to 300 uA over vctrl
 0.35 to 0.85 V, the range in which the model's bandwidth rows hold at typ.
+
+Temperature hold
+----------------
+
+Band search chooses the band once, at vctrl 0.60 V, and the logic searches
+again only when lock is lost. The channel at the edge of a band's share (half a
+final count beyond the midpoint of two neighbouring bands at 0.60 V) locks
+about 0.15 V from the search point, and a band chosen at one end of -40 to
+105 C and held while the die reaches the other moves the lock point a further
+4 to 7 MHz. The ``temphold`` bench covers exactly these cases: the range's ends
+and the top and bottom of every band's share across the range, each locked in
+its band at the temperature where it was chosen and held at the other end,
+for tt, ss and ff (with typ, wcs and bcs passives) at 1.14 and 1.26 V. Its rows
+hold vctrl within 0.35 to 0.85 V and the loop bandwidth within 1.5 to 3 MHz
+with at least 50 deg of phase margin there. It does not cover a band chosen at
+an intermediate temperature, the supply moving while a band is held, the
+passive crossings (ss with bcs, ff with wcs), or the loop's own transient as
+the die warms; the loop bench locks at the corner's temperature only.
 
 Pushing figures for integrators
 -------------------------------

@@ -1309,3 +1309,19 @@ Each route was measured on the typ settling deck (build/lc-typ0 or lc-typ1), a s
 * fcount left out of the transistor deck (its output is gated off in the loop runs): the 10 ns dry run found no operating point without it ("Timestep too small" at the tank's npn), so its share was not measured.
 
 The open item ci-cpu-budget keeps these figures. What would reach the aim lies outside this bench's own choices: fewer devices a time point (the DTC's thermometer decode in the logic, or the bbpd left out of the settling run with the owner's consent) and a settling test that does not wait on the locked loop's wander.
+
+Loop bandwidth at the edges of the bands' shares
+------------------------------------------------
+These entries come from the model and temperature-hold benches (``signoff sim signoff/virga.toml BENCH --corner C``, schematic tuning) and from scratch runs of ``vco::measure`` with a long settle (one band at a time, 400 ns a point).
+
+Channels at the top of a band's share missed by both benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Band search keeps a band up to half a final count (0.5 MHz at W = 256) beyond the midpoint of its own and its neighbour's frequencies at the search point, so the channel there locks about 12.5 MHz, or 0.15 V, from 0.60 V. The model bench read seven channels, N.f 30.0 to 31.5 in quarters, none of them at such an edge, and the temperature-hold bench held only 3.75 and 3.9375 GHz. With the two-tap varactor bias the gain fell from about 90 MHz/V on its plateau to 64 MHz/V at 0.75 V at slow. The model bench, with the edges of every band's share added, read a least bandwidth of 1.41 MHz at the top of band 24's share (3.83165 GHz, vctrl 0.747 V, K 66.8 MHz/V, code 15) against 1.5 MHz, and every top edge from band 21 to 28 lay between 1.41 and 1.49 MHz. The hold from -40 to 105 C moves such a point a further 4 to 6 MHz. Seen in the model bench at slow (signoff sim of the benches' change with the two-tap oscillator).
+
+Tuning points read before the varactor gates settle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Each varactor gate sits on its tap through 10 kohm and about 1 pF, and the swing lowers its mean by about 13 mV when a point starts, which leaks back with a time constant near 10 ns. A point read 0.5 ns after the kick, as both benches did, lay up to 0.6 MHz from its frequency after 400 ns (band 23 at ss 1.14 V: -0.33, -0.02 and -0.19 MHz at 0.35, 0.60 and 0.85 V at 105 C, +0.61 and +0.29 MHz at 0.60 and 0.85 V at -40 C). Read 12 ns after the kick it lies within 0.16 MHz. Every tuning point of the model and temperature-hold benches is now read 12 ns after the kick. A 20 ns settle (within 0.07 MHz) costs 11 s of CPU a point against 7 s. Starting the gates above their taps by the lift that the point before needed, so as to skip the settle, left offsets of up to 9 mV in band 23 and errors of up to 0.9 MHz, and was not kept. Seen in scratch runs of vco::measure at slow and cold (bands 22 and 23, runs/w21).
+
+Three varactor taps
+~~~~~~~~~~~~~~~~~~~
+With two taps 0.2 V apart the plateau of the settled gain was about 0.3 V wide, and it moves down by about 0.1 V in vctrl from -40 to 105 C, so the hot curves fell to 46 MHz/V at 0.84 V and the cold ones to 42 MHz/V at 0.39 V (ss 1.14 V, band 25). Moving the plateau with temperature cannot help by itself, because the held lock point's place on the varactor's curve is set by the tank's whole drift at a fixed varactor bias. Each varactor is now split into three parts on taps 0.2 V apart (30, 20 and 30 um, with coupling caps of 1.04, 0.69 and 1.04 pF and gate resistors of 8.7, 13 and 8.7 kohm, so each gate keeps a time constant near 10 ns), and the fixed cap is 2.45 pF. The top tap reaches 0.92 V at ss 1.14 V -40 C, which leaves the tap source 0.22 V. The settled gain then lies within about 65 to 120 MHz/V over 0.35 to 0.85 V at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 105 C. The temperature-hold bench read, for the edges of every band's share and the range's ends with the band chosen at the same temperature, 1.77 to 2.27 MHz at ss 1.14 V, 1.82 to 2.32 MHz at ss 1.26 V, 1.90 to 2.50 MHz at ff 1.26 V and 1.91 to 2.50 MHz at ff 1.14 V, and for the same points held across -40 to 105 C 1.70 to 2.32, 1.80 to 2.35, 1.90 to 2.50 and 1.91 to 2.50 MHz, with vctrl 0.445 to 0.784 V and phase margins of at least 60 deg. Seen in the temperature-hold bench at slow, cold, fast and hot (signoff sim of the benches' change with this oscillator).

@@ -673,7 +673,8 @@ Findings after the DTC's redesign
 
 The logic bench's cases with fb placed at the plant's own phase about ref, and
 the gain scaling of the channel-change repair with its model bench runs, were
-read for these findings.
+read for these findings, and for N3 the model and temperature-hold benches'
+choice of channels and their tuning points' settling.
 
 .. list-table::
    :header-rows: 1
@@ -694,3 +695,8 @@ read for these findings.
      - low
      - Open: carry the last window's g where its residues spread over the period, or scale the calibration's g by the drift that the LMS has seen since.
      - None yet.
+   * - N3
+     - No bench read a band share's edge, nor settled points; there the two-tap varactor gave 67 MHz/V and 1.41 MHz at slow.
+     - high
+     - Mended: three taps, edge rows at twelve crossings.
+     - Benches ``temphold``, ``model``.
