@@ -1320,8 +1320,8 @@ Band search keeps a band up to half a final count (0.5 MHz at W = 256) beyond th
 
 Tuning points read before the varactor gates settle
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
-Each varactor gate sits on its tap through 10 kohm and about 1 pF, and the swing lowers its mean by about 13 mV when a point starts, which leaks back with a time constant near 10 ns. A point read 0.5 ns after the kick, as both benches did, lay up to 0.6 MHz from its frequency after 400 ns (band 23 at ss 1.14 V: -0.33, -0.02 and -0.19 MHz at 0.35, 0.60 and 0.85 V at 105 C, +0.61 and +0.29 MHz at 0.60 and 0.85 V at -40 C). Read 12 ns after the kick it lies within 0.16 MHz. Every tuning point of the model and temperature-hold benches is now read 12 ns after the kick. A 20 ns settle (within 0.07 MHz) costs 11 s of CPU a point against 7 s. Starting the gates above their taps by the lift that the point before needed, so as to skip the settle, left offsets of up to 9 mV in band 23 and errors of up to 0.9 MHz, and was not kept. Seen in scratch runs of vco::measure at slow and cold (bands 22 and 23, runs/w21).
+Each varactor gate sits on its tap through 10 kohm and about 1 pF, and the swing lowers its mean by about 13 mV when a point starts, which leaks back with a time constant near 10 ns. A point read 0.5 ns after the kick, as both benches did, lay up to 0.6 MHz from its frequency after 400 ns (band 23 at ss 1.14 V: -0.33, -0.02 and -0.19 MHz at 0.35, 0.60 and 0.85 V at 105 C, +0.61 and +0.29 MHz at 0.60 and 0.85 V at -40 C). Read 12 ns after the kick it lies within 0.16 MHz. Every tuning point of the model and temperature-hold benches is now read 12 ns after the kick. A point then costs about 9 s of CPU against 2 s, and a 20 ns settle (within 0.07 MHz) about 11 s. Starting the gates above their taps by the lift that the point before needed, so as to skip the settle, left offsets of up to 9 mV in band 23 and errors of up to 0.9 MHz, and was not kept. Seen in scratch runs of vco::measure at slow and cold (bands 22 and 23, runs/w21).
 
 Three varactor taps
 ~~~~~~~~~~~~~~~~~~~
-With two taps 0.2 V apart the plateau of the settled gain was about 0.3 V wide, and it moves down by about 0.1 V in vctrl from -40 to 105 C, so the hot curves fell to 46 MHz/V at 0.84 V and the cold ones to 42 MHz/V at 0.39 V (ss 1.14 V, band 25). Moving the plateau with temperature cannot help by itself, because the held lock point's place on the varactor's curve is set by the tank's whole drift at a fixed varactor bias. Each varactor is now split into three parts on taps 0.2 V apart (30, 20 and 30 um, with coupling caps of 1.04, 0.69 and 1.04 pF and gate resistors of 8.7, 13 and 8.7 kohm, so each gate keeps a time constant near 10 ns), and the fixed cap is 2.45 pF. The top tap reaches 0.92 V at ss 1.14 V -40 C, which leaves the tap source 0.22 V. The settled gain then lies within about 65 to 120 MHz/V over 0.35 to 0.85 V at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 105 C. The temperature-hold bench read, for the edges of every band's share and the range's ends with the band chosen at the same temperature, 1.77 to 2.27 MHz at ss 1.14 V, 1.82 to 2.32 MHz at ss 1.26 V, 1.90 to 2.50 MHz at ff 1.26 V and 1.91 to 2.50 MHz at ff 1.14 V, and for the same points held across -40 to 105 C 1.70 to 2.32, 1.80 to 2.35, 1.90 to 2.50 and 1.91 to 2.50 MHz, with vctrl 0.445 to 0.784 V and phase margins of at least 60 deg. Seen in the temperature-hold bench at slow, cold, fast and hot (signoff sim of the benches' change with this oscillator).
+With two taps 0.2 V apart the plateau of the settled gain was about 0.3 V wide, and it moves down by about 0.1 V in vctrl from -40 to 105 C, so the hot curves fell to 46 MHz/V at 0.84 V and the cold ones to 42 MHz/V at 0.39 V (ss 1.14 V, band 25). Moving the plateau with temperature cannot help by itself, because the held lock point's place on the varactor's curve is set by the tank's whole drift at a fixed varactor bias. Each varactor is now split into three parts on taps 0.2 V apart (30, 20 and 30 um, with coupling caps of 1.04, 0.69 and 1.04 pF and gate resistors of 8.7, 13 and 8.7 kohm, so each gate keeps a time constant near 10 ns), and the fixed cap is 2.45 pF. The top tap reaches 0.92 V at ss 1.14 V -40 C, which leaves the tap source 0.22 V. The settled gain then lies within about 65 to 120 MHz/V over 0.35 to 0.85 V at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 105 C. The temperature-hold bench read, for the edges of every band's share and the range's ends with the band chosen at the same temperature, 1.77 to 2.27 MHz at ss 1.14 V, 1.82 to 2.32 MHz at ss 1.26 V, 1.90 to 2.50 MHz at ff 1.26 V, 1.91 to 2.50 MHz at ff 1.14 V and 1.81 to 2.49 MHz at tt over both supplies, and for the same points held across -40 to 105 C 1.70 to 2.32, 1.80 to 2.35, 1.90 to 2.50, 1.91 to 2.50 and 1.76 to 2.49 MHz, with vctrl 0.445 to 0.784 V and phase margins of at least 60 deg. The oscillator's supply pushing at slow rose from 8.1 to 10.7 MHz/V (vcobuf bench), so its supply spur reads -45.4 dBc against the row's -40 dBc and the stretch row's -50 dBc; its cause was not traced. Seen in the temperature-hold bench at the five corners and the vcobuf bench at slow (signoff sim of the benches' change with this oscillator).
