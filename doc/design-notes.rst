@@ -1324,4 +1324,8 @@ Each varactor gate sits on its tap through 10 kohm and about 1 pF, and the swing
 
 Three varactor taps
 ~~~~~~~~~~~~~~~~~~~
-With two taps 0.2 V apart the plateau of the settled gain was about 0.3 V wide, and it moves down by about 0.1 V in vctrl from -40 to 105 C, so the hot curves fell to 46 MHz/V at 0.84 V and the cold ones to 42 MHz/V at 0.39 V (ss 1.14 V, band 25). Moving the plateau with temperature cannot help by itself, because the held lock point's place on the varactor's curve is set by the tank's whole drift at a fixed varactor bias. Each varactor is now split into three parts on taps 0.2 V apart (30, 20 and 30 um, with coupling caps of 1.04, 0.69 and 1.04 pF and gate resistors of 8.7, 13 and 8.7 kohm, so each gate keeps a time constant near 10 ns), and the fixed cap is 2.45 pF. The top tap reaches 0.92 V at ss 1.14 V -40 C, which leaves the tap source 0.22 V. The settled gain then lies within about 65 to 120 MHz/V over 0.35 to 0.85 V at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 105 C. The temperature-hold bench read, for the edges of every band's share and the range's ends with the band chosen at the same temperature, 1.77 to 2.27 MHz at ss 1.14 V, 1.82 to 2.32 MHz at ss 1.26 V, 1.90 to 2.50 MHz at ff 1.26 V, 1.91 to 2.50 MHz at ff 1.14 V and 1.81 to 2.49 MHz at tt over both supplies, and for the same points held across -40 to 105 C 1.70 to 2.32, 1.80 to 2.35, 1.90 to 2.50, 1.91 to 2.50 and 1.76 to 2.49 MHz, with vctrl 0.445 to 0.784 V and phase margins of at least 60 deg. The oscillator's supply pushing at slow rose from 8.1 to 10.7 MHz/V (vcobuf bench), so its supply spur reads -45.4 dBc against the row's -40 dBc and the stretch row's -50 dBc; its cause was not traced. Seen in the temperature-hold bench at the five corners and the vcobuf bench at slow (signoff sim of the benches' change with this oscillator).
+With two taps 0.2 V apart the plateau of the settled gain was about 0.3 V wide, and it moves down by about 0.1 V in vctrl from -40 to 105 C, so the hot curves fell to 46 MHz/V at 0.84 V and the cold ones to 42 MHz/V at 0.39 V (ss 1.14 V, band 25). Moving the plateau with temperature cannot help by itself, because the held lock point's place on the varactor's curve is set by the tank's whole drift at a fixed varactor bias. Each varactor is now split into three parts on taps 0.2 V apart (30, 20 and 30 um, with coupling caps of 1.04, 0.69 and 1.04 pF and gate resistors of 8.7, 13 and 8.7 kohm, so each gate keeps a time constant near 10 ns), and the fixed cap is 2.45 pF. The top tap reaches 0.92 V at ss 1.14 V -40 C, which leaves the tap source 0.22 V. The settled gain then lies within about 65 to 120 MHz/V over 0.35 to 0.85 V at the twelve crossings of tt, ss and ff with 1.14 and 1.26 V and -40 and 105 C. The temperature-hold bench read, for the edges of every band's share and the range's ends with the band chosen at the same temperature, 1.77 to 2.27 MHz at ss 1.14 V, 1.82 to 2.32 MHz at ss 1.26 V, 1.90 to 2.50 MHz at ff 1.26 V, 1.91 to 2.50 MHz at ff 1.14 V and 1.81 to 2.49 MHz at tt over both supplies, and for the same points held across -40 to 105 C 1.70 to 2.32, 1.80 to 2.35, 1.90 to 2.50, 1.91 to 2.50 and 1.76 to 2.49 MHz, with vctrl 0.445 to 0.784 V and phase margins of at least 60 deg. The oscillator's supply pushing at slow rose from 8.1 to 10.7 MHz/V (vcobuf bench), so its supply spur reads -45.4 dBc against the row's -40 dBc and the stretch row's -50 dBc; its cause was not traced. With this oscillator the loop bench at slow read freq_error_ppm 1.41, phase_error_ps 22.1, model_agreement 12.89 % and power 12.78 mW, so the lock row at slow (9.69 ppm with two taps) is met and left the open items; the wander of the locked loop behind the 9.69 ppm was not traced further. Seen in the temperature-hold bench at the five corners, the vcobuf and loop benches at slow (signoff sim of the benches' change with this oscillator).
+
+Sign-off run stopped by two benches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+In the CI run of 1910496 the temperature-hold bench at typ, which covers tt at 1.14 and 1.26 V, passed its 45-minute limit while other runs shared the machine (it took 34.5 CPU minutes in a signoff sim alone), so its limit is now 90 minutes; that was not rerun. In the same run the pump bench at cold stopped: its secant search for the locked phase read -0.360, +0.493 and +0.400 fC a cycle at fb delays of 1102.11, 1103.19 and 1102.57 ps, so the charge does not rise smoothly within 1 ps there with the three-tap oscillator, and the search ended 2.67 ps from the locked phase against its 2 ps bound. That bench is not mended yet. Seen in the CI run of 1910496 (pfdcp and temphold logs).

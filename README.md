@@ -167,6 +167,15 @@ time on 8 cores, over the 300 CPU minutes that the project allows (open item
 the model 39.2 and the flow 23.4. The datasheet's CPU table gives each run.
 The plots are still those of the CI run of 18bfd5f.
 
+The CI run of 1910496, the three-tap oscillator with the share-edge rows, did
+not end green (SIGNOFF ERROR for `virga`): the `temphold` bench at typ, which
+covers tt at both supplies, stopped at its 45-minute limit, and the `pfdcp`
+bench at cold stopped when its search for the locked phase ended 2.67 ps from
+it (charge 0.49 fC a cycle at 1103.19 ps against -0.36 fC at 1102.11 ps). In
+that run the loop bench met its lock rows at its four corners (1.41 ppm at
+slow) and the temperature-hold bench met every row at slow, cold, fast and
+hot. The tables above are still those of ecabbc8.
+
 The tank current follows the band from the logic (`vco_code`), since the
 corners that swing the tank hardest use the low bands, and the coil carries
 its metal's temperature coefficient; the collector junction is judged over
