@@ -124,12 +124,15 @@ Xwire_var vctrl 0 cparasitic c=100f
     return $body
 }
 
+# The step is at most 5 ps. At 40 ps the charge a cycle carried about 0.4 fC of
+# step noise (2 ps of phase) and at cold did not rise steadily with the fb delay,
+# so the secant search stalled; at 5 ps it is within 0.01 fC of a 2 ps run.
 proc loop_body {name delay cycles} {
     global vctrl vdd period dir
     set stop [expr {1e-9 + $cycles * $period + 5e-9}]
     set body [front_end "pulse(0 {vdd} $delay 100p 100p 3.9n 8n)"]
     append body ".ic v(vctrl)=$vctrl v(xlpf.mid)=$vctrl v(xpfd.upn)=$vdd v(xpfd.dnn)=$vdd\n"
-    append body ".option method=trap trtol=1\n.tran 10p $stop 0 40p\n\n.control\nrun\n"
+    append body ".option method=trap trtol=1\n.tran 10p $stop 0 5p\n\n.control\nrun\n"
     append body "meas tran charge integ i(vprobe) from=[expr {$stop - 2 * $period}] to=$stop\n"
     append body "wrdata $dir/${name}_edges.txt v(ref) v(fb) v(up) v(dn)\n"
     append body "linearize v(vctrl)\nwrdata $dir/${name}_vctrl.txt v(vctrl)\n.endc\n"

@@ -105,11 +105,11 @@ Figures from the sign-off run of commit ecabbc8 (`make check` in CI), written by
 
 <!-- results: end -->
 
-![Tuning curves at typ, slow and fast, CI run of 18bfd5f](doc/plots/tuning.png)
+![Tuning curves at typ, slow and fast, CI run of 1910496](doc/plots/tuning.png)
 
-![Phase noise by source at typ, model, CI run of 18bfd5f](doc/plots/phase_noise.png)
+![Phase noise by source at typ, model, CI run of 1910496](doc/plots/phase_noise.png)
 
-![Lock transient, settling run at typ, CI run of 18bfd5f](doc/plots/lock_transient.png)
+![Lock transient, settling run at typ, CI run of 1910496](doc/plots/lock_transient.png)
 
 ## Layout
 
@@ -165,7 +165,8 @@ The bench runs of that CI run took 306.0 CPU minutes and 54.5 minutes of wall
 time on 8 cores, over the 300 CPU minutes that the project allows (open item
 `ci-cpu-budget`): the loop bench 116.0 at four corners, the DTC's runs 79.4,
 the model 39.2 and the flow 23.4. The datasheet's CPU table gives each run.
-The plots are still those of the CI run of 18bfd5f.
+The plots are from the CI run of 1910496, whose circuits are those of this
+commit.
 
 The CI run of 1910496, the three-tap oscillator with the share-edge rows, did
 not end green (SIGNOFF ERROR for `virga`): the `temphold` bench at typ, which
