@@ -1330,5 +1330,5 @@ Sign-off run stopped by two benches
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 In the CI run of 1910496 the temperature-hold bench at typ, which covers tt at 1.14 and 1.26 V, passed its 45-minute limit while other runs shared the machine (it took 34.5 CPU minutes in a signoff sim alone), so its limit is now 90 minutes; that was not rerun. In the same run the pump bench at cold stopped: its secant search for the locked phase read -0.360, +0.493 and +0.400 fC a cycle at fb delays of 1102.11, 1103.19 and 1102.57 ps, so the charge did not rise steadily with the delay, and the search ended 2.67 ps from the locked phase against its 2 ps bound. Seen in the CI run of 1910496 (pfdcp and temphold logs).
 
-The cause was the solver's step, not the circuit. Rerun by hand from that run's decks at cold, the 40 ps largest step gave the same -0.359, +0.401 and +0.493 fC a cycle at 1102.11, 1102.57 and 1103.19 ps; a 5 ps step gave -0.613, -0.496 and -0.338 fC there and +0.371 fC at 1106.0 ps, and a 2 ps step -0.608, -0.335 and +0.377 fC at 1102.11, 1103.19 and 1106.0 ps. At 5 ps the slope is 0.25 fC per ps, near Icp, and steady within 1 %. At 40 ps the step noise was about 0.4 fC a cycle, 2 ps of phase. The phase runs now take a 5 ps largest step, about 18 CPU seconds a run against 5. The pump bench at cold then met its search in three runs (0.011 fC a cycle at 1104.56 ps), static phase -5.38 ps, pump 203.2 to 214.5 uA, 87 CPU seconds (pfdcp bench, cold, schematic, signoff sim).
+The cause was the solver's step, not the circuit. Rerun by hand from that run's decks at cold, the 40 ps largest step gave the same -0.359, +0.401 and +0.493 fC a cycle at 1102.11, 1102.57 and 1103.19 ps; a 5 ps step gave -0.613, -0.496 and -0.338 fC there and +0.371 fC at 1106.0 ps, and a 2 ps step -0.608, -0.335 and +0.377 fC at 1102.11, 1103.19 and 1106.0 ps. At 5 ps the slope is 0.25 fC per ps, near Icp, and steady within 1 %. At 40 ps the step noise was about 0.4 fC a cycle, 2 ps of phase. The phase runs now take a 5 ps largest step, about 18 CPU seconds a run against 5. The pump bench at cold then met its search in three runs (0.011 fC a cycle at 1104.56 ps), static phase -5.38 ps, pump 203.2 to 214.5 uA, 87 CPU seconds (pfdcp bench, cold, schematic, signoff sim). In the CI run of 5a0176b the search ended within its tolerance in two or three runs at all five corners and the six typ samples (pfdcp 16.2 CPU minutes in all), and the temperature-hold bench at typ took 35.3 CPU minutes and 40.7 minutes of wall time against its 90-minute limit.
 
