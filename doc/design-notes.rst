@@ -1332,3 +1332,7 @@ In the CI run of 1910496 the temperature-hold bench at typ, which covers tt at 1
 
 The cause was the solver's step, not the circuit. Rerun by hand from that run's decks at cold, the 40 ps largest step gave the same -0.359, +0.401 and +0.493 fC a cycle at 1102.11, 1102.57 and 1103.19 ps; a 5 ps step gave -0.613, -0.496 and -0.338 fC there and +0.371 fC at 1106.0 ps, and a 2 ps step -0.608, -0.335 and +0.377 fC at 1102.11, 1103.19 and 1106.0 ps. At 5 ps the slope is 0.25 fC per ps, near Icp, and steady within 1 %. At 40 ps the step noise was about 0.4 fC a cycle, 2 ps of phase. The phase runs now take a 5 ps largest step, about 18 CPU seconds a run against 5. The pump bench at cold then met its search in three runs (0.011 fC a cycle at 1104.56 ps), static phase -5.38 ps, pump 203.2 to 214.5 uA, 87 CPU seconds (pfdcp bench, cold, schematic, signoff sim). In the CI run of 5a0176b the search ended within its tolerance in two or three runs at all five corners and the six typ samples (pfdcp 16.2 CPU minutes in all), and the temperature-hold bench at typ took 35.3 CPU minutes and 40.7 minutes of wall time against its 90-minute limit.
 
+Crossing cases on the three-tap oscillator
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The three open crossing cases were run again on the circuits of 5a0176b (signoff sim of crossings/virga.toml, one bench at one corner). At slow_bcs the tank's collector junction reaches 0.421 V forward against the plan's 0.4 V (0.439 V with two taps), the margin row met by 0.464 V. At cold the cml bench reads presc's least tail 0.115 V against 0.15 V (0.134 V before the tank code by band and the three taps) with presc_hold_gain 5.28 against 2, and cml2cmos's duty cycle 57.3 % against 45 to 55 % (55.8 % before), its output through the kit's buffer 52.7 %. The two cml figures moved the wrong way with the tank's swing at cold; no attempt was made on them here, and each stays an open item. fast_wcs and the divider, bbpd and fcount benches were not run on these circuits.
+

@@ -116,11 +116,11 @@ Figures from the sign-off run of commit 5a0176b (`make check` in CI), written by
 
 <!-- results: end -->
 
-![Tuning curves at typ, slow and fast, CI run of 1910496](doc/plots/tuning.png)
+![Tuning curves at typ, slow and fast, CI run of 5a0176b](doc/plots/tuning.png)
 
-![Phase noise by source at typ, model, CI run of 1910496](doc/plots/phase_noise.png)
+![Phase noise by source at typ, model, CI run of 5a0176b](doc/plots/phase_noise.png)
 
-![Lock transient, settling run at typ, CI run of 1910496](doc/plots/lock_transient.png)
+![Lock transient, settling run at typ, CI run of 5a0176b](doc/plots/lock_transient.png)
 
 ## Layout
 
@@ -173,8 +173,8 @@ wall time on 8 cores, over the 300 CPU minutes and 60 minutes that the project
 allows (open item `ci-cpu-budget`): the loop bench 120.0 at four corners, the
 temperature-hold bench 104.9 (settled tuning points at the twelve crossings
 and the edges of every band's share), the model 77.1, the DTC's runs 82.3 and
-the flow 24.0. The datasheet's CPU table gives each run. The plots are from
-the CI run of 1910496, whose circuits are those of 5a0176b.
+the flow 24.0. The datasheet's CPU table gives each run. The plots are drawn
+by `make plots` from the same run.
 
 The tank current follows the band from the logic (`vco_code`), since the
 corners that swing the tank hardest use the low bands, and the coil carries
